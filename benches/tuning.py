@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+# Ring tuning over every band
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from biar import decks, measure, spice  # noqa: E402
+from biar.spice import log  # noqa: E402
+
+LEVELS = [0.30, 0.55, 0.80]
+START = 30e-9
+HOLD = 20e-9
+RELEASE = 1e-9
+BANDS = range(16)
+
+
+def main():
+    header, cells, folder = spice.signoff_inputs()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = f"{os.environ.get('SIGNOFF_CORNER', '?')} at {os.environ.get('SIGNOFF_TEMP', '?')} C"
+    rows, starts, cpu_total = [], [], 0.0
+    for band in BANDS:
+        # start each band from power-up, no initial condition
+        text, windows = decks.ring_bench(header, cells, band, 0, LEVELS, START, HOLD,
+                                         f"Biar ring tuning, band {band}, {corner}")
+        _, cpu = spice.run(text, folder, f"band{band:02d}")
+        cpu_total += cpu
+        table = spice.read_table(folder / "ring.txt")
+        edges = measure.crossings(table["time"], table["v(ph0)"], 0.5 * vdd)
+        if edges.size == 0:
+            raise spice.SimulationError(f"band {band}: the ring never started")
+        starts.append(edges[0] - RELEASE)
+        freqs = []
+        for begin, end in windows:
+            inside = edges[(edges > end - 0.6 * (end - begin)) & (edges < end)]
+            freqs.append(measure.frequency(inside))
+        rows.append(freqs)
+        log(f"band {band:2d}: " + "  ".join(f"{f / 1e6:7.1f}" for f in freqs) + f" MHz, cpu {cpu:.0f} s")
+
+    with open(folder / "tuning.csv", "w") as handle:
+        handle.write("band," + ",".join(f"f_{level:.2f}_hz" for level in LEVELS) + "\n")
+        for band, freqs in zip(BANDS, rows):
+            handle.write(f"{band}," + ",".join(f"{f:.6e}" for f in freqs) + "\n")
+
+    bands = [(freqs[0], freqs[-1]) for freqs in rows]
+    print(f"f_low_mhz = {min(low for low, _ in bands) / 1e6:.2f}")
+    print(f"f_high_mhz = {max(high for _, high in bands) / 1e6:.2f}")
+    print(f"overlap_min_pct = {measure.overlap_min(bands, 400e6, 600e6):.2f}")
+    for band, span in zip(BANDS, measure.band_spans(bands)):
+        print(f"span_band{band:02d}_pct = {span:.2f}")
+    steps = [100 * (bands[band][0] / bands[band + 1][0] - 1) for band in range(len(bands) - 1)]
+    print(f"band_step_max_pct = {max(steps):.2f}")
+    print(f"start_max_ns = {max(starts) * 1e9:.2f}")
+    print(f"cpu_s = {cpu_total:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, KeyError) as error:
+        print(f"tuning bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Biar measurement and simulation helpers."""

@@ -1,0 +1,124 @@
+"""Deck text for the bench scripts"""
+
+from biar import spice
+
+CORE_PORTS = ("vdd vss ref fb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3 "
+              "code0 code1 code2 code3 code4 trial cal_step p0 p1 p2 p3 icp0 icp1 vforce az latch "
+              "comp_out pd bypass")
+RING_NODES = ("r0p", "r1n", "r2p", "r3n", "r0n", "r1p", "r2n", "r3p")
+LOAD_WIRE = "100f"
+
+
+def bits(name, value, width):
+    return {f"{name}{index}": (value >> index) & 1 for index in range(width)}
+
+
+def includes(header, netlist, top=None):
+    lines = [f".include {header}", f".include {netlist}", f".include {spice.stdcell_netlist()}"]
+    if top:
+        lines.append(f".include {top}")
+    return "\n".join(lines)
+
+
+def static_controls(levels):
+    """Static logic levels from the supply rails."""
+    return "\n".join(f"v{name} {name} 0 {{{'vdd' if level else '0'}}}" for name, level in levels.items())
+
+
+def power_up(node, release):
+    """pd held high, then released through a kit buffer with a real edge."""
+    return (f"vpdsrc {node}_src 0 pwl(0 {{vdd}} {release:.4g} {{vdd}} {release + 50e-12:.4g} 0)\n"
+            f"xpdbuf {node} {node}_src vddl 0 sg13g2_buf_1")
+
+
+def output_loads(nodes):
+    """Each phase drives a kit buf_8 and the wire to it."""
+    lines = []
+    for index, node in enumerate(nodes):
+        lines.append(f"xload{index} load{index} {node} vddl 0 sg13g2_buf_8")
+        lines.append(f"cwire{index} {node} 0 {LOAD_WIRE}")
+    return "\n".join(lines)
+
+
+def ring_bench(header, netlist, band, code, levels, start, hold, title):
+    """Ring with its real loads, vctrl stepped through levels.
+
+    The first level is held from power-up to start + hold, each later one for hold.
+    Returns the deck and the (begin, end) time of each level.
+    """
+    points = [(0.0, levels[0])]
+    windows, now = [(start, start + hold)], start + hold
+    for level in levels[1:]:
+        points += [(now, points[-1][1]), (now + 1e-9, level)]
+        windows.append((now + 1e-9, now + 1e-9 + hold))
+        now += 1e-9 + hold
+    stop = now
+    pwl = " ".join(f"{time:.5g} {value:.4f}" for time, value in points)
+    controls = {**bits("band", band, 4), **bits("code", code, 5), "trial": 0, "cal_step": 0}
+    phases = [f"ph{index}" for index in range(8)]
+    buffers = []
+    for index, node in enumerate(RING_NODES):
+        buffers.append(f"xph{index} vdd 0 {node} 0 0 ph{index} phbuf")
+        buffers.append(f"xdb{index} vdd 0 {node} db{index} divider_buffer")
+        buffers.append(f"cwr{index} {node} 0 6f")
+    ring_ports = " ".join(RING_NODES[index] for index in (0, 4, 5, 1, 2, 6, 7, 3))
+    return f"""* {title}
+{includes(header, netlist)}
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vdd}}
+{static_controls(controls)}
+{power_up("pd", 1e-9)}
+vctrl vctrl 0 pwl({pwl})
+xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
+vcp ibias_cp 0 0
+vcomp ibias_comp 0 0
+xring vdd 0 vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 trial cal_step pd ibias_ring
++ {ring_ports} ring
+{chr(10).join(buffers)}
+{output_loads(phases)}
+.options method=trap
+.tran 10p {stop:.5g} 0 {1 / (50 * 900e6):.4g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata ring.txt v(ph0) v(vctrl) i(vdd)
+.endc
+.end
+""", windows
+
+
+def loop_bench(header, netlist, top, band, code, ndiv, vctrl, ref_first, stop, title, max_step,
+               ref_period=40e-9, extra_ic=None):
+    """The whole transistor loop, vctrl preset, reference through a kit buffer."""
+    controls = {**bits("band", band, 4), **bits("code", code, 5), **bits("p", ndiv - 16, 4),
+                **bits("icp", 1, 2), "trial": 0, "cal_step": 0, "vforce": 0, "az": 0, "latch": 0,
+                "bypass": 0}
+    half = ref_period / 2
+    phases = [f"ph{index}" for index in range(8)]
+    ic = {"xcore.vctrl": vctrl, "xcore.xlf.vz": vctrl, **(extra_ic or {})}
+    ic_line = ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in ic.items())
+    return f"""* {title}
+{includes(header, netlist, top)}
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vdd}}
+{static_controls(controls)}
+{power_up("pd", 1e-9)}
+vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_first:.6g} 50p 50p {half - 50e-12:.6g} {ref_period:.6g})
+rrefsrc refsrc refin 50
+xrefbuf ref refin vddl 0 sg13g2_buf_2
+xcore {CORE_PORTS.replace("vss", "0")} biar_core
+{output_loads(phases)}
+{ic_line}
+.options method=trap
+.tran 10p {stop:.6g} 0 {max_step:.4g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata loop.txt v(ref) v(fb) v(xcore.vctrl) v(ph0) i(vdd)
+.endc
+.end
+"""

@@ -1,0 +1,121 @@
+"""Running ngspice from the bench scripts"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+ERROR_PATTERN = re.compile(r"^(error|.*\berror\b.*:|.*simulation interrupted|.*timestep too small)",
+                           re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def log(message):
+    """Progress goes to stderr, so that signoff reads only figures from stdout."""
+    print(message, file=sys.stderr, flush=True)
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SimulationError(f"no ihp-sg13g2 kit under {root}")
+    return kit
+
+
+def stdcell_netlist():
+    path = kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    return path
+
+
+def write_spiceinit(folder):
+    osdi = kit_root() / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        if not (osdi / name).is_file():
+            raise SimulationError(f"missing {osdi / name}")
+        lines.append(f"osdi {osdi / name}")
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def signoff_inputs():
+    """Header, cell netlist and run folder that signoff hands a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing {path}")
+    return header, netlist, folder
+
+
+def run(deck_text, folder, name, limit_steps=None):
+    """Run one deck in folder; return (log text, CPU seconds)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log_path = folder / f"{name}.log"
+    started = os.times()
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    finished = os.times()
+    cpu = (finished.children_user - started.children_user
+           + finished.children_system - started.children_system)
+    text = log_path.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if ERROR_PATTERN.match(line.strip())]
+    if result.returncode != 0 or bad:
+        detail = "; ".join(bad[:3]) or f"exit code {result.returncode}"
+        raise SimulationError(f"{name}: ngspice failed: {detail} (see {log_path})")
+    return text, cpu
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise SimulationError(f"{path} has no header")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise SimulationError(f"{path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise SimulationError(f"{path}: {data.shape[1]} columns under {len(header)} names")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def figure(text, name):
+    """A value that a deck printed as 'name = value'."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise SimulationError(f"the deck printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError as error:
+        raise SimulationError(f"{name} = {found[-1]} is no number") from error
+
+
+def step_count(text):
+    found = re.findall(r"^No\. of Data Rows\s*:\s*(\d+)", text, re.MULTILINE)
+    if not found:
+        raise SimulationError("ngspice reported no data rows")
+    return int(found[-1])
