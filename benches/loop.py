@@ -22,19 +22,19 @@ START = 1e-9
 TOP = ROOT / "spice/biar_core.spice"
 MODELS = ROOT / "benches/loop_models.spice"
 MODEL_PRESET = (7, 0.55)
+LOAD_CELLS = {"sg13g2_buf_8": 8, "sg13g2_buf_2": 1, "sg13g2_buf_1": 1}
 
 
 def ring_frequencies(header, cells, folder, band, levels, name):
     """Frequency of ph0 at each vctrl level, from one transient."""
-    hold = 25e-9
-    text, windows = decks.ring_bench(header, cells, band, 0, levels, 30e-9, hold,
+    text, windows = decks.ring_bench(header, cells, [(band, level) for level in levels], 20e-9, 14e-9,
                                      f"Biar ring preset, band {band}")
     spice.run(text, folder, name)
     table = spice.read_table(folder / "ring.txt")
     edges = measure.crossings(table["time"], table["v(ph0)"], 0.5 * float(os.environ["SIGNOFF_VDD"]))
     found = []
     for begin, end in windows:
-        window = edges[(edges > end - 0.6 * (end - begin)) & (edges < end)]
+        window = edges[(edges > end - 0.7 * (end - begin)) & (edges < end)]
         found.append(measure.frequency(window))
     return found
 
@@ -148,7 +148,9 @@ def main():
     power = measure.average_power(table["time"], -table["i(vdd)"], vdd, *window)
     ph0 = edges_of(table, "v(ph0)", vdd)
     fvco = measure.frequency(ph0[(ph0 > window[0]) & (ph0 < window[1])])
-    devices = sum(counts.values())
+    stdcells = spice.stdcell_netlist().read_text()
+    devices = counts["instances"] + sum(netlist.count(stdcells, name)["instances"] * copies
+                                        for name, copies in LOAD_CELLS.items())
     for index, (edge, error) in enumerate(zip(ref_edges, errors)):
         log(f"ref edge {index:3d} at {edge * 1e9:8.2f} ns: fb - ref = {error * 1e12:8.1f} ps")
 

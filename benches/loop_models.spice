@@ -33,8 +33,8 @@ rin ibias vss 50k
 .ends cp
 
 .subckt lf vctrl vss
-rz vctrl vz 11k
-c1 vz vss 60p
+rz vctrl mid 11k
+c1 mid vss 60p
 c2 vctrl vss 2.5p
 .ends lf
 

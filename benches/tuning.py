@@ -10,35 +10,42 @@ sys.path.insert(0, str(ROOT))
 from biar import decks, measure, spice  # noqa: E402
 from biar.spice import log  # noqa: E402
 
-LEVELS = [0.30, 0.55, 0.80]
-START = 30e-9
-HOLD = 20e-9
+LEVELS = (0.30, 0.80)
+START = 20e-9
+HOLD = 14e-9
 RELEASE = 1e-9
 BANDS = range(16)
+
+
+def schedule():
+    """Every band at both ends of the window, slowest band first, snaking the control."""
+    order = []
+    for step, band in enumerate(reversed(BANDS)):
+        levels = LEVELS if step % 2 == 0 else LEVELS[::-1]
+        order += [(band, level) for level in levels]
+    return order
 
 
 def main():
     header, cells, folder = spice.signoff_inputs()
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = f"{os.environ.get('SIGNOFF_CORNER', '?')} at {os.environ.get('SIGNOFF_TEMP', '?')} C"
-    rows, starts, cpu_total = [], [], 0.0
-    for band in BANDS:
-        # start each band from power-up, no initial condition
-        text, windows = decks.ring_bench(header, cells, band, 0, LEVELS, START, HOLD,
-                                         f"Biar ring tuning, band {band}, {corner}")
-        _, cpu = spice.run(text, folder, f"band{band:02d}")
-        cpu_total += cpu
-        table = spice.read_table(folder / "ring.txt")
-        edges = measure.crossings(table["time"], table["v(ph0)"], 0.5 * vdd)
-        if edges.size == 0:
-            raise spice.SimulationError(f"band {band}: the ring never started")
-        starts.append(edges[0] - RELEASE)
-        freqs = []
-        for begin, end in windows:
-            inside = edges[(edges > end - 0.6 * (end - begin)) & (edges < end)]
-            freqs.append(measure.frequency(inside))
-        rows.append(freqs)
-        log(f"band {band:2d}: " + "  ".join(f"{f / 1e6:7.1f}" for f in freqs) + f" MHz, cpu {cpu:.0f} s")
+
+    # one transient from power-up, no initial condition
+    settings = schedule()
+    text, windows = decks.ring_bench(header, cells, settings, START, HOLD, f"Biar ring tuning, {corner}")
+    _, cpu = spice.run(text, folder, "tuning")
+    table = spice.read_table(folder / "ring.txt")
+    edges = measure.crossings(table["time"], table["v(ph0)"], 0.5 * vdd)
+    if edges.size == 0:
+        raise spice.SimulationError("the ring never started")
+    found = {}
+    for (band, level), (begin, end) in zip(settings, windows):
+        inside = edges[(edges > end - 0.7 * (end - begin)) & (edges < end)]
+        found[band, level] = measure.frequency(inside)
+    rows = [[found[band, level] for level in LEVELS] for band in BANDS]
+    for band, freqs in zip(BANDS, rows):
+        log(f"band {band:2d}: " + "  ".join(f"{f / 1e6:7.1f}" for f in freqs) + " MHz")
 
     with open(folder / "tuning.csv", "w") as handle:
         handle.write("band," + ",".join(f"f_{level:.2f}_hz" for level in LEVELS) + "\n")
@@ -53,8 +60,8 @@ def main():
         print(f"span_band{band:02d}_pct = {span:.2f}")
     steps = [100 * (bands[band][0] / bands[band + 1][0] - 1) for band in range(len(bands) - 1)]
     print(f"band_step_max_pct = {max(steps):.2f}")
-    print(f"start_max_ns = {max(starts) * 1e9:.2f}")
-    print(f"cpu_s = {cpu_total:.0f}")
+    print(f"start_ns = {(edges[0] - RELEASE) * 1e9:.2f}")
+    print(f"cpu_s = {cpu:.0f}")
 
 
 if __name__ == "__main__":

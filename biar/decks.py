@@ -40,21 +40,38 @@ def output_loads(nodes):
     return "\n".join(lines)
 
 
-def ring_bench(header, netlist, band, code, levels, start, hold, title):
-    """Ring with its real loads, vctrl stepped through levels.
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.4f}" for time, value in points) + ")"
 
-    The first level is held from power-up to start + hold, each later one for hold.
-    Returns the deck and the (begin, end) time of each level.
+
+def ring_bench(header, netlist, schedule, start, hold, title, code=0):
+    """Ring with its real loads, stepped through (band, vctrl) settings in one transient.
+
+    The ring is released from power-down at 1 ns with no initial condition. The first
+    setting is held until start + hold, each later one for hold. Returns the deck and
+    the (begin, end) time of each setting.
     """
-    points = [(0.0, levels[0])]
-    windows, now = [(start, start + hold)], start + hold
-    for level in levels[1:]:
-        points += [(now, points[-1][1]), (now + 1e-9, level)]
-        windows.append((now + 1e-9, now + 1e-9 + hold))
-        now += 1e-9 + hold
-    stop = now
-    pwl = " ".join(f"{time:.5g} {value:.4f}" for time, value in points)
-    controls = {**bits("band", band, 4), **bits("code", code, 5), "trial": 0, "cal_step": 0}
+    edge = 50e-12
+    windows = [(start, start + hold)]
+    for _ in schedule[1:]:
+        windows.append((windows[-1][1], windows[-1][1] + hold))
+    stop = windows[-1][1]
+    waves = {f"band{index}": [] for index in range(4)}
+    waves["vctrl"] = []
+    for (band, vctrl), (begin, _) in zip(schedule, windows):
+        levels = {**bits("band", band, 4), "vctrl": vctrl}
+        for name, level in levels.items():
+            points = waves[name]
+            if not points:
+                points.append((0.0, level))
+            elif points[-1][1] != level:
+                ramp = 1e-9 if name == "vctrl" else edge
+                points += [(begin, points[-1][1]), (begin + ramp, level)]
+    sources = [f"vvctrl vctrl 0 {pwl(waves.pop('vctrl'))}"]
+    for name, points in waves.items():
+        levels = " ".join(f"{time:.6g} {{{value}*vdd}}" for time, value in points)
+        sources.append(f"v{name} {name} 0 pwl({levels})")
+    controls = {**bits("code", code, 5), "trial": 0, "cal_step": 0}
     phases = [f"ph{index}" for index in range(8)]
     buffers = []
     for index, node in enumerate(RING_NODES):
@@ -67,8 +84,8 @@ def ring_bench(header, netlist, band, code, levels, start, hold, title):
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 {static_controls(controls)}
+{chr(10).join(sources)}
 {power_up("pd", 1e-9)}
-vctrl vctrl 0 pwl({pwl})
 xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
 vcp ibias_cp 0 0
 vcomp ibias_comp 0 0
@@ -77,7 +94,7 @@ xring vdd 0 vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 trial ca
 {chr(10).join(buffers)}
 {output_loads(phases)}
 .options method=trap
-.tran 10p {stop:.5g} 0 {1 / (50 * 900e6):.4g}
+.tran 10p {stop:.6g} 0 {1 / (50 * 900e6):.4g}
 .control
 run
 set wr_singlescale
@@ -97,7 +114,7 @@ def loop_bench(header, netlist, top, band, code, ndiv, vctrl, ref_first, stop, t
                 "bypass": 0}
     half = ref_period / 2
     phases = [f"ph{index}" for index in range(8)]
-    ic = {"xcore.vctrl": vctrl, "xcore.xlf.vz": vctrl, **(extra_ic or {})}
+    ic = {"xcore.vctrl": vctrl, "xcore.xlf.mid": vctrl, **(extra_ic or {})}
     ic_line = ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in ic.items())
     return f"""* {title}
 {includes(header, netlist, top)}

@@ -48,12 +48,14 @@ def _instance_master(words):
 def count(text, top, extra=None):
     """Transistors, resistors and capacitors under top, by kind.
 
-    A plain c element counts as a capacitor. Masters missing from the text fail.
+    A plain c element counts as a capacitor, and m multiplies. "instances" counts
+    the simulator's device instances, where m does not multiply. Masters missing
+    from the text fail.
     """
     table = subcircuits(text)
     if extra:
         table.update(subcircuits(extra))
-    totals = {"mos": 0, "res": 0, "cap": 0}
+    totals = {"mos": 0, "res": 0, "cap": 0, "instances": 0}
     memo = {}
 
     def walk(name, depth):
@@ -63,14 +65,12 @@ def count(text, top, extra=None):
             return memo[name]
         if name not in table:
             raise NetlistError(f"subcircuit {name} is not defined")
-        sums = {"mos": 0, "res": 0, "cap": 0}
+        sums = {"mos": 0, "res": 0, "cap": 0, "instances": 0}
         for words in table[name]:
             kind = words[0][0].lower()
-            if kind == "c":
-                sums["cap"] += 1
-                continue
-            if kind == "r":
-                sums["res"] += 1
+            if kind in "cr":
+                sums["cap" if kind == "c" else "res"] += 1
+                sums["instances"] += 1
                 continue
             master = _instance_master(words)
             multiplier = 1
@@ -80,10 +80,11 @@ def count(text, top, extra=None):
                     multiplier = int(match.group(1))
             if master in PRIMITIVE_MODELS:
                 sums[PRIMITIVE_MODELS[master]] += multiplier
+                sums["instances"] += 1
             else:
                 below = walk(master, depth + 1)
                 for key in sums:
-                    sums[key] += multiplier * below[key]
+                    sums[key] += (1 if key == "instances" else multiplier) * below[key]
         memo[name] = sums
         return sums
 

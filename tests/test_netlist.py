@@ -20,8 +20,8 @@ cw b vss 2f
 
 
 def test_count_walks_the_hierarchy_with_multipliers():
-    assert netlist.count(TEXT, "top") == {"mos": 6, "res": 1, "cap": 2}
-    assert netlist.count(TEXT, "inv") == {"mos": 3, "res": 0, "cap": 0}
+    assert netlist.count(TEXT, "top") == {"mos": 6, "res": 1, "cap": 2, "instances": 7}
+    assert netlist.count(TEXT, "inv") == {"mos": 3, "res": 0, "cap": 0, "instances": 2}
 
 
 def test_undefined_master_fails():
