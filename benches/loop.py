@@ -27,7 +27,8 @@ LOAD_CELLS = {"sg13g2_buf_8": 8, "sg13g2_buf_2": 1, "sg13g2_buf_1": 1}
 
 def ring_frequencies(header, cells, folder, band, levels, name):
     """Frequency of ph0 at each vctrl level, from one transient."""
-    text, windows = decks.ring_bench(header, cells, [(band, level) for level in levels], 20e-9, 14e-9,
+    text, windows = decks.ring_bench(header, cells, [(band, level) for level in levels],
+                                     decks.RELEASE + 20e-9, 14e-9,
                                      f"Biar ring preset, band {band}")
     spice.run(text, folder, name)
     table = spice.read_table(folder / "ring.txt")
@@ -90,7 +91,7 @@ def swap_models(cells, folder, names):
 
 def main():
     parser = argparse.ArgumentParser(description="Closed loop on transistors")
-    parser.add_argument("--stop", type=float, default=3e-6, help="closed-loop run time, s")
+    parser.add_argument("--stop", type=float, default=1.6e-6, help="closed-loop run time, s")
     parser.add_argument("--band", type=int, default=7, help="first band tried")
     parser.add_argument("--behavioural", default="",
                         help="development only: comma list of blocks run as behavioural models")

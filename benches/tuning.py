@@ -11,9 +11,9 @@ from biar import decks, measure, spice  # noqa: E402
 from biar.spice import log  # noqa: E402
 
 LEVELS = (0.30, 0.80)
-START = 20e-9
+START = decks.RELEASE + 20e-9
 HOLD = 14e-9
-RELEASE = 1e-9
+SLOW_HOLD = 24e-9
 BANDS = range(16)
 
 
@@ -32,8 +32,10 @@ def main():
     corner = f"{os.environ.get('SIGNOFF_CORNER', '?')} at {os.environ.get('SIGNOFF_TEMP', '?')} C"
 
     # one transient from power-up, no initial condition
+    # the slower half of the bank gets longer windows, to hold two periods at 120 MHz
     settings = schedule()
-    text, windows = decks.ring_bench(header, cells, settings, START, HOLD, f"Biar ring tuning, {corner}")
+    holds = [SLOW_HOLD if band >= 8 else HOLD for band, _ in settings]
+    text, windows = decks.ring_bench(header, cells, settings, START, holds, f"Biar ring tuning, {corner}")
     _, cpu = spice.run(text, folder, "tuning")
     table = spice.read_table(folder / "ring.txt")
     edges = measure.crossings(table["time"], table["v(ph0)"], 0.5 * vdd)
@@ -42,7 +44,10 @@ def main():
     found = {}
     for (band, level), (begin, end) in zip(settings, windows):
         inside = edges[(edges > end - 0.7 * (end - begin)) & (edges < end)]
-        found[band, level] = measure.frequency(inside)
+        try:
+            found[band, level] = measure.frequency(inside)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"band {band} at {level} V: {error}") from error
     rows = [[found[band, level] for level in LEVELS] for band in BANDS]
     for band, freqs in zip(BANDS, rows):
         log(f"band {band:2d}: " + "  ".join(f"{f / 1e6:7.1f}" for f in freqs) + " MHz")
@@ -60,7 +65,7 @@ def main():
         print(f"span_band{band:02d}_pct = {span:.2f}")
     steps = [100 * (bands[band][0] / bands[band + 1][0] - 1) for band in range(len(bands) - 1)]
     print(f"band_step_max_pct = {max(steps):.2f}")
-    print(f"start_ns = {(edges[0] - RELEASE) * 1e9:.2f}")
+    print(f"start_ns = {(edges[0] - decks.RELEASE) * 1e9:.2f}")
     print(f"cpu_s = {cpu:.0f}")
 
 

@@ -21,14 +21,19 @@ def includes(header, netlist, top=None):
 
 
 def static_controls(levels):
-    """Static logic levels from the supply rails."""
-    return "\n".join(f"v{name} {name} 0 {{{'vdd' if level else '0'}}}" for name, level in levels.items())
+    """Static logic levels, tied to the bench rails."""
+    return "\n".join(f"v{name} {name} {'vddl' if level else '0'} 0" for name, level in levels.items())
 
 
 def power_up(node, release):
     """pd held high, then released through a kit buffer with a real edge."""
     return (f"vpdsrc {node}_src 0 pwl(0 {{vdd}} {release:.4g} {{vdd}} {release + 50e-12:.4g} 0)\n"
             f"xpdbuf {node} {node}_src vddl 0 sg13g2_buf_1")
+
+
+def supplies():
+    """The IP's supply, and a separate one for the bench's own cells."""
+    return "vdd vdd 0 {vdd}\nvddl vddl 0 {vdd}"
 
 
 def output_loads(nodes):
@@ -44,17 +49,22 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.4f}" for time, value in points) + ")"
 
 
+RELEASE = 1e-9
+
+
 def ring_bench(header, netlist, schedule, start, hold, title, code=0):
     """Ring with its real loads, stepped through (band, vctrl) settings in one transient.
 
-    The ring is released from power-down at 1 ns with no initial condition. The first
-    setting is held until start + hold, each later one for hold. Returns the deck and
-    the (begin, end) time of each setting.
+    The ring starts from its power-down state with no initial condition, the bias
+    settled, as the start-up sequence has it, and is released at RELEASE. The first
+    setting is held until start + hold, each later one for hold (one time, or one for
+    each setting). Returns the deck and the (begin, end) time of each setting.
     """
     edge = 50e-12
-    windows = [(start, start + hold)]
-    for _ in schedule[1:]:
-        windows.append((windows[-1][1], windows[-1][1] + hold))
+    holds = hold if isinstance(hold, (list, tuple)) else [hold] * len(schedule)
+    windows = [(start, start + holds[0])]
+    for length in holds[1:]:
+        windows.append((windows[-1][1], windows[-1][1] + length))
     stop = windows[-1][1]
     waves = {f"band{index}": [] for index in range(4)}
     waves["vctrl"] = []
@@ -81,11 +91,10 @@ def ring_bench(header, netlist, schedule, start, hold, title, code=0):
     ring_ports = " ".join(RING_NODES[index] for index in (0, 4, 5, 1, 2, 6, 7, 3))
     return f"""* {title}
 {includes(header, netlist)}
-vdd vdd 0 {{vdd}}
-vddl vddl 0 {{vdd}}
+{supplies()}
 {static_controls(controls)}
 {chr(10).join(sources)}
-{power_up("pd", 1e-9)}
+{power_up("pd", RELEASE)}
 xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
 vcp ibias_cp 0 0
 vcomp ibias_comp 0 0
@@ -93,7 +102,7 @@ xring vdd 0 vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 trial ca
 + {ring_ports} ring
 {chr(10).join(buffers)}
 {output_loads(phases)}
-.options method=trap
+.options method=trap rshunt=1e12
 .tran 10p {stop:.6g} 0 {1 / (50 * 900e6):.4g}
 .control
 run
@@ -114,12 +123,13 @@ def loop_bench(header, netlist, top, band, code, ndiv, vctrl, ref_first, stop, t
                 "bypass": 0}
     half = ref_period / 2
     phases = [f"ph{index}" for index in range(8)]
-    ic = {"xcore.vctrl": vctrl, "xcore.xlf.mid": vctrl, **(extra_ic or {})}
+    # preset the filter, and the PFD idle although fb may sit high at the operating point
+    ic = {"xcore.vctrl": vctrl, "xcore.xlf.mid": vctrl, "xcore.xpfd.xdnd.x": 0.0,
+          "xcore.xpfd.xupd.x": 0.0, **(extra_ic or {})}
     ic_line = ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in ic.items())
     return f"""* {title}
 {includes(header, netlist, top)}
-vdd vdd 0 {{vdd}}
-vddl vddl 0 {{vdd}}
+{supplies()}
 {static_controls(controls)}
 {power_up("pd", 1e-9)}
 vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_first:.6g} 50p 50p {half - 50e-12:.6g} {ref_period:.6g})
@@ -128,7 +138,7 @@ xrefbuf ref refin vddl 0 sg13g2_buf_2
 xcore {CORE_PORTS.replace("vss", "0")} biar_core
 {output_loads(phases)}
 {ic_line}
-.options method=trap
+.options method=trap trtol=20 rshunt=1e12
 .tran 10p {stop:.6g} 0 {max_step:.4g}
 .control
 run
