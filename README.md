@@ -1,0 +1,132 @@
+# Biar
+
+Biar is the clock PLL of a DDR memory PHY on IHP SG13G2 at 1.2 V. It multiplies a 25 MHz reference
+by N = 16 to 24 into a four-stage pseudo-differential ring oscillator and buffers the ring's eight
+nodes into eight phases 45 degrees apart, from 400 to 600 MHz in 25 MHz steps. The ring runs from its
+own supply behind a header transistor, and a compensation branch set by a 5-bit code cancels the ring's
+supply sensitivity, whose size and sign change with band, frequency and temperature. A SAR calibration
+sets that code while the loop is locked, by stepping the ring supply through the header and reading the
+sign of the control voltage's change with a latched comparator. Every analog block is a hand-written
+SPICE subcircuit on sg13_lv devices, rppd resistors and cap_cmim capacitors.
+
+```
+ ref ──► PFD ──up/dn──► CP ──► LF ──vctrl──► RING (band, code, header) ──► 8 nodes ──► PHBUF x8 ──► ph[7:0]
+          ▲              │ unity-gain buffer ──► vbuf ──► COMPARATOR ──► comp_out ──► logic     │
+          │              └── vforce (band search)                                             │
+          └──────── fb ◄── DIVIDER (2/3 chain, N = 16..24) ◄── divider buffer ◄───────────────┘
+ BIAS (beta multiplier) feeds CP, RING and COMPARATOR.       LOGIC (25 MHz, ref domain) sets every code.
+```
+
+## Results
+
+Each figure names the run that made it and whether it comes from the schematic (transistors, no
+layout yet) or the model. A row that is not met or not built yet stands in `signoff/pending` with its
+reason. The tuning figures are the worst over both temperature ends of each corner.
+
+| Row | Limit | Worst figure | Source | Run |
+|---|---|---|---|---|
+| Lock error at 600 MHz, typical | 100 ps or less | 51.7 ps (settled within 100 ps 240 ns after the first edge) | schematic, whole loop | `signoff sim signoff/biar.toml loop --corner typ` |
+| Power at 600 MHz, typical | 28 mW or less | 4.18 mW | schematic, whole loop | the same run |
+| Range, lowest frequency | 400 MHz or less | 331 MHz (typ, 125 C), 275 MHz (slow, 125 C), 390 MHz (fast, 125 C) | schematic, ring with its loads | `signoff sim signoff/biar.toml tuning` at each corner |
+| Range, highest frequency | 600 MHz or more | 702 MHz (typ, -40 C), 871 MHz (fast, -40 C), **545 MHz (slow, -40 C), not met** | schematic | the same runs |
+| Band overlap | 3% or more | 37.6% (typ), 30.7% (slow), 44.5% (fast) | schematic | the same runs |
+| Lock at slow and fast corners | 100 ps or less | see the CI run | schematic, whole loop | `signoff run signoff/biar.toml` |
+| Supply sensitivity, 400 and 600 MHz | 0.15 or less | not built yet | | |
+| Deterministic and random jitter | 50 ps pp, 15 ps rms | not built yet | model | |
+| Phase spacing and duty | 4 degrees, 50 +/- 3% | not built yet | | |
+| Temperature ramps and lock time | no slip, 100 us | not built yet | model | |
+| Model agreement | 20% | not built yet | model against schematic | |
+| Control logic, reset test and flow | | not built yet | | |
+
+The lock transient at the typical corner (the run above):
+
+![lock transient](doc/lock_typ.png)
+
+The tuning curves at the typical corner, both temperature ends (`make tuning`):
+
+![tuning curves](doc/tuning_typ.png)
+
+
+## Using it
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3 with numpy, and `signoff`, the
+sign-off command installed on the design machines. `signoff` judges every figure against the
+specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the closed transistor loop at the typical corner and draws the lock transient into `doc/lock_typ.png` |
+| `make tuning` | runs the tuning bench at the typical corner and draws the tuning curves into `doc/tuning_typ.png` |
+| `make test` | the CI check: `signoff run` on every configuration in `signoff/`, the pytest tests, then `signoff/pending` |
+
+`.ci/run` installs what the check needs into a virtual environment, runs `make test` and prints its
+own run time.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1 | 1.2 V and ground |
+| ref | in | 1 | 25 MHz reference, also the logic clock |
+| ph | out | 8 | phases 0 to 315 degrees, each able to drive a sg13g2_buf_8 and 100 fF of wire |
+| fb | out | 1 | divided clock, to the logic's lock detector |
+| band | in | 4 | band bank, 0 is the fastest band |
+| code | in | 5 | compensation, code[4] the sign and code[3:0] the weight |
+| trial | in | 1 | half-weight leg during a SAR decision, against the sign of code[4] |
+| cal_step | in | 1 | steps the ring supply down by 45 to 60 mV |
+| p | in | 4 | P = N - 16 |
+| icp | in | 2 | pump current 35, 50, 65 or 80 uA |
+| vforce | in | 1 | holds vctrl at 0.55 V for the band search, with the pump off |
+| az, latch | in | 1 each | comparator auto-zero and decision |
+| comp_out | out | 1 | 1 when vctrl rose since auto-zero |
+| pd | in | 1 | power-down: header off, stage 1 held differentially |
+| bypass | in | 1 | routes ref to every phase output |
+
+The control logic that drives these ports is not built yet. Its behaviour is described in
+`doc/control_logic.rst`.
+
+## Settings
+
+| Output | N | p[3:0] |
+|---|---|---|
+| 400 MHz | 16 | 0000 |
+| 425 MHz | 17 | 0001 |
+| 450 MHz | 18 | 0010 |
+| 475 MHz | 19 | 0011 |
+| 500 MHz | 20 | 0100 |
+| 525 MHz | 21 | 0101 |
+| 550 MHz | 22 | 0110 |
+| 575 MHz | 23 | 0111 |
+| 600 MHz | 24 | 1000 |
+
+The pump trim icp = 01 (50 uA) is nominal. The band is found by the band search at each corner and
+temperature. The bands and their ranges at each corner are printed by the tuning bench.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one analog block a file, and the analog top `biar_core.spice` |
+| `benches/` | block testbenches (plain ngspice decks), the loop and tuning bench scripts, the behavioural loop |
+| `biar/` | measurement and deck code used by the bench scripts |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code |
+| `doc/` | design review, control logic description, bring-up notes and one note for each design failure |
+
+## Simulation cost
+
+The closed loop on transistors holds 1406 transistors (873 device instances in ngspice with the
+output loads, since `m` copies are one instance). Its run of 1.6 us at the typical corner took 1479 s
+of CPU at 51 time steps a cycle, which is 34 us of CPU for each device instance and time step, measured
+with three other ngspice runs on the same eight-core machine. The plan's run of 3 us within 20 minutes
+a corner does not fit: at that cost 3 us takes about 46 minutes. The bench therefore runs 1.6 us, which
+the loop needs to settle from a 1 ns displacement (its error is within 100 ps 240 ns after the first
+edge), and is given 60 minutes a corner. The two-run form of the specification (a settling run with a
+behavioural oscillator and divider fitted to their benches, and ten reference cycles on transistors
+started in lock) is the plan for when the drawn ring's extracted netlist makes the run longer, and
+waits for the loop model.
+
+The tuning bench runs every band at both ends of the control window in one transient from power-down,
+about 230 to 410 s of CPU for each corner and temperature.
+
