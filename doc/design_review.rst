@@ -47,9 +47,9 @@ First review
        and calibration ends in cal_fail with no cause.
      - Stage 1 held differentially in power-down, latch gain 0.2 or more, first count checked with
        three power-up tries, then ring_fail.
-     - The tuning bench starts the ring from power-down with no initial condition for every band, at
-       every corner and both temperature ends, and fails if it does not oscillate. The crossings and
-       the logic's dead-ring case are not built yet.
+     - The tuning bench starts the ring from power-down with no initial condition, at every corner
+       and both temperature ends, and fails if it does not oscillate. The crossings and the logic's
+       dead-ring case are not built yet.
    * - R5
      - serious
      - At the fast corner the residual sensitivity after calibration reaches 0.166 to 0.184 against

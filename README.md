@@ -26,11 +26,11 @@ reason. The tuning figures are the worst over both temperature ends of each corn
 | Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
 | Lock error at 600 MHz, typical | 100 ps or less | 51.7 ps (settled within 100 ps 240 ns after the first edge) | schematic, whole loop | `signoff sim signoff/biar.toml loop --corner typ` |
-| Power at 600 MHz, typical | 28 mW or less | 4.18 mW | schematic, whole loop | the same run |
+| Power at 600 MHz, typical | 28 mW or less | 4.18 mW (3.89 mW slow, 4.84 mW fast) | schematic, whole loop | the same run, and the CI run for slow and fast |
 | Range, lowest frequency | 400 MHz or less | 331 MHz (typ, 125 C), 275 MHz (slow, 125 C), 390 MHz (fast, 125 C) | schematic, ring with its loads | `signoff sim signoff/biar.toml tuning` at each corner |
 | Range, highest frequency | 600 MHz or more | 702 MHz (typ, -40 C), 871 MHz (fast, -40 C), **545 MHz (slow, -40 C), not met** | schematic | the same runs |
 | Band overlap | 3% or more | 37.6% (typ), 30.7% (slow), 44.5% (fast) | schematic | the same runs |
-| Lock at slow and fast corners | 100 ps or less | see the CI run | schematic, whole loop | `signoff run signoff/biar.toml` |
+| Lock error at 600 MHz, every corner | 100 ps or less | 51.7 ps (typ), 35.2 ps (slow), 30.4 ps (fast) | schematic, whole loop | `.ci/run` on a clean clone (`signoff run signoff/biar.toml`), 2026-12-20 |
 | Supply sensitivity, 400 and 600 MHz | 0.15 or less | not built yet | | |
 | Deterministic and random jitter | 50 ps pp, 15 ps rms | not built yet | model | |
 | Phase spacing and duty | 4 degrees, 50 +/- 3% | not built yet | | |
@@ -127,6 +127,9 @@ behavioural oscillator and divider fitted to their benches, and ten reference cy
 started in lock) is the plan for when the drawn ring's extracted netlist makes the run longer, and
 waits for the loop model.
 
-The tuning bench runs every band at both ends of the control window in one transient from power-down,
-about 230 to 410 s of CPU for each corner and temperature.
+In the CI run on a clean clone, with signoff running four simulations at a time on eight cores, the
+loop bench took 1613 s (typ), 1403 s (slow) and 1827 s (fast) of CPU, 33 to 42 us for each device
+instance and step. The tuning bench runs every band at both ends of the control window in one
+transient from power-down, and took 374 to 539 s of CPU for each corner and temperature. The whole of
+`.ci/run` took 41 minutes.
 
