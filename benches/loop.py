@@ -18,7 +18,6 @@ REFERENCE = 25e6
 NDIV = 24
 DISPLACEMENT = 1e-9
 SETTLED = 100e-12
-START = 1e-9
 TOP = ROOT / "spice/biar_core.spice"
 MODELS = ROOT / "benches/loop_models.spice"
 MODEL_PRESET = (7, 0.55)
@@ -41,7 +40,7 @@ def ring_frequencies(header, cells, folder, band, levels, name):
 
 
 def find_preset(header, cells, folder, guess):
-    """Band whose window holds the target nearest its middle, and vctrl for it."""
+    """A band whose control window holds the target, found from a first guess, and vctrl for it."""
     levels = [0.30, 0.55, 0.80]
     band, tried = guess, {}
     for attempt in range(5):
