@@ -50,6 +50,42 @@ def pwl(points):
 
 
 RELEASE = 1e-9
+NULL_SAMPLE = 12e-9
+
+
+def bias_loads():
+    """The pump's and the comparator's input mirrors, as they load the bias outputs."""
+    return """xcpdiode ibias_cp ibias_cp 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
+xcpgates vddl ibias_cp 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=39
+xcpcap ibias_cp 0 cap_cmim w=18u l=18u
+ccpwire ibias_cp 0 10f
+xcompdiode ibias_comp ibias_comp 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcompgates vddl ibias_comp 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4"""
+
+
+def ring_loads(supply="vdd"):
+    """Phase buffers and divider buffers on every ring node, sense stages on vddr."""
+    lines = []
+    for index, node in enumerate(RING_NODES):
+        partner = RING_NODES[(index + 4) % 8]
+        lines.append(f"xph{index} {supply} 0 vddr {node} {partner} 0 0 ph{index} phbuf")
+        lines.append(f"xdb{index} {supply} 0 vddr {node} db{index} divider_buffer")
+        lines.append(f"cwdb{index} db{index} 0 2f")
+        lines.append(f"cwr{index} {node} 0 6f")
+    return "\n".join(lines)
+
+
+def ring_instance(bias="ibias_ring"):
+    ports = " ".join(RING_NODES[index] for index in (0, 4, 5, 1, 2, 6, 7, 3))
+    return ("xring vdd 0 vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 trial cal_step pd\n"
+            f"+ null_sample {bias} {ports} vddr ring")
+
+
+def null_sample(release, length=NULL_SAMPLE):
+    """null_sample held high through power-up and for length after the pd release."""
+    end = release + length
+    return (f"vnssrc null_sample_src 0 pwl(0 {{vdd}} {end:.4g} {{vdd}} {end + 50e-12:.4g} 0)\n"
+            f"xnsbuf null_sample null_sample_src vddl 0 sg13g2_buf_1")
 
 
 def ring_bench(header, netlist, schedule, start, hold, title, code=0):
@@ -83,24 +119,17 @@ def ring_bench(header, netlist, schedule, start, hold, title, code=0):
         sources.append(f"v{name} {name} 0 pwl({levels})")
     controls = {**bits("code", code, 5), "trial": 0, "cal_step": 0}
     phases = [f"ph{index}" for index in range(8)]
-    buffers = []
-    for index, node in enumerate(RING_NODES):
-        buffers.append(f"xph{index} vdd 0 {node} 0 0 ph{index} phbuf")
-        buffers.append(f"xdb{index} vdd 0 {node} db{index} divider_buffer")
-        buffers.append(f"cwr{index} {node} 0 6f")
-    ring_ports = " ".join(RING_NODES[index] for index in (0, 4, 5, 1, 2, 6, 7, 3))
     return f"""* {title}
 {includes(header, netlist)}
 {supplies()}
 {static_controls(controls)}
 {chr(10).join(sources)}
 {power_up("pd", RELEASE)}
+{null_sample(RELEASE)}
 xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
-vcp ibias_cp 0 0
-vcomp ibias_comp 0 0
-xring vdd 0 vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 trial cal_step pd ibias_ring
-+ {ring_ports} ring
-{chr(10).join(buffers)}
+{bias_loads()}
+{ring_instance()}
+{ring_loads()}
 {output_loads(phases)}
 .options method=trap rshunt=1e12
 .tran 10p {stop:.6g} 0 {1 / (50 * 900e6):.4g}

@@ -30,8 +30,8 @@ xc3 node plate3 cap_cmim w=3.7u l=7.4u
 xm3 plate3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=8
 .ends ring_band
 
-.subckt ring vdd vss vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 trial cal_step pd ibias
-+ r0p r0n r1p r1n r2p r2n r3p r3n
+.subckt ring vdd vss vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 trial cal_step pd
++ null_sample ibias r0p r0n r1p r1n r2p r2n r3p r3n vddr
 
 * Buffer pd and invert the codes
 xmnipd1 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
