@@ -9,6 +9,10 @@ vdd vdd 0 pwl(0 0 10n {vdd})
 vdd_900 vdd_900 0 pwl(0 0 10n {vdd})
 vdd_600 vdd_600 0 pwl(0 0 10n {vdd})
 
+* Ring supplies, 10 mV below vdd as behind the header
+vddr_900 vddr_900 0 pwl(0 0 10n {vdd - 0.01})
+vddr_600 vddr_600 0 pwl(0 0 10n {vdd - 0.01})
+
 * Shape each clock like a ring node
 * A kit buffer drives a resistive divider centred near vddr/2, and 50 fF gives edges of 100 to 200 ps.
 * The swing comes out at about 0.3 to 0.75 V, narrower than the 0.2 V to vddr - 0.2 V of a ring node.
@@ -31,9 +35,9 @@ vp3 p3_src 0 pwl(0 0 {switch_time} 0 {switch_time+50p} {vdd})
 xdrv_p3 p3 p3_src vdd 0 sg13g2_buf_1
 
 * Dividers under test, each on its own supply
-xdiv_900 vdd_900 0 in_900 0 0 0 p3 fb_900 divider
+xdiv_900 vdd_900 0 vddr_900 in_900 0 0 0 p3 fb_900 divider
 vsense in_600 in_div_600 0
-xdiv_600 vdd_600 0 in_div_600 0 0 0 p3 fb_600 divider
+xdiv_600 vdd_600 0 vddr_600 in_div_600 0 0 0 p3 fb_600 divider
 
 * Load fb like the PFD, a kit flop clock and 15 fF of wire
 xload_900 q_900 qn_900 fb_900 qn_900 vdd vdd 0 sg13g2_dfrbp_1

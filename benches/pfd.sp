@@ -1,12 +1,19 @@
 * PFD testbench
 
-* supplies and pump bias
-vdd vdd 0 {vdd}
+* supplies from zero and pump bias
+vdd vdd 0 pwl(0 0 2n {vdd})
 ibias vdd ibias 10u
 vlow low 0 0
 vhigh high 0 {vdd}
 
+* pd falls at 8 ns and vforce at 15 ns, both through kit buffers
+vpd pdin 0 pwl(0 0 2n {vdd} 8n {vdd} 8.05n 0)
+vforce forcein 0 pwl(0 0 2n {vdd} 15n {vdd} 15.05n 0)
+xbpd pd pdin vdd 0 sg13g2_buf_1
+xbforce vforce forcein vdd 0 sg13g2_buf_1
+
 * clocks through kit buffers, fb delayed by skew
+* Both inputs are high when vforce falls, the case in which an unheld detector would fire.
 .param skew = 0
 vref refin 0 pulse(0 {vdd} 5n 50p 50p 19.95n 40n)
 vfb fbin 0 pulse(0 {vdd} {5n + skew} 50p 50p 19.95n 40n)
@@ -14,8 +21,9 @@ xbref ref refin vdd 0 sg13g2_buf_1
 xbfb fb fbin vdd 0 sg13g2_buf_1
 
 * detector loaded by its pump and filter
-xpfd vdd 0 ref fb up upb dn dnb pfd
-xcp vdd 0 up upb dn dnb vctrl vbuf low high low ibias cp
+* The filter alone is preset, to the voltage that the pump's force switch holds.
+xpfd vdd 0 ref fb pd vforce up upb dn dnb pfd
+xcp vdd 0 up upb dn dnb vctrl vbuf vforce low high ibias cp
 xlf vctrl 0 lf
 .ic v(vctrl)=0.55 v(xlf.mid)=0.55 v(vbuf)=0.55
 
@@ -36,7 +44,15 @@ while index < 5
   alterparam skew = $&value
   reset
   run
-  let half = v(vdd)[0] / 2
+  let half = v(vdd)[length(v(vdd)) - 1] / 2
+  if index = 0
+    * check idle from power-up until the first edges
+    meas tran up_hold_max max v(up) from=3n to=44n
+    meas tran dn_hold_max max v(dn) from=3n to=44n
+    let idle_up_v = up_hold_max
+    let idle_dn_v = dn_hold_max
+    print idle_up_v idle_dn_v
+  end
   meas tran up_rise when v(up)=$&half rise=1 from=40n
   meas tran up_fall when v(up)=$&half fall=1 from=40n
   meas tran dn_rise when v(dn)=$&half rise=1 from=40n

@@ -1,42 +1,42 @@
 * Biar analog top
 .subckt biar_core vdd vss ref fb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + band0 band1 band2 band3 code0 code1 code2 code3 code4 trial cal_step
-+ p0 p1 p2 p3 icp0 icp1 vforce az latch comp_out pd bypass
++ p0 p1 p2 p3 icp0 icp1 vforce az latch comp_out pd bypass null_sample
 
 * bias
 xbias vdd vss ibias_cp ibias_ring ibias_comp bias
 
 * phase detector and pump
-xpfd vdd vss ref fb up upb dn dnb pfd
+xpfd vdd vss ref fb pd vforce up upb dn dnb pfd
 xcp vdd vss up upb dn dnb vctrl vbuf vforce icp0 icp1 ibias_cp cp
 xlf vctrl vss lf
 
 * oscillator
-xring vdd vss vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 trial cal_step pd
-+ ibias_ring r0p r0n r1p r1n r2p r2n r3p r3n ring
+xring vdd vss vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 trial cal_step pd null_sample
++ ibias_ring r0p r0n r1p r1n r2p r2n r3p r3n vddr ring
 
 * calibration comparator
 xcomp vdd vss vbuf az latch ibias_comp comp_out comparator
 
 * feedback divider and its seven dummy buffers
-xdiv vdd vss r0p p0 p1 p2 p3 fb divider
-xdum1 vdd vss r1n dum1 divider_buffer
-xdum2 vdd vss r2p dum2 divider_buffer
-xdum3 vdd vss r3n dum3 divider_buffer
-xdum4 vdd vss r0n dum4 divider_buffer
-xdum5 vdd vss r1p dum5 divider_buffer
-xdum6 vdd vss r2n dum6 divider_buffer
-xdum7 vdd vss r3p dum7 divider_buffer
+xdiv vdd vss vddr r0p p0 p1 p2 p3 fb divider
+xdum1 vdd vss vddr r1n dum1 divider_buffer
+xdum2 vdd vss vddr r2p dum2 divider_buffer
+xdum3 vdd vss vddr r3n dum3 divider_buffer
+xdum4 vdd vss vddr r0n dum4 divider_buffer
+xdum5 vdd vss vddr r1p dum5 divider_buffer
+xdum6 vdd vss vddr r2n dum6 divider_buffer
+xdum7 vdd vss vddr r3p dum7 divider_buffer
 
-* phase buffers, 45 degrees apart
-xph0 vdd vss r0p ref bypass ph0 phbuf
-xph1 vdd vss r1n ref bypass ph1 phbuf
-xph2 vdd vss r2p ref bypass ph2 phbuf
-xph3 vdd vss r3n ref bypass ph3 phbuf
-xph4 vdd vss r0n ref bypass ph4 phbuf
-xph5 vdd vss r1p ref bypass ph5 phbuf
-xph6 vdd vss r2n ref bypass ph6 phbuf
-xph7 vdd vss r3p ref bypass ph7 phbuf
+* phase buffers, 45 degrees apart, each on its node pair
+xph0 vdd vss vddr r0p r0n ref bypass ph0 phbuf
+xph1 vdd vss vddr r1n r1p ref bypass ph1 phbuf
+xph2 vdd vss vddr r2p r2n ref bypass ph2 phbuf
+xph3 vdd vss vddr r3n r3p ref bypass ph3 phbuf
+xph4 vdd vss vddr r0n r0p ref bypass ph4 phbuf
+xph5 vdd vss vddr r1p r1n ref bypass ph5 phbuf
+xph6 vdd vss vddr r2n r2p ref bypass ph6 phbuf
+xph7 vdd vss vddr r3p r3n ref bypass ph7 phbuf
 
 * estimated wire loads, 1 fF per 10 um
 cw_ref ref vss 30f
@@ -47,6 +47,7 @@ cw_dn dn vss 3f
 cw_dnb dnb vss 3f
 cw_vctrl vctrl vss 15f
 cw_vbuf vbuf vss 10f
+cw_vddr vddr vss 10f
 cw_r0p r0p vss 6f
 cw_r0n r0n vss 6f
 cw_r1p r1p vss 6f

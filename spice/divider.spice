@@ -1,10 +1,11 @@
 * Biar feedback divider
 
 * Ring node to CMOS clock
-.subckt divider_buffer vdd vss in out
-* Slice the ring node
+.subckt divider_buffer vdd vss vddr in out
+* Slice the ring node on vddr
+* The slicer runs from the ring supply, so its load on the ring node does not move with vdd.
 xm1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, it loads a ring node
-xm2 mid in vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; equal widths put the threshold near vddr/2
+xm2 mid in vddr vddr sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; equal widths put the threshold near vddr/2
 
 * Restore full swing
 xm3 out mid vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives eight clock gates of the first cell
@@ -110,8 +111,8 @@ xm16 qb ck e4 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.
 .ends divider_flop
 
 * Divide by 16 + 8 p3 + 4 p2 + 2 p1 + p0
-.subckt divider vdd vss in p0 p1 p2 p3 fb
-xbuf vdd vss in clk0 divider_buffer
+.subckt divider vdd vss vddr in p0 p1 p2 p3 fb
+xbuf vdd vss vddr in clk0 divider_buffer
 
 * Chain the 2/3 cells, the last one always active
 * Cells 2 and 3 run at 25 to 150 MHz and are static, so none of their nodes floats for tens of ns at 125 C.

@@ -1,5 +1,5 @@
 * Phase-frequency detector
-.subckt pfd vdd vss ref fb up upb dn dnb
+.subckt pfd vdd vss ref fb pd vforce up upb dn dnb
 
 * arm up on ref
 xupd ref rst yu up upb vdd vss pfd_half
@@ -22,13 +22,24 @@ xdl3 rstc rstb vdd vdd sg13_lv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u p
 xdl4 rstc rstb vss vss sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdl5 rstd rstc vdd vdd sg13_lv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xdl6 rstd rstc vss vss sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* hold reset while pd or vforce is asserted
+* The held reset clears both dynamic nodes and keeps up and dn low, so the detector needs no
+* preset and comes out of power-up or band search idle, armed by the next low phase of each input.
+xho1 holdm pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xho2 holdb vforce holdm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xho3 holdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xho4 holdb vforce vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdl7 rst rstd vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u    ; drives the four reset gates
-xdl8 rst rstd vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdl8 rst rstd rsts vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u    ; doubled for the stack
+xdl9 rst holdb vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xdl10 rsts holdb vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * add estimated wire capacitance, 1 fF per 10 um
 cw_rst rst vss 3f
 cw_yu yu vss 1f
 cw_yd yd vss 1f
+cw_holdb holdb vss 1f
 .ends pfd
 
 * Edge-triggered half with aligned outputs

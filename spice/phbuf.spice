@@ -1,19 +1,27 @@
 * Phase buffer with reference bypass
 
-.subckt phbuf vdd vss in bypass_in bypass out
+.subckt phbuf vdd vss vddr inp inn ref bypass out
 
-* sense the ring node
-xmn1 a in vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; l = 0.26 um for trip-point matching
-xmp1 a in vdd vdd sg13_lv_pmos w=2.7u l=0.26u as=0.918p ad=0.918p ps=6.08u pd=6.08u ; w ratio puts the trip point near vddr/2, not vdd/2
+* sense inp directly
+xsn1 a inp vss vss sg13_lv_nmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; l = 0.2 um for trip-point matching
+xsp1 a inp vddr vddr sg13_lv_pmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=4.08u pd=4.08u
+
+* sense inn through one more inversion
+* Node a is driven equally from both nodes of the pair, so it switches midway between their two
+* trip-point crossings, and a trip point away from the crossing moves both edges alike.
+xsn2 c inn vss vss sg13_lv_nmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; equal to the inp side, so every ring node sees the same load
+xsp2 c inn vddr vddr sg13_lv_pmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=4.08u pd=4.08u
+xsn3 a c vss vss sg13_lv_nmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xsp3 a c vddr vddr sg13_lv_pmos w=1.6u l=0.2u as=0.544p ad=0.544p ps=4.08u pd=4.08u
 
 * invert the bypass controls
 xmn2 bypassb bypass vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static or 25 MHz, so small
 xmp2 bypassb bypass vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn3 refb bypass_in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp3 refb bypass_in vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn3 refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp3 refb ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * gate the ring path
-xmn4 ringb a s4 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; w = 1.5 um keeps delay mismatch near 1 ps
+xmn4 ringb a s4 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmn5 s4 bypassb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmp4 ringb a vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmp5 ringb bypassb vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -33,4 +41,8 @@ xmp9 m refg vdd vdd sg13_lv_pmos w=4.6u l=0.13u as=1.564p ad=1.564p ps=9.88u pd=
 * drive the buf_8 and 100 fF of wire
 xmn10 out m vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmp10 out m vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 75 ps output edges at typical
+
+* add estimated wire loads, 1 fF per 10 um
+cw_a a vss 1f
+cw_c c vss 1f
 .ends phbuf
