@@ -1,53 +1,207 @@
 Control logic
 =============
 
-The control logic is not built yet. This page holds the behaviour that it must have, so that the
-logic, its self-checking testbench and the loop model are written against one description.
+The control logic (``rtl/``, top module ``biar_logic``) powers the ring up, finds its band,
+calibrates the supply compensation code while the loop is locked, and reports lock. It is
+synthesisable SystemVerilog clocked by the 25 MHz reference. The feedback clock fb clocks one
+thing only, an 8-bit Gray counter. Every bit of that counter reaches the reference domain through a
+two-flop synchroniser, so a count of fb over a window of reference cycles is exact to one edge
+whatever the phase between the two clocks.
 
-The logic runs on the 25 MHz reference. The feedback clock fb is counted by a Gray counter in its own
-domain, and the reference domain samples every bit of that counter through a two-flop synchroniser.
-Counts are exact to one edge.
+Because ``ref`` is a SystemVerilog keyword, the port is declared as the escaped name ``\ref``. Its
+name in every netlist is ``ref``.
 
-Start-up sequence
------------------
-
-======================  ==========================================================================
-Step                    Action
-======================  ==========================================================================
-reset                   pd asserted, header off, stage 1 held, codes at their defaults
-power-up                header on, stage 1 released; the first count must fall in a plausible
-                        window, or power-up repeats (three tries, then ring_fail)
-band search             vforce holds vctrl at 0.55 V; SAR on band[3:0] from fb counted against
-                        64 reference cycles
-acquire                 vforce released, the loop locks
-calibrate               per bit: settle, auto-zero on vbuf, assert cal_step, settle, latch the sign
-                        of the vctrl change
-final band              calibrated code applied, vforce on; adjacent bands are counted until two
-                        bracket the target, and the nearer is taken
-re-acquire              vforce released, the loop locks again
-recalibrate             one-step recalibration at the final band and control point
-lock                    fb and ref counts agree exactly over 64 cycles
-======================  ==========================================================================
-
-Rules
+Ports
 -----
 
-* The half-weight trial leg acts against the sign of the trial, so each trial code is tested at the code
-  minus half a step and the search ends on the nearest code. The ring's trial leg is built this way.
-* After the final band step the code is recalibrated by one-step decisions before lock is asserted,
-  because the sensitivity depends on band and control point. The supply testbench follows the same
-  order of band and code as the logic.
-* The final band step keeps counting adjacent bands until two really bracket the target. Away from
-  nominal supply a calibrated code can move the free-running frequency by several percent, so the
-  nearer band is only known once it is bracketed. Its time is budgeted in the lock time.
-* Loss of lock is a running difference of fb and ref counts, kept from the moment lock is asserted and
-  never cleared by a window. Lock drops when its magnitude reaches two. A 16-cycle window alone would
-  hide any steady error below 1/16 of the frequency.
-* Every accepted write of N clears lock and restarts the sequence from the band search with the new
-  P, also while a search is running. A value outside 16 to 24 is refused and flagged.
-* Calibration hold takes effect at the end of a running search, never on a trial code.
-* Recalibration while locked starts from the present code and moves it one step per decision.
-* When the search ends at an end code with the sign unchanged, cal_fail is set, the end code is kept
-  and the loop stays locked.
-* Bypass turns the ring off and routes the reference to every phase output. Leaving bypass or
-  power-down runs the whole start-up again.
+===============  =====  =====  ==============================================================
+Port             Dir    Width  Function
+===============  =====  =====  ==============================================================
+ref              in     1      25 MHz reference, the logic clock
+fb               in     1      divider output, clocks the feedback counter alone
+rst_n            in     1      reset, asserted asynchronously, released on the second ref edge
+comp_out         in     1      comparator output, high when vctrl rose since auto-zero
+reg_addr         in     4      register address
+reg_wdata        in     8      write data
+reg_we           in     1      write enable, sampled on the rising edge of ref
+reg_rdata        out    8      read data of the address presented one cycle earlier
+lock             out    1      loop locked
+band             out    4      band bank, 0 is the fastest band
+code             out    5      compensation code, code[4] is the sign (1 is negative) and
+                               code[3:0] the weight
+trial            out    1      half-weight trial leg, on during a calibration decision
+cal_step         out    1      steps vddr down for a calibration decision
+null_sample      out    1      samples the null of the compensation legs from vddr
+p                out    4      divider setting, N - 16
+icp              out    2      pump trim
+vforce           out    1      holds vctrl at the window's midpoint and the PFD idle
+az               out    1      auto-zeroes the comparator on vbuf
+latch            out    1      the comparator decides on its rising edge
+pd               out    1      ring power-down (header off, stage 1 held)
+bypass           out    1      routes the reference to every phase output
+===============  =====  =====  ==============================================================
+
+Every output comes from a flip-flop. After reset pd is asserted, band is 8, code is 0, p is 4
+(N = 20), icp is 1 and every other output is low.
+
+Registers
+---------
+
+Writes take effect on the rising edge of ref with reg_we asserted. A read returns the register at
+reg_addr as it was on the previous rising edge. Unused bits read as 0. Every wait is counted in
+reference cycles (40 ns), and a wait of 0 acts as 1.
+
+=======  ============  ====  =======  ===========================================================
+Address  Name          Bits  Reset    Function
+=======  ============  ====  =======  ===========================================================
+0x0      control       0     1        enable. Writing 0 powers the ring down. Writing 1 again
+                                      runs the whole start-up.
+                       1     0        bypass. Turns the ring off, asserts vforce and routes the
+                                      reference to every phase. Clearing it runs the whole
+                                      start-up.
+                       2     0        cal_hold. Freezes the code after any search that is running.
+                       3     0        recalibrate. Writing 1 requests one recalibration while
+                                      locked. Reads 0.
+                       4     0        band_override. band follows register 0x3, and the band
+                                      search and final band step are skipped.
+                       5     0        code_override. code follows register 0x4, and calibration
+                                      is skipped.
+0x1      divide        4:0   20       N. A write outside 16 to 24 is refused, keeps the old value
+                                      and sets n_refused.
+0x2      pump          1:0   1        icp, the pump trim (1 is the nominal 50 uA).
+0x3      band_value    3:0   8        band used while band_override is set.
+0x4      code_value    4:0   0        code used while code_override is set.
+0x5      power_wait    7:0   25       header and bias settling after pd falls, and the time pd
+                                      is held between power-up tries.
+0x6      null_wait     7:0   4        length of the null_sample pulse.
+0x7      band_wait     7:0   12       settling after a band change, before a count.
+0x8      acquire_wait  7:0   32       wait after vforce is released, in units of 4 cycles.
+0x9      code_wait     7:0   48       settling after a code change, before auto-zero.
+0xA      az_wait       7:0   8        length of the az pulse.
+0xB      step_wait     7:0   64       settling after cal_step rises, before the latch.
+0xC      status        0     0        lock (read only).
+                       1     0        cal_done, a calibration or recalibration has ended
+                                      (read only).
+                       2     0        cal_fail, the last search ended at an end code that still
+                                      needed to move (read only).
+                       3     0        ring_fail, three power-up tries found no plausible fb
+                                      count (read only).
+                       4     0        lock_lost, set when lock drops. Write 1 to clear.
+                       5     0        n_refused, set by a refused write of N. Write 1 to clear.
+                       6     0        busy, a power-up, search or calibration is running (read
+                                      only).
+0xD      band          3:0   8        band in use (read only).
+0xE      code          4:0   0        code in use (read only).
+0xF      state         4:0   0        sequencer state (read only), listed below.
+=======  ============  ====  =======  ===========================================================
+
+The sequencer states read at 0xF are 0 off, 1 power-up wait, 2 power-up null sample, 3 power-up
+count, 4 power-up retry, 5 ring fail, 6 band settle, 7 band count, 8 acquire wait, 9 acquire
+count, 10 calibrate, 11 final band settle, 12 final band count, 13 recalibration null sample,
+14 recalibrate, 15 locked and 16 bypass.
+
+Start-up
+--------
+
+After reset the logic runs the start-up by itself with N = 20. To lock at another N, write it
+during power-up (the first 1.9 us) and the band search will use it. A write at any later point
+restarts the band search, as described under Changing N.
+
+================  =================================================================================
+Step              Action
+================  =================================================================================
+reset             pd asserted, vforce low, band 8, code 0
+power-up          pd falls and vforce rises on the same edge, so vctrl sits at the window's midpoint
+                  and the PFD stays idle. After power_wait, null_sample is pulsed, then fb is
+                  counted over 16 cycles.
+band search       SAR on band[3:0] with vforce held. Each bit waits band_wait and counts fb over 64
+                  cycles. A bit is kept while the count exceeds 64, so the search ends on the
+                  slowest band that still runs fast.
+acquire           vforce falls. After acquire_wait, fb is counted over 64 cycles until a count is
+                  exactly 64.
+calibrate         SAR on code[4:0] while locked, described below.
+final band        vforce rises with the calibrated code applied. Bands are counted one step at a
+                  time, toward the target, until two bands bracket 64. The one whose count lies
+                  nearer to 64 is kept (on a tie, the earlier one).
+acquire           as above.
+recalibrate       one-step recalibration at the final band and control point.
+lock              lock is asserted once a 64-cycle count is exactly 64.
+================  =================================================================================
+
+With the reset waits the sequence takes about 74 us when every count passes the first time. Lock
+within 100 us of reset is a row of the specification, judged by the loop model.
+
+A power-up count outside 8 to 32 over 16 cycles means the ring is not running. The logic then
+asserts pd for power_wait cycles and tries again. After the third failed try it sets ring_fail and
+keeps the ring powered down until you clear enable or set bypass.
+
+If eight acquire windows in a row miss 64, the band search runs again.
+
+Calibration
+-----------
+
+Each decision of the calibration is the same short sequence on the present trial code: wait
+code_wait, pulse az for az_wait cycles, raise cal_step, wait step_wait, pulse latch for one cycle,
+and read comp_out one cycle later. cal_step falls after the read. comp_out is 1 when vctrl rose,
+which means that the ring's frequency fell with the stepped supply and its supply sensitivity is
+still positive, so the code must move toward negative values.
+
+The SAR decides the sign first, at code 0 without the trial leg. It then tries each weight bit from
+code[3] down with the trial leg on. The ring's trial leg acts against the sign, so each trial code
+is tested half a step nearer to zero and the search ends on the nearest code. A bit is kept while
+comp_out still shows the sign found first. If every bit is kept, the end code (weight 15) is tested
+once more without the trial leg, and cal_fail is set when the sign is still the same. The end code
+is kept and the sequence goes on to lock.
+
+A recalibration starts from the present code and moves it one step per decision. It pulses
+null_sample, then tests the point half a step above the code. When that point still needs a
+higher code, the code steps up and the next point above is tested, until one does not. Otherwise
+the point half a step below is tested in the same way, stepping down. The code never moves back
+within one recalibration, and the ring only ever sees the present code and its neighbours. When
+an end code still needs to move, cal_fail is set and the end code is kept.
+
+A recalibration runs before lock is first asserted, because the final band step changes the band
+and control point that the calibration saw. After lock, write 1 to recalibrate (0x0 bit 3) to run
+another. lock stays asserted throughout.
+
+Calibration hold (0x0 bit 2) never cuts a search short. A search that is running when you set it
+ends normally, and no later calibration or recalibration starts until you clear it, so the code
+never freezes on a trial value. A recalibrate request made while the hold is set is dropped.
+
+Lock and loss of lock
+---------------------
+
+From the edge on which lock is asserted, the logic keeps the running difference between the fb
+count and the number of reference cycles. It is never cleared by a window, so a steady frequency
+error is caught however small it is. Lock drops as soon as the magnitude of the difference reaches
+two. The sticky lock_lost flag is set, the present band and code are kept, and the loop acquires
+again as after the final band, without a recalibration.
+
+Changing N
+----------
+
+Every accepted write of N changes p at once, clears lock, and restarts the sequence from the band
+search. This also holds while a search is running. A trial code or band is never left on the
+outputs by a restart. Writes during power-up, power-down, bypass and ring failure only change p.
+
+Bypass and power-down
+---------------------
+
+Bypass and a cleared enable both end whatever the sequence was doing. Bypass takes priority.
+Leaving either runs the whole start-up again, from the power-up tries, with the band and code
+last used.
+
+Verification
+------------
+
+The self-checking testbench closes the logic around the loop model and runs with
+``python3 benches/logic.py``. It prints the figures that the specification's logic rows judge:
+
+=======================  =====================================================================
+Figure                   Meaning
+=======================  =====================================================================
+failures                 failed checks over every case
+cal_fail_flagged         1 when the case whose supply gain lies beyond the code's reach ends
+                         with cal_fail set and the loop still locked
+reset_unknown_outputs    outputs still X or Z after reset in the separate Icarus reset test
+=======================  =====================================================================

@@ -1,0 +1,36 @@
+// Feedback count synchroniser
+
+module biar_count_sync #(
+    parameter int WIDTH = 8
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] gray,
+    output logic [WIDTH-1:0] count
+);
+
+    logic [WIDTH-1:0] meta;
+    logic [WIDTH-1:0] stable;
+
+    function automatic logic [WIDTH-1:0] gray_to_binary(input logic [WIDTH-1:0] value);
+        logic [WIDTH-1:0] result;
+        result[WIDTH-1] = value[WIDTH-1];
+        for (int i = WIDTH - 2; i >= 0; i--)
+            result[i] = result[i+1] ^ value[i];
+        return result;
+    endfunction
+
+    // sample every bit through two flops
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            meta <= '0;
+            stable <= '0;
+            count <= '0;
+        end else begin
+            meta <= gray;
+            stable <= meta;
+            count <= gray_to_binary(stable);
+        end
+    end
+
+endmodule
