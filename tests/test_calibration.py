@@ -1,0 +1,273 @@
+"""Calibration search and sensitivity measurement against known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from biar import calibration
+from biar.measure import MeasureError
+
+STEP = 0.045 / 1.19
+
+
+def ring(null, gain=0.1, f0=600e6):
+    """A decide() for a ring whose S is gain per code step, zero at the null (in steps)."""
+    calls = []
+
+    def decide(code, trial):
+        value = calibration.code_value(code)
+        if trial:
+            value -= 0.5 * calibration.side(code)
+        sensitivity = gain * (value - null)
+        calls.append(code)
+        # cal_step lowers vddr, so a positive S lowers the frequency
+        return -sensitivity * STEP * f0, sensitivity
+
+    return decide, calls
+
+
+def edges_of(frequency, stop, step=1e-12):
+    time = np.arange(0.0, stop, step)
+    phase = np.cumsum(frequency(time)) * step
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+# codes
+@pytest.mark.parametrize("code, value", [(0, 0), (5, 5), (15, 15), (16, 0), (21, -5), (31, -15)])
+def test_code_values(code, value):
+    assert calibration.code_value(code) == value
+    if code != 16:
+        assert calibration.code_of(value) == code
+
+
+@pytest.mark.parametrize("code", [-1, 32, 1.5, True, "3", None])
+def test_garbled_codes_fail(code):
+    with pytest.raises(MeasureError):
+        calibration.code_value(code)
+
+
+def test_code_outside_range_fails():
+    with pytest.raises(MeasureError):
+        calibration.code_of(-16)
+
+
+def test_falling_frequency_keeps_a_falling_trial_only():
+    assert calibration.kept(16 | 8, -1e3)
+    assert not calibration.kept(16 | 8, +1e3)
+    assert calibration.kept(8, +1e3)
+    assert not calibration.kept(8, -1e3)
+    with pytest.raises(MeasureError):
+        calibration.kept(8, float("nan"))
+
+
+# SAR search
+@pytest.mark.parametrize("null, code", [(-3.3, -3), (-3.7, -4), (6.6, 7), (0.3, 0), (-0.3, 0),
+                                        (0.7, 1), (-14.8, -15), (11.2, 11)])
+def test_search_ends_on_the_nearest_code(null, code):
+    decide, calls = ring(null)
+    found, decisions, failed = calibration.search(decide)
+    assert calibration.code_value(found) == code
+    assert not failed
+    assert calls[:2] == [16, 16 | 8 if null < 0.5 else 8]
+    assert len(decisions) in (5, 6)
+
+
+def test_search_tries_the_sign_first_and_then_the_msb():
+    decide, calls = ring(-5.2)
+    calibration.search(decide)
+    assert calls == [16, 24, 20, 22, 21]
+
+
+def test_ring_that_follows_its_supply_gets_a_falling_code():
+    # raw S of +0.35 with 0.1 a step: nearest code -3 (null at -3.5 is avoided)
+    decide, _ = ring(-3.4)
+    code, decisions, _ = calibration.search(decide)
+    assert calibration.code_value(code) == -3
+    assert decisions[0].sensitivity == pytest.approx(0.1 * (0.5 + 3.4))
+    assert decisions[0].kept
+
+
+@pytest.mark.parametrize("null", [-16.2, 16.2])
+def test_search_beyond_the_range_fails(null):
+    decide, _ = ring(null)
+    code, decisions, failed = calibration.search(decide)
+    assert abs(calibration.code_value(code)) == 15
+    assert failed
+    assert decisions[-1].code == code
+
+
+def test_search_just_beyond_the_end_code_fails():
+    decide, _ = ring(-15.2)
+    code, _, failed = calibration.search(decide)
+    assert calibration.code_value(code) == -15
+    assert failed
+
+
+def test_search_with_the_sign_swapped_goes_the_wrong_way():
+    decide, _ = ring(-3.3)
+    flipped = lambda code, trial: tuple(-value for value in decide(code, trial))
+    code, _, _ = calibration.search(flipped)
+    assert calibration.code_value(code) != -3
+
+
+# one-step recalibration
+@pytest.mark.parametrize("start, null, code", [(-3, -4.2, -4), (-3, -3.1, -3), (-3, -2.2, -2),
+                                               (0, 0.7, 1), (0, -0.7, -1), (15, 16.0, 15)])
+def test_track_moves_one_step_toward_the_null(start, null, code):
+    decide, _ = ring(null)
+    found, decisions = calibration.track(decide, calibration.code_of(start), steps=1)
+    assert calibration.code_value(found) == code
+    assert 1 <= len(decisions) <= 2
+
+
+def test_track_from_negative_zero_crosses_the_sign():
+    decide, _ = ring(0.8)
+    found, _ = calibration.track(decide, 16, steps=1)
+    assert calibration.code_value(found) == 1
+
+
+def test_track_takes_several_steps_when_allowed():
+    decide, _ = ring(-6.1)
+    found, _ = calibration.track(decide, calibration.code_of(-3), steps=5)
+    assert calibration.code_value(found) == -6
+
+
+# band search
+def band_counts(counts):
+    return lambda band: counts[band]
+
+
+def test_band_count_of_the_target():
+    assert calibration.band_count(601e6, 24) == 64
+    assert calibration.band_count(598e6, 24) == 63
+    assert calibration.band_count(1202e6, 24) == 128
+    assert calibration.band_count(401e6, 16) == 64
+    with pytest.raises(MeasureError):
+        calibration.band_count(float("nan"), 24)
+    with pytest.raises(MeasureError):
+        calibration.band_count(0.0, 24)
+
+
+def test_band_search_ends_on_the_slowest_band_above_the_target():
+    counts = [100 - 4 * band for band in range(16)]  # band 9 counts 64, band 10 counts 60
+    band, trials = calibration.band_search(band_counts(counts))
+    assert band == 9
+    assert [trial for trial, _ in trials] == [8, 12, 10, 9]
+
+
+@pytest.mark.parametrize("offset, band", [(-200, 0), (200, 15)])
+def test_band_search_at_the_ends(offset, band):
+    counts = [100 - 4 * each + offset for each in range(16)]
+    assert calibration.band_search(band_counts(counts))[0] == band
+
+
+@pytest.mark.parametrize("start", [5, 6])
+def test_nearer_band_in_either_order(start):
+    counts = {4: 69, 5: 66, 6: 63, 7: 60}
+    band, seen = calibration.nearer_band(band_counts(counts), start)
+    assert band == 6
+    assert set(seen) == {5, 6}
+    counts = {4: 69, 5: 65, 6: 61, 7: 58}
+    assert calibration.nearer_band(band_counts(counts), start)[0] == 5
+
+
+def test_nearer_band_walks_until_two_bracket():
+    counts = {3: 75, 4: 70, 5: 67, 6: 65, 7: 63}
+    band, seen = calibration.nearer_band(band_counts(counts), 3)
+    assert band in (6, 7) and set(seen) == {3, 4, 5, 6, 7}
+    assert band == 6
+
+
+def test_nearer_band_tie_goes_to_the_faster_band():
+    assert calibration.nearer_band(band_counts({5: 66, 6: 62}), 6)[0] == 5
+
+
+def test_nearer_band_stops_at_the_end_of_the_bank():
+    assert calibration.nearer_band(band_counts({14: 70, 15: 68}), 14)[0] == 15
+
+
+# frequency windows
+def test_window_frequency_and_its_halves():
+    edges = np.arange(0, 40e-9, 1 / 600e6)
+    whole, first, second = calibration.window_frequency(edges, 5e-9, 35e-9)
+    assert whole == pytest.approx(600e6, rel=1e-9)
+    assert first == pytest.approx(600e6, rel=1e-9) and second == pytest.approx(600e6, rel=1e-9)
+
+
+def test_window_halves_show_a_frequency_still_moving():
+    edges = edges_of(lambda time: 600e6 * (1 + 0.01 * time / 40e-9), 40e-9)
+    _, first, second = calibration.window_frequency(edges, 0.0, 40e-9)
+    assert second > first
+    assert second / first - 1 == pytest.approx(0.005, rel=0.1)
+
+
+@pytest.mark.parametrize("edges, begin, end", [(np.arange(0, 4e-9, 1e-9), 0.0, 4e-9),
+                                               (np.arange(0, 40e-9, 1e-9), 10e-9, 5e-9),
+                                               (np.array([]), 0.0, 1e-9)])
+def test_window_with_too_few_edges_fails(edges, begin, end):
+    with pytest.raises(MeasureError):
+        calibration.window_frequency(edges, begin, end)
+
+
+# sensitivity
+def test_relative_sensitivity_known_answer_and_sign():
+    assert calibration.relative_sensitivity(600e6, 603e6, 1.2, 1.212) == pytest.approx(0.5)
+    assert calibration.relative_sensitivity(600e6, 597e6, 1.2, 1.212) == pytest.approx(-0.5)
+    assert calibration.relative_sensitivity(600e6, 597e6, 1.2, 1.188) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        calibration.relative_sensitivity(600e6, 603e6, 1.2, 1.2)
+    with pytest.raises(MeasureError):
+        calibration.relative_sensitivity(float("nan"), 603e6, 1.2, 1.212)
+
+
+@pytest.mark.parametrize("sensitivity", [0.12, -0.07, 0.3])
+def test_step_sensitivity_removes_a_linear_drift(sensitivity):
+    def window(time, level):
+        frequency = (600e6 + 2e13 * time) * (1 + sensitivity * (level / 1.2 - 1))
+        return (time, frequency, level)
+
+    found = calibration.step_sensitivity(window(50e-9, 1.2), window(90e-9, 1.212),
+                                         window(130e-9, 1.188), window(170e-9, 1.2))
+    assert found == pytest.approx(sensitivity, abs=1e-3)
+
+
+@pytest.mark.parametrize("windows", [
+    [(50e-9, 600e6, 1.2), (90e-9, 601e6, 1.212), (130e-9, 599e6, 1.188), (40e-9, 600e6, 1.2)],
+    [(50e-9, 600e6, 1.2), (90e-9, 601e6, 1.188), (130e-9, 599e6, 1.212), (170e-9, 600e6, 1.2)],
+    [(50e-9, 600e6, 1.2), (90e-9, float("nan"), 1.212), (130e-9, 599e6, 1.188), (170e-9, 600e6, 1.2)],
+    [(50e-9, 600e6), (90e-9, 601e6, 1.212), (130e-9, 599e6, 1.188), (170e-9, 600e6, 1.2)],
+])
+def test_garbled_step_windows_fail(windows):
+    with pytest.raises(MeasureError):
+        calibration.step_sensitivity(*windows)
+
+
+# supply tone
+def tone_case(sensitivity, lag_deg, f0=600e6, tone=10e6, amplitude=0.01, mean=1.2, stop=130e-9):
+    omega = 2 * np.pi * tone
+    lag = math.radians(lag_deg)
+    frequency = lambda time: f0 * (1 + sensitivity * amplitude / mean * np.sin(omega * time - lag))
+    edges = edges_of(frequency, stop, step=0.5e-12)
+    times = np.linspace(0, stop, 5001)
+    return edges, times, mean + amplitude * np.sin(omega * times)
+
+
+@pytest.mark.parametrize("sensitivity, lag", [(0.2, 20.0), (0.05, -10.0), (-0.15, 30.0), (0.1, 0.0)])
+def test_tone_response_known_answer(sensitivity, lag):
+    edges, times, supply = tone_case(sensitivity, lag)
+    size, found_lag = calibration.tone_response(edges, times, supply, 10e6, 20e-9, 120e-9)
+    assert size == pytest.approx(sensitivity, rel=0.03, abs=2e-3)
+    assert found_lag == pytest.approx(lag, abs=2.0)
+
+
+def test_tone_response_needs_a_whole_cycle_and_a_supply():
+    edges, times, supply = tone_case(0.2, 20.0)
+    with pytest.raises(MeasureError):
+        calibration.tone_response(edges, times, supply, 10e6, 20e-9, 70e-9)
+    with pytest.raises(MeasureError):
+        calibration.tone_response(edges, times[:5], supply[:5], 10e6, 20e-9, 120e-9)
+    with pytest.raises(MeasureError):
+        calibration.tone_response(edges, times, np.full_like(times, 1.2), 10e6, 20e-9, 120e-9)
+    with pytest.raises(MeasureError):
+        calibration.tone_response(edges[:10], times, supply, 10e6, 20e-9, 120e-9)
