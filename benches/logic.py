@@ -161,10 +161,6 @@ def main():
         if shutil.which(tool) is None:
             print(f"error: {tool} is not on PATH")
             return 1
-    for path in [MODEL, BENCH, RESET_BENCH, args.params] + RTL:
-        if not path.is_file():
-            print(f"error: missing {path}")
-            return 1
     if not RTL:
         print("error: no RTL in rtl/")
         return 1
@@ -173,6 +169,8 @@ def main():
     print("compiling the reset test", flush=True)
     reset_unknown = None
     try:
+        if not RESET_BENCH.is_file():
+            raise BenchError(f"missing {RESET_BENCH}")
         run(["iverilog", "-g2012", "-o", "reset.vvp", RESET_BENCH] + RTL, folder, 120)
         print("running the reset test", flush=True)
         text = run(["vvp", "-n", "reset.vvp"], folder, 120)
@@ -184,6 +182,13 @@ def main():
         print(f"error: {error}", flush=True)
 
     # bench around the model
+    missing = [path for path in (MODEL, BENCH, args.params) if not path.is_file()]
+    for path in missing:
+        print(f"error: missing {path}")
+    if missing:
+        if reset_unknown is not None:
+            print(f"reset_unknown_outputs = {reset_unknown}")
+        return 1
     print("compiling the bench with the loop model", flush=True)
     try:
         run(["iverilog", "-g2012", "-o", "logic.vvp", BENCH, MODEL] + RTL, folder, 300)

@@ -845,13 +845,19 @@ module logic_tb;
         int falls;
         int nulls;
         int steps;
+        int start_code;
         fb_source = FROM_MODEL;
         start_and_lock(20, locked);
 
-        // warm the ring so that the code has somewhere to go
-        temperature = temperature + 40.0;
-        run_for(20.0);
-        $display("info %s: temperature raised to %.0f C, code %b", case_name, temperature, code);
+        // raise the ring's supply sensitivity by about three code steps
+        start_code = dut.sequencer.code_reg;
+        for (int i = 0; i < $size(model.sens_table); i++)
+            model.sens_table[i] = model.sens_table[i] + 0.3;
+        model.cache_valid = 1'b0;
+        supply = supply + 1e-6;
+        #0.001 supply = supply - 1e-6;
+        run_for(5.0);
+        $display("info %s: sensitivity raised by 0.3 at code %b", case_name, code);
         falls = lock_falls;
         nulls = null_pulses;
         steps = cal_steps;
@@ -872,6 +878,9 @@ module logic_tb;
                                                                    inconsistent));
         check("done", dut.cal_done && !dut.cal_fail && !trial, $sformatf("cal_done %b cal_fail %b", dut.cal_done,
                                                                         dut.cal_fail));
+        check("moves_down", dut.sequencer.code_reg <= start_code - 2 && cal_steps - steps >= start_code
+                                                                         - dut.sequencer.code_reg + 1,
+              $sformatf("code %0d to %0d in %0d decisions", start_code, dut.sequencer.code_reg, cal_steps - steps));
     endtask
 
     // bypass and power-down, each followed by a whole start-up

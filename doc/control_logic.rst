@@ -48,7 +48,9 @@ Registers
 ---------
 
 Writes take effect on the rising edge of ref with reg_we asserted. A read returns the register at
-reg_addr as it was on the previous rising edge. Unused bits read as 0. Every wait is counted in
+reg_addr as it was on the previous rising edge. Unused bits read as 0. The register block leaves
+reset on the second rising edge of ref after rst_n rises, so a write before the third edge is
+lost. Every wait is counted in
 reference cycles (40 ns), and a wait of 0 acts as 1.
 
 =======  ============  ====  =======  ===========================================================
@@ -181,8 +183,8 @@ Changing N
 ----------
 
 Every accepted write of N changes p at once, clears lock, and restarts the sequence from the band
-search. This also holds while a search is running. A trial code or band is never left on the
-outputs by a restart. Writes during power-up, power-down, bypass and ring failure only change p.
+search. This also holds while a search is running. A trial code is never left on the outputs by
+a restart. Writes during power-up, power-down, bypass and ring failure only change p.
 
 Bypass and power-down
 ---------------------
@@ -194,14 +196,55 @@ last used.
 Verification
 ------------
 
-The self-checking testbench closes the logic around the loop model and runs with
-``python3 benches/logic.py``. It prints the figures that the specification's logic rows judge:
+The self-checking testbench (``benches/logic_tb.sv``) closes the logic around the loop model with
+the typical parameter set, and ``python3 benches/logic.py`` runs every case in its own simulation.
+A case that fails stays in the list and is printed by name. The reset test
+(``benches/logic_reset_tb.sv``) asserts rst_n between clock edges with every input defined, and
+counts the outputs that hold an X or Z bit while reset is held or four cycles after its release.
+
+=========================  ========  ==========================================================
+Case                       Finding   What it checks
+=========================  ========  ==========================================================
+lock_n16, lock_n24                   lock from reset, p, status registers, lock held for 30 us
+r1_fb_above, r1_fb_below   R1        fb from the testbench 6% above or below ref reads 67 to 68
+                                     or 60 to 61 in every band window, and the search ends at
+                                     band 15 or band 0
+r1_fb_aligned              R1        fb edges on ref edges count exactly 64, lock qualifies and
+                                     holds, also with fb 50 ps either side of ref
+r4_v5_dead_ring            R4, V5    fb held low gives three power-up tries with vforce asserted
+                                     as pd falls, then ring_fail, and a restart locks
+r4_second_try              R4        a ring that starts on the second try locks
+v5_power_up                V5        vforce from pd release to the end of the band search, PFD
+                                     idle, vctrl at the forced value
+r8_hold_during_search      R8        hold set during the SAR lets it finish on its result, drops
+                                     later requests, and lets a running recalibration finish
+s1_recal_before_lock       S1        a recalibration runs after the final band and before lock,
+                                     one step per decision
+s3_small_error_fast, slow  S3        a frequency error of 0.5% drops lock after 200 to 600
+                                     cycles, sets the sticky flag, and the loop locks again
+s4_bracketing              S4        with the ring 13% off after calibration, the final band step
+                                     counts until two bands bracket 64 and keeps the nearer
+s5_n_change                S5        N from 16 to 24 and back restarts from the band search and
+                                     locks, also when written during the calibration
+loss_of_lock                         the ring slowed by half drops lock, keeps the code, relocks
+recalibrate_locked                   sensitivity raised by 0.3 moves the code down one step per
+                                     decision with lock held
+bypass_and_power_down                bypass and power-down, each followed by a whole start-up
+refused_n                            N of 15, 25, 0 and 200 refused and flagged, lock kept
+cal_fail                             sensitivity raised by 3.0 ends with cal_fail, the end code
+                                     and the loop still locked
+=========================  ========  ==========================================================
+
+The bench prints the figures that the specification's logic rows judge:
 
 =======================  =====================================================================
 Figure                   Meaning
 =======================  =====================================================================
-failures                 failed checks over every case
-cal_fail_flagged         1 when the case whose supply gain lies beyond the code's reach ends
-                         with cal_fail set and the loop still locked
-reset_unknown_outputs    outputs still X or Z after reset in the separate Icarus reset test
+failures                 failed checks over every case, plus any case that did not finish
+cal_fail_flagged         1 when the cal_fail case ends with cal_fail set and the loop still
+                         locked
+reset_unknown_outputs    outputs with an X or Z bit after reset in the reset test
 =======================  =====================================================================
+
+The bench exits with an error when Icarus fails to compile or run, when the model's parameter
+file is missing, or when a case's output is incomplete.
