@@ -1,0 +1,649 @@
+"""Ring, pump and filter characterisation for the loop model, and its fit"""
+
+import math
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from biar import decks, measure, spice
+from biar.spice import log
+
+TEMPERATURES = (-40.0, 42.0, 125.0)
+BANDS = (0, 8, 15)
+LEVELS = (0.30, 0.55, 0.80)
+MIDDLE = 0.55
+MEASURE_SHARE = 0.6
+CODE_BAND = 8
+FULL_WEIGHT = 15
+SUPPLY_STEP = 0.01
+TONE = 10e6
+TONE_CYCLES = 1
+FULL_TEMPERATURE = 42.0
+SHAPE_POINTS = 13
+START = decks.RELEASE + 20e-9
+CONTROL_HOLD = 12e-9
+BAND_HOLD = 14e-9
+CODE_HOLD = 24e-9
+TONE_SETTLE = 10e-9
+EDGE = 100e-12
+FILTER_R = 11e3
+FILTER_C1 = 60e-12
+FILTER_C2 = 2.5e-12
+# Design values, not characterised here: the comparator's residual offset budget, the
+# divider's delay estimate and the reference period
+COMPARATOR_OFFSET = 1e-3
+DIVIDER_DELAY = 0.5e-9
+REFERENCE_PERIOD = 40e-9
+
+
+class FitError(ValueError):
+    pass
+
+
+@dataclass
+class Window:
+    band: int
+    vctrl: float
+    high: bool = False
+    code: int = 0
+    cal_step: bool = False
+    hold: float = CONTROL_HOLD
+    tone: bool = False
+    name: str = ""
+
+
+def code_of(weight, negative):
+    if not 0 <= weight <= FULL_WEIGHT:
+        raise FitError(f"weight {weight} outside 0 to {FULL_WEIGHT}")
+    return weight | (16 if negative else 0)
+
+
+def ring_schedule(full=False):
+    """Settings of the one transient run at each temperature.
+
+    Each supply step sits next to a window at the same band, control and code, so every
+    sensitivity is taken within the run. The full schedule, run at one temperature, adds
+    the header steps and the supply tone.
+    """
+    plus = code_of(FULL_WEIGHT, False)
+    minus = code_of(FULL_WEIGHT, True)
+    low, mid, high = LEVELS
+    slowest, middle, fastest = BANDS[2], CODE_BAND, BANDS[0]
+    windows = [
+        Window(slowest, low, hold=BAND_HOLD, name=f"f_{slowest}_{low}"),
+        Window(slowest, high, name=f"f_{slowest}_{high}"),
+        Window(slowest, mid, name=f"f_{slowest}_{mid}"),
+        Window(slowest, mid, high=True, name=f"s_{slowest}_{mid}"),
+        Window(middle, mid, high=True, hold=BAND_HOLD, name=f"h_{middle}_{mid}"),
+        Window(middle, mid, name=f"f_{middle}_{mid}"),
+        Window(middle, low, name=f"f_{middle}_{low}"),
+    ]
+    if full:
+        windows.append(Window(middle, low, high=True, name=f"s_{middle}_{low}"))
+        windows.append(Window(middle, high, high=True, name=f"h_{middle}_{high}"))
+    windows += [
+        Window(middle, high, name=f"f_{middle}_{high}"),
+        Window(fastest, high, hold=BAND_HOLD, name=f"f_{fastest}_{high}"),
+        Window(fastest, low, hold=BAND_HOLD, name=f"f_{fastest}_{low}"),
+        Window(fastest, mid, name=f"f_{fastest}_{mid}"),
+        Window(fastest, mid, high=True, name=f"s_{fastest}_{mid}"),
+    ]
+    if full:
+        windows += [
+            Window(middle, mid, high=True, hold=BAND_HOLD, name="zero_high"),
+            Window(middle, mid, high=True, cal_step=True, name="zero_high_step"),
+        ]
+    windows += [
+        Window(middle, mid, high=True, code=plus, hold=CODE_HOLD, name="plus_high"),
+        Window(middle, mid, code=plus, name="plus"),
+        Window(middle, mid, high=True, code=plus, name="plus_high_again"),
+        Window(middle, mid, code=minus, high=True, hold=CODE_HOLD, name="minus_high"),
+        Window(middle, mid, code=minus, name="minus"),
+        Window(middle, mid, code=minus, high=True, name="minus_high_again"),
+    ]
+    if full:
+        windows += [
+            Window(middle, mid, code=minus, high=True, cal_step=True, name="minus_high_step"),
+            Window(middle, mid, code=minus, hold=TONE_SETTLE + TONE_CYCLES / TONE, tone=True, name="tone"),
+        ]
+    return windows
+
+
+def _replace_line(text, pattern, replacement):
+    found = re.subn(pattern, replacement, text, count=1, flags=re.MULTILINE)
+    if found[1] != 1:
+        raise spice.SimulationError(f"the ring bench deck has no line matching {pattern!r}")
+    return found[0]
+
+
+def _level_source(name, node, times_levels):
+    """A logic source stepped at the window starts, with 50 ps edges."""
+    points = []
+    level = None
+    for time, wanted in times_levels:
+        if level is None:
+            points.append(f"0 {{{wanted}*vdd}}")
+        elif wanted != level:
+            points += [f"{time:.6g} {{{level}*vdd}}", f"{time + 50e-12:.6g} {{{wanted}*vdd}}"]
+        level = wanted
+    return f"v{name} {node} 0 pwl({' '.join(points)})"
+
+
+def _supply_source(windows, spans):
+    points = ["0 {vdd}"]
+    level = "{vdd}"
+    for window, (begin, end) in zip(windows, spans):
+        if window.tone:
+            tone_start = begin + TONE_SETTLE
+            points.append(f"{tone_start:.6g} {level}")
+            steps = int(round((end - tone_start) * TONE * 100))
+            for index in range(1, steps + 1):
+                time = tone_start + index / (TONE * 100)
+                value = math.sin(2 * math.pi * index / 100)
+                points.append(f"{time:.6g} {{vdd*(1+{SUPPLY_STEP * value:.6f})}}")
+            level = "{vdd}"
+            points.append(f"{time + 1e-12:.6g} {level}")
+            continue
+        wanted = f"{{vdd*{1 + SUPPLY_STEP}}}" if window.high else "{vdd}"
+        if wanted != level:
+            points.append(f"{begin:.6g} {level}")
+            points.append(f"{begin + EDGE:.6g} {wanted}")
+            level = wanted
+    return f"vdd vdd 0 pwl({' '.join(points)})"
+
+
+def header_at(header_text, temperature):
+    """The corner header with its temperature replaced."""
+    return _replace_line(header_text, r"^\.temp\s+\S+\s*$", f".temp {temperature:g}")
+
+
+def ring_deck(header, cells, windows, title):
+    """The shared ring bench with supply, code and cal_step stepped per window."""
+    schedule = [(window.band, window.vctrl) for window in windows]
+    holds = [window.hold for window in windows]
+    text, spans = decks.ring_bench(header, cells, schedule, START, holds, title)
+    text = _replace_line(text, r"^vdd vdd 0 \{vdd\}$", _supply_source(windows, spans).replace("\\", "\\\\"))
+    begins = [begin for begin, _ in spans]
+    for bit in range(5):
+        levels = [(begin, (window.code >> bit) & 1) for window, begin in zip(windows, begins)]
+        text = _replace_line(text, rf"^vcode{bit} code{bit} \S+ 0$",
+                             _level_source(f"code{bit}", f"code{bit}", levels))
+    levels = [(begin, int(window.cal_step)) for window, begin in zip(windows, begins)]
+    text = _replace_line(text, r"^vcal_step cal_step \S+ 0$", _level_source("cal_step", "cal_step", levels))
+    text = _replace_line(text, r"^wrdata ring\.txt .*$", "wrdata ring.txt v(r0p) v(r0n) v(vddr) v(vdd)")
+    return text, spans
+
+
+def ring_crossings(table):
+    """Both directions of the differential crossing of stage 0."""
+    difference = table["v(r0p)"] - table["v(r0n)"]
+    rising = measure.crossings(table["time"], difference, 0.0, rising=True)
+    falling = measure.crossings(table["time"], difference, 0.0, rising=False)
+    return np.sort(np.concatenate([rising, falling]))
+
+
+def fit_frequency(crossings, begin, end):
+    """Frequency from a straight line through the half-period crossings in a span."""
+    crossings = np.asarray(crossings, dtype=float)
+    if not end > begin:
+        raise measure.MeasureError("the span closes before it opens")
+    inside = crossings[(crossings >= begin) & (crossings <= end)]
+    if inside.size < 4:
+        raise measure.MeasureError(f"{inside.size} crossings between {begin * 1e9:.2f} and "
+                                   f"{end * 1e9:.2f} ns, 4 needed")
+    index = np.arange(inside.size, dtype=float)
+    slope = np.polyfit(index, inside, 1)[0]
+    if not slope > 0:
+        raise measure.MeasureError("crossings do not advance")
+    return 1.0 / (2.0 * slope)
+
+
+def window_measure(table, crossings, span, share):
+    """Frequency over the last share of a window, and the ring supply's mean there."""
+    begin, end = span
+    start = end - share * (end - begin)
+    frequency = fit_frequency(crossings, start, end)
+    held = (table["time"] >= start) & (table["time"] <= end)
+    if np.count_nonzero(held) < 2:
+        raise measure.MeasureError("no samples in the window")
+    return frequency, float(np.mean(table["v(vddr)"][held])), float(np.mean(table["v(vdd)"][held]))
+
+
+def tone_sensitivity(crossings, times, supply, begin, end, nominal):
+    """Complex S at the tone, from the half-period frequency against the supply."""
+    crossings = np.asarray(crossings, dtype=float)
+    inside = crossings[(crossings >= begin) & (crossings <= end)]
+    if inside.size < 40:
+        raise measure.MeasureError(f"{inside.size} crossings in the tone window, 40 needed")
+    middle = 0.5 * (inside[1:] + inside[:-1])
+    rate = 0.5 / np.diff(inside)
+    omega = 2 * np.pi * TONE
+    basis = np.column_stack([np.ones_like(middle), middle - begin, np.sin(omega * middle),
+                             np.cos(omega * middle)])
+    fit, *_ = np.linalg.lstsq(basis, rate, rcond=None)
+    held = (times >= begin) & (times <= end)
+    level = np.asarray(supply)[held]
+    grid = np.asarray(times)[held]
+    if level.size < 10:
+        raise measure.MeasureError("no supply samples in the tone window")
+    supply_basis = np.column_stack([np.ones_like(grid), np.sin(omega * grid), np.cos(omega * grid)])
+    supply_fit, *_ = np.linalg.lstsq(supply_basis, level, rcond=None)
+    drive = complex(supply_fit[1], supply_fit[2]) / nominal
+    response = complex(fit[2], fit[3]) / fit[0]
+    if abs(drive) < 1e-4:
+        raise measure.MeasureError("the supply carries no tone")
+    return response / drive
+
+
+def lag_from_tone(s_tone, s_raw, s_comp):
+    """Time constant of the compensation term from the complex response at the tone."""
+    if not all(math.isfinite(value) for value in (s_tone.real, s_tone.imag, s_raw, s_comp)):
+        raise FitError("non-finite sensitivity")
+    if abs(s_comp) < 0.2:
+        raise FitError(f"compensation term {s_comp:.3f} too small to show its lag")
+    inverse = s_comp / (s_tone - s_raw)
+    lag = inverse.imag / (2 * np.pi * TONE)
+    return float(min(max(lag, 0.0), 50e-9))
+
+
+def fit_lag(points):
+    """Lag of the compensation term, from the tone run at its temperature."""
+    point = points.get(FULL_TEMPERATURE)
+    if point is None or point.tone is None:
+        raise FitError(f"no tone run at {FULL_TEMPERATURE:g} C")
+    comp = point.s_minus - point.s_raw_code_band
+    log(f"tone: S {point.tone.real:+.3f}{point.tone.imag:+.3f}j at code -{FULL_WEIGHT}, "
+        f"DC {point.s_minus:+.3f}, raw {point.s_raw_code_band:+.3f}")
+    return lag_from_tone(point.tone, point.s_raw_code_band, comp)
+
+
+@dataclass
+class RingPoint:
+    frequency: dict = field(default_factory=dict)
+    sensitivity: dict = field(default_factory=dict)
+    comp: dict = field(default_factory=dict)
+    code_term: dict = field(default_factory=dict)
+    step_delta: dict = field(default_factory=dict)
+    header_step: float = 0.0
+    start: float = 0.0
+    tone: complex = None
+    shape: dict = None
+    s_raw_code_band: float = 0.0
+    s_minus: float = 0.0
+
+
+def sensitivity(f_nominal, f_high, vdd_nominal, vdd_high):
+    if not (f_nominal > 0 and f_high > 0 and vdd_high != vdd_nominal):
+        raise FitError("sensitivity needs positive frequencies and a supply step")
+    return (f_high / f_nominal - 1.0) / (vdd_high / vdd_nominal - 1.0)
+
+
+def drift_free(before, middle, after):
+    """The middle window's frequency against the mean of its neighbours, drift removed."""
+    for window in (before, middle, after):
+        if len(window) != 4 or not all(math.isfinite(value) for value in window):
+            raise FitError(f"garbled window {window!r}")
+    (t0, f0, _, v0), (t1, f1, _, v1), (t2, f2, _, v2) = before, middle, after
+    if not t0 < t1 < t2:
+        raise FitError("windows out of order")
+    base = f0 + (f2 - f0) * (t1 - t0) / (t2 - t0)
+    supply = v0 + (v2 - v0) * (t1 - t0) / (t2 - t0)
+    return base, f1, supply, v1
+
+
+def reduce_ring(table, windows, spans, release=decks.RELEASE):
+    """Model terms at one temperature from its transient."""
+    crossings = ring_crossings(table)
+    if crossings.size == 0 or crossings[0] > spans[0][1]:
+        raise measure.MeasureError("the ring never started")
+    found = {}
+    for window, span in zip(windows, spans):
+        if window.tone:
+            continue
+        frequency, vddr, vdd = window_measure(table, crossings, span, MEASURE_SHARE)
+        middle = span[1] - 0.5 * MEASURE_SHARE * (span[1] - span[0])
+        found[window.name] = (middle, frequency, vddr, vdd)
+    point = RingPoint(start=float(crossings[0] - release))
+    nominal = float(np.mean(table["v(vdd)"][table["time"] < spans[0][1]]))
+
+    def pair(low, high):
+        return sensitivity(found[low][1], found[high][1], found[low][3], found[high][3])
+
+    def step(off, on):
+        _, f_off, vddr_off, _ = found[off]
+        _, f_on, vddr_on, _ = found[on]
+        if not vddr_on < vddr_off:
+            raise FitError("cal_step did not lower the ring supply")
+        return (f_on / f_off - 1.0) / ((vddr_on - vddr_off) / nominal), vddr_off - vddr_on
+
+    low, mid, high = LEVELS
+    for band in BANDS:
+        for level in LEVELS:
+            name = f"f_{band}_{level}"
+            if name not in found:
+                raise FitError(f"no window for band {band} at {level} V")
+            point.frequency[band, level] = found[name][1]
+    for band, name in ((BANDS[2], f"s_{BANDS[2]}_{mid}"), (BANDS[0], f"s_{BANDS[0]}_{mid}")):
+        point.sensitivity[band, mid] = pair(f"f_{band}_{mid}", name)
+    point.sensitivity[CODE_BAND, mid] = pair(f"f_{CODE_BAND}_{mid}", f"h_{CODE_BAND}_{mid}")
+    if f"s_{CODE_BAND}_{low}" in found:
+        point.sensitivity[CODE_BAND, low] = pair(f"f_{CODE_BAND}_{low}", f"s_{CODE_BAND}_{low}")
+        point.sensitivity[CODE_BAND, high] = pair(f"f_{CODE_BAND}_{high}", f"h_{CODE_BAND}_{high}")
+        point.shape = {level: point.sensitivity[CODE_BAND, level] - point.sensitivity[CODE_BAND, mid]
+                       for level in (low, high)}
+    else:
+        point.shape = None
+
+    # code terms against code 0 at the same band and control
+    s_zero = point.sensitivity[CODE_BAND, mid]
+    f_zero = point.frequency[CODE_BAND, mid]
+    s_plus = _flip(found, "plus_high", "plus", "plus_high_again")
+    s_minus = _flip(found, "minus_high", "minus", "minus_high_again")
+    point.comp["pos"] = (s_plus - s_zero) / FULL_WEIGHT
+    point.comp["neg"] = (s_minus - s_zero) / FULL_WEIGHT
+    point.code_term["pos"] = (found["plus"][1] / f_zero - 1.0) / FULL_WEIGHT
+    point.code_term["neg"] = (found["minus"][1] / f_zero - 1.0) / FULL_WEIGHT
+    point.s_raw_code_band = s_zero
+    point.s_minus = s_minus
+
+    if "zero_high_step" in found:
+        h_zero, drop_zero = step("zero_high", "zero_high_step")
+        h_minus, drop_minus = step("minus_high_again", "minus_high_step")
+        point.step_delta["zero"] = h_zero - s_zero
+        point.step_delta["neg"] = ((h_minus - s_minus) - point.step_delta["zero"]) / FULL_WEIGHT
+        point.header_step = 0.5 * (drop_zero + drop_minus)
+
+    tones = [span for window, span in zip(windows, spans) if window.tone]
+    if tones:
+        begin, end = tones[0]
+        point.tone = tone_sensitivity(crossings, table["time"], table["v(vdd)"], begin + TONE_SETTLE,
+                                      end, nominal)
+    return point
+
+
+def _flip(found, high_first, low, high_last):
+    """S from a window at nominal supply between two at the raised supply."""
+    base, moved, supply, supply_moved = drift_free(found[high_first], found[low], found[high_last])
+    return sensitivity(moved, base, supply_moved, supply)
+
+
+def complete_points(points):
+    """Fill the terms measured at one temperature alone into the others."""
+    full = [point for point in points.values() if point.shape is not None]
+    if len(full) != 1:
+        raise FitError("exactly one temperature must carry the full schedule")
+    source = full[0]
+    low, mid, high = LEVELS
+    for point in points.values():
+        for band in BANDS:
+            for level in (low, high):
+                if point is not source or band != CODE_BAND:
+                    point.sensitivity[band, level] = point.sensitivity[band, mid] + source.shape[level]
+        if point is not source:
+            point.step_delta = dict(source.step_delta)
+            point.header_step = source.header_step
+        # the header step is taken on the falling side only, where raw S > 0 puts the code
+        point.step_delta.setdefault("pos", 0.0)
+    return points
+
+
+def run_ring(header_text, cells, folder, temperature, full=False):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / f"header_{temperature:g}.spice"
+    header.write_text(header_at(header_text, temperature))
+    windows = ring_schedule(full)
+    text, spans = ring_deck(header, cells, windows, f"Biar ring characterisation at {temperature:g} C")
+    run_folder = folder / f"ring_{temperature:g}"
+    _, cpu = spice.run(text, run_folder, "ring")
+    table = spice.read_table(run_folder / "ring.txt")
+    point = reduce_ring(table, windows, spans)
+    log(f"ring at {temperature:g} C: {cpu:.0f} s of CPU, {spans[-1][1] * 1e9:.0f} ns")
+    return point, cpu
+
+
+PUMP_DECK = """* Biar pump and filter characterisation
+.include {header}
+.include {cells}
+.include {stdcells}
+vdd vdd 0 {{vdd}}
+vhigh high 0 {{vdd}}
+vlow low 0 0
+vicp0 icp0 0 0
+vicp1 icp1 0 0
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vhold hold 0 {middle}
+vmeter hold vctrl 0
+xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
+xringdiode ibias_ring ibias_ring 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcompdiode ibias_comp ibias_comp 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcp vdd 0 up upb dn dnb vctrl vbuf low icp0 icp1 ibias_cp cp
+cvbuf vbuf 0 10f
+xbias2 vdd 0 ibias_cp2 ibias_ring2 ibias_comp2 bias
+xringdiode2 ibias_ring2 ibias_ring2 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcompdiode2 ibias_comp2 ibias_comp2 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xforce vdd 0 low high low high forced vbuf2 high low high ibias_cp2 cp
+xlf forced 0 lf
+cvbuf2 vbuf2 0 10f
+iac 0 zin dc 0 ac 1
+xlf2 zin 0 lf
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+op
+print v(forced)
+let forced_v = v(forced)
+echo "vforce_level = $&forced_v"
+{sweeps}
+ac dec 5 1e3 1e10
+wrdata filter.txt real(v(zin)) imag(v(zin))
+.endc
+.end
+"""
+
+
+def pump_sweeps(vdd):
+    """Control lines: both directions swept at the middle trim, the others at mid control."""
+    step = vdd / (SHAPE_POINTS - 1)
+    lines = []
+    for trim in range(4):
+        lines += [f"alter vicp0 dc = {vdd if trim & 1 else 0.0:.6g}",
+                  f"alter vicp1 dc = {vdd if trim & 2 else 0.0:.6g}"]
+        for direction, on, onb in (("up", "vup", "vupb"), ("dn", "vdn", "vdnb")):
+            lines += [f"alter {on} dc = {vdd:.6g}", f"alter {onb} dc = 0"]
+            if trim == 1:
+                lines += [f"dc vhold 0 {vdd:.6g} {step:.6g}", f"wrdata pump_{direction}_shape.txt i(vmeter)"]
+            lines += ["op", f"let current = i(vmeter)", f'echo "pump_{direction}_{trim} = $&current"']
+            lines += [f"alter {on} dc = 0", f"alter {onb} dc = {vdd:.6g}"]
+    return "\n".join(lines)
+
+
+def pump_text(header, cells, vdd):
+    return PUMP_DECK.format(header=header, cells=cells, stdcells=spice.stdcell_netlist(), sweeps=pump_sweeps(vdd),
+                            middle=MIDDLE)
+
+
+def read_sweep(path):
+    table = spice.read_table(path)
+    sweep_name = "v-sweep" if "v-sweep" in table else next(iter(table))
+    current = [name for name in table if name.startswith("i(")]
+    if not current:
+        raise spice.SimulationError(f"{path}: no current column")
+    return table[sweep_name], table[current[0]]
+
+
+def filter_values(frequency, impedance):
+    """R, C1 and C2 of the filter from its impedance."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.size < 3 or impedance.shape != frequency.shape or np.any(impedance == 0):
+        raise FitError("the filter sweep is missing or garbled")
+    omega = 2 * np.pi * frequency
+    admittance = 1 / impedance
+    high = np.argmax(omega)
+    c2 = admittance[high].imag / omega[high]
+    target = 1 / (2 * np.pi * FILTER_R * FILTER_C1 * 10)
+    middle = int(np.argmin(np.abs(frequency - 10 * target)))
+    for _ in range(3):
+        rest = 1 / (admittance[middle] - 1j * omega[middle] * c2)
+        r = rest.real
+        c1 = -1 / (omega[middle] * rest.imag)
+        c2 = (admittance[high] - 1j * omega[high] * c1 / (1 + 1j * omega[high] * r * c1)).imag / omega[high]
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise FitError(f"filter fit gave R {r:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
+    return float(r), float(c1), float(c2)
+
+
+@dataclass
+class PumpResult:
+    up: list
+    down: list
+    shape_up: list
+    shape_down: list
+    vforce: float
+    filter: tuple
+
+
+def run_pump(header, cells, folder, vdd):
+    folder.mkdir(parents=True, exist_ok=True)
+    text = pump_text(header, cells, vdd)
+    log_text, cpu = spice.run(text, folder, "pump")
+    vforce = spice.figure(log_text, "vforce_level")
+    up = [abs(spice.figure(log_text, f"pump_up_{trim}")) for trim in range(4)]
+    down = [abs(spice.figure(log_text, f"pump_dn_{trim}")) for trim in range(4)]
+    shapes = []
+    for direction, middle in (("up", up[1]), ("dn", down[1])):
+        levels, current = read_sweep(folder / f"pump_{direction}_shape.txt")
+        if current.size != SHAPE_POINTS:
+            raise spice.SimulationError("the pump sweep has the wrong number of points")
+        shapes.append(list(np.abs(current) / middle))
+    shape_up, shape_down = shapes
+    table = spice.read_table(folder / "filter.txt")
+    frequency = table[next(name for name in table if "frequency" in name or name == "time")] \
+        if "frequency" in table else next(iter(table.values()))
+    real = next(value for name, value in table.items() if name.startswith("real"))
+    imag = next(value for name, value in table.items() if name.startswith("imag"))
+    filt = filter_values(frequency, real + 1j * imag)
+    log(f"pump: {', '.join(f'{u * 1e6:.1f}/{d * 1e6:.1f}' for u, d in zip(up, down))} uA up/down by trim, "
+        f"vforce {vforce:.3f} V, filter R {filt[0] / 1e3:.2f} kohm C1 {filt[1] * 1e12:.2f} pF "
+        f"C2 {filt[2] * 1e12:.3f} pF, {cpu:.0f} s of CPU")
+    return PumpResult(up, down, shape_up, shape_down, vforce, filt), cpu
+
+
+def model_parameters(points, pump, vdd, lag):
+    """Name and value pairs for the model's parameter file."""
+    if sorted(points) != sorted(TEMPERATURES):
+        raise FitError("a ring point is needed at each characterisation temperature")
+    values = []
+    for index, temperature in enumerate(TEMPERATURES):
+        values.append((f"temp_{index}", temperature))
+    for index, band in enumerate(BANDS):
+        values.append((f"band_{index}", band))
+    for index, level in enumerate(LEVELS):
+        values.append((f"vctrl_{index}", level))
+    for t, temperature in enumerate(TEMPERATURES):
+        point = points[temperature]
+        for b, band in enumerate(BANDS):
+            for k, level in enumerate(LEVELS):
+                frequency = point.frequency.get((band, level))
+                if frequency is None or not frequency > 0:
+                    raise FitError(f"no frequency at band {band}, {level} V, {temperature:g} C")
+                values.append((f"freq_{t}_{b}_{k}", frequency))
+                values.append((f"sens_{t}_{b}_{k}", point.sensitivity[band, level]))
+    for t, temperature in enumerate(TEMPERATURES):
+        point = points[temperature]
+        values += [(f"comp_pos_{t}", point.comp["pos"]), (f"comp_neg_{t}", point.comp["neg"]),
+                   (f"code_pos_{t}", point.code_term["pos"]), (f"code_neg_{t}", point.code_term["neg"]),
+                   (f"step_zero_{t}", point.step_delta["zero"]), (f"step_pos_{t}", point.step_delta["pos"]),
+                   (f"step_neg_{t}", point.step_delta["neg"]), (f"header_step_{t}", point.header_step)]
+    for trim in range(4):
+        values += [(f"pump_up_{trim}", pump.up[trim]), (f"pump_down_{trim}", pump.down[trim])]
+    for index in range(SHAPE_POINTS):
+        values += [(f"shape_up_{index}", pump.shape_up[index]), (f"shape_down_{index}", pump.shape_down[index])]
+    start = float(np.mean([points[temperature].start for temperature in TEMPERATURES]))
+    values += [("comp_vctrl", MIDDLE), ("lag_s", lag), ("vdd_nominal", vdd),
+               ("filter_r", pump.filter[0]), ("filter_c1", pump.filter[1]), ("filter_c2", pump.filter[2]),
+               ("pfd_delay_s", pump.pfd_delay), ("pfd_reset_s", pump.pfd_reset),
+               ("divider_delay_s", DIVIDER_DELAY), ("ring_start_s", start), ("vforce_v", pump.vforce),
+               ("comparator_offset_v", COMPARATOR_OFFSET), ("reference_period_s", REFERENCE_PERIOD)]
+    for name, value in values:
+        if not math.isfinite(value):
+            raise FitError(f"{name} is not finite")
+    return values
+
+
+def write_parameters(path, values, first_line):
+    lines = [f"# {first_line}"] + [f"{name} {value:.9g}" for name, value in values]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split()
+        if len(parts) != 2:
+            raise FitError(f"{path}:{number}: expected 'name value'")
+        try:
+            values[parts[0]] = float(parts[1])
+        except ValueError as error:
+            raise FitError(f"{path}:{number}: {parts[1]} is no number") from error
+    return values
+
+
+PFD_DECK = """* Biar detector timing
+.include {header}
+.include {cells}
+.include {stdcells}
+vdd vdd 0 {{vdd}}
+vpdsrc pdsrc 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
+xpdbuf pd pdsrc vdd 0 sg13g2_buf_1
+vhold vforce 0 0
+vlow low 0 0
+vhigh high 0 {{vdd}}
+vrefsrc refsrc 0 pulse(0 {{vdd}} 4n 50p 50p 9.95n 20n)
+rrefsrc refsrc refin 50
+xbref ref refin vdd 0 sg13g2_buf_1
+vfbsrc fbsrc 0 pulse(0 {{vdd}} 4n 50p 50p 9.95n 20n)
+rfbsrc fbsrc fbin 50
+xbfb fb fbin vdd 0 sg13g2_buf_1
+xpfd vdd 0 ref fb pd vforce up upb dn dnb pfd
+xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
+xringdiode ibias_ring ibias_ring 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcompdiode ibias_comp ibias_comp 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcp vdd 0 up upb dn dnb vctrl vbuf low high low ibias_cp cp
+xlf vctrl 0 lf
+cvbuf vbuf 0 10f
+.ic v(vctrl)=0.55 v(xlf.mid)=0.55
+.options method=trap
+.tran 5p 27n
+.control
+run
+let half = v(vdd)[0] / 2
+meas tran ref_rise when v(ref)=$&half rise=2
+meas tran up_rise when v(up)=$&half rise=2
+meas tran up_fall when v(up)=$&half fall=2
+meas tran dn_rise when v(dn)=$&half rise=2
+let pfd_delay = 0.5 * (up_rise + dn_rise) - ref_rise
+let pfd_reset = up_fall - up_rise
+echo "pfd_delay = $&pfd_delay"
+echo "pfd_reset = $&pfd_reset"
+.endc
+.end
+"""
+
+
+def run_pfd(header, cells, folder):
+    text = PFD_DECK.format(header=header, cells=cells, stdcells=spice.stdcell_netlist())
+    log_text, cpu = spice.run(text, folder, "pfd")
+    delay = spice.figure(log_text, "pfd_delay")
+    reset = spice.figure(log_text, "pfd_reset")
+    if not (0 < delay < 2e-9 and 0 < reset < 2e-9):
+        raise FitError(f"detector timing out of range: delay {delay:.3g} s, reset {reset:.3g} s")
+    log(f"detector: ref to up {delay * 1e12:.0f} ps, reset width {reset * 1e12:.0f} ps, {cpu:.0f} s of CPU")
+    return delay, reset, cpu
