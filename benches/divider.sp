@@ -39,6 +39,11 @@ xdiv_900 vdd_900 0 vddr_900 in_900 0 0 0 p3 fb_900 divider
 vsense in_600 in_div_600 0
 xdiv_600 vdd_600 0 vddr_600 in_div_600 0 0 0 p3 fb_600 divider
 
+* One dummy buffer on the same node, loaded as in the analog top
+vsense_dummy in_600 in_dummy_600 0
+xdummy_600 vdd_600 0 vddr_600 in_dummy_600 dummy_600 divider_buffer
+cw_dummy_600 dummy_600 0 2f
+
 * Load fb like the PFD, a kit flop clock and 15 fF of wire
 xload_900 q_900 qn_900 fb_900 qn_900 vdd vdd 0 sg13g2_dfrbp_1
 cw_900 fb_900 0 15f
@@ -110,6 +115,9 @@ meas tran charge integ i(vsense) from=$&before to=$&after
 meas tran low_in find v(in_600) at=$&before
 meas tran high_in find v(in_600) at=$&after
 let cin_buffer_ff = charge/(high_in-low_in)*1e15
+meas tran charge_dummy integ i(vsense_dummy) from=$&before to=$&after
+let cin_dummy_ff = charge_dummy/(high_in-low_in)*1e15
+let load_mismatch_pct = 100*(cin_dummy_ff/cin_buffer_ff-1)
 let vin_low = low_in
 let vin_high = high_in
 
@@ -127,7 +135,7 @@ let idd_ua_600 = current_600
 print n_ratio_16 n_ratio_24 n_ratio_16_600 n_ratio_24_600
 print n_first_after_change n_first_after_change_600
 print fb_delay_ps fb_delay_ps_600 idd_ua idd_ua_600
-print cin_buffer_ff vin_low vin_high
+print cin_buffer_ff cin_dummy_ff load_mismatch_pct vin_low vin_high
 rusage
 .endc
 .end
