@@ -1,0 +1,598 @@
+"""Two-run loop bench"""
+
+import json
+import os
+import time
+from pathlib import Path
+
+import numpy as np
+
+from biar import decks, measure, model_bench, netlist, spice
+from biar.spice import log
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice/biar_core.spice"
+PHASE_MODEL = ROOT / "benches/loop_models.spice"
+
+TARGET = 600e6
+REFERENCE = 25e6
+PERIOD = 1 / REFERENCE
+NDIV = 24
+STEP = 1e-9
+CYCLES = 10
+SETTLE_MIN = 2e-6
+SETTLE_SPREAD = 2e-12
+SETTLE_STOPS = (3.2e-6, 6.4e-6)
+PROBE_EDGES = (50e-9, 110e-9)
+WIRE_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "vctrl", "vbuf")
+PASSIVES = {"typ": 1.0, "slow": 1.1, "fast": 0.9}
+FILTER = (11e3, 60e-12, 2.5e-12)
+
+
+# netlist helpers
+
+def subckt_ports(text, name):
+    """Port names of a subcircuit, continuation lines included."""
+    for line in netlist._logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise netlist.NetlistError(f"subcircuit {name} is not defined")
+
+
+def instance(label, master, ports, nets):
+    """An instance line with every port wired by name; a port with no net fails."""
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise netlist.NetlistError(f"{master}: no net for port " + ", ".join(missing))
+    return f"{label} " + " ".join(nets[port] for port in ports) + f" {master}"
+
+
+def wire_loads(top_text, names):
+    """The analog top's estimated wire capacitors on the named nets, ground renamed."""
+    lines = []
+    for line in netlist._logical_lines(top_text):
+        words = line.split()
+        if words[0].lower().startswith("cw_") and words[1] in names:
+            lines.append(f"{words[0]} {words[1]} 0 {words[3]}")
+    if len(lines) != len(names):
+        raise netlist.NetlistError("the analog top lacks a wire load on one of " + ", ".join(names))
+    return "\n".join(lines)
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix, as in 15f or 2.5p."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    text = text.lower()
+    for suffix in sorted(scales, key=len, reverse=True):
+        if text.endswith(suffix):
+            return float(text[:-len(suffix)]) * scales[suffix]
+    return float(text)
+
+
+# measurements
+
+def window_frequencies(time_axis, node, vdd, windows, share=0.5):
+    """Mean frequency over the last share of each window."""
+    edges = measure.crossings(time_axis, node, 0.5 * vdd)
+    found = []
+    for begin, end in windows:
+        inside = edges[(edges > end - share * (end - begin)) & (edges < end)]
+        found.append(measure.frequency(inside))
+    return found
+
+
+def fit_lock(levels, freqs, target):
+    """vctrl for target from a quadratic through the points, with df/dv and the curvature there."""
+    levels = np.asarray(levels, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if levels.size < 3 or levels.shape != freqs.shape:
+        raise measure.MeasureError("a fit needs three levels or more, one frequency each")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.diff(levels) > 0)):
+        raise measure.MeasureError("levels must rise and frequencies must be finite")
+    if np.any(np.diff(freqs) <= 0):
+        raise measure.MeasureError("frequency does not rise with vctrl")
+    span = levels[-1] - levels[0]
+    if not freqs[0] - 0.05 * target <= target <= freqs[-1] + 0.05 * target:
+        raise measure.MeasureError(f"{target / 1e6:.1f} MHz lies far outside the fitted points")
+    curve = np.polyfit(levels, freqs, 2)
+    roots = [root.real for root in np.roots(curve - np.array([0, 0, target]))
+             if abs(root.imag) < 1e-12 and levels[0] - span <= root.real <= levels[-1] + span]
+    if not roots:
+        raise measure.MeasureError("the fit gives no vctrl for the target")
+    vlock = min(roots, key=lambda root: abs(root - levels.mean()))
+    kv = float(np.polyval(np.polyder(curve), vlock))
+    if kv <= 0:
+        raise measure.MeasureError("the fit falls at the lock point")
+    return float(vlock), kv, float(curve[0])
+
+
+def settle_point(ref_edges, errors, earliest, spread=SETTLE_SPREAD, cycles=CYCLES):
+    """First ref edge at or after earliest whose last cycles errors lie within spread."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref_edges.shape != errors.shape:
+        raise measure.MeasureError("one error is needed for each ref edge")
+    for index in range(cycles - 1, errors.size):
+        if ref_edges[index] < earliest:
+            continue
+        if np.ptp(errors[index - cycles + 1:index + 1]) < spread:
+            return index
+    raise measure.MeasureError("the error never held within its spread over ten cycles")
+
+
+def cycle_counts(fb_edges, ring_edges):
+    """Ring edges in each whole fb period."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    if fb_edges.size < 2:
+        raise measure.MeasureError("fewer than two fb edges")
+    return [int(np.count_nonzero((ring_edges >= begin) & (ring_edges < end)))
+            for begin, end in zip(fb_edges[:-1], fb_edges[1:])]
+
+
+def check_step(errors, ratio=0.5):
+    """The step must be corrected in the right sense and fall to ratio of itself."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("too few errors to judge the step")
+    first = errors[0]
+    if first == 0:
+        raise measure.MeasureError("the run started with no phase error")
+    if abs(errors[1]) >= abs(first) or np.sign(errors[1]) != np.sign(first):
+        raise measure.MeasureError(f"the first correction moves the error from {first * 1e12:.1f} "
+                                   f"to {errors[1] * 1e12:.1f} ps")
+    if abs(errors[-1]) > ratio * abs(first):
+        raise measure.MeasureError(f"the error is still {errors[-1] * 1e12:.1f} ps of "
+                                   f"{first * 1e12:.1f} ps after {errors.size - 1} cycles")
+
+
+def step_error(model, transistor, step):
+    """Largest difference of the two responses, in percent of the step."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.size == 0 or model.shape != transistor.shape:
+        raise measure.MeasureError("the responses differ in length")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise measure.MeasureError("a response holds a non-finite value")
+    if not abs(step) > 0:
+        raise measure.MeasureError("the step is zero")
+    return float(100 * np.max(np.abs(model - transistor)) / abs(step))
+
+
+# ring fit
+
+def ring_deck(header, cells, schedule, hold, title):
+    """The ring with its real loads through (band, vctrl) settings, the vctrl source's current kept."""
+    start = decks.RELEASE + 20e-9
+    windows = [(start + index * hold, start + (index + 1) * hold) for index in range(len(schedule))]
+    vctrl_points = [(0.0, schedule[0][1])]
+    band_points = {index: [(0.0, (schedule[0][0] >> index) & 1)] for index in range(4)}
+    for (band, level), (begin, _) in zip(schedule[1:], windows[1:]):
+        vctrl_points += [(begin, vctrl_points[-1][1]), (begin + 1e-9, level)]
+        for index, points in band_points.items():
+            points += [(begin, points[-1][1]), (begin + 50e-12, (band >> index) & 1)]
+    sources = [f"vvctrl vctrl 0 {decks.pwl(vctrl_points)}"]
+    for index, points in band_points.items():
+        levels = " ".join(f"{moment:.6g} {{{value}*vdd}}" for moment, value in points)
+        sources.append(f"vband{index} band{index} 0 pwl({levels})")
+    controls = {**decks.bits("code", 0, 5), "trial": 0, "cal_step": 0}
+    phases = [f"ph{index}" for index in range(8)]
+    text = f"""* {title}
+{decks.includes(header, cells)}
+{decks.supplies()}
+{decks.static_controls(controls)}
+{chr(10).join(sources)}
+{decks.power_up("pd", decks.RELEASE)}
+{decks.null_sample(decks.RELEASE)}
+xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
+{decks.bias_loads()}
+{decks.ring_instance()}
+{decks.ring_loads()}
+{decks.output_loads(phases)}
+.options method=trap rshunt=1e12
+.tran 10p {windows[-1][1]:.6g} 0 {1 / (50 * 700e6):.4g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata ring.txt v(ph0) v(vctrl) i(vvctrl)
+.endc
+.end
+"""
+    return text, windows
+
+
+def ring_run(header, cells, folder, schedule, hold, name, share=0.5):
+    """One ring transient over (band, vctrl) settings; frequencies, table and windows."""
+    text, windows = ring_deck(header, cells, schedule, hold, f"Biar ring for the loop, {name}")
+    _, cpu = spice.run(text, folder, name)
+    table = spice.read_table(folder / "ring.txt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    freqs = window_frequencies(table["time"], table["v(ph0)"], vdd, windows, share)
+    return freqs, table, windows, cpu
+
+
+def vctrl_capacitance(table, windows, levels):
+    """Charge drawn from the vctrl source over each level step, per volt."""
+    values = []
+    for (begin, _), low, high in zip(windows[1:], levels, levels[1:]):
+        mask = (table["time"] > begin - 0.5e-9) & (table["time"] < begin + 4e-9)
+        charge = np.trapezoid(table["i(vvctrl)"][mask], table["time"][mask])
+        values.append(abs(charge / (high - low)))
+    return float(np.median(values))
+
+
+def choose_band(header, cells, folder, cpu):
+    """Band nearest the target at the middle of the window, predicted from a run over five bands.
+
+    1/f is close to linear in the band, since f is close to I over the node capacitance, so a
+    quadratic in 1/f through five bands predicts the rest within a fraction of a band step.
+    """
+    bands = [1, 4, 7, 10, 13]
+    freqs, _, _, seconds = ring_run(header, cells, folder, [(band, 0.55) for band in bands], 10e-9,
+                                    "ring_bands", share=0.6)
+    cpu["ring"] += seconds
+    log("at 0.55 V: " + ", ".join(f"band {band} {freq / 1e6:.1f} MHz" for band, freq in zip(bands, freqs)))
+    curve = np.polyfit(bands, 1 / np.asarray(freqs), 2)
+    predicted = {band: 1 / np.polyval(curve, band) for band in range(16)}
+    band = min(predicted, key=lambda band: abs(np.log(predicted[band] / TARGET)))
+    if abs(np.log(predicted[band] / TARGET)) > 0.1:
+        raise spice.SimulationError(f"no band comes within 10% of {TARGET / 1e6:.0f} MHz at 0.55 V")
+    log(f"band {band}: {predicted[band] / 1e6:.1f} MHz predicted at 0.55 V")
+    return band, predicted[band]
+
+
+def fit_ring(header, cells, folder, cpu):
+    """Band, lock vctrl, gain, curvature and vctrl load of the ring at this corner."""
+    band, middle = choose_band(header, cells, folder, cpu)
+    vlock = float(np.clip(0.55 + np.log(TARGET / middle) / 0.75, 0.3, 0.8))
+    spacing = 0.05
+    for attempt in range(3):
+        levels = [vlock - spacing, vlock, vlock + spacing]
+        freqs, table, windows, seconds = ring_run(header, cells, folder,
+                                                  [(band, level) for level in levels],
+                                                  20e-9, f"ring_fit{attempt}")
+        cpu["ring"] += seconds
+        log("fit: " + ", ".join(f"{level:.4f} V {freq / 1e6:.2f} MHz"
+                                for level, freq in zip(levels, freqs)))
+        found, kv, curvature = fit_lock(levels, freqs, TARGET)
+        if abs(found - vlock) < 0.4 * spacing:
+            vlock = found
+            break
+        vlock, spacing = found, 0.02
+    else:
+        raise spice.SimulationError("the lock vctrl fell outside the fitted points in every run")
+    cin = vctrl_capacitance(table, windows, levels)
+    log(f"ring: band {band}, vlock {vlock:.4f} V, {kv / TARGET:.3f} f per V, "
+        f"vctrl load {cin * 1e15:.0f} fF")
+    return {"band": band, "vlock": vlock, "kv": kv, "kv2": curvature, "cin": cin}
+
+
+# deck pieces
+
+def block_nets():
+    """Nets of the settling and pump decks, by the port names of the cells."""
+    nets = {name: name for name in ("vdd", "ref", "fb", "pd", "vforce", "up", "upb", "dn", "dnb",
+                                    "vctrl", "vbuf", "icp0", "icp1", "ibias_cp", "ibias_ring",
+                                    "ibias_comp", "az", "latch")}
+    nets["vss"] = "0"
+    return nets
+
+
+def loop_blocks(cells_text, with_detector=True):
+    """Bias, pump, filter, comparator and detector, wired as in the analog top."""
+    nets = block_nets()
+    lines = [instance("xbias", "bias", subckt_ports(cells_text, "bias"), nets),
+             instance("xcp", "cp", subckt_ports(cells_text, "cp"), {**nets, "ibias": "ibias_cp"}),
+             instance("xcomp", "comparator", subckt_ports(cells_text, "comparator"),
+                      {**nets, "ibias": "ibias_comp", "out": "comp_out"})]
+    if with_detector:
+        lines.append(instance("xpfd", "pfd", subckt_ports(cells_text, "pfd"), nets))
+        lines.append(instance("xlf", "lf", subckt_ports(cells_text, "lf"), nets))
+    return "\n".join(lines)
+
+
+def reference(first, stop=None, period=PERIOD):
+    """25 MHz reference through a series resistor and a kit buffer, first edge at first."""
+    half = period / 2
+    if stop is None:
+        wave = f"pulse(0 {{vdd}} {first:.6g} 50p 50p {half - 50e-12:.6g} {period:.6g})"
+    else:
+        wave = f"pwl(0 0 {first:.6g} 0 {first + 50e-12:.6g} {{vdd}} {stop:.6g} {{vdd}} {stop + 50e-12:.6g} 0)"
+    return (f"vrefsrc refsrc 0 {wave}\n"
+            "rrefsrc refsrc refin 50\n"
+            "xrefbuf ref refin vddl 0 sg13g2_buf_2")
+
+
+def ic_line(values):
+    return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items())
+
+
+# pump current
+
+def pump_current(header, cells, folder, vlock, cpu):
+    """Up and down currents of the pump into vctrl held at the lock point."""
+    cells_text = cells.read_text()
+    currents = {}
+    for name, (up, down) in {"up": (1, 0), "down": (0, 1)}.items():
+        levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down, "vforce": 0,
+                  **decks.bits("icp", 1, 2), "az": 0, "latch": 0}
+        text = f"""* Biar pump current, {name}
+{decks.includes(header, cells)}
+.include {PHASE_MODEL}
+{decks.supplies()}
+{decks.static_controls(levels)}
+{loop_blocks(cells_text, with_detector=False)}
+xringbias vdd 0 ibias_ring ring_bias_load
+vhold vctrl 0 {vlock:.6f}
+.options rshunt=1e12
+.control
+op
+print i(vhold)
+.endc
+.end
+"""
+        log_text, seconds = spice.run(text, folder, f"pump_{name}")
+        cpu["pump"] += seconds
+        currents[name] = spice.figure(log_text, "i(vhold)")
+
+    # current that the pump pushes into vctrl enters vhold at its positive end
+    up, down = currents["up"], -currents["down"]
+    if not (up > 0 and down > 0):
+        raise spice.SimulationError(f"pump currents of the wrong sign: up {up:.3e} A, down {down:.3e} A")
+    log(f"pump: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA at {vlock:.4f} V")
+    return up, down
+
+
+# settling run
+
+def oscillator_model(ring, span=0.15, points=13):
+    """d_osc table of the fitted ring frequency over N around the lock point."""
+    offsets = np.linspace(-span, span, points)
+    levels = ring["vlock"] + offsets
+    freqs = (TARGET + ring["kv"] * offsets + ring["kv2"] * offsets ** 2) / NDIV
+    if np.any(np.diff(freqs) <= 0):
+        raise measure.MeasureError("the fitted frequency does not rise over the table")
+    control = " ".join(f"{level:.6f}" for level in levels)
+    frequency = " ".join(f"{freq:.9g}" for freq in freqs)
+    return (f".model ring_phase_osc d_osc(cntl_array=[{control}] freq_array=[{frequency}]\n"
+            "+ duty_cycle=0.5 init_phase=90 rise_delay=1e-12 fall_delay=1e-12)")
+
+
+def settle_deck(header, cells, ring, stop, corner):
+    cells_text = cells.read_text()
+    controls = {"vforce": 0, **decks.bits("icp", 1, 2), "az": 0, "latch": 0}
+
+    # with init_phase=90 the first fb edge comes a quarter period in
+    first_fb = 0.25 * PERIOD
+    return f"""* Biar settling run, {corner}
+{decks.includes(header, cells)}
+.include {PHASE_MODEL}
+{decks.supplies()}
+{decks.static_controls(controls)}
+{decks.power_up("pd", decks.RELEASE)}
+{reference(first_fb + STEP)}
+{loop_blocks(cells_text)}
+{oscillator_model(ring)}
+xosc vdd 0 vctrl ibias_ring fb ring_phase cin={ring['cin']:.4g}
+{wire_loads(TOP.read_text(), WIRE_NETS)}
+{ic_line({"vctrl": ring["vlock"], "xlf.mid": ring["vlock"]})}
+.options method=trap rshunt=1e12
+.tran 10p {stop:.6g} 0 200p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata settle.txt v(ref) v(fb) v(vctrl) v(xlf.mid)
+.endc
+.end
+"""
+
+
+def settle(header, cells, folder, ring, corner, vdd, cpu):
+    """Run until the error settles; the settled voltages and the per-edge errors."""
+    for stop in SETTLE_STOPS:
+        _, seconds = spice.run(settle_deck(header, cells, ring, stop, corner), folder, "settle")
+        cpu["settle"] += seconds
+        table = spice.read_table(folder / "settle.txt")
+        ref_edges = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
+        fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
+        errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
+        try:
+            index = settle_point(ref_edges, errors, ref_edges[0] + SETTLE_MIN)
+            break
+        except measure.MeasureError:
+            log(f"not settled by {stop * 1e6:.1f} us, spread {np.ptp(errors[-CYCLES:]) * 1e12:.2f} ps")
+    else:
+        raise spice.SimulationError("the settling run did not settle")
+
+    # take the voltages 2 ns before the settled edge, with the pump idle
+    when = ref_edges[index] - 2e-9
+    held = {name: float(np.interp(when, table["time"], table[name])) for name in ("v(vctrl)", "v(xlf.mid)")}
+    window = errors[index - CYCLES + 1:index + 1]
+    result = {"ref_edges": ref_edges[:index + 1], "errors": errors[:index + 1],
+              "cycles": index + 1, "spread": float(np.ptp(window)),
+              "lock_error": float(np.max(np.abs(window))), "offset": float(np.mean(window)),
+              "vctrl": held["v(vctrl)"], "mid": held["v(xlf.mid)"]}
+    log(f"settled after {result['cycles']} cycles: spread {result['spread'] * 1e12:.2f} ps, "
+        f"error {result['lock_error'] * 1e12:.2f} ps, vctrl {result['vctrl']:.5f} V, "
+        f"filter {result['mid']:.5f} V")
+    return result
+
+
+# transistor run
+
+def core_deck(header, cells, band, vctrl, mid, ref_first, ref_stop, stop, corner, title):
+    """The analog top with every block on transistors, vctrl and the filter preset."""
+    controls = {**decks.bits("band", band, 4), **decks.bits("code", 0, 5),
+                **decks.bits("p", NDIV - 16, 4), **decks.bits("icp", 1, 2), "trial": 0,
+                "cal_step": 0, "vforce": 0, "az": 0, "latch": 0, "bypass": 0}
+    ports = subckt_ports(TOP.read_text(), "biar_core")
+    nets = {port: port for port in ports}
+    nets["vss"] = "0"
+    driven = set(controls) | {"pd", "null_sample", "ref", "vdd", "vss", "fb", "comp_out"}
+    driven |= {f"ph{index}" for index in range(8)}
+    loose = [port for port in ports if port not in driven]
+    if loose:
+        raise netlist.NetlistError("biar_core ports with no driver in the deck: " + ", ".join(loose))
+    phases = [f"ph{index}" for index in range(8)]
+    max_step = 1 / (50 * TARGET)
+    return f"""* {title}, {corner}
+{decks.includes(header, cells, TOP)}
+{decks.supplies()}
+{decks.static_controls(controls)}
+{decks.power_up("pd", decks.RELEASE)}
+{decks.null_sample(decks.RELEASE)}
+{reference(ref_first, ref_stop)}
+{instance("xcore", "biar_core", ports, nets)}
+{decks.output_loads(phases)}
+{ic_line({"xcore.vctrl": vctrl, "xcore.xlf.mid": mid})}
+.options method=trap trtol=20 rshunt=1e12
+.tran 10p {stop:.6g} 0 {max_step:.4g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata core.txt v(ref) v(fb) v(xcore.vctrl) v(ph0) i(vdd)
+.endc
+.end
+"""
+
+
+def step_run(header, cells, folder, band, held, corner, vdd, cpu, cycles=CYCLES, name="step",
+             offset=0.0):
+    """Reference cycles of the whole loop from preset voltages, STEP away from the lock offset."""
+    # find the first fb edge and the reference buffer's delay
+    # The probe's reference edge comes after the first fb edge, because the detector is live from the
+    # pd release and an earlier edge would pump vctrl up and move that fb edge.
+    for probe_ref in PROBE_EDGES:
+        stop = probe_ref + 5e-9
+        text = core_deck(header, cells, band, held["vctrl"], held["mid"], probe_ref, stop, stop, corner,
+                         "Biar loop probe")
+        _, seconds = spice.run(text, folder, "probe")
+        cpu["probe"] += seconds
+        table = spice.read_table(folder / "core.txt")
+        fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
+        ref_edges = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
+        if fb_edges.size and fb_edges[0] < probe_ref and ref_edges.size == 1:
+            break
+    else:
+        raise spice.SimulationError(f"no fb edge within {PROBE_EDGES[-1] * 1e9:.0f} ns of the start")
+    delay = ref_edges[0] - probe_ref
+    log(f"first fb edge at {fb_edges[0] * 1e9:.3f} ns, reference buffer {delay * 1e12:.1f} ps")
+
+    # place the reference STEP later than where it sits in lock
+    ref_first = fb_edges[0] - offset + STEP - delay
+    stop = ref_first + cycles * PERIOD + 2e-9
+    text = core_deck(header, cells, band, held["vctrl"], held["mid"], ref_first, None, stop, corner,
+                     f"Biar loop {name}")
+    log_text, seconds = spice.run(text, folder, name)
+    cpu[name] += seconds
+    table = spice.read_table(folder / "core.txt")
+    ref_edges = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
+    fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
+    ring_edges = measure.crossings(table["time"], table["v(ph0)"], 0.5 * vdd)
+    fb_edges = fb_edges[fb_edges > ref_first - 0.5 * PERIOD]
+    errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
+    counts = cycle_counts(fb_edges, ring_edges)
+    power = measure.average_power(table["time"], -table["i(vdd)"], vdd, ref_edges[0], ref_edges[-1])
+    return {"ref_edges": ref_edges, "errors": errors, "counts": counts, "power": power,
+            "steps": spice.step_count(log_text), "stop": stop}
+
+
+# bench
+
+def write_edges(path, settled, stepped, model_errors):
+    lines = ["run,index,time_ns,error_ps,model_ps"]
+    for index, (edge, error) in enumerate(zip(settled["ref_edges"], settled["errors"])):
+        lines.append(f"settle,{index},{edge * 1e9:.4f},{error * 1e12:.3f},")
+    for index, (edge, error) in enumerate(zip(stepped["ref_edges"], stepped["errors"])):
+        model = "" if model_errors is None else f"{model_errors[index] * 1e12:.3f}"
+        lines.append(f"step,{index},{edge * 1e9:.4f},{error * 1e12:.3f},{model}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    header, cells, folder = spice.signoff_inputs()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    cpu = {"ring": 0.0, "pump": 0.0, "settle": 0.0, "probe": 0.0, "step": 0.0, "model": 0.0}
+    started = time.time()
+    log(f"{corner}, {temp} C, N = {NDIV}: two-run loop bench")
+
+    # fit the ring and measure the pump
+    log("ring runs")
+    ring = fit_ring(header, cells, folder, cpu)
+    log("pump currents")
+    pump_up, pump_down = pump_current(header, cells, folder, ring["vlock"], cpu)
+
+    # settle with the phase-domain ring
+    log("settling run")
+    settled = settle(header, cells, folder, ring, corner, vdd, cpu)
+
+    # step the whole transistor loop from lock
+    log("transistor run")
+    stepped = step_run(header, cells, folder, ring["band"], settled, corner, vdd, cpu,
+                       offset=settled["offset"])
+    response = stepped["errors"] - settled["offset"]
+    for index, (edge, error) in enumerate(zip(stepped["ref_edges"], stepped["errors"])):
+        log(f"step ref edge {index:2d} at {edge * 1e9:8.2f} ns: fb - ref = {error * 1e12:8.1f} ps")
+    log("ring cycles per fb period: " + " ".join(str(count) for count in stepped["counts"]))
+    write_edges(folder / "loop_edges.csv", settled, stepped, None)
+    wrong = [count for count in stepped["counts"] if count != NDIV]
+    if wrong or len(stepped["counts"]) < CYCLES - 1:
+        raise measure.MeasureError(f"fb periods must each hold {NDIV} ring cycles: {stepped['counts']}")
+    check_step(response)
+
+    # run the model on the same step
+    log("model run")
+    model_started = time.time()
+    scale = PASSIVES.get(corner, 1.0)
+    vctrl_load = ring["cin"] + spice_value(wire_loads(TOP.read_text(), ("vctrl",)).split()[-1])
+    filter_values = (FILTER[0] * scale, FILTER[1] * scale, FILTER[2] * scale + vctrl_load)
+    model_errors = model_bench.step_response(
+        folder / "model", ndiv=NDIV, band=ring["band"], vlock=settled["vctrl"], kv=ring["kv"],
+        pump_up=pump_up, pump_down=pump_down, first_error=response[0],
+        cycles=len(stepped["errors"]), temp=temp, vdd=vdd, corner=corner,
+        filter_values=filter_values)
+    cpu["model"] = time.time() - model_started
+    write_edges(folder / "loop_edges.csv", settled, stepped, model_errors + settled["offset"])
+    for index, (model, error) in enumerate(zip(model_errors, response)):
+        log(f"cycle {index:2d} from lock: transistors {error * 1e12:8.1f} ps, model {model * 1e12:8.1f} ps")
+    agreement = step_error(model_errors, response, response[0])
+
+    # summary for the plot
+    summary = {"corner": corner, "temp": temp, "ndiv": NDIV, "band": ring["band"],
+               "vlock": ring["vlock"], "kv": ring["kv"], "settle_cycles": settled["cycles"],
+               "settle_spread_ps": settled["spread"] * 1e12, "vctrl": settled["vctrl"]}
+    (folder / "loop_run.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    # figures
+    print(f"lock_error_ps = {settled['lock_error'] * 1e12:.2f}")
+    print(f"power_mw = {stepped['power'] * 1e3:.3f}")
+    print(f"step_error_pct = {agreement:.2f}")
+    print(f"settle_cycles = {settled['cycles']}")
+    print(f"settle_spread_ps = {settled['spread'] * 1e12:.3f}")
+    print(f"lock_offset_ps = {settled['offset'] * 1e12:.2f}")
+    print(f"step_first_ps = {response[0] * 1e12:.1f}")
+    print(f"step_last_ps = {response[-1] * 1e12:.1f}")
+    for index, count in enumerate(stepped["counts"]):
+        print(f"fb_period_{index:02d}_ring_cycles = {count}")
+    for index, (error, model) in enumerate(zip(response, model_errors)):
+        print(f"step_{index:02d}_ps = {error * 1e12:.1f}")
+        print(f"model_{index:02d}_ps = {model * 1e12:.1f}")
+    print(f"lock_band = {ring['band']}")
+    print(f"lock_vctrl_v = {settled['vctrl']:.4f}")
+    print(f"kv_per_v = {ring['kv'] / TARGET:.3f}")
+    print(f"pump_up_ua = {pump_up * 1e6:.2f}")
+    print(f"pump_down_ua = {pump_down * 1e6:.2f}")
+    print(f"steps_per_cycle = {stepped['steps'] / (stepped['stop'] * TARGET):.1f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(cpu.values()):.1f}")
+    log(f"done in {time.time() - started:.0f} s")

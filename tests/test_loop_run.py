@@ -1,0 +1,163 @@
+"""Measurements of the two-run loop bench"""
+
+import numpy as np
+import pytest
+
+from biar import loop_run, netlist
+from biar.measure import MeasureError
+
+CELLS = """* two cells
+.subckt pfd vdd vss ref fb pd vforce up upb
++ dn dnb
+xa up ref vss vss sg13_lv_nmos w=1u l=0.13u
+.ends pfd
+.subckt top a b vss
+cw_a a vss 2f
+cw_b b vss 3f
+.ends top
+"""
+
+
+# netlist helpers
+def test_ports_follow_continuation_lines():
+    assert loop_run.subckt_ports(CELLS, "pfd") == ["vdd", "vss", "ref", "fb", "pd", "vforce", "up",
+                                                   "upb", "dn", "dnb"]
+    with pytest.raises(netlist.NetlistError):
+        loop_run.subckt_ports(CELLS, "ring")
+
+
+def test_instance_wires_by_name_and_fails_on_an_unknown_port():
+    nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "pd": "pd", "vforce": "vforce",
+            "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}
+    line = loop_run.instance("xpfd", "pfd", loop_run.subckt_ports(CELLS, "pfd"), nets)
+    assert line == "xpfd vdd 0 ref fb pd vforce up upb dn dnb pfd"
+    del nets["vforce"]
+    with pytest.raises(netlist.NetlistError):
+        loop_run.instance("xpfd", "pfd", loop_run.subckt_ports(CELLS, "pfd"), nets)
+
+
+def test_wire_loads_are_copied_and_a_missing_one_fails():
+    assert loop_run.wire_loads(CELLS, ("a", "b")) == "cw_a a 0 2f\ncw_b b 0 3f"
+    with pytest.raises(netlist.NetlistError):
+        loop_run.wire_loads(CELLS, ("a", "c"))
+
+
+# ring fit
+def test_fit_finds_the_lock_point_of_a_known_curve():
+    levels = [0.50, 0.55, 0.60]
+    curve = [lambda v: 600e6 + 480e6 * (v - 0.56) + 200e6 * (v - 0.56) ** 2]
+    freqs = [curve[0](level) for level in levels]
+    vlock, kv, curvature = loop_run.fit_lock(levels, freqs, 600e6)
+    assert vlock == pytest.approx(0.56, abs=1e-6)
+    assert kv == pytest.approx(480e6, rel=1e-6)
+    assert curvature == pytest.approx(200e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("levels, freqs", [
+    ([0.5, 0.55], [590e6, 610e6]),
+    ([0.5, 0.55, 0.6], [610e6, 600e6, 590e6]),
+    ([0.5, 0.55, 0.6], [400e6, 410e6, 420e6]),
+    ([0.5, 0.55, 0.6], [590e6, float("nan"), 610e6]),
+    ([0.6, 0.55, 0.5], [590e6, 600e6, 610e6]),
+])
+def test_fit_refuses_bad_points(levels, freqs):
+    with pytest.raises(MeasureError):
+        loop_run.fit_lock(levels, freqs, 600e6)
+
+
+def test_frequencies_come_from_the_end_of_each_window():
+    time = np.arange(0, 40e-9, 2e-12)
+    frequency = np.where(time < 20e-9, 500e6, 600e6)
+    phase = np.cumsum(frequency) * 2e-12
+    node = 0.6 + 0.5 * np.sin(2 * np.pi * phase)
+    found = loop_run.window_frequencies(time, node, 1.2, [(0, 20e-9), (20e-9, 40e-9)])
+    assert found == pytest.approx([500e6, 600e6], rel=2e-3)
+
+
+# settling
+def test_settle_point_waits_for_the_earliest_time_and_the_spread():
+    ref = np.arange(60) * 40e-9
+    errors = -50e-12 * np.exp(-np.arange(60) / 8.0) - 30e-12
+    index = loop_run.settle_point(ref, errors, 1e-6)
+    assert ref[index] >= 1e-6
+    assert np.ptp(errors[index - 9:index + 1]) < 2e-12
+    assert np.ptp(errors[index - 10:index]) >= 2e-12 or ref[index - 1] < 1e-6
+
+
+def test_settle_point_is_not_fooled_by_an_undershoot():
+    # across the undershoot the error changes by under 2 ps over ten cycles, yet spreads within them
+    cycles = np.arange(150)
+    errors = -80e-12 - 100e-12 * np.cos(2 * np.pi * cycles / 30) * np.exp(-cycles / 15)
+    ref = cycles * 40e-9
+    change = np.abs(errors[10:] - errors[:-10])
+    turning = int(np.argmax(change < 2e-12)) + 10
+    index = loop_run.settle_point(ref, errors, 0.0)
+    assert np.ptp(errors[turning - 9:turning + 1]) > 2e-12
+    assert index > turning + 20
+    assert np.ptp(errors[index - 9:index + 1]) < 2e-12
+
+
+def test_settle_point_fails_when_never_settled():
+    ref = np.arange(40) * 40e-9
+    errors = 10e-12 * (-1.0) ** np.arange(40)
+    with pytest.raises(MeasureError):
+        loop_run.settle_point(ref, errors, 0.0)
+    with pytest.raises(MeasureError):
+        loop_run.settle_point(ref, errors[:-1], 0.0)
+
+
+# ring cycles per fb period
+def test_cycle_counts_per_fb_period():
+    ring = np.arange(0, 200e-9, 1 / 600e6) + 0.3e-9
+    fb = np.array([0.0, 40e-9, 80e-9, 120e-9])
+    assert loop_run.cycle_counts(fb, ring) == [24, 24, 24]
+    extra = np.sort(np.append(ring, 60.1e-9))
+    assert loop_run.cycle_counts(fb, extra) == [24, 25, 24]
+    with pytest.raises(MeasureError):
+        loop_run.cycle_counts([0.0], ring)
+
+
+# step response
+def test_a_decaying_step_passes_in_both_signs():
+    errors = -1e-9 * np.exp(-np.arange(11) / 3)
+    loop_run.check_step(errors)
+    loop_run.check_step(-errors)
+
+
+@pytest.mark.parametrize("errors", [
+    -1e-9 * np.exp(np.arange(11) / 10),
+    -1e-9 * np.exp(-np.arange(11) / 30),
+    np.array([-1e-9, 0.5e-9, 0.1e-9, 0.0]),
+    np.array([0.0, 0.0, 0.0]),
+    np.array([-1e-9, -0.5e-9]),
+])
+def test_a_step_that_grows_stalls_or_flips_fails(errors):
+    with pytest.raises(MeasureError):
+        loop_run.check_step(errors)
+
+
+def test_step_error_in_percent_of_the_step_either_order():
+    transistor = np.array([-1000, -600, -300, -100]) * 1e-12
+    model = np.array([-1000, -650, -320, -60]) * 1e-12
+    assert loop_run.step_error(model, transistor, -1e-9) == pytest.approx(5.0)
+    assert loop_run.step_error(transistor, model, -1e-9) == pytest.approx(5.0)
+    assert loop_run.step_error(model[::-1], transistor[::-1], 1e-9) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("model, step", [
+    (np.array([1.0, 2.0]), 1.0),
+    (np.array([1.0, np.nan, 3.0]), 1.0),
+    (np.array([1.0, 2.0, 3.0]), 0.0),
+])
+def test_step_error_fails_on_garbled_responses(model, step):
+    with pytest.raises(MeasureError):
+        loop_run.step_error(model, np.array([1.0, 2.0, 3.0]), step)
+
+
+def test_spice_values_with_suffixes():
+    assert loop_run.spice_value("15f") == pytest.approx(15e-15)
+    assert loop_run.spice_value("2.5p") == pytest.approx(2.5e-12)
+    assert loop_run.spice_value("11k") == pytest.approx(11e3)
+    assert loop_run.spice_value("1meg") == pytest.approx(1e6)
+    with pytest.raises(ValueError):
+        loop_run.spice_value("fast")

@@ -49,19 +49,33 @@ The tuning curves at the typical corner, both temperature ends (`make tuning`):
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3 with numpy, and `signoff`, the
-sign-off command installed on the design machines. `signoff` judges every figure against the
-specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed stands in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Python 3 with its venv
+module, and `signoff`, the sign-off command installed on the design machines. `make venv` creates
+`build/venv` and installs numpy, pytest and matplotlib into it from PyPI. Every target below makes it
+first and puts it at the front of `PATH`, so the bench scripts that `signoff` starts use it too.
+`signoff` judges every figure against the specification's limits. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the closed transistor loop at the typical corner and draws the lock transient into `doc/lock_typ.png` |
-| `make tuning` | runs the tuning bench at the typical corner and draws the tuning curves into `doc/tuning_typ.png` |
-| `make test` | the CI check: `signoff run` on every configuration in `signoff/`, the pytest tests, then `signoff/pending` |
+| `make sim` | runs the loop bench at the typical corner and draws `build/plots/lock_typ.png` |
+| `make tuning` | runs the tuning bench at the typical corner and draws `build/plots/tuning_typ.png` |
+| `make plots` | runs both and copies the two plots over the committed ones in `doc/` |
+| `make loop-long` | runs the whole transistor loop in one run of 1.6 us at the typical corner |
+| `make test` | the CI check: `signoff run` on every configuration in `signoff/` except the locked limits, the pytest tests, then `signoff/pending` |
+| `.ci/run` | installs make and the venv module with apt-get where they are missing, runs `make test` and prints its own run time |
 
-`.ci/run` installs what the check needs into a virtual environment, runs `make test` and prints its
-own run time.
+`make sim` takes about 15 minutes of CPU. The loop bench writes its per-edge log to
+`build/signoff/biar.sim.loop/spec/loop/typ/loop_edges.csv`, with one row for each reference edge of
+the settling run and of the transistor run, and the model's error beside each transistor edge. The
+decks, wave tables and ngspice logs of every run are in the same folder. `signoff sim` exits 1 when a
+row printed no figure, so `make sim` draws the plot whenever the bench wrote its per-edge log and
+passes the exit code on afterwards. The plot's title names the corner and N of the run.
+
+`make loop-long` writes its per-edge log to
+`build/signoff/loop_long.sim.loop_long/spec/loop_long/typ/long_edges.csv`. Its figures are printed
+under names that no row judges.
 
 ## Ports
 
