@@ -38,11 +38,10 @@ NULL_HOLD = decks.NULL_SAMPLE
 COUNT_CYCLES = 6
 DECISION_CYCLES = 6
 SUPPLY_CYCLES = 8
-SUPPLY_EXTENSIONS = 3
-SETTLED = 0.02
+SUPPLY_EXTENSIONS = 5
+SETTLED = 0.01
 VCTRL_TOLERANCE = 0.002
 VCTRL_TRIES = 5
-RECAL_STEPS = 1
 
 TONE = 10e6
 TONE_PP = 20e-3
@@ -159,6 +158,10 @@ class Session:
             raise spice.SimulationError(f"ngspice holds no vector {name}")
         info = found.contents
         return np.ctypeslib.as_array(info.realdata, shape=(info.length,)).copy()
+
+    def save(self, path):
+        self._check("the last step")
+        np.savez_compressed(path, **{name: self.vector(name) for name in ("time",) + SAVED})
 
     def edges(self):
         time = self.vector("time")
@@ -307,19 +310,26 @@ class Calibration:
         for _ in range(SUPPLY_EXTENSIONS + 1):
             found = self.window(settle, SUPPLY_CYCLES, halves=True)
             if found.spread() <= SETTLED * SUPPLY_STEP:
-                supply = self.session.mean("vdd", found.begin, found.end)
-                return found.time, found.frequency, supply
+                return found, self.session.mean("vdd", found.begin, found.end)
             log(f"  vdd {level:.4f} V: halves differ by {found.spread() * 1e6:.0f} ppm, window extended")
             settle = 0.0
         raise measure.MeasureError(f"the ring did not settle at vdd {level:.4f} V: its window halves "
                                    f"differ by {found.spread() * 1e6:.0f} ppm")
 
     def sensitivity(self):
-        windows = [self.supply_window(self.vdd, settle=0.0)]
-        windows += [self.supply_window(self.vdd * (1 + step)) for step in (SUPPLY_STEP, -SUPPLY_STEP, 0.0)]
-        value = calibration.step_sensitivity(*windows)
-        log(f"  S = {value:+.4f} at {windows[0][1] / 1e6:.3f} MHz")
-        return value, windows
+        """S from vdd steps, and from the first and the second half of each stepped window"""
+        found = [self.supply_window(self.vdd, settle=0.0)]
+        found += [self.supply_window(self.vdd * (1 + step)) for step in (SUPPLY_STEP, -SUPPLY_STEP, 0.0)]
+        values = []
+        for part in ("frequency", "first", "second"):
+            windows = [(window.time, window.frequency, supply) for window, supply in found]
+            for index in (1, 2):
+                window, supply = found[index]
+                windows[index] = (window.time, getattr(window, part), supply)
+            values.append(calibration.step_sensitivity(*windows))
+        log(f"  S = {values[0]:+.4f} at {found[0][0].frequency / 1e6:.3f} MHz "
+            f"(halves {values[1]:+.4f}, {values[2]:+.4f})")
+        return values, found[-1][0].frequency
 
     def tone(self):
         session = self.session
@@ -361,9 +371,8 @@ def run_target(target, header, cells, vdd, folder, corner, with_tone):
     log(f"{mhz} MHz: acquire in band {band}")
     bench.acquire()
     log(f"{mhz} MHz: raw sensitivity at code 0")
-    raw, windows = bench.sensitivity()
+    (raw, *_), base = bench.sensitivity()
     figures[f"sens_raw_{mhz}"] = raw
-    base = windows[-1][1]
     for name_part, code in (("up", 15), ("down", 31)):
         bench.set_code(code)
         moved = bench.window(CODE_SETTLE, DECISION_CYCLES).frequency
@@ -392,7 +401,7 @@ def run_target(target, header, cells, vdd, folder, corner, with_tone):
     bench.logic("null_sample", 1)
     session.advance(NULL_HOLD)
     bench.logic("null_sample", 0)
-    code, steps = calibration.track(bench.decide, code, RECAL_STEPS)
+    code, steps, failed = calibration.track(bench.decide, code)
     for index, decision in enumerate(steps, 1):
         figures[f"recal_margin_{mhz}_{index}"] = decision.sensitivity
 
@@ -400,14 +409,16 @@ def run_target(target, header, cells, vdd, folder, corner, with_tone):
     log(f"{mhz} MHz: sensitivity at code {calibration.code_value(code):+d}, band {band}")
     bench.set_code(code)
     session.advance(CODE_SETTLE)
-    value, windows = bench.sensitivity()
+    (value, first, second), frequency = bench.sensitivity()
     figures[f"sens_{mhz}"] = abs(value)
     figures[f"sens_{mhz}_signed"] = value
+    figures[f"sens_{mhz}_first_half"] = first
+    figures[f"sens_{mhz}_second_half"] = second
     figures[f"code_{mhz}"] = calibration.code_value(code)
     figures[f"band_{mhz}"] = band
     figures[f"cal_fail_{mhz}"] = int(failed)
     figures[f"vctrl_{mhz}"] = bench.vctrl
-    figures[f"freq_error_pct_{mhz}"] = 100 * (windows[0][1] / target - 1)
+    figures[f"freq_error_pct_{mhz}"] = 100 * (frequency / target - 1)
     figures[f"header_step_mv_{mhz}"] = 1e3 * float(np.mean(bench.steps))
 
     if with_tone:
@@ -416,6 +427,9 @@ def run_target(target, header, cells, vdd, folder, corner, with_tone):
         figures[f"sens_10mhz_{mhz}"] = size
         figures[f"lag_10mhz_deg_{mhz}"] = lag
         figures[f"lag_10mhz_ns_{mhz}"] = lag / 360 / TONE * 1e9
+    # keep the traces and ngspice's own counts
+    session.command("rusage all")
+    session.save(Path(folder) / name / "trace.npz")
     finished = os.times()
     figures[f"cpu_s_{mhz}"] = (finished.user - started.user + finished.system - started.system)
     log(f"{mhz} MHz: done, {figures[f'cpu_s_{mhz}']:.0f} s of CPU, {session.now * 1e9:.0f} ns simulated")

@@ -20,9 +20,10 @@ REF_PERIOD = 40e-9
 @dataclass
 class Decision:
     code: int
+    trial: bool
     shift: float
     sensitivity: float
-    kept: bool
+    rose: bool
 
 
 def code_value(code):
@@ -43,71 +44,86 @@ def side(code):
     return -1 if code & SIGN else 1
 
 
-def kept(code, shift):
-    """Whether a trial code stays, from the frequency shift that cal_step gave.
+def rose(shift):
+    """What the comparator reads from a decision's frequency shift under cal_step.
 
-    cal_step lowers vddr, so a falling frequency means the ring still follows its supply
-    and the code must move further to the falling side. With the trial leg on, a kept
-    trial means that the null lies beyond the code minus half a step.
+    cal_step lowers vddr. Where the frequency falls, the locked loop raises vctrl to hold
+    it, so the comparator sees vctrl rise.
     """
     if not math.isfinite(shift):
         raise MeasureError("the frequency shift is not a number")
-    return side(code) * shift > 0
+    return shift < 0
+
+
+def test_point(value, above):
+    """Code and trial leg that test half a step above or below a signed code.
+
+    The trial leg acts against code[4], so it tests half a step toward zero from the
+    trial code. At an end code the code itself is tested without the trial leg.
+    """
+    if above:
+        if value == FULL_SCALE:
+            return code_of(value), False
+        return code_of(value + 1) if value >= 0 else code_of(value), True
+    if value == -FULL_SCALE:
+        return code_of(value), False
+    return code_of(value) if value > 0 else code_of(value - 1), True
+
+
+def _decision(decide, code, trial):
+    shift, sensitivity = decide(code, trial)
+    return Decision(code, trial, shift, sensitivity, rose(shift))
 
 
 def search(decide):
-    """SAR over code[4], then code[3:0] from the MSB.
+    """SAR as the logic runs it: the sign at code 0, then code[3:0] from the MSB.
 
-    decide(code, trial) returns (shift, sensitivity) of one decision.
+    decide(code, trial) returns (shift, sensitivity) of one decision. A weight bit
+    stays while the comparator still reads the sign found first. A search that ends on
+    weight 15 tests that code without the trial leg and fails if the sign still holds.
     Returns the code, the decisions, and whether calibration failed.
     """
-    decisions = []
-    code = 0
-    for bit in (SIGN,) + WEIGHT_BITS:
-        trial = code | bit
-        shift, sensitivity = decide(trial, True)
-        keep = kept(trial, shift)
-        decisions.append(Decision(trial, shift, sensitivity, keep))
-        if keep:
-            code = trial
+    decisions = [_decision(decide, 0, False)]
+    sign = decisions[0].rose
+    weight = 0
+    for bit in WEIGHT_BITS:
+        decisions.append(_decision(decide, (SIGN if sign else 0) | weight | bit, True))
+        if decisions[-1].rose == sign:
+            weight |= bit
+    value = -weight if sign else weight
     failed = False
-
-    # check the end code without the trial leg
-    if code & FULL_SCALE == FULL_SCALE:
-        shift, sensitivity = decide(code, False)
-        failed = kept(code, shift)
-        decisions.append(Decision(code, shift, sensitivity, failed))
-    return code, decisions, failed
+    if weight == FULL_SCALE:
+        decisions.append(_decision(decide, code_of(value), False))
+        failed = decisions[-1].rose == sign
+    return code_of(value), decisions, failed
 
 
-def track(decide, code, steps):
-    """One-step recalibration: test the boundary beyond the code, then the one inside it.
+def track(decide, code):
+    """One-step recalibration as the logic runs it.
 
-    Each pass moves the code by one step at most and the search stops at a pass that
-    leaves it unchanged.
+    Half a step above the code is tested first, and the code moves up one step per
+    decision while the comparator reads a fall. Otherwise the half step below is tested
+    and the code moves down while it reads a rise. The code never moves back.
+    Returns the code, the decisions, and whether an end code still needed to move.
     """
+    value = code_value(code)
     decisions = []
-    for _ in range(steps):
-        value = code_value(code)
-        weight = abs(value)
-        moved = None
-        if weight < FULL_SCALE:
-            outward = (code & SIGN) | (weight + 1)
-            shift, sensitivity = decide(outward, True)
-            keep = kept(outward, shift)
-            decisions.append(Decision(outward, shift, sensitivity, keep))
-            if keep:
-                moved = outward
-        if moved is None:
-            shift, sensitivity = decide(code, True)
-            keep = kept(code, shift)
-            decisions.append(Decision(code, shift, sensitivity, keep))
-            if not keep:
-                moved = (code & SIGN) | (weight - 1) if weight else (code ^ SIGN) | 1
-        if moved is None:
-            break
-        code = moved
-    return code, decisions
+    up, moved = True, False
+    while True:
+        decisions.append(_decision(decide, *test_point(value, up)))
+        reading = decisions[-1].rose
+        if up and not reading:
+            if value == FULL_SCALE:
+                return code_of(value), decisions, True
+            value, moved = value + 1, True
+        elif up and not moved:
+            up = False
+        elif not up and reading:
+            if value == -FULL_SCALE:
+                return code_of(value), decisions, True
+            value -= 1
+        else:
+            return code_of(value), decisions, False
 
 
 def band_count(frequency, ndiv, cycles=COUNT_CYCLES, ref_period=REF_PERIOD):
@@ -118,10 +134,10 @@ def band_count(frequency, ndiv, cycles=COUNT_CYCLES, ref_period=REF_PERIOD):
 
 
 def band_search(count, target=COUNT_CYCLES):
-    """SAR on band[3:0]: keep a trial band while it still counts at least the target.
+    """SAR on band[3:0]: a trial bit stays while the ring counts more than the target.
 
-    Band 0 is the fastest, so the search ends on the slowest band that reaches the
-    target at the forced control voltage.
+    Band 0 is the fastest, so the search ends near the slowest band that is still fast
+    enough at the forced control voltage.
     """
     band = 0
     trials = []
@@ -129,26 +145,31 @@ def band_search(count, target=COUNT_CYCLES):
         trial = band | bit
         found = count(trial)
         trials.append((trial, found))
-        if found >= target:
+        if found > target:
             band = trial
     return band, trials
 
 
-def nearer_band(count, band, target=COUNT_CYCLES, first=None):
-    """Count adjacent bands until two bracket the target, and take the nearer.
+def nearer_band(count, band, target=COUNT_CYCLES):
+    """Step the band until two adjacent counts bracket the target, and keep the nearer.
 
-    A tie goes to the faster band. At an end of the bank the end band is taken.
+    A tie keeps the band counted before the last step. At an end of the bank the end
+    band is kept.
     """
-    counts = {band: count(band) if first is None else first}
-    step = 1 if counts[band] >= target else -1
+    counts = {band: count(band)}
+    if counts[band] == target:
+        return band, counts
+    slower = counts[band] > target
+    step = 1 if slower else -1
     current = band
     while 0 <= current + step < BANDS:
-        following = current + step
-        counts[following] = count(following)
-        if (counts[following] >= target) != (counts[current] >= target):
-            pair = sorted((current, following))
-            return min(pair, key=lambda each: abs(counts[each] - target)), counts
-        current = following
+        previous = counts[current]
+        current += step
+        counts[current] = count(current)
+        if (counts[current] <= target) if slower else (counts[current] >= target):
+            if abs(counts[current] - target) >= abs(previous - target):
+                return current - step, counts
+            return current, counts
     return current, counts
 
 

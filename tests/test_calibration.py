@@ -47,90 +47,94 @@ def test_garbled_codes_fail(code):
         calibration.code_value(code)
 
 
-def test_code_outside_range_fails():
+def test_code_outside_the_range_fails():
     with pytest.raises(MeasureError):
         calibration.code_of(-16)
 
 
-def test_falling_frequency_keeps_a_falling_trial_only():
-    assert calibration.kept(16 | 8, -1e3)
-    assert not calibration.kept(16 | 8, +1e3)
-    assert calibration.kept(8, +1e3)
-    assert not calibration.kept(8, -1e3)
+def test_a_falling_frequency_reads_as_a_rise():
+    assert calibration.rose(-1e3)
+    assert not calibration.rose(+1e3)
     with pytest.raises(MeasureError):
-        calibration.kept(8, float("nan"))
+        calibration.rose(float("nan"))
+
+
+@pytest.mark.parametrize("value, above, code, trial", [
+    (0, True, 1, True), (0, False, 17, True), (3, True, 4, True), (3, False, 3, True),
+    (-3, True, 19, True), (-3, False, 20, True), (15, True, 15, False), (-15, False, 31, False)])
+def test_test_points_sit_half_a_step_away(value, above, code, trial):
+    assert calibration.test_point(value, above) == (code, trial)
+    tested = calibration.code_value(code) - (0.5 * calibration.side(code) if trial else 0)
+    assert tested == (value + 0.5 if above else value - 0.5) or not trial
 
 
 # SAR search
 @pytest.mark.parametrize("null, code", [(-3.3, -3), (-3.7, -4), (6.6, 7), (0.3, 0), (-0.3, 0),
-                                        (0.7, 1), (-14.8, -15), (11.2, 11)])
+                                        (0.7, 1), (-0.7, -1), (-14.8, -15), (11.2, 11)])
 def test_search_ends_on_the_nearest_code(null, code):
     decide, calls = ring(null)
     found, decisions, failed = calibration.search(decide)
     assert calibration.code_value(found) == code
     assert not failed
-    assert calls[:2] == [16, 16 | 8 if null < 0.5 else 8]
+    assert calls[:2] == [0, 24 if null < 0 else 8]
     assert len(decisions) in (5, 6)
 
 
 def test_search_tries_the_sign_first_and_then_the_msb():
     decide, calls = ring(-5.2)
-    calibration.search(decide)
-    assert calls == [16, 24, 20, 22, 21]
+    _, decisions, _ = calibration.search(decide)
+    assert calls == [0, 24, 20, 22, 21]
+    assert [decision.trial for decision in decisions] == [False, True, True, True, True]
 
 
 def test_ring_that_follows_its_supply_gets_a_falling_code():
-    # raw S of +0.35 with 0.1 a step: nearest code -3 (null at -3.5 is avoided)
     decide, _ = ring(-3.4)
     code, decisions, _ = calibration.search(decide)
     assert calibration.code_value(code) == -3
-    assert decisions[0].sensitivity == pytest.approx(0.1 * (0.5 + 3.4))
-    assert decisions[0].kept
+    assert decisions[0].sensitivity == pytest.approx(0.34)
+    assert decisions[0].rose
 
 
-@pytest.mark.parametrize("null", [-16.2, 16.2])
-def test_search_beyond_the_range_fails(null):
+@pytest.mark.parametrize("null", [-16.2, 16.2, -15.2])
+def test_search_beyond_the_end_code_fails(null):
     decide, _ = ring(null)
     code, decisions, failed = calibration.search(decide)
     assert abs(calibration.code_value(code)) == 15
     assert failed
-    assert decisions[-1].code == code
-
-
-def test_search_just_beyond_the_end_code_fails():
-    decide, _ = ring(-15.2)
-    code, _, failed = calibration.search(decide)
-    assert calibration.code_value(code) == -15
-    assert failed
+    assert decisions[-1].code == code and not decisions[-1].trial
 
 
 def test_search_with_the_sign_swapped_goes_the_wrong_way():
     decide, _ = ring(-3.3)
     flipped = lambda code, trial: tuple(-value for value in decide(code, trial))
     code, _, _ = calibration.search(flipped)
-    assert calibration.code_value(code) != -3
+    assert calibration.code_value(code) > 0
 
 
 # one-step recalibration
-@pytest.mark.parametrize("start, null, code", [(-3, -4.2, -4), (-3, -3.1, -3), (-3, -2.2, -2),
-                                               (0, 0.7, 1), (0, -0.7, -1), (15, 16.0, 15)])
-def test_track_moves_one_step_toward_the_null(start, null, code):
+@pytest.mark.parametrize("start, null, code, count", [
+    (-3, -4.2, -4, 3), (-3, -3.1, -3, 2), (-3, -2.2, -2, 2), (0, 0.7, 1, 2), (0, -0.7, -1, 3),
+    (0, 0.2, 0, 2), (-3, -6.1, -6, 5), (2, 4.6, 5, 4)])
+def test_track_moves_one_step_a_decision_toward_the_null(start, null, code, count):
     decide, _ = ring(null)
-    found, decisions = calibration.track(decide, calibration.code_of(start), steps=1)
+    found, decisions, failed = calibration.track(decide, calibration.code_of(start))
     assert calibration.code_value(found) == code
-    assert 1 <= len(decisions) <= 2
+    assert len(decisions) == count
+    assert not failed
 
 
 def test_track_from_negative_zero_crosses_the_sign():
     decide, _ = ring(0.8)
-    found, _ = calibration.track(decide, 16, steps=1)
+    found, _, _ = calibration.track(decide, 16)
     assert calibration.code_value(found) == 1
 
 
-def test_track_takes_several_steps_when_allowed():
-    decide, _ = ring(-6.1)
-    found, _ = calibration.track(decide, calibration.code_of(-3), steps=5)
-    assert calibration.code_value(found) == -6
+@pytest.mark.parametrize("start, null", [(15, 16.0), (-15, -16.0)])
+def test_track_fails_at_an_end_code(start, null):
+    decide, _ = ring(null)
+    found, _, failed = calibration.track(decide, calibration.code_of(start))
+    assert calibration.code_value(found) == start
+    assert failed
 
 
 # band search
@@ -150,10 +154,15 @@ def test_band_count_of_the_target():
 
 
 def test_band_search_ends_on_the_slowest_band_above_the_target():
-    counts = [100 - 4 * band for band in range(16)]  # band 9 counts 64, band 10 counts 60
+    counts = [101 - 4 * band for band in range(16)]  # band 9 counts 65, band 10 counts 61
     band, trials = calibration.band_search(band_counts(counts))
     assert band == 9
     assert [trial for trial, _ in trials] == [8, 12, 10, 9]
+
+
+def test_band_search_drops_a_band_that_counts_the_target_exactly():
+    counts = [100 - 4 * band for band in range(16)]  # band 9 counts 64
+    assert calibration.band_search(band_counts(counts))[0] == 8
 
 
 @pytest.mark.parametrize("offset, band", [(-200, 0), (200, 15)])
@@ -175,16 +184,24 @@ def test_nearer_band_in_either_order(start):
 def test_nearer_band_walks_until_two_bracket():
     counts = {3: 75, 4: 70, 5: 67, 6: 65, 7: 63}
     band, seen = calibration.nearer_band(band_counts(counts), 3)
-    assert band in (6, 7) and set(seen) == {3, 4, 5, 6, 7}
+    assert set(seen) == {3, 4, 5, 6, 7}
     assert band == 6
 
 
-def test_nearer_band_tie_goes_to_the_faster_band():
-    assert calibration.nearer_band(band_counts({5: 66, 6: 62}), 6)[0] == 5
+@pytest.mark.parametrize("start, band", [(6, 6), (5, 5)])
+def test_nearer_band_tie_keeps_the_band_counted_first(start, band):
+    assert calibration.nearer_band(band_counts({5: 66, 6: 62}), start)[0] == band
 
 
-def test_nearer_band_stops_at_the_end_of_the_bank():
-    assert calibration.nearer_band(band_counts({14: 70, 15: 68}), 14)[0] == 15
+def test_nearer_band_stays_on_an_exact_count():
+    band, seen = calibration.nearer_band(band_counts({5: 64, 6: 61}), 5)
+    assert band == 5 and set(seen) == {5}
+
+
+@pytest.mark.parametrize("start, counts, band", [(15, {15: 70}, 15), (0, {0: 50}, 0),
+                                                 (14, {14: 70, 15: 68}, 15)])
+def test_nearer_band_stops_at_the_end_of_the_bank(start, counts, band):
+    assert calibration.nearer_band(band_counts(counts), start)[0] == band
 
 
 # frequency windows
