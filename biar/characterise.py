@@ -16,15 +16,18 @@ MIDDLE = 0.55
 MEASURE_SHARE = 0.6
 CODE_BAND = 8
 FULL_WEIGHT = 15
+CODE_WEIGHT = 8
 SUPPLY_STEP = 0.01
 TONE = 10e6
 TONE_CYCLES = 1
 FULL_TEMPERATURE = 42.0
 SHAPE_POINTS = 13
-START = decks.RELEASE + 20e-9
+START = decks.RELEASE + 6e-9
 CONTROL_HOLD = 12e-9
 BAND_HOLD = 14e-9
-CODE_HOLD = 24e-9
+CODE_HOLD = 20e-9
+# The falling legs settle with a tail of 30 ns and more after a code change
+FALLING_HOLD = 36e-9
 TONE_SETTLE = 10e-9
 EDGE = 100e-12
 FILTER_R = 11e3
@@ -66,8 +69,8 @@ def ring_schedule(full=False):
     sensitivity is taken within the run. The full schedule, run at one temperature, adds
     the header steps and the supply tone.
     """
-    plus = code_of(FULL_WEIGHT, False)
-    minus = code_of(FULL_WEIGHT, True)
+    plus = code_of(CODE_WEIGHT, False)
+    minus = code_of(CODE_WEIGHT, True)
     low, mid, high = LEVELS
     slowest, middle, fastest = BANDS[2], CODE_BAND, BANDS[0]
     windows = [
@@ -98,13 +101,14 @@ def ring_schedule(full=False):
         Window(middle, mid, high=True, code=plus, hold=CODE_HOLD, name="plus_high"),
         Window(middle, mid, code=plus, name="plus"),
         Window(middle, mid, high=True, code=plus, name="plus_high_again"),
-        Window(middle, mid, code=minus, high=True, hold=CODE_HOLD, name="minus_high"),
+        Window(middle, mid, code=minus, high=True, hold=FALLING_HOLD, name="minus_high"),
         Window(middle, mid, code=minus, name="minus"),
         Window(middle, mid, code=minus, high=True, name="minus_high_again"),
     ]
     if full:
         windows += [
             Window(middle, mid, code=minus, high=True, cal_step=True, name="minus_high_step"),
+            Window(middle, mid, code=minus, high=True, name="minus_high_last"),
             Window(middle, mid, code=minus, hold=TONE_SETTLE + TONE_CYCLES / TONE, tone=True, name="tone"),
         ]
     return windows
@@ -236,15 +240,30 @@ def tone_sensitivity(crossings, times, supply, begin, end, nominal):
     return response / drive
 
 
-def lag_from_tone(s_tone, s_raw, s_comp):
-    """Time constant of the compensation term from the complex response at the tone."""
-    if not all(math.isfinite(value) for value in (s_tone.real, s_tone.imag, s_raw, s_comp)):
+def lag_from_tone(s_tone, s_raw):
+    """Time constant of the compensation term from the complex response at the tone.
+
+    The raw part is taken as instant and the compensation part as one pole, so the tone's
+    response less the raw part has the pole's phase.
+    """
+    if not all(math.isfinite(value) for value in (s_tone.real, s_tone.imag, s_raw)):
         raise FitError("non-finite sensitivity")
-    if abs(s_comp) < 0.2:
-        raise FitError(f"compensation term {s_comp:.3f} too small to show its lag")
-    inverse = s_comp / (s_tone - s_raw)
-    lag = inverse.imag / (2 * np.pi * TONE)
-    return float(min(max(lag, 0.0), 50e-9))
+    part = s_tone - s_raw
+    if abs(part.real) < 0.02:
+        raise FitError(f"the compensation term's in-phase response {part.real:+.3f} is too small to time")
+    lag = -part.imag / part.real / (2 * np.pi * TONE)
+    if lag < 0:
+        raise FitError(f"the compensation term leads the supply ({lag * 1e9:.2f} ns)")
+    return float(lag)
+
+
+def settled_share(lag, hold=CONTROL_HOLD, share=MEASURE_SHARE):
+    """Share of a lagging term's final value seen over the measured part of a window after a step."""
+    if lag <= 0:
+        return 1.0
+    begin = (1 - share) * hold
+    seen = lag / (hold - begin) * (math.exp(-begin / lag) - math.exp(-hold / lag))
+    return 1.0 - seen
 
 
 def fit_lag(points):
@@ -252,10 +271,18 @@ def fit_lag(points):
     point = points.get(FULL_TEMPERATURE)
     if point is None or point.tone is None:
         raise FitError(f"no tone run at {FULL_TEMPERATURE:g} C")
-    comp = point.s_minus - point.s_raw_code_band
-    log(f"tone: S {point.tone.real:+.3f}{point.tone.imag:+.3f}j at code -{FULL_WEIGHT}, "
-        f"DC {point.s_minus:+.3f}, raw {point.s_raw_code_band:+.3f}")
-    return lag_from_tone(point.tone, point.s_raw_code_band, comp)
+    log(f"tone: S {point.tone.real:+.3f}{point.tone.imag:+.3f}j at code -{CODE_WEIGHT}, "
+        f"raw {point.s_raw_code_band:+.3f}")
+    return lag_from_tone(point.tone, point.s_raw_code_band)
+
+
+def correct_for_lag(points, lag):
+    """Compensation slopes at their final value, from windows that saw part of it."""
+    share = settled_share(lag)
+    for point in points.values():
+        for side in ("pos", "neg"):
+            point.comp[side] = point.comp[side] / share
+    return share
 
 
 @dataclass
@@ -340,18 +367,22 @@ def reduce_ring(table, windows, spans, release=decks.RELEASE):
     f_zero = point.frequency[CODE_BAND, mid]
     s_plus = _flip(found, "plus_high", "plus", "plus_high_again")
     s_minus = _flip(found, "minus_high", "minus", "minus_high_again")
-    point.comp["pos"] = (s_plus - s_zero) / FULL_WEIGHT
-    point.comp["neg"] = (s_minus - s_zero) / FULL_WEIGHT
-    point.code_term["pos"] = (found["plus"][1] / f_zero - 1.0) / FULL_WEIGHT
-    point.code_term["neg"] = (found["minus"][1] / f_zero - 1.0) / FULL_WEIGHT
+    point.comp["pos"] = (s_plus - s_zero) / CODE_WEIGHT
+    point.comp["neg"] = (s_minus - s_zero) / CODE_WEIGHT
+    point.code_term["pos"] = (found["plus"][1] / f_zero - 1.0) / CODE_WEIGHT
+    point.code_term["neg"] = (found["minus"][1] / f_zero - 1.0) / CODE_WEIGHT
     point.s_raw_code_band = s_zero
     point.s_minus = s_minus
 
     if "zero_high_step" in found:
         h_zero, drop_zero = step("zero_high", "zero_high_step")
-        h_minus, drop_minus = step("minus_high_again", "minus_high_step")
+        base, moved, vddr_base, vddr_moved = drift_free(
+            *(found[name][:2] + found[name][2:3] + found[name][2:3]
+              for name in ("minus_high_again", "minus_high_step", "minus_high_last")))
+        h_minus = (moved / base - 1.0) / ((vddr_moved - vddr_base) / nominal)
+        drop_minus = vddr_base - vddr_moved
         point.step_delta["zero"] = h_zero - s_zero
-        point.step_delta["neg"] = ((h_minus - s_minus) - point.step_delta["zero"]) / FULL_WEIGHT
+        point.step_delta["neg"] = ((h_minus - s_minus) - point.step_delta["zero"]) / CODE_WEIGHT
         point.header_step = 0.5 * (drop_zero + drop_minus)
 
     tones = [span for window, span in zip(windows, spans) if window.tone]
@@ -430,6 +461,7 @@ xlf forced 0 lf
 cvbuf2 vbuf2 0 10f
 iac 0 zin dc 0 ac 1
 xlf2 zin 0 lf
+rleak zin 0 1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -262,14 +262,16 @@ def characterise_corner(header, cells, folder, vdd, cpu):
         full = temp == characterise.FULL_TEMPERATURE
         points[temp], cpu[f"ring_{temp:g}"] = characterise.run_ring(header_text, cells, folder, temp, full=full)
     characterise.complete_points(points)
+    lag = characterise.fit_lag(points)
+    share = characterise.correct_for_lag(points, lag)
+    log(f"compensation lag {lag * 1e9:.2f} ns, so the step windows saw {share * 100:.0f}% of its final value")
     for temp, point in points.items():
         describe(temp, point)
-    lag = characterise.fit_lag(points)
-    log(f"compensation lag {lag * 1e9:.2f} ns")
     values = characterise.model_parameters(points, pump, vdd, lag)
     path = folder / "model.params"
-    characterise.write_parameters(path, values, f"model parameters written by the model bench at corner "
-                                  f"{os.environ.get('SIGNOFF_CORNER', '?')}")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    characterise.write_parameters(path, values, f"model parameters at corner {corner}, written by biar/model_bench.py "
+                                  f"under `signoff sim signoff/biar.toml model --corner {corner}`")
     return path, points, pump, lag
 
 

@@ -92,16 +92,29 @@ def test_tone_sensitivity_needs_a_tone():
         characterise.tone_sensitivity(crossings[:10], times, supply, 10e-9, 110e-9, 1.2)
 
 
-def test_lag_from_tone_known_answer():
-    lag = 3e-9
-    s_raw, s_comp = 0.35, -1.2
+@pytest.mark.parametrize("s_comp", [-0.5, 0.8])
+def test_lag_from_tone_known_answer(s_comp):
+    lag = 9e-9
+    s_raw = 0.42
     s_tone = s_raw + s_comp / (1 + 2j * math.pi * characterise.TONE * lag)
-    assert characterise.lag_from_tone(s_tone, s_raw, s_comp) == pytest.approx(lag, rel=1e-6)
+    assert characterise.lag_from_tone(s_tone, s_raw) == pytest.approx(lag, rel=1e-6)
 
 
 def test_lag_from_tone_needs_a_compensation_term():
     with pytest.raises(FitError):
-        characterise.lag_from_tone(0.3 + 0.01j, 0.3, 0.05)
+        characterise.lag_from_tone(0.3 + 0.01j, 0.3)
+    with pytest.raises(FitError):
+        characterise.lag_from_tone(0.1 - 0.1j, 0.4)
+
+
+def test_settled_share_known_answer():
+    assert characterise.settled_share(0.0) == 1.0
+    begin, hold = 0.4 * characterise.CONTROL_HOLD, characterise.CONTROL_HOLD
+    lag = 10e-9
+    seen = lag / (hold - begin) * (math.exp(-begin / lag) - math.exp(-hold / lag))
+    assert characterise.settled_share(lag) == pytest.approx(1 - seen)
+    assert 0.5 < characterise.settled_share(10e-9) < 0.6
+    assert characterise.settled_share(1e-9) > 0.97
 
 
 def test_code_of_sign_bit():
