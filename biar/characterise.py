@@ -328,8 +328,10 @@ def reduce_ring(table, windows, spans, release=decks.RELEASE):
     for window, span in zip(windows, spans):
         if window.tone:
             continue
-        frequency, vddr, vdd = window_measure(table, crossings, span, MEASURE_SHARE)
-        middle = span[1] - 0.5 * MEASURE_SHARE * (span[1] - span[0])
+        # a code change leaves a long tail, so its long window is measured over its end alone
+        share = MEASURE_SHARE * min(1.0, BAND_HOLD / (span[1] - span[0]))
+        frequency, vddr, vdd = window_measure(table, crossings, span, share)
+        middle = span[1] - 0.5 * share * (span[1] - span[0])
         found[window.name] = (middle, frequency, vddr, vdd)
     point = RingPoint(start=float(crossings[0] - release))
     nominal = float(np.mean(table["v(vdd)"][table["time"] < spans[0][1]]))
