@@ -27,7 +27,8 @@ def main():
     preset = {"vctrl": ring["vlock"], "mid": ring["vlock"]}
 
     # run the whole loop
-    run = loop_run.step_run(header, cells, folder, ring["band"], preset, corner, vdd, cpu,
+    values = loop_run.filter_values(corner, ring["cin"])
+    run = loop_run.step_run(header, cells, folder, ring["band"], preset, corner, vdd, cpu, values,
                             cycles=CYCLES, name="long")
     errors, edges = run["errors"], run["ref_edges"]
     lines = ["index,time_ns,error_ps"]

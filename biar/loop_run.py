@@ -23,7 +23,7 @@ CYCLES = 10
 SETTLE_MIN = 2e-6
 SETTLE_SPREAD = 2e-12
 SETTLE_STOPS = (3.2e-6, 6.4e-6)
-PROBE_EDGES = (50e-9, 110e-9)
+PROBE_EDGES = (60e-9, 120e-9)
 WIRE_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "vctrl", "vbuf")
 PASSIVES = {"typ": 1.0, "slow": 1.1, "fast": 0.9}
 FILTER = (11e3, 60e-12, 2.5e-12)
@@ -457,21 +457,44 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata core.txt v(ref) v(fb) v(xcore.vctrl) v(ph0) i(vdd)
+wrdata core.txt v(ref) v(fb) v(xcore.vctrl) v(xcore.xlf.mid) v(ph0) i(vdd)
 .endc
 .end
 """
 
 
-def step_run(header, cells, folder, band, held, corner, vdd, cpu, cycles=CYCLES, name="step",
-             offset=0.0):
-    """Reference cycles of the whole loop from preset voltages, STEP away from the lock offset."""
-    # find the first fb edge and the reference buffer's delay
+def filter_values(corner, vctrl_load):
+    """R, C1 and C2 of the filter at the corner's passives, C2 with what else loads vctrl."""
+    scale = PASSIVES.get(corner, 1.0)
+    wire = spice_value(wire_loads(TOP.read_text(), ("vctrl",)).split()[-1])
+    return FILTER[0] * scale, FILTER[1] * scale, FILTER[2] * scale + vctrl_load + wire
+
+
+def start_presets(target, probed, elapsed, values):
+    """vctrl and C1 presets that cancel the charge the ring's start couples onto vctrl.
+
+    A probe started from target found probed (vctrl, C1 voltage) at its first fb edge, elapsed after
+    the release. With the detector idle the filter is linear, so the coupled charge moves the common
+    mode once and the difference decays with the filter's time constant.
+    """
+    resistance, c1, c2 = values
+    decay = np.exp(-elapsed / (resistance * c1 * c2 / (c1 + c2)))
+    common_target = (c2 * target[0] + c1 * target[1]) / (c1 + c2)
+    common_probed = (c2 * probed[0] + c1 * probed[1]) / (c1 + c2)
+    difference_target = target[0] - target[1]
+    difference_probed = probed[0] - probed[1]
+    common = 2 * common_target - common_probed
+    difference = difference_target / decay - (difference_probed / decay - difference_target)
+    return common + c1 / (c1 + c2) * difference, common - c2 / (c1 + c2) * difference
+
+
+def probe(header, cells, folder, band, preset, corner, vdd, cpu):
+    """First fb edge from the presets, the reference buffer's delay, and vctrl and C1 at that edge."""
     # The probe's reference edge comes after the first fb edge, because the detector is live from the
     # pd release and an earlier edge would pump vctrl up and move that fb edge.
     for probe_ref in PROBE_EDGES:
         stop = probe_ref + 5e-9
-        text = core_deck(header, cells, band, held["vctrl"], held["mid"], probe_ref, stop, stop, corner,
+        text = core_deck(header, cells, band, preset[0], preset[1], probe_ref, stop, stop, corner,
                          "Biar loop probe")
         _, seconds = spice.run(text, folder, "probe")
         cpu["probe"] += seconds
@@ -482,13 +505,31 @@ def step_run(header, cells, folder, band, held, corner, vdd, cpu, cycles=CYCLES,
             break
     else:
         raise spice.SimulationError(f"no fb edge within {PROBE_EDGES[-1] * 1e9:.0f} ns of the start")
-    delay = ref_edges[0] - probe_ref
-    log(f"first fb edge at {fb_edges[0] * 1e9:.3f} ns, reference buffer {delay * 1e12:.1f} ps")
+    state = tuple(float(np.interp(fb_edges[0], table["time"], table[name]))
+                  for name in ("v(xcore.vctrl)", "v(xcore.xlf.mid)"))
+    return fb_edges[0], ref_edges[0] - probe_ref, state
+
+
+def step_run(header, cells, folder, band, held, corner, vdd, cpu, values, cycles=CYCLES,
+             name="step", offset=0.0):
+    """Reference cycles of the whole loop from lock, the reference STEP away from its lock offset."""
+    target = (held["vctrl"], held["mid"])
+
+    # probe the charge that the ring's start couples onto vctrl, and preset against it
+    first, delay, state = probe(header, cells, folder, band, target, corner, vdd, cpu)
+    log(f"probe from {target[0]:.5f} V, {target[1]:.5f} V: first fb edge at {first * 1e9:.3f} ns, "
+        f"then {state[0]:.5f} V, {state[1]:.5f} V")
+    preset = start_presets(target, state, first - decks.RELEASE, values)
+    first, delay, state = probe(header, cells, folder, band, preset, corner, vdd, cpu)
+    residual = (state[0] - target[0], state[1] - target[1])
+    log(f"probe from {preset[0]:.5f} V, {preset[1]:.5f} V: first fb edge at {first * 1e9:.3f} ns, "
+        f"then {residual[0] * 1e3:+.2f} mV, {residual[1] * 1e3:+.2f} mV from the settled voltages, "
+        f"reference buffer {delay * 1e12:.1f} ps")
 
     # place the reference STEP later than where it sits in lock
-    ref_first = fb_edges[0] - offset + STEP - delay
+    ref_first = first - offset + STEP - delay
     stop = ref_first + cycles * PERIOD + 2e-9
-    text = core_deck(header, cells, band, held["vctrl"], held["mid"], ref_first, None, stop, corner,
+    text = core_deck(header, cells, band, preset[0], preset[1], ref_first, None, stop, corner,
                      f"Biar loop {name}")
     log_text, seconds = spice.run(text, folder, name)
     cpu[name] += seconds
@@ -501,7 +542,7 @@ def step_run(header, cells, folder, band, held, corner, vdd, cpu, cycles=CYCLES,
     counts = cycle_counts(fb_edges, ring_edges)
     power = measure.average_power(table["time"], -table["i(vdd)"], vdd, ref_edges[0], ref_edges[-1])
     return {"ref_edges": ref_edges, "errors": errors, "counts": counts, "power": power,
-            "steps": spice.step_count(log_text), "stop": stop}
+            "steps": spice.step_count(log_text), "stop": stop, "residual": residual}
 
 
 # bench
@@ -537,7 +578,8 @@ def main():
 
     # step the whole transistor loop from lock
     log("transistor run")
-    stepped = step_run(header, cells, folder, ring["band"], settled, corner, vdd, cpu,
+    values = filter_values(corner, ring["cin"])
+    stepped = step_run(header, cells, folder, ring["band"], settled, corner, vdd, cpu, values,
                        offset=settled["offset"])
     response = stepped["errors"] - settled["offset"]
     for index, (edge, error) in enumerate(zip(stepped["ref_edges"], stepped["errors"])):
@@ -552,14 +594,11 @@ def main():
     # run the model on the same step
     log("model run")
     model_started = time.time()
-    scale = PASSIVES.get(corner, 1.0)
-    vctrl_load = ring["cin"] + spice_value(wire_loads(TOP.read_text(), ("vctrl",)).split()[-1])
-    filter_values = (FILTER[0] * scale, FILTER[1] * scale, FILTER[2] * scale + vctrl_load)
     model_errors = model_bench.step_response(
         folder / "model", ndiv=NDIV, band=ring["band"], vlock=settled["vctrl"], kv=ring["kv"],
         pump_up=pump_up, pump_down=pump_down, first_error=response[0],
         cycles=len(stepped["errors"]), temp=temp, vdd=vdd, corner=corner,
-        filter_values=filter_values)
+        filter_values=values)
     cpu["model"] = time.time() - model_started
     write_edges(folder / "loop_edges.csv", settled, stepped, model_errors + settled["offset"])
     for index, (model, error) in enumerate(zip(model_errors, response)):
@@ -579,6 +618,8 @@ def main():
     print(f"settle_cycles = {settled['cycles']}")
     print(f"settle_spread_ps = {settled['spread'] * 1e12:.3f}")
     print(f"lock_offset_ps = {settled['offset'] * 1e12:.2f}")
+    print(f"start_vctrl_residual_mv = {stepped['residual'][0] * 1e3:.2f}")
+    print(f"start_filter_residual_mv = {stepped['residual'][1] * 1e3:.2f}")
     print(f"step_first_ps = {response[0] * 1e12:.1f}")
     print(f"step_last_ps = {response[-1] * 1e12:.1f}")
     for index, count in enumerate(stepped["counts"]):

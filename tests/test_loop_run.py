@@ -161,3 +161,21 @@ def test_spice_values_with_suffixes():
     assert loop_run.spice_value("1meg") == pytest.approx(1e6)
     with pytest.raises(ValueError):
         loop_run.spice_value("fast")
+
+
+# start presets
+def test_start_presets_cancel_a_known_kick():
+    values = (11e3, 60e-12, 2.7e-12)
+    tau = 11e3 * 60e-12 * 2.7e-12 / 62.7e-12
+    charge, elapsed = 110e-15, 40e-9
+
+    def after_kick(vctrl, mid):
+        common = (2.7e-12 * vctrl + 60e-12 * mid) / 62.7e-12 + charge / 62.7e-12
+        difference = (vctrl - mid + charge / 2.7e-12) * np.exp(-elapsed / tau)
+        return common + 60 / 62.7 * difference, common - 2.7 / 62.7 * difference
+
+    target = (0.5376, 0.5375)
+    preset = loop_run.start_presets(target, after_kick(*target), elapsed, values)
+    assert after_kick(*preset) == pytest.approx(target, abs=1e-7)
+    assert preset[0] < target[0] - 0.02
+    assert loop_run.start_presets(target, target, elapsed, values) == pytest.approx(target, abs=1e-9)
