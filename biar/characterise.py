@@ -442,37 +442,42 @@ PUMP_DECK = """* Biar pump and filter characterisation
 vdd vdd 0 {{vdd}}
 vhigh high 0 {{vdd}}
 vlow low 0 0
-vicp0 icp0 0 0
-vicp1 icp1 0 0
-vup up 0 0
-vupb upb 0 {{vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
 vhold hold 0 {middle}
-vmeter hold vctrl 0
+.subckt held_pump vdd hold up upb dn dnb icp0 icp1 forced
 xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
 xringdiode ibias_ring ibias_ring 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcompdiode ibias_comp ibias_comp 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcp vdd 0 up upb dn dnb vctrl vbuf low icp0 icp1 ibias_cp cp
+vmeter hold vctrl 0
+xcp vdd 0 up upb dn dnb vctrl vbuf forced icp0 icp1 ibias_cp cp
 cvbuf vbuf 0 10f
+.ends held_pump
+{pumps}
 xbias2 vdd 0 ibias_cp2 ibias_ring2 ibias_comp2 bias
 xringdiode2 ibias_ring2 ibias_ring2 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcompdiode2 ibias_comp2 ibias_comp2 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xforce vdd 0 low high low high forced vbuf2 high low high ibias_cp2 cp
 xlf forced 0 lf
 cvbuf2 vbuf2 0 10f
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+dc vhold 0 {supply} {step}
+wrdata pump.txt v(forced) {meters}
+.endc
+.end
+"""
+
+FILTER_DECK = """* Biar loop filter impedance
+.include {header}
+.include {cells}
 iac 0 zin dc 0 ac 1
-xlf2 zin 0 lf
+xlf zin 0 lf
 rleak zin 0 1e12
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-op
-print v(forced)
-let forced_v = v(forced)
-echo "vforce_level = $&forced_v"
-{sweeps}
 ac dec 5 1e3 1e10
 wrdata filter.txt real(v(zin)) imag(v(zin))
 .endc
@@ -480,35 +485,18 @@ wrdata filter.txt real(v(zin)) imag(v(zin))
 """
 
 
-def pump_sweeps(vdd):
-    """Control lines: both directions swept at the middle trim, the others at mid control."""
-    step = vdd / (SHAPE_POINTS - 1)
-    lines = []
-    for trim in range(4):
-        lines += [f"alter vicp0 dc = {vdd if trim & 1 else 0.0:.6g}",
-                  f"alter vicp1 dc = {vdd if trim & 2 else 0.0:.6g}"]
-        for direction, on, onb in (("up", "vup", "vupb"), ("dn", "vdn", "vdnb")):
-            lines += [f"alter {on} dc = {vdd:.6g}", f"alter {onb} dc = 0"]
-            if trim == 1:
-                lines += [f"dc vhold 0 {vdd:.6g} {step:.6g}", f"wrdata pump_{direction}_shape.txt i(vmeter)"]
-            lines += ["op", f"let current = i(vmeter)", f'echo "pump_{direction}_{trim} = $&current"']
-            lines += [f"alter {on} dc = 0", f"alter {onb} dc = {vdd:.6g}"]
-    return "\n".join(lines)
-
-
 def pump_text(header, cells, vdd):
-    return PUMP_DECK.format(header=header, cells=cells, stdcells=spice.stdcell_netlist(), sweeps=pump_sweeps(vdd),
-                            middle=MIDDLE)
-
-
-def read_sweep(path):
-    table = spice.read_table(path)
-    sweep_name = "v-sweep" if "v-sweep" in table else next(iter(table))
-    current = [name for name in table if name.startswith("i(")]
-    if not current:
-        raise spice.SimulationError(f"{path}: no current column")
-    return table[sweep_name], table[current[0]]
-
+    """One held pump for each trim and direction, swept together against vctrl."""
+    pumps, meters = [], []
+    for trim in range(4):
+        levels = ["high" if trim & 1 else "low", "high" if trim & 2 else "low"]
+        for direction in ("up", "dn"):
+            drive = "high low low high" if direction == "up" else "low high high low"
+            pumps.append(f"x{direction}{trim} vdd hold {drive} {' '.join(levels)} low held_pump")
+            meters.append(f"i(v.x{direction}{trim}.vmeter)")
+    return PUMP_DECK.format(header=header, cells=cells, stdcells=spice.stdcell_netlist(), middle=MIDDLE,
+                            pumps="\n".join(pumps), meters=" ".join(meters), supply=f"{vdd:.6g}",
+                            step=f"{vdd / (SHAPE_POINTS - 1):.6g}")
 
 def filter_values(frequency, impedance):
     """R, C1 and C2 of the filter from its impedance."""
@@ -545,20 +533,27 @@ class PumpResult:
 def run_pump(header, cells, folder, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     text = pump_text(header, cells, vdd)
-    log_text, cpu = spice.run(text, folder, "pump")
-    vforce = spice.figure(log_text, "vforce_level")
-    up = [abs(spice.figure(log_text, f"pump_up_{trim}")) for trim in range(4)]
-    down = [abs(spice.figure(log_text, f"pump_dn_{trim}")) for trim in range(4)]
-    shapes = []
-    for direction, middle in (("up", up[1]), ("dn", down[1])):
-        levels, current = read_sweep(folder / f"pump_{direction}_shape.txt")
-        if current.size != SHAPE_POINTS:
-            raise spice.SimulationError("the pump sweep has the wrong number of points")
-        shapes.append(list(np.abs(current) / middle))
-    shape_up, shape_down = shapes
+    _, cpu = spice.run(text, folder, "pump")
+    _, filter_cpu = spice.run(FILTER_DECK.format(header=header, cells=cells), folder, "filter")
+    cpu += filter_cpu
+    sweep = spice.read_table(folder / "pump.txt")
+    vforce = float(np.mean(sweep["v(forced)"]))
+    levels = sweep.get("v-sweep")
+    if levels is None or levels.size != SHAPE_POINTS:
+        raise spice.SimulationError("the pump sweep is missing or has the wrong number of points")
+    currents = {}
+    for trim in range(4):
+        for direction in ("up", "dn"):
+            name = f"i(v.x{direction}{trim}.vmeter)"
+            if name not in sweep:
+                raise spice.SimulationError(f"the pump sweep has no {name}")
+            currents[direction, trim] = np.abs(sweep[name])
+    up = [float(np.interp(MIDDLE, levels, currents["up", trim])) for trim in range(4)]
+    down = [float(np.interp(MIDDLE, levels, currents["dn", trim])) for trim in range(4)]
+    shape_up = list(currents["up", 1] / up[1])
+    shape_down = list(currents["dn", 1] / down[1])
     table = spice.read_table(folder / "filter.txt")
-    frequency = table[next(name for name in table if "frequency" in name or name == "time")] \
-        if "frequency" in table else next(iter(table.values()))
+    frequency = next(iter(table.values()))
     real = next(value for name, value in table.items() if name.startswith("real"))
     imag = next(value for name, value in table.items() if name.startswith("imag"))
     filt = filter_values(frequency, real + 1j * imag)
