@@ -64,7 +64,7 @@ def main(folder, target):
     bottom.legend(loc="lower right", fontsize=8)
     bottom.grid(alpha=0.3)
 
-    figure.suptitle(f"Biar loop at 600 MHz, {summary['corner']} corner, {summary['temp']} C, "
+    figure.suptitle(f"Biar loop at 600 MHz, {summary['corner']} corner, {summary['temp']:g} C, "
                     f"N = {summary['ndiv']}, band {summary['band']} (schematic)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)

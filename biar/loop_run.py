@@ -585,7 +585,15 @@ def main():
     for index, (edge, error) in enumerate(zip(stepped["ref_edges"], stepped["errors"])):
         log(f"step ref edge {index:2d} at {edge * 1e9:8.2f} ns: fb - ref = {error * 1e12:8.1f} ps")
     log("ring cycles per fb period: " + " ".join(str(count) for count in stepped["counts"]))
+
+    # keep the per-edge log and a summary for the plot
     write_edges(folder / "loop_edges.csv", settled, stepped, None)
+    summary = {"corner": corner, "temp": temp, "ndiv": NDIV, "band": ring["band"],
+               "vlock": ring["vlock"], "kv": ring["kv"], "settle_cycles": settled["cycles"],
+               "settle_spread_ps": settled["spread"] * 1e12, "vctrl": settled["vctrl"]}
+    (folder / "loop_run.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    # check the counts and the sense of the correction
     wrong = [count for count in stepped["counts"] if count != NDIV]
     if wrong or len(stepped["counts"]) < CYCLES - 1:
         raise measure.MeasureError(f"fb periods must each hold {NDIV} ring cycles: {stepped['counts']}")
@@ -604,12 +612,6 @@ def main():
     for index, (model, error) in enumerate(zip(model_errors, response)):
         log(f"cycle {index:2d} from lock: transistors {error * 1e12:8.1f} ps, model {model * 1e12:8.1f} ps")
     agreement = step_error(model_errors, response, response[0])
-
-    # summary for the plot
-    summary = {"corner": corner, "temp": temp, "ndiv": NDIV, "band": ring["band"],
-               "vlock": ring["vlock"], "kv": ring["kv"], "settle_cycles": settled["cycles"],
-               "settle_spread_ps": settled["spread"] * 1e12, "vctrl": settled["vctrl"]}
-    (folder / "loop_run.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     # figures
     print(f"lock_error_ps = {settled['lock_error'] * 1e12:.2f}")
