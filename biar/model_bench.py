@@ -357,19 +357,24 @@ def worst_ramp_ndiv(tables, start, end):
 
 
 def margins(params, temp):
-    """Worst phase margin at each pump trim over the lock points of N = 16 to 24."""
+    """Worst phase margin at each pump trim over the lock points of N = 16 to 24, and the bandwidths."""
     values = characterise.read_parameters(params)
     tables = Tables(values)
+    filter_values = (values["filter_r"], values["filter_c1"], values["filter_c2"])
     found = {}
     for trim in range(4):
         pump = 0.5 * (values[f"pump_up_{trim}"] + values[f"pump_down_{trim}"])
-        worst = None
+        worst, bandwidths = None, []
         for ndiv in NDIVS:
             band, vctrl = tables.lock_point(ndiv * REFERENCE, temp)
             kv = tables.gain(band, vctrl, temp)
-            margin = worst_margin(pump, kv, ndiv, values["filter_r"], values["filter_c1"], values["filter_c2"])
+            margin = worst_margin(pump, kv, ndiv, *filter_values)
             worst = margin if worst is None else min(worst, margin)
-        found[trim] = worst
+            bandwidths.append(phase_margin(pump, kv, ndiv, *filter_values)[1])
+            if trim == 1:
+                log(f"  N {ndiv}: band {band}, vctrl {vctrl:.3f} V, gain {kv / (ndiv * REFERENCE):.3f} of f per volt, "
+                    f"margin {margin:.1f} degrees with R and C spread")
+        found[trim] = (worst, min(bandwidths), max(bandwidths))
     return found
 
 
@@ -381,8 +386,10 @@ def main():
     log(f"model bench at {corner}, {vdd} V, {temp:g} C")
     params, points, pump, lag = characterise_corner(header, cells, folder, vdd, cpu)
     figures = run_scenarios(params, folder, vdd, temp, cpu)
-    for trim, margin in margins(params, temp).items():
+    for trim, (margin, low, high) in margins(params, temp).items():
         figures[f"phase_margin_icp{trim}_deg"] = margin
+        figures[f"bandwidth_icp{trim}_min_mhz"] = low / 1e6
+        figures[f"bandwidth_icp{trim}_max_mhz"] = high / 1e6
     figures["lag_ns"] = lag * 1e9
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
