@@ -38,7 +38,7 @@ NULL_HOLD = decks.NULL_SAMPLE
 COUNT_CYCLES = 6
 DECISION_CYCLES = 6
 SUPPLY_CYCLES = 8
-SUPPLY_EXTENSIONS = 5
+SUPPLY_REPEATS = 2
 SETTLED = 0.01
 VCTRL_TOLERANCE = 0.002
 VCTRL_TRIES = 5
@@ -216,9 +216,6 @@ class Window:
             self.frequency = calibration.window_frequency(edges, begin, end, halves=False)
             self.first = self.second = self.frequency
 
-    def spread(self):
-        return abs(self.second - self.first) / self.frequency
-
 
 class Calibration:
     """The logic's start-up and calibration order, on the ring at one target frequency"""
@@ -305,31 +302,36 @@ class Calibration:
         return shift, sensitivity
 
     # supply steps within the run
-    def supply_window(self, level, settle=SUPPLY_SETTLE):
+    def supply_window(self, level, settle, cycles):
         self.session.set("vdd", level, SUPPLY_EDGE)
-        for _ in range(SUPPLY_EXTENSIONS + 1):
-            found = self.window(settle, SUPPLY_CYCLES, halves=True)
-            if found.spread() <= SETTLED * SUPPLY_STEP:
-                return found, self.session.mean("vdd", found.begin, found.end)
-            log(f"  vdd {level:.4f} V: halves differ by {found.spread() * 1e6:.0f} ppm, window extended")
-            settle = 0.0
-        raise measure.MeasureError(f"the ring did not settle at vdd {level:.4f} V: its window halves "
-                                   f"differ by {found.spread() * 1e6:.0f} ppm")
+        found = self.window(settle, cycles, halves=True)
+        return found, self.session.mean("vdd", found.begin, found.end)
 
     def sensitivity(self):
-        """S from vdd steps, and from the first and the second half of each stepped window"""
-        found = [self.supply_window(self.vdd, settle=0.0)]
-        found += [self.supply_window(self.vdd * (1 + step)) for step in (SUPPLY_STEP, -SUPPLY_STEP, 0.0)]
-        values = []
-        for part in ("frequency", "first", "second"):
-            windows = [(window.time, window.frequency, supply) for window, supply in found]
-            for index in (1, 2):
-                window, supply = found[index]
-                windows[index] = (window.time, getattr(window, part), supply)
-            values.append(calibration.step_sensitivity(*windows))
-        log(f"  S = {values[0]:+.4f} at {found[0][0].frequency / 1e6:.3f} MHz "
-            f"(halves {values[1]:+.4f}, {values[2]:+.4f})")
-        return values, found[-1][0].frequency
+        """S from vdd steps, and from the first and the second half of each stepped window
+
+        A ring whose halves disagree by more than SETTLED is stepped again with windows and
+        waits twice as long.
+        """
+        for repeat in range(SUPPLY_REPEATS + 1):
+            scale = 2 ** repeat
+            settle, cycles = SUPPLY_SETTLE * scale, SUPPLY_CYCLES * scale
+            found = [self.supply_window(self.vdd, 0.0 if repeat == 0 else settle, cycles)]
+            found += [self.supply_window(self.vdd * (1 + step), settle, cycles)
+                      for step in (SUPPLY_STEP, -SUPPLY_STEP, 0.0)]
+            values = []
+            for part in ("frequency", "first", "second"):
+                windows = [(window.time, window.frequency, supply) for window, supply in found]
+                for index in (1, 2):
+                    window, supply = found[index]
+                    windows[index] = (window.time, getattr(window, part), supply)
+                values.append(calibration.step_sensitivity(*windows))
+            log(f"  S = {values[0]:+.4f} at {found[0][0].frequency / 1e6:.3f} MHz "
+                f"(halves {values[1]:+.4f}, {values[2]:+.4f}), {cycles} cycle windows")
+            if abs(values[1] - values[2]) <= SETTLED:
+                return values, found[-1][0].frequency
+        raise measure.MeasureError(f"the ring did not settle: S from the window halves is "
+                                   f"{values[1]:+.4f} and {values[2]:+.4f}")
 
     def tone(self):
         session = self.session
