@@ -25,6 +25,7 @@ TONE_AMPLITUDE = 0.01
 JITTER_NDIVS = (16, 24)
 RAMPS = ((-40.0, 20.0), (20.0, 80.0), (65.0, 125.0), (125.0, 65.0), (80.0, 20.0), (20.0, -40.0))
 SPREAD = 0.10
+LOCK_TIMEOUT_US = 300.0
 PASSIVE_SCALE = {"slow": 1.10, "fast": 0.90}
 PFD_DELAY = 100e-12
 PFD_RESET = 200e-12
@@ -298,14 +299,20 @@ def run_scenarios(params, folder, vdd, temp, cpu):
     # lock time from reset at every N
     log("lock from reset, N = 16 to 24")
     lines, cpu["lock"] = simulate(image, params, {"scenario": "lock", "first": 16, "last": 24,
-                                                  "supply": vdd, "temperature": temp}, run_folder, "lock")
+                                                  "supply": vdd, "temperature": temp,
+                                                  "timeout_us": LOCK_TIMEOUT_US}, run_folder, "lock")
     locks = result_lines(lines, "lock")
     for entry in locks:
         log(f"  N {entry['n']:.0f}: lock {entry['time_us']:.2f} us, band {entry['band']:.0f}, "
             f"code {entry['code']:.0f}, vctrl {entry['vctrl']:.3f} V")
-    if any(entry["time_us"] < 0 for entry in locks) or len(locks) != len(NDIVS):
-        raise ModelError("the loop did not lock at every N")
-    figures["lock_time_us"] = max(entry["time_us"] for entry in locks)
+    if len(locks) != len(NDIVS):
+        raise ModelError(f"{len(locks)} lock results for {len(NDIVS)} values of N")
+
+    # a loop that never locks is held to the time-out, which fails the row
+    missed = [int(entry["n"]) for entry in locks if entry["time_us"] < 0]
+    if missed:
+        log(f"  no lock within {LOCK_TIMEOUT_US:g} us at N = {', '.join(map(str, missed))}")
+    figures["lock_time_us"] = max(LOCK_TIMEOUT_US if entry["time_us"] < 0 else entry["time_us"] for entry in locks)
 
     # supply tone after calibration
     worst = None
