@@ -1,0 +1,16 @@
+Compensation term lags the supply
+=================================
+
+The model bench's 10 MHz tone of 1% on vdd, at band 8, 0.55 V, code -8 and 42 C, gave a response of
+S = +0.066 + 0.219j against a raw sensitivity of +0.419 at code 0. Taken as one pole on the
+compensation term, that is a time constant of 9.9 ns (a pole at 16 MHz), against the 300 MHz or more of
+the plan. The step windows of the same run show it too: after each vdd step at code -8 the frequency
+first moves with the raw sensitivity and then relaxes the other way over about 10 ns, and a change to
+code -8 leaves a tail of 30 ns and more (800 MHz falling to 478 MHz at code -15 in an earlier run of the
+same ring).
+
+Because of the lag, a code that nulls the header step at DC leaves most of the raw sensitivity at
+10 MHz. At N = 24 and typical the model calibrates to code 23 (-7) with a residual DC sensitivity of
++0.125 and gives 110 ps peak to peak under the 20 mV, 10 MHz tone, against 50 ps (model, typical,
+``jitter`` scenario on the typical parameters). The model carries the lag, so the row fails until the
+compensation branch follows vddr as fast as the stages do. This is finding R3 of the design review.

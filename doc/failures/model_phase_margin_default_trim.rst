@@ -1,0 +1,14 @@
+Phase margin at the default pump trim
+=====================================
+
+The ring's gain at the lock points of N = 16 to 24 is 0.87 to 0.89 of f per volt at typical, higher than
+the 0.7 the filter was sized for. With the pump at its reset trim (icp = 1, 51.5 uA measured) the loop
+crosses over at 1.81 to 1.85 MHz, and the phase margin with the detector's half-period delay and R, C1
+and C2 each 10% off falls to 47.4 degrees, against 48. At trim 0 (36.3 uA) the margin is 54.0 degrees
+and the bandwidth 1.32 to 1.35 MHz. Figures from the model bench at typical
+(``signoff sim signoff/biar.toml model --corner typ``), computed from the fitted ring and the measured
+pump and filter.
+
+The fix is the trim, not the filter: the logic's reset value of icp must follow the measured gain, so
+that Icp Kv stays within 25% of its nominal value. Until it does, the bench prints the margin at every
+trim, and trims 1 to 3 stay below 48 degrees at this gain.
