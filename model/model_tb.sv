@@ -270,7 +270,7 @@ module model_tb;
     // Temperature ramp in lock with one recalibration half way
     task automatic run_ramp();
         real lock_us, t_start, t_end, ramp_us, step_ns, v_low, v_high;
-        integer index, steps, band_changes, slips_before, recals, busy_seen, lost;
+        integer index, steps, band_changes, slips_before, recals, busy_seen, lost, lost_at_start;
         reg [3:0] band_before;
         reg [7:0] status;
         reg [4:0] code_before;
@@ -293,6 +293,7 @@ module model_tb;
                 recals = 0;
                 busy_seen = 0;
                 lost = 0;
+                lost_at_start = 0;
                 v_low = vctrl;
                 v_high = vctrl;
                 $display("ramp start n %0d band %0d code %0d vctrl %.4f temp %.1f", ndiv, band, code,
@@ -314,9 +315,12 @@ module model_tb;
                     forever begin
                         #(1000.0);
                         bus_read(ADDR_STATUS, status);
-                        if (status[6] && status[0]) busy_seen = 1;
-                        if (busy_seen && !status[6] && status[0]) begin
-                            recals = recals + 1;
+                        if (status[6] && status[0] && !busy_seen) begin
+                            busy_seen = 1;
+                            lost_at_start = lost;
+                        end
+                        if (busy_seen && !status[6]) begin
+                            if (status[0] && lost == lost_at_start) recals = recals + 1;
                             busy_seen = 0;
                         end
                     end
