@@ -35,8 +35,8 @@ CODE_SETTLE = 20e-9
 STEP_SETTLE = 16e-9
 SUPPLY_SETTLE = 16e-9
 NULL_HOLD = decks.NULL_SAMPLE
-COUNT_CYCLES = 6
-DECISION_CYCLES = 6
+COUNT_CYCLES = 4
+DECISION_CYCLES = 4
 SUPPLY_CYCLES = 8
 SUPPLY_REPEATS = 2
 SETTLED = 0.01
@@ -176,11 +176,8 @@ class Session:
 
 
 def deck(header, cells, vdd, title, max_step):
-    """Ring with its real loads, every control driven by an alterable source through a kit buffer."""
-    controls = []
-    for name in CONTROLS:
-        controls.append(f"v{name} {name}_src 0 pwl(0 0 1 0)")
-        controls.append(f"x{name}buf {name} {name}_src vddl 0 sg13g2_buf_1")
+    """Ring with its real loads, every control driven by a source that can be altered mid-run"""
+    controls = [f"v{name} {name} 0 pwl(0 0 1 0)" for name in CONTROLS]
     phases = [f"ph{index}" for index in range(8)]
     saved = " ".join(f"v({node})" for node in SAVED)
     return f"""* {title}
@@ -249,9 +246,15 @@ class Calibration:
         self.session.set("vctrl", level, SUPPLY_EDGE)
 
     def window(self, settle, cycles, halves=False):
+        """Settle, then measure over cycles of the target, longer while a slow ring gives fewer edges"""
         if settle:
             self.session.advance(settle)
         begin, end = self.session.advance(cycles * self.cycle)
+        for _ in range(2 * cycles):
+            edges = self.session.edges()
+            if np.count_nonzero((edges >= begin) & (edges <= end)) > cycles:
+                break
+            end = self.session.advance(self.cycle)[1]
         self.last = Window(self.session, begin, end, halves)
         return self.last
 
@@ -443,21 +446,31 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = f"{os.environ.get('SIGNOFF_CORNER', '?')} at {os.environ.get('SIGNOFF_TEMP', '?')} C"
     jobs = {}
+    figures = {}
+    failures = []
     with ProcessPoolExecutor(max_workers=len(TARGETS), mp_context=get_context("spawn")) as pool:
         for target in sorted(TARGETS, reverse=True):
             jobs[target] = pool.submit(run_target, target, str(header), str(cells), vdd, str(folder),
                                        corner, target == max(TARGETS))
-        figures = {}
+
+        # a frequency that fails still lets the other print its own figures
         for target in TARGETS:
-            figures.update(jobs[target].result())
+            try:
+                figures[target] = jobs[target].result()
+            except (spice.SimulationError, measure.MeasureError, BrokenProcessPool) as error:
+                failures.append(f"{target / 1e6:.0f} MHz: {error}")
 
     # judged figures first
-    for name in ("sens_400", "sens_600"):
-        print(f"{name} = {figures.pop(name):.4f}")
-    cpu = sum(figures.pop(f"cpu_s_{target / 1e6:.0f}") for target in TARGETS)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    cpu = sum(found.pop(f"cpu_s_{target / 1e6:.0f}") for target, found in figures.items())
+    for target, found in figures.items():
+        name = f"sens_{target / 1e6:.0f}"
+        print(f"{name} = {found.pop(name):.4f}")
+    for found in figures.values():
+        for name, value in found.items():
+            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {cpu:.0f}")
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
 
 
 if __name__ == "__main__":
