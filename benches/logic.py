@@ -208,7 +208,7 @@ def main():
         print(f"case {name}", flush=True)
         case_params = cal_fail_params if name == "cal_fail" else params
         try:
-            text = run(["vvp", "-n", "logic.vvp", f"+case={name}", f"+params={case_params}"], folder, 600)
+            text = run(["vvp", "-n", "logic.vvp", f"+case={name}", f"+params={case_params}"], folder, 180)
             (folder / f"{name}.log").write_text(text)
             result = parse_case(name, text)
         except BenchError as error:
