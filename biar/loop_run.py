@@ -470,21 +470,24 @@ def filter_values(corner, vctrl_load):
     return FILTER[0] * scale, FILTER[1] * scale, FILTER[2] * scale + vctrl_load + wire
 
 
-def start_presets(target, probed, elapsed, values):
+def start_presets(target, probed, elapsed, values, preset=None):
     """vctrl and C1 presets that cancel the charge the ring's start couples onto vctrl.
 
-    A probe started from target found probed (vctrl, C1 voltage) at its first fb edge, elapsed after
-    the release. With the detector idle the filter is linear, so the coupled charge moves the common
-    mode once and the difference decays with the filter's time constant.
+    A probe started from preset (target if None) found probed (vctrl, C1 voltage) at its first fb
+    edge, elapsed after the release. With the detector idle the filter is linear, so the coupled
+    charge moves the common mode once and the difference decays with the filter's time constant.
     """
     resistance, c1, c2 = values
+    preset = target if preset is None else preset
     decay = np.exp(-elapsed / (resistance * c1 * c2 / (c1 + c2)))
-    common_target = (c2 * target[0] + c1 * target[1]) / (c1 + c2)
-    common_probed = (c2 * probed[0] + c1 * probed[1]) / (c1 + c2)
-    difference_target = target[0] - target[1]
-    difference_probed = probed[0] - probed[1]
-    common = 2 * common_target - common_probed
-    difference = difference_target / decay - (difference_probed / decay - difference_target)
+
+    def split(pair):
+        return (c2 * pair[0] + c1 * pair[1]) / (c1 + c2), pair[0] - pair[1]
+
+    (common, difference), (common_t, difference_t), (common_p, difference_p) = (
+        split(preset), split(target), split(probed))
+    common -= common_p - common_t
+    difference -= (difference_p - difference_t) / decay
     return common + c1 / (c1 + c2) * difference, common - c2 / (c1 + c2) * difference
 
 
@@ -515,16 +518,17 @@ def step_run(header, cells, folder, band, held, corner, vdd, cpu, values, cycles
     """Reference cycles of the whole loop from lock, the reference STEP away from its lock offset."""
     target = (held["vctrl"], held["mid"])
 
-    # probe the charge that the ring's start couples onto vctrl, and preset against it
-    first, delay, state = probe(header, cells, folder, band, target, corner, vdd, cpu)
-    log(f"probe from {target[0]:.5f} V, {target[1]:.5f} V: first fb edge at {first * 1e9:.3f} ns, "
-        f"then {state[0]:.5f} V, {state[1]:.5f} V")
-    preset = start_presets(target, state, first - decks.RELEASE, values)
-    first, delay, state = probe(header, cells, folder, band, preset, corner, vdd, cpu)
-    residual = (state[0] - target[0], state[1] - target[1])
-    log(f"probe from {preset[0]:.5f} V, {preset[1]:.5f} V: first fb edge at {first * 1e9:.3f} ns, "
-        f"then {residual[0] * 1e3:+.2f} mV, {residual[1] * 1e3:+.2f} mV from the settled voltages, "
-        f"reference buffer {delay * 1e12:.1f} ps")
+    # probe the charge that the ring's start couples onto vctrl, and preset against it twice
+    # The first fb edge comes earlier once the presets are lowered, so the second correction uses
+    # the decay up to that earlier edge.
+    preset = target
+    for attempt in range(2):
+        first, delay, state = probe(header, cells, folder, band, preset, corner, vdd, cpu)
+        residual = (state[0] - target[0], state[1] - target[1])
+        log(f"probe from {preset[0]:.5f} V, {preset[1]:.5f} V: first fb edge at {first * 1e9:.3f} ns, "
+            f"{residual[0] * 1e3:+.2f} mV, {residual[1] * 1e3:+.2f} mV from the settled voltages, "
+            f"reference buffer {delay * 1e12:.1f} ps")
+        preset = start_presets(target, state, first - decks.RELEASE, values, preset)
 
     # place the reference STEP later than where it sits in lock
     ref_first = first - offset + STEP - delay
@@ -540,6 +544,10 @@ def step_run(header, cells, folder, band, held, corner, vdd, cpu, values, cycles
     fb_edges = fb_edges[fb_edges > ref_first - 0.5 * PERIOD]
     errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
     counts = cycle_counts(fb_edges, ring_edges)
+    residual = tuple(float(np.interp(fb_edges[0], table["time"], table[name])) - level
+                     for name, level in zip(("v(xcore.vctrl)", "v(xcore.xlf.mid)"), target))
+    log(f"first fb edge at {fb_edges[0] * 1e9:.3f} ns, {residual[0] * 1e3:+.2f} mV, "
+        f"{residual[1] * 1e3:+.2f} mV from the settled voltages")
     power = measure.average_power(table["time"], -table["i(vdd)"], vdd, ref_edges[0], ref_edges[-1])
     return {"ref_edges": ref_edges, "errors": errors, "counts": counts, "power": power,
             "steps": spice.step_count(log_text), "stop": stop, "residual": residual}
