@@ -22,6 +22,10 @@ CAL_FAIL_OFFSET = 3.0
 CASES = [
     "lock_n16",
     "lock_n24",
+    "lock_cold_n16",
+    "lock_cold_n24",
+    "lock_hot_n16",
+    "lock_hot_n24",
     "r1_fb_above",
     "r1_fb_below",
     "r1_fb_aligned",
@@ -40,6 +44,9 @@ CASES = [
     "refused_n",
     "cal_fail",
 ]
+
+# ring temperature of the cases run away from 27 C
+TEMPERATURES = {"lock_cold_n16": -40, "lock_cold_n24": -40, "lock_hot_n16": 125, "lock_hot_n24": 125}
 
 CHECK_LINE = re.compile(r"^check (\w+)\.(\w+): (pass|FAIL) \((.*)\)$")
 DONE_LINE = re.compile(r"^case (\w+): done, (\d+) checks, (\d+) failed$")
@@ -207,8 +214,11 @@ def main():
     for name in args.case or CASES:
         print(f"case {name}", flush=True)
         case_params = cal_fail_params if name == "cal_fail" else params
+        command = ["vvp", "-n", "logic.vvp", f"+case={name}", f"+params={case_params}"]
+        if name in TEMPERATURES:
+            command.append(f"+temperature={TEMPERATURES[name]}")
         try:
-            text = run(["vvp", "-n", "logic.vvp", f"+case={name}", f"+params={case_params}"], folder, 180)
+            text = run(command, folder, 180)
             (folder / f"{name}.log").write_text(text)
             result = parse_case(name, text)
         except BenchError as error:

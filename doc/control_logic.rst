@@ -130,8 +130,8 @@ recalibrate       one-step recalibration at the final band and control point.
 lock              lock is asserted once a 64-cycle count is exactly 64.
 ================  =================================================================================
 
-With the reset waits the sequence takes about 74 us when every count passes the first time. Lock
-within 100 us of reset is a row of the specification, judged by the loop model.
+With the reset waits the sequence takes about 74 us when every count passes the first time. The
+lock times that the testbench measures are listed under Results.
 
 A power-up count outside 8 to 32 over 16 cycles means the ring is not running. The logic then
 asserts pd for power_wait cycles and tries again. After the third failed try it sets ring_fail and
@@ -206,6 +206,8 @@ counts the outputs that hold an X or Z bit while reset is held or four cycles af
 Case                       Finding   What it checks
 =========================  ========  ==========================================================
 lock_n16, lock_n24                   lock from reset, p, status registers, lock held for 30 us
+lock_cold_n16, _n24,                 the same with the ring at -40 C and at 125 C
+lock_hot_n16, _n24
 r1_fb_above, r1_fb_below   R1        fb from the testbench 6% above or below ref reads 67 to 68
                                      or 60 to 61 in every band window, and the search ends at
                                      band 15 or band 0
@@ -248,3 +250,24 @@ reset_unknown_outputs    outputs with an X or Z bit after reset in the reset tes
 
 The bench exits with an error when Icarus fails to compile or run, when the model's parameter
 file is missing, or when a case's output is incomplete.
+
+Results
+-------
+
+These figures come from the loop model with the typical parameter set (``tests/cases/model_typ.params``),
+not from transistors, in the run ``signoff sim signoff/biar.toml logic``. Every case passed:
+failures = 0, cal_fail_flagged = 1 and reset_unknown_outputs = 0.
+
+=====  ========  =============  ====  =====
+N      Ring      Lock           Band  Code
+=====  ========  =============  ====  =====
+16     27 C      73.6 us        12    -4
+24     27 C      81.2 us        1     -7
+16     -40 C     88.3 us        3     -11
+24     -40 C     75.8 us        0     -13
+16     125 C     75.8 us        15    -3
+24     125 C     89.3 us        5     -7
+=====  ========  =============  ====  =====
+
+Note that at -40 C the 600 MHz point locks in band 0 and at 125 C the 400 MHz point in band 15,
+the end bands of the bank.
