@@ -42,6 +42,8 @@ CASES = [
     "recalibrate_locked",
     "bypass_and_power_down",
     "refused_n",
+    "overrides",
+    "band_override",
     "cal_fail",
 ]
 

@@ -279,6 +279,7 @@ module logic_tb;
     int    lock_falls;
     real   first_lock_us;
     int    cal_steps;
+    int    vforce_rises;
     int    null_pulses;
     int    band_searches;
     int    band_windows;
@@ -316,6 +317,7 @@ module logic_tb;
         lock_falls = 0;
         first_lock_us = -1.0;
         cal_steps = 0;
+        vforce_rises = 0;
         null_pulses = 0;
         band_searches = 0;
         band_windows = 0;
@@ -380,6 +382,7 @@ module logic_tb;
 
         // pulses
         if (cal_step && !previous_cal_step) cal_steps++;
+        if (vforce && !previous_vforce) vforce_rises++;
         if (null_sample && !previous_null) null_pulses++;
 
         // windows
@@ -429,7 +432,7 @@ module logic_tb;
                 code_jumps++;
             previous_code = dut.sequencer.code_reg;
         end
-        if (previous_state == CALIBRATE && state == FINAL_SETTLE) begin
+        if (previous_state == CALIBRATE && (state == FINAL_SETTLE || state == ACQUIRE_COUNT)) begin
             sar_ends++;
             sar_code = {dut.sequencer.code_reg < 0,
                         4'(dut.sequencer.code_reg < 0 ? -dut.sequencer.code_reg : dut.sequencer.code_reg)};
@@ -948,6 +951,60 @@ module logic_tb;
         write_register(4'hB, 8'd64);
     endtask
 
+    // band and code from the registers, with both searches skipped
+    task automatic case_overrides();
+        bit locked;
+        fb_source = FROM_MODEL;
+        reset_logic();
+        write_register(4'h3, 8'd5);
+        write_register(4'h4, 8'b10110);
+        write_register(4'h0, 8'h31);
+        wait_lock(200.0, locked);
+        run_for(1.0);
+        check("locks", locked, $sformatf("lock at %.1f us", us()));
+        check("band_and_code", band == 4'd5 && code == 5'b10110 && !trial, $sformatf("band %0d code %b", band, code));
+        check("no_search", band_windows == 0 && cal_steps == 0 && final_counts.size() == 0,
+              $sformatf("%0d band windows, %0d decisions, %0d final band counts", band_windows, cal_steps,
+                        final_counts.size()));
+        check("not_calibrated", !dut.cal_done && !dut.cal_fail, $sformatf("cal_done %b", dut.cal_done));
+        check("one_acquisition", vforce_rises == 1, $sformatf("vforce asserted %0d times", vforce_rises));
+
+        // a recalibration request is dropped while the code is overridden
+        write_register(4'h0, 8'h39);
+        run_for(20.0);
+        check("request_dropped", cal_steps == 0 && lock, $sformatf("%0d decisions, lock %b", cal_steps, lock));
+
+        // clearing the overrides keeps band and code, and a recalibration starts from there
+        write_register(4'h0, 8'h01);
+        run_for(10.0);
+        check("kept_after_clear", band == 4'd5 && code == 5'b10110 && lock,
+              $sformatf("band %0d code %b lock %b", band, code, lock));
+        write_register(4'h0, 8'h09);
+        wait_state(RECALIBRATE, 5.0, locked);
+        wait_state(LOCKED, 100.0, locked);
+        repeat (2) @(posedge ref_clock);
+        #1;
+        check("recalibrates_after", locked && cal_steps > 0 && dut.cal_done && lock,
+              $sformatf("%0d decisions, code %b", cal_steps, code));
+    endtask
+
+    // band from the register, code from the calibration
+    task automatic case_band_override();
+        bit locked;
+        fb_source = FROM_MODEL;
+        reset_logic();
+        write_register(4'h3, 8'd5);
+        write_register(4'h0, 8'h11);
+        wait_lock(200.0, locked);
+        repeat (2) @(posedge ref_clock);
+        #1;
+        check("locks", locked, $sformatf("lock at %.1f us", us()));
+        check("band", band == 4'd5 && band_windows == 0 && final_counts.size() == 0,
+              $sformatf("band %0d, %0d band windows, %0d final band counts", band, band_windows, final_counts.size()));
+        check("calibrated", dut.cal_done && sar_ends == 1 && !trial, $sformatf("cal_done %b, code %b", dut.cal_done, code));
+        check("one_acquisition", vforce_rises == 1, $sformatf("vforce asserted %0d times", vforce_rises));
+    endtask
+
     // the supply gain lies beyond the code's reach
     task automatic case_cal_fail();
         bit locked;
@@ -1004,6 +1061,8 @@ module logic_tb;
         else if (name == "recalibrate_locked") case_recalibrate();
         else if (name == "bypass_and_power_down") case_bypass();
         else if (name == "refused_n") case_refused_n();
+        else if (name == "overrides") case_overrides();
+        else if (name == "band_override") case_band_override();
         else if (name == "cal_fail") case_cal_fail();
         else begin
             $display("error: unknown case %s", name);

@@ -65,9 +65,10 @@ Address  Name          Bits  Reset    Function
                        3     0        recalibrate. Writing 1 requests one recalibration while
                                       locked. Reads 0.
                        4     0        band_override. band follows register 0x3, and the band
-                                      search and final band step are skipped.
+                                      search and final band step are skipped. Clearing it keeps
+                                      that band.
                        5     0        code_override. code follows register 0x4, and calibration
-                                      is skipped.
+                                      is skipped. Clearing it keeps that code.
 0x1      divide        4:0   20       N. A write outside 16 to 24 is refused, keeps the old value
                                       and sets n_refused.
 0x2      pump          1:0   1        icp, the pump trim (1 is the nominal 50 uA).
@@ -233,6 +234,10 @@ recalibrate_locked                   sensitivity raised by 0.3 moves the code do
                                      decision with lock held
 bypass_and_power_down                bypass and power-down, each followed by a whole start-up
 refused_n                            N of 15, 25, 0 and 200 refused and flagged, lock kept
+overrides                            band and code from the registers lock with no search, and
+                                     are kept when the overrides are cleared
+band_override                        band from the register, code calibrated, vforce asserted
+                                     only at power-up
 cal_fail                             sensitivity raised by 3.0 ends with cal_fail, the end code
                                      and the loop still locked
 =========================  ========  ==========================================================

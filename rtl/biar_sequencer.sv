@@ -185,6 +185,11 @@ module biar_sequencer (
             return {1'b1, encode(value - 5'sd1)};
     endfunction
 
+    // signed value of a sign and weight code
+    function automatic logic signed [4:0] decode(input logic [4:0] value);
+        return value[4] ? -$signed({1'b0, value[3:0]}) : $signed({1'b0, value[3:0]});
+    endfunction
+
     function automatic logic [9:0] at_least_one(input logic [9:0] value);
         return (value == 10'd0) ? 10'd1 : value;
     endfunction
@@ -416,8 +421,13 @@ module biar_sequencer (
                         if (window_done) begin
                             if (window_count == TARGET) begin
                                 case (after_acquire)
+                                    // with both searches skipped the loop is locked already
                                     GO_CALIBRATE:
-                                        if (cal_hold || code_override) begin
+                                        if ((cal_hold || code_override) && band_override) begin
+                                            state <= LOCKED;
+                                            locked <= 1'b1;
+                                            expected <= fb_count + 1'b1;
+                                        end else if (cal_hold || code_override) begin
                                             state <= FINAL_SETTLE;
                                             final_first <= 1'b1;
                                             cycles <= at_least_one({2'b00, band_wait});
@@ -473,7 +483,14 @@ module biar_sequencer (
                                 test_trial <= 1'b1;
                                 test_start <= 1'b1;
                             end else if (end_check) begin
-                                state <= FINAL_SETTLE;
+                                if (band_override)
+                                    state <= ACQUIRE_COUNT;
+                                else
+                                    state <= FINAL_SETTLE;
+                                after_acquire <= GO_RECALIBRATE;
+                                acquire_tries <= '0;
+                                window_start <= band_override;
+                                window_length <= LONG_WINDOW;
                                 final_first <= 1'b1;
                                 cycles <= at_least_one({2'b00, band_wait});
                                 testing <= 1'b0;
@@ -494,7 +511,14 @@ module biar_sequencer (
                                     test_trial <= 1'b0;
                                     test_start <= 1'b1;
                                 end else begin
-                                    state <= FINAL_SETTLE;
+                                    if (band_override)
+                                        state <= ACQUIRE_COUNT;
+                                    else
+                                        state <= FINAL_SETTLE;
+                                    after_acquire <= GO_RECALIBRATE;
+                                    acquire_tries <= '0;
+                                    window_start <= band_override;
+                                    window_length <= LONG_WINDOW;
                                     final_first <= 1'b1;
                                     cycles <= at_least_one({2'b00, band_wait});
                                     testing <= 1'b0;
@@ -604,6 +628,12 @@ module biar_sequencer (
                     default: state <= OFF;
                 endcase
             end
+
+            // follow the overrides, so that clearing one keeps the band or code in use
+            if (band_override)
+                band_reg <= band_value;
+            if (code_override)
+                code_reg <= decode(code_value);
         end
     end
 
