@@ -260,8 +260,8 @@ Results
 -------
 
 These figures come from the loop model with the typical parameter set (``tests/cases/model_typ.params``),
-not from transistors, in the run ``signoff sim signoff/biar.toml logic``. Every case passed:
-failures = 0, cal_fail_flagged = 1 and reset_unknown_outputs = 0.
+not from transistors, in the run ``signoff sim signoff/biar.toml logic``. All 25 cases and their
+199 checks passed: failures = 0, cal_fail_flagged = 1 and reset_unknown_outputs = 0.
 
 =====  ========  =============  ====  =====
 N      Ring      Lock           Band  Code
