@@ -26,6 +26,8 @@ CASES = [
     "lock_cold_n24",
     "lock_hot_n16",
     "lock_hot_n24",
+    "lock_cold_low_n16",
+    "lock_hot_high_n24",
     "r1_fb_above",
     "r1_fb_below",
     "r1_fb_aligned",
@@ -47,8 +49,10 @@ CASES = [
     "cal_fail",
 ]
 
-# ring temperature of the cases run away from 27 C
-TEMPERATURES = {"lock_cold_n16": -40, "lock_cold_n24": -40, "lock_hot_n16": 125, "lock_hot_n24": 125}
+# ring temperature and supply of the cases run away from 27 C and 1.2 V
+TEMPERATURES = {"lock_cold_n16": -40, "lock_cold_n24": -40, "lock_hot_n16": 125, "lock_hot_n24": 125,
+                "lock_cold_low_n16": -40, "lock_hot_high_n24": 125}
+SUPPLIES = {"lock_cold_low_n16": 1.14, "lock_hot_high_n24": 1.26}
 
 CHECK_LINE = re.compile(r"^check (\w+)\.(\w+): (pass|FAIL) \((.*)\)$")
 DONE_LINE = re.compile(r"^case (\w+): done, (\d+) checks, (\d+) failed$")
@@ -219,6 +223,8 @@ def main():
         command = ["vvp", "-n", "logic.vvp", f"+case={name}", f"+params={case_params}"]
         if name in TEMPERATURES:
             command.append(f"+temperature={TEMPERATURES[name]}")
+        if name in SUPPLIES:
+            command.append(f"+supply={SUPPLIES[name]}")
         try:
             text = run(command, folder, 180)
             (folder / f"{name}.log").write_text(text)

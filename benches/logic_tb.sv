@@ -1043,8 +1043,8 @@ module logic_tb;
 
         if (name == "lock_n16") case_lock(16);
         else if (name == "lock_n24") case_lock(24);
-        else if (name == "lock_cold_n16" || name == "lock_hot_n16") case_lock(16);
-        else if (name == "lock_cold_n24" || name == "lock_hot_n24") case_lock(24);
+        else if (name == "lock_cold_n16" || name == "lock_hot_n16" || name == "lock_cold_low_n16") case_lock(16);
+        else if (name == "lock_cold_n24" || name == "lock_hot_n24" || name == "lock_hot_high_n24") case_lock(24);
         else if (name == "r1_fb_above") case_fb_offset(1.06, 15);
         else if (name == "r1_fb_below") case_fb_offset(0.94, 0);
         else if (name == "r1_fb_aligned") case_fb_aligned();

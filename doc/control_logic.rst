@@ -77,8 +77,8 @@ Address  Name          Bits  Reset    Function
 0x5      power_wait    7:0   25       header and bias settling after pd falls, and the time pd
                                       is held between power-up tries.
 0x6      null_wait     7:0   4        length of the null_sample pulse.
-0x7      band_wait     7:0   12       settling after a band change, before a count.
-0x8      acquire_wait  7:0   32       wait after vforce is released, in units of 4 cycles.
+0x7      band_wait     7:0   4        settling after a band change, before a count.
+0x8      acquire_wait  7:0   24       wait after vforce is released, in units of 4 cycles.
 0x9      code_wait     7:0   48       settling after a code change, before auto-zero.
 0xA      az_wait       7:0   8        length of the az pulse.
 0xB      step_wait     7:0   64       settling after cal_step rises, before the latch.
@@ -131,7 +131,7 @@ recalibrate       one-step recalibration at the final band and control point.
 lock              lock is asserted once a 64-cycle count is exactly 64.
 ================  =================================================================================
 
-With the reset waits the sequence takes about 74 us when every count passes the first time. The
+With the reset waits the sequence takes about 69 us when every count passes the first time. The
 lock times that the testbench measures are listed under Results.
 
 A power-up count outside 8 to 32 over 16 cycles means the ring is not running. The logic then
@@ -207,8 +207,10 @@ counts the outputs that hold an X or Z bit while reset is held or four cycles af
 Case                       Finding   What it checks
 =========================  ========  ==========================================================
 lock_n16, lock_n24                   lock from reset, p, status registers, lock held for 30 us
-lock_cold_n16, _n24,                 the same with the ring at -40 C and at 125 C
-lock_hot_n16, _n24
+lock_cold_n16, _n24,                 the same with the ring at -40 C and at 125 C, and at
+lock_hot_n16, _n24,                  -40 C and 1.14 V and at 125 C and 1.26 V
+lock_cold_low_n16,
+lock_hot_high_n24
 r1_fb_above, r1_fb_below   R1        fb from the testbench 6% above or below ref reads 67 to 68
                                      or 60 to 61 in every band window, and the search ends at
                                      band 15 or band 0
@@ -260,19 +262,25 @@ Results
 -------
 
 These figures come from the loop model with the typical parameter set (``tests/cases/model_typ.params``),
-not from transistors, in the run ``signoff sim signoff/biar.toml logic``. All 25 cases and their
-199 checks passed: failures = 0, cal_fail_flagged = 1 and reset_unknown_outputs = 0.
+not from transistors, in the run ``signoff sim signoff/biar.toml logic``. All 27 cases and their
+223 checks passed: failures = 0, cal_fail_flagged = 1 and reset_unknown_outputs = 0.
 
-=====  ========  =============  ====  =====
-N      Ring      Lock           Band  Code
-=====  ========  =============  ====  =====
-16     27 C      73.6 us        12    -4
-24     27 C      81.2 us        1     -7
-16     -40 C     88.3 us        3     -11
-24     -40 C     75.8 us        0     -13
-16     125 C     75.8 us        15    -3
-24     125 C     89.3 us        5     -7
-=====  ========  =============  ====  =====
+=====  ===============  =======  ====  =====
+N      Ring             Lock     Band  Code
+=====  ===============  =======  ====  =====
+16     27 C, 1.2 V      69.0 us  12    -4
+24     27 C, 1.2 V      76.8 us  1     -7
+16     -40 C, 1.2 V     82.8 us  3     -11
+24     -40 C, 1.2 V     71.6 us  0     -13
+16     125 C, 1.2 V     74.3 us  15    -3
+24     125 C, 1.2 V     84.5 us  5     -7
+16     -40 C, 1.14 V    90.6 us  2     -12
+24     125 C, 1.26 V    76.9 us  5     -6
+=====  ===============  =======  ====  =====
+
+The longest lock time comes at -40 C and 1.14 V, where the calibrated code moves the ring's
+free-running frequency so far that the final band step counts six bands (band 6 down to band 1)
+before two bracket the target.
 
 Note that at -40 C the 600 MHz point locks in band 0 and at 125 C the 400 MHz point in band 15,
 the end bands of the bank.

@@ -84,8 +84,8 @@ module biar_registers (
             icp <= 2'd1;
             power_wait <= 8'd25;
             null_wait <= 8'd4;
-            band_wait <= 8'd12;
-            acquire_wait <= 8'd32;
+            band_wait <= 8'd4;
+            acquire_wait <= 8'd24;
             settle_wait <= 8'd48;
             az_wait <= 8'd8;
             step_wait <= 8'd64;
