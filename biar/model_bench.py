@@ -261,7 +261,8 @@ def characterise_corner(header, cells, folder, vdd, cpu):
     points = {}
     for temp in characterise.TEMPERATURES:
         full = temp == characterise.FULL_TEMPERATURE
-        points[temp], cpu[f"ring_{temp:g}"] = characterise.run_ring(header_text, cells, folder, temp, full=full)
+        points[temp], cpu[f"ring_{label(temp)}"] = characterise.run_ring(header_text, cells, folder, temp,
+                                                                         full=full)
     characterise.complete_points(points)
     lag = characterise.fit_lag(points)
     share = characterise.correct_for_lag(points, lag)
@@ -274,6 +275,11 @@ def characterise_corner(header, cells, folder, vdd, cpu):
     characterise.write_parameters(path, values, f"model parameters at corner {corner}, written by biar/model_bench.py "
                                   f"under `signoff sim signoff/biar.toml model --corner {corner}`")
     return path, points, pump, lag
+
+
+def label(temp):
+    """A temperature as it may stand in a figure's name (m40 for -40)."""
+    return f"{temp:g}".replace("-", "m")
 
 
 def describe(temp, point):
@@ -332,24 +338,29 @@ def run_scenarios(params, folder, vdd, temp, cpu):
     figures["dj_pp_ps"] = worst
 
     # temperature ramps from the worst lock point
-    slips, changes, recals = [], [], []
+    slips, changes, recals, spans = [], [], [], []
     for start, end in RAMPS:
         ndiv = worst_ramp_ndiv(tables, start, end)
         log(f"ramp {start:g} to {end:g} C at N = {ndiv}")
-        lines, cpu[f"ramp_{start:g}_{end:g}"] = simulate(image, params, {
+        name = f"ramp_{label(start)}_{label(end)}"
+        lines, cpu[name] = simulate(image, params, {
             "scenario": "ramp", "ndiv": ndiv, "supply": vdd, "t_start": start, "t_end": end,
-            "step_ns": 1000}, run_folder, f"ramp_{start:g}_{end:g}".replace("-", "m"))
+            "step_ns": 1000}, run_folder, name)
         entry = result_lines(lines, "ramp")[-1]
         if entry.get("slips") is None:
             raise ModelError(f"no lock before the ramp from {start:g} C")
         log(f"  slips {entry['slips']:.0f}, band changes {entry['band_changes']:.0f}, recalibrations "
-            f"{entry['recals']:.0f}, lock lost {entry['lost']:.0f}, vctrl {entry['vctrl']:.3f} V")
+            f"{entry['recals']:.0f}, lock lost {entry['lost']:.0f}, vctrl {entry['vctrl_min']:.3f} to "
+            f"{entry['vctrl_max']:.3f} V")
+        spans.append((entry["vctrl_min"], entry["vctrl_max"]))
         slips.append(entry["slips"])
         changes.append(entry["band_changes"])
         recals.append(entry["recals"])
     figures["ramp_slips"] = max(slips)
     figures["ramp_band_changes"] = max(changes)
     figures["ramp_recals_min"] = min(recals)
+    figures["ramp_vctrl_min_v"] = min(low for low, _ in spans)
+    figures["ramp_vctrl_max_v"] = max(high for _, high in spans)
     return figures
 
 

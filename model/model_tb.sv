@@ -335,7 +335,7 @@ module model_tb;
                 end
                 disable monitors;
                 bus_read(ADDR_STATUS, status);
-                $display("ramp n %0d from %.1f to %.1f slips %0d band_changes %0d recals %0d lost %0d vctrl %.4f %.4f band %0d code %0d to %0d status %02h",
+                $display("ramp n %0d from %.1f to %.1f slips %0d band_changes %0d recals %0d lost %0d vctrl_min %.4f vctrl_max %.4f band %0d code %0d to %0d status %02h",
                          ndiv, t_start, t_end, slips - slips_before, band_changes, recals, lost, v_low,
                          v_high, band_before, code_before, code, status);
             end
