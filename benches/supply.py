@@ -175,9 +175,10 @@ class Session:
         return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def deck(header, cells, vdd, title, max_step):
+def deck(header, cells, levels, title, max_step):
     """Ring with its real loads, every control driven by a source that can be altered mid-run"""
-    controls = [f"v{name} {name} 0 pwl(0 0 1 0)" for name in CONTROLS]
+    controls = [f"v{name} {name} 0 pwl(0 {levels[name]} 1 {levels[name]})" for name in CONTROLS]
+    vdd = levels["vdd"]
     phases = [f"ph{index}" for index in range(8)]
     saved = " ".join(f"v({node})" for node in SAVED)
     return f"""* {title}
@@ -186,7 +187,7 @@ vvdd vdd 0 pwl(0 {vdd} 1 {vdd})
 vvddl vddl 0 {vdd}
 {chr(10).join(controls)}
 {decks.power_up("pd", decks.RELEASE)}
-vvctrl vctrl_src 0 pwl(0 {VFORCE} 1 {VFORCE})
+vvctrl vctrl_src 0 pwl(0 {levels["vctrl"]} 1 {levels["vctrl"]})
 rvctrl vctrl_src vctrl {VCTRL_SOURCE}
 xlf vctrl 0 lf
 xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
@@ -353,7 +354,7 @@ def run_target(target, header, cells, vdd, folder, corner, with_tone):
     title = f"Biar supply sensitivity at {target / 1e6:.0f} MHz, {corner}"
     levels = {control: 0.0 for control in CONTROLS}
     levels.update(null_sample=vdd, band3=vdd, vdd=vdd, vctrl=VFORCE)
-    session = Session(Path(folder) / name, name, deck(header, cells, vdd, title, 1 / (50 * target)),
+    session = Session(Path(folder) / name, name, deck(header, cells, levels, title, 1 / (50 * target)),
                       levels)
     bench = Calibration(session, target, vdd)
     figures = {}
@@ -448,7 +449,8 @@ def main():
     jobs = {}
     figures = {}
     failures = []
-    with ProcessPoolExecutor(max_workers=len(TARGETS), mp_context=get_context("spawn")) as pool:
+    jobs_at_once = int(os.environ.get("BIAR_SUPPLY_JOBS", len(TARGETS)))
+    with ProcessPoolExecutor(max_workers=jobs_at_once, mp_context=get_context("spawn")) as pool:
         for target in sorted(TARGETS, reverse=True):
             jobs[target] = pool.submit(run_target, target, str(header), str(cells), vdd, str(folder),
                                        corner, target == max(TARGETS))
