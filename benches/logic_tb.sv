@@ -622,7 +622,7 @@ module logic_tb;
         fb_source = FROM_MODEL;
         reset_logic();
         wait_state(CALIBRATE, 100.0, reached);
-        while (sar_decisions < 2) @(posedge ref_clock);
+        for (int i = 0; i < 2000 && sar_decisions < 2; i++) @(posedge ref_clock);
         write_register(4'h0, 8'h05);
         $display("info %s: hold set at %.1f us on trial code %b", case_name, us(), code);
         wait_lock(200.0, locked);
@@ -644,7 +644,7 @@ module logic_tb;
         // hold set during a recalibration lets it finish
         write_register(4'h0, 8'h09);
         wait_state(RECALIBRATE, 5.0, reached);
-        while (cal_steps == steps) @(posedge ref_clock);
+        for (int i = 0; i < 2000 && cal_steps == steps; i++) @(posedge ref_clock);
         write_register(4'h0, 8'h05);
         wait_state(LOCKED, 60.0, reached);
         repeat (2) @(posedge ref_clock);
@@ -830,7 +830,7 @@ module logic_tb;
         // a write during the calibration leaves no trial code behind
         write_register(4'h1, 8'd20);
         wait_state(CALIBRATE, 100.0, reached);
-        while (!trial) @(posedge ref_clock);
+        for (int i = 0; i < 2000 && !trial; i++) @(posedge ref_clock);
         write_register(4'h1, 8'd22);
         repeat (2) @(posedge ref_clock);
         #1;
