@@ -234,3 +234,56 @@ def test_fields_reads_result_lines():
 def test_result_lines_missing_fails():
     with pytest.raises(model_bench.ModelError):
         model_bench.result_lines(["done"], "lock")
+
+
+def synthetic_ring(sens, comp_neg, step_s=0.0, full=True):
+    """A ring table for the characterisation schedule with known frequencies and sensitivities."""
+    windows = characterise.ring_schedule(full)
+    _, spans = characterise.ring_deck("h", "c", windows, "test")
+    time = np.arange(0, spans[-1][1], 2e-12)
+    rate = np.zeros_like(time)
+    vdd = np.full_like(time, 1.2)
+    vddr = np.full_like(time, 1.19)
+    for window, (begin, end) in zip(windows, spans):
+        held = (time >= (0 if begin == spans[0][0] else begin)) & (time < end)
+        base = 500e6 * (1 + 0.03 * (8 - window.band)) * (1 + 0.8 * (window.vctrl - 0.55))
+        weight = window.code & 15
+        s_total = sens + (comp_neg * weight if window.code & 16 else 0.0)
+        supply = 1.212 if window.high else 1.2
+        ring = supply - 0.01 - (0.058 if window.cal_step else 0.0)
+        deviation = (supply / 1.2 - 1) * s_total + (ring - supply + 0.01) / 1.2 * (s_total + step_s)
+        rate[held] = base * (1 + deviation)
+        vdd[held] = supply
+        vddr[held] = ring
+        if window.tone:
+            tone = held & (time >= begin + characterise.TONE_SETTLE)
+            wave = 0.01 * np.sin(2 * np.pi * characterise.TONE * time[tone])
+            rate[tone] = base * (1 + s_total * wave)
+            vdd[tone] = 1.2 * (1 + wave)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))])
+    table = {"time": time, "v(r0p)": 0.6 + 0.5 * np.sin(2 * np.pi * phase),
+             "v(r0n)": 0.6 - 0.5 * np.sin(2 * np.pi * phase), "v(vddr)": vddr, "v(vdd)": vdd}
+    return table, windows, spans
+
+
+def test_reduce_ring_known_answers():
+    table, windows, spans = synthetic_ring(0.4, -0.06, step_s=-0.05)
+    point = characterise.reduce_ring(table, windows, spans, release=0.0)
+    assert point.frequency[8, 0.55] == pytest.approx(500e6, rel=1e-4)
+    assert point.frequency[0, 0.80] == pytest.approx(500e6 * 1.24 * 1.2, rel=1e-4)
+    assert point.sensitivity[8, 0.55] == pytest.approx(0.4, abs=0.01)
+    assert point.sensitivity[15, 0.55] == pytest.approx(0.4, abs=0.01)
+    assert point.comp["neg"] == pytest.approx(-0.06, abs=0.002)
+    assert point.comp["pos"] == pytest.approx(0.0, abs=0.002)
+    assert point.step_delta["zero"] == pytest.approx(-0.05, abs=0.01)
+    assert point.header_step == pytest.approx(0.058, abs=1e-4)
+    assert point.tone.real == pytest.approx(0.4 - 0.06 * 8, abs=0.01)
+    assert abs(point.tone.imag) < 0.01
+
+
+def test_reduce_ring_needs_a_running_ring():
+    table, windows, spans = synthetic_ring(0.4, -0.06)
+    table["v(r0p)"] = np.full_like(table["time"], 0.6)
+    table["v(r0n)"] = np.full_like(table["time"], 0.5)
+    with pytest.raises(measure.MeasureError):
+        characterise.reduce_ring(table, windows, spans, release=0.0)

@@ -1,0 +1,204 @@
+Loop model
+==========
+
+``model/biar_model.sv`` is a real-number SystemVerilog model of the whole loop in the phase domain. It
+has the ports of the analog top towards the logic (``ref``, ``band``, ``code``, ``trial``, ``cal_step``,
+``null_sample``, ``p``, ``icp``, ``vforce``, ``az``, ``latch``, ``pd``, ``bypass`` in, ``fb`` and
+``comp_out`` out), takes the supply in volts and the temperature in degrees Celsius as real inputs, and
+reads its parameters from the text file named by ``+params=FILE``. It runs in Icarus Verilog 13
+(``iverilog -g2012``). Every state is advanced by its exact solution between events, so a 1 ms
+temperature ramp with the logic in the loop takes about 20 s of CPU.
+
+The model bench (``python3 benches/loop.py model``) measures the blocks at its corner, fits the
+parameter file, and runs the model around ``rtl/biar_logic.sv``. Every figure it prints comes from the
+model.
+
+Equations
+---------
+
+The ring's frequency is
+
+.. math::
+
+   f = F(b, v, T)\,s\,(1 + c)\,\bigl(1 + S_r x_s + (S_r + \delta) x_h + S_c\,w\bigr)
+
+where ``b`` is the band, ``v`` is vctrl and ``T`` the temperature. ``F`` is the free-running frequency at
+code 0 and the characterisation supply. ``c`` is the code term, the frequency move of the compensation
+branch at the corner's own supply. ``x_s`` is the supply's relative distance from the characterisation
+supply, ``x_h`` the header step (cal_step) relative to it, and ``w`` the ring supply's distance from the
+compensation null, passed through a first-order lag. ``S_r`` is the raw sensitivity at code 0, ``S_c``
+the compensation branch's share and ``delta`` the amount by which the header step sees more than a vdd
+step. ``s`` is 1 unless a testbench moves it (``freq_scale``).
+
+``F`` is taken from three bands (0, 8 and 15) at three control voltages (0.30, 0.55 and 0.80 V) and
+three temperatures (-40, 42 and 125 C). Between bands the period is interpolated, because the
+binary bank gives a period close to linear in the switched capacitance. In vctrl the log of the
+frequency is quadratic inside the window and straight outside it. In temperature it is quadratic.
+``S_r`` is interpolated the same way.
+
+The compensation terms follow the legs that the code switches on:
+
+.. math::
+
+   S_c = \frac{F(b, 0.55, T)}{F(b, v, T)} \bigl(w_+ a_+ + w_- a_-\bigr), \qquad
+   c = \frac{F(b, 0.55, T)}{F(b, v, T)} \bigl(w_+ k_+ + w_- k_-\bigr)
+
+with ``w_+ = code[3:0]`` and ``w_- = trial/2`` while code[4] is clear, and the other way round while it
+is set. The ratio of frequencies stands for the ratio of tail currents, because the legs add a fixed
+current to the tail. The null is the ring supply sampled while ``null_sample`` is high, and it is held
+otherwise.
+
+The pump drives the filter (R from vctrl to C1, C2 on vctrl) with the trimmed up or down current, scaled
+by the current's measured fall near the rails. Between events the filter's charge rises linearly and
+the voltage across R relaxes with the time constant R C1 C2 / (C1 + C2), and the ring's phase is
+integrated in closed form with F linear in vctrl about the start of the interval. The model starts a
+new interval at every input change, at every pump edge and at least every 200 ns (1 ns while the pump
+is on, 5 ns while the filter settles). The divider makes fb toggle every N/2 ring cycles and delays it by
+the divider delay. The detector sets up on ref and dn on fb after its own delay and clears both a reset
+delay after both are set. The comparator samples vctrl on each edge of ``az`` and, on the rising edge of
+``latch``, sets ``comp_out`` when vctrl has risen since by more than its offset. ``vforce`` holds both
+filter nodes at the measured force level and idles the detector. ``pd`` and ``bypass`` stop the ring
+and clear the divider, and the ring starts again its measured start delay after both are low.
+
+The model also gives the phase error at each reference edge (``phase_error``, fb minus ref), vctrl, the
+ring's frequency and a count of cycle slips (``slips``, a reference or fb edge that finds its own
+detector output still set).
+
+Parameters
+----------
+
+The parameter file holds one ``name value`` pair a line. Lines that start with ``#`` are comments, and
+its first line says what wrote it. The model stops on a missing file, an unknown name, a line without a
+value or a set that is not complete.
+
+========================  =================================================================
+Name                      Meaning
+========================  =================================================================
+temp_T, band_B, vctrl_K   characterisation temperatures, bands and control voltages
+freq_T_B_K                free-running frequency at code 0, Hz
+sens_T_B_K                raw supply sensitivity at code 0
+comp_pos_T, comp_neg_T    sensitivity per leg weight, code[4] clear and set
+code_pos_T, code_neg_T    relative frequency move per leg weight
+step_zero_T               header step sensitivity minus vdd sensitivity at code 0
+step_pos_T, step_neg_T    the same difference per leg weight
+header_step_T             drop of the ring supply while cal_step is high, V
+lag_s                     time constant of the compensation term, s
+pump_up_I, pump_down_I    pump current at vctrl = 0.55 V for trim I, A
+shape_up_K, shape_down_K  pump current against vctrl in 13 steps from 0 V to the supply
+filter_r, filter_c1/c2    loop filter, ohm and F
+pfd_delay_s, pfd_reset_s  detector delay from ref and reset width, s
+divider_delay_s           delay from the last ring edge to fb, s
+ring_start_s              delay from the release of pd to the first ring edge, s
+vforce_v                  vctrl held by vforce, V
+comparator_offset_v       comparator offset after auto-zero, V
+reference_period_s        reference period, s
+========================  =================================================================
+
+Characterisation
+----------------
+
+The bench characterises every block through the corner's own header and netlist, so the model always
+follows the ring and pump as they are drawn at the time of the run. Each temperature gets one transient
+of the shared ring bench (the ring with its bias, phase buffers, divider buffers and output loads), in
+which the bench steps the control voltage, the band, the supply, the code and cal_step from window to
+window. The frequency of each window is fitted to the differential zero crossings of stage 0 over its
+last 60%.
+
+=============================  =====================================================================
+Term                           How it is measured
+=============================  =====================================================================
+F at bands 0, 8 and 15         a window at each of 0.30, 0.55 and 0.80 V
+S_r                            a 1% vdd step at 0.55 V in each band, and at 0.30 and 0.80 V in band 8
+                               at 42 C, whose shape in vctrl is given to the other bands and
+                               temperatures
+comp and code slopes           code +8 and -8 in band 8 at 0.55 V, each with the supply high, nominal
+                               and high again, so that the drift of the code change is removed
+header difference              cal_step at code 0 and code -8 at 42 C, against the vdd steps
+lag                            a 10 MHz tone of 1% on vdd at code -8, 42 C
+pump and filter                DC sweeps of the pump against vctrl at trim 1, an operating point at
+                               each trim, the vforce level, and an AC sweep of the filter
+detector                       ref and fb edges together, through kit buffers
+=============================  =====================================================================
+
+The tone's response less the raw part gives the pole of the compensation term, and the code slopes
+are divided by the share of that pole's final value that the step windows saw. The comparator's offset
+(1 mV after auto-zero) and the divider's delay (0.5 ns) are design values that no run measures. The
+difference between the header step and a vdd step is taken on the falling side only, where a positive
+raw sensitivity puts the calibrated code.
+
+Scenarios
+---------
+
+``model/model_tb.sv`` runs one scenario per call, chosen by ``+scenario=NAME``. All but ``step`` and
+``header`` close the loop through the logic (compile with ``-DWITH_LOGIC`` and ``rtl/*.sv``).
+
+=========  ==========================================================================================
+Scenario   What it does
+=========  ==========================================================================================
+step       starts locked at ``+band``, ``+vctrl`` and ``+ndiv`` with the filter settled, moves the
+           reference by ``+step_ps`` and prints the phase error of ``+cycles`` reference edges
+header     starts locked, auto-zeroes, asserts cal_step and latches the comparator after
+           ``+settle_us``
+lock       resets the logic and writes N for each N from ``+first`` to ``+last``, and prints the time
+           from reset release to lock
+jitter     locks and calibrates, waits ``+settle_us``, adds a tone of ``+amplitude`` volts at
+           ``+tone_hz`` to the supply and prints the peak-to-peak phase of the ring against an even
+           clock over the last ``+measure_us``
+ramp       locks at ``+t_start``, ramps the temperature to ``+t_end`` in ``+ramp_us``, requests one
+           recalibration half way, and prints slips, band changes, recalibrations completed in lock
+           and the span of vctrl
+=========  ==========================================================================================
+
+From Python, ``biar.model_bench.step_response()`` runs the ``step`` scenario and returns the phase
+errors. Given only a ring gain and pump currents, it writes its own parameter file for that lock point.
+
+The bench runs ``lock`` for N = 16 to 24 at the corner's temperature, ``jitter`` at N = 16 and 24 with
+a 20 mV peak-to-peak tone at 10 MHz, and ``ramp`` over six 60 C ramps in 1 ms: up from -40, 20 and
+65 C and down from 125, 80 and 20 C. Each ramp starts from the N whose lock point the ramp pushes
+furthest toward an edge of the control window, as the fitted tables predict. The phase margin is
+computed for each pump trim at the lock point of every N, with R, C1 and C2 each 10% either way and the
+detector's half-period delay.
+
+Results
+-------
+
+Every figure below comes from the model, fitted by the bench in the same run to the schematic blocks
+at that corner. The runs are ``signoff sim signoff/biar.toml model --corner CORNER``.
+
+==========================================  ==========  ==========  ==========  ==============
+Figure                                      typ         slow        fast        Limit
+==========================================  ==========  ==========  ==========  ==============
+lock_time_us, worst of N = 16 to 24         79.5        SLOW_LOCK   FAST_LOCK   100
+dj_pp_ps, worst of N = 16 and 24            110.9       SLOW_DJ     FAST_DJ     50
+dj_pp_ps at N = 16                          67.4        SLOW_DJ16   FAST_DJ16
+S after calibration at N = 16 and 24        0.09, 0.13  SLOW_S      FAST_S
+ramp_slips                                  0           SLOW_SLIP   FAST_SLIP   0
+ramp_band_changes                           0           SLOW_BAND   FAST_BAND   0
+ramp_recals_min                             1           SLOW_RECAL  FAST_RECAL  at least 1
+phase margin, icp = 0 / 1 / 2 / 3 (deg)     54 / 47 /   SLOW_PM     FAST_PM     48
+                                            40 / 34
+compensation lag (ns)                       9.9         SLOW_LAG    FAST_LAG
+CPU of the bench (s)                        1747        SLOW_CPU    FAST_CPU
+==========================================  ==========  ==========  ==========  ==============
+
+The deterministic jitter misses at every corner where the compensation term lags as it does at
+typical. The calibration nulls the header step at DC, but at 10 MHz the lagging legs cancel only part
+of the raw sensitivity, which is +0.4 to +1.2 at code 0. See the failure note on the compensation lag.
+The phase margin at the reset trim (icp = 1) is below 48 degrees because the ring's gain is 0.87 to
+0.89 of f per volt, and trim 0 meets it.
+
+Random jitter (``rj_rms_ps``) is not built and the bench prints no such figure.
+
+Limits of the model
+-------------------
+
+* The sensitivities are taken 5 to 12 ns after each supply step. Only the code slopes are corrected
+  for the lag, so the raw sensitivity at code 0 and the difference between the header step and a vdd
+  step hold whatever part of a slow term the windows saw.
+* The code change's own tail (30 ns and more on the falling side) is not modelled. The model moves its
+  frequency at once when the code changes.
+* The null of the compensation legs does not droop.
+* Band and vctrl dependence of the compensation slopes follows the tail current alone, and the slopes
+  are measured at band 8 and 0.55 V.
+* The divider's delay and the comparator's offset are design values.
+* The model has no noise.
