@@ -7,13 +7,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from biar import decks, measure, spice  # noqa: E402
+from biar import decks, measure, oscillator, spice  # noqa: E402
 from biar.spice import log  # noqa: E402
 
 LEVELS = (0.30, 0.80)
 START = decks.RELEASE + 20e-9
-HOLD = 14e-9
-SLOW_HOLD = 24e-9
+HOLD = 11e-9
+SLOW_HOLD = 18e-9
 BANDS = range(16)
 
 
@@ -32,7 +32,7 @@ def main():
     corner = f"{os.environ.get('SIGNOFF_CORNER', '?')} at {os.environ.get('SIGNOFF_TEMP', '?')} C"
 
     # one transient from power-up, no initial condition
-    # the slower half of the bank gets longer windows, to hold two periods at 120 MHz
+    # the slower half of the bank gets longer windows, to hold two periods at 150 MHz
     settings = schedule()
     holds = [SLOW_HOLD if band >= 8 else HOLD for band, _ in settings]
     text, windows = decks.ring_bench(header, cells, settings, START, holds, f"Biar ring tuning, {corner}")
@@ -48,7 +48,7 @@ def main():
             found[band, level] = measure.frequency(inside)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"band {band} at {level} V: {error}") from error
-    rows = [[found[band, level] for level in LEVELS] for band in BANDS]
+    rows = [tuple(found[band, level] for level in LEVELS) for band in BANDS]
     for band, freqs in zip(BANDS, rows):
         log(f"band {band:2d}: " + "  ".join(f"{f / 1e6:7.1f}" for f in freqs) + " MHz")
 
@@ -57,14 +57,23 @@ def main():
         for band, freqs in zip(BANDS, rows):
             handle.write(f"{band}," + ",".join(f"{f:.6e}" for f in freqs) + "\n")
 
-    bands = [(freqs[0], freqs[-1]) for freqs in rows]
-    print(f"f_low_mhz = {min(low for low, _ in bands) / 1e6:.2f}")
-    print(f"f_high_mhz = {max(high for _, high in bands) / 1e6:.2f}")
-    print(f"overlap_min_pct = {measure.overlap_min(bands, 400e6, 600e6):.2f}")
-    for band, span in zip(BANDS, measure.band_spans(bands)):
+    # print the ends, then each band's span, step and gain
+    f_low, f_high = oscillator.tuning_ends(rows)
+    print(f"f_low_mhz = {f_low / 1e6:.2f}")
+    print(f"f_high_mhz = {f_high / 1e6:.2f}")
+    print(f"overlap_min_pct = {measure.overlap_min(rows, 400e6, 600e6):.2f}")
+    spans = oscillator.band_spans(rows)
+    for band, span in zip(BANDS, spans):
         print(f"span_band{band:02d}_pct = {span:.2f}")
-    steps = [100 * (bands[band][0] / bands[band + 1][0] - 1) for band in range(len(bands) - 1)]
+    print(f"span_min_pct = {min(spans):.2f}")
+    steps = oscillator.band_steps(rows)
+    for band, step in zip(BANDS, steps):
+        print(f"step_band{band:02d}_pct = {step:.2f}")
     print(f"band_step_max_pct = {max(steps):.2f}")
+    print(f"band_step_min_pct = {min(steps):.2f}")
+    gains = oscillator.band_gains(rows, *LEVELS)
+    print(f"gain_min_per_v = {min(gains):.3f}")
+    print(f"gain_max_per_v = {max(gains):.3f}")
     print(f"start_ns = {(edges[0] - decks.RELEASE) * 1e9:.2f}")
     print(f"cpu_s = {cpu:.0f}")
 

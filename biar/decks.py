@@ -50,7 +50,7 @@ def pwl(points):
 
 
 RELEASE = 1e-9
-NULL_SAMPLE = 12e-9
+NULL_SAMPLE = 40e-9
 
 
 def bias_loads():

@@ -82,111 +82,120 @@ xmz vddr pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xmk1 sink pdbuf vddr vddr sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u m=5 ; one eighth of the main leg, a step near 52 mV
 xmk2 sink cal_step vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u m=5
 
-* Mirror the bias current into the fixed tail part
-xmb0 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; l = 0.5 um for mirror matching
-xmb1 pbias ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=32 ; fixed part of the tail
+* Mirror the bias current
+xmb0 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2 ; l = 0.5 um for mirror matching
+xcib ibias vss cap_cmim w=10u l=10u ; holds the mirror gates against the legs' switching
+xmb1 pbias ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2 ; one bias current into the tail, which rises when hot and trims the hot corners
 
 * Convert the control voltage
-* A wide degenerated NMOS runs in moderate inversion, so it still conducts at 0.3 V and
-* the fixed current above keeps the oscillator gain near proportional to frequency.
-xmv pbias vctrl degen vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=39 ; wide for a low turn-on voltage
-xrv degen vss vss rppd w=0.5u l=2.1u
+* A wide degenerated NMOS runs in moderate inversion, so it still conducts at 0.3 V except at
+* the slow and cold corners, where the threshold-referenced part below carries the low end.
+xmv pbias vctrl degen vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=46 ; wide for a low turn-on voltage
+xrv degen vss vss rppd w=0.5u l=1.57u ; sets the gain, about 1 / R above threshold
 
-* Cancel the threshold drift
-* A quarter-size replica of the converter is held at 0.3 V and 1.8 times its current is
-* returned to pbias. The tail current at low control then falls slightly with temperature,
-* which cancels the speed-up of the stages when hot.
-xmr0 fdiode ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr4 fdiode fdiode vddr vddr sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr5 vfloor fdiode vddr vddr sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long, so vfloor ignores vddr
-xrr vfloor vss vss rppd w=0.5u l=57.7u ; 0.3 V at 10 uA
-xmr1 rdiode vfloor rdegen vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=10
-xrd rdegen vss vss rppd w=0.5u l=8.19u
-xmr2 rdiode rdiode vddr vddr sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr3 pbias rdiode vddr vddr sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=7 ; return gain sets the cancellation
+* Reference the fixed part to a threshold
+* The threshold of xmt1 across xrt sets the fixed part of the tail. It is larger at the slow
+* process and when cold, where the converter loses current to its own threshold, so the range
+* holds at every corner. xmt1 is fed a copy of the tail, so it needs no start-up of its own.
+xmt1 tb ta vss vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=15 ; low current density, so tb stays 0.2 V below vddr at 1.14 V and -40 C
+xrt ta vss vss rppd w=0.5u l=1.70u
+xmt2 pbias tb ta vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=99 ; wide, its gate-source voltage near threshold for headroom
+xmt3 tb pbias vddr vddr sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2 ; l = 0.5 um, its current must not follow vddr
+xmt4 tb vss vddr vddr sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeps the loop out of its zero state, well under 1 uA
+xctb tb vss cap_cmim w=5u l=5u
+
+* Start the reference
+* xmt2's gate is large, and the copy of a small tail charges it slowly, so tb is pulled up
+* while stage 1 is held after power-down. The fixed part settles within 6 ns of the pd release.
+xmt5 tb holdb vddr vddr sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Bias the tails
 xmd1 pbias pbias vddr vddr sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=16
 xmd2 nbias pbias vddr vddr sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=16
 xmd3 nbias nbias vss vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=16
 
-* Add tail current that rises with vddr
-* Each leg sinks pbias/R to ground and returns (vddr - pbias)/R from vddr. pbias follows
-* vddr, so the returned current holds still while the sunk one follows the supply, and the
-* two cancel at nominal supply. The trial leg takes the sign opposite to code4.
-xrpt pbias apt vss rppd w=0.5u l=34.77u
-xmpat apt trial bpt vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpbt bpt code4 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrrt cpt pbias vss rppd w=0.5u l=33.02u
-xmpct cpt trialb dpt vddr sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmpdt dpt code4b vddr vddr sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xrp0 pbias ap0 vss rppd w=0.5u l=17.25u
-xmpa0 ap0 code0 bp0 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpb0 bp0 code4b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrr0 cp0 pbias vss rppd w=0.5u l=16.37u
-xmpc0 cp0 code0b dp0 vddr sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmpd0 dp0 code4 vddr vddr sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xrp1 pbias ap1 vss rppd w=0.5u l=8.49u
-xmpa1 ap1 code1 bp1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
-xmpb1 bp1 code4b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
-xrr1 cp1 pbias vss rppd w=0.5u l=8.05u
-xmpc1 cp1 code1b dp1 vddr sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u m=2
-xmpd1 dp1 code4 vddr vddr sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u m=2
-xrp2 pbias ap2 vss rppd w=0.5u l=4.11u
-xmpa2 ap2 code2 bp2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
-xmpb2 bp2 code4b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
-xrr2 cp2 pbias vss rppd w=0.5u l=3.89u
-xmpc2 cp2 code2b dp2 vddr sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u m=4
-xmpd2 dp2 code4 vddr vddr sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u m=4
-xrp3 pbias ap3 vss rppd w=0.5u l=1.92u
-xmpa3 ap3 code3 bp3 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
-xmpb3 bp3 code4b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
-xrr3 cp3 pbias vss rppd w=0.5u l=1.81u
-xmpc3 cp3 code3b dp3 vddr sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u m=8
-xmpd3 dp3 code4 vddr vddr sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u m=8
+* Divide vddr for the compensation
+* The capacitors keep the divider's ratio to well beyond 300 MHz, so the legs follow vddr as
+* fast as the stages do.
+xrs1 vddr vs vss rppd w=0.5u l=7.32u
+xrs2 vs vss vss rppd w=0.5u l=17.44u ; vs near 0.70 of vddr, the pairs' input range at 1.14 V; 90 uA settles the sample in 4 ns
+xcs1 vddr vs cap_cmim w=21u l=21u ; ratio to cs2 and the pair gates equal to rs2 / rs1
+xcs2 vs vss cap_cmim w=12u l=12u
 
-* Add tail current that falls with vddr
-* Each leg mirrors (vddr - vsg)/R into pbias and sinks an equal constant current from it.
-xmqat qnt qnt vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmqbt pbias qnt vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrnt qnt ant vss rppd w=0.5u l=52.92u
-xmqct ant trial bnt vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmqdt bnt code4b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmqet cnt ibias vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmqft dnt trial cnt vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmqgt pbias code4b dnt vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmqa0 qn0 qn0 vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
-xmqb0 pbias qn0 vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
-xrn0 qn0 an0 vss rppd w=0.5u l=26.32u
-xmqc0 an0 code0 bn0 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmqd0 bn0 code4 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmqe0 cn0 ibias vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
-xmqf0 dn0 code0 cn0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmqg0 pbias code4 dn0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmqa1 qn1 qn1 vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
-xmqb1 pbias qn1 vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
-xrn1 qn1 an1 vss rppd w=0.5u l=13.03u
-xmqc1 an1 code1 bn1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
-xmqd1 bn1 code4 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
-xmqe1 cn1 ibias vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
-xmqf1 dn1 code1 cn1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2
-xmqg1 pbias code4 dn1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2
-xmqa2 qn2 qn2 vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
-xmqb2 pbias qn2 vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
-xrn2 qn2 an2 vss rppd w=0.5u l=6.38u
-xmqc2 an2 code2 bn2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
-xmqd2 bn2 code4 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
-xmqe2 cn2 ibias vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
-xmqf2 dn2 code2 cn2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
-xmqg2 pbias code4 dn2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
-xmqa3 qn3 qn3 vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=16
-xmqb3 pbias qn3 vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=16
-xrn3 qn3 an3 vss rppd w=0.5u l=3.06u
-xmqc3 an3 code3 bn3 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
-xmqd3 bn3 code4 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
-xmqe3 cn3 ibias vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=16
-xmqf3 dn3 code3 cn3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=8
-xmqg3 pbias code4 dn3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=8
+* Sample the null
+* While null_sample is high vn takes the divided vddr, and afterwards holds it, so the legs
+* cancel at the supply that the ring had when sampled and never follow vddr while it runs.
+xmnsi nsb null_sample vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpsi nsb null_sample vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn vn null_sample vs vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsp vn nsb vs vddr sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; passes vs near 0.9 V, where the NMOS is nearly off
+xch vn vss cap_cmim w=26u l=26u ; 1 pF, settles in about 4 ns through the switch and holds within 5 mV over 1 ms at 125 C
+
+* Steer the legs by sign
+* With code4 low the pairs' vs sides pull from pbias and the tail rises with vddr. The vn
+* sides feed the mirror, whose output cancels them at the null.
+xmxa1 ca code4b pbias vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmxa2 ca code4 mir vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmxb1 cb code4b mir vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmxb2 cb code4 pbias vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmm1 mir mir vddr vddr sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=16 ; wide, so mir keeps the vn pairs saturated at full code
+xmm2 pbias mir vddr vddr sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=16
+xmdu dump dump vddr vddr sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=16 ; takes the legs that are off, so the pairs never switch off
+
+* Add leg 0, weight 1
+xmq0 q0 nbias vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a fixed share of the tail, so each step is a fixed share of the tail's change
+xra0 sa0 q0 vss rppd w=0.5u l=9.46u ; degeneration sets the step with little help from gm
+xrb0 sb0 q0 vss rppd w=0.5u l=9.46u
+xpa0 da0 vs sa0 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the pair stays on at every code, so the held null sees no switching
+xpb0 db0 vn sb0 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsa0 da0 code0 ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsb0 db0 code0 cb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xua0 da0 code0b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xub0 db0 code0b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Add leg 1, weight 2
+xmq1 q1 nbias vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2
+xra1 sa1 q1 vss rppd w=0.5u l=9.46u m=2
+xrb1 sb1 q1 vss rppd w=0.5u l=9.46u m=2
+xpa1 da1 vs sa1 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
+xpb1 db1 vn sb1 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
+xsa1 da1 code1 ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
+xsb1 db1 code1 cb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
+xua1 da1 code1b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
+xub1 db1 code1b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
+
+* Add leg 2, weight 4
+xmq2 q2 nbias vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
+xra2 sa2 q2 vss rppd w=0.5u l=9.46u m=4
+xrb2 sb2 q2 vss rppd w=0.5u l=9.46u m=4
+xpa2 da2 vs sa2 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
+xpb2 db2 vn sb2 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
+xsa2 da2 code2 ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+xsb2 db2 code2 cb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+xua2 da2 code2b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+xub2 db2 code2b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+
+* Add leg 3, weight 8
+xmq3 q3 nbias vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=8
+xra3 sa3 q3 vss rppd w=0.5u l=9.46u m=8
+xrb3 sb3 q3 vss rppd w=0.5u l=9.46u m=8
+xpa3 da3 vs sa3 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
+xpb3 db3 vn sb3 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
+xsa3 da3 code3 ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
+xsb3 db3 code3 cb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
+xua3 da3 code3b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
+xub3 db3 code3b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
+
+* Add the trial leg, half weight and against code4
+xmqt qt nbias vss vss sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrat sat qt vss rppd w=0.5u l=19.19u
+xrbt sbt qt vss rppd w=0.5u l=19.19u
+xpat dat vs sat vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpbt dbt vn sbt vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsat dat trial cb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsbt dbt trial ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xuat dat trialb dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xubt dbt trialb dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Close the ring, crossed at stage 0
 xs0 vddr vss r3n r3p r0p r0n pbias nbias ring_stage
@@ -234,4 +243,12 @@ cw_r2p r2p vss 3f
 cw_r2n r2n vss 3f
 cw_r3p r3p vss 3f
 cw_r3n r3n vss 3f
+cw_vs vs vss 10f
+cw_vn vn vss 5f
+cw_ca ca vss 10f
+cw_cb cb vss 10f
+cw_mir mir vss 5f
+cw_dump dump vss 10f
+cw_tb tb vss 5f
+cw_ta ta vss 3f
 .ends ring
