@@ -25,6 +25,9 @@ SHAPE_POINTS = 13
 START = decks.RELEASE + 6e-9
 CONTROL_HOLD = 12e-9
 BAND_HOLD = 14e-9
+# The slowest band near 0.3 V runs below 250 MHz at the slow corner and -40 C
+LOW_HOLD = 16e-9
+FIRST_HOLD = 20e-9
 CODE_HOLD = 20e-9
 # The falling legs settle with a tail of 30 ns and more after a code change
 FALLING_HOLD = 36e-9
@@ -74,13 +77,13 @@ def ring_schedule(full=False):
     low, mid, high = LEVELS
     slowest, middle, fastest = BANDS[2], CODE_BAND, BANDS[0]
     windows = [
-        Window(slowest, low, hold=BAND_HOLD, name=f"f_{slowest}_{low}"),
+        Window(slowest, low, hold=FIRST_HOLD, name=f"f_{slowest}_{low}"),
         Window(slowest, high, name=f"f_{slowest}_{high}"),
         Window(slowest, mid, name=f"f_{slowest}_{mid}"),
         Window(slowest, mid, high=True, name=f"s_{slowest}_{mid}"),
         Window(middle, mid, high=True, hold=BAND_HOLD, name=f"h_{middle}_{mid}"),
         Window(middle, mid, name=f"f_{middle}_{mid}"),
-        Window(middle, low, name=f"f_{middle}_{low}"),
+        Window(middle, low, hold=LOW_HOLD, name=f"f_{middle}_{low}"),
     ]
     if full:
         windows.append(Window(middle, low, high=True, name=f"s_{middle}_{low}"))
@@ -88,7 +91,7 @@ def ring_schedule(full=False):
     windows += [
         Window(middle, high, name=f"f_{middle}_{high}"),
         Window(fastest, high, hold=BAND_HOLD, name=f"f_{fastest}_{high}"),
-        Window(fastest, low, hold=BAND_HOLD, name=f"f_{fastest}_{low}"),
+        Window(fastest, low, hold=LOW_HOLD, name=f"f_{fastest}_{low}"),
         Window(fastest, mid, name=f"f_{fastest}_{mid}"),
         Window(fastest, mid, high=True, name=f"s_{fastest}_{mid}"),
     ]
@@ -193,9 +196,9 @@ def fit_frequency(crossings, begin, end):
     if not end > begin:
         raise measure.MeasureError("the span closes before it opens")
     inside = crossings[(crossings >= begin) & (crossings <= end)]
-    if inside.size < 4:
+    if inside.size < 3:
         raise measure.MeasureError(f"{inside.size} crossings between {begin * 1e9:.2f} and "
-                                   f"{end * 1e9:.2f} ns, 4 needed")
+                                   f"{end * 1e9:.2f} ns, 3 needed")
     index = np.arange(inside.size, dtype=float)
     slope = np.polyfit(index, inside, 1)[0]
     if not slope > 0:
@@ -329,7 +332,8 @@ def reduce_ring(table, windows, spans, release=decks.RELEASE):
         if window.tone:
             continue
         # a code change leaves a long tail, so its long window is measured over its end alone
-        share = MEASURE_SHARE * min(1.0, BAND_HOLD / (span[1] - span[0]))
+        limit = FIRST_HOLD if window.hold == FIRST_HOLD else BAND_HOLD
+        share = MEASURE_SHARE * min(1.0, limit / (span[1] - span[0]))
         frequency, vddr, vdd = window_measure(table, crossings, span, share)
         middle = span[1] - 0.5 * share * (span[1] - span[0])
         found[window.name] = (middle, frequency, vddr, vdd)

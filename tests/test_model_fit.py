@@ -24,7 +24,7 @@ def test_fit_frequency_uses_only_the_span():
 
 def test_fit_frequency_needs_edges():
     with pytest.raises(measure.MeasureError):
-        characterise.fit_frequency(crossings_at(500e6, count=3), 0.0, 1e-6)
+        characterise.fit_frequency(crossings_at(500e6, count=2), 0.0, 1e-6)
     with pytest.raises(measure.MeasureError):
         characterise.fit_frequency(crossings_at(500e6), 5e-9, 5e-9)
 
