@@ -20,7 +20,8 @@ xmn4 on op bot vss sg13_lv_nmos w=2.6u l=0.13u as=0.884p ad=0.884p ps=5.88u pd=5
 
 .subckt ring_band node vss band0 band1 band2 band3
 * Switch binary-weighted capacitors onto the node
-xc0 node plate0 cap_cmim w=1.85u l=1.85u ; unit step near 5 percent of the node capacitance
+* The least significant plate has 0.8 of its nominal area, because its fringe makes up the rest.
+xc0 node plate0 cap_cmim w=1.65u l=1.65u
 xm0 plate0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xc1 node plate1 cap_cmim w=1.85u l=3.7u
 xm1 plate1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=2
@@ -143,9 +144,9 @@ xmm2 pbias mir vddr vddr sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=
 xmdu dump dump vddr vddr sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=16 ; takes the legs that are off, so the pairs never switch off
 
 * Add leg 0, weight 1
-xmq0 q0 nbias vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a fixed share of the tail, so each step is a fixed share of the tail's change
-xra0 sa0 q0 vss rppd w=0.5u l=9.46u ; degeneration sets the step with little help from gm
-xrb0 sb0 q0 vss rppd w=0.5u l=9.46u
+xmq0 q0 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u ; a fixed share of the tail, so each step is a fixed share of the tail's change
+xra0 sa0 q0 vss rppd w=0.5u l=6.93u ; degeneration sets the step with little help from gm
+xrb0 sb0 q0 vss rppd w=0.5u l=6.93u
 xpa0 da0 vs sa0 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the pair stays on at every code, so the held null sees no switching
 xpb0 db0 vn sb0 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsa0 da0 code0 ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -154,9 +155,9 @@ xua0 da0 code0b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 xub0 db0 code0b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Add leg 1, weight 2
-xmq1 q1 nbias vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2
-xra1 sa1 q1 vss rppd w=0.5u l=9.46u m=2
-xrb1 sb1 q1 vss rppd w=0.5u l=9.46u m=2
+xmq1 q1 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=2
+xra1 sa1 q1 vss rppd w=0.5u l=6.93u m=2
+xrb1 sb1 q1 vss rppd w=0.5u l=6.93u m=2
 xpa1 da1 vs sa1 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
 xpb1 db1 vn sb1 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
 xsa1 da1 code1 ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
@@ -165,9 +166,9 @@ xua1 da1 code1b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 xub1 db1 code1b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
 
 * Add leg 2, weight 4
-xmq2 q2 nbias vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
-xra2 sa2 q2 vss rppd w=0.5u l=9.46u m=4
-xrb2 sb2 q2 vss rppd w=0.5u l=9.46u m=4
+xmq2 q2 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=4
+xra2 sa2 q2 vss rppd w=0.5u l=6.93u m=4
+xrb2 sb2 q2 vss rppd w=0.5u l=6.93u m=4
 xpa2 da2 vs sa2 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
 xpb2 db2 vn sb2 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
 xsa2 da2 code2 ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
@@ -176,9 +177,9 @@ xua2 da2 code2b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 xub2 db2 code2b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
 
 * Add leg 3, weight 8
-xmq3 q3 nbias vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=8
-xra3 sa3 q3 vss rppd w=0.5u l=9.46u m=8
-xrb3 sb3 q3 vss rppd w=0.5u l=9.46u m=8
+xmq3 q3 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=8
+xra3 sa3 q3 vss rppd w=0.5u l=6.93u m=8
+xrb3 sb3 q3 vss rppd w=0.5u l=6.93u m=8
 xpa3 da3 vs sa3 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
 xpb3 db3 vn sb3 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
 xsa3 da3 code3 ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
@@ -187,9 +188,9 @@ xua3 da3 code3b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 xub3 db3 code3b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
 
 * Add the trial leg, half weight and against code4
-xmqt qt nbias vss vss sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrat sat qt vss rppd w=0.5u l=19.19u
-xrbt sbt qt vss rppd w=0.5u l=19.19u
+xmqt qt nbias vss vss sg13_lv_nmos w=0.675u l=0.26u as=0.23p ad=0.23p ps=2.03u pd=2.03u
+xrat sat qt vss rppd w=0.5u l=14.13u
+xrbt sbt qt vss rppd w=0.5u l=14.13u
 xpat dat vs sat vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpbt dbt vn sbt vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsat dat trial cb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

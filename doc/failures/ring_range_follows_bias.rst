@@ -1,9 +1,15 @@
 Ring range follows the bias current
 ===================================
 
-At the slow corner and -40 C the fastest band reaches only 545 MHz at vctrl = 0.8 V in the tuning
-bench, where the ring alone, fed from an ideal 10 uA bias, had reached 629 MHz. The beta multiplier gives
-6.4 uA there, and part of the ring's tail current is mirrored from it, so the whole bank moves down with
-it. The range_high row is unmet at that corner and stands on the pending list. The fix is to make the
-tail independent of the bias current's temperature coefficient, or to add a faster band, and is not
-done yet.
+At the slow corner and -40 C the fastest band of the first cut reached only 545 MHz at vctrl = 0.8 V
+in the tuning testbench, and at the fast corner and 125 C the slowest band came down only to 391 MHz.
+A fixed part of the tail was mirrored from the beta multiplier, whose current falls to 6.4 uA at the
+slow corner and -40 C and rises to 14.7 uA at the fast corner and 125 C, and the converter lost its
+current to a high threshold at the slow corner and when cold. Both put the slow and cold corner low
+and the fast and hot corner high, so the ranges of the corners lay 1.9 times apart.
+
+The fixed part is now a threshold over a resistor, which is larger at the slow process and when cold
+(350 to 364 uA over the control window at the slow corner and -40 C, against 163 to 200 uA at the
+fast corner and 125 C, DC sweep of the tail alone, schematic), with two times the bias current added to hold the top of the range at the slow
+corner and 125 C. The schematic reaches 715 MHz at the slow corner and -40 C and 361 MHz at the fast
+corner and 125 C at code 0. The figures of every corner are in the ring's design notes.
