@@ -491,11 +491,11 @@ def start_presets(target, probed, elapsed, values, preset=None):
     return common + c1 / (c1 + c2) * difference, common - c2 / (c1 + c2) * difference
 
 
-def probe(header, cells, folder, band, preset, corner, vdd, cpu):
+def probe(header, cells, folder, band, preset, corner, vdd, cpu, edges=PROBE_EDGES):
     """First fb edge from the presets, the reference buffer's delay, and vctrl and C1 at that edge."""
     # The probe's reference edge comes after the first fb edge, because the detector is live from the
     # pd release and an earlier edge would pump vctrl up and move that fb edge.
-    for probe_ref in PROBE_EDGES:
+    for probe_ref in edges:
         stop = probe_ref + 5e-9
         text = core_deck(header, cells, band, preset[0], preset[1], probe_ref, stop, stop, corner,
                          "Biar loop probe")
@@ -507,7 +507,7 @@ def probe(header, cells, folder, band, preset, corner, vdd, cpu):
         if fb_edges.size and fb_edges[0] < probe_ref and ref_edges.size == 1:
             break
     else:
-        raise spice.SimulationError(f"no fb edge within {PROBE_EDGES[-1] * 1e9:.0f} ns of the start")
+        raise spice.SimulationError(f"no fb edge within {edges[-1] * 1e9:.0f} ns of the start")
     state = tuple(float(np.interp(fb_edges[0], table["time"], table[name]))
                   for name in ("v(xcore.vctrl)", "v(xcore.xlf.mid)"))
     return fb_edges[0], ref_edges[0] - probe_ref, state
@@ -520,15 +520,18 @@ def step_run(header, cells, folder, band, held, corner, vdd, cpu, values, cycles
 
     # probe the charge that the ring's start couples onto vctrl, and preset against it twice
     # The first fb edge comes earlier once the presets are lowered, so the second correction uses
-    # the decay up to that earlier edge.
-    preset = target
-    for attempt in range(2):
-        first, delay, state = probe(header, cells, folder, band, preset, corner, vdd, cpu)
+    # the decay up to that earlier edge. The divider's first count can move by whole ring cycles with
+    # the presets, so the last probe runs from exactly the presets of the run.
+    preset, edges = target, PROBE_EDGES
+    for attempt in range(3):
+        first, delay, state = probe(header, cells, folder, band, preset, corner, vdd, cpu, edges)
         residual = (state[0] - target[0], state[1] - target[1])
         log(f"probe from {preset[0]:.5f} V, {preset[1]:.5f} V: first fb edge at {first * 1e9:.3f} ns, "
             f"{residual[0] * 1e3:+.2f} mV, {residual[1] * 1e3:+.2f} mV from the settled voltages, "
             f"reference buffer {delay * 1e12:.1f} ps")
-        preset = start_presets(target, state, first - decks.RELEASE, values, preset)
+        if attempt < 2:
+            preset = start_presets(target, state, first - decks.RELEASE, values, preset)
+            edges = (first + 12e-9,) + PROBE_EDGES
 
     # place the reference STEP later than where it sits in lock
     ref_first = first - offset + STEP - delay
@@ -541,6 +544,9 @@ def step_run(header, cells, folder, band, held, corner, vdd, cpu, values, cycles
     ref_edges = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
     fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
     ring_edges = measure.crossings(table["time"], table["v(ph0)"], 0.5 * vdd)
+    if fb_edges.size == 0 or abs(fb_edges[0] - first) > 10e-12:
+        raise spice.SimulationError(f"the first fb edge moved from {first * 1e9:.3f} ns in the probe "
+                                    "with the same presets")
     fb_edges = fb_edges[fb_edges > ref_first - 0.5 * PERIOD]
     errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
     counts = cycle_counts(fb_edges, ring_edges)
