@@ -449,14 +449,20 @@ def main():
     jobs = {}
     figures = {}
     failures = []
-    jobs_at_once = int(os.environ.get("BIAR_SUPPLY_JOBS", len(TARGETS)))
-    with ProcessPoolExecutor(max_workers=jobs_at_once, mp_context=get_context("spawn")) as pool:
-        for target in sorted(TARGETS, reverse=True):
+    targets = TARGETS
+    if os.environ.get("BIAR_SUPPLY_TARGETS"):
+        targets = tuple(float(each) * 1e6 for each in os.environ["BIAR_SUPPLY_TARGETS"].split(","))
+    jobs_at_once = int(os.environ.get("BIAR_SUPPLY_JOBS", len(targets)))
+
+    # one process for each frequency, because ngspice's shared library holds one circuit
+    with ProcessPoolExecutor(max_workers=jobs_at_once, mp_context=get_context("spawn"),
+                             max_tasks_per_child=1) as pool:
+        for target in sorted(targets, reverse=True):
             jobs[target] = pool.submit(run_target, target, str(header), str(cells), vdd, str(folder),
                                        corner, target == max(TARGETS))
 
         # a frequency that fails still lets the other print its own figures
-        for target in TARGETS:
+        for target in targets:
             try:
                 figures[target] = jobs[target].result()
             except (spice.SimulationError, measure.MeasureError, BrokenProcessPool) as error:
