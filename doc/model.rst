@@ -162,30 +162,39 @@ detector's half-period delay.
 Results
 -------
 
-Every figure below comes from the model, fitted by the bench in the same run to the schematic blocks
-at that corner. The runs are ``signoff sim signoff/biar.toml model --corner CORNER``.
+Every figure below comes from the model, fitted in the same run to the schematic blocks at that corner.
+Typical and slow are runs of ``signoff sim signoff/biar.toml model --corner typ`` (and ``slow``). Fast is
+the same command, ``python3 benches/loop.py model``, run by hand with the fast corner's header and the
+cell netlists, because two runs of one bench cannot share its run folder. The ring was being redrawn
+while these ran, so each corner saw the ring of its own time (typical before 17:30 UTC, slow before
+the stronger compensation legs, fast after them).
 
-==========================================  ==========  ==========  ==========  ==============
-Figure                                      typ         slow        fast        Limit
-==========================================  ==========  ==========  ==========  ==============
-lock_time_us, worst of N = 16 to 24         79.5        SLOW_LOCK   FAST_LOCK   100
-dj_pp_ps, worst of N = 16 and 24            110.9       SLOW_DJ     FAST_DJ     50
-dj_pp_ps at N = 16                          67.4        SLOW_DJ16   FAST_DJ16
-S after calibration at N = 16 and 24        0.09, 0.13  SLOW_S      FAST_S
-ramp_slips                                  0           SLOW_SLIP   FAST_SLIP   0
-ramp_band_changes                           0           SLOW_BAND   FAST_BAND   0
-ramp_recals_min                             1           SLOW_RECAL  FAST_RECAL  at least 1
-phase margin, icp = 0 / 1 / 2 / 3 (deg)     54 / 47 /   SLOW_PM     FAST_PM     48
-                                            40 / 34
-compensation lag (ns)                       9.9         SLOW_LAG    FAST_LAG
-CPU of the bench (s)                        1747        SLOW_CPU    FAST_CPU
-==========================================  ==========  ==========  ==========  ==============
+==========================================  ==============  ==============  ==============  ==========
+Figure                                      typ             slow            fast            Limit
+==========================================  ==============  ==============  ==============  ==========
+lock_time_us, worst of N = 16 to 24         79.5            74.1            FAST_LOCK       100
+dj_pp_ps, worst of N = 16 and 24            110.9           81.2            FAST_DJ         50
+dj_pp_ps at N = 16                          67.4            67.5            FAST_DJ16
+S after calibration, N = 16 and 24          +0.09, +0.13    -0.09, -0.03    FAST_S
+ramp_slips                                  0               0               FAST_SLIP       0
+ramp_band_changes                           0               0               FAST_BAND       0
+ramp_recals_min                             1               1               FAST_RECAL      1 or more
+phase margin at icp = 0, 1, 2, 3 (deg)      54, 47, 41, 34  42, 31, 23, 16  FAST_PM         48
+compensation lag (ns)                       9.9             5.0             FAST_LAG
+CPU of the bench (s)                        1747            1700            FAST_CPU
+==========================================  ==============  ==============  ==============  ==========
 
-The deterministic jitter misses at every corner where the compensation term lags as it does at
-typical. The calibration nulls the header step at DC, but at 10 MHz the lagging legs cancel only part
-of the raw sensitivity, which is +0.4 to +1.2 at code 0. See the failure note on the compensation lag.
-The phase margin at the reset trim (icp = 1) is below 48 degrees because the ring's gain is 0.87 to
-0.89 of f per volt, and trim 0 meets it.
+The deterministic jitter misses at every corner. The calibration nulls the header step at DC, but the
+compensation term lags the supply by 5 to 10 ns, so at 10 MHz the legs cancel only part of a raw
+sensitivity of +0.2 to +1.2. See the failure note on the compensation lag.
+
+The phase margin misses at the reset trim (icp = 1) at typical, and at every trim at slow, where the
+pump gives 64 uA at trim 1 and the loop crosses over at 2.5 to 2.7 MHz. See the failure note on the
+phase margin.
+
+The ramps met their rows at typical and slow. Every ramp kept lock, made its one recalibration and
+changed no band. The lowest vctrl was 0.294 V, just under the window, in the typical ramp up from
+-40 C, because the ring speeds up by about 0.15% per degree there.
 
 Random jitter (``rj_rms_ps``) is not built and the bench prints no such figure.
 

@@ -12,5 +12,7 @@ same ring).
 Because of the lag, a code that nulls the header step at DC leaves most of the raw sensitivity at
 10 MHz. At N = 24 and typical the model calibrates to code 23 (-7) with a residual DC sensitivity of
 +0.125 and gives 110 ps peak to peak under the 20 mV, 10 MHz tone, against 50 ps (model, typical,
-``jitter`` scenario on the typical parameters). The model carries the lag, so the row fails until the
-compensation branch follows vddr as fast as the stages do. This is finding R3 of the design review.
+``jitter`` scenario on the typical parameters). At the slow corner the lag is 5.0 ns (tone S = +0.255 + 0.117j against
+a raw +0.630), and the jitter is 81.2 ps at N = 24 although the DC residual is only -0.034
+(``signoff sim signoff/biar.toml model --corner slow``). The model carries the lag, so the row fails
+until the compensation branch follows vddr as fast as the stages do. This is finding R3 of the design review.

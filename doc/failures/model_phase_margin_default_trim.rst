@@ -9,6 +9,13 @@ and the bandwidth 1.32 to 1.35 MHz. Figures from the model bench at typical
 (``signoff sim signoff/biar.toml model --corner typ``), computed from the fitted ring and the measured
 pump and filter.
 
+At the slow corner it is worse. The pump gives 45, 64, 83 and 101 uA at trims 0 to 3, the filter is
+10% large (R 12.3 kohm, C1 66 pF), and the margin is 41.9, 31.4, 22.8 and 15.6 degrees, with the
+loop crossing over at 1.9 to 2.0 MHz at trim 0 and 2.5 to 2.7 MHz at trim 1
+(``signoff sim signoff/biar.toml model --corner slow``).
+
 The fix is the trim, not the filter: the logic's reset value of icp must follow the measured gain, so
-that Icp Kv stays within 25% of its nominal value. Until it does, the bench prints the margin at every
-trim, and trims 1 to 3 stay below 48 degrees at this gain.
+that Icp Kv stays within 25% of its nominal value. The pump's current follows the bias, which rises at the slow corner, so
+no fixed reset trim holds the margin at both corners. The pump current must be made to track the ring's
+gain, or the logic must set the trim from a measured gain. Until then, the bench prints the margin at
+every trim.
