@@ -221,7 +221,8 @@ def step_params(path, *, ndiv, band, vlock, kv, pump_up, pump_down, vdd=1.2, cor
 
 
 def step_response(folder, *, ndiv, band, vlock, kv, pump_up, pump_down, first_error, cycles=10, temp=25.0,
-                  vdd=1.2, corner="typ", params=None, filter_values=None, **_):
+                  vdd=1.2, corner="typ", params=None, filter_values=None, pfd_delay=PFD_DELAY,
+                  pfd_reset=PFD_RESET, **_):
     """Phase error, fb minus ref in seconds, at each reference edge after a phase step from lock.
 
     The model starts locked at vlock with the filter settled; the first reference edge comes
@@ -233,7 +234,7 @@ def step_response(folder, *, ndiv, band, vlock, kv, pump_up, pump_down, first_er
     if params is None:
         params = step_params(folder / "step.params", ndiv=ndiv, band=band, vlock=vlock, kv=kv,
                              pump_up=pump_up, pump_down=pump_down, vdd=vdd, corner=corner,
-                             filter_values=filter_values)
+                             filter_values=filter_values, pfd_delay=pfd_delay, pfd_reset=pfd_reset)
     image = compile_bench(folder, with_logic=False)
     arguments = {"scenario": "step", "band": band, "vctrl": f"{vlock:.6f}", "ndiv": ndiv, "icp": 1,
                  "step_ps": f"{-first_error * 1e12:.4f}", "cycles": cycles, "temperature": temp,
