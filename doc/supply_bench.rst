@@ -17,13 +17,15 @@ Run the bench at one corner with::
     signoff sim signoff/biar.toml supply --corner typ
 
 The two frequencies run as two ngspice instances at once, so the bench needs two cores. Set
-``BIAR_SUPPLY_JOBS=1`` to run them one after the other on one core. Progress goes to standard error
-and the figures go to standard output as ``name = value`` lines. When one frequency fails, the other
-still prints its figures and the bench exits non-zero. Each frequency
-leaves its deck, the ngspice log (with ngspice's own iteration counts at the end) and its traces
-(``trace.npz``) under ``build/signoff/biar.sim.supply/spec/supply/CORNER/supply_400`` and
-``supply_600``. A simulation error, a measurement that cannot be made, or a window that does not
-settle stops the bench with a non-zero exit and no figures.
+``BIAR_SUPPLY_JOBS=1`` to run them one after the other on one core, and ``BIAR_SUPPLY_TARGETS=400``
+(a list in MHz) to run one frequency alone while you work. Progress goes to standard error and the
+figures go to standard output as ``name = value`` lines. Each frequency leaves its deck, the ngspice
+log (with ngspice's own iteration counts at the end) and its traces (``trace.npz``) in its own folder
+(``supply_400`` and ``supply_600``) under ``build/signoff/biar.sim.supply/spec/supply/CORNER``.
+
+A simulation error, a measurement that cannot be made, or a supply window that does not settle fails
+that frequency, which then prints no figures. The other frequency still prints its own, and the bench
+exits non-zero.
 
 Testbench
 ---------
@@ -37,7 +39,8 @@ logic inputs (band, code, trial, cal_step, null_sample) from sources with 50 ps 
 own source and carries the supply steps and the tone, while the bench's own cells stay on an
 unstepped rail.
 
-A calibration takes dozens of decisions, each of which depends on the one before. Starting a
+One frequency needs about twenty measurement windows, and each choice of band, control or code
+depends on the windows before it. Starting a
 transient from power-up for each of them would repeat the power-up every time, so the bench keeps one
 transient running for each frequency. It drives ngspice through its shared library, stops the
 transient at the end of every window, reads the traces, and changes the sources with ``alter`` before
@@ -141,7 +144,40 @@ cpu_s                      CPU seconds of both frequencies
 Results
 -------
 
-RESULTS
+The runs below used the ring as committed with the new ports (the first-cut compensation branch).
+Each ran through ``signoff sim`` with a scratch copy of the configuration that allows the bench 100
+minutes, because a corner takes longer than the 30 minutes that the project's configuration gives it
+(see Cost below). The bench has not yet been run at the typical corner in its final form: earlier
+typical runs held band[3] low by a bench fault (the sources started at 0 V whatever their first
+level), so their bands and figures are not reported.
+
+Slow corner (ss, 1.14 V, 125 C, wcs passives), 600 MHz:
+
+==========================  =====================================================================
+Step                        Result
+==========================  =====================================================================
+band search                 band 0 (586 MHz at 0.55 V, the fastest band is still below 600 MHz)
+acquire                     vctrl 0.587 V
+raw S at code 0             +0.513 (halves +0.521 and +0.507)
+full-scale code             code +15 moves the frequency by -9.3%, code -15 by +19.8%
+calibration                 header-step S at the trials: +0.499 (code 0), +0.555, +0.579, +0.596,
+                            +0.610, then +0.581 at code -15 without the trial leg, so the search
+                            ends in cal_fail at code -15
+final band                  band 3 (bands 0 to 4 counted 75, 71, 68, 65 and 62)
+recalibration               +0.437 and +0.442 at code -15, cal_fail kept
+S at code -15               +0.289 from 12-cycle windows (halves +0.316, +0.265), then +0.194
+                            from 24-cycle windows (halves +0.208, +0.182)
+==========================  =====================================================================
+
+The falling legs of the first-cut branch raise S at this corner instead of lowering it, and they
+raise the frequency by 20%, so the search runs to the end code and fails, as the plan expects of
+this ring. The header step reaches 63 mV at code -15, above the 45 to 60 mV of the plan. The ring was
+still settling after 60 ns at every supply level (S moved from +0.289 to +0.194 when the waits
+doubled), so the bench printed no sensitivity for 600 MHz and failed.
+
+SLOW400
+
+FAST
 
 Limits of the bench
 -------------------
@@ -154,6 +190,14 @@ plan's residual budget and are measured by the comparator's own bench.
 The logic's counts over 64 reference cycles are computed from the frequency of a short window rather
 than counted, so the bench sees the count that a settled ring would give.
 
-The ring's settling sets the bench's cost. After a code change or a supply step the first-cut ring
-settles with a tail of 10 to 20 ns, which sets the 16 to 20 ns waits and the extra supply windows.
-The deck holds about 550 device instances and takes about 1.3 s of CPU for each simulated ns.
+Cost
+----
+
+The deck holds about 500 device instances. At 50 steps a cycle it takes about 1.3 s of CPU for each
+simulated ns, nine tenths of it in loading the device models. An 80 ns piece took 2812 accepted and
+838 rejected time steps with 4.2 iterations each. One frequency simulates about 1.1 to 1.3 us, so a
+corner takes 45 to 55 CPU-minutes and, with the two frequencies in parallel on a loaded machine, 30
+to 45 minutes. This is four times the plan's 12 CPU-minutes. The ring's settling sets most of it:
+after a code change or a supply step the first-cut ring settles with a tail of 10 to 20 ns, so every
+decision waits 36 ns and every supply level 30 ns or more. The project's configuration gives the
+bench 30 minutes, which a corner does not fit.
