@@ -42,7 +42,7 @@ xdiv_600 vdd_600 0 vddr_600 in_div_600 0 0 0 p3 fb_600 divider
 * One dummy buffer on the same node, loaded as in the analog top
 vsense_dummy in_600 in_dummy_600 0
 xdummy_600 vdd_600 0 vddr_600 in_dummy_600 dummy_600 divider_buffer
-cw_dummy_600 dummy_600 0 2f
+cw_dummy_600 dummy_600 0 9f
 
 * Load fb like the PFD, a kit flop clock and 15 fF of wire
 xload_900 q_900 qn_900 fb_900 qn_900 vdd vdd 0 sg13g2_dfrbp_1

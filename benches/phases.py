@@ -38,7 +38,7 @@ def window_frequency(table, vdd, begin, end, share=0.7):
 
 
 def settings(header, cells, folder, vdd, corner):
-    """Band and vctrl for each target, from one short search transient.
+    """(target, band, vctrl) for each target that the ring reaches, from one short search transient.
 
     The period is taken as P0(vctrl) (1 + kappa band), which holds for the binary
     band bank. P0 is a quadratic in vctrl through band 0's three levels, and kappa
@@ -67,9 +67,10 @@ def settings(header, cells, folder, vdd, corner):
             if best is None or abs(level - 0.55) < abs(best[1] - 0.55):
                 best = (band, level)
         if best is None:
-            raise spice.SimulationError(f"no band reaches {target / 1e6:.0f} MHz inside the control window")
+            log(f"search: no band reaches {target / 1e6:.0f} MHz inside the control window")
+            continue
         log(f"search: {target / 1e6:.0f} MHz in band {best[0]} at {best[1]:.3f} V")
-        chosen.append(best)
+        chosen.append((target, *best))
     return chosen
 
 
@@ -81,11 +82,16 @@ def main():
     log(f"phases bench, {corner}")
 
     # find band and vctrl for each target
-    schedule = settings(header, cells, folder, vdd, corner)
+    chosen = settings(header, cells, folder, vdd, corner)
+    if not chosen:
+        raise spice.SimulationError("the ring reaches neither target")
+    targets = [target for target, _, _ in chosen]
+    schedule = [(band, level) for _, band, level in chosen]
+    holds = [HOLDS[TARGETS.index(target)] for target in targets]
+    lengths = [MEASURE[TARGETS.index(target)] for target in targets]
 
-    # hold both targets in one transient
-    text, windows = decks.ring_bench(header, cells, schedule, START, list(HOLDS),
-                                     f"Biar phases, {corner}")
+    # hold the targets in turn in one transient
+    text, windows = decks.ring_bench(header, cells, schedule, START, holds, f"Biar phases, {corner}")
     _, cpu = spice.run(with_probes(text), folder, "phases")
     table = spice.read_table(folder / "ring.txt")
     time = table["time"]
@@ -93,7 +99,7 @@ def main():
     # measure the end of each window
     worst = {"spacing_err_deg": 0.0, "slot_err_deg": 0.0, "adjacent_err_deg": 0.0,
              "duty_min_pct": 100.0, "duty_max_pct": 0.0}
-    for target, (begin, end), length in zip(TARGETS, windows, MEASURE):
+    for target, (begin, end), length in zip(targets, windows, lengths):
         first = end - length
         edges = [measure.crossings(time, table[f"v(ph{index})"], 0.5 * vdd) for index in range(phases.PHASES)]
         edges = [item[(item >= first) & (item <= end)] for item in edges]
@@ -116,9 +122,11 @@ def main():
         worst["duty_max_pct"] = max(worst["duty_max_pct"], max(duties))
 
     # report the worst of both targets
+    print(f"cpu_s = {cpu:.0f}")
+    if len(targets) < len(TARGETS):
+        raise spice.SimulationError("a target is out of the ring's reach, so no worst figure is given")
     for key, value in worst.items():
         print(f"{key} = {value:.3f}")
-    print(f"cpu_s = {cpu:.0f}")
 
 
 if __name__ == "__main__":

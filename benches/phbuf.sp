@@ -10,6 +10,7 @@ Phase buffer testbench
 
 * supplies and controls
 vsup vdd 0 {vdd}
+vsuph vddh 0 {1.05 * vdd}
 vring vddr 0 {vddr}
 vzero lo 0 0
 vone hi 0 {vdd}
@@ -29,6 +30,13 @@ vn600 sn600 0 pulse({vhigh} {vlow} 0.1n 100p 100p {t600/2 - 100p} {t600})
 rn600 sn600 n600 1k
 cn600 n600 0 40f
 
+* the same pair for buffers on a supply 5% high, vddr unchanged
+rp600h sp600 f600h 1k
+cp600h f600h 0 40f
+vm600h f600h p600h 0
+rn600h sn600 n600h 1k
+cn600h n600h 0 40f
+
 * reference through a kit buffer
 vref sref 0 pulse(0 {vdd} 1n 100p 100p 19.9n 40n)
 xrefbuf ref sref vdd 0 sg13g2_buf_1
@@ -39,6 +47,9 @@ x400b vdd 0 vddr n400 p400 ref lo out400b phbuf
 x600 vdd 0 vddr p600 n600 ref lo out600 phbuf
 x600b vdd 0 vddr n600 p600 ref lo out600b phbuf
 xbyp vdd 0 vddr p600 n600 ref hi outbyp phbuf
+x600h vddh 0 vddr p600h n600h ref lo out600h phbuf
+x600hb vddh 0 vddr n600h p600h ref lo out600hb phbuf
+xbyph vddh 0 vddr p600h n600h ref hi outbyph phbuf
 
 * loads: buf_8 plus 100 fF of wire
 xl400 load400 out400 vdd 0 sg13g2_buf_8
@@ -56,6 +67,15 @@ cl400b load400b 0 20f
 cl600 load600 0 20f
 cl600b load600b 0 20f
 clbyp loadbyp 0 20f
+xl600h load600h out600h vddh 0 sg13g2_buf_8
+xl600hb load600hb out600hb vddh 0 sg13g2_buf_8
+xlbyph loadbyph outbyph vddh 0 sg13g2_buf_8
+cw600h out600h 0 100f
+cw600hb out600hb 0 100f
+cwbyph outbyph 0 100f
+cl600h load600h 0 20f
+cl600hb load600hb 0 20f
+clbyph loadbyph 0 20f
 
 .options method=trap
 .tran 5p 85n
@@ -92,6 +112,10 @@ clbyp loadbyp 0 20f
 * input charge over one full rising edge gives the input capacitance
 .meas tran qin integ i(vm600) from=31.6n to=32.4n
 .meas tran cin_ff param='qin / (vhigh - vlow) * 1e15'
+
+* the same with vdd 5% high shows how far the load follows vdd
+.meas tran qinh integ i(vm600h) from=31.6n to=32.4n
+.meas tran cin_shift_pct param='100 * (qinh / qin - 1)'
 
 * bypass path
 .meas tran tref_r when v(ref)='omid' rise=2

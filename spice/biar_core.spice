@@ -56,11 +56,13 @@ cw_r2p r2p vss 6f
 cw_r2n r2n vss 6f
 cw_r3p r3p vss 6f
 cw_r3n r3n vss 6f
-cw_dum1 dum1 vss 2f
-cw_dum2 dum2 vss 2f
-cw_dum3 dum3 vss 2f
-cw_dum4 dum4 vss 2f
-cw_dum5 dum5 vss 2f
-cw_dum6 dum6 vss 2f
-cw_dum7 dum7 vss 2f
+* The dummy outputs carry the wire and a stand-in for the first divider cell's clock gates, so
+* each dummy draws the same charge from its ring node as the divider's own buffer draws from r0p.
+cw_dum1 dum1 vss 9f
+cw_dum2 dum2 vss 9f
+cw_dum3 dum3 vss 9f
+cw_dum4 dum4 vss 9f
+cw_dum5 dum5 vss 9f
+cw_dum6 dum6 vss 9f
+cw_dum7 dum7 vss 9f
 .ends biar_core

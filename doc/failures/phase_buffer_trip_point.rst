@@ -1,0 +1,55 @@
+Phase buffer duty follows its trip point
+========================================
+
+The first-cut phase buffer sensed one ring node against the fixed trip point of an inverter, about
+0.47 of vdd, while the node swings from rail to rail of vddr with slow edges. Any distance between
+that trip point and the crossing of the node pair moves the rising and falling output edges in
+opposite directions. Without mismatch the duty at 600 MHz was 51.7% at typical, 50.8% at slow and
+52.1% at fast, against a budget of 50 plus or minus 1%. Over 20 mismatch samples at typical the
+duty reached 52.74% and adjacent phases were off their spacing by up to 3.78 degrees. These are the
+figures of the design review (finding L6). The sense inverter also ran from vdd, so its input
+capacitance on the ring nodes moved with vdd and not with vddr.
+
+Fix
+---
+
+Each buffer now senses both nodes of its pair (inp is node k, inn is node k + 4), with its sense
+stage on vddr. Nodes a and b are each driven by an inverter on one ring node and, through a second
+inverter, by the other node, and a half-strength latch between them sharpens their edges. A trip
+point away from the nodes' crossing then moves both output edges alike. Node b carries a copy of the
+load on node a.
+
+A first version drove node a alone in this way. It gave 49.1% at typical and fast and 49.5% at
+slow, because the edges of a are still partly as slow as the ring's and the rise and fall delays of
+the gate after it differ by about 15 ps. The symmetric pair with its latch, and a 2 um PMOS in that
+gate, brought the duty to the figures below.
+
+Results
+-------
+
+The figures come from the phases testbench on the schematic (ring with its real loads, each phase
+loaded by sg13g2_buf_8 and 100 fF), worst of the eight phases, at 400 and 600 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Duty
+     - Spacing error
+   * - typ, 25 C, no mismatch
+     - 49.78 to 49.94%
+     - 0.09 degrees
+   * - slow, 125 C, no mismatch
+     - 50.15 to 50.47%
+     - 0.02 degrees
+   * - fast, -40 C, no mismatch
+     - 49.65 to 49.81%
+     - 0.06 degrees
+   * - typ, 20 mismatch samples (seed 1)
+     - 49.02 to 50.79%
+     - 3.28 degrees
+
+The spacing error over the mismatch run meets the specification's 4 degrees but not the plan's
+2 degree budget. The four sense inverters of each buffer set it, and their gate area is held at that
+of the first cut so that the ring's load and tuning range do not change. Twice their width brings the
+worst sample from 3.26 to 2.39 degrees, at the cost of about 14 fF more on every ring node.
