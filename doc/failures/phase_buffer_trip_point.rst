@@ -28,7 +28,11 @@ Results
 -------
 
 The figures come from the phases testbench on the schematic (ring with its real loads, each phase
-loaded by sg13g2_buf_8 and 100 fF), worst of the eight phases, at 400 and 600 MHz.
+loaded by sg13g2_buf_8 and 100 fF), worst of the eight phases at 400 and 600 MHz. The slow and fast runs
+without mismatch are ``signoff sim signoff/biar.toml phases`` with ``--samples 0`` at each
+temperature. The typical run without mismatch is the same script started by hand with the kit's
+typical models, and the mismatch run is ``--corner typ --samples 20 --seed 1``. The comparison of
+sense inverter widths reruns the worst sample (seed 10004) with only those widths changed.
 
 .. list-table::
    :header-rows: 1
@@ -36,20 +40,30 @@ loaded by sg13g2_buf_8 and 100 fF), worst of the eight phases, at 400 and 600 MH
    * - Run
      - Duty
      - Spacing error
-   * - typ, 25 C, no mismatch
+   * - typ, 25 C
      - 49.78 to 49.94%
      - 0.09 degrees
-   * - slow, 125 C, no mismatch
-     - 50.15 to 50.47%
+   * - slow, 125 C
+     - 50.15 to 50.46%
      - 0.02 degrees
-   * - fast, -40 C, no mismatch
-     - 49.65 to 49.81%
+   * - slow, -40 C, 400 MHz only
+     - 49.98%
      - 0.06 degrees
-   * - typ, 20 mismatch samples (seed 1)
+   * - fast, -40 C
+     - 49.65 to 49.81%
+     - 0.14 degrees
+   * - fast, 125 C
+     - 49.68 to 49.97%
+     - 0.05 degrees
+   * - typ, 20 mismatch samples
      - 49.02 to 50.79%
      - 3.28 degrees
+
+At the slow corner and -40 C the ring does not reach 600 MHz (543.6 MHz at vctrl 0.8 V in band 0),
+so the testbench measures 400 MHz alone there and fails. In the phase buffer testbench the input
+load moves by less than 0.01% when vdd rises by 5% with vddr held.
 
 The spacing error over the mismatch run meets the specification's 4 degrees but not the plan's
 2 degree budget. The four sense inverters of each buffer set it, and their gate area is held at that
 of the first cut so that the ring's load and tuning range do not change. Twice their width brings the
-worst sample from 3.26 to 2.39 degrees, at the cost of about 14 fF more on every ring node.
+worst sample's adjacent error from 3.26 to 2.39 degrees, at the cost of an estimated 14 fF more on every ring node.
