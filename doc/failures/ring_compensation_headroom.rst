@@ -1,0 +1,14 @@
+Compensation legs out of headroom at 1.14 V
+===========================================
+
+At the slow corner (ss, 1.14 V, 125 C) a full-scale code moves the sensitivity only by +0.79 and
+-0.59 at 644 MHz (sensitivity probe, schematic), against plus and minus 1.5, while one step still
+moves it by 0.06 to 0.07. An AC analysis of the branch alone gives 197 uA/V from vdd to the tail at
+code +15 there, against 928 uA/V at the typical corner. The pairs sit between vs (0.70 of vddr, 0.78 V)
+and drains at pbias or at the mirror, which leaves them about 0.1 V at 1.12 V of vddr, and with every
+leg on the mirror's diode drops further, so the pairs leave saturation as the code grows.
+
+The first cut's shared mirror (4 um by 0.5 um, four fingers) compressed the full scale at the typical
+corner to +0.44 and -0.50. Sixteen fingers and a divider ratio of 0.70 in place of 0.78 brought it to
++1.19 and -1.11 there. At 1.14 V the drains need more room still: a lower vs with wider pairs, or
+drain currents folded into a PMOS mirror referred to vddr, are the candidates, and neither is done.
