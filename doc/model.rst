@@ -94,6 +94,11 @@ comparator_offset_v       comparator offset after auto-zero, V
 reference_period_s        reference period, s
 ========================  =================================================================
 
+The bench writes the fitted file as ``model.params`` in its run folder. ``tests/cases/model_typ.params``
+holds a typical set for the logic bench. It came from the bench's own characterisation functions run on
+the typical corner's netlists, as its first line says. To refresh it, run the model bench at typical and
+copy ``model.params`` from its run folder over it.
+
 Characterisation
 ----------------
 
@@ -163,25 +168,27 @@ Results
 -------
 
 Every figure below comes from the model, fitted in the same run to the schematic blocks at that corner.
-Typical and slow are runs of ``signoff sim signoff/biar.toml model --corner typ`` (and ``slow``). Fast is
-the same command, ``python3 benches/loop.py model``, run by hand with the fast corner's header and the
-cell netlists, because two runs of one bench cannot share its run folder. The ring was being redrawn
+Typical and slow are runs of ``signoff sim signoff/biar.toml model --corner typ`` (and ``slow``). At fast
+the same command, ``python3 benches/loop.py model``, was started by hand with the fast corner's header
+and the cell netlists, because two runs of one bench cannot share its run folder, and it had not
+finished when these figures were recorded. Its pump and detector at fast gave 46.4 uA at trim 1 and a
+reset width of 395 ps, and its ring run at -40 C took 593 s of CPU. The ring was being redrawn
 while these ran, so each corner saw the ring of its own time (typical before 17:30 UTC, slow before
 the stronger compensation legs, fast after them).
 
 ==========================================  ==============  ==============  ==============  ==========
 Figure                                      typ             slow            fast            Limit
 ==========================================  ==============  ==============  ==============  ==========
-lock_time_us, worst of N = 16 to 24         79.5            74.1            FAST_LOCK       100
-dj_pp_ps, worst of N = 16 and 24            110.9           81.2            FAST_DJ         50
-dj_pp_ps at N = 16                          67.4            67.5            FAST_DJ16
-S after calibration, N = 16 and 24          +0.09, +0.13    -0.09, -0.03    FAST_S
-ramp_slips                                  0               0               FAST_SLIP       0
-ramp_band_changes                           0               0               FAST_BAND       0
-ramp_recals_min                             1               1               FAST_RECAL      1 or more
-phase margin at icp = 0, 1, 2, 3 (deg)      54, 47, 41, 34  42, 31, 23, 16  FAST_PM         48
-compensation lag (ns)                       9.9             5.0             FAST_LAG
-CPU of the bench (s)                        1747            1700            FAST_CPU
+lock_time_us, worst of N = 16 to 24         79.5            74.1            not finished    100
+dj_pp_ps, worst of N = 16 and 24            110.9           81.2            not finished    50
+dj_pp_ps at N = 16                          67.4            67.5            not finished
+S after calibration, N = 16 and 24          +0.09, +0.13    -0.09, -0.03    not finished
+ramp_slips                                  0               0               not finished    0
+ramp_band_changes                           0               0               not finished    0
+ramp_recals_min                             1               1               not finished    1 or more
+phase margin at icp = 0, 1, 2, 3 (deg)      54, 47, 41, 34  42, 31, 23, 16  not finished    48
+compensation lag (ns)                       9.9             5.0             not finished
+CPU of the bench (s)                        1747            1700            not finished
 ==========================================  ==============  ==============  ==============  ==========
 
 The deterministic jitter misses at every corner. The calibration nulls the header step at DC, but the
