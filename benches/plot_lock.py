@@ -44,6 +44,7 @@ def main(folder, target):
     top.grid(alpha=0.3)
     times = [edge[0] / 1e3 for edge in runs["settle"]]
     errors = [edge[1] for edge in runs["settle"]]
+    middle.sharex(top)
     middle.plot(times, errors, "o-", markersize=2, linewidth=0.7)
     middle.axhspan(-100, 100, color="green", alpha=0.12, label="lock limit, 100 ps")
     middle.set_xlabel("time (us)")

@@ -130,20 +130,27 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 
 ## Simulation cost
 
-The closed loop on transistors holds 1406 transistors (873 device instances in ngspice with the
-output loads, since `m` copies are one instance). Its run of 1.6 us at the typical corner took 1479 s
-of CPU at 51 time steps a cycle, which is 34 us of CPU for each device instance and time step, measured
-with three other ngspice runs on the same eight-core machine. The plan's run of 3 us within 20 minutes
-a corner does not fit: at that cost 3 us takes about 46 minutes. The bench therefore runs 1.6 us, which
-the loop needs to settle from a 1 ns displacement (its error is within 100 ps 240 ns after the first
-edge), and is given 60 minutes a corner. The two-run form of the specification (a settling run with a
-behavioural oscillator and divider fitted to their benches, and ten reference cycles on transistors
-started in lock) is the plan for when the drawn ring's extracted netlist makes the run longer, and
-waits for the loop model.
+The analog top holds 1562 transistors, which are 1000 device instances in ngspice because `m` copies
+are one instance. A whole transistor run of the loop long enough to settle would take hours, so the
+loop bench takes the two-run form of the specification, described in the loop bring-up notes. Its CPU
+time at the typical corner, in `signoff sim signoff/biar.toml loop --corner typ` on the shared
+eight-core machine at a load average of about 9, was as follows.
 
-In the CI run on a clean clone, with signoff running four simulations at a time on eight cores, the
-loop bench took 1613 s (typ), 1403 s (slow) and 1827 s (fast) of CPU, 33 to 42 us for each device
-instance and step. The tuning bench runs every band at both ends of the control window in one
-transient from power-down, and took 374 to 539 s of CPU for each corner and temperature. The whole of
-`.ci/run` took 41 minutes.
+| Run | CPU |
+|---|---|
+| ring fit, two transients of 71 and 81 ns | 257 s |
+| pump currents, two operating points | 7 s |
+| settling run, 3.2 us with the phase-domain ring | 179 s |
+| three probes of the whole loop to its first fb edge | 413 s |
+| whole loop, ten reference cycles (433 ns) at 51 time steps a ring cycle | 942 s |
+| model | 1 s |
+| total | 1799 s |
 
+The ten-cycle run costs about 70 us of CPU for each device instance and time step, against 34 us
+measured for the first-cut loop on a lighter load. The total is 30 minutes against the plan's 15
+minutes a corner. The load on the machine accounts for part of it, and the three probes, which cancel
+the charge that the ring's start couples onto vctrl, for 7 minutes. At the slow corner the settling
+run needs 6.4 us, which adds about 6 minutes.
+
+The single whole-loop run of 1.6 us (`make loop-long`) took 25 to 39 CPU-minutes a corner on the
+first-cut blocks.
