@@ -157,7 +157,13 @@ the sign-off configuration outside the project that adds the crossings as corner
      - 13.7
      - 796
 
-The slow corner at 125 C was run once before the smallest plate of the bank was trimmed, and gave 244.9 and 707.9 MHz, spans of 59.7% or more, a gain of 0.94 to 1.01 and a largest step of 7.30% (band 0 to band 1), which the trim addresses. The tuning bench was not run on the committed schematic at slow (ss, 1.14 V, wcs) at 125 C, fast (ff, 1.26 V, bcs) at -40 C, typical (tt, 1.2 V) at -40 C, typical (tt, 1.2 V) at 125 C. Range probes of the same tail (band 0 at 0.80 V and band 15 at 0.30 V only, from power-down, schematic) gave 1011.3 and 347.4 MHz at the fast corner and -40 C, and 709.7 and 245.0 MHz at the slow corner and 125 C.
+The slow corner at 125 C was run once before the smallest plate of the bank was trimmed, and gave 244.9
+and 707.9 MHz, spans of 59.7% or more, a gain of 0.94 to 1.01 and a largest step of 7.30% (band 0 to
+band 1), which the trim addresses. The tuning bench was not run on the committed schematic at slow (ss,
+1.14 V, wcs) at 125 C, fast (ff, 1.26 V, bcs) at -40 C, typical (tt, 1.2 V) at -40 C, typical (tt, 1.2
+V) at 125 C. Range probes of the same tail (band 0 at 0.80 V and band 15 at 0.30 V only, from power-
+down, schematic) gave 1011.3 and 347.4 MHz at the fast corner and -40 C, and 709.7 and 245.0 MHz at the
+slow corner and 125 C.
 
 The crossings are the corners of the supply range against the process corners that the locked corners
 do not hold: the fast process at 1.14 V with wcs passives, and the slow process at 1.26 V with bcs
@@ -176,10 +182,21 @@ slow and fast corners at their other temperature ends, in the table above.
      - Gain (f per volt)
      - Start (ns)
      - CPU (s)
+   * - ss, 1.26 V, bcs
+     - -40
+     - 338.3
+     - 861.1
+     - 56.1
+     - 4.94
+     - 0.89 to 0.92
+     - 9.8
+     - 820
 
-The tuning bench was not run at ss, 1.26 V, bcs at -40 C, ff, 1.14 V, wcs at 125 C. A range probe of the same tail gave 864.1 and 336.4 MHz at ss, 1.26 V, bcs and -40 C (schematic). The crossing of the fast process with 1.14 V and wcs passives was not run; it is slower than the fast corner at 125 C in both ends, and an earlier tail of the same kind gave 932 and 268 MHz there.
+The tuning bench was not run on the committed schematic at ff, 1.14 V, wcs at 125 C. A range probe of an
+earlier tail of the same kind gave 932 and 268 MHz there (band 0 at 0.80 V and band 15 at 0.30 V,
+schematic).
 
-Every band tunes by more than 36%. The gain is 0.94 to 1.17 of f per volt, above the 0.9 of the plan:
+Every band tunes by more than 36%. The gain is 0.88 to 1.17 of f per volt, above the 0.9 of the plan in most bands:
 the range at the slow and cold corner needs the converter's full slope, and the gain is highest where
 the converter's threshold is lowest (fast process, 125 C).
 
@@ -209,16 +226,16 @@ every window agree within 0.1%.
      - Header minus vdd S
      - Legs
    * - typical (tt, 1.2 V), 25 C
-     - 605
-     - -0.71
-     - 0.32
-     - 0.40
-     - 0.48
-     - 1.60
-     - -1.5 to -0.7
-     - 55.9 to 57.9
-     - 0.04 to 0.22
-     - legs of 5 kohm and 1 um tails
+     - 611
+     - -0.96
+     - 0.29
+     - 0.41
+     - 0.51
+     - 1.88
+     - -1.7 to -0.7
+     - 55.9 to 58.5
+     - 0.04 to 0.26
+     - committed
    * - typical (tt, 1.2 V), 25 C
      - 445
      - -0.98
@@ -253,7 +270,13 @@ every window agree within 0.1%.
      - 0.03 to 0.15
      - committed
 
-The code moves S by 0.06 to 0.14 a step, monotonic at the codes measured (the binary legs are copies of one unit), and a full-scale code moves the frequency by 2.7% or less. The span reaches plus and minus 1.5 around the raw S only at the fast corner, at the typical corner it reaches +1.50 and -1.37 at 445 MHz, and at the slow corner only +0.79 and -0.59, because the pairs run out of headroom at 1.14 V. The header step's S exceeds the vdd step's by 0.03 to 0.08 on the rising side and by up to 0.26 at code -15, against 0.03. The header step reached 60.5 mV at the fast corner at code -15, against 60 mV.
+The code moves S by 0.06 to 0.14 a step, monotonic at the codes measured (the binary legs are copies of
+one unit), and a full-scale code moves the frequency by 2.7% or less. The span reaches plus and minus
+1.5 around the raw S only at the fast corner. At the typical corner it reaches +1.47 and -1.37 at 611
+MHz and +1.50 and -1.37 at 445 MHz, and at the slow corner only +0.79 and -0.59, because the pairs run
+out of headroom at 1.14 V. The header step's S exceeds the vdd step's by 0.03 to 0.08 on the rising side
+and by up to 0.26 at code -15, against 0.03. The header step reached 60.5 mV at the fast corner at code
+-15, against 60 mV.
 
 The held null stayed within 10 mV of the divided supply at every code. The branch's transfer from vdd
 to the tail current (AC analysis with the stages removed and the null held, schematic) falls by 3 dB at
@@ -275,10 +298,10 @@ What is not met
      - 0.88 to 1.17
    * - Compensation span
      - plus and minus 1.5 around raw S
-     - +0.79 and -0.59 at the slow corner, -1.37 at the typical corner and 445 MHz
+     - +0.79 and -0.59 at the slow corner, +1.47 and -1.37 at the typical corner
    * - Step of S
      - 0.1 or less
-     - 0.11 at the typical corner and 445 MHz, 0.13 to 0.14 at the fast corner
+     - 0.11 at the typical corner, 0.13 to 0.14 at the fast corner
    * - Header minus vdd S
      - 0.03 or less
      - up to 0.26 at code -15
