@@ -13,12 +13,12 @@ phase integrator at 600 MHz with a gain of 0.7 of f per volt, and a divide-by-24
 point with the reference displaced by 1 ns, it settles to within 5 ps in 4 us and takes 2.5 s of CPU.
 This deck fixes the loop's constants for the model.
 
-The same behavioural blocks are kept with the transistor cells' ports in ``benches/loop_models.spice``,
-so that the loop bench can run any set of them in place of the cells (``--behavioural``, a
-development option whose figures are printed under other names and never judged). With every block
-behavioural, the loop bench settled to within 100 ps 640 ns after the first edge, with a largest
-overshoot of +147 ps at 360 ns and 26 ps left at 1.44 us. Its run of 1.5 us took 322 s of CPU, because
-the steep behavioural edges force about 245 time steps a cycle.
+The same behavioural blocks were then given the transistor cells' ports, so that the loop bench
+could run any set of them in place of the cells. With every block behavioural, the loop bench settled
+to within 100 ps 640 ns after the first edge, with a largest overshoot of +147 ps at 360 ns and 26 ps
+left at 1.44 us. Its run of 1.5 us took 322 s of CPU, because the steep behavioural edges force about
+245 time steps a cycle. Those models were dropped with the two-run bench, and
+``benches/loop_models.spice`` now holds its phase-domain ring.
 
 Block by block
 --------------
@@ -30,8 +30,9 @@ transistor loop was run next, and the following findings came from it.
 
 * With the PFD's dynamic node left to the operating point, the divider's output sat high and the PFD
   started in its down state, so the pump pulled vctrl from 0.70 to 0.59 V in the 28 ns before the
-  first reference edge. The loop bench now presets the PFD's dynamic nodes to the idle state, as it
-  presets vctrl and the filter.
+  first reference edge. The loop bench then preset the PFD's dynamic nodes to the idle state. The
+  PFD now holds itself idle while pd or vforce is asserted, so the benches start it with pd and set
+  no node of it.
 * The preset band and vctrl depend on the bias having settled. Starting the ring from a 1 ns supply
   ramp and releasing it 60 ns later gave frequencies up to 12% low, because the beta multiplier needs
   up to 300 ns to settle after a fast ramp. The ring benches start from the operating point, with pd
@@ -41,3 +42,216 @@ transistor loop was run next, and the following findings came from it.
   trtol = 20 it took 9,200 accepted and 3 rejected steps in 290 s, and a ring run with that setting
   agreed with a run at reltol = 1e-4 and 10 ps steps within 0.25% of frequency. Looser settings
   (reltol = 2e-3, 67 ps) moved the frequency by 1% and were not taken. KLU gave no gain.
+
+Two-run loop bench
+------------------
+
+The loop bench (``python3 benches/loop.py loop``) judges lock, power and the model's agreement at
+every corner from two runs, as the specification allows where a whole transistor run would take over
+30 minutes a corner. The filter's zero leaves a tail with R C1 = 0.66 us, so a whole run that settles
+would take hours. The bench first characterises the blocks that it replaces, from its own runs at the
+corner, because benches share no results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 27 27 33
+
+   * - Run
+     - On transistors
+     - Length
+     - Gives
+   * - ring
+     - ring with its real loads, as in the ring bench
+     - five bands at 0.55 V, then three levels 50 mV apart around the lock point
+     - the band nearest 600 MHz at 0.55 V, f(vctrl) and its slope at the lock point, the ring's vctrl
+       load
+   * - pump
+     - bias, pump, comparator
+     - two operating points with vctrl held at the lock point
+     - up and down currents
+   * - settling
+     - PFD, pump, filter, bias, comparator
+     - 3.2 us, or 6.4 us if that does not settle
+     - ``lock_error_ps``, the settled vctrl and C1 voltages, the lock offset
+   * - transistor
+     - every block (``biar_core``)
+     - three probes to the first fb edge, then ten reference cycles
+     - ``power_mw``, the ring cycles in each fb period, the step response
+   * - model
+     - none (``biar_model`` in Icarus)
+     - ten reference cycles
+     - ``step_error_pct``
+
+Settling run
+~~~~~~~~~~~~
+
+The ring, its buffers and the divider are replaced by ``ring_phase`` in ``benches/loop_models.spice``.
+An XSPICE ``d_osc`` runs at f(vctrl)/24 from a table of the fitted quadratic, every XSPICE delay is set,
+and a ``dac_bridge`` with 50 ps edges drives ``fb`` through 500 ohm and a ``sg13g2_buf_2``. vctrl is
+loaded with the capacitance that the ring's vctrl input drew in the fit run (185 fF at every corner),
+and the bias output with the ring's input mirror. The run starts from the operating point with pd
+asserted, so the PFD is held idle with no preset on its nodes. vctrl and C1 are preset to the fitted
+lock point, pd is released at 1 ns, and the reference comes 1 ns after the first fb edge.
+
+The run is settled at the first reference edge, 2 us or more after the first one, where the errors of
+the last ten reference cycles lie within 2 ps of each other. ``lock_error_ps`` is the largest
+magnitude of those ten errors, and their mean is the lock offset that the transistor run starts from.
+A test of the change over ten cycles would stop on the undershoot, because the error passes a flat
+turning point long before it settles.
+
+A phase integrator built from a behavioural current source (the excess phase on a 1 F capacitor, with
+a tanh edge) was tried first. Its fb edges moved by tens of ps from cycle to cycle with the time step,
+and its errors never held within 2 ps over ten cycles in 6.4 us. The ``d_osc`` places each edge as an
+event. At the typical corner, runs with 200 ps and 50 ps step limits ended 0.1 ps apart (-69.8 and
+-69.7 ps after 2.4 us), so the bench uses 200 ps.
+
+Transistor run
+~~~~~~~~~~~~~~
+
+The analog top starts from the operating point with pd asserted and vctrl and C1 preset, and pd is
+released at 1 ns. The ring's start couples charge onto vctrl through its control input. At the typical
+corner vctrl jumped from 0.5376 to 0.578 V within 1 ns of the release and was still 12 mV high at the
+first fb edge, so the first cycle corrected 118 ps where the model corrected 387 ps. In the real
+start-up vforce holds vctrl while pd falls, so this is a hazard of the bench alone. The bench
+therefore probes the run up to its first fb edge and presets vctrl and C1 so that the coupled charge
+brings them to the settled voltages at that edge. The filter is linear while the PFD is idle, so the
+charge moves the common mode once and the difference decays with R C1 C2 / (C1 + C2). Lower presets
+bring the first fb edge earlier, so a second probe corrects again from that edge. The divider's first
+count can move by whole ring cycles with the presets (4 ring cycles, 6.7 ns, at the typical corner), so
+a third probe runs from exactly the presets of the run, and the run fails if its first fb edge moves
+from the probe's by more than 10 ps.
+
+A probe's reference edge must come after the first fb edge. The PFD is live from the pd release, and
+an earlier reference edge pumps vctrl up until fb arrives. With the reference at 5 ns, the first fb
+edge moved by 3.2 ns between the probe and the run, and the run started 2.2 ns late instead of 1 ns
+early.
+
+The reference is placed 1 ns later than where it sits in lock (the first fb edge less the lock
+offset), and the run lasts ten reference cycles. It must show exactly N = 24 ring cycles (ph0 edges)
+in every fb period, because a reference period may hold N + 1 while the loop corrects, and its error
+from the lock offset must fall to half of the step or less, with the first correction in the right
+sense. The bench fails and prints no figure otherwise. ``power_mw`` is the mean power drawn from
+``vdd`` between the first and the last reference edge.
+
+Model comparison
+~~~~~~~~~~~~~~~~
+
+The loop model runs the same step from the transistor run's first error less the lock offset. Its
+oscillator gain is the slope of the fit at the lock point, its pump currents are the measured ones,
+and its filter takes the corner's passives (1.1 times typical at the slow corner, 0.9 at the fast)
+with the ring's vctrl load and the 15 fF wire added to C2. ``step_error_pct`` is the largest
+difference between the two responses over the ten cycles, as a share of the step.
+
+Results
+~~~~~~~
+
+Every figure below comes from the schematic, in ``signoff sim signoff/biar.toml loop --corner
+CORNER`` at N = 24 (600 MHz). The fast corner's run on the present blocks was still running when
+this table was written, and an earlier fast run on the ring before its last change settled to 45.7 ps. The step response is the error less the lock offset, transistors
+against the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typ, 1.2 V, 25 C
+     - slow, 1.14 V, 125 C
+     - fast, 1.26 V, -40 C
+   * - lock band, lock vctrl
+     - 3, 0.535 V
+     - 0, 0.567 V
+     - not run to the end
+   * - oscillator gain (f per V), pump up and down
+     - 1.135, 51.40 and 51.63 uA
+     - 0.925, 63.82 and 64.47 uA
+     - not run to the end
+   * - ``lock_error_ps`` (limit 100)
+     - 70.27
+     - 97.63
+     - not run to the end
+   * - settled after, spread of the last ten errors
+     - 57 cycles, 1.89 ps
+     - 116 cycles (6.4 us run), 1.71 ps
+     - not run to the end
+   * - vctrl and C1 at the first fb edge, from the settled voltages
+     - +0.64 mV, +0.05 mV
+     - +0.62 mV, +0.02 mV
+     - not run to the end
+   * - ring cycles in each of the ten fb periods
+     - 24
+     - 24
+     - not run to the end
+   * - ``power_mw`` (limit 28 at typ)
+     - 4.906
+     - 4.267
+     - not run to the end
+   * - ``step_error_pct`` (limit 20)
+     - 9.58
+     - **21.36, missed**
+     - not run to the end
+   * - CPU of the whole bench
+     - 1799 s
+     - 2060 s
+     - not run to the end
+
+The step response at the typical corner, in ps from the lock offset of -69.65 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - transistors
+     - -998.9
+     - -616.8
+     - -158.8
+     - 92.0
+     - 184.0
+     - 194.1
+     - 165.5
+     - 143.7
+     - 120.4
+     - 109.2
+     - 103.0
+   * - model
+     - -998.9
+     - -521.1
+     - -119.4
+     - 82.6
+     - 140.4
+     - 132.1
+     - 107.2
+     - 86.3
+     - 73.5
+     - 66.5
+     - 62.2
+
+The transistors overshoot by 194 ps where the model overshoots by 140 ps, and the largest difference
+(95.7 ps, in cycle 1) sets ``step_error_pct``. At the slow corner the first cycle differs by 214 ps,
+which misses the specification's 20% (see the failure note on the loop model's agreement at the slow
+corner). The lock offset of -70 ps at the typical corner and
+-96.9 ps at the slow corner comes from the PFD and pump, since the settling run has no other
+transistors in the path. At the slow corner it leaves 2.4 ps of margin to the specification's
+100 ps.
+
+Long single run
+~~~~~~~~~~~~~~~
+
+``make loop-long`` keeps the single run of the whole transistor loop: the same ring fit and probes,
+then 40 reference cycles (1.6 us) from the fitted lock point with the reference 1 ns late. It prints
+its figures under names that no row judges (``long_lock_error_ps``, ``long_drift_ps`` and so on). On
+the first-cut blocks that run took 25 to 39 CPU-minutes a corner, and its last ten errors at the
+typical corner were still drifting by about 0.3 ps a cycle. On the present blocks it was started once
+at the typical corner and stopped after 8 minutes of its long transient, because the corners of the
+two-run bench needed the cores. It has not been run to the end on the present blocks.
