@@ -132,8 +132,8 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 
 The analog top holds 1562 transistors, which are 1000 device instances in ngspice because `m` copies
 are one instance. A whole transistor run of the loop long enough to settle would take hours, so the
-loop bench takes the two-run form of the specification, described in the loop bring-up notes. Its CPU
-time at the typical corner, in `signoff sim signoff/biar.toml loop --corner typ` on the shared
+loop bench takes the two-run form of the specification, described in the loop bring-up notes. Its
+CPU time at the typical corner, in `signoff sim signoff/biar.toml loop --corner typ` on the shared
 eight-core machine at a load average of about 9, was as follows.
 
 | Run | CPU |
