@@ -146,9 +146,9 @@ Results
 ~~~~~~~
 
 Every figure below comes from the schematic, in ``signoff sim signoff/biar.toml loop --corner
-CORNER`` at N = 24 (600 MHz). The fast corner's run on the present blocks was still running when
-this table was written, and an earlier fast run on the ring before its last change settled to 45.7 ps. The step response is the error less the lock offset, transistors
-against the model.
+CORNER`` at N = 24 (600 MHz). At the fast corner the settling run had finished and the transistor run
+was still running when this table was written. The step response is the error less the lock offset,
+transistors against the model.
 
 .. list-table::
    :header-rows: 1
@@ -161,19 +161,19 @@ against the model.
    * - lock band, lock vctrl
      - 3, 0.535 V
      - 0, 0.567 V
-     - not run to the end
+     - 8, 0.552 V
    * - oscillator gain (f per V), pump up and down
      - 1.135, 51.40 and 51.63 uA
      - 0.925, 63.82 and 64.47 uA
-     - not run to the end
+     - 1.197, 46.48 and 46.49 uA
    * - ``lock_error_ps`` (limit 100)
      - 70.27
      - 97.63
-     - not run to the end
+     - 45.62
    * - settled after, spread of the last ten errors
      - 57 cycles, 1.89 ps
      - 116 cycles (6.4 us run), 1.71 ps
-     - not run to the end
+     - 55 cycles, 1.38 ps
    * - vctrl and C1 at the first fb edge, from the settled voltages
      - +0.64 mV, +0.05 mV
      - +0.62 mV, +0.02 mV
