@@ -32,7 +32,8 @@ loaded by sg13g2_buf_8 and 100 fF), worst of the eight phases at 400 and 600 MHz
 without mismatch are ``signoff sim signoff/biar.toml phases`` with ``--samples 0`` at each
 temperature. The typical run without mismatch is the same script started by hand with the kit's
 typical models, and the mismatch run is ``--corner typ --samples 20 --seed 1``. The comparison of
-sense inverter widths reruns the worst sample (seed 10004) with only those widths changed.
+sense inverter widths reruns the worst sample of an earlier mismatch run (seed 10004, before the
+ring's band bank was trimmed) with only those widths changed.
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +57,8 @@ sense inverter widths reruns the worst sample (seed 10004) with only those width
      - 49.68 to 49.97%
      - 0.05 degrees
    * - typ, 20 mismatch samples
-     - 49.02 to 50.79%
-     - 3.28 degrees
+     - 49.11 to 51.23%
+     - 3.30 degrees
 
 At the slow corner and -40 C the ring does not reach 600 MHz (543.6 MHz at vctrl 0.8 V in band 0),
 so the testbench measures 400 MHz alone there and fails. In the phase buffer testbench the input
