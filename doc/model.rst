@@ -169,37 +169,36 @@ Results
 
 Every figure below comes from the model, fitted in the same run to the schematic blocks at that corner.
 Typical and slow are runs of ``signoff sim signoff/biar.toml model --corner typ`` (and ``slow``). At fast
-the same command, ``python3 benches/loop.py model``, was started by hand with the fast corner's header
-and the cell netlists, because two runs of one bench cannot share its run folder, and it had not
-finished when these figures were recorded. Its pump and detector at fast gave 46.4 uA at trim 1 and a
-reset width of 395 ps, and its ring run at -40 C took 593 s of CPU. The ring was being redrawn
+the same command, ``python3 benches/loop.py model``, was run by hand with the fast corner's header and
+the cell netlists, because two runs of one bench cannot share its run folder. The ring was being redrawn
 while these ran, so each corner saw the ring of its own time (typical before 17:30 UTC, slow before
 the stronger compensation legs, fast after them).
 
 ==========================================  ==============  ==============  ==============  ==========
 Figure                                      typ             slow            fast            Limit
 ==========================================  ==============  ==============  ==============  ==========
-lock_time_us, worst of N = 16 to 24         79.5            74.1            not finished    100
-dj_pp_ps, worst of N = 16 and 24            110.9           81.2            not finished    50
-dj_pp_ps at N = 16                          67.4            67.5            not finished
-S after calibration, N = 16 and 24          +0.09, +0.13    -0.09, -0.03    not finished
-ramp_slips                                  0               0               not finished    0
-ramp_band_changes                           0               0               not finished    0
-ramp_recals_min                             1               1               not finished    1 or more
-phase margin at icp = 0, 1, 2, 3 (deg)      54, 47, 41, 34  42, 31, 23, 16  not finished    48
-compensation lag (ns)                       9.9             5.0             not finished
-CPU of the bench (s)                        1747            1700            not finished
+lock_time_us, worst of N = 16 to 24         79.5            74.1            71.9            100
+dj_pp_ps, worst of N = 16 and 24            110.9           81.2            17.7            50
+dj_pp_ps at N = 16                          67.4            67.5            17.7
+S after calibration, N = 16 and 24          +0.09, +0.13    -0.09, -0.03    +0.04, -0.03
+ramp_slips                                  0               0               0               0
+ramp_band_changes                           0               0               0               0
+ramp_recals_min                             1               1               1               1 or more
+phase margin at icp = 0, 1, 2, 3 (deg)      54, 47, 41, 34  42, 31, 23, 16  51, 42, 34, 27  48
+compensation lag (ns)                       9.9             5.0             2.7
+CPU of the bench (s)                        1747            1700            2156
 ==========================================  ==============  ==============  ==============  ==========
 
-The deterministic jitter misses at every corner. The calibration nulls the header step at DC, but the
-compensation term lags the supply by 5 to 10 ns, so at 10 MHz the legs cancel only part of a raw
-sensitivity of +0.2 to +1.2. See the failure note on the compensation lag.
+The deterministic jitter misses at typical and slow and is met at fast. The calibration nulls the
+header step at DC, but the compensation term lags the supply by 5 to 10 ns at typical and slow, so at
+10 MHz the legs cancel only part of a raw sensitivity of +0.3 to +1.2. At fast the lag is 2.7 ns and
+the raw sensitivity +0.2. See the failure note on the compensation lag.
 
-The phase margin misses at the reset trim (icp = 1) at typical, and at every trim at slow, where the
-pump gives 64 uA at trim 1 and the loop crosses over at 2.5 to 2.7 MHz. See the failure note on the
-phase margin.
+The phase margin misses at the reset trim (icp = 1) at every corner, and at every trim at slow, where
+the pump gives 64 uA at trim 1 and the loop crosses over at 2.5 to 2.7 MHz. Trim 0 meets it at
+typical and fast. See the failure note on the phase margin.
 
-The ramps met their rows at typical and slow. Every ramp kept lock, made its one recalibration and
+The ramps met their rows at every corner. Every ramp kept lock, made its one recalibration and
 changed no band. The lowest vctrl was 0.294 V, just under the window, in the typical ramp up from
 -40 C, because the ring speeds up by about 0.15% per degree there.
 

@@ -14,6 +14,9 @@ At the slow corner it is worse. The pump gives 45, 64, 83 and 101 uA at trims 0 
 loop crossing over at 1.9 to 2.0 MHz at trim 0 and 2.5 to 2.7 MHz at trim 1
 (``signoff sim signoff/biar.toml model --corner slow``).
 
+At the fast corner the ring's gain is 1.19 to 1.21 of f per volt, and the margin is 50.6 degrees at
+trim 0 and 42.4 degrees at trim 1 (the model bench's command, run by hand at fast).
+
 The fix is the trim, not the filter: the logic's reset value of icp must follow the measured gain, so
 that Icp Kv stays within 25% of its nominal value. The pump's current follows the bias, which rises at the slow corner, so
 no fixed reset trim holds the margin at both corners. The pump current must be made to track the ring's
