@@ -191,12 +191,19 @@ slow and fast corners at their other temperature ends, in the table above.
      - 0.89 to 0.92
      - 9.8
      - 820
+   * - ff, 1.14 V, wcs
+     - 125
+     - 287.4
+     - 887.4
+     - 73.8
+     - 6.98
+     - 1.11 to 1.18
+     - 14.5
+     - 674
 
-The tuning bench was not run on the committed schematic at ff, 1.14 V, wcs at 125 C. A range probe of an
-earlier tail of the same kind gave 932 and 268 MHz there (band 0 at 0.80 V and band 15 at 0.30 V,
-schematic).
 
-Every band tunes by more than 36%. The gain is 0.88 to 1.17 of f per volt, above the 0.9 of the plan in most bands:
+
+Every band tunes by more than 36%. The gain is 0.88 to 1.18 of f per volt, above the 0.9 of the plan in most bands:
 the range at the slow and cold corner needs the converter's full slope, and the gain is highest where
 the converter's threshold is lowest (fast process, 125 C).
 
@@ -295,7 +302,10 @@ What is not met
      - Measured (schematic)
    * - Gain
      - 0.5 to 0.9 of f per volt
-     - 0.88 to 1.17
+     - 0.88 to 1.18
+   * - Band step
+     - 6% or less
+     - 6.98% at ff, 1.14 V, wcs and 125 C (5.88% or less at the other runs)
    * - Compensation span
      - plus and minus 1.5 around raw S
      - +0.79 and -0.59 at the slow corner, +1.47 and -1.37 at the typical corner
@@ -313,5 +323,5 @@ What is not met
      - 140 MHz at the slow corner and 225 MHz at the typical corner for code +15
    * - Tuning bench CPU
      - 10 minutes a corner and temperature
-     - 13 to 14 minutes on a machine loaded to 9 runs on 8 cores
+     - 11 to 14 minutes on a machine loaded to 9 runs on 8 cores
 
