@@ -175,9 +175,49 @@ this ring. The header step reaches 63 mV at code -15, above the 45 to 60 mV of t
 still settling after 60 ns at every supply level (S moved from +0.289 to +0.194 when the waits
 doubled), so the bench printed no sensitivity for 600 MHz and failed.
 
-SLOW400
+Slow corner, 400 MHz (run on its own, ``BIAR_SUPPLY_TARGETS=400``):
 
-FAST
+==========================  =====================================================================
+Step                        Result
+==========================  =====================================================================
+band search                 band 9 (407 MHz at 0.55 V), acquired at vctrl 0.532 V
+raw S at code 0             +0.615 (halves +0.615 and +0.614)
+full-scale code             code +15 moves the frequency by -0.8%, code -15 by -2.7%
+calibration                 header-step S at the trials: +0.652 (code 0), +0.289, +0.141, +0.082,
+                            +0.058, then +0.021 at code -15 without the trial leg, so the search
+                            ends in cal_fail at code -15
+final band                  band 9 (band 8 counted 65 and band 9 63, a tie kept band 9)
+recalibration               +0.217 and +0.186 at code -15, cal_fail kept
+S at code -15               -0.032 (halves -0.030 and -0.034), ``sens_400 = 0.0324``
+other figures               header step 54.0 mV, frequency 1.2% above the target at the final
+                            measurement, 1332 s of CPU
+==========================  =====================================================================
+
+At code -15 the header step still shows S = +0.19 while the vdd steps give -0.03. The search nulls
+the header step, which in this ring sees the compensation legs far more than a vdd step does, so a
+vdd sensitivity inside the limit here comes with cal_fail and is not a sign that the calibration
+worked.
+
+Fast corner (ff, 1.26 V, -40 C, bcs passives), 600 MHz:
+
+==========================  =====================================================================
+Step                        Result
+==========================  =====================================================================
+band search                 band 3 (620 MHz at 0.55 V), acquired at vctrl 0.519 V
+raw S at code 0             +0.308 from 12-cycle windows (halves +0.329, +0.288), then +0.261
+                            from 24-cycle windows (halves +0.268, +0.254)
+full-scale code             code +15 moves the frequency by +18.9%, code -15 by -29.1%
+calibration                 header-step S at the trials: +0.244 (code 0), -0.449, -0.127,
+                            +0.163, +0.067, so the search ends at code -3
+final band                  band 2 (it counted exactly 64 after band 3 counted 61)
+recalibration               +0.056 half a step above and -0.047 half a step below, code -3 kept
+S at code -3                -0.045 from 12-cycle windows (halves -0.015 and -0.071, not settled),
+                            the repeat with 24-cycle windows and the 10 MHz case had not finished
+==========================  =====================================================================
+
+The 400 MHz half of the fast corner has not been run, because the first fast run ran both
+frequencies in one process, which the shared library does not allow, and time ran out before it
+could be repeated.
 
 Limits of the bench
 -------------------
