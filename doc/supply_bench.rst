@@ -211,11 +211,14 @@ calibration                 header-step S at the trials: +0.244 (code 0), -0.449
                             +0.163, +0.067, so the search ends at code -3
 final band                  band 2 (it counted exactly 64 after band 3 counted 61)
 recalibration               +0.056 half a step above and -0.047 half a step below, code -3 kept
-S at code -3                -0.045 from 12-cycle windows (halves -0.015 and -0.071, not settled),
-                            the repeat with 24-cycle windows and the 10 MHz case had not finished
+S at code -3                -0.045 from 12-cycle windows (halves -0.015 and -0.071, not
+                            settled), then -0.135 from 24-cycle windows (halves -0.129 and
+                            -0.141), so ``sens_600 = 0.135``
 ==========================  =====================================================================
 
-The 400 MHz half of the fast corner has not been run, because the first fast run ran both
+At code -3 the header step shows S near +0.005 (between +0.056 and -0.047) while the vdd steps give
+-0.135, the same disagreement between the two steps as at the slow corner. The 400 MHz half of the
+fast corner has not been run, because the first fast run ran both
 frequencies in one process, which the shared library does not allow, and time ran out before it
 could be repeated.
 
