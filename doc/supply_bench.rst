@@ -214,10 +214,14 @@ recalibration               +0.056 half a step above and -0.047 half a step belo
 S at code -3                -0.045 from 12-cycle windows (halves -0.015 and -0.071, not
                             settled), then -0.135 from 24-cycle windows (halves -0.129 and
                             -0.141), so ``sens_600 = 0.135``
+10 MHz case                 S = 0.62 in size, opposite in sign to the supply's in-phase part, with
+                            a lag of 81 degrees (22 ns), against 0.135 at DC
+other figures               header step 57.5 mV, 4393 s of CPU for 1968 ns simulated
 ==========================  =====================================================================
 
 At code -3 the header step shows S near +0.005 (between +0.056 and -0.047) while the vdd steps give
--0.135, the same disagreement between the two steps as at the slow corner. The 400 MHz half of the
+-0.135, the same disagreement between the two steps as at the slow corner. At 10 MHz the branch no
+longer cancels the raw sensitivity, because it follows vddr with the ring's 10 to 20 ns tail. The 400 MHz half of the
 fast corner has not been run, because the first fast run ran both
 frequencies in one process, which the shared library does not allow, and time ran out before it
 could be repeated.
