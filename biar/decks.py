@@ -2,9 +2,6 @@
 
 from biar import spice
 
-CORE_PORTS = ("vdd vss ref fb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3 "
-              "code0 code1 code2 code3 code4 trial cal_step p0 p1 p2 p3 icp0 icp1 vforce az latch "
-              "comp_out pd bypass")
 RING_NODES = ("r0p", "r1n", "r2p", "r3n", "r0n", "r1p", "r2n", "r3p")
 LOAD_WIRE = "100f"
 
@@ -70,7 +67,7 @@ def ring_loads(supply="vdd"):
         partner = RING_NODES[(index + 4) % 8]
         lines.append(f"xph{index} {supply} 0 vddr {node} {partner} 0 0 ph{index} phbuf")
         lines.append(f"xdb{index} {supply} 0 vddr {node} db{index} divider_buffer")
-        lines.append(f"cwdb{index} db{index} 0 2f")
+        lines.append(f"cwdb{index} db{index} 0 9f")
         lines.append(f"cwr{index} {node} 0 6f")
     return "\n".join(lines)
 
@@ -142,39 +139,3 @@ wrdata ring.txt v(ph0) v(vctrl) i(vdd)
 .endc
 .end
 """, windows
-
-
-def loop_bench(header, netlist, top, band, code, ndiv, vctrl, ref_first, stop, title, max_step,
-               ref_period=40e-9, extra_ic=None):
-    """The whole transistor loop, vctrl preset, reference through a kit buffer."""
-    controls = {**bits("band", band, 4), **bits("code", code, 5), **bits("p", ndiv - 16, 4),
-                **bits("icp", 1, 2), "trial": 0, "cal_step": 0, "vforce": 0, "az": 0, "latch": 0,
-                "bypass": 0}
-    half = ref_period / 2
-    phases = [f"ph{index}" for index in range(8)]
-    # preset the filter, and the PFD idle although fb may sit high at the operating point
-    ic = {"xcore.vctrl": vctrl, "xcore.xlf.mid": vctrl, "xcore.xpfd.xdnd.x": 0.0,
-          "xcore.xpfd.xupd.x": 0.0, **(extra_ic or {})}
-    ic_line = ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in ic.items())
-    return f"""* {title}
-{includes(header, netlist, top)}
-{supplies()}
-{static_controls(controls)}
-{power_up("pd", 1e-9)}
-vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_first:.6g} 50p 50p {half - 50e-12:.6g} {ref_period:.6g})
-rrefsrc refsrc refin 50
-xrefbuf ref refin vddl 0 sg13g2_buf_2
-xcore {CORE_PORTS.replace("vss", "0")} biar_core
-{output_loads(phases)}
-{ic_line}
-.options method=trap trtol=20 rshunt=1e12
-.tran 10p {stop:.6g} 0 {max_step:.4g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-wrdata loop.txt v(ref) v(fb) v(xcore.vctrl) v(ph0) i(vdd)
-.endc
-.end
-"""

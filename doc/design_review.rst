@@ -24,23 +24,27 @@ First review
        slow, and in lock the first synchroniser flop samples on fb's edge.
      - fb is counted by a Gray counter in its own domain, and the count is synchronised into the
        reference domain. fb is a second, asynchronous clock in the flow.
-     - Not built yet: the control logic, its bench cases with fb above, below and aligned to ref, and
-       the flow's constraints.
+     - Logic bench cases r1_fb_above, r1_fb_below and r1_fb_aligned (``signoff sim signoff/biar.toml
+       logic``). The flow's constraints are not built yet.
    * - R2
      - serious
      - Slow corner at 1.14 V, band one step off, count error, code shift and a 60 C ramp need 21% of
        control range against 15%, and cycles slip.
      - Bands tune 36% or more, counts run over 64 cycles, and the final band is the nearer of two
        after calibration.
-     - The tuning bench prints each band's span at every corner and both temperature ends. The ramp
-       rows (model) are not built yet.
+     - The tuning bench prints each band's span at every corner and both temperature ends, and the
+       model bench runs six ramps a corner from the worst lock point that its fitted tables predict
+       (ramp_slips, ramp_band_changes).
    * - R3
      - serious
      - A compensation pole at 50 MHz leaves a fifth of the raw sensitivity at 10 MHz, which a model
        fitted from DC steps misses.
      - Branch pole at 300 MHz or beyond, delay mismatch 0.5 ns or less, a 10 MHz case in the supply
        bench, and the measured lag in the model.
-     - Not built yet: the supply bench and its 10 MHz case, and the model's deterministic jitter.
+     - The supply bench's 10 MHz case and the model's jitter_deterministic, fitted with the lag that
+       the model bench measures. Both miss: at the fast corner the supply bench measured S of 0.62 at
+       10 MHz lagging by 22 ns, against 0.135 at DC, and the model gives 110.9 ps at typical and
+       81.2 ps at slow. Pending.
    * - R4
      - serious
      - From rest all eight ring nodes rise together, the common-mode latch wins, the ring stays dead,
@@ -48,17 +52,18 @@ First review
      - Stage 1 held differentially in power-down, latch gain 0.2 or more, first count checked with
        three power-up tries, then ring_fail.
      - The tuning bench starts the ring from power-down with no initial condition, at every corner
-       and both temperature ends, and fails if it does not oscillate. The crossings and the logic's
-       dead-ring case are not built yet.
+       and both temperature ends and at two crossings, and fails if it does not oscillate. Logic
+       bench cases r4_v5_dead_ring and r4_second_try.
    * - R5
      - serious
      - At the fast corner the residual sensitivity after calibration reaches 0.166 to 0.184 against
        0.15.
      - Half-weight trial leg for the nearest code, regulated header step of 45 to 60 mV, bias
        sensitivity 0.01 or less, comparator noise 0.2 mV rms or less.
-     - The trial leg and regulated step are in the ring. The sensitivity rows with the search run on
-       transistors, the comparator offset over mismatch in CI and the printed header step are not
-       built yet.
+     - sensitivity_400 and sensitivity_600 from the supply bench, which runs the search on
+       transistors and prints the header step at each corner. Pending: the search ends in cal_fail
+       at the slow corner, and the bench exceeds its time in CI. The comparator offset over mismatch
+       is not run yet.
    * - R6
      - serious
      - At the implied CPU cost per device and step, CI would take 119 minutes on two cores.
@@ -70,18 +75,19 @@ First review
      - moderate
      - With C1 = 40 pF and C2 = 4 pF the phase margin falls to 39.5 degrees at high oscillator gain.
      - C1 = 60 pF, C2 = 2.5 pF, pump trim holding Icp Kv within 25% of nominal.
-     - The filter is built with these values. model_agreement and the printed phase margin are not
-       built yet.
+     - model_agreement from the loop bench, and the phase margin at each pump trim printed by the
+       model bench. The margin with R and C 10% off is 47 degrees at the reset trim at typical and
+       31 degrees at slow, so it stands on the pending list.
    * - R8
      - moderate
      - Calibration hold during a search freezes a trial code.
      - Hold takes effect at the end of a running search.
-     - Not built yet: the logic bench case with hold during a search.
+     - Logic bench case r8_hold_during_search.
    * - R9
      - moderate
      - A 256-cycle lock window makes lock time exceed 100 us.
      - Lock qualified on exact counts over 64 cycles, loss of lock on a running count.
-     - Not built yet: lock_time (model).
+     - lock_time from the model bench, and the logic bench's lock cases.
 
 Second review
 -------------
@@ -104,21 +110,21 @@ These cases were found by reading the plan and the specification.
        in the residual budget.
      - After the final band re-acquires, a one-step recalibration runs before lock is asserted. The
        supply bench follows the same order of band and code.
-     - Not built yet: the logic and the supply bench. The rule is in the control logic description.
+     - Logic bench case s1_recal_before_lock, and the supply bench, which runs the same order.
    * - S2
      - serious
      - A trial leg in the trial's own sign tests each trial half a step high, so the search ends 0.5 to
        1.5 steps short (7 where 8.4 is needed), a residual of 0.14 against 0.05.
      - The half-weight leg acts against the sign of the trial, so the search tests code minus half a
        step and ends on the nearest code.
-     - Fixed in the ring's trial leg. The SAR on transistors in the supply bench is not built yet.
+     - The crossed trial leg in the ring, and the search on transistors in the supply bench.
    * - S3
      - serious
      - A steady frequency error below 1/16 never gives a count difference of two in a 16-cycle window,
        so lock stays asserted while the loop slips.
      - A running difference of fb and ref counts is kept from the moment of lock, and lock drops at a
        magnitude of two.
-     - Not built yet: the logic. The rule is in the control logic description.
+     - Logic bench cases s3_small_error_fast and s3_small_error_slow.
    * - S4
      - serious
      - Away from nominal supply a calibrated code moves the free-running frequency by up to 10.5%, so
@@ -126,12 +132,11 @@ These cases were found by reading the plan and the specification.
        frequency has no code term.
      - The model's free-running frequency carries the code at each corner's supply. The final band
        step keeps counting until two bands bracket the target.
-     - Not built yet: the model and the logic. The rule is in the control logic description.
+     - The model's code term, and logic bench case s4_bracketing.
    * - S5
      - serious
      - A legal write of N changes P but starts no band search, so a move from 16 to 24 leaves the
        loop unlocked.
      - Every accepted change of N clears lock and restarts from the band search, also during a
        search.
-     - Not built yet: the logic and its 16 to 24 and back case. The rule is in the control logic
-       description.
+     - Logic bench case s5_n_change.
