@@ -140,3 +140,120 @@ These cases were found by reading the plan and the specification.
      - Every accepted change of N clears lock and restarts from the band search, also during a
        search.
      - Logic bench case s5_n_change.
+
+Review of the first transistor loop
+-----------------------------------
+
+These cases were found by running the first loop on transistors as it landed. Each figure comes from
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - serious
+     - The loop bench preset the PFD's dynamic nodes with .ic, because the PFD had no defined state
+       from power-up.
+     - The PFD's reset is forced while pd or vforce is asserted, so it starts idle.
+     - The PFD testbench ramps the supply from 0 V with no .ic and shows up and dn at 2 mV or less
+       before the first edge at three corners. The loop bench presets no PFD node.
+   * - L2
+     - serious
+     - The 1.6 us whole-loop run cost 25 to 39 CPU-minutes a corner, and its error was still
+       drifting at its end.
+     - Two-run loop bench: a settling run with PFD, pump, filter and bias on transistors and a
+       phase-domain ring and divider fitted at the corner, then ten reference cycles of the whole
+       transistor loop from lock with a 1 ns step.
+     - lock_typ, lock_corners, power and model_agreement from the loop bench. model_agreement misses
+       at the slow corner (21.36% against 20%) and is pending.
+   * - L3
+     - serious
+     - ``make sim`` on a clean clone stopped on an unmeasured row before its plot, and the plot needed
+       matplotlib, which nothing installed.
+     - The Makefile builds one venv with what the commands use, for the README and for CI, and
+       ``make sim`` draws its plot whenever the bench wrote its per-edge log.
+     - ``make sim`` and ``make pytest`` in a clean clone with an empty HOME, and ``.ci/run``.
+   * - L4
+     - serious
+     - The fastest band reached 545 MHz at ss, 1.14 V, -40 C, and the slowest band 391 MHz at ff,
+       1.26 V, 125 C, bcs.
+     - The ring's fixed tail part is a threshold over a resistor, so the range widens at both ends.
+     - range_low, range_high and band_overlap at every corner and both temperature ends, and the
+       tuning bench at two crossings (figures in the ring's design notes).
+   * - L5
+     - serious
+     - The falling side of the compensation could not reach the raw sensitivity at slow, moved the
+       frequency by up to 33% at fast, and the header step's sensitivity exceeded the vdd step's.
+     - Compensation legs of degenerated pairs against a null sampled from vddr and held, balanced at
+       the null whatever the code.
+     - The supply bench and sensitivity_400 and sensitivity_600. Not met: at slow the code spans only
+       +0.79 and -0.59 around the raw sensitivity, and the header step's sensitivity still differs
+       from the vdd step's by up to 0.26. Pending.
+   * - L6
+     - moderate
+     - Duty after the buffers reached 52.74% over 20 mismatch samples, because each buffer sensed one
+       node against a fixed trip point.
+     - Each buffer senses the crossing of its node pair, with its sense stage on vddr.
+     - phase_spacing, duty_low and duty_high from the phases bench, 20 mismatch samples at typical,
+       and the same bench without mismatch at slow and fast.
+   * - L7
+     - moderate
+     - The ring benches sank the bias outputs for the pump and comparator into 0 V sources.
+     - The ring benches load them with copies of the pump's and comparator's input mirrors.
+     - Every bench built on the ring testbench deck (tuning, supply, phases, model, loop).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - serious
+     - A balance that follows vdd or vddr nulls the wrong quantity, and separate transients at two
+       supplies hide it.
+     - The legs' null is sampled from vddr on null_sample and held. Sensitivity is measured by vdd
+       steps within one run.
+     - The supply bench, which steps vdd within one run after the search. The header step and the vdd
+       step still disagree by up to 0.26 at code -15, so the search does not null the sensitivity to
+       vdd at every code. Pending.
+   * - V2
+     - serious
+     - The 400 MHz lock point sat 2.6% above the slowest band's bottom, and a 3% code move pushed
+       vctrl out of its window.
+     - At code 0 the ring reaches 385 MHz or less and 680 MHz or more at every corner, temperature
+       end and crossing.
+     - The tuning bench prints both ends at every corner and both temperature ends; the ramp rows run
+       from the worst lock point of a band.
+   * - V3
+     - serious
+     - Requiring N ring cycles in every reference period fails a correct loop that is correcting a
+       step.
+     - The count is taken per fb period.
+     - The loop bench's ten-cycle transistor run prints the ring cycles of each fb period and fails
+       unless each is exactly N.
+   * - V4
+     - serious
+     - A settling test on the change over ten cycles stops on the undershoot.
+     - The settling run lasts at least 2 us and until the spread over the last ten cycles is under
+       2 ps.
+     - The loop bench's settling run, and a unit test of the settling rule against an undershoot.
+   * - V5
+     - serious
+     - With the PFD live between pd release and band search, vctrl ramps during the power-up count.
+     - vforce is asserted from pd release through the band search and in bypass, and holds the PFD
+       idle.
+     - Logic bench cases v5_power_up and r4_v5_dead_ring, and the PFD testbench's hold under vforce
+       with both inputs high.
