@@ -43,8 +43,8 @@ First review
        bench, and the measured lag in the model.
      - The supply bench's 10 MHz case and the model's jitter_deterministic, fitted with the lag that
        the model bench measures. Both miss: at the fast corner the supply bench measured S of 0.62 at
-       10 MHz lagging by 22 ns, against 0.135 at DC, and the model gives 110.9 ps at typical and
-       81.2 ps at slow. Pending.
+       10 MHz lagging by 22 ns, against 0.135 at DC, and the model gives 87.1 ps at slow (30.7 ps at
+       typical) in the CI run. Pending.
    * - R4
      - serious
      - From rest all eight ring nodes rise together, the common-mode latch wins, the ring stays dead,
@@ -76,8 +76,8 @@ First review
      - With C1 = 40 pF and C2 = 4 pF the phase margin falls to 39.5 degrees at high oscillator gain.
      - C1 = 60 pF, C2 = 2.5 pF, pump trim holding Icp Kv within 25% of nominal.
      - model_agreement from the loop bench, and the phase margin at each pump trim printed by the
-       model bench. The margin with R and C 10% off is 47 degrees at the reset trim at typical and
-       31 degrees at slow, so it stands on the pending list.
+       model bench. The margin with R and C 10% off is 40.5 degrees at the reset trim at typical
+       and 31.5 degrees at slow in the CI run, so it stands on the pending list.
    * - R8
      - moderate
      - Calibration hold during a search freezes a trial code.
@@ -170,8 +170,10 @@ the schematic.
      - Two-run loop bench: a settling run with PFD, pump, filter and bias on transistors and a
        phase-domain ring and divider fitted at the corner, then ten reference cycles of the whole
        transistor loop from lock with a 1 ns step.
-     - lock_typ, lock_corners, power and model_agreement from the loop bench. model_agreement misses
-       at the slow corner (21.36% against 20%) and is pending.
+     - lock_typ, lock_corners, power and model_agreement from the loop bench. In the CI run
+       model_agreement misses at the slow corner (20.94% against 20%), and at the fast corner the
+       ten-cycle transistor run fails its count check, so lock_corners has no figure there. Both are
+       pending.
    * - L3
      - serious
      - ``make sim`` on a clean clone stopped on an unmeasured row before its plot, and the plot needed
@@ -201,7 +203,8 @@ the schematic.
        node against a fixed trip point.
      - Each buffer senses the crossing of its node pair, with its sense stage on vddr.
      - phase_spacing, duty_low and duty_high from the phases bench, 20 mismatch samples at typical,
-       and the same bench without mismatch at slow and fast.
+       and the same bench without mismatch at slow and fast. Duty is met. Spacing reached 4.20 degrees
+       in one sample of the CI run against 4 and is pending.
    * - L7
      - moderate
      - The ring benches sank the bias outputs for the pump and comparator into 0 V sources.

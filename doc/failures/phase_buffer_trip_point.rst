@@ -60,11 +60,23 @@ ring's band bank was trimmed) with only those widths changed.
      - 49.11 to 51.23%
      - 3.30 degrees
 
-At the slow corner and -40 C the ring does not reach 600 MHz (543.6 MHz at vctrl 0.8 V in band 0),
-so the testbench measures 400 MHz alone there and fails. In the phase buffer testbench the input
+At the slow corner and -40 C the first-cut ring's tail did not reach 600 MHz (543.6 MHz at vctrl
+0.8 V in band 0), so the testbench measured 400 MHz alone there and failed. The present ring reaches
+714.5 MHz there (tuning bench in the CI run of commit 04edd04); the phases testbench has not been run
+again at that point. In the phase buffer testbench the input
 load moves by less than 0.01% when vdd rises by 5% with vddr held.
 
 The spacing error over the mismatch run meets the specification's 4 degrees but not the plan's
 2 degree budget. The four sense inverters of each buffer set it, and their gate area is held at that
 of the first cut so that the ring's load and tuning range do not change. Twice their width brings the
 worst sample's adjacent error from 3.26 to 2.39 degrees, at the cost of an estimated 14 fF more on every ring node.
+
+The CI run of commit 04edd04 (``signoff run signoff/biar.toml``, 20 mismatch samples at typical with
+signoff's own seeds) did not meet the specification: sample 14 reached an adjacent spacing error of
+4.20 degrees (slot error 2.19 degrees), against 4. Duty stayed within 49.06 to 51.02%. The row stands
+on the pending list. Three changes to the buffer were tried on one sample: twice the width of the
+cross-coupled, latch and output devices changed nothing; moving gate area from the PMOS to the NMOS
+at equal total area brought 3.26 to 2.99 degrees; twice the sense inverters' width brought 3.26 to
+2.39 degrees but was not kept for its 14 fF on every ring node. The next step is one sensor for
+each node pair that gives both of its phases (ph k and ph k+4), which doubles the sense area at the
+same ring load.

@@ -20,32 +20,42 @@ SPICE subcircuit on sg13_lv devices, rppd resistors and cap_cmim capacitors.
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic (transistors, no
-layout yet) or the model. A row that is not met or not built yet stands in `signoff/pending` with its
-reason. The tuning figures are the worst over both temperature ends of each corner.
+layout yet) or the model. The CI run is `.ci/run` on a clean clone of commit 04edd04
+(`signoff run signoff/biar.toml`). A row that is not met or not built yet stands in `signoff/pending`
+with its reason. The tuning figures are the worst over both temperature ends of each corner.
 
 | Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
-| Lock error at 600 MHz, typical | 100 ps or less | 51.7 ps (settled within 100 ps 240 ns after the first edge) | schematic, whole loop | `signoff sim signoff/biar.toml loop --corner typ` |
-| Power at 600 MHz, typical | 28 mW or less | 4.18 mW (3.89 mW slow, 4.84 mW fast) | schematic, whole loop | the same run, and the CI run for slow and fast |
-| Range, lowest frequency | 400 MHz or less | 331 MHz (typ, 125 C), 275 MHz (slow, 125 C), 390 MHz (fast, 125 C) | schematic, ring with its loads | `signoff sim signoff/biar.toml tuning` at each corner |
-| Range, highest frequency | 600 MHz or more | 702 MHz (typ, -40 C), 871 MHz (fast, -40 C), **545 MHz (slow, -40 C), not met** | schematic | the same runs |
-| Band overlap | 3% or more | 37.6% (typ), 30.7% (slow), 44.5% (fast) | schematic | the same runs |
-| Lock error at 600 MHz, every corner | 100 ps or less | 51.7 ps (typ), 35.2 ps (slow), 30.4 ps (fast) | schematic, whole loop | `.ci/run` on a clean clone (`signoff run signoff/biar.toml`), 2026-12-20 |
-| Supply sensitivity, 400 and 600 MHz | 0.15 or less | not built yet | | |
-| Deterministic and random jitter | 50 ps pp, 15 ps rms | not built yet | model | |
-| Phase spacing and duty | 4 degrees, 50 +/- 3% | not built yet | | |
-| Temperature ramps and lock time | no slip, 100 us | not built yet | model | |
-| Model agreement | 20% | not built yet | model against schematic | |
-| Control logic, reset test and flow | | not built yet | | |
+| Range, lowest frequency | 400 MHz or less | 362.9 MHz (fast, 125 C); 298.4 typ, 258.1 slow | schematic, ring with its loads | CI run, tuning bench |
+| Range, highest frequency | 600 MHz or more | 707.5 MHz (slow, 125 C); 856.3 typ, 1008.8 fast | schematic | CI run |
+| Band overlap | 3% or more | 47.1% (slow, -40 C) | schematic | CI run |
+| Supply sensitivity, 400 and 600 MHz | 0.15 or less | **not met**: the search ends in cal_fail at slow, and the bench exceeds its 30 minutes in CI | schematic, search on transistors | CI run, supply bench; the runs in the supply bench guide |
+| Deterministic jitter | 50 ps pp | **87.1 ps (slow), not met**; 30.7 ps typ, 16.8 ps fast | model | CI run, model bench |
+| Random jitter | 15 ps rms | not built yet | model, estimate | |
+| Power at 600 MHz, typical | 28 mW or less | 4.91 mW | schematic, whole loop | CI run, loop bench |
+| Phase spacing | 4 degrees or less | **4.20 degrees (sample 14 of 20), not met** | schematic, mismatch | CI run, phases bench |
+| Duty cycle | 47 to 53% | 49.06 to 51.02% | schematic, mismatch | CI run, phases bench |
+| Cycle slips and band changes in 60 C ramps | none | none at any corner | model | CI run, model bench |
+| Recalibrations while locked in a ramp | 1 or more | 1 in every ramp | model | CI run, model bench |
+| Lock time from reset | 100 us or less | 71.9 us (slow and fast, N = 16 to 24); 69.3 us typ | model with the control logic | CI run, model bench |
+| Lock error at 600 MHz, typical | 100 ps or less | 69.3 ps | schematic, two-run loop | CI run, loop bench |
+| Lock error at 600 MHz, every corner | 100 ps or less | 69.3 ps typ, 96.3 ps slow; **fast not met**: the ten-cycle transistor run failed its count check, so the bench gave no figure (settling run 44.8 ps) | schematic, two-run loop | CI run, loop bench |
+| Model agreement on a 1 ns phase step | 20% or less | 10.35% typ; **20.94% slow, not met**; fast no figure | model against schematic | CI run, loop bench |
+| Logic bench failures | 0 | 0 (27 cases, 223 checks) | control logic around the model | CI run, logic bench |
+| Calibration failure flagged and locked | 1 | 1 | control logic around the model | CI run, logic bench |
+| Outputs unknown after reset | 0 | 0 | control logic in Icarus | CI run, logic bench |
+| OpenROAD flow of the logic | no violation, no negative slack | not built yet | | |
 
-The lock transient at the typical corner (the run above):
+The loop bench at the typical corner in the CI run, drawn by `benches/plot_lock.py` (`make plots`
+draws it afresh): the settling run with the phase-domain ring, then the ten transistor cycles from
+lock with the model's response beside them.
 
 ![lock transient](doc/lock_typ.png)
 
-The tuning curves at the typical corner, both temperature ends (`make tuning`):
+The tuning curves at the typical corner, both temperature ends, from the same CI run, drawn by
+`benches/plot_tuning.py`:
 
 ![tuning curves](doc/tuning_typ.png)
-
 
 ## Using it
 
@@ -96,9 +106,10 @@ under names that no row judges.
 | comp_out | out | 1 | 1 when vctrl rose since auto-zero |
 | pd | in | 1 | power-down: header off, stage 1 held differentially |
 | bypass | in | 1 | routes ref to every phase output |
+| null_sample | in | 1 | samples the compensation legs' null from the ring supply, after power-up and at each recalibration |
 
-The control logic that drives these ports is not built yet. Its behaviour is described in
-`doc/control_logic.rst`.
+The control logic in `rtl/` (top module `biar_logic`) drives these ports. Its user guide and register
+table are in `doc/control_logic.rst`.
 
 ## Settings
 
@@ -123,10 +134,12 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 |---|---|
 | `spice/` | one analog block a file, and the analog top `biar_core.spice` |
 | `benches/` | block testbenches (plain ngspice decks), the loop and tuning bench scripts, the behavioural loop |
-| `biar/` | measurement and deck code used by the bench scripts |
+| `biar/` | measurement, deck, characterisation and fitting code used by the bench scripts |
+| `rtl/` | the control logic, synthesisable SystemVerilog |
+| `model/` | the real-number SystemVerilog loop model and its scenario testbench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code |
-| `doc/` | design review, control logic description, bring-up notes and one note for each design failure |
+| `tests/` | pytest tests of the measurement and fitting code, and the model's typical parameter set in `tests/cases/` |
+| `doc/` | design review, user guides of the ring, the logic, the model and the supply bench, loop bring-up notes, and one note for each design failure |
 
 ## Simulation cost
 
@@ -154,3 +167,7 @@ run needs 6.4 us, which adds about 6 minutes.
 
 The single whole-loop run of 1.6 us (`make loop-long`) took 25 to 39 CPU-minutes a corner on the
 first-cut blocks.
+
+The CI run of commit 04edd04 (`.ci/run` on a clean clone with an empty HOME) took 68 min 31 s,
+over the 60 minutes aimed at. Its supply bench ran into its 30-minute limit at all three corners, the
+model bench took 1607 to 1983 s of CPU a corner and the loop bench 1193 to 1533 s.
