@@ -198,6 +198,29 @@ module biar_sequencer (
         return (count > TARGET) ? count - TARGET : TARGET - count;
     endfunction
 
+    // start the band search from its middle band
+    task automatic begin_band_search();
+        state <= BAND_SETTLE;
+        band_reg <= 4'b1000;
+        sar_bit <= 2'd3;
+        cycles <= at_least_one({2'b00, band_wait});
+    endtask
+
+    // release vctrl, then go on to the given step
+    task automatic begin_acquire(input next_t after);
+        state <= ACQUIRE_WAIT;
+        after_acquire <= after;
+        cycles <= at_least_one({acquire_wait, 2'b00});
+    endtask
+
+    // search for the band, or take the overridden band at once
+    task automatic begin_search();
+        if (band_override)
+            begin_acquire(GO_CALIBRATE);
+        else
+            begin_band_search();
+    endtask
+
     // SAR weight after the present decision
     assign weight = cal_mag | ((test_rose == cal_sign) ? 4'b0001 << cal_bit[1:0] : 4'b0000);
 
@@ -301,25 +324,14 @@ module biar_sequencer (
                 recal_pending <= 1'b0;
                 cal_done <= 1'b0;
                 cal_fail <= 1'b0;
-                if (band_override) begin
-                    state <= ACQUIRE_WAIT;
-                    after_acquire <= GO_CALIBRATE;
-                    cycles <= at_least_one({acquire_wait, 2'b00});
-                end else begin
-                    state <= BAND_SETTLE;
-                    band_reg <= 4'b1000;
-                    sar_bit <= 2'd3;
-                    cycles <= at_least_one({2'b00, band_wait});
-                end
+                begin_search();
 
             // drop lock and acquire again with the same band and code
             end else if (slipped) begin
                 locked <= 1'b0;
                 lock_lost <= 1'b1;
                 testing <= 1'b0;
-                state <= ACQUIRE_WAIT;
-                after_acquire <= GO_LOCK;
-                cycles <= at_least_one({acquire_wait, 2'b00});
+                begin_acquire(GO_LOCK);
 
             end else begin
                 case (state)
@@ -348,16 +360,7 @@ module biar_sequencer (
                             if (window_count >= PLAUSIBLE_LOW && window_count <= PLAUSIBLE_HIGH) begin
                                 cal_done <= 1'b0;
                                 cal_fail <= 1'b0;
-                                if (band_override) begin
-                                    state <= ACQUIRE_WAIT;
-                                    after_acquire <= GO_CALIBRATE;
-                                    cycles <= at_least_one({acquire_wait, 2'b00});
-                                end else begin
-                                    state <= BAND_SETTLE;
-                                    band_reg <= 4'b1000;
-                                    sar_bit <= 2'd3;
-                                    cycles <= at_least_one({2'b00, band_wait});
-                                end
+                                begin_search();
                             end else if (power_tries == 2'(POWER_TRIES - 1)) begin
                                 state <= RING_FAIL;
                                 ring_fail <= 1'b1;
@@ -394,9 +397,7 @@ module biar_sequencer (
                             if (window_count <= TARGET)
                                 band_reg[sar_bit] <= 1'b0;
                             if (sar_bit == 2'd0) begin
-                                state <= ACQUIRE_WAIT;
-                                after_acquire <= GO_CALIBRATE;
-                                cycles <= at_least_one({acquire_wait, 2'b00});
+                                begin_acquire(GO_CALIBRATE);
                             end else begin
                                 state <= BAND_SETTLE;
                                 band_reg[sar_bit - 1'b1] <= 1'b1;
@@ -461,12 +462,9 @@ module biar_sequencer (
                                     end
                                 endcase
                             end else if (acquire_tries == 3'(ACQUIRE_TRIES - 1)) begin
-                                state <= BAND_SETTLE;
                                 cal_done <= 1'b0;
                                 cal_fail <= 1'b0;
-                                band_reg <= 4'b1000;
-                                sar_bit <= 2'd3;
-                                cycles <= at_least_one({2'b00, band_wait});
+                                begin_band_search();
                             end else begin
                                 acquire_tries <= acquire_tries + 1'b1;
                                 window_start <= 1'b1;
@@ -532,9 +530,7 @@ module biar_sequencer (
                     // step the band with vctrl forced until two bands bracket the target
                     FINAL_SETTLE:
                         if (band_override) begin
-                            state <= ACQUIRE_WAIT;
-                            after_acquire <= GO_RECALIBRATE;
-                            cycles <= at_least_one({acquire_wait, 2'b00});
+                            begin_acquire(GO_RECALIBRATE);
                         end else if (cycles == 10'd1) begin
                             state <= FINAL_COUNT;
                             window_start <= 1'b1;
@@ -553,9 +549,7 @@ module biar_sequencer (
                             if (bracketed || at_end) begin
                                 if (bracketed && !final_first && distance(window_count) >= distance(final_previous))
                                     band_reg <= slower ? band_reg - 1'b1 : band_reg + 1'b1;
-                                state <= ACQUIRE_WAIT;
-                                after_acquire <= GO_RECALIBRATE;
-                                cycles <= at_least_one({acquire_wait, 2'b00});
+                                begin_acquire(GO_RECALIBRATE);
                             end else begin
                                 band_reg <= slower ? band_reg + 1'b1 : band_reg - 1'b1;
                                 state <= FINAL_SETTLE;
