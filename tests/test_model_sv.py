@@ -1,12 +1,8 @@
 import math
-import shutil
 
-import numpy as np
 import pytest
 
 from biar import characterise, model_bench
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 
 KV = 420e6
 PUMP = 50e-6
