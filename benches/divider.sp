@@ -13,6 +13,10 @@ vdd_600 vdd_600 0 pwl(0 0 10n {vdd})
 vddr_900 vddr_900 0 pwl(0 0 10n {vdd - 0.01})
 vddr_600 vddr_600 0 pwl(0 0 10n {vdd - 0.01})
 
+* Hold one ring supply grounded, as in power-down, then release it between two input edges
+vdd_rst vdd_rst 0 pwl(0 0 10n {vdd})
+vddr_rst vddr_rst 0 pwl(0 0 60.3n 0 61.3n {vdd - 0.01})
+
 * Shape each clock like a ring node
 * A kit buffer drives a resistive divider centred near vddr/2, and 50 fF gives edges of 100 to 200 ps.
 * The swing comes out at about 0.3 to 0.75 V, narrower than the 0.2 V to vddr - 0.2 V of a ring node.
@@ -44,11 +48,17 @@ vsense_dummy in_600 in_dummy_600 0
 xdummy_600 vdd_600 0 vddr_600 in_dummy_600 dummy_600 divider_buffer
 cw_dummy_600 dummy_600 0 9f
 
+* Released from reset at N = 24, on the 600 MHz clock
+vsense_rst in_600 in_rst 0
+xdiv_rst vdd_rst 0 vddr_rst in_rst 0 0 0 vdd_rst fb_rst divider
+
 * Load fb like the PFD, a kit flop clock and 15 fF of wire
 xload_900 q_900 qn_900 fb_900 qn_900 vdd vdd 0 sg13g2_dfrbp_1
 cw_900 fb_900 0 15f
 xload_600 q_600 qn_600 fb_600 qn_600 vdd vdd 0 sg13g2_dfrbp_1
 cw_600 fb_600 0 15f
+xload_rst q_rst qn_rst fb_rst qn_rst vdd vdd 0 sg13g2_dfrbp_1
+cw_rst fb_rst 0 15f
 
 .options method=trap
 .tran 22p 320n
@@ -107,6 +117,16 @@ foreach freq 900 600
   let ratio24_$freq = worst
 end
 
+* Count input edges from the reset release to the first fb edge, then check N = 24
+echo measuring after the reset release
+meas tran r1 when v(fb_rst)=$&vh rise=1 td=1n
+meas tran r2 when v(fb_rst)=$&vh rise=2 td=1n
+meas tran r3 when v(fb_rst)=$&vh rise=3 td=1n
+let released = 61.3e-9
+let edges_to_first = floor(r1/period_600)-ceil(released/period_600)+1
+let ratio_after_reset = (r2-r1)/period_600
+let ratio_after_reset_2 = (r3-r2)/period_600
+
 * Integrate the input charge over one rising edge at 600 MHz
 meas tran rise_in when v(in_600)=$&vh rise=1 td=100n
 let before = rise_in-period_600/4
@@ -136,6 +156,7 @@ print n_ratio_16 n_ratio_24 n_ratio_16_600 n_ratio_24_600
 print n_first_after_change n_first_after_change_600
 print fb_delay_ps fb_delay_ps_600 idd_ua idd_ua_600
 print cin_buffer_ff cin_dummy_ff load_mismatch_pct vin_low vin_high
+print edges_to_first ratio_after_reset ratio_after_reset_2
 rusage
 .endc
 .end
