@@ -27,25 +27,23 @@ CONTROLS = ("band0", "band1", "band2", "band3", "code0", "code1", "code2", "code
             "trial", "cal_step", "null_sample")
 SAVED = ("r0p", "r0n", "vddr", "vctrl", "vdd")
 
-# settling times and windows, the windows in ring cycles
-START = 45e-9
-BAND_SETTLE = 5e-9
-VCTRL_SETTLE = 10e-9
-CODE_SETTLE = 20e-9
-STEP_SETTLE = 16e-9
-SUPPLY_SETTLE = 30e-9
+# settling windows: shortest wait after the change, ring cycles, tolerance on the halves
+COUNT = (2e-9, 4, 1e-3)
+CONTROL = (3e-9, 6, 6e-5)
+DECISION = (2e-9, 4, 2e-4)
+
+# The ring follows a vdd step with a small slow tail that six-cycle halves cannot see,
+# yet it moves S by 0.005 at a 10 ns wait, so every supply window waits at least 15 ns.
+SUPPLY = (15e-9, 6, 6e-5)
+LONGEST_SETTLE = 60e-9
 NULL_HOLD = decks.NULL_SAMPLE
-COUNT_CYCLES = 4
-DECISION_CYCLES = 4
-SUPPLY_CYCLES = 12
-SUPPLY_REPEATS = 1
 SETTLED = 0.02
 VCTRL_TOLERANCE = 0.002
 VCTRL_TRIES = 5
 
 TONE = 10e6
 TONE_PP = 20e-3
-TONE_SETTLE_CYCLES = 0.25
+TONE_SETTLE = 10e-9
 TONE_CYCLES = 1
 
 
@@ -204,15 +202,43 @@ xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
 
 
 class Window:
-    def __init__(self, session, begin, end, halves):
+    def __init__(self, begin, end, frequency, first, second, waited):
         self.begin, self.end = begin, end
         self.time = 0.5 * (begin + end)
-        edges = session.edges()
-        if halves:
-            self.frequency, self.first, self.second = calibration.window_frequency(edges, begin, end)
-        else:
-            self.frequency = calibration.window_frequency(edges, begin, end, halves=False)
-            self.first = self.second = self.frequency
+        self.frequency, self.first, self.second = frequency, first, second
+        self.waited = waited
+
+
+class Ledger:
+    """Simulated time and CPU time of each step of the sequence"""
+
+    def __init__(self, session):
+        self.session = session
+        self.rows = []
+        self.name = None
+
+    def step(self, name):
+        self.close()
+        self.name = name
+        self.since = (self.session.now, os.times())
+
+    def close(self):
+        if self.name is None:
+            return
+        began, times = self.since
+        now = os.times()
+        cpu = now.user - times.user + now.system - times.system
+        self.rows.append((self.name, (self.session.now - began) * 1e9, cpu))
+        self.name = None
+
+    def report(self, mhz):
+        self.close()
+        log(f"{mhz} MHz: cost by step")
+        for name, simulated, cpu in self.rows:
+            log(f"  {name:22s} {simulated:7.1f} ns {cpu:7.1f} s")
+        simulated = sum(row[1] for row in self.rows)
+        cpu = sum(row[2] for row in self.rows)
+        log(f"  {'total':22s} {simulated:7.1f} ns {cpu:7.1f} s")
 
 
 class Calibration:
@@ -228,6 +254,8 @@ class Calibration:
         self.band = None
         self.last = None
         self.steps = []
+        self.waits = {}
+        self.counted = {}
 
     def logic(self, name, level):
         self.session.set(name, self.vdd if level else 0.0)
@@ -246,35 +274,60 @@ class Calibration:
         self.vctrl = level
         self.session.set("vctrl", level, SUPPLY_EDGE)
 
-    def window(self, settle, cycles, halves=False):
-        """Settle, then measure over cycles of the target, longer while a slow ring gives fewer edges"""
-        if settle:
-            self.session.advance(settle)
-        begin, end = self.session.advance(cycles * self.cycle)
-        for _ in range(2 * cycles):
-            edges = self.session.edges()
-            if np.count_nonzero((edges >= begin) & (edges <= end)) > cycles:
-                break
-            end = self.session.advance(self.cycle)[1]
-        self.last = Window(self.session, begin, end, halves)
+    def window(self, kind, label):
+        """Wait, then slide a window of the last few cycles on until its halves agree.
+
+        The wait that this took is the ring's settling after the change, and it is kept
+        for the log. A ring that has not settled after LONGEST_SETTLE fails the bench.
+        """
+        shortest, cycles, tolerance = kind
+        session = self.session
+        changed = session.now
+        session.advance(shortest + cycles * self.cycle)
+        while True:
+            edges = session.edges()
+            edges = edges[edges > changed]
+            if edges.size > cycles:
+                begin, end, frequency, first, second = calibration.last_cycles(edges, cycles)
+                if calibration.settled(first, second, tolerance):
+                    break
+            if session.now - changed > LONGEST_SETTLE:
+                raise measure.MeasureError(
+                    f"{label}: the ring has not settled {LONGEST_SETTLE * 1e9:.0f} ns after the change")
+            session.advance(0.5 * cycles * self.cycle)
+        waited = begin - changed
+        self.waits.setdefault(label, []).append(waited)
+        self.last = Window(begin, end, frequency, first, second, waited)
         return self.last
 
     # band counts
     def count(self, band):
         self.set_band(band)
-        found = self.window(BAND_SETTLE, COUNT_CYCLES)
+        found = self.window(COUNT, "band count")
+        self.counted[band] = found.frequency
         value = calibration.band_count(found.frequency, self.ndiv)
         log(f"  band {band:2d}: {found.frequency / 1e6:8.3f} MHz, count {value}")
         return value
 
+    def choose_band(self, band):
+        """Set the band that a search chose, without counting it again."""
+        if self.band != band:
+            self.set_band(band)
+
     def acquire(self):
-        """Move vctrl until the ring runs at the target, as the loop would settle it."""
-        points = [(self.vctrl, self.last.frequency)]
+        """Move vctrl until the ring runs at the target, as the loop would settle it.
+
+        The first step starts from the band's own count. Returns the last window, which is
+        settled to the control tolerance.
+        """
+        points = [(self.vctrl, self.counted[self.band])]
         for _ in range(VCTRL_TRIES):
             level, frequency = points[-1]
             if abs(frequency / self.target - 1) <= VCTRL_TOLERANCE:
                 log(f"  locked at vctrl {level:.4f} V, {frequency / 1e6:.3f} MHz")
-                return
+                if len(points) == 1:
+                    return self.window(CONTROL, "control")
+                return self.last
             if len(points) == 1:
                 slope = 0.8 * frequency
             else:
@@ -284,17 +337,20 @@ class Calibration:
                 raise measure.MeasureError(f"the ring does not speed up with vctrl near {level:.3f} V")
             level = min(max(level + (self.target - frequency) / slope, 0.05), self.vdd - 0.05)
             self.set_vctrl(level)
-            points.append((level, self.window(VCTRL_SETTLE, COUNT_CYCLES).frequency))
+            points.append((level, self.window(CONTROL, "control").frequency))
             log(f"  vctrl {level:.4f} V: {points[-1][1] / 1e6:8.3f} MHz")
         raise measure.MeasureError(f"vctrl found no {self.target / 1e6:.0f} MHz in {VCTRL_TRIES} tries")
 
     # one decision
     def decide(self, code, trial):
         self.set_code(code, trial)
-        base = self.window(CODE_SETTLE, DECISION_CYCLES)
+        return self.stepped(self.window(DECISION, "code"), code, trial)
+
+    def stepped(self, base, code, trial):
+        """Assert cal_step after a settled window at the trial code, and compare."""
         supply_base = self.session.mean("vddr", base.begin, base.end)
         self.logic("cal_step", 1)
-        stepped = self.window(STEP_SETTLE, DECISION_CYCLES)
+        stepped = self.window(DECISION, "cal_step")
         supply_step = self.session.mean("vddr", stepped.begin, stepped.end)
         self.logic("cal_step", 0)
         self.steps.append(supply_base - supply_step)
@@ -306,44 +362,48 @@ class Calibration:
         return shift, sensitivity
 
     # supply steps within the run
-    def supply_window(self, level, settle, cycles):
+    def supply_window(self, level):
         self.session.set("vdd", level, SUPPLY_EDGE)
-        found = self.window(settle, cycles, halves=True)
+        found = self.window(SUPPLY, "vdd step")
         return found, self.session.mean("vdd", found.begin, found.end)
 
-    def sensitivity(self):
-        """S from vdd steps, and from the first and the second half of each stepped window
+    def sensitivity(self, base):
+        """S from vdd steps between two nominal windows, and from the halves of each window
 
-        A ring whose halves disagree by more than SETTLED is stepped again with windows and
-        waits twice as long.
+        base is a settled window at nominal vdd just before the steps. Returns the three
+        values of S and the last nominal window.
         """
-        for repeat in range(SUPPLY_REPEATS + 1):
-            scale = 2 ** repeat
-            settle, cycles = SUPPLY_SETTLE * scale, SUPPLY_CYCLES * scale
-            found = [self.supply_window(self.vdd, 0.0 if repeat == 0 else settle, cycles)]
-            found += [self.supply_window(self.vdd * (1 + step), settle, cycles)
-                      for step in (SUPPLY_STEP, -SUPPLY_STEP, 0.0)]
-            values = []
-            for part in ("frequency", "first", "second"):
-                windows = [(window.time, window.frequency, supply) for window, supply in found]
-                for index in (1, 2):
-                    window, supply = found[index]
-                    windows[index] = (window.time, getattr(window, part), supply)
-                values.append(calibration.step_sensitivity(*windows))
-            log(f"  S = {values[0]:+.4f} at {found[0][0].frequency / 1e6:.3f} MHz "
-                f"(halves {values[1]:+.4f}, {values[2]:+.4f}), {cycles} cycle windows")
-            if abs(values[1] - values[2]) <= SETTLED:
-                return values, found[-1][0].frequency
-        raise measure.MeasureError(f"the ring did not settle: S from the window halves is "
-                                   f"{values[1]:+.4f} and {values[2]:+.4f}")
+        found = [(base, self.session.mean("vdd", base.begin, base.end))]
+        found += [self.supply_window(self.vdd * (1 + step)) for step in (SUPPLY_STEP, -SUPPLY_STEP, 0.0)]
+        values = []
+        for part in ("frequency", "first", "second"):
+            windows = [(window.time, window.frequency, supply) for window, supply in found]
+            for index in (1, 2):
+                window, supply = found[index]
+                windows[index] = (window.time, getattr(window, part), supply)
+            values.append(calibration.step_sensitivity(*windows))
+        waits = ", ".join(f"{window.waited * 1e9:.1f}" for window, _ in found[1:])
+        log(f"  S = {values[0]:+.4f} at {found[0][0].frequency / 1e6:.3f} MHz "
+            f"(halves {values[1]:+.4f}, {values[2]:+.4f}), settled after {waits} ns")
+        if abs(values[1] - values[2]) > SETTLED:
+            raise measure.MeasureError(f"the ring did not settle: S from the window halves is "
+                                       f"{values[1]:+.4f} and {values[2]:+.4f}")
+        return values, found[-1][0]
 
     def tone(self):
+        """10 MHz sine on vdd, fitted over one cycle after the ring has followed it for a while
+
+        The fit starts TONE_SETTLE after the tone, or after the longest settling seen at the
+        vdd steps if that is longer, so that the start of the sine has died away.
+        """
         session = self.session
         start = session.now + SUPPLY_EDGE
-        length = (TONE_SETTLE_CYCLES + TONE_CYCLES) / TONE
+        settle = max(TONE_SETTLE, max(self.waits["vdd step"]))
+        length = settle + TONE_CYCLES / TONE
         session.tone("vdd", TONE_PP / 2, TONE, start, start + length, self.vdd)
         session.advance(length + SUPPLY_EDGE)
-        begin = start + TONE_SETTLE_CYCLES / TONE
+        begin = start + settle
+        log(f"  fitted from {settle * 1e9:.1f} ns after the start of the tone")
         return calibration.tone_response(session.edges(), session.vector("time"), session.vector("vdd"),
                                          TONE, begin, begin + TONE_CYCLES / TONE)
 
@@ -362,77 +422,96 @@ def run_target(target, header, cells, vdd, folder, corner, with_tone):
 
     # power up with the null sampled
     log(f"{mhz} MHz: power-up")
+    ledger = Ledger(session)
+    ledger.step("power-up")
     session.advance(decks.RELEASE + NULL_HOLD)
     bench.logic("null_sample", 0)
-    session.advance(START - session.now)
 
     # band search at the forced control voltage
     log(f"{mhz} MHz: band search at vctrl {VFORCE} V")
+    ledger.step("band search")
     count = bench.count
     band, _ = calibration.band_search(count)
-    if bench.band != band:
-        count(band)
+    bench.choose_band(band)
 
-    # acquire, then the raw figures at code 0
+    # acquire, then the raw S at code 0 from the last control window on
     log(f"{mhz} MHz: acquire in band {band}")
-    bench.acquire()
+    ledger.step("acquire")
+    base = bench.acquire()
     log(f"{mhz} MHz: raw sensitivity at code 0")
-    (raw, *_), base = bench.sensitivity()
+    ledger.step("raw S")
+    (raw, *_), base = bench.sensitivity(base)
     figures[f"sens_raw_{mhz}"] = raw
+
+    # the sign decision starts from the last nominal window at code 0
+    log(f"{mhz} MHz: calibration")
+    ledger.step("calibration")
+    first = calibration.first_decision(*bench.stepped(base, 0, False))
+
+    # full-scale codes against that same window
+    ledger.step("full-scale codes")
     for name_part, code in (("up", 15), ("down", 31)):
         bench.set_code(code)
-        moved = bench.window(CODE_SETTLE, DECISION_CYCLES).frequency
-        figures[f"fullscale_{name_part}_pct_{mhz}"] = 100 * (moved / base - 1)
-        log(f"  code {calibration.code_value(code):+d}: {100 * (moved / base - 1):+.2f} %")
+        moved = bench.window(DECISION, "code").frequency
+        figures[f"fullscale_{name_part}_pct_{mhz}"] = 100 * (moved / base.frequency - 1)
+        log(f"  code {calibration.code_value(code):+d}: {100 * (moved / base.frequency - 1):+.2f} %")
 
-    # calibrate
-    log(f"{mhz} MHz: calibration")
-    code, decisions, failed = calibration.search(bench.decide)
+    # rest of the search
+    ledger.step("calibration")
+    code, decisions, failed = calibration.search(bench.decide, first)
     for index, decision in enumerate(decisions, 1):
         figures[f"margin_{mhz}_{index}"] = decision.sensitivity
 
     # final band from the nearer of two bracketing bands
     log(f"{mhz} MHz: final band with code {calibration.code_value(code):+d}")
+    ledger.step("final band")
     bench.set_code(code)
     bench.set_vctrl(VFORCE)
-    session.advance(CODE_SETTLE)
     band, _ = calibration.nearer_band(count, band)
-    if bench.band != band:
-        count(band)
+    bench.choose_band(band)
     log(f"{mhz} MHz: re-acquire in band {band}")
+    ledger.step("re-acquire")
     bench.acquire()
 
     # recalibrate by single steps, the null sampled again first
     log(f"{mhz} MHz: one-step recalibration")
+    ledger.step("null sample")
     bench.logic("null_sample", 1)
     session.advance(NULL_HOLD)
     bench.logic("null_sample", 0)
+    ledger.step("recalibration")
     code, steps, failed = calibration.track(bench.decide, code)
     for index, decision in enumerate(steps, 1):
         figures[f"recal_margin_{mhz}_{index}"] = decision.sensitivity
 
     # sensitivity at the final code
     log(f"{mhz} MHz: sensitivity at code {calibration.code_value(code):+d}, band {band}")
+    ledger.step("final S")
     bench.set_code(code)
-    session.advance(CODE_SETTLE)
-    (value, first, second), frequency = bench.sensitivity()
+    (value, first_half, second_half), last = bench.sensitivity(bench.window(SUPPLY, "code"))
     figures[f"sens_{mhz}"] = abs(value)
     figures[f"sens_{mhz}_signed"] = value
-    figures[f"sens_{mhz}_first_half"] = first
-    figures[f"sens_{mhz}_second_half"] = second
+    figures[f"sens_{mhz}_first_half"] = first_half
+    figures[f"sens_{mhz}_second_half"] = second_half
     figures[f"code_{mhz}"] = calibration.code_value(code)
     figures[f"band_{mhz}"] = band
     figures[f"cal_fail_{mhz}"] = int(failed)
     figures[f"vctrl_{mhz}"] = bench.vctrl
-    figures[f"freq_error_pct_{mhz}"] = 100 * (frequency / target - 1)
+    figures[f"freq_error_pct_{mhz}"] = 100 * (last.frequency / target - 1)
     figures[f"header_step_mv_{mhz}"] = 1e3 * float(np.mean(bench.steps))
+    for label, waits in bench.waits.items():
+        log(f"  settling after {label}: {1e9 * min(waits):.1f} to {1e9 * max(waits):.1f} ns")
+    figures[f"settle_ns_{mhz}"] = 1e9 * max(max(waits) for waits in bench.waits.values())
 
     if with_tone:
         log(f"{mhz} MHz: {TONE / 1e6:.0f} MHz tone on vdd")
+        ledger.step("tone")
         size, lag = bench.tone()
         figures[f"sens_10mhz_{mhz}"] = size
         figures[f"lag_10mhz_deg_{mhz}"] = lag
         figures[f"lag_10mhz_ns_{mhz}"] = lag / 360 / TONE * 1e9
+    ledger.report(mhz)
+
     # keep the traces and ngspice's own counts
     session.command("rusage all")
     session.save(Path(folder) / name / "trace.npz")

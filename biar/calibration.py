@@ -75,15 +75,23 @@ def _decision(decide, code, trial):
     return Decision(code, trial, shift, sensitivity, rose(shift))
 
 
-def search(decide):
+def first_decision(shift, sensitivity):
+    """The sign decision at code 0, when the caller has measured it already."""
+    return Decision(0, False, shift, sensitivity, rose(shift))
+
+
+def search(decide, first=None):
     """SAR as the logic runs it: the sign at code 0, then code[3:0] from the MSB.
 
     decide(code, trial) returns (shift, sensitivity) of one decision. A weight bit
     stays while the comparator still reads the sign found first. A search that ends on
     weight 15 tests that code without the trial leg and fails if the sign still holds.
+    first, when given, is the sign decision already taken at code 0.
     Returns the code, the decisions, and whether calibration failed.
     """
-    decisions = [_decision(decide, 0, False)]
+    if first is not None and (first.code, first.trial) != (0, False):
+        raise MeasureError("the sign decision must be taken at code 0 without the trial leg")
+    decisions = [first if first is not None else _decision(decide, 0, False)]
     sign = decisions[0].rose
     weight = 0
     for bit in WEIGHT_BITS:
@@ -174,19 +182,44 @@ def nearer_band(count, band, target=COUNT_CYCLES):
 
 
 def window_frequency(edges, begin, end, halves=True):
-    """Mean frequency of the edges inside a window, and of its first and second half."""
+    """Mean frequency of the edges inside a window, and of the first and second half of its periods.
+
+    The halves share the middle edge. Each half needs two periods or more.
+    """
     edges = np.asarray(edges, dtype=float)
     if not end > begin:
         raise MeasureError("the window closes before it opens")
-    middle = 0.5 * (begin + end)
-    spans = ((begin, end), (begin, middle), (middle, end)) if halves else ((begin, end),)
-    parts = []
-    for low, high in spans:
-        inside = edges[(edges >= low) & (edges <= high)]
-        if inside.size < 3:
-            raise MeasureError(f"{inside.size} edges between {low * 1e9:.2f} and {high * 1e9:.2f} ns")
-        parts.append(measure.frequency(inside))
-    return tuple(parts) if halves else parts[0]
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the edge times are garbled")
+    inside = edges[(edges >= begin) & (edges <= end)]
+    if inside.size < (5 if halves else 3):
+        raise MeasureError(f"{inside.size} edges between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+    whole = measure.frequency(inside)
+    if not halves:
+        return whole
+    middle = (inside.size - 1) // 2
+    return whole, measure.frequency(inside[:middle + 1]), measure.frequency(inside[middle:])
+
+
+def last_cycles(edges, cycles):
+    """Window over the last cycles periods: (first edge, last edge, frequency, first half, second half)."""
+    edges = np.asarray(edges, dtype=float)
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 4:
+        raise MeasureError(f"a settling window needs four cycles or more, not {cycles!r}")
+    if edges.size < cycles + 1:
+        raise MeasureError(f"{edges.size} edges, {cycles + 1} needed")
+    window = edges[-cycles - 1:]
+    whole, first, second = window_frequency(window, window[0], window[-1])
+    return float(window[0]), float(window[-1]), whole, first, second
+
+
+def settled(first, second, tolerance):
+    """True when the second half of a window runs within tolerance of the first."""
+    if not all(math.isfinite(value) and value > 0 for value in (first, second)):
+        raise MeasureError("a half window has no frequency")
+    if not tolerance > 0:
+        raise MeasureError("the settling tolerance must be positive")
+    return abs(second / first - 1) <= tolerance
 
 
 def relative_sensitivity(base, moved, supply_base, supply_moved):

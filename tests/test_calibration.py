@@ -95,6 +95,23 @@ def test_ring_that_follows_its_supply_gets_a_falling_code():
     assert decisions[0].rose
 
 
+def test_search_from_a_sign_decision_already_taken():
+    decide, calls = ring(-5.2)
+    first = calibration.first_decision(*decide(0, False))
+    calls.clear()
+    code, decisions, _ = calibration.search(decide, first)
+    assert calls == [24, 20, 22, 21]
+    assert decisions[0] is first
+    assert calibration.code_value(code) == -5
+
+
+def test_search_refuses_a_first_decision_away_from_code_0():
+    decide, _ = ring(-5.2)
+    first = calibration.Decision(24, True, -1e3, 0.1, True)
+    with pytest.raises(MeasureError):
+        calibration.search(decide, first)
+
+
 @pytest.mark.parametrize("null", [-16.2, 16.2, -15.2])
 def test_search_beyond_the_end_code_fails(null):
     decide, _ = ring(null)
@@ -219,12 +236,63 @@ def test_window_halves_show_a_frequency_still_moving():
     assert second / first - 1 == pytest.approx(0.005, rel=0.1)
 
 
+def test_window_halves_split_the_periods():
+    edges = np.concatenate([np.arange(6) * 1e-9, 5e-9 + np.arange(1, 5) * 0.5e-9])
+    whole, first, second = calibration.window_frequency(edges, 0.0, 7e-9)
+    assert whole == pytest.approx(9 / 7e-9)
+    assert first == pytest.approx(1e9)
+    assert second == pytest.approx(5 / 3e-9)
+
+
 @pytest.mark.parametrize("edges, begin, end", [(np.arange(0, 4e-9, 1e-9), 0.0, 4e-9),
                                                (np.arange(0, 40e-9, 1e-9), 10e-9, 5e-9),
                                                (np.array([]), 0.0, 1e-9)])
 def test_window_with_too_few_edges_fails(edges, begin, end):
     with pytest.raises(MeasureError):
         calibration.window_frequency(edges, begin, end)
+
+
+# settling windows
+def test_last_cycles_after_a_step():
+    edges = np.concatenate([np.arange(10) / 600e6, 9 / 600e6 + np.arange(1, 9) / 610e6])
+    begin, end, whole, first, second = calibration.last_cycles(edges, 6)
+    assert begin == pytest.approx(edges[-7]) and end == pytest.approx(edges[-1])
+    assert whole == pytest.approx(610e6, rel=1e-9)
+    assert first == pytest.approx(610e6, rel=1e-9) and second == pytest.approx(610e6, rel=1e-9)
+    _, _, whole, first, second = calibration.last_cycles(edges, 10)
+    assert first < whole < second
+    assert second == pytest.approx(610e6, rel=1e-9)
+
+
+def test_last_cycles_of_a_ramp():
+    edges = edges_of(lambda time: 600e6 * (1 + 0.002 * time / 20e-9), 20e-9)
+    _, _, whole, first, second = calibration.last_cycles(edges, 8)
+    assert second / first - 1 == pytest.approx(0.002 * 4 / 600e6 / 20e-9, rel=0.1)
+
+
+@pytest.mark.parametrize("edges, cycles", [(np.arange(5) * 1e-9, 4), (np.arange(10) * 1e-9, 3),
+                                           (np.arange(10) * 1e-9, 4.0),
+                                           (np.array([0, 1, 2, 3, 5, 4, 6]) * 1e-9, 4),
+                                           (np.array([0, 1, 2, np.nan, 4, 5, 6]) * 1e-9, 4)])
+def test_last_cycles_with_too_few_or_garbled_edges_fails(edges, cycles):
+    if edges.size == 5:
+        calibration.last_cycles(edges, cycles)
+        edges = edges[1:]
+    with pytest.raises(MeasureError):
+        calibration.last_cycles(edges, cycles)
+
+
+@pytest.mark.parametrize("first, second", [(600e6, 600.03e6), (600.03e6, 600e6)])
+def test_settled_in_either_order(first, second):
+    assert calibration.settled(first, second, 6e-5)
+    assert not calibration.settled(first, second, 4e-5)
+
+
+@pytest.mark.parametrize("first, second, tolerance", [(float("nan"), 600e6, 1e-4), (600e6, 0.0, 1e-4),
+                                                      (600e6, 600e6, 0.0)])
+def test_settled_with_garbled_input_fails(first, second, tolerance):
+    with pytest.raises(MeasureError):
+        calibration.settled(first, second, tolerance)
 
 
 # sensitivity
