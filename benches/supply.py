@@ -35,7 +35,7 @@ DECISION = (2e-9, 4, 2e-4)
 # The ring follows a vdd step with a small slow tail that six-cycle halves cannot see,
 # yet it moves S by 0.005 at a 10 ns wait, so every supply window waits at least 15 ns.
 SUPPLY = (15e-9, 6, 6e-5)
-LONGEST_SETTLE = 60e-9
+LONGEST_SETTLE = 100e-9
 NULL_HOLD = decks.NULL_SAMPLE
 SETTLED = 0.02
 VCTRL_TOLERANCE = 0.002
@@ -394,11 +394,12 @@ class Calibration:
         """10 MHz sine on vdd, fitted over one cycle after the ring has followed it for a while
 
         The fit starts TONE_SETTLE after the tone, or after the longest settling seen at the
-        vdd steps if that is longer, so that the start of the sine has died away.
+        last three vdd steps (those at the final code) if that is longer, so that the start of
+        the sine has died away.
         """
         session = self.session
         start = session.now + SUPPLY_EDGE
-        settle = max(TONE_SETTLE, max(self.waits["vdd step"]))
+        settle = max(TONE_SETTLE, max(self.waits["vdd step"][-3:]))
         length = settle + TONE_CYCLES / TONE
         session.tone("vdd", TONE_PP / 2, TONE, start, start + length, self.vdd)
         session.advance(length + SUPPLY_EDGE)
