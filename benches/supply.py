@@ -310,8 +310,10 @@ class Calibration:
         return value
 
     def choose_band(self, band):
-        """Set the band that a search chose, without counting it again."""
-        if self.band != band:
+        """Set the band that a search chose, and count it only if the search never did."""
+        if band not in self.counted:
+            self.count(band)
+        elif self.band != band:
             self.set_band(band)
 
     def acquire(self):
@@ -545,8 +547,8 @@ def main():
         for target in targets:
             try:
                 figures[target] = jobs[target].result()
-            except (spice.SimulationError, measure.MeasureError, BrokenProcessPool) as error:
-                failures.append(f"{target / 1e6:.0f} MHz: {error}")
+            except Exception as error:
+                failures.append(f"{target / 1e6:.0f} MHz: {type(error).__name__}: {error}")
 
     # judged figures first
     cpu = sum(found.pop(f"cpu_s_{target / 1e6:.0f}") for target, found in figures.items())
