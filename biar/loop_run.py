@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from biar import decks, measure, model_bench, netlist, spice
+from biar import characterise, decks, measure, model_bench, netlist, spice
 from biar.spice import log
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,9 +23,13 @@ CYCLES = 10
 SETTLE_MIN = 2e-6
 SETTLE_SPREAD = 2e-12
 SETTLE_STOPS = (3.2e-6, 6.4e-6)
-PROBE_EDGES = (60e-9, 120e-9)
+PROBE_EDGES = (40e-9, 80e-9)
+PROBE_MARGIN = 2e-9
 WIRE_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "vctrl", "vbuf")
 PASSIVES = {"typ": 1.0, "slow": 1.1, "fast": 0.9}
+PULSE_PLAN = (0.0, 0.0, -1.0, 0.0, 0.0, 1.0)
+PULSE_LOCKS = (1, 4)
+PULSE_WINDOW = (-5e-9, 25e-9)
 FILTER = (11e3, 60e-12, 2.5e-12)
 
 
@@ -80,6 +84,21 @@ def window_frequencies(time_axis, node, vdd, windows, share=0.5):
         inside = edges[(edges > end - share * (end - begin)) & (edges < end)]
         found.append(measure.frequency(inside))
     return found
+
+
+def frequency_lag(edges, step, end, before, after):
+    """Time by which the frequency trails a step at step, from the cycles it has lost by end.
+
+    A first-order lag tau loses tau times the frequency step in cycles, against a frequency that
+    moves from before to after at the step itself.
+    """
+    edges = np.asarray(edges, dtype=float)
+    earlier = edges[edges <= step]
+    later = edges[(edges > step) & (edges <= end)]
+    if earlier.size == 0 or later.size < 4 or after == before:
+        raise measure.MeasureError("too few edges or no frequency step to time the lag")
+    ideal = (step - earlier[-1]) * before + (later[-1] - step) * after
+    return float((ideal - later.size) / (after - before))
 
 
 def fit_lock(levels, freqs, target):
@@ -158,6 +177,46 @@ def step_error(model, transistor, step):
     if not abs(step) > 0:
         raise measure.MeasureError("the step is zero")
     return float(100 * np.max(np.abs(model - transistor)) / abs(step))
+
+
+def event_charges(time_axis, current, ref_edges, window=PULSE_WINDOW):
+    """Charge of current around each ref edge, over window before and after it."""
+    time_axis, current = measure._check_trace(time_axis, current)
+    charges = []
+    for edge in np.asarray(ref_edges, dtype=float):
+        begin, end = edge + window[0], edge + window[1]
+        if begin < time_axis[0] or end > time_axis[-1]:
+            raise measure.MeasureError(f"the window round {edge * 1e9:.1f} ns leaves the trace")
+        grid = np.linspace(begin, end, 6001)
+        charges.append(float(np.trapezoid(np.interp(grid, time_axis, current), grid)))
+    return np.array(charges)
+
+
+def pulse_currents(charges, errors, plan=PULSE_PLAN, locks=PULSE_LOCKS):
+    """Charge per second of phase error for a leading and a lagging fb, against the lock events.
+
+    The charge into vctrl rises with fb - ref, so the down pulse of a leading fb gives
+    (Q - Q_lock) / (e - e_lock) as well as the up pulse of a lagging one.
+    """
+    charges = np.asarray(charges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if charges.shape != errors.shape or charges.size != len(plan):
+        raise measure.MeasureError(f"{len(plan)} events wanted, one charge and one error each")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(errors))):
+        raise measure.MeasureError("an event has no finite charge or error")
+    lock_charge = float(np.mean(charges[list(locks)]))
+    lock_error = float(np.mean(errors[list(locks)]))
+    found = {}
+    for name, sign in (("down", -1.0), ("up", 1.0)):
+        index = plan.index(sign)
+        shift = errors[index] - lock_error
+        if not sign * shift > 0:
+            raise measure.MeasureError(f"the {name} event's error moved the wrong way")
+        current = (charges[index] - lock_charge) / shift
+        if not current > 0:
+            raise measure.MeasureError(f"the {name} pulse moved charge the wrong way")
+        found[name] = current
+    return found["up"], found["down"]
 
 
 # ring fit
@@ -265,9 +324,15 @@ def fit_ring(header, cells, folder, cpu):
     else:
         raise spice.SimulationError("the lock vctrl fell outside the fitted points in every run")
     cin = vctrl_capacitance(table, windows, levels)
+
+    # time the frequency against each 1 ns vctrl ramp, from its middle
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    edges = measure.crossings(table["time"], table["v(ph0)"], 0.5 * vdd)
+    lag = float(np.median([frequency_lag(edges, begin + 0.5e-9, end, before, after)
+                           for (begin, end), before, after in zip(windows[1:], freqs, freqs[1:])]))
     log(f"ring: band {band}, vlock {vlock:.4f} V, {kv / TARGET:.3f} f per V, "
-        f"vctrl load {cin * 1e15:.0f} fF")
-    return {"band": band, "vlock": vlock, "kv": kv, "kv2": curvature, "cin": cin}
+        f"vctrl load {cin * 1e15:.0f} fF, frequency lag {lag * 1e9:.2f} ns")
+    return {"band": band, "vlock": vlock, "kv": kv, "kv2": curvature, "cin": cin, "lag": lag}
 
 
 # deck pieces
@@ -281,11 +346,12 @@ def block_nets():
     return nets
 
 
-def loop_blocks(cells_text, with_detector=True):
+def loop_blocks(cells_text, with_detector=True, pump_out="vctrl"):
     """Bias, pump, filter, comparator and detector, wired as in the analog top."""
     nets = block_nets()
     lines = [instance("xbias", "bias", subckt_ports(cells_text, "bias"), nets),
-             instance("xcp", "cp", subckt_ports(cells_text, "cp"), {**nets, "ibias": "ibias_cp"}),
+             instance("xcp", "cp", subckt_ports(cells_text, "cp"),
+                      {**nets, "ibias": "ibias_cp", "vctrl": pump_out}),
              instance("xcomp", "comparator", subckt_ports(cells_text, "comparator"),
                       {**nets, "ibias": "ibias_comp", "out": "comp_out"})]
     if with_detector:
@@ -295,9 +361,11 @@ def loop_blocks(cells_text, with_detector=True):
 
 
 def reference(first, stop=None, period=PERIOD):
-    """25 MHz reference through a series resistor and a kit buffer, first edge at first."""
+    """25 MHz reference through a series resistor and a kit buffer, first edge at first (None holds it low)."""
     half = period / 2
-    if stop is None:
+    if first is None:
+        wave = "0"
+    elif stop is None:
         wave = f"pulse(0 {{vdd}} {first:.6g} 50p 50p {half - 50e-12:.6g} {period:.6g})"
     else:
         wave = f"pwl(0 0 {first:.6g} 0 {first + 50e-12:.6g} {{vdd}} {stop:.6g} {{vdd}} {stop + 50e-12:.6g} 0)"
@@ -343,6 +411,76 @@ print i(vhold)
     if not (up > 0 and down > 0):
         raise spice.SimulationError(f"pump currents of the wrong sign: up {up:.3e} A, down {down:.3e} A")
     log(f"pump: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA at {vlock:.4f} V")
+    return up, down
+
+
+# charge per pulse
+
+def pulse_deck(header, cells, ring, settled, corner):
+    """Detector, pump and filter with the ring's vctrl load, fb pulses one ring cycle wide."""
+    cells_text = cells.read_text()
+    controls = {"vforce": 0, **decks.bits("icp", 1, 2), "az": 0, "latch": 0}
+    first = 20e-9
+    width = 1 / TARGET
+    points = [(0.0, 0)]
+    for index, shift in enumerate(PULSE_PLAN):
+        edge = first + index * PERIOD + settled["offset"] + shift * STEP
+        points += [(edge, 0), (edge + 50e-12, 1), (edge + width, 1), (edge + width + 50e-12, 0)]
+    wave = " ".join(f"{moment:.6g} {{{level}*vdd}}" for moment, level in points)
+    stop = first + (len(PULSE_PLAN) - 1) * PERIOD + PULSE_WINDOW[1] + 1e-9
+    return f"""* Biar pump charge per pulse, {corner}
+{decks.includes(header, cells)}
+.include {PHASE_MODEL}
+{decks.supplies()}
+{decks.static_controls(controls)}
+{decks.power_up("pd", decks.RELEASE)}
+{reference(first)}
+vfbsrc fbsrc 0 pwl({wave})
+rfbsrc fbsrc fbin 50
+xfbbuf fb fbin vddl 0 sg13g2_buf_2
+{loop_blocks(cells_text, pump_out="pump")}
+vsense pump vctrl 0
+xringbias vdd 0 ibias_ring ring_bias_load
+cring vctrl 0 {ring['cin']:.4g}
+{wire_loads(TOP.read_text(), WIRE_NETS)}
+{ic_line({"vctrl": settled["vctrl"], "xlf.mid": settled["mid"]})}
+.options method=trap rshunt=1e12
+.tran 10p {stop:.6g} 0 20p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata pulse.txt v(ref) v(fb) i(vsense)
+.endc
+.end
+"""
+
+
+def pulse_charge(header, cells, folder, ring, settled, corner, vdd, cpu):
+    """Pump currents that give the charge of single pulses as the loop sees them.
+
+    The pump output runs through a sense source into the filter, so vctrl moves as in the loop and
+    the charge that the pump's switch nodes share with it is counted.
+    """
+    _, seconds = spice.run(pulse_deck(header, cells, ring, settled, corner), folder, "pulse")
+    cpu["pulse"] += seconds
+    table = spice.read_table(folder / "pulse.txt")
+
+    # drop the repeated time points that ngspice writes after a breakpoint
+    keep = np.concatenate([[True], np.diff(table["time"]) > 0])
+    table = {name: values[keep] for name, values in table.items()}
+    ref_edges = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
+    fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
+    if ref_edges.size != len(PULSE_PLAN):
+        raise spice.SimulationError(f"the pulse run has {ref_edges.size} ref edges, "
+                                    f"{len(PULSE_PLAN)} wanted")
+    errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
+    charges = event_charges(table["time"], table["i(vsense)"], ref_edges)
+    up, down = pulse_currents(charges, errors)
+    log("pulses: " + ", ".join(f"{error * 1e12:.0f} ps {charge * 1e15:+.1f} fC"
+                               for error, charge in zip(errors, charges)))
+    log(f"pulses: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA of charge per second of error")
     return up, down
 
 
@@ -513,6 +651,27 @@ def probe(header, cells, folder, band, preset, corner, vdd, cpu, edges=PROBE_EDG
     return fb_edges[0], ref_edges[0] - probe_ref, state
 
 
+def probe_edge(header, cells, folder, band, preset, corner, vdd, cpu, near):
+    """First fb edge and vctrl and C1 there, from a run with no reference that stops soon after it.
+
+    Up to the first fb edge this run is the same as the step run, whose reference comes later.
+    """
+    for stop in (near + PROBE_MARGIN, near + 4 * PROBE_MARGIN):
+        text = core_deck(header, cells, band, preset[0], preset[1], None, None, stop, corner,
+                         "Biar loop probe")
+        _, seconds = spice.run(text, folder, "probe")
+        cpu["probe"] += seconds
+        table = spice.read_table(folder / "core.txt")
+        fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
+        if fb_edges.size:
+            break
+    else:
+        raise spice.SimulationError(f"no fb edge by {stop * 1e9:.1f} ns from these presets")
+    state = tuple(float(np.interp(fb_edges[0], table["time"], table[name]))
+                  for name in ("v(xcore.vctrl)", "v(xcore.xlf.mid)"))
+    return fb_edges[0], state
+
+
 def step_run(header, cells, folder, band, held, corner, vdd, cpu, values, cycles=CYCLES,
              name="step", offset=0.0):
     """Reference cycles of the whole loop from lock, the reference STEP away from its lock offset."""
@@ -520,18 +679,19 @@ def step_run(header, cells, folder, band, held, corner, vdd, cpu, values, cycles
 
     # probe the charge that the ring's start couples onto vctrl, and preset against it twice
     # The first fb edge comes earlier once the presets are lowered, so the second correction uses
-    # the decay up to that earlier edge. The divider's first count can move by whole ring cycles with
-    # the presets, so the last probe runs from exactly the presets of the run.
-    preset, edges = target, PROBE_EDGES
+    # the decay up to that earlier edge. Only the first probe needs a reference edge, for the
+    # buffer's delay, and the last one runs from exactly the presets of the run.
+    preset = target
+    first, delay, state = probe(header, cells, folder, band, preset, corner, vdd, cpu)
     for attempt in range(3):
-        first, delay, state = probe(header, cells, folder, band, preset, corner, vdd, cpu, edges)
+        if attempt:
+            first, state = probe_edge(header, cells, folder, band, preset, corner, vdd, cpu, first)
         residual = (state[0] - target[0], state[1] - target[1])
         log(f"probe from {preset[0]:.5f} V, {preset[1]:.5f} V: first fb edge at {first * 1e9:.3f} ns, "
             f"{residual[0] * 1e3:+.2f} mV, {residual[1] * 1e3:+.2f} mV from the settled voltages, "
             f"reference buffer {delay * 1e12:.1f} ps")
         if attempt < 2:
             preset = start_presets(target, state, first - decks.RELEASE, values, preset)
-            edges = (first + 12e-9,) + PROBE_EDGES
 
     # place the reference STEP later than where it sits in lock
     ref_first = first - offset + STEP - delay
@@ -576,7 +736,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     temp = float(os.environ["SIGNOFF_TEMP"])
-    cpu = {"ring": 0.0, "pump": 0.0, "settle": 0.0, "probe": 0.0, "step": 0.0, "model": 0.0}
+    cpu = {"ring": 0.0, "pump": 0.0, "pfd": 0.0, "pulse": 0.0, "settle": 0.0, "probe": 0.0, "step": 0.0,
+           "model": 0.0}
     started = time.time()
     log(f"{corner}, {temp} C, N = {NDIV}: two-run loop bench")
 
@@ -589,6 +750,11 @@ def main():
     # settle with the phase-domain ring
     log("settling run")
     settled = settle(header, cells, folder, ring, corner, vdd, cpu)
+
+    # charge per pulse and detector timing, as the model takes them
+    log("pulse and detector runs")
+    pulse_up, pulse_down = pulse_charge(header, cells, folder, ring, settled, corner, vdd, cpu)
+    pfd_delay, pfd_reset, cpu["pfd"] = characterise.run_pfd(header, cells, folder / "pfd")
 
     # step the whole transistor loop from lock
     log("transistor run")
@@ -620,7 +786,8 @@ def main():
         folder / "model", ndiv=NDIV, band=ring["band"], vlock=settled["vctrl"], kv=ring["kv"],
         pump_up=pump_up, pump_down=pump_down, first_error=response[0],
         cycles=len(stepped["errors"]), temp=temp, vdd=vdd, corner=corner,
-        filter_values=values)
+        filter_values=values, pfd_delay=pfd_delay, pfd_reset=pfd_reset,
+        pulse_gains=(pulse_up / pump_up, pulse_down / pump_down))
     cpu["model"] = time.time() - model_started
     write_edges(folder / "loop_edges.csv", settled, stepped, model_errors + settled["offset"])
     for index, (model, error) in enumerate(zip(model_errors, response)):
@@ -646,8 +813,13 @@ def main():
     print(f"lock_band = {ring['band']}")
     print(f"lock_vctrl_v = {settled['vctrl']:.4f}")
     print(f"kv_per_v = {ring['kv'] / TARGET:.3f}")
+    print(f"ring_lag_ns = {ring['lag'] * 1e9:.2f}")
     print(f"pump_up_ua = {pump_up * 1e6:.2f}")
     print(f"pump_down_ua = {pump_down * 1e6:.2f}")
+    print(f"pulse_up_ua = {pulse_up * 1e6:.2f}")
+    print(f"pulse_down_ua = {pulse_down * 1e6:.2f}")
+    print(f"pfd_delay_ps = {pfd_delay * 1e12:.1f}")
+    print(f"pfd_reset_ps = {pfd_reset * 1e12:.1f}")
     print(f"steps_per_cycle = {stepped['steps'] / (stepped['stop'] * TARGET):.1f}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")

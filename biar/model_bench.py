@@ -182,7 +182,7 @@ def result_lines(lines, word):
 
 
 def step_params(path, *, ndiv, band, vlock, kv, pump_up, pump_down, vdd=1.2, corner="typ",
-                filter_values=None, pfd_delay=PFD_DELAY, pfd_reset=PFD_RESET):
+                filter_values=None, pfd_delay=PFD_DELAY, pfd_reset=PFD_RESET, pulse_gains=(1.0, 1.0)):
     """A parameter set for one lock point from a ring gain and pump currents measured elsewhere."""
     if not (kv > 0 and pump_up > 0 and pump_down > 0 and 0 < vlock < vdd):
         raise ModelError("the step needs a positive gain, pump currents and a control voltage in the supply")
@@ -215,14 +215,15 @@ def step_params(path, *, ndiv, band, vlock, kv, pump_up, pump_down, vdd=1.2, cor
                ("filter_c1", c1), ("filter_c2", c2), ("pfd_delay_s", pfd_delay), ("pfd_reset_s", pfd_reset),
                ("divider_delay_s", characterise.DIVIDER_DELAY), ("ring_start_s", 10e-9),
                ("vforce_v", vlock), ("comparator_offset_v", 0.0),
-               ("reference_period_s", 1 / REFERENCE)]
+               ("reference_period_s", 1 / REFERENCE),
+               ("pulse_up_gain", pulse_gains[0]), ("pulse_down_gain", pulse_gains[1])]
     characterise.write_parameters(path, values, "phase-step parameters written by biar.model_bench.step_params")
     return path
 
 
 def step_response(folder, *, ndiv, band, vlock, kv, pump_up, pump_down, first_error, cycles=10, temp=25.0,
                   vdd=1.2, corner="typ", params=None, filter_values=None, pfd_delay=PFD_DELAY,
-                  pfd_reset=PFD_RESET, **_):
+                  pfd_reset=PFD_RESET, pulse_gains=(1.0, 1.0), **_):
     """Phase error, fb minus ref in seconds, at each reference edge after a phase step from lock.
 
     The model starts locked at vlock with the filter settled; the first reference edge comes
@@ -234,7 +235,8 @@ def step_response(folder, *, ndiv, band, vlock, kv, pump_up, pump_down, first_er
     if params is None:
         params = step_params(folder / "step.params", ndiv=ndiv, band=band, vlock=vlock, kv=kv,
                              pump_up=pump_up, pump_down=pump_down, vdd=vdd, corner=corner,
-                             filter_values=filter_values, pfd_delay=pfd_delay, pfd_reset=pfd_reset)
+                             filter_values=filter_values, pfd_delay=pfd_delay, pfd_reset=pfd_reset,
+                             pulse_gains=pulse_gains)
     image = compile_bench(folder, with_logic=False)
     arguments = {"scenario": "step", "band": band, "vctrl": f"{vlock:.6f}", "ndiv": ndiv, "icp": 1,
                  "step_ps": f"{-first_error * 1e12:.4f}", "cycles": cycles, "temperature": temp,

@@ -58,6 +58,7 @@ module biar_model (
     real filter_r, filter_c1, filter_c2;
     real pfd_delay_s, pfd_reset_s, divider_delay_s, ring_start_s;
     real vforce_v, comparator_offset_v, reference_period_s;
+    real pulse_up_gain, pulse_down_gain;
 
     // adjustable from a testbench
     real freq_scale;
@@ -305,11 +306,14 @@ module biar_model (
                     $display("biar_model: no value for %s in %s", name, path);
                     $fatal(1);
                 end
-                if (!store(name, value)) begin
+                // the pulse gains may be left out, and then stay at 1
+                if (name == "pulse_up_gain") pulse_up_gain = value;
+                else if (name == "pulse_down_gain") pulse_down_gain = value;
+                else if (!store(name, value)) begin
                     $display("biar_model: unknown parameter %s in %s", name, path);
                     $fatal(1);
                 end
-                loaded = loaded + 1;
+                else loaded = loaded + 1;
             end
             $fclose(handle);
             if (loaded != FULL_SET) begin
@@ -508,9 +512,11 @@ module biar_model (
             vctrl = v;
             trim = icp;
             pump_i = 0.0;
+            // A pulse that runs alone delivers less than its DC current, because the pump's switch
+            // nodes share charge with vctrl as it moves. While both run, both give their DC current.
             if (!filter_held) begin
-                if (up) pump_i = pump_i + pump_up[trim] * pump_shape(v, 1);
-                if (dn) pump_i = pump_i - pump_down[trim] * pump_shape(v, 0);
+                if (up) pump_i = pump_i + pump_up[trim] * pump_shape(v, 1) * (dn ? 1.0 : pulse_up_gain);
+                if (dn) pump_i = pump_i - pump_down[trim] * pump_shape(v, 0) * (up ? 1.0 : pulse_down_gain);
             end
             d_inf = filter_held ? 0.0 : pump_i * filter_r * filter_c1 / total;
             f_lin0 = lin_f0 + lin_kv * ((charge + filter_c1 * d_inf) / total - lin_v);
@@ -656,6 +662,8 @@ module biar_model (
         cache_valid = 0;
         error_updates = 0;
         freq_scale = 1.0;
+        pulse_up_gain = 1.0;
+        pulse_down_gain = 1.0;
         if (!$value$plusargs("params=%s", path)) begin
             $display("biar_model: no +params=FILE");
             $fatal(1);

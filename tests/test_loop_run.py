@@ -197,3 +197,64 @@ def test_a_second_correction_reaches_a_kick_that_follows_the_preset():
     assert miss > 1e-3
     second = loop_run.start_presets(target, after_kick(first, 30e-9), 30e-9, values, first)
     assert abs(after_kick(second, 30e-9)[0] - target[0]) < 0.2 * miss
+
+
+# charge per pulse
+def test_event_charges_integrate_round_each_edge():
+    time = np.arange(0, 200e-9, 5e-12)
+    edges = np.array([30e-9, 70e-9, 110e-9])
+    current = np.zeros_like(time)
+    for edge, amplitude in zip(edges, (1e-6, -2e-6, 3e-6)):
+        current[(time >= edge) & (time < edge + 1e-9)] = amplitude
+    charges = loop_run.event_charges(time, current, edges)
+    assert charges == pytest.approx([1e-15, -2e-15, 3e-15], rel=0.02)
+    with pytest.raises(MeasureError):
+        loop_run.event_charges(time, current, [190e-9])
+    with pytest.raises(MeasureError):
+        loop_run.event_charges(time[::-1], current, edges)
+
+
+def test_pulse_currents_take_each_side_from_its_own_event():
+    lock_error, lock_charge = -100e-12, -2e-15
+    errors = np.array([lock_error] * 6)
+    charges = np.array([lock_charge] * 6)
+    errors[2], charges[2] = lock_error - 1e-9, lock_charge - 47e-15
+    errors[5], charges[5] = lock_error + 1e-9, lock_charge + 61e-15
+    up, down = loop_run.pulse_currents(charges, errors)
+    assert up == pytest.approx(61e-6)
+    assert down == pytest.approx(47e-6)
+
+
+@pytest.mark.parametrize("change", ["sign", "count", "nan", "error"])
+def test_pulse_currents_refuse_bad_events(change):
+    errors = np.array([0.0, 0.0, -1e-9, 0.0, 0.0, 1e-9])
+    charges = np.array([0.0, 0.0, -50e-15, 0.0, 0.0, 60e-15])
+    if change == "sign":
+        charges[2] = 50e-15
+    elif change == "count":
+        errors, charges = errors[:-1], charges[:-1]
+    elif change == "nan":
+        charges[5] = np.nan
+    else:
+        errors[2] = 1e-9
+    with pytest.raises(MeasureError):
+        loop_run.pulse_currents(charges, errors)
+
+
+def test_a_reference_with_no_edge_holds_low():
+    assert loop_run.reference(None).splitlines()[0] == "vrefsrc refsrc 0 0"
+    assert "pulse(" in loop_run.reference(10e-9).splitlines()[0]
+
+
+def test_frequency_lag_of_a_known_first_order_response():
+    tau, before, after, step = 1.2e-9, 560e6, 600e6, 20.3e-9
+    time = np.arange(0, 40e-9, 1e-13)
+    frequency = np.where(time < step, before, after - (after - before) * np.exp(-(time - step) / tau))
+    phase = np.cumsum(frequency) * 1e-13
+    edges = time[np.nonzero(np.diff(np.floor(phase)))[0] + 1]
+    assert loop_run.frequency_lag(edges, step, 40e-9, before, after) == pytest.approx(tau, abs=0.05e-9)
+    falling = np.where(time < step, after, before + (after - before) * np.exp(-(time - step) / tau))
+    edges = time[np.nonzero(np.diff(np.floor(np.cumsum(falling) * 1e-13)))[0] + 1]
+    assert loop_run.frequency_lag(edges, step, 40e-9, after, before) == pytest.approx(tau, abs=0.05e-9)
+    with pytest.raises(MeasureError):
+        loop_run.frequency_lag(edges, step, 40e-9, before, before)
