@@ -34,23 +34,39 @@ xm3 plate3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 .subckt ring vdd vss vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 trial cal_step pd
 + null_sample ibias r0p r0n r1p r1n r2p r2n r3p r3n vddr
 
-* Buffer pd and invert the codes
+* Buffer pd
 xmnipd1 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpipd1 pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnipd2 pdbuf pdb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the header gates
 xmpipd2 pdbuf pdb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnic0 code0b code0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpic0 code0b code0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnic1 code1b code1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpic1 code1b code1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnic2 code2b code2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpic2 code2b code2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnic3 code3b code3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpic3 code3b code3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnic4 code4b code4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpic4 code4b code4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnitr trialb trial vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpitr trialb trial vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Drive the branch switches from vddr
+* The switch gates set the pairs' drain voltages, so they swing to vddr rather than vdd and
+* a header step moves them exactly as a vdd step does.
+xmnicode0b code0b code0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpicode0b code0b code0 vddr vddr sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnicode0s code0s code0b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpicode0s code0s code0b vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnicode1b code1b code1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpicode1b code1b code1 vddr vddr sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnicode1s code1s code1b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpicode1s code1s code1b vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnicode2b code2b code2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpicode2b code2b code2 vddr vddr sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnicode2s code2s code2b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpicode2s code2s code2b vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnicode3b code3b code3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpicode3b code3b code3 vddr vddr sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnicode3s code3s code3b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpicode3s code3s code3b vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnicode4b code4b code4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpicode4b code4b code4 vddr vddr sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnicode4s code4s code4b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpicode4s code4s code4b vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnitrialb trialb trial vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpitrialb trialb trial vddr vddr sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnitrials trials trialb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpitrials trials trialb vddr vddr sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Turn the step leg off for pd or cal_step
 xmps1 nor1 pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -80,8 +96,8 @@ xmz vddr pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * Sink current during the step
 * The sink is a scaled replica of the main leg in saturation, so its current times the
 * main leg resistance, and with it the calibration step, holds across corners.
-xmk1 sink pdbuf vddr vddr sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u m=5 ; one eighth of the main leg, a step near 52 mV
-xmk2 sink cal_step vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u m=5
+xmk1 sink pdbuf vddr vddr sg13_lv_pmos w=4.6u l=0.13u as=1.564p ad=1.564p ps=9.88u pd=9.88u m=5 ; 0.115 of the main leg, a step of 52 to 58 mV
+xmk2 sink cal_step vss vss sg13_lv_nmos w=4.6u l=0.13u as=1.564p ad=1.564p ps=9.88u pd=9.88u m=5
 
 * Mirror the bias current
 xmb0 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2 ; l = 0.5 um for mirror matching
@@ -118,85 +134,91 @@ xmd3 nbias nbias vss vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd
 * Divide vddr for the compensation
 * The capacitors keep the divider's ratio to well beyond 300 MHz, so the legs follow vddr as
 * fast as the stages do.
-xrs1 vddr vs vss rppd w=0.5u l=7.32u
-xrs2 vs vss vss rppd w=0.5u l=17.44u ; vs near 0.70 of vddr, the pairs' input range at 1.14 V; 90 uA settles the sample in 4 ns
+xrs1 vddr vs vss rppd w=2u l=11.00u ; 3.2 kohm in all, so vs settles well within the null sample
+xrs2 vs vss vss rppd w=2u l=14.00u ; vs near 0.56 of vddr, which leaves the pairs and their tails room at 1.14 V
 xcs1 vddr vs cap_cmim w=21u l=21u ; ratio to cs2 and the pair gates equal to rs2 / rs1
-xcs2 vs vss cap_cmim w=12u l=12u
+xcs2 vs vss cap_cmim w=17.5u l=17.5u
 
 * Sample the null
 * While null_sample is high vn takes the divided vddr, and afterwards holds it, so the legs
 * cancel at the supply that the ring had when sampled and never follow vddr while it runs.
 xmnsi nsb null_sample vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpsi nsb null_sample vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsn vn null_sample vs vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsp vn nsb vs vddr sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; passes vs near 0.9 V, where the NMOS is nearly off
-xch vn vss cap_cmim w=26u l=26u ; 1 pF, settles in about 4 ns through the switch and holds within 5 mV over 1 ms at 125 C
+xmsn vn null_sample vs vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide, vs near 0.6 V leaves both switches little overdrive
+xmsp vn nsb vs vddr sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xch vn vss cap_cmim w=26u l=26u ; 1 pF, holds within 5 mV over 1 ms at 125 C
 
 * Steer the legs by sign
 * With code4 low the pairs' vs sides pull from pbias and the tail rises with vddr. The vn
-* sides feed the mirror, whose output cancels them at the null.
-xmxa1 ca code4b pbias vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmxa2 ca code4 mir vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmxb1 cb code4b mir vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmxb2 cb code4 pbias vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmm1 mir mir vddr vddr sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=16 ; wide, so mir keeps the vn pairs saturated at full code
-xmm2 pbias mir vddr vddr sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=16
-xmdu dump dump vddr vddr sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=16 ; takes the legs that are off, so the pairs never switch off
+* sides feed the mirror, whose output cancels them at the null. code4 swaps the two.
+xmxa1 ca code4b pbias vss sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; wide, so the pairs keep their drain room at full code
+xmxa2 ca code4s mir vss sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xmxb1 cb code4b mir vss sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xmxb2 cb code4s pbias vss sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xmm1 mir mir vddr vddr sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=24 ; l = 0.5 um, its ratio error sets the full-scale move
+xmm2 pbias mir vddr vddr sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=24
+xmdu dump dump vddr vddr sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=32 ; takes the legs that are off, so the pairs never switch off
+
+* Keep the mirror fast at small codes
+* A fixed current through the mirror keeps its pole high when few legs use it. An equal sink on
+* pbias takes back what the mirror's output returns, so the tail does not move.
+xmsm mir nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=8
+xmsq pbias nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=8
 
 * Add leg 0, weight 1
-xmq0 q0 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u ; a fixed share of the tail, so each step is a fixed share of the tail's change
-xra0 sa0 q0 vss rppd w=0.5u l=6.93u ; degeneration sets the step with little help from gm
-xrb0 sb0 q0 vss rppd w=0.5u l=6.93u
-xpa0 da0 vs sa0 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the pair stays on at every code, so the held null sees no switching
+xqa0 sa0 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u ; each side a fixed share of the tail, so a step is a fixed share of the tail
+xqb0 sb0 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xrd0 sa0 sb0 vss rppd w=0.5u l=28.00u ; between the sources, so it drops nothing at the null; 15 kohm sets the step
+xpa0 da0 vs sa0 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpb0 db0 vn sb0 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsa0 da0 code0 ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsb0 db0 code0 cb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xua0 da0 code0b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xub0 db0 code0b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsa0 da0 code0s ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsb0 db0 code0s cb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xua0 da0 code0b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xub0 db0 code0b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Add leg 1, weight 2
-xmq1 q1 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=2
-xra1 sa1 q1 vss rppd w=0.5u l=6.93u m=2
-xrb1 sb1 q1 vss rppd w=0.5u l=6.93u m=2
+xqa1 sa1 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=2
+xqb1 sb1 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=2
+xrd1 sa1 sb1 vss rppd w=0.5u l=28.00u m=2
 xpa1 da1 vs sa1 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
 xpb1 db1 vn sb1 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
-xsa1 da1 code1 ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
-xsb1 db1 code1 cb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
-xua1 da1 code1b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
-xub1 db1 code1b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
+xsa1 da1 code1s ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
+xsb1 db1 code1s cb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
+xua1 da1 code1b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
+xub1 db1 code1b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
 
 * Add leg 2, weight 4
-xmq2 q2 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=4
-xra2 sa2 q2 vss rppd w=0.5u l=6.93u m=4
-xrb2 sb2 q2 vss rppd w=0.5u l=6.93u m=4
+xqa2 sa2 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=4
+xqb2 sb2 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=4
+xrd2 sa2 sb2 vss rppd w=0.5u l=28.00u m=4
 xpa2 da2 vs sa2 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
 xpb2 db2 vn sb2 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
-xsa2 da2 code2 ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
-xsb2 db2 code2 cb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
-xua2 da2 code2b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
-xub2 db2 code2b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+xsa2 da2 code2s ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
+xsb2 db2 code2s cb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
+xua2 da2 code2b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
+xub2 db2 code2b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
 
 * Add leg 3, weight 8
-xmq3 q3 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=8
-xra3 sa3 q3 vss rppd w=0.5u l=6.93u m=8
-xrb3 sb3 q3 vss rppd w=0.5u l=6.93u m=8
+xqa3 sa3 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=8
+xqb3 sb3 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=8
+xrd3 sa3 sb3 vss rppd w=0.5u l=28.00u m=8
 xpa3 da3 vs sa3 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
 xpb3 db3 vn sb3 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
-xsa3 da3 code3 ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
-xsb3 db3 code3 cb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
-xua3 da3 code3b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
-xub3 db3 code3b dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
+xsa3 da3 code3s ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
+xsb3 db3 code3s cb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
+xua3 da3 code3b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
+xub3 db3 code3b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
 
 * Add the trial leg, half weight and against code4
-xmqt qt nbias vss vss sg13_lv_nmos w=0.675u l=0.26u as=0.23p ad=0.23p ps=2.03u pd=2.03u
-xrat sat qt vss rppd w=0.5u l=14.13u
-xrbt sbt qt vss rppd w=0.5u l=14.13u
+xqat sat nbias vss vss sg13_lv_nmos w=0.675u l=0.26u as=0.2295p ad=0.2295p ps=2.03u pd=2.03u
+xqbt sbt nbias vss vss sg13_lv_nmos w=0.675u l=0.26u as=0.2295p ad=0.2295p ps=2.03u pd=2.03u
+xrdt sat sbt vss rppd w=0.5u l=56.00u
 xpat dat vs sat vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpbt dbt vn sbt vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsat dat trial cb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsbt dbt trial ca vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xuat dat trialb dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xubt dbt trialb dump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsat dat trials cb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsbt dbt trials ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xuat dat trialb dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xubt dbt trialb dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Close the ring, crossed at stage 0
 xs0 vddr vss r3n r3p r0p r0n pbias nbias ring_stage
