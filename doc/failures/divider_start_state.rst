@@ -46,10 +46,10 @@ edges and checks the first periods (schematic, N = 24, 600 MHz input):
      - 604 ps
 
 In the analog top at the fast corner, rst falls about 0.5 ns after pd and the first fb edge comes on
-the seventh clk0 edge. In the loop bench (``signoff sim signoff/biar.toml loop -j 1``, commit 6ead9fd)
-the first fb edge of the start probes now moves by fractions of a ring cycle as the vctrl preset
-moves by 69 mV (fast) and 50 mV (slow), and every fb period of both transistor runs holds 24 ring
-cycles:
+the seventh clk0 edge. In the loop bench (``signoff sim signoff/biar.toml loop -j 1``, commit 6ead9fd,
+on the ring as it stood at commit 7ce39d4) the first fb edge of the start probes now moves by
+fractions of a ring cycle as the vctrl preset moves by 50 to 69 mV, and every fb period of the
+transistor runs holds 24 ring cycles:
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +57,9 @@ cycles:
    * - Corner
      - First fb edge of the three probes
      - Ring cycles in each fb period
+   * - typ, 1.2 V, 25 C
+     - 22.250, 22.643, 22.584 ns
+     - 24
    * - slow, 1.14 V, 125 C
      - 28.923, 29.227, 29.183 ns
      - 24

@@ -32,8 +32,8 @@ Results
 -------
 
 Every figure comes from the schematic, in ``signoff sim signoff/biar.toml loop --corner fast -j 1``
-with the reset divider (commit 6ead9fd). The first column is the run before the model took the pulse
-charge, the second the run of commit 935badf.
+with the reset divider (commit 6ead9fd) and the ring as it stood at commit 7ce39d4. The first column
+is the run before the model took the pulse charge, the second the run of commit 935badf.
 
 .. list-table::
    :header-rows: 1

@@ -51,7 +51,8 @@ Results
 -------
 
 Every figure comes from the schematic, in ``signoff sim signoff/biar.toml loop --corner CORNER -j 1``
-with the reset divider (commit 6ead9fd) and the new bench (commit 935badf). The earlier figures at the
+with the reset divider (commit 6ead9fd), the new bench (commit 935badf) and the ring as it stood at
+commit 7ce39d4, before its compensation branch was redrawn. The earlier figures at the
 typical and slow corners come from the CI run of commit 04edd04, and the one at the fast corner from
 the same bench with the reset divider and DC currents. The down side loses most at the slow corner,
 where the detector's reset is longest. At the typical and fast corners single pulses keep 94 to 97%
