@@ -77,6 +77,5 @@ signoff's own seeds) did not meet the specification: sample 14 reached an adjace
 on the pending list. Three changes to the buffer were tried on one sample: twice the width of the
 cross-coupled, latch and output devices changed nothing; moving gate area from the PMOS to the NMOS
 at equal total area brought 3.26 to 2.99 degrees; twice the sense inverters' width brought 3.26 to
-2.39 degrees but was not kept for its 14 fF on every ring node. The next step is one sensor for
-each node pair that gives both of its phases (ph k and ph k+4), which doubles the sense area at the
-same ring load.
+2.39 degrees but was not kept for its 14 fF on every ring node. The pair buffer that followed, and
+the causes of this miss, are given in Phase buffer spacing over mismatch.
