@@ -37,6 +37,31 @@ vm600h f600h p600h 0
 rn600h sn600 n600h 1k
 cn600h n600h 0 40f
 
+* the same pair for the pair buffer, and for two single buffers on one pair
+rq400p sp400 q400p 1k
+cq400p q400p 0 40f
+rq400n sn400 q400n 1k
+cq400n q400n 0 40f
+rq600p sp600 fq600 1k
+cq600p fq600 0 40f
+vmq600 fq600 q600p 0
+rq600n sn600 q600n 1k
+cq600n q600n 0 40f
+rs600p sp600 fs600 1k
+cs600p fs600 0 40f
+vms600 fs600 s600p 0
+rs600n sn600 s600n 1k
+cs600n s600n 0 40f
+rb600p sp600 b600p 1k
+cb600p b600p 0 40f
+rb600n sn600 b600n 1k
+cb600n b600n 0 40f
+rq600hp sp600 fq600h 1k
+cq600hp fq600h 0 40f
+vmq600h fq600h q600hp 0
+rq600hn sn600 q600hn 1k
+cq600hn q600hn 0 40f
+
 * reference through a kit buffer
 vref sref 0 pulse(0 {vdd} 1n 100p 100p 19.9n 40n)
 xrefbuf ref sref vdd 0 sg13g2_buf_1
@@ -50,6 +75,14 @@ xbyp vdd 0 vddr p600 n600 ref hi outbyp phbuf
 x600h vddh 0 vddr p600h n600h ref lo out600h phbuf
 x600hb vddh 0 vddr n600h p600h ref lo out600hb phbuf
 xbyph vddh 0 vddr p600h n600h ref hi outbyph phbuf
+
+* pair buffers under test, and two single buffers as the ring sees them
+xq400 vdd 0 vddr q400p q400n ref lo outq400 outq400b phbuf_pair
+xq600 vdd 0 vddr q600p q600n ref lo outq600 outq600b phbuf_pair
+xqbyp vdd 0 vddr b600p b600n ref hi outqbyp outqbypb phbuf_pair
+xq600h vddh 0 vddr q600hp q600hn ref lo outq600h outq600hb phbuf_pair
+xs600 vdd 0 vddr s600p s600n ref lo outs600 phbuf
+xs600b vdd 0 vddr s600n s600p ref lo outs600b phbuf
 
 * loads: buf_8 plus 100 fF of wire
 xl400 load400 out400 vdd 0 sg13g2_buf_8
@@ -76,6 +109,37 @@ cwbyph outbyph 0 100f
 cl600h load600h 0 20f
 cl600hb load600hb 0 20f
 clbyph loadbyph 0 20f
+
+xlq400 loadq400 outq400 vdd 0 sg13g2_buf_8
+cwq400 outq400 0 100f
+clq400 loadq400 0 20f
+xlq400b loadq400b outq400b vdd 0 sg13g2_buf_8
+cwq400b outq400b 0 100f
+clq400b loadq400b 0 20f
+xlq600 loadq600 outq600 vdd 0 sg13g2_buf_8
+cwq600 outq600 0 100f
+clq600 loadq600 0 20f
+xlq600b loadq600b outq600b vdd 0 sg13g2_buf_8
+cwq600b outq600b 0 100f
+clq600b loadq600b 0 20f
+xlqbyp loadqbyp outqbyp vdd 0 sg13g2_buf_8
+cwqbyp outqbyp 0 100f
+clqbyp loadqbyp 0 20f
+xlqbypb loadqbypb outqbypb vdd 0 sg13g2_buf_8
+cwqbypb outqbypb 0 100f
+clqbypb loadqbypb 0 20f
+xlq600h loadq600h outq600h vddh 0 sg13g2_buf_8
+cwq600h outq600h 0 100f
+clq600h loadq600h 0 20f
+xlq600hb loadq600hb outq600hb vddh 0 sg13g2_buf_8
+cwq600hb outq600hb 0 100f
+clq600hb loadq600hb 0 20f
+xls600 loads600 outs600 vdd 0 sg13g2_buf_8
+cws600 outs600 0 100f
+cls600 loads600 0 20f
+xls600b loads600b outs600b vdd 0 sg13g2_buf_8
+cws600b outs600b 0 100f
+cls600b loads600b 0 20f
 
 .options method=trap
 .tran 5p 85n
@@ -124,4 +188,52 @@ clbyph loadbyph 0 20f
 .meas tran tbyp_f when v(outbyp)='omid' fall=2
 .meas tran bypass_delay_rise_ps param='(tbyp_r - tref_r) * 1e12'
 .meas tran bypass_delay_fall_ps param='(tbyp_f - tref_f) * 1e12'
+
+* pair buffer at 400 MHz
+.meas tran tinq_r400 when v(q400p)='vmid' rise=10
+.meas tran tinq_f400 when v(q400p)='vmid' fall=10
+.meas tran tq_r400 when v(outq400)='omid' rise=10
+.meas tran tq_f400 when v(outq400)='omid' fall=10
+.meas tran tq_r400c when v(outq400)='omid' rise=14
+.meas tran tqb_r400 when v(outq400b)='omid' rise=10
+.meas tran pair_delay_rise_400_ps param='(tq_r400 - tinq_r400) * 1e12'
+.meas tran pair_delay_fall_400_ps param='(tq_f400 - tinq_f400) * 1e12'
+.meas tran pair_duty_400_pct param='100 * (tq_f400 - tq_r400) / ((tq_r400c - tq_r400) / 4)'
+.meas tran pair_spacing_400_deg param='360 * (tqb_r400 - tq_r400) / ((tq_r400c - tq_r400) / 4)'
+
+* pair buffer at 600 MHz
+.meas tran tinq_r600 when v(q600p)='vmid' rise=20
+.meas tran tinq_f600 when v(q600p)='vmid' fall=20
+.meas tran tq_r600 when v(outq600)='omid' rise=20
+.meas tran tq_f600 when v(outq600)='omid' fall=20
+.meas tran tq_r600c when v(outq600)='omid' rise=24
+.meas tran tqb_r600 when v(outq600b)='omid' rise=20
+.meas tran tqb_f600 when v(outq600b)='omid' fall=21
+.meas tran pair_delay_rise_600_ps param='(tq_r600 - tinq_r600) * 1e12'
+.meas tran pair_delay_fall_600_ps param='(tq_f600 - tinq_f600) * 1e12'
+.meas tran pair_duty_600_pct param='100 * (tq_f600 - tq_r600) / ((tq_r600c - tq_r600) / 4)'
+.meas tran pair_duty_600b_pct param='100 * (tqb_f600 - tqb_r600) / ((tq_r600c - tq_r600) / 4)'
+.meas tran pair_spacing_600_deg param='360 * (tqb_r600 - tq_r600) / ((tq_r600c - tq_r600) / 4)'
+
+* pair output edges at 600 MHz, 20 to 80 percent
+.meas tran tq20 when v(outq600)='0.2*vdd' rise=20
+.meas tran tq80 when v(outq600)='0.8*vdd' rise=20
+.meas tran pair_out_rise_ps param='(tq80 - tq20) * 1e12'
+
+* ring node load of one pair buffer against two single buffers
+.meas tran qinq integ i(vmq600) from=31.6n to=32.4n
+.meas tran qins integ i(vms600) from=31.6n to=32.4n
+.meas tran pair_cin_ff param='qinq / (vhigh - vlow) * 1e15'
+.meas tran single_cin_ff param='qins / (vhigh - vlow) * 1e15'
+.meas tran pair_cin_change_ff param='(qinq - qins) / (vhigh - vlow) * 1e15'
+.meas tran qinqh integ i(vmq600h) from=31.6n to=32.4n
+.meas tran pair_cin_shift_pct param='100 * (qinqh / qinq - 1)'
+
+* pair bypass path
+.meas tran tqbyp_r when v(outqbyp)='omid' rise=2
+.meas tran tqbyp_f when v(outqbyp)='omid' fall=2
+.meas tran tqbypb_r when v(outqbypb)='omid' rise=2
+.meas tran pair_bypass_delay_rise_ps param='(tqbyp_r - tref_r) * 1e12'
+.meas tran pair_bypass_delay_fall_ps param='(tqbyp_f - tref_f) * 1e12'
+.meas tran pair_bypass_skew_ps param='(tqbypb_r - tqbyp_r) * 1e12'
 .end
