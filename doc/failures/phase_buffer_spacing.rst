@@ -183,8 +183,16 @@ testbench, one run each).
    * - slow, 125 C
      - 0.02 degrees
      - 49.53 to 49.60%
+   * - slow, -40 C
+     - 0.06 degrees
+     - 50.03 to 50.30%
    * - fast, -40 C
      - 0.09 degrees
      - 48.86 to 49.02%
+   * - fast, 125 C
+     - 0.11 degrees
+     - 48.36 to 48.61%
 
-The slow corner at -40 C and the fast corner at 125 C have not been run with the pair buffer.
+Note that the longer pull-up pmos moved the duty down by about 1%. At the fast corner and 125 C the
+mismatch spread seen at typical (0.9% below the run without mismatch) would leave about 0.5% to the
+47% limit, so re-centre the duty before the pair buffer goes into the decks.
