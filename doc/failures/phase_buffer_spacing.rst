@@ -100,8 +100,7 @@ sensitivity run of the pair with l = 0.13 um pmos gives 1.55 ps rms of threshold
 
 In the phase buffer testbench (typical, no mismatch) one pair buffer loads each ring node with
 14.39 fF, against 14.36 fF for the two single buffers that it replaces. The ring still slows a
-little, because the pair's internal nodes switch faster and couple more charge back. At the same band
-and control voltage, sample 14 runs at 604.91 MHz against 606.31 MHz with the single buffers
+little, for a reason not yet found. At the same band and control voltage, sample 14 runs at 604.91 MHz against 606.31 MHz with the single buffers
 (0.23% lower), which the tuning bench has not yet been rerun to confirm. The pair buffer's other figures from that testbench are below.
 
 .. list-table::
