@@ -123,3 +123,9 @@ The step response at the slow corner, in ps from the lock offset of -95.5 ps:
 
 The first cycles now agree within 83 ps. The largest difference (109 ps, in cycle 4) comes from the
 transistors' larger overshoot, which the model does not reproduce.
+
+After the ring's compensation branch was redrawn (commit 60f8c90), the slow corner was run once more
+with the same command. It gave ``step_error_pct`` = 12.33, ``lock_error_ps`` = 95.35 and
+``power_mw`` = 5.114, with single pulses of 61.17 and 46.88 uA against 63.90 and 64.57 uA DC, a ring
+lag of 1.28 ns and 24 ring cycles in every fb period. The typical and fast corners have not been run
+on that ring.
