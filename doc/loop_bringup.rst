@@ -73,6 +73,10 @@ corner, because benches share no results.
      - PFD, pump, filter, bias, comparator
      - 3.2 us, or 6.4 us if that does not settle
      - ``lock_error_ps``, the settled vctrl and C1 voltages, the lock offset
+   * - pulse
+     - PFD, pump, filter, bias, comparator
+     - six reference cycles with fb one ring cycle wide, four of them offset from the lock point
+     - the charge that single up and down pulses deliver, as pump currents
    * - transistor
      - every block (``biar_core``)
      - three probes to the first fb edge, then ten reference cycles
@@ -116,10 +120,11 @@ start-up vforce holds vctrl while pd falls, so this is a hazard of the bench alo
 therefore probes the run up to its first fb edge and presets vctrl and C1 so that the coupled charge
 brings them to the settled voltages at that edge. The filter is linear while the PFD is idle, so the
 charge moves the common mode once and the difference decays with R C1 C2 / (C1 + C2). Lower presets
-bring the first fb edge earlier, so a second probe corrects again from that edge. The divider's first
-count can move by whole ring cycles with the presets (4 ring cycles, 6.7 ns, at the typical corner), so
-a third probe runs from exactly the presets of the run, and the run fails if its first fb edge moves
-from the probe's by more than 10 ps.
+bring the first fb edge earlier, so a second probe corrects again from that edge. Only the first probe
+needs a reference edge, and the later two stop 2 ns after the first fb edge. The third probe runs from
+exactly the presets of the run, and the run fails if its first fb edge moves from the probe's by more
+than 10 ps. The divider resets itself while vddr is low, so fb first rises on the seventh ring cycle
+after the pd release (see the failure note on the divider's start state).
 
 A probe's reference edge must come after the first fb edge. The PFD is live from the pd release, and
 an earlier reference edge pumps vctrl up until fb arrives. With the reference at 5 ns, the first fb
@@ -137,8 +142,12 @@ Model comparison
 ~~~~~~~~~~~~~~~~
 
 The loop model runs the same step from the transistor run's first error less the lock offset. Its
-oscillator gain is the slope of the fit at the lock point, its pump currents are the measured ones,
-and its filter takes the corner's passives (1.1 times typical at the slow corner, 0.9 at the fast)
+oscillator gain is the slope of the fit at the lock point, its pump currents are the measured DC ones,
+and the detector's delay and reset are measured too. A pulse that runs alone delivers less charge than
+the DC current times its width, because fb is one ring cycle wide and the pump's idle node shares
+charge with vctrl when the second switch closes. The pulse run measures that charge, and the model
+applies it as a gain on the pump current only while one pulse runs alone, so its lock point stays
+where the DC currents put it. Its filter takes the corner's passives (1.1 times typical at the slow corner, 0.9 at the fast)
 with the ring's vctrl load and the 15 fF wire added to C2. ``step_error_pct`` is the largest
 difference between the two responses over the ten cycles, as a share of the step.
 
@@ -146,9 +155,9 @@ Results
 ~~~~~~~
 
 Every figure below comes from the schematic, in ``signoff sim signoff/biar.toml loop --corner
-CORNER`` at N = 24 (600 MHz). At the fast corner the settling run had finished and the transistor run
-was still running when this table was written. The step response is the error less the lock offset,
-transistors against the model.
+CORNER -j 1`` at N = 24 (600 MHz), with the divider that resets itself and the measured pulse charge
+in the model. The typical and fast runs used the ring of commit 7ce39d4, the slow run the ring of
+commit 60f8c90. The CI run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -158,92 +167,33 @@ transistors against the model.
      - typ, 1.2 V, 25 C
      - slow, 1.14 V, 125 C
      - fast, 1.26 V, -40 C
-   * - lock band, lock vctrl
-     - 3, 0.535 V
-     - 0, 0.567 V
-     - 8, 0.552 V
-   * - oscillator gain (f per V), pump up and down
-     - 1.135, 51.40 and 51.63 uA
-     - 0.925, 63.82 and 64.47 uA
-     - 1.197, 46.48 and 46.49 uA
    * - ``lock_error_ps`` (limit 100)
-     - 70.27
-     - 97.63
-     - 45.62
-   * - settled after, spread of the last ten errors
-     - 57 cycles, 1.89 ps
-     - 116 cycles (6.4 us run), 1.71 ps
-     - 55 cycles, 1.38 ps
-   * - vctrl and C1 at the first fb edge, from the settled voltages
-     - +0.64 mV, +0.05 mV
-     - +0.62 mV, +0.02 mV
-     - not run to the end
+     - 69.27
+     - 95.35
+     - 44.82
    * - ring cycles in each of the ten fb periods
      - 24
      - 24
-     - not run to the end
+     - 24
    * - ``power_mw`` (limit 28 at typ)
-     - 4.906
-     - 4.267
-     - not run to the end
+     - 4.907
+     - 5.114
+     - 5.910
    * - ``step_error_pct`` (limit 20)
-     - 9.58
-     - **21.36, missed**
-     - not run to the end
+     - 8.68
+     - 12.33
+     - 13.68
    * - CPU of the whole bench
-     - 1799 s
-     - 2060 s
-     - not run to the end
+     - 1671 s
+     - 1523 s
+     - 1764 s
 
-The step response at the typical corner, in ps from the lock offset of -69.65 ps:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cycle
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-     - 8
-     - 9
-     - 10
-   * - transistors
-     - -998.9
-     - -616.8
-     - -158.8
-     - 92.0
-     - 184.0
-     - 194.1
-     - 165.5
-     - 143.7
-     - 120.4
-     - 109.2
-     - 103.0
-   * - model
-     - -998.9
-     - -521.1
-     - -119.4
-     - 82.6
-     - 140.4
-     - 132.1
-     - 107.2
-     - 86.3
-     - 73.5
-     - 66.5
-     - 62.2
-
-The transistors overshoot by 194 ps where the model overshoots by 140 ps, and the largest difference
-(95.7 ps, in cycle 1) sets ``step_error_pct``. At the slow corner the first cycle differs by 214 ps,
-which misses the specification's 20% (see the failure note on the loop model's agreement at the slow
-corner). The lock offset of -70 ps at the typical corner and
--96.9 ps at the slow corner comes from the PFD and pump, since the settling run has no other
-transistors in the path. At the slow corner it leaves 2.4 ps of margin to the specification's
-100 ps.
+With DC pump currents in the model, the slow corner missed the specification's 20% by the first
+cycle (see the failure note on the loop model's agreement at the slow corner). The measured ring lag
+behind vctrl (1.43, 1.11 and 0.81 ns at slow, typ and fast) moves the figure by 0.3 points or less, so
+the model has no ring lag. The lock offset of about -70 ps at the typical corner and -96 ps at the
+slow corner comes from the PFD and pump, since the settling run has no other transistors in the path.
+At the slow corner it leaves less than 5 ps of margin to the specification's 100 ps.
 
 Long single run
 ~~~~~~~~~~~~~~~

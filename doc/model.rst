@@ -49,7 +49,8 @@ current to the tail. The null is the ring supply sampled while ``null_sample`` i
 otherwise.
 
 The pump drives the filter (R from vctrl to C1, C2 on vctrl) with the trimmed up or down current, scaled
-by the current's measured fall near the rails. Between events the filter's charge rises linearly and
+by the current's measured fall near the rails. While only one of up and dn is on, that current is also
+scaled by its pulse gain, because a pulse that runs alone delivers less charge than its DC current. Between events the filter's charge rises linearly and
 the voltage across R relaxes with the time constant R C1 C2 / (C1 + C2), and the ring's phase is
 integrated in closed form with F linear in vctrl about the start of the interval. The model starts a
 new interval at every input change, at every pump edge and at least every 200 ns (1 ns while the pump
@@ -85,6 +86,8 @@ header_step_T             drop of the ring supply while cal_step is high, V
 lag_s                     time constant of the compensation term, s
 pump_up_I, pump_down_I    pump current at vctrl = 0.55 V for trim I, A
 shape_up_K, shape_down_K  pump current against vctrl in 13 steps from 0 V to the supply
+pulse_up_gain,            charge of a single up or down pulse over its DC current times its
+pulse_down_gain           width (optional, 1 when left out)
 filter_r, filter_c1/c2    loop filter, ohm and F
 pfd_delay_s, pfd_reset_s  detector delay from ref and reset width, s
 divider_delay_s           delay from the last ring edge to fb, s
