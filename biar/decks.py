@@ -61,11 +61,12 @@ xcompgates vddl ibias_comp 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u
 
 
 def ring_loads(supply="vdd"):
-    """Phase buffers and divider buffers on every ring node, sense stages on vddr."""
+    """A phase buffer on every node pair and a divider buffer on every node, sense stages on vddr."""
     lines = []
+    for index in range(4):
+        lines.append(f"xph{index} {supply} 0 vddr {RING_NODES[index]} {RING_NODES[index + 4]} 0 0 "
+                     f"ph{index} ph{index + 4} phbuf")
     for index, node in enumerate(RING_NODES):
-        partner = RING_NODES[(index + 4) % 8]
-        lines.append(f"xph{index} {supply} 0 vddr {node} {partner} 0 0 ph{index} phbuf")
         lines.append(f"xdb{index} {supply} 0 vddr {node} db{index} divider_buffer")
         lines.append(f"cwdb{index} db{index} 0 9f")
         lines.append(f"cwr{index} {node} 0 6f")

@@ -28,15 +28,11 @@ xdum5 vdd vss vddr r1p dum5 divider_buffer
 xdum6 vdd vss vddr r2n dum6 divider_buffer
 xdum7 vdd vss vddr r3p dum7 divider_buffer
 
-* phase buffers, 45 degrees apart, each on its node pair
-xph0 vdd vss vddr r0p r0n ref bypass ph0 phbuf
-xph1 vdd vss vddr r1n r1p ref bypass ph1 phbuf
-xph2 vdd vss vddr r2p r2n ref bypass ph2 phbuf
-xph3 vdd vss vddr r3n r3p ref bypass ph3 phbuf
-xph4 vdd vss vddr r0n r0p ref bypass ph4 phbuf
-xph5 vdd vss vddr r1p r1n ref bypass ph5 phbuf
-xph6 vdd vss vddr r2n r2p ref bypass ph6 phbuf
-xph7 vdd vss vddr r3p r3n ref bypass ph7 phbuf
+* phase buffers, each serving phases k and k + 4 from its node pair
+xph0 vdd vss vddr r0p r0n ref bypass ph0 ph4 phbuf
+xph1 vdd vss vddr r1n r1p ref bypass ph1 ph5 phbuf
+xph2 vdd vss vddr r2p r2n ref bypass ph2 ph6 phbuf
+xph3 vdd vss vddr r3n r3p ref bypass ph3 ph7 phbuf
 
 * estimated wire loads, 1 fF per 10 um
 cw_ref ref vss 30f

@@ -1,73 +1,6 @@
 * Phase buffers with reference bypass
 
-.subckt phbuf vdd vss vddr inp inn ref bypass out
-
-* sense each node of the pair twice
-* Four equal inverters keep the load of every ring node the same, as each node is inp of one
-* buffer and inn of another.
-xns1 a inp vss vss sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; l = 0.2 um for trip-point matching
-xps1 a inp vddr vddr sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xns2 b inn vss vss sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xps2 b inn vddr vddr sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xns3 e inp vss vss sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xps3 e inp vddr vddr sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xns4 f inn vss vss sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xps4 f inn vddr vddr sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-
-* cross the pair
-* Each of a and b is driven equally from both ring nodes, so it switches midway between the two
-* trip-point crossings, and a trip point away from the nodes' crossing moves both edges alike.
-xns5 a f vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xps5 a f vddr vddr sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xns6 b e vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xps6 b e vddr vddr sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-
-* latch the pair
-xns7 a b vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; half strength, sharpens a and b without holding them
-xps7 a b vddr vddr sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xns8 b a vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xps8 b a vddr vddr sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-
-* load b like a
-xdn bload b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xdp bload b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* invert the bypass controls
-xmn2 bypassb bypass vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static or 25 MHz, so small
-xmp2 bypassb bypass vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn3 refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp3 refb ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* gate the ring path
-xmn4 ringb a s4 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmn5 s4 bypassb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp4 ringb a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 um centres the duty across the corners
-xmp5 ringb bypassb vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-
-* gate the reference path
-xmn6 refg refb s6 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn7 s6 bypass vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp6 refg refb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp7 refg bypass vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* merge both paths
-xmn8 m ringb s8 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn9 s8 refg vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp8 m ringb vdd vdd sg13_lv_pmos w=4.6u l=0.13u as=1.564p ad=1.564p ps=9.88u pd=9.88u ; 4.6 um against the stacked 4 um nmos sets equal edges
-xmp9 m refg vdd vdd sg13_lv_pmos w=4.6u l=0.13u as=1.564p ad=1.564p ps=9.88u pd=9.88u
-
-* drive the buf_8 and 100 fF of wire
-xmn10 out m vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp10 out m vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 75 ps output edges at typical
-
-* add estimated wire loads, 1 fF per 10 um
-cw_a a vss 1f
-cw_b b vss 1f
-cw_e e vss 1f
-cw_f f vss 1f
-.ends phbuf
-
-.subckt phbuf_pair vdd vss vddr inp inn ref bypass outp outn
+.subckt phbuf vdd vss vddr inp inn ref bypass outp outn
 
 * sense the pair
 * Every device here sets exactly one of the two crossings, so one sensor serves phases k and k + 4
@@ -142,4 +75,4 @@ cw_a a vss 1f
 cw_b b vss 1f
 cw_e e vss 1f
 cw_f f vss 1f
-.ends phbuf_pair
+.ends phbuf
