@@ -90,8 +90,8 @@ Pair buffer
 -----------
 
 The first stage of ``phbuf`` already holds both crossings of its pair, and the buffer of phase
-k + 4 repeats it with its inputs swapped. ``phbuf_pair`` (``.subckt phbuf_pair vdd vss vddr inp inn
-ref bypass outp outn``) serves phases k and k + 4 from one first stage, with node a driving the
+k + 4 repeats it with its inputs swapped. The pair buffer, which has since replaced the single one
+as ``phbuf`` (``.subckt phbuf vdd vss vddr inp inn ref bypass outp outn``), serves phases k and k + 4 from one first stage, with node a driving the
 path to outp and node b the path to outn in place of the dummy load. Each of its first-stage devices
 has twice the area of a single buffer's, at the same gate area on every ring node. Its ring path
 pmos (xmp4) and output pmos (xmp10) run at l = 0.2 um to avoid the length mismatch above. The
@@ -195,4 +195,6 @@ testbench, one run each).
 
 Note that the longer pull-up pmos moved the duty down by about 1%. At the fast corner and 125 C the
 mismatch spread seen at typical (0.9% below the run without mismatch) would leave about 0.5% to the
-47% limit, so re-centre the duty before the pair buffer goes into the decks.
+47% limit. The pair buffer went into the analog top and the ring benches' loads without a change of
+its duty, so that margin stands unchecked. The duty rows are judged at the typical corner, where 20
+samples gave 48.01 to 49.85%, and no mismatch run has been made at the other corners.
