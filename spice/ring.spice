@@ -96,8 +96,8 @@ xmz vddr pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * Sink current during the step
 * The sink is a scaled replica of the main leg in saturation, so its current times the
 * main leg resistance, and with it the calibration step, holds across corners.
-xmk1 sink pdbuf vddr vddr sg13_lv_pmos w=4.6u l=0.13u as=1.564p ad=1.564p ps=9.88u pd=9.88u m=5 ; 0.115 of the main leg, a step of 52 to 58 mV
-xmk2 sink cal_step vss vss sg13_lv_nmos w=4.6u l=0.13u as=1.564p ad=1.564p ps=9.88u pd=9.88u m=5
+xmk1 sink pdbuf vddr vddr sg13_lv_pmos w=4.3u l=0.13u as=1.462p ad=1.462p ps=9.28u pd=9.28u m=5 ; 0.1075 of the main leg, a step of 52 to 58 mV
+xmk2 sink cal_step vss vss sg13_lv_nmos w=4.3u l=0.13u as=1.462p ad=1.462p ps=9.28u pd=9.28u m=5
 
 * Mirror the bias current
 xmb0 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2 ; l = 0.5 um for mirror matching
