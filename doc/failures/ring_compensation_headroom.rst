@@ -12,3 +12,11 @@ The first cut's shared mirror (4 um by 0.5 um, four fingers) compressed the full
 corner to +0.44 and -0.50. Sixteen fingers and a divider ratio of 0.70 in place of 0.78 brought it to
 +1.19 and -1.11 there. At 1.14 V the drains need more room still: a lower vs with wider pairs, or
 drain currents folded into a PMOS mirror referred to vddr, are the candidates, and neither is done.
+
+The legs now have their degeneration between the two sources, with a tail on each side, so the
+resistor drops nothing at the null, vs is 0.56 of vddr and the switches are twice as wide. In the
+branch's DC transfer with the stages removed (slow corner, 125 C, vctrl 0.57 V, schematic) the pairs
+keep 0.25 V and the full scale moves the tail's sensitivity by -1.54 and +1.55 around its raw value,
+against -1.13 and +1.66 before. In the ring with its real loads the span is -0.88 and +0.93 at
+the slow corner and 125 C (transient probe at band 3, 0.55 V), because the ring's frequency follows
+its tail current less there than at the other corners. See the ring's design notes.
