@@ -9,11 +9,16 @@ Ring oscillator development bench
 * Supply the ring apart from its loads, so its own current can be read
 vdd vdd 0 {vdd}
 vring vring 0 {vdd}
-ibias vdd ibias 10u
 
-* Release pd at 5 ns and step the control voltage every 15 ns
+* Bias the ring from the bias cell, its other outputs into their consumers' input diodes
+xbias vdd 0 ibias_cp ibias ibias_comp bias
+xcpdiode ibias_cp ibias_cp 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
+xcompdiode ibias_comp ibias_comp 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Release pd at 5 ns, sample the null until 30 ns and step the control voltage every 15 ns
 vctrl vctrl 0 pwl(0 0.30 40n 0.30 40.2n 0.35 55n 0.35 55.2n 0.55 70n 0.55 70.2n 0.75 85n 0.75 85.2n 0.80)
 vpd pd 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vns null_sample 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 vcal cal_step 0 0
 vtrial trial 0 0
 vb0 band0 0 {b0}
@@ -27,32 +32,47 @@ vc3 code3 0 {c3}
 vc4 code4 0 {vdd*sign}
 
 * Place the ring
-xring vring 0 vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 trial cal_step pd ibias
-+ r0p r0n r1p r1n r2p r2n r3p r3n ring
+xring vring 0 vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 trial cal_step pd
++ null_sample ibias r0p r0n r1p r1n r2p r2n r3p r3n vddr ring
 
-* Load every node with a phase buffer and a divider input, the real divider on r0p
-.subckt node_load vdd vss node
-xph vdd vss node vss vss out phbuf
-xbuf out vdd vss drv sg13g2_buf_8
-cw_out out vss 100f
-cw_node node vss 6f
-.ends
-xl0 vdd 0 r0p node_load
-xl1 vdd 0 r0n node_load
-xl2 vdd 0 r1p node_load
-xl3 vdd 0 r1n node_load
-xl4 vdd 0 r2p node_load
-xl5 vdd 0 r2n node_load
-xl6 vdd 0 r3p node_load
-xl7 vdd 0 r3n node_load
-xdiv vdd 0 r0p 0 0 0 0 fb divider
-xd1 vdd 0 r0n d1 divider_buffer
-xd2 vdd 0 r1p d2 divider_buffer
-xd3 vdd 0 r1n d3 divider_buffer
-xd4 vdd 0 r2p d4 divider_buffer
-xd5 vdd 0 r2n d5 divider_buffer
-xd6 vdd 0 r3p d6 divider_buffer
-xd7 vdd 0 r3n d7 divider_buffer
+* Load every node pair with its phase buffer, every phase with a kit buffer, and every node with a
+* divider input, the real divider on r0p
+xph0 vdd 0 vddr r0p r0n 0 0 ph0 ph4 phbuf
+xph1 vdd 0 vddr r1n r1p 0 0 ph1 ph5 phbuf
+xph2 vdd 0 vddr r2p r2n 0 0 ph2 ph6 phbuf
+xph3 vdd 0 vddr r3n r3p 0 0 ph3 ph7 phbuf
+xbuf0 drv0 ph0 vdd 0 sg13g2_buf_8
+cw_ph0 ph0 0 100f
+xbuf1 drv1 ph1 vdd 0 sg13g2_buf_8
+cw_ph1 ph1 0 100f
+xbuf2 drv2 ph2 vdd 0 sg13g2_buf_8
+cw_ph2 ph2 0 100f
+xbuf3 drv3 ph3 vdd 0 sg13g2_buf_8
+cw_ph3 ph3 0 100f
+xbuf4 drv4 ph4 vdd 0 sg13g2_buf_8
+cw_ph4 ph4 0 100f
+xbuf5 drv5 ph5 vdd 0 sg13g2_buf_8
+cw_ph5 ph5 0 100f
+xbuf6 drv6 ph6 vdd 0 sg13g2_buf_8
+cw_ph6 ph6 0 100f
+xbuf7 drv7 ph7 vdd 0 sg13g2_buf_8
+cw_ph7 ph7 0 100f
+cw_r0p r0p 0 6f
+cw_r1n r1n 0 6f
+cw_r2p r2p 0 6f
+cw_r3n r3n 0 6f
+cw_r0n r0n 0 6f
+cw_r1p r1p 0 6f
+cw_r2n r2n 0 6f
+cw_r3p r3p 0 6f
+xdiv vdd 0 vddr r0p 0 0 0 0 fb divider
+xd1 vdd 0 vddr r0n d1 divider_buffer
+xd2 vdd 0 vddr r1p d2 divider_buffer
+xd3 vdd 0 vddr r1n d3 divider_buffer
+xd4 vdd 0 vddr r2p d4 divider_buffer
+xd5 vdd 0 vddr r2n d5 divider_buffer
+xd6 vdd 0 vddr r3p d6 divider_buffer
+xd7 vdd 0 vddr r3n d7 divider_buffer
 cw_fb fb 0 15f
 cw_d1 d1 0 2f
 cw_d2 d2 0 2f
@@ -117,7 +137,7 @@ let settle4_pct = 100*(1/(s5-s4)/1e6/f_055-1)
 print settle1_pct settle2_pct settle4_pct
 
 * Report the ring supply
-meas tran vddr avg v(xring.vddr) from=30n to=40n
+meas tran vddr avg v(vddr) from=30n to=40n
 meas tran idd avg i(vring) from=30n to=40n
 meas tran vsupply avg v(vring) from=30n to=40n
 let drop_mv = 1000*(vsupply-vddr)
