@@ -338,7 +338,9 @@ At 600 MHz the falling side cannot null the header step, because the header step
 all the same. At 400 MHz the search nulls the header step at code -13 and the vdd step leaves
 -0.134 there, within 0.15 but not within the 0.08 of the stretch row. Both targets in one run did not
 finish within the bench's 30 minutes (the 600 MHz case took 940 s of CPU on a loaded machine), so the
-400 MHz row comes from a second run of that target alone (``BIAR_SUPPLY_TARGETS=400``, 699 s). In
+400 MHz row comes from a second run of that target alone (``BIAR_SUPPLY_TARGETS=400``, 699 s).
+That run and the header step check at the fast corner had the pair phase buffer on the ring's node
+pairs. Every other run in this section and the tuning runs above had one phase buffer on each node. In
 these runs the frequency settled within 12.5 ns of a code change and within 12.7 to 22.5 ns of a vdd
 step, by the bench's own criterion.
 
