@@ -170,10 +170,8 @@ the schematic.
      - Two-run loop bench: a settling run with PFD, pump, filter and bias on transistors and a
        phase-domain ring and divider fitted at the corner, then ten reference cycles of the whole
        transistor loop from lock with a 1 ns step.
-     - lock_typ, lock_corners, power and model_agreement from the loop bench. In the CI run
-       model_agreement misses at the slow corner (20.94% against 20%), and at the fast corner the
-       ten-cycle transistor run fails its count check, so lock_corners has no figure there. Both are
-       pending.
+     - lock_typ, lock_corners, power and model_agreement from the loop bench at every corner. The
+       two faults that the first CI run of this form showed are rows F1 and F2 below.
    * - L3
      - serious
      - ``make sim`` on a clean clone stopped on an unmeasured row before its plot, and the plot needed
@@ -194,17 +192,19 @@ the schematic.
        frequency by up to 33% at fast, and the header step's sensitivity exceeded the vdd step's.
      - Compensation legs of degenerated pairs against a null sampled from vddr and held, balanced at
        the null whatever the code.
-     - The supply bench and sensitivity_400 and sensitivity_600. Not met: at slow the code spans only
-       +0.79 and -0.59 around the raw sensitivity, and the header step's sensitivity still differs
-       from the vdd step's by up to 0.26. Pending.
+     - The supply bench and sensitivity_400 and sensitivity_600, and the ring's transient sensitivity
+       probe (ring guide). The redrawn branch drives its switches from vddr, drops nothing across its
+       degeneration at the null and settles its null within the pulse. At slow the code still spans
+       only -0.88 and +0.93 around the raw sensitivity, so the 600 MHz search ends in cal_fail there.
+       Pending as a budget (row F4).
    * - L6
      - moderate
      - Duty after the buffers reached 52.74% over 20 mismatch samples, because each buffer sensed one
        node against a fixed trip point.
-     - Each buffer senses the crossing of its node pair, with its sense stage on vddr.
+     - Each buffer senses the crossing of its node pair, with its sense stage on vddr. One pair
+       buffer serves phases k and k + 4 (row F3).
      - phase_spacing, duty_low and duty_high from the phases bench, 20 mismatch samples at typical,
-       and the same bench without mismatch at slow and fast. Duty is met. Spacing reached 4.20 degrees
-       in one sample of the CI run against 4 and is pending.
+       and the same bench without mismatch at slow and fast.
    * - L7
      - moderate
      - The ring benches sank the bias outputs for the pump and comparator into 0 V sources.
@@ -230,8 +230,7 @@ Review of the revised plan
      - The legs' null is sampled from vddr on null_sample and held. Sensitivity is measured by vdd
        steps within one run.
      - The supply bench, which steps vdd within one run after the search. The header step and the vdd
-       step still disagree by up to 0.26 at code -15, so the search does not null the sensitivity to
-       vdd at every code. Pending.
+       step still disagree by up to 0.20 at code -15 (row F4).
    * - V2
      - serious
      - The 400 MHz lock point sat 2.6% above the slowest band's bottom, and a 3% code move pushed
@@ -260,3 +259,48 @@ Review of the revised plan
        idle.
      - Logic bench cases v5_power_up and r4_v5_dead_ring, and the PFD testbench's hold under vforce
        with both inputs high.
+
+Found while building
+--------------------
+
+These cases were found by the benches of the revised plan as they were built. Each figure comes from
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - serious
+     - The divider had no reset, so its state after power-down was left to chance. At the fast corner
+       the loop bench's first fb period held 8 ring cycles in place of 24.
+     - The divider resets itself while vddr is low, so fb first rises on the seventh ring cycle after
+       the pd release and then every N.
+     - The divider testbench's reset case, and the loop bench's count of ring cycles in every fb
+       period at every corner.
+   * - F2
+     - serious
+     - The loop model took the pump's DC current for every pulse and corrected 485 ps of a 1 ns step
+       in the first cycle where the transistors corrected 271 ps at the slow corner.
+     - The loop bench measures the charge of single pulses, and the model scales a pulse that runs
+       alone by it.
+     - model_agreement at every corner, and the unit tests of the pulse measurement.
+   * - F3
+     - moderate
+     - The phase spacing reached 4.20 degrees in one of 20 mismatch samples, against 4.
+     - One pair buffer senses each node pair once and serves phases k and k + 4, with twice the
+       sense area at the same ring load and longer pull-up devices.
+     - phase_spacing from the phases bench, 20 mismatch samples at typical.
+   * - F4
+     - serious
+     - The ring's frequency follows its tail less at the lower supply of a one-sided 55 mV header
+       step, so the header step sees 86 to 93% of the branch at the slow corner and reads up to 0.20
+       above a vdd step at large falling codes.
+     - Not fixed. The branch's own causes of the difference are removed (ring guide).
+     - The ring's transient sensitivity probe and the supply bench. Pending as the budget on the
+       header step against a vdd step.
