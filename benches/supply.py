@@ -35,6 +35,12 @@ DECISION = (2e-9, 4, 2e-4)
 # The ring follows a vdd step with a small slow tail that six-cycle halves cannot see,
 # yet it moves S by 0.005 at a 10 ns wait, so every supply window waits at least 15 ns.
 SUPPLY = (15e-9, 6, 6e-5)
+# The edge jitter of a window can exceed the tolerance, and then the window slides until
+# a lucky draw. Widen the tolerance to twice the halves' own standard error in that case,
+# but never past three times the fixed one, because a window that spans a fast move also
+# reads as noisy.
+NOISE_MULTIPLE = 2.0
+NOISE_CEILING = 3.0
 LONGEST_SETTLE = 100e-9
 NULL_HOLD = decks.NULL_SAMPLE
 SETTLED = 0.02
@@ -289,7 +295,9 @@ class Calibration:
             edges = edges[edges > changed]
             if edges.size > cycles:
                 begin, end, frequency, first, second = calibration.last_cycles(edges, cycles)
-                if calibration.settled(first, second, tolerance):
+                allowed = calibration.window_tolerance(edges, cycles, tolerance, NOISE_MULTIPLE,
+                                                       NOISE_CEILING)
+                if calibration.settled(first, second, allowed):
                     break
             if session.now - changed > LONGEST_SETTLE:
                 raise measure.MeasureError(

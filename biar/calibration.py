@@ -213,6 +213,47 @@ def last_cycles(edges, cycles):
     return float(window[0]), float(window[-1]), whole, first, second
 
 
+def halves_noise(edges, cycles):
+    """Standard error of the halves' frequency ratio over the last cycles periods.
+
+    The jitter is the scatter of the edge times about a quadratic in the edge index, so a
+    frequency that moves linearly across the window does not count as noise.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 4:
+        raise MeasureError(f"a settling window needs four cycles or more, not {cycles!r}")
+    if edges.size < cycles + 1:
+        raise MeasureError(f"{edges.size} edges, {cycles + 1} needed")
+    window = edges[-cycles - 1:]
+    if not np.all(np.isfinite(window)) or np.any(np.diff(window) <= 0):
+        raise MeasureError("the edge times are garbled")
+
+    # edge jitter about a quadratic
+    index = np.arange(window.size, dtype=float)
+    offset = window - window[0]
+    fit = np.polyval(np.polyfit(index, offset, 2), index)
+    jitter = math.sqrt(float(np.sum((offset - fit) ** 2)) / (window.size - 3))
+
+    # propagate to second/first, the halves sharing the middle edge
+    middle = cycles // 2
+    first = window[middle] - window[0]
+    second = window[-1] - window[middle]
+    ratio = (cycles - middle) * first / (middle * second)
+    gradient = (ratio / first, ratio / first + ratio / second, ratio / second)
+    return jitter * math.sqrt(sum(value * value for value in gradient))
+
+
+def window_tolerance(edges, cycles, tolerance, multiple, ceiling):
+    """The settling tolerance, widened to multiple standard errors of a noisy window.
+
+    The widened tolerance is held under ceiling times the fixed one.
+    """
+    if not tolerance > 0 or not multiple > 0 or not ceiling >= 1:
+        raise MeasureError("the settling tolerance and its multiple must be positive, its ceiling 1 or more")
+    noise = multiple * halves_noise(edges, cycles)
+    return max(tolerance, min(noise, ceiling * tolerance))
+
+
 def settled(first, second, tolerance):
     """True when the second half of a window runs within tolerance of the first."""
     if not all(math.isfinite(value) and value > 0 for value in (first, second)):

@@ -80,8 +80,12 @@ vdd step       15 ns      6       6e-5       every window of an S measurement
 =============  =========  ======  =========  =================================================
 
 The tolerances were set about three times above the scatter of the half windows in the settling
-study. In the bench runs the scatter is larger, so a vdd step window often slides once or twice
-before its halves agree. After a vdd step the ring also has a small slow tail that the halves
+study. In the bench runs the scatter is larger, and a window with a fixed tolerance below its own
+scatter slides until a lucky draw. The bench therefore widens each window's tolerance to twice the
+standard error of its halves' ratio, but never beyond three times the value in the table. The
+standard error comes from the edge times of the window itself, from their scatter about a quadratic
+in the edge index, so a frequency that still moves steadily across the window does not widen it. A
+window that spans a fast move also reads as noisy, which is why the widening has a ceiling. After a vdd step the ring also has a small slow tail that the halves
 cannot see. The tail was measured in a 420 ns run of this deck at the typical corner (600 MHz,
 band 3, code -5), with each vdd level held for 60 ns. With six-cycle windows, S came out as -0.092
 after a 10 ns wait, -0.094 after 15 ns and -0.097 after 30 ns, so the vdd step windows wait at
@@ -336,8 +340,26 @@ end of each frequency.
 
 In the runs above a frequency took 14 minutes of CPU at the slow corner, 16 to 22 at the typical
 corner and 29 to 33 at the fast corner. That is above a target of 8 to 10 CPU-minutes a frequency,
-and above the plan's 12 CPU-minutes a corner. With the two frequencies in parallel the slow
-and typical corners fit the project's 30 minutes, and the fast corner does not. Two causes remain at
-the fast corner. A simulated ns costs twice as much there, with three time points in ten rejected,
-and the vdd step windows slide for up to 59 ns because their tolerance of 6e-5 lies close to the
-scatter of their half windows.
+and above the plan's 12 CPU-minutes a corner. In those runs the fast corner did not fit the
+project's 30 minutes, because a simulated ns cost twice as much there and the vdd step windows slid
+for up to 59 ns, their tolerance of 6e-5 lying close to the scatter of their half windows.
+
+The tolerance widening (see Settling windows) was added after those runs. The fast corner was then
+run once more on the ring with the pair phase buffer, with
+``signoff sim signoff/biar.toml supply --corner fast -j 1`` and ``BIAR_SUPPLY_JOBS=2``, and took 21.6
+minutes from start to end on the same shared machine.
+
+==========================  ================  ================
+Fast corner, widened        400 MHz           600 MHz
+==========================  ================  ================
+CPU, simulated time         1288 s, 817 ns    1184 s, 707 ns
+CPU per simulated ns        1.6 s             1.7 s
+rejected time points        31%               31%
+longest vdd step settling   27.7 ns           25.0 ns
+tone fitted from            \-                13.7 ns
+==========================  ================  ================
+
+Note that the ring and the machine's load also differed from the earlier fast run, so the gain is not
+the widening's alone. That run gave sens_400 = 0.0184 and sens_600 = 0.0545, with halves of +0.0187
+and +0.0182 at 400 MHz and -0.0522 and -0.0568 at 600 MHz. The slow and typical corners have not
+been run again with the widening.

@@ -282,6 +282,55 @@ def test_last_cycles_with_too_few_or_garbled_edges_fails(edges, cycles):
         calibration.last_cycles(edges, cycles)
 
 
+def jittered_windows(jitter, count=4000, cycles=6, frequency=600e6):
+    random = np.random.default_rng(7)
+    clean = np.arange(cycles + 1) / frequency
+    return clean + random.normal(0.0, jitter, (count, cycles + 1))
+
+
+def test_halves_noise_matches_the_scatter_of_the_halves():
+    windows = jittered_windows(0.2e-12)
+    noise = np.array([calibration.halves_noise(edges, 6) for edges in windows])
+    ratios = np.array([calibration.last_cycles(edges, 6)[4] / calibration.last_cycles(edges, 6)[3] - 1
+                       for edges in windows])
+    expected = math.sqrt(6) * 0.2e-12 / (3 / 600e6)
+    assert np.sqrt(np.mean(noise ** 2)) == pytest.approx(expected, rel=0.1)
+    assert np.std(ratios) == pytest.approx(expected, rel=0.1)
+
+
+def test_halves_noise_ignores_a_steady_ramp():
+    edges = edges_of(lambda time: 600e6 * (1 + 0.002 * time / 20e-9), 20e-9)
+    _, _, _, first, second = calibration.last_cycles(edges, 6)
+    assert abs(second / first - 1) > 4e-4
+    assert calibration.halves_noise(edges, 6) < 1e-5
+
+
+@pytest.mark.parametrize("edges, cycles", [(np.arange(6) * 1e-9, 6), (np.arange(10) * 1e-9, 3),
+                                           (np.array([0, 1, 2, 3, 5, 4, 6]) * 1e-9, 6),
+                                           (np.array([0, 1, 2, np.nan, 4, 5, 6]) * 1e-9, 6)])
+def test_halves_noise_with_too_few_or_garbled_edges_fails(edges, cycles):
+    with pytest.raises(MeasureError):
+        calibration.halves_noise(edges, cycles)
+
+
+@pytest.mark.parametrize("jitter, tolerance", [(0.0, 6e-5), (0.01e-12, 6e-5), (0.3e-12, None),
+                                               (1e-12, 1.8e-4)])
+def test_window_tolerance_between_its_floor_and_ceiling(jitter, tolerance):
+    edges = jittered_windows(jitter, count=1)[0]
+    noise = calibration.halves_noise(edges, 6)
+    found = calibration.window_tolerance(edges, 6, 6e-5, 2.0, 3.0)
+    assert found == pytest.approx(tolerance if tolerance else 2 * noise)
+    if tolerance is None:
+        assert 6e-5 < found < 1.8e-4
+
+
+@pytest.mark.parametrize("tolerance, multiple, ceiling", [(0.0, 2.0, 3.0), (6e-5, 0.0, 3.0),
+                                                          (6e-5, 2.0, 0.5)])
+def test_window_tolerance_with_garbled_settings_fails(tolerance, multiple, ceiling):
+    with pytest.raises(MeasureError):
+        calibration.window_tolerance(np.arange(7) / 600e6, 6, tolerance, multiple, ceiling)
+
+
 @pytest.mark.parametrize("first, second", [(600e6, 600.03e6), (600.03e6, 600e6)])
 def test_settled_in_either_order(first, second):
     assert calibration.settled(first, second, 6e-5)
