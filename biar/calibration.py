@@ -249,7 +249,7 @@ def window_tolerance(edges, cycles, tolerance, multiple, ceiling):
     The widened tolerance is held under ceiling times the fixed one.
     """
     if not tolerance > 0 or not multiple > 0 or not ceiling >= 1:
-        raise MeasureError("the settling tolerance and its multiple must be positive, its ceiling 1 or more")
+        raise MeasureError("the tolerance and its multiple must be positive, the ceiling 1 or more")
     noise = multiple * halves_noise(edges, cycles)
     return max(tolerance, min(noise, ceiling * tolerance))
 
