@@ -3,7 +3,6 @@
 import itertools
 import math
 import os
-import re
 import subprocess
 import time
 from pathlib import Path
@@ -11,7 +10,6 @@ from pathlib import Path
 import numpy as np
 
 from biar import characterise, spice
-from biar.characterise import FitError
 from biar.spice import log
 
 ROOT = Path(__file__).resolve().parent.parent
