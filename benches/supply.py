@@ -127,14 +127,9 @@ class Session:
         points += [(self.now, old), (self.now + edge, level)]
         self._load(source)
 
-    def tone(self, source, amplitude, frequency, start, stop, mean, per_cycle=100):
-        points = self.waves[source]
-        while len(points) > 1 and points[1][0] <= self.now:
-            points.pop(0)
-        times = np.arange(start, stop, 1 / (per_cycle * frequency))
-        points += [(time, mean + amplitude * np.sin(2 * np.pi * frequency * (time - start)))
-                   for time in times]
-        self._load(source)
+    def tone(self, amplitude, frequency, start):
+        """Start the sine of the tone source, in series with vdd, at start."""
+        self.command(f"alter @vtone[sin] = [ 0 {amplitude:.6g} {frequency:.6g} {start:.9g} 0 0 ]")
 
     def _load(self, source):
         points = self.waves[source] + [(1.0, self.waves[source][-1][1])]
@@ -187,7 +182,8 @@ def deck(header, cells, levels, title, max_step):
     saved = " ".join(f"v({node})" for node in SAVED)
     return f"""* {title}
 {decks.includes(header, cells)}
-vvdd vdd 0 pwl(0 {vdd} 1 {vdd})
+vvdd vdd_set 0 pwl(0 {vdd} 1 {vdd})
+vtone vdd vdd_set sin(0 0 {TONE:g} 0 0 0)
 vvddl vddl 0 {vdd}
 {chr(10).join(controls)}
 {decks.power_up("pd", decks.RELEASE)}
@@ -411,7 +407,7 @@ class Calibration:
         start = session.now + SUPPLY_EDGE
         settle = max(TONE_SETTLE, max(self.waits["vdd step"][-3:]))
         length = settle + TONE_CYCLES / TONE
-        session.tone("vdd", TONE_PP / 2, TONE, start, start + length, self.vdd)
+        session.tone(TONE_PP / 2, TONE, start)
         session.advance(length + SUPPLY_EDGE)
         begin = start + settle
         log(f"  fitted from {settle * 1e9:.1f} ns after the start of the tone")

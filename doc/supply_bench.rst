@@ -35,13 +35,13 @@ Testbench
 ---------
 
 The deck holds the ring with its real loads, taken from the ring bench fragments in
-``biar/decks.py``: the bias cell with its consumers' input mirrors, a phase buffer and a divider
-buffer on every ring node, and a kit buf_8 with 100 fF of wire on every phase output. vctrl is fed
+``biar/decks.py``: the bias cell with its consumers' input mirrors, a phase buffer on every node pair and a
+divider buffer on every ring node, and a kit buf_8 with 100 fF of wire on every phase output. vctrl is fed
 from a source through 200 ohm, with the loop filter cell on the node and its capacitors preset to
 0.55 V. pd comes from a source through a kit buffer, as in the other ring benches, and the other
 logic inputs (band, code, trial, cal_step, null_sample) from sources with 50 ps edges. vdd has its
-own source and carries the supply steps and the tone, while the bench's own cells stay on an
-unstepped rail.
+own source, which carries the supply steps, and a sine source in series, which carries the tone. The
+bench's own cells stay on an unstepped rail.
 
 One frequency needs about thirty measurement windows, and each choice of band, control or code
 depends on the windows before it. Starting a transient from power-up for each of them would repeat
@@ -151,7 +151,14 @@ from their second halves. The bench fails when the two halves give values of S m
 Both halves are printed, so you can see how far the ring still moves within a window.
 
 The tone case runs at 600 MHz at the final code: a 20 mV peak-to-peak, 10 MHz sine on vdd, of which
-one whole cycle (100 ns) is fitted. The fit starts 10 ns after the tone, or after the longest
+one whole cycle (100 ns) is fitted. The sine is started by one short ``alter`` of the series source.
+The tone was first written into vdd's own PWL as about a hundred points, and in the CI run of commit
+b25f273 the typical corner's 600 MHz run failed right after that 2.7 kB ``alter`` with the ngspice
+error ``H: no such variable``. The same run repeated outside CI passed, so the cause is not known, but
+the long command was the only unusual step there. With the sine source the typical corner's S at
+10 MHz came out -0.15 with a lag of 22.8 ns, where the PWL tone gave -0.79 and 9.4 ns in the repeated
+run on the same schematic. That difference is not explained yet. No row of the specification reads
+this figure, since the model bench measures the lag that its jitter row uses in its own runs. The fit starts 10 ns after the tone, or after the longest
 settling seen at the three vdd steps at the final code if that is longer, so that the start of the
 sine has died away. The edge times are fitted with an even clock, a cubic drift and the tone, and
 the supply trace with its mean and the tone. Their ratio gives S at 10 MHz and the lag of the
