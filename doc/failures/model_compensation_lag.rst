@@ -16,3 +16,32 @@ Because of the lag, a code that nulls the header step at DC leaves most of the r
 a raw +0.630), and the jitter is 81.2 ps at N = 24 although the DC residual is only -0.034
 (``signoff sim signoff/biar.toml model --corner slow``). The model carries the lag, so the row fails
 until the compensation branch follows vddr as fast as the stages do. This is finding R3 of the design review.
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Lag at slow
+     - dj_pp_ps at slow
+     - Run
+   * - first cut, legs switched against a fixed current
+     - 5.0 ns
+     - 81.2 ps
+     - model bench at slow, before the sampled null
+   * - degenerated pairs against a sampled null (commit 7ce39d4)
+     - not printed
+     - 87.1 ps
+     - CI run of commit 04edd04
+   * - switch gates on vddr, standing current in the mirror (commit 447024b)
+     - 4.6 ns
+     - 74.4 ps
+     - CI run of commit b25f273
+
+The redrawn branch settles within about 5 ns after a code step in the ring's own probe, and its
+mirror pole is 577 MHz or more at full code, yet the model bench's tone still finds a lag of 3.1 to
+4.6 ns on the compensation term at the three corners. The path that lags has not been found. The
+branch pole at small rising codes (178 MHz at slow for code +2) is one candidate, and the tail's bias
+nodes, which carry the branch's current into the stages, are another.

@@ -20,31 +20,39 @@ SPICE subcircuit on sg13_lv devices, rppd resistors and cap_cmim capacitors.
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic (transistors, no
-layout yet) or the model. The CI run is `.ci/run` on a clean clone of commit 04edd04
+layout yet) or the model. The CI run is `.ci/run` on a clean clone of commit b25f273
 (`signoff run signoff/biar.toml`). A row that is not met or not built yet stands in `signoff/pending`
 with its reason. The tuning figures are the worst over both temperature ends of each corner.
 
 | Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
-| Range, lowest frequency | 400 MHz or less | 362.9 MHz (fast, 125 C); 298.4 typ, 258.1 slow | schematic, ring with its loads | CI run, tuning bench |
-| Range, highest frequency | 600 MHz or more | 707.5 MHz (slow, 125 C); 856.3 typ, 1008.8 fast | schematic | CI run |
-| Band overlap | 3% or more | 47.1% (slow, -40 C) | schematic | CI run |
-| Supply sensitivity, 400 and 600 MHz | 0.15 or less | **not met**: the search ends in cal_fail at slow, and the bench exceeds its 30 minutes in CI | schematic, search on transistors | CI run, supply bench; the runs in the supply bench guide |
-| Deterministic jitter | 50 ps pp | **87.1 ps (slow), not met**; 30.7 ps typ, 16.8 ps fast | model | CI run, model bench |
+| Range, lowest frequency | 400 MHz or less | 357.5 MHz (fast, 125 C); 293.3 typ, 252.7 slow | schematic, ring with its loads | CI run, tuning bench |
+| Range, highest frequency | 600 MHz or more | 694.1 MHz (slow, 125 C); 840.2 typ, 991.7 fast | schematic | CI run |
+| Band overlap | 3% or more | 47.3% (slow, -40 C) | schematic | CI run |
+| Supply sensitivity at 400 MHz | 0.15 or less | 0.136 (slow, code -13); 0.073 typ, 0.018 fast | schematic, search on transistors | CI run, supply bench |
+| Supply sensitivity at 600 MHz | 0.15 or less | 0.095 (slow, code -15, the search ends in cal_fail); 0.035 typ (rerun below), 0.055 fast | schematic, search on transistors | CI run, supply bench; typical: see below |
+| Deterministic jitter | 50 ps pp | **74.4 ps (slow), not met**; 29.8 ps typ, 17.2 ps fast | model | CI run, model bench |
 | Random jitter | 15 ps rms | not built yet | model, estimate | |
-| Power at 600 MHz, typical | 28 mW or less | 4.91 mW | schematic, whole loop | CI run, loop bench |
-| Phase spacing | 4 degrees or less | **4.20 degrees (sample 14 of 20), not met** | schematic, mismatch | CI run, phases bench |
-| Duty cycle | 47 to 53% | 49.06 to 51.02% | schematic, mismatch | CI run, phases bench |
+| Power at 600 MHz, typical | 28 mW or less | 5.99 mW | schematic, whole loop | CI run, loop bench |
+| Phase spacing | 4 degrees or less | 2.69 degrees (sample 2 of 20) | schematic, mismatch | CI run, phases bench |
+| Duty cycle | 47 to 53% | 48.13 to 49.97% | schematic, mismatch | CI run, phases bench |
 | Cycle slips and band changes in 60 C ramps | none | none at any corner | model | CI run, model bench |
 | Recalibrations while locked in a ramp | 1 or more | 1 in every ramp | model | CI run, model bench |
-| Lock time from reset | 100 us or less | 71.9 us (slow and fast, N = 16 to 24); 69.3 us typ | model with the control logic | CI run, model bench |
-| Lock error at 600 MHz, typical | 100 ps or less | 69.3 ps | schematic, two-run loop | CI run, loop bench |
-| Lock error at 600 MHz, every corner | 100 ps or less | 69.3 ps typ, 96.3 ps slow; **fast not met**: the ten-cycle transistor run failed its count check, so the bench gave no figure (settling run 44.8 ps) | schematic, two-run loop | CI run, loop bench |
-| Model agreement on a 1 ns phase step | 20% or less | 10.35% typ; **20.94% slow, not met**; fast no figure | model against schematic | CI run, loop bench |
-| Logic bench failures | 0 | 0 (27 cases, 223 checks) | control logic around the model | CI run, logic bench |
+| Lock time from reset | 100 us or less | 79.7 us (typ, N = 16 to 24); 74.2 us slow, 76.9 us fast | model with the control logic | CI run, model bench |
+| Lock error at 600 MHz, typical | 100 ps or less | 70.3 ps | schematic, two-run loop | CI run, loop bench |
+| Lock error at 600 MHz, every corner | 100 ps or less | 95.7 ps (slow); 70.3 ps typ, 44.1 ps fast, with exactly 24 ring cycles in every fb period | schematic, two-run loop | CI run, loop bench |
+| Model agreement on a 1 ns phase step | 20% or less | 10.62% (slow); 9.51% typ, 10.05% fast | model against schematic | CI run, loop bench |
+| Logic bench failures | 0 | 0 (27 cases) | control logic around the model | CI run, logic bench |
 | Calibration failure flagged and locked | 1 | 1 | control logic around the model | CI run, logic bench |
 | Outputs unknown after reset | 0 | 0 | control logic in Icarus | CI run, logic bench |
 | OpenROAD flow of the logic | no violation, no negative slack | not built yet | | |
+
+In the CI run the supply bench's 600 MHz run at the typical corner stopped with an ngspice error just
+after it wrote the 10 MHz tone into vdd's source as a long command, so that row printed no figure
+there and the run ended SIGNOFF FAIL on it. The bench now starts the tone with one short command to a
+sine source in series with vdd. The typical corner run again with that change (`signoff sim
+signoff/biar.toml supply --corner typ`, schematic) gave sens_400 = 0.069 and sens_600 = 0.035 at code
+-6 for both, with no cal_fail. CI was not run again on the change.
 
 The loop bench at the typical corner in the CI run, drawn by `benches/plot_lock.py` (`make plots`
 draws it afresh): the settling run with the phase-domain ring, then the ten transistor cycles from
@@ -143,31 +151,28 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 
 ## Simulation cost
 
-The analog top holds 1562 transistors, which are 1000 device instances in ngspice because `m` copies
-are one instance. A whole transistor run of the loop long enough to settle would take hours, so the
-loop bench takes the two-run form of the specification, described in the loop bring-up notes. Its
-CPU time at the typical corner, in `signoff sim signoff/biar.toml loop --corner typ` on the shared
-eight-core machine at a load average of about 9, was as follows.
+The analog top holds about 1600 transistors, about 1000 device instances in ngspice because `m`
+copies are one instance. A whole transistor run of the loop long enough to settle would take hours,
+so the loop bench takes the two-run form of the specification, described in the loop bring-up notes.
+Its CPU time at the typical corner in the CI run, on the eight-core machine loaded by the other
+benches, was as follows.
 
 | Run | CPU |
 |---|---|
-| ring fit, two transients of 71 and 81 ns | 257 s |
-| pump currents, two operating points | 7 s |
-| settling run, 3.2 us with the phase-domain ring | 179 s |
-| three probes of the whole loop to its first fb edge | 413 s |
-| whole loop, ten reference cycles (433 ns) at 51 time steps a ring cycle | 942 s |
-| model | 1 s |
-| total | 1799 s |
+| ring fit | 205 s |
+| pump currents, two operating points | 8 s |
+| detector delay and reset | 33 s |
+| charge of single pump pulses | 84 s |
+| settling run with the phase-domain ring | 187 s |
+| three probes of the whole loop to its first fb edge | 253 s |
+| whole loop, ten reference cycles at 51 time steps a ring cycle | 795 s |
+| model | 0.1 s |
+| total | 1565 s |
 
-The ten-cycle run costs about 70 us of CPU for each device instance and time step, against 34 us
-measured for the first-cut loop on a lighter load. The total is 30 minutes against the plan's 15
-minutes a corner. The load on the machine accounts for part of it, and the three probes, which cancel
-the charge that the ring's start couples onto vctrl, for 7 minutes. At the slow corner the settling
-run needs 6.4 us, which adds about 6 minutes.
+The total is 26 minutes against the plan's 15 minutes a corner. The single whole-loop run of 1.6 us
+(`make loop-long`) took 25 to 39 CPU-minutes a corner on the first-cut blocks.
 
-The single whole-loop run of 1.6 us (`make loop-long`) took 25 to 39 CPU-minutes a corner on the
-first-cut blocks.
-
-The CI run of commit 04edd04 (`.ci/run` on a clean clone with an empty HOME) took 68 min 31 s,
-over the 60 minutes aimed at. Its supply bench ran into its 30-minute limit at all three corners, the
-model bench took 1607 to 1983 s of CPU a corner and the loop bench 1193 to 1533 s.
+In the same CI run the model bench took 1491 to 1733 s of CPU a corner, the supply bench 1350 s at
+slow and 2715 s at fast for its two frequencies together, and a phases sample 56 to 77 s. The CI run took 61 min 0 s, over the 60 minutes aimed at.
+signoff starts the runs in the order of the specification's rows, so the loop bench's slow and fast
+runs, which the lock_corners row brings in, start last and end the run.
