@@ -44,4 +44,10 @@ The redrawn branch settles within about 5 ns after a code step in the ring's own
 mirror pole is 577 MHz or more at full code, yet the model bench's tone still finds a lag of 3.1 to
 4.6 ns on the compensation term at the three corners. The path that lags has not been found. The
 branch pole at small rising codes (178 MHz at slow for code +2) is one candidate, and the tail's bias
-nodes, which carry the branch's current into the stages, are another.
+nodes, which carry the branch's current into the stages, are another. A third follows from reading
+the netlist, with no run yet: the threshold reference that sets the tail's fixed part is fed by xmt3,
+a copy of the whole tail from pbias, so every change that the branch makes to the tail also moves
+that reference. Node tb carries the gate of xmt2 (99 fingers of 4 um by 0.26 um) and xctb, so the
+reference answers with a time constant of a few ns, which would show as a lag on the compensation
+term. Feeding the reference from a copy of the bias current instead of the tail would remove that
+path, and an AC run from vddr to the tail with the reference's feed held would show its share.
