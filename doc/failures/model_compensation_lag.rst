@@ -44,10 +44,44 @@ The redrawn branch settles within about 5 ns after a code step in the ring's own
 mirror pole is 577 MHz or more at full code, yet the model bench's tone still finds a lag of 3.1 to
 4.6 ns on the compensation term at the three corners. The path that lags has not been found. The
 branch pole at small rising codes (178 MHz at slow for code +2) is one candidate, and the tail's bias
-nodes, which carry the branch's current into the stages, are another. A third follows from reading
-the netlist, with no run yet: the threshold reference that sets the tail's fixed part is fed by xmt3,
-a copy of the whole tail from pbias, so every change that the branch makes to the tail also moves
-that reference. Node tb carries the gate of xmt2 (99 fingers of 4 um by 0.26 um) and xctb, so the
-reference answers with a time constant of a few ns, which would show as a lag on the compensation
-term. Feeding the reference from a copy of the bias current instead of the tail would remove that
-path, and an AC run from vddr to the tail with the reference's feed held would show its share.
+nodes, which carry the branch's current into the stages, are another. A third path is the threshold reference that sets the
+tail's fixed part. It is fed by xmt3, a copy of the whole tail from pbias, so every change that the
+branch or the supply makes to the tail also moves that reference, and node tb carries the gate of
+xmt2 (99 fingers of 4 um by 0.26 um), so the reference answers slowly.
+
+An AC run from vdd to the tail current (the current of the pbias diode) at the slow corner and
+125 C, band 0, vctrl 0.57 V, null held at the operating point, schematic of the ring with the bias
+cell, shows that path. The second case holds xmt3's gate at its DC value through 1 Gohm and 1 F, so
+the reference no longer sees the tail.
+
+.. list-table:: Tail current per volt of vdd (magnitude in uA/V, phase in degrees)
+   :header-rows: 1
+
+   * - Code
+     - Reference fed by the tail, 100 kHz
+     - Same, 10 MHz
+     - Reference feed held, 100 kHz
+     - Same, 10 MHz
+   * - 0
+     - 92, -180
+     - 125, -144
+     - 348, -180
+     - 356, -174
+   * - -15
+     - 530, -1
+     - 474, -14
+     - 211, -1
+     - 172, -25
+   * - +15
+     - 707, +180
+     - 680, -177
+     - 909, +180
+     - 885, -179
+
+At code 0 the reference cancels three quarters of the tail's own supply response at DC, and only
+part of it at 10 MHz, with 36 degrees of phase. That is a pole and zero between about 3 and 30 MHz
+that a calibration at DC cannot follow, which matches the lag that the model bench measures. Feeding
+the reference from a copy of the bias current in place of the tail removes the doublet, but it also
+roughly quadruples the tail's raw response at code 0, which the compensation range, already short at
+the slow corner, would have to cover. Neither change has been tried yet. The runs are plain ngspice
+AC analyses outside the project's benches and were not repeated at the other corners.
