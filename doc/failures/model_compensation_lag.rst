@@ -80,7 +80,8 @@ the reference no longer sees the tail.
 
 At code 0 the reference cancels three quarters of the tail's own supply response at DC, and only
 part of it at 10 MHz, with 36 degrees of phase. That is a pole and zero between about 3 and 30 MHz
-that a calibration at DC cannot follow, which matches the lag that the model bench measures. Feeding
+that a calibration at DC cannot follow, which is consistent with the lag that the model bench
+measures. Feeding
 the reference from a copy of the bias current in place of the tail removes the doublet, but it also
 roughly quadruples the tail's raw response at code 0, which the compensation range, already short at
 the slow corner, would have to cover. Neither change has been tried yet. The runs are plain ngspice
