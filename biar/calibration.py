@@ -201,14 +201,19 @@ def window_frequency(edges, begin, end, halves=True):
     return whole, measure.frequency(inside[:middle + 1]), measure.frequency(inside[middle:])
 
 
-def last_cycles(edges, cycles):
-    """Window over the last cycles periods: (first edge, last edge, frequency, first half, second half)."""
+def _last_edges(edges, cycles):
+    """The last cycles + 1 edge times."""
     edges = np.asarray(edges, dtype=float)
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 4:
         raise MeasureError(f"a settling window needs four cycles or more, not {cycles!r}")
     if edges.size < cycles + 1:
         raise MeasureError(f"{edges.size} edges, {cycles + 1} needed")
-    window = edges[-cycles - 1:]
+    return edges[-cycles - 1:]
+
+
+def last_cycles(edges, cycles):
+    """Window over the last cycles periods: (first edge, last edge, frequency, first half, second half)."""
+    window = _last_edges(edges, cycles)
     whole, first, second = window_frequency(window, window[0], window[-1])
     return float(window[0]), float(window[-1]), whole, first, second
 
@@ -219,12 +224,7 @@ def halves_noise(edges, cycles):
     The jitter is the scatter of the edge times about a quadratic in the edge index, so a
     frequency that moves linearly across the window does not count as noise.
     """
-    edges = np.asarray(edges, dtype=float)
-    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 4:
-        raise MeasureError(f"a settling window needs four cycles or more, not {cycles!r}")
-    if edges.size < cycles + 1:
-        raise MeasureError(f"{edges.size} edges, {cycles + 1} needed")
-    window = edges[-cycles - 1:]
+    window = _last_edges(edges, cycles)
     if not np.all(np.isfinite(window)) or np.any(np.diff(window) <= 0):
         raise MeasureError("the edge times are garbled")
 
