@@ -52,6 +52,10 @@ TONE_PP = 20e-3
 TONE_SETTLE = 10e-9
 TONE_CYCLES = 1
 
+# ngspice cuts a command at about 1020 characters without an error, so a longer alter
+# would leave a source on a truncated wave.
+COMMAND_LIMIT = 1000
+
 
 class Session:
     """One ngspice transient, paused and resumed through the shared library"""
@@ -113,6 +117,8 @@ class Session:
             raise spice.SimulationError(f"{stage}: {'; '.join(bad[:3])} (see {self.log_path})")
 
     def command(self, text):
+        if len(text) > COMMAND_LIMIT:
+            raise spice.SimulationError(f"a command of {len(text)} characters would be cut: {text[:60]}")
         self.library.ngSpice_Command(text.encode())
 
     def set(self, source, level, edge=LOGIC_EDGE):
@@ -237,10 +243,10 @@ class Ledger:
         self.close()
         log(f"{mhz} MHz: cost by step")
         for name, simulated, cpu in self.rows:
-            log(f"  {name:22s} {simulated:7.1f} ns {cpu:7.1f} s")
+            log(f"{mhz} MHz   {name:22s} {simulated:7.1f} ns {cpu:7.1f} s")
         simulated = sum(row[1] for row in self.rows)
         cpu = sum(row[2] for row in self.rows)
-        log(f"  {'total':22s} {simulated:7.1f} ns {cpu:7.1f} s")
+        log(f"{mhz} MHz   {'total':22s} {simulated:7.1f} ns {cpu:7.1f} s")
 
 
 class Calibration:
@@ -249,6 +255,7 @@ class Calibration:
     def __init__(self, session, target, vdd):
         self.session = session
         self.target = target
+        self.mhz = f"{target / 1e6:.0f}"
         self.ndiv = round(target / 25e6)
         self.vdd = vdd
         self.cycle = 1 / target
@@ -258,6 +265,10 @@ class Calibration:
         self.steps = []
         self.waits = {}
         self.counted = {}
+
+    def note(self, text):
+        """Progress line under a step, with the frequency first, because two frequencies share the log."""
+        log(f"{self.mhz} MHz   {text}")
 
     def logic(self, name, level):
         self.session.set(name, self.vdd if level else 0.0)
@@ -310,7 +321,7 @@ class Calibration:
         found = self.window(COUNT, "band count")
         self.counted[band] = found.frequency
         value = calibration.band_count(found.frequency, self.ndiv)
-        log(f"  band {band:2d}: {found.frequency / 1e6:8.3f} MHz, count {value}")
+        self.note(f"band {band:2d}: {found.frequency / 1e6:8.3f} MHz, count {value}")
         return value
 
     def choose_band(self, band):
@@ -320,20 +331,21 @@ class Calibration:
         elif self.band != band:
             self.set_band(band)
 
-    def acquire(self):
+    def acquire(self, start=None):
         """Move vctrl until the ring runs at the target, as the loop would settle it.
 
-        The first step starts from the band's own count. Returns the last window, which is
-        settled to the control tolerance.
+        The first step starts from start, a settled window at the present vctrl, or else
+        from the band's own count. Returns the last window, which is settled to the
+        control tolerance.
         """
-        points = [(self.vctrl, self.counted[self.band])]
+        points = [(self.vctrl, self.counted[self.band] if start is None else start.frequency)]
         for _ in range(VCTRL_TRIES):
             level, frequency = points[-1]
             if abs(frequency / self.target - 1) <= VCTRL_TOLERANCE:
-                log(f"  locked at vctrl {level:.4f} V, {frequency / 1e6:.3f} MHz")
-                if len(points) == 1:
-                    return self.window(CONTROL, "control")
-                return self.last
+                self.note(f"locked at vctrl {level:.4f} V, {frequency / 1e6:.3f} MHz")
+                if len(points) > 1:
+                    return self.last
+                return self.window(CONTROL, "control") if start is None else start
             if len(points) == 1:
                 slope = 0.8 * frequency
             else:
@@ -344,7 +356,7 @@ class Calibration:
             level = min(max(level + (self.target - frequency) / slope, 0.05), self.vdd - 0.05)
             self.set_vctrl(level)
             points.append((level, self.window(CONTROL, "control").frequency))
-            log(f"  vctrl {level:.4f} V: {points[-1][1] / 1e6:8.3f} MHz")
+            self.note(f"vctrl {level:.4f} V: {points[-1][1] / 1e6:8.3f} MHz")
         raise measure.MeasureError(f"vctrl found no {self.target / 1e6:.0f} MHz in {VCTRL_TRIES} tries")
 
     # one decision
@@ -363,8 +375,8 @@ class Calibration:
         shift = stepped.frequency - base.frequency
         sensitivity = calibration.relative_sensitivity(base.frequency, stepped.frequency,
                                                        supply_base, supply_step)
-        log(f"  code {calibration.code_value(code):+3d}{' trial' if trial else '      '}: "
-            f"shift {shift / 1e3:+9.1f} kHz, S {sensitivity:+.3f}, step {self.steps[-1] * 1e3:.1f} mV")
+        self.note(f"code {calibration.code_value(code):+3d}{' trial' if trial else '      '}: "
+                  f"shift {shift / 1e3:+9.1f} kHz, S {sensitivity:+.3f}, step {self.steps[-1] * 1e3:.1f} mV")
         return shift, sensitivity
 
     # supply steps within the run
@@ -389,8 +401,8 @@ class Calibration:
                 windows[index] = (window.time, getattr(window, part), supply)
             values.append(calibration.step_sensitivity(*windows))
         waits = ", ".join(f"{window.waited * 1e9:.1f}" for window, _ in found[1:])
-        log(f"  S = {values[0]:+.4f} at {found[0][0].frequency / 1e6:.3f} MHz "
-            f"(halves {values[1]:+.4f}, {values[2]:+.4f}), settled after {waits} ns")
+        self.note(f"S = {values[0]:+.4f} at {found[0][0].frequency / 1e6:.3f} MHz "
+                  f"(halves {values[1]:+.4f}, {values[2]:+.4f}), settled after {waits} ns")
         if abs(values[1] - values[2]) > SETTLED:
             raise measure.MeasureError(f"the ring did not settle: S from the window halves is "
                                        f"{values[1]:+.4f} and {values[2]:+.4f}")
@@ -410,7 +422,7 @@ class Calibration:
         session.tone(TONE_PP / 2, TONE, start)
         session.advance(length + SUPPLY_EDGE)
         begin = start + settle
-        log(f"  fitted from {settle * 1e9:.1f} ns after the start of the tone")
+        self.note(f"fitted from {settle * 1e9:.1f} ns after the start of the tone")
         return calibration.tone_response(session.edges(), session.vector("time"), session.vector("vdd"),
                                          TONE, begin, begin + TONE_CYCLES / TONE)
 
@@ -461,7 +473,7 @@ def run_target(target, header, cells, vdd, folder, corner, with_tone):
         bench.set_code(code)
         moved = bench.window(DECISION, "code").frequency
         figures[f"fullscale_{name_part}_pct_{mhz}"] = 100 * (moved / base.frequency - 1)
-        log(f"  code {calibration.code_value(code):+d}: {100 * (moved / base.frequency - 1):+.2f} %")
+        bench.note(f"code {calibration.code_value(code):+d}: {100 * (moved / base.frequency - 1):+.2f} %")
 
     # rest of the search
     ledger.step("calibration")
@@ -491,11 +503,16 @@ def run_target(target, header, cells, vdd, folder, corner, with_tone):
     for index, decision in enumerate(steps, 1):
         figures[f"recal_margin_{mhz}_{index}"] = decision.sensitivity
 
-    # sensitivity at the final code
+    # re-acquire at the final code, since the loop stays locked through the null sample
+    log(f"{mhz} MHz: re-acquire at code {calibration.code_value(code):+d}")
+    ledger.step("final acquire")
+    bench.set_code(code)
+    base = bench.acquire(bench.window(SUPPLY, "code"))
+
+    # sensitivity at the final code, from the last window of the acquisition on
     log(f"{mhz} MHz: sensitivity at code {calibration.code_value(code):+d}, band {band}")
     ledger.step("final S")
-    bench.set_code(code)
-    (value, first_half, second_half), last = bench.sensitivity(bench.window(SUPPLY, "code"))
+    (value, first_half, second_half), last = bench.sensitivity(base)
     figures[f"sens_{mhz}"] = abs(value)
     figures[f"sens_{mhz}_signed"] = value
     figures[f"sens_{mhz}_first_half"] = first_half
@@ -507,7 +524,7 @@ def run_target(target, header, cells, vdd, folder, corner, with_tone):
     figures[f"freq_error_pct_{mhz}"] = 100 * (last.frequency / target - 1)
     figures[f"header_step_mv_{mhz}"] = 1e3 * float(np.mean(bench.steps))
     for label, waits in bench.waits.items():
-        log(f"  settling after {label}: {1e9 * min(waits):.1f} to {1e9 * max(waits):.1f} ns")
+        bench.note(f"settling after {label}: {1e9 * min(waits):.1f} to {1e9 * max(waits):.1f} ns")
     figures[f"settle_ns_{mhz}"] = 1e9 * max(max(waits) for waits in bench.waits.values())
 
     if with_tone:

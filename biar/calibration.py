@@ -15,6 +15,7 @@ BAND_BITS = (8, 4, 2, 1)
 BANDS = 16
 COUNT_CYCLES = 64
 REF_PERIOD = 40e-9
+TONE_RESIDUAL = 0.05
 
 
 @dataclass
@@ -334,6 +335,11 @@ def tone_response(edges, times, supply, tone, begin, end):
     drive = (supply_fit[2] - 1j * supply_fit[3]) / mean
     if abs(drive) < 1e-5:
         raise MeasureError("the supply carries no tone")
+
+    # a supply that leaves the sine within the window would give a wrong ratio
+    residual = float(np.sqrt(np.mean((level - supply_basis @ supply_fit) ** 2)))
+    if residual > TONE_RESIDUAL * abs(drive) * mean:
+        raise MeasureError(f"the supply departs from the tone by {residual * 1e3:.2f} mV rms in the window")
     response = deviation / drive
     lag = -math.degrees(np.angle(response))
     size = abs(response)

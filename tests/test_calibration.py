@@ -1,6 +1,8 @@
 """Calibration search and sensitivity measurement against known answers"""
 
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -405,3 +407,72 @@ def test_tone_response_needs_a_whole_cycle_and_a_supply():
         calibration.tone_response(edges, times, np.full_like(times, 1.2), 10e6, 20e-9, 120e-9)
     with pytest.raises(MeasureError):
         calibration.tone_response(edges[:10], times, supply, 10e6, 20e-9, 120e-9)
+
+
+def test_tone_response_rejects_a_supply_that_stops_following_the_tone():
+    edges, times, supply = tone_case(0.2, 20.0)
+    held = times > 65e-9
+    supply[held] = np.interp(65e-9, times, supply)
+    with pytest.raises(MeasureError):
+        calibration.tone_response(edges, times, supply, 10e6, 20e-9, 120e-9)
+
+
+def test_tone_response_takes_a_sine_on_a_slow_drift():
+    edges, times, supply = tone_case(0.2, 20.0)
+    supply = supply + 2e-3 * (times / times[-1])
+    size, _ = calibration.tone_response(edges, times, supply, 10e6, 20e-9, 120e-9)
+    assert size == pytest.approx(0.2, rel=0.05)
+
+
+# bench steps, on a stand-in ring
+SUPPLY_SPEC = importlib.util.spec_from_file_location(
+    "supply_bench", Path(__file__).resolve().parent.parent / "benches" / "supply.py")
+supply_bench = importlib.util.module_from_spec(SUPPLY_SPEC)
+SUPPLY_SPEC.loader.exec_module(supply_bench)
+
+
+class LinearRing:
+    """A bench whose ring runs at f0 + slope (vctrl - 0.55), each window one call later."""
+
+    def __init__(self, f0, slope):
+        self.bench = supply_bench.Calibration.__new__(supply_bench.Calibration)
+        self.bench.target, self.bench.mhz, self.bench.vdd = 600e6, "600", 1.2
+        self.bench.vctrl, self.bench.last = 0.55, None
+        self.windows = 0
+        self.bench.set_vctrl = lambda level: setattr(self.bench, "vctrl", level)
+        self.bench.window = self.window
+        self.f0, self.slope = f0, slope
+
+    def window(self, kind, label):
+        self.windows += 1
+        frequency = self.f0 + self.slope * (self.bench.vctrl - 0.55)
+        self.bench.last = supply_bench.Window(0.0, 1e-8, frequency, frequency, frequency, 0.0)
+        return self.bench.last
+
+
+def test_acquire_keeps_a_start_window_that_is_on_target():
+    ring = LinearRing(600.3e6, 600e6)
+    start = ring.window(supply_bench.SUPPLY, "code")
+    assert ring.bench.acquire(start) is start
+    assert ring.windows == 1
+
+
+@pytest.mark.parametrize("f0", [594e6, 606e6])
+def test_acquire_moves_vctrl_to_the_target_from_either_side(f0):
+    ring = LinearRing(f0, 400e6)
+    found = ring.bench.acquire(ring.window(supply_bench.SUPPLY, "code"))
+    assert abs(found.frequency / 600e6 - 1) <= supply_bench.VCTRL_TOLERANCE
+    assert (ring.bench.vctrl > 0.55) == (f0 < 600e6)
+    assert ring.bench.vctrl == pytest.approx(0.55 + (600e6 - f0) / 400e6, abs=3.6e-3)
+
+
+def test_acquire_fails_on_a_ring_that_ignores_vctrl():
+    ring = LinearRing(590e6, 0.0)
+    with pytest.raises(MeasureError):
+        ring.bench.acquire(ring.window(supply_bench.SUPPLY, "code"))
+
+
+def test_an_overlong_command_fails_before_it_reaches_ngspice():
+    session = supply_bench.Session.__new__(supply_bench.Session)
+    with pytest.raises(supply_bench.spice.SimulationError):
+        session.command("alter @vvdd[pwl] = [ " + "1e-09 1.2 " * 120 + "]")
