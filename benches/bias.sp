@@ -47,4 +47,9 @@ xdfcomp fcomp fcomp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.6
 .meas tran i_fast_ua param='i_fast * 1e6'
 .meas tran t_start_fast when i(vmfast)=5e-6 rise=1
 .meas tran t_start_fast_ns param='t_start_fast * 1e9'
+
+* settling of the fast copy 1 us after its ramp, read on the resistor because it carries the core current
+.meas tran sr_fast_1us find v(x2.sr) at=1u
+.meas tran sr_fast avg v(x2.sr) from=9u to=10u
+.meas tran fast_error_1us_pct param='(sr_fast_1us - sr_fast) / sr_fast * 100'
 .end

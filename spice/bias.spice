@@ -15,7 +15,10 @@ xr sr vss vss rppd w=1u l=34u ; 8.8 kohm for 10 uA
 xmnc2 vp vnc y2 vss sg13_lv_nmos w=4u l=1u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * regulate the K branch cascode
-xmpn vnc vp vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; no cascode here, it would leave no headroom at 1.08 V
+* At the fast corner and 125 C xmn2 has only 0.1 V across it and its current moves 0.5% per
+* 1 mV of y2. The feed of xmaux is therefore cascoded, so that y2 does not follow vdd.
+xmpn xn vp vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpnc vnc vpc xn vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; saturated at 1.08 V and -40 C, with 0.17 V or more across each device
 xmaux vnc y2 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the long-channel nmos here has an early voltage near 2 V, so a plain cascode is not enough
 
 * bias the pmos cascodes
@@ -25,8 +28,11 @@ xmsp vpc vn vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * start from zero current
 xms2 s vss vdd vdd sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak pull-up, well under 1 uA
 xms3 s vn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xms1 vp s vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms4 vpc s vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The pull-downs have their sources on sr, which holds each gate 0.05 to 0.11 V below its source
+* in operation. With sources on vss their leakage when hot grew with vdd and added 0.003 to the
+* sensitivity.
+xms1 vp s sr vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xms4 vpc s sr vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * hold vp to vdd at high frequency
 xcvp vdd vp cap_cmim w=16u l=16u
