@@ -141,5 +141,6 @@ below come from the noise bench on the schematic at each corner's own supply.
 
 The held part is 1.3 to 1.5 times kT/C of the sampling capacitor, because the first stage's own noise
 is sampled with it. The comparator testbench makes no wrong decision at any corner or temperature
-end, nor in 10 mismatch samples at the typical corner (seed 1), where the auto-zero's kick ranged
-from -0.27 to -0.25 mV.
+end, nor in 10 mismatch samples (seed 1) at each corner's own temperature, where the auto-zero's
+kick ranged from -0.31 to -0.23 mV. Every sample decided the plus and minus 0.5 mV steps correctly
+at all three levels of vbuf, so its residual offset is under 0.5 mV.

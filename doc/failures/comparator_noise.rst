@@ -15,8 +15,8 @@ than the first stage's own.
 Each stage's loads now take their gate from their own RC, a long NMOS (0.7 to 1.8 Mohm) and a
 cap_cmim. The first stage's capacitor is 0.6 pF and the others are 0.15 pF. The gain at the decision
 rose to 3200 to 4100 and the noise fell to 113 to 161 uV rms. The comparator testbench makes no
-wrong decision at any corner or temperature end, nor in 10 mismatch samples at the typical corner,
-and the auto-zero's kick on the sampling node stays between -0.22 and -0.30 mV.
+wrong decision at any corner or temperature end, nor in 10 mismatch samples at each corner,
+and the auto-zero's kick on the sampling node stays between -0.22 and -0.31 mV.
 
 .. list-table::
    :header-rows: 1
