@@ -28,11 +28,11 @@ vfb fbin 0 pulse(0 {vdd} 6n 50p 50p 19.95n 40n)
 xbref ref refin vdd 0 sg13g2_buf_1
 xbfb fb fbin vdd 0 sg13g2_buf_1
 ibias1 vdd ibias1 10u
-xpfd1 vdd 0 ref fb up1 upb1 dn1 dnb1 pfd
+xpfd1 vdd 0 ref fb low high up1 upb1 dn1 dnb1 pfd
 xcp1 vdd 0 up1 upb1 dn1 dnb1 vlow1 vbuf1 high high low ibias1 cp
 xlf1 vlow1 0 lf
 ibias2 vdd ibias2 10u
-xpfd2 vdd 0 ref fb up2 upb2 dn2 dnb2 pfd
+xpfd2 vdd 0 ref fb low high up2 upb2 dn2 dnb2 pfd
 xcp2 vdd 0 up2 upb2 dn2 dnb2 vhigh2 vbuf2 high high low ibias2 cp
 xlf2 vhigh2 0 lf
 .ic v(vlow1)=0.3 v(xlf1.mid)=0.3 v(vhigh2)=0.8 v(xlf2.mid)=0.8

@@ -71,7 +71,7 @@ Address  Name          Bits  Reset    Function
                                       is skipped. Clearing it keeps that code.
 0x1      divide        4:0   20       N. A write outside 16 to 24 is refused, keeps the old value
                                       and sets n_refused.
-0x2      pump          1:0   1        icp, the pump trim (1 is the nominal 50 uA).
+0x2      pump          1:0   1        icp, the pump trim (1 is the nominal 25 uA).
 0x3      band_value    3:0   8        band used while band_override is set.
 0x4      code_value    4:0   0        code used while code_override is set.
 0x5      power_wait    7:0   25       header and bias settling after pd falls, and the time pd

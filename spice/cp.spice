@@ -2,7 +2,9 @@
 .subckt cp vdd vss up upb dn dnb vctrl vbuf vforce icp0 icp1 ibias
 
 * mirror the input in 5 uA units
-* Units run in moderate inversion so that they saturate within 0.3 V.
+* Units run in moderate inversion so that they saturate within 0.3 V. The legs and the replica use
+* units of 2.5 uA, half the input's, to hold the loop's phase margin at the slow corner. They are drawn
+* 10% over half width because narrow devices carry less than their share.
 xbn1 ibias ibias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
 xbn2 pbias ibias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
 xbp1 pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u m=2
@@ -15,10 +17,10 @@ xbp2 pfix pfix vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.
 * copy one leg pair at vctrl
 * The error amplifier moves pbias until the replica's source and sink agree at the present control
 * voltage, so up and down match across the window although neither source saturates well at its end.
-xrp1 rep_su pbias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u m=2
-xrp2 rep vss rep_su vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u    ; a fifth of the steering switch for 10 uA
+xrp1 rep_su pbias vdd vdd sg13_lv_pmos w=4.4u l=2u as=1.496p ad=1.496p ps=9.48u pd=9.48u m=2
+xrp2 rep vss rep_su vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u    ; a fifth of the steering switch for 5 uA
 xrn2 rep vdd rep_sd vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xrn1 rep_sd ibias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
+xrn1 rep_sd ibias vss vss sg13_lv_nmos w=2.2u l=2u as=0.748p ad=0.748p ps=5.08u pd=5.08u m=2
 xcrep rep vss cap_cmim w=36.5u l=36.5u    ; 2 pF, dominant pole of the replica loop
 
 * trim pbias from the replica, complementary inputs
@@ -74,15 +76,15 @@ xgp7 gp_1 en1 pbias vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 xgp8 gp_1 en1b pbias vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgp9 gp_1 en1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* sink 35 uA plus 15 and 30 uA legs
-xdn1 sd gn_base vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=7
-xdn2 sd gn_0 vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=3
-xdn3 sd gn_1 vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=6
+* sink 17.5 uA plus 7.5 and 15 uA legs
+xdn1 sd gn_base vss vss sg13_lv_nmos w=2.2u l=2u as=0.748p ad=0.748p ps=5.08u pd=5.08u m=7
+xdn2 sd gn_0 vss vss sg13_lv_nmos w=2.2u l=2u as=0.748p ad=0.748p ps=5.08u pd=5.08u m=3
+xdn3 sd gn_1 vss vss sg13_lv_nmos w=2.2u l=2u as=0.748p ad=0.748p ps=5.08u pd=5.08u m=6
 
-* source 35 uA plus 15 and 30 uA legs
-xup1 su gp_base vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u m=7
-xup2 su gp_0 vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u m=3
-xup3 su gp_1 vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u m=6
+* source 17.5 uA plus 7.5 and 15 uA legs
+xup1 su gp_base vdd vdd sg13_lv_pmos w=4.4u l=2u as=1.496p ad=1.496p ps=9.48u pd=9.48u m=7
+xup2 su gp_0 vdd vdd sg13_lv_pmos w=4.4u l=2u as=1.496p ad=1.496p ps=9.48u pd=9.48u m=3
+xup3 su gp_1 vdd vdd sg13_lv_pmos w=4.4u l=2u as=1.496p ad=1.496p ps=9.48u pd=9.48u m=6
 
 * steer into vctrl or the dummy branch
 xsu1 vctrl upb su vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
