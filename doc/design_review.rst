@@ -62,8 +62,10 @@ First review
        sensitivity 0.01 or less, comparator noise 0.2 mV rms or less.
      - sensitivity_400 and sensitivity_600 from the supply bench, which runs the search on
        transistors and prints the header step at each corner. Pending: the search ends in cal_fail
-       at the slow corner, and the bench exceeds its time in CI. The comparator offset over mismatch
-       is not run yet.
+       at the slow corner, and the bench exceeds its time in CI. The bias sensitivity (0.0082 or
+       less) and the comparator noise (113 to 161 uV rms) are rows of the project's configuration at
+       every corner and both temperature ends. The comparator testbench makes no wrong decision on
+       0.5 mV steps over 10 mismatch samples at each corner, so its residual offset is under 0.5 mV.
    * - R6
      - serious
      - At the implied CPU cost per device and step, CI would take 119 minutes on two cores.
@@ -304,3 +306,24 @@ the schematic.
      - Not fixed. The branch's own causes of the difference are removed (ring guide).
      - The ring's transient sensitivity probe and the supply bench. Pending as the budget on the
        header step against a vdd step.
+   * - F5
+     - serious
+     - The comparator's three stages took their load gates from one diode node, which fed the last
+       stage back to the first. The gain at the decision was about 1500 and the noise 288 to 392 uV
+       rms against 200.
+     - Each stage's loads have their own RC filter from the diode.
+     - The comparator noise bench, a row of the project's configuration at every corner and both
+       temperature ends.
+   * - F6
+     - moderate
+     - The bias cell's supply sensitivity was 0.018 at the fast process and 125 C, and 0.011 at
+       typical and 125 C, against 0.01, because the regulating device's feed was not cascoded and
+       the start-up pull-downs leaked with vdd when hot.
+     - A cascode on the feed, and the pull-downs' sources on the resistor.
+     - The bias testbench, rows of the project's configuration at every corner and both temperature
+       ends.
+   * - F7
+     - open
+     - The ring's bias current follows vdd with 0.35 to 0.56 of a 10 MHz tone.
+     - Not fixed. Its share of the ring's supply sensitivity at 10 MHz is not measured.
+     - The bias supply response bench (AC run). Pending as a bench find.
