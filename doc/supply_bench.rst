@@ -21,7 +21,8 @@ Each frequency runs in its own ngspice instance, because ngspice's shared librar
 as the 600 MHz run, and with 1 they run one after the other on one core. Set
 ``BIAR_SUPPLY_TARGETS=400`` (a list in MHz) to run one frequency alone while you work.
 
-Progress goes to standard error and the figures go to standard output as ``name = value`` lines. At
+Progress goes to standard error and the figures go to standard output as ``name = value`` lines.
+Every progress line begins with its frequency, because the two frequencies write to one log. At
 the end of each frequency the log lists the simulated time and the CPU time of every step, and the
 settling time that each kind of window needed. Each frequency leaves its deck, the ngspice log (with
 ngspice's own iteration counts at the end) and its traces (``trace.npz``) in its own folder
@@ -49,6 +50,12 @@ the power-up every time, so the bench keeps one transient running for each frequ
 ngspice through its shared library, stops the transient at the end of every window, reads the
 traces, and changes the sources with ``alter`` before it resumes. The trial codes are chosen in
 Python from the traces read so far.
+
+ngspice keeps only about the first 1020 characters of a command and drops the rest without an
+error. In a scratch run through the shared library, an ``alter`` of a PWL source with 150 points
+(2125 characters) left the source on its first 74 points. Every ``alter`` of the bench therefore
+carries only the segment of the source that holds now and the new edge, and the bench fails on any
+command longer than 1000 characters.
 
 Frequencies are taken from the rising zero crossings of the differential ring node r0p - r0n, so
 the phase buffer's delay does not enter them. Each crossing is interpolated linearly between time
@@ -99,7 +106,8 @@ The steps follow the control logic (see the control logic page), in its order.
 ================  ==========================================================================
 Step              What the bench does
 ================  ==========================================================================
-power-up          pd released at 1 ns, null_sample held for 40 ns after that
+power-up          pd released at 1 ns, null_sample held from the start to 40 ns after the
+                  release (see Held null)
 band search       vctrl at 0.55 V (as vforce holds it), SAR on band[3:0] from band 8. A trial
                   bit stays when the count exceeds 64, the count being what the logic's
                   counter would read over 64 reference cycles (fb at f/N), computed from the
@@ -118,8 +126,12 @@ re-acquire        vctrl moved to the target again in the final band
 recalibrate       null_sample pulsed for 40 ns, then the half step above the code is tested
                   and the code moves up one step per decision while the comparator reads a
                   fall, otherwise the half step below is tested and the code moves down while
-                  it reads a rise
-measure           S by vdd steps at the final code, then the 10 MHz tone (600 MHz only)
+                  it reads a rise. vctrl stays where the re-acquisition left it
+final acquire     vctrl moved to the target again at the final code, as the locked loop
+                  would hold it. A vdd step window at the code comes first, and when it is
+                  already within 0.2% of the target it opens the final S
+measure           S by vdd steps from the last window of the final acquisition, then the
+                  10 MHz tone (600 MHz only)
 ================  ==========================================================================
 
 The raw S and the sign decision share windows. The last nominal window of the raw S is at code 0
@@ -138,6 +150,35 @@ window is taken. The decision's margin is the sensitivity to vddr that the heade
 trial code, (df/f)/(dVddr/Vddr). Its sign is the decision, and its size is how far the trial lies
 from the null.
 
+Held null
+---------
+
+After the pd release the control logic forces vctrl for power_wait (25 reference cycles, 1 us) and
+then holds null_sample for null_wait (4 cycles, 160 ns), and it holds null_sample for null_wait
+again at the start of every recalibration. The bench holds null_sample from the start of the run to
+40 ns after the release, and pulses it for 40 ns at the recalibration. Against pulses of 160 ns
+this saves 240 ns of simulated time at each frequency. The null that it holds is the same, for two
+reasons.
+
+* vn settles on vs well within 40 ns. In a scratch run of this deck at the slow corner (400 MHz,
+  band 9, vctrl 0.542 V) null_sample was held low for 100 ns after the release and then pulsed for
+  160 ns. vn rose from 604 mV below vs, and from 42 ns into the pulse to its end vn stayed within
+  0.01 mV of vs.
+* vddr has settled before the pulse ends. It settles within 25 ns of the release at the slow and
+  typical corners and within 15 ns at fast (the runs in Results), and at the slow corner it moved
+  by less than 0.15 mV between 26 ns and the recalibration 500 ns later (CI run of commit bb1675b).
+  vs takes 0.56 of that.
+
+The held null does move with the code, though. In the same scratch run, setting code -13 after the
+null was sampled at code 0 moved vn down by 1.9 mV, and setting code 0 again moved it back up by
+2.0 mV, while vs stayed within 0.1 mV. The code switches the legs' pairs between the mirror and the
+dump, which moves their sources and drains, and the pairs' gate capacitance carries that step onto
+the held node. The end of every pulse also leaves vn 1.5 mV above vs. A null sampled at code 0 is
+therefore 1.9 mV lower at code -13 than a null sampled at that code, and sampling it again at the
+code raised the frequency at fixed vctrl by 0.25% in that run. This is the shift that the
+recalibration shows, and Results give its size at each corner. The larger shift of an earlier ring
+(0.15 to 0.17, and 1% in frequency) has not been run again.
+
 Supply sensitivity
 ------------------
 
@@ -152,17 +193,22 @@ Both halves are printed, so you can see how far the ring still moves within a wi
 
 The tone case runs at 600 MHz at the final code: a 20 mV peak-to-peak, 10 MHz sine on vdd, of which
 one whole cycle (100 ns) is fitted. The sine is started by one short ``alter`` of the series source.
-The tone was first written into vdd's own PWL as about a hundred points, and in the CI run of commit
-b25f273 the typical corner's 600 MHz run failed right after that 2.7 kB ``alter`` with the ngspice
-error ``H: no such variable``. The same run repeated outside CI passed, so the cause is not known, but
-the long command was the only unusual step there. With the sine source the typical corner's S at
-10 MHz came out -0.15 with a lag of 22.8 ns, where the PWL tone gave -0.79 and 9.4 ns in the repeated
-run on the same schematic. That difference is not explained yet. No row of the specification reads
-this figure, since the model bench measures the lag that its jitter row uses in its own runs. The fit starts 10 ns after the tone, or after the longest
+The fit starts 10 ns after the tone, or after the longest
 settling seen at the three vdd steps at the final code if that is longer, so that the start of the
 sine has died away. The edge times are fitted with an even clock, a cubic drift and the tone, and
 the supply trace with its mean and the tone. Their ratio gives S at 10 MHz and the lag of the
-frequency behind the supply.
+frequency behind the supply. The fit fails when the supply departs from its fitted sine by more
+than 5% of the tone's amplitude (rms) within the window. No row of the specification reads this
+figure, since the model bench measures the lag that its jitter row uses in its own runs.
+
+Earlier versions of the bench wrote the tone into vdd's own PWL, as 118 points in one ``alter`` of
+2675 characters. ngspice cut that command (see Testbench), so vdd followed the sine for 42 ns and
+then held at 1.2048 V for the rest of the fitted cycle. The fit, which assumes a whole sine, gave
+S = -0.79 with a lag of 9.4 ns at the typical corner, where the sine source on the same schematic gave
+-0.15 and 22.8 ns with vdd on the sine over the whole window (the traces of both runs). Every S at
+10 MHz from a PWL tone, including -0.87 at slow and fast and -0.46 at typical in the tables of those
+versions, is therefore wrong. The CI failure of commit b25f273 with ``H: no such variable``, right
+after that ``alter``, was probably the same cut ending inside a number.
 
 Figures
 -------
@@ -187,7 +233,7 @@ header_step_mv             mean vddr step under cal_step over all decisions
 fullscale_up_pct,          frequency change at code +15 and -15 against code 0, at fixed vctrl
 fullscale_down_pct
 vctrl, freq_error_pct      control voltage of the final measurement, and the frequency's error
-                           against the target there
+                           against the target there, after the final acquisition
 settle_ns                  longest settling of any window in the run
 sens_10mhz, lag_10mhz_deg  S at 10 MHz (with the sign of its in-phase part) and its lag, 600 MHz
 lag_10mhz_ns               the same lag in ns
@@ -197,105 +243,80 @@ cpu_s                      CPU seconds of both frequencies
 Results
 -------
 
-The runs below used the bench in its present form on the ring as it was committed when each run
-started. The slow and fast runs used the ring with the strengthened compensation legs, before the
-legs' switches were driven from vddr. The typical run used the later ring, with the switches on
-vddr, the legs degenerated between their sources, and the pair phase buffer. Each corner ran once
-through ``signoff sim`` with ``BIAR_SUPPLY_JOBS=2``, one corner after the other on two cores of a
-machine shared with other ngspice runs, and with a scratch copy of the configuration that allows the
-bench 100 minutes. The CPU time and simulated time are those of each frequency's own process.
+Each corner below ran once with ``signoff sim signoff/biar.toml supply --corner CORNER -j 1`` (the
+bench's own two jobs inside) at commit 47fba4a, whose schematic has the ring of commit 447024b and the
+bias cell with its cascoded feed. The corners ran one after the other on two cores of a machine shared
+with other ngspice runs. CPU and simulated time are those of each frequency's own process.
 
-Slow corner (ss, 1.14 V, 125 C, wcs passives), 14.1 minutes from start to end:
+At 400 MHz:
 
-=========================  ================  ================
-Figure                     400 MHz           600 MHz
-=========================  ================  ================
-raw S at code 0            +0.613            +0.677
-code +15, -15 (frequency)  -0.80%, -2.71%    -1.00%, -2.60%
-sign decision margin       +0.663            +0.729
-final code                 -15               -15
-cal_fail                   1                 1
-final band                 9                 0
-recalibration margins      +0.213, +0.189    +0.367, +0.342
-S at the final code        -0.0302           +0.1335
-S from the halves          -0.0295, -0.0309  +0.1353, +0.1318
-frequency error            +1.22%            +0.93%
-header step                54.0 mV           55.1 mV
-longest settling           28.7 ns           17.4 ns
-S at 10 MHz, lag           \-                -0.868, 11.9 ns
-CPU, simulated time        816 s, 834 ns     838 s, 783 ns
-=========================  ================  ================
+=========================  ================  ================  ================
+Figure                     slow              typical           fast
+=========================  ================  ================  ================
+raw S at code 0            +0.622            +0.391            +0.238
+code +15, -15 (frequency)  +1.21%, +0.98%    +1.26%, +1.08%    +1.09%, +1.50%
+search margins             +0.663, +0.240,   +0.422, -0.141,   +0.243, -0.565,
+                           +0.029, -0.070,   +0.156, +0.006,   -0.138, +0.079,
+                           -0.024            -0.068            -0.031
+code after the search      -12               -6                -2
+recalibration margins      +0.078, +0.030,   +0.034, -0.043    +0.079, -0.032
+                           -0.021
+final code, cal_fail       -13, 0            -6, 0             -2, 0
+final band                 9                 15                15
+S at the final code        -0.1351           -0.0735           +0.0160
+S from the halves          -0.1342, -0.1360  -0.0728, -0.0743  +0.0176, +0.0143
+frequency error            +0.16%            +0.05%            -0.08%
+header step                53.5 mV           54.8 mV           53.6 mV
+longest settling           17.7 ns           14.8 ns           29.4 ns
+CPU, simulated time        579 s, 799 ns     857 s, 715 ns     1292 s, 839 ns
+=========================  ================  ================  ================
 
-At both frequencies the search runs to code -15 and ends in cal_fail, because the legs cannot reach
-the raw S of +0.61 and +0.68 at 1.14 V (margins at the search's trials: +0.663, +0.290, +0.142,
-+0.085, +0.058, +0.020 at 400 MHz and +0.729, +0.412, +0.293, +0.246, +0.227, +0.190 at 600 MHz).
-The null sampled again at the start of the recalibration raises the header-step margin at code -15
-by 0.17 at 400 MHz and by 0.15 at 600 MHz. The vdd steps give S of -0.030 and +0.134 there, inside
-the limit of 0.15, and the 600 MHz figure misses the goal of 0.08. The null sample also moves the
-frequency, and the bench does not acquire the target again after it, so the final S is measured 0.9
-to 1.2% above the target. At 10 MHz, S is 0.87 in size and opposite in sign to the supply's
-in-phase part, against +0.134 at DC.
+At 600 MHz:
 
-Fast corner (ff, 1.26 V, -40 C, bcs passives), 32.8 minutes from start to end:
+=========================  ================  ================  ================
+Figure                     slow              typical           fast
+=========================  ================  ================  ================
+raw S at code 0            +0.711            +0.397            +0.221
+code +15, -15 (frequency)  +1.06%, +0.92%    +1.20%, +1.12%    +1.24%, +1.33%
+search margins             +0.761, +0.413,   +0.429, -0.119,   +0.240, -0.437,
+                           +0.234, +0.147,   +0.171, +0.027,   -0.075, +0.105,
+                           +0.105, +0.084    -0.042            +0.017
+code after the search      -15               -6                -3
+recalibration margins      +0.085, +0.061    +0.066, -0.002    +0.031, -0.055
+final code, cal_fail       -15, 1            -6, 0             -3, 0
+final band                 0                 3                 7
+S at the final code        -0.1044           -0.0347           -0.0474
+S from the halves          -0.1029, -0.1059  -0.0350, -0.0344  -0.0474, -0.0474
+frequency error            -0.01%            +0.06%            -0.01%
+header step                55.2 mV           55.4 mV           55.7 mV
+longest settling           14.3 ns           19.7 ns           23.6 ns
+S at 10 MHz, lag           -0.173, 17.4 ns   -0.142, 21.0 ns   -0.152, 17.2 ns
+CPU, simulated time        577 s, 775 ns     794 s, 663 ns     1181 s, 693 ns
+=========================  ================  ================  ================
 
-=========================  ================  ================
-Figure                     400 MHz           600 MHz
-=========================  ================  ================
-raw S at code 0            +0.222            +0.201
-code +15, -15 (frequency)  -0.56%, -1.09%    -0.58%, -1.15%
-sign decision margin       +0.234            +0.228
-final code                 -2                -2
-cal_fail                   0                 0
-final band                 15                7
-recalibration margins      +0.002, -0.155    +0.049, -0.076
-S at the final code        -0.1009           -0.0468
-S from the halves          -0.1027, -0.0991  -0.0480, -0.0455
-frequency error            -0.05%            -0.06%
-header step                57.3 mV           59.1 mV
-longest settling           58.3 ns           58.8 ns
-S at 10 MHz, lag           \-                -0.867, -3.9 ns
-CPU, simulated time        1740 s, 899 ns    1958 s, 850 ns
-=========================  ================  ================
+Both frequencies met the limit of 0.15 at every corner. The goal of 0.08 was met at the typical
+and fast corners and missed at the slow corner at both frequencies. The corners took 9.7 minutes
+(slow), 14.3 minutes (typical) and 22.0 minutes (fast) from start to end, and 1156 s, 1651 s and
+2473 s of CPU for both frequencies.
 
-The search ends at code -2 at both frequencies without cal_fail (margins at the trials: +0.234,
--0.926, -0.312, +0.005, -0.155 at 400 MHz and +0.228, -0.704, -0.206, +0.054, -0.077 at 600 MHz).
-The vdd steps give S of -0.101 and -0.047 at code -2, both inside the limit, while the header step
-reads nearly zero half a step above the code (+0.002 and +0.049). At 400 MHz the figure misses the
-goal of 0.08. The 10 MHz case gives S of 0.87 in size, opposite in sign to the supply's in-phase
-part, against 0.047 at DC.
+At the slow corner and 600 MHz the search runs to code -15 and ends in cal_fail, because the legs
+cannot reach the raw S of +0.71 at 1.14 V. The recalibration's fresh null moves the margins that
+the search read at the same test points (see Held null). It raises them by about 0.05 at slow and
+400 MHz, by 0.03 to 0.04 at typical and by up to 0.014 at fast, and lowers them by 0.02 at slow and
+600 MHz. At slow and 400 MHz that moves the code from -12 to -13. The header step's null lies near the final code at
+every corner, while the vdd steps still read up to -0.135 there, the disagreement that the plan's
+budget on the header step against a vdd step describes.
 
-This corner took longer than the project's 30 minutes. A simulated ns cost 1.9 to 2.3 s of CPU, with
-three time points in ten rejected, and several vdd step windows needed 30 to 59 ns before their
-halves agreed.
+The final acquisition moved vctrl only at the slow corner and 600 MHz, where the recalibration had
+left the ring 0.3% above the target. The earlier version of the bench, which measured the final S
+at the vctrl of the recalibration, gave -0.0954 at 601.9 MHz there (CI run of commit bb1675b, on the
+bias cell before its cascoded feed), against -0.1044 at 599.9 MHz now. At 400 MHz the recalibration
+left the ring 0.16% above the target, inside the 0.2% that counts as locked, and both versions gave
+-0.133 to -0.135. A fast run of the present bench on the bias cell before its cascoded feed (commit
+dcdde31) gave sens_400 = 0.0161 and sens_600 = 0.0505.
 
-Typical corner (tt, 1.2 V, 25 C, typical passives), 21.7 minutes from start to end:
-
-=========================  ================  ================
-Figure                     400 MHz           600 MHz
-=========================  ================  ================
-raw S at code 0            +0.379            +0.400
-code +15, -15 (frequency)  +1.29%, +1.09%    +1.16%, +1.12%
-sign decision margin       +0.430            +0.436
-final code                 -6                -6
-cal_fail                   0                 0
-final band                 15                3
-recalibration margins      +0.036, -0.036    +0.069, -0.001
-S at the final code        -0.0813           -0.0371
-S from the halves          -0.0828, -0.0797  -0.0366, -0.0376
-frequency error            +0.05%            -0.05%
-header step                57.4 mV           58.0 mV
-longest settling           37.1 ns           18.4 ns
-S at 10 MHz, lag           \-                -0.460, 10.9 ns
-CPU, simulated time        1296 s, 815 ns    982 s, 682 ns
-=========================  ================  ================
-
-The search ends at code -6 at both frequencies without cal_fail (margins at the trials: +0.430,
--0.134, +0.167, +0.014, -0.060 at 400 MHz and +0.436, -0.110, +0.177, +0.035, -0.037 at 600 MHz),
-and the recalibration keeps it. The vdd steps give S of -0.081 and -0.037 there, inside the limit,
-and the 400 MHz figure misses the goal of 0.08 by 0.001. The header step's null lies near code -6
-while the vdd steps still read -0.04 to -0.08, the same disagreement as at the other corners, though
-smaller. The 10 MHz case gives S of 0.46 in size, opposite in sign to the supply's in-phase part,
-lagging by 10.9 ns.
+At 10 MHz the size of S is 0.14 to 0.17, 1.7 to 4.1 times the size at DC, and it is opposite in
+sign to the supply's in-phase part, with the frequency lagging the supply by 17 to 21 ns.
 
 Limits of the bench
 -------------------
@@ -307,20 +328,24 @@ plan's residual budget and are measured by the comparator's own bench.
 
 The logic's counts over 64 reference cycles are computed from the frequency of a short window rather
 than counted, so the bench sees the count that a settled ring would give. The null_sample pulses
-last 40 ns, one reference cycle, where the logic holds them for null_wait cycles (four by default).
+are shorter than the logic's (see Held null).
 
 Cost
 ----
 
-The deck holds about 500 device instances (2097 circuit equations). Nine tenths of the CPU time goes
-into loading the device models, and the ring needs about 4.7 Newton iterations a time point, with
-one time point in six rejected at the typical corner. In the runs above a simulated ns cost 1.0 s of
-CPU at the slow corner, 1.4 to 1.6 s at the typical corner and 1.9 to 2.3 s at the fast corner, on
-a machine shared with other ngspice runs.
+The deck holds about 500 device instances (1756 circuit equations). Nine tenths of the CPU time goes
+into loading the device models, and the Newton solver takes 4.3 to 4.6 iterations a time point. The
+time step is the smaller of 1/(50 f) and what the truncation error allows. At the slow corner and
+600 MHz it stays at 1/(50 f) with almost no rejected time points, and a simulated ns cost 0.74 s of
+CPU in the run above. At the fast corner the accepted step is a half to two thirds of 1/(50 f), three time
+points in ten are rejected, and a simulated ns cost 1.5 to 1.7 s. The cost per ns also follows the
+load of the machine, which was lower during the slow run than in the CI run of commit bb1675b (0.91 s
+a ns at slow and 600 MHz there).
 
 The ngspice options were checked on the 420 ns run of the settling study (typical corner, 600 MHz,
-band 3, code -5). The options were run two at a time, with S taken from six-cycle windows 30 ns
-after each vdd step.
+band 3, code -5), two at a time, with S taken from six-cycle windows 30 ns after each vdd step. The
+truncation tolerance was checked later on a 190 ns scratch run at the fast corner (400 MHz, band 15,
+code -2, vctrl 0.4001 V) with vdd held 40 ns at each level.
 
 ===========================  ======  =====================  =========  ======================
 Options                      CPU s   Accepted and rejected  S          Kept
@@ -333,40 +358,48 @@ gear, maxstep 1/(50 f)       \-      \-                     \-         no, power
                                                                        twice as long
 abstol 1e-10, vntol 1e-5     \-      \-                     \-         no, the first 100 ns
                                                                        took 20% longer
+fast corner, as kept         360     9401 and 4139          +0.0139    yes
+fast corner, trtol 14        258     6162 and 2188          +0.0202    no, S moved by 0.006
+                                                                       and f by 0.15%
 ===========================  ======  =====================  =========  ======================
 
-No other setting was both cheaper and as close, so the bench keeps trap and 50 steps a cycle. Note
-that S moved by 0.015 between 20 and 50 steps a cycle, and a finer step than 50 a cycle has not been
-run.
+No other setting was both cheaper and as close, so the bench keeps trap, 50 steps a cycle and the
+default tolerances. Note that S moved by 0.015 between 20 and 50 steps a cycle, and a finer step than
+50 a cycle has not been run.
 
-The bench cuts its cost in simulated time instead. Every wait follows the ring's own settling (see
-Settling windows), the chosen band is not counted twice, and the raw S shares its first window with
-the acquisition and its last with the sign decision. At 600 MHz the typical corner's sequence went
-from 1251 ns in the CI run to 682 ns. The log lists each step's simulated time and CPU time at the
-end of each frequency.
+The rest of the cost is simulated time, 660 to 840 ns a frequency. Every wait follows the ring's own
+settling (see Settling windows), the chosen band is not counted twice, the raw S shares its first
+window with the acquisition and its last with the sign decision, and the final S shares its first
+window with the final acquisition. In the runs above the time went as follows (ns).
 
-In the runs above a frequency took 14 minutes of CPU at the slow corner, 16 to 22 at the typical
-corner and 29 to 33 at the fast corner. That is above a target of 8 to 10 CPU-minutes a frequency,
-and above the plan's 12 CPU-minutes a corner. In those runs the fast corner did not fit the
-project's 30 minutes, because a simulated ns cost twice as much there and the vdd step windows slid
-for up to 59 ns, their tolerance of 6e-5 lying close to the scatter of their half windows.
+=================  ========  ========  ========  ========  ========  ========
+Step               slow 400  slow 600  typ 400   typ 600   fast 400  fast 600
+=================  ========  ========  ========  ========  ========  ========
+power-up           41        41        41        41        41        41
+band search        58        57        48        38        48        35
+acquire            59        36        51        36        107       36
+raw S              90        75        90        80        105       75
+calibration        173       162       153       111       153       101
+full-scale codes   44        34        34        27        34        24
+final band         34        12        24        17        17        26
+re-acquire         33        31        51        13        84        26
+null sample        40        40        40        40        40        40
+recalibration      107       55        63        45        68        45
+final acquire      30        43        30        25        30        35
+final S            90        75        90        75        113       85
+tone               \-        115       \-        114       \-        125
+total              799       775       715       663       839       693
+=================  ========  ========  ========  ========  ========  ========
 
-The tolerance widening (see Settling windows) was added after those runs. The fast corner was then
-run once more on the ring with the pair phase buffer, with
-``signoff sim signoff/biar.toml supply --corner fast -j 1`` and ``BIAR_SUPPLY_JOBS=2``, and took 21.6
-minutes from start to end on the same shared machine.
-
-==========================  ================  ================
-Fast corner, widened        400 MHz           600 MHz
-==========================  ================  ================
-CPU, simulated time         1288 s, 817 ns    1184 s, 707 ns
-CPU per simulated ns        1.6 s             1.7 s
-rejected time points        31%               31%
-longest vdd step settling   27.7 ns           25.0 ns
-tone fitted from            \-                13.7 ns
-==========================  ================  ================
-
-Note that the ring and the machine's load also differed from the earlier fast run, so the gain is not
-the widening's alone. That run gave sens_400 = 0.0184 and sens_600 = 0.0545, with halves of +0.0187
-and +0.0182 at 400 MHz and -0.0522 and -0.0568 at 600 MHz. The slow and typical corners have not
-been run again with the widening.
+The windows of the measurements (raw S, final S, and the tone at 600 MHz) take 23 to 41% of the
+time, the decisions of the search and the recalibration 21 to 35%, the steps that bring the ring to
+the target (band searches and acquisitions) 19 to 34%, and the full-scale codes 4 to 6%. The
+power-up and the null pulses take a fixed 81 ns. At the slow corner's 0.74 s a ns, the plan's 12
+CPU-minutes a corner would allow about 490 ns a frequency, less than the measurements, the
+decisions and the fixed part need together (540 to 560 ns at slow), so the bench stays above that
+budget. One cut remains that measures the same quantities. The first secant step of an
+acquisition assumes a gain of 0.8 f per volt, where the ring has 0.88 to 1.18, and a far start (a
+band count 18% above the target at the fast corner and 400 MHz) then takes a third control window.
+Starting from 1.0 f per volt, or from the gain that the first acquisition measured, would save one
+window of about 25 ns in such an acquisition, a few percent of the run. It has not been made, since
+every corner would then have to be run again.
