@@ -303,9 +303,9 @@ At the slow corner and 600 MHz the search runs to code -15 and ends in cal_fail,
 cannot reach the raw S of +0.71 at 1.14 V. The recalibration's fresh null moves the margins that
 the search read at the same test points (see Held null). It raises them by about 0.05 at slow and
 400 MHz, by 0.03 to 0.04 at typical and by up to 0.014 at fast, and lowers them by 0.02 at slow and
-600 MHz. At slow and 400 MHz that moves the code from -12 to -13. The header step's null lies near the final code at
-every corner, while the vdd steps still read up to -0.135 there, the disagreement that the plan's
-budget on the header step against a vdd step describes.
+600 MHz. At slow and 400 MHz that moves the code from -12 to -13. The header step's null lies near
+the final code at every corner, while the vdd steps still read up to -0.135 there, the disagreement
+that the plan's budget on the header step against a vdd step describes.
 
 The final acquisition moved vctrl only at the slow corner and 600 MHz, where the recalibration had
 left the ring 0.3% above the target. The earlier version of the bench, which measured the final S
@@ -337,8 +337,8 @@ The deck holds about 500 device instances (1756 circuit equations). Nine tenths 
 into loading the device models, and the Newton solver takes 4.3 to 4.6 iterations a time point. The
 time step is the smaller of 1/(50 f) and what the truncation error allows. At the slow corner and
 600 MHz it stays at 1/(50 f) with almost no rejected time points, and a simulated ns cost 0.74 s of
-CPU in the run above. At the fast corner the accepted step is a half to two thirds of 1/(50 f), three time
-points in ten are rejected, and a simulated ns cost 1.5 to 1.7 s. The cost per ns also follows the
+CPU in the run above. At the fast corner the accepted step is a half to two thirds of 1/(50 f),
+three time points in ten are rejected, and a simulated ns cost 1.5 to 1.7 s. The cost per ns also follows the
 load of the machine, which was lower during the slow run than in the CI run of commit bb1675b (0.91 s
 a ns at slow and 600 MHz there).
 
