@@ -4,8 +4,8 @@ Supply bench
 The supply bench runs the calibration of the compensation code on the ring's transistors, in the
 order that the control logic runs it, and then measures the ring's supply sensitivity
 S = (df/f)/(dV/V) at the code that the calibration found. It does this at 400 and 600 MHz at every
-corner. The specification's limit on the magnitude of S is 0.15, with a stretch goal of 0.08, and the
-bench prints the two magnitudes as ``sens_400`` and ``sens_600``.
+corner. The specification's limit on the magnitude of S is 0.15, with a stretch goal of 0.08, and
+the bench prints the two magnitudes as ``sens_400`` and ``sens_600``.
 
 Every figure on this page comes from the schematic (transistors, estimated wire loads, no layout).
 
@@ -36,13 +36,13 @@ Testbench
 ---------
 
 The deck holds the ring with its real loads, taken from the ring bench fragments in
-``biar/decks.py``: the bias cell with its consumers' input mirrors, a phase buffer on every node pair and a
-divider buffer on every ring node, and a kit buf_8 with 100 fF of wire on every phase output. vctrl is fed
-from a source through 200 ohm, with the loop filter cell on the node and its capacitors preset to
-0.55 V. pd comes from a source through a kit buffer, as in the other ring benches, and the other
-logic inputs (band, code, trial, cal_step, null_sample) from sources with 50 ps edges. vdd has its
-own source, which carries the supply steps, and a sine source in series, which carries the tone. The
-bench's own cells stay on an unstepped rail.
+``biar/decks.py``: the bias cell with its consumers' input mirrors, a phase buffer on every node
+pair and a divider buffer on every ring node, and a kit buf_8 with 100 fF of wire on every phase
+output. vctrl is fed from a source through 200 ohm, with the loop filter cell on the node and its
+capacitors preset to 0.55 V. pd comes from a source through a kit buffer, as in the other ring
+benches, and the other logic inputs (band, code, trial, cal_step, null_sample) from sources with
+50 ps edges. vdd has its own source, which carries the supply steps, and a sine source in series, which
+carries the tone. The bench's own cells stay on an unstepped rail.
 
 One frequency needs about thirty measurement windows, and each choice of band, control or code
 depends on the windows before it. Starting a transient from power-up for each of them would repeat
@@ -92,11 +92,11 @@ scatter slides until a lucky draw. The bench therefore widens each window's tole
 standard error of its halves' ratio, but never beyond three times the value in the table. The
 standard error comes from the edge times of the window itself, from their scatter about a quadratic
 in the edge index, so a frequency that still moves steadily across the window does not widen it. A
-window that spans a fast move also reads as noisy, which is why the widening has a ceiling. After a vdd step the ring also has a small slow tail that the halves
-cannot see. The tail was measured in a 420 ns run of this deck at the typical corner (600 MHz,
-band 3, code -5), with each vdd level held for 60 ns. With six-cycle windows, S came out as -0.092
-after a 10 ns wait, -0.094 after 15 ns and -0.097 after 30 ns, so the vdd step windows wait at
-least 15 ns.
+window that spans a fast move also reads as noisy, which is why the widening has a ceiling. After a
+vdd step the ring also has a small slow tail that the halves cannot see. The tail was measured in a
+420 ns run of this deck at the typical corner (600 MHz, band 3, code -5), with each vdd level held
+for 60 ns. With six-cycle windows, S came out as -0.092 after a 10 ns wait, -0.094 after 15 ns and
+-0.097 after 30 ns, so the vdd step windows wait at least 15 ns.
 
 Sequence
 --------
@@ -144,11 +144,11 @@ Decisions
 
 In the loop, cal_step lowers vddr while the loop holds the frequency, and the comparator reads
 whether vctrl rose. vctrl rises exactly when the frequency at fixed control falls, so each decision
-is taken from the sign of the frequency change that cal_step gives at fixed vctrl. For every decision
-the code is set and a decision window is taken, then cal_step is asserted and a second decision
-window is taken. The decision's margin is the sensitivity to vddr that the header step shows at the
-trial code, (df/f)/(dVddr/Vddr). Its sign is the decision, and its size is how far the trial lies
-from the null.
+is taken from the sign of the frequency change that cal_step gives at fixed vctrl. For every
+decision the code is set and a decision window is taken, then cal_step is asserted and a second
+decision window is taken. The decision's margin is the sensitivity to vddr that the header step
+shows at the trial code, (df/f)/(dVddr/Vddr). Its sign is the decision, and its size is how far the
+trial lies from the null.
 
 Held null
 ---------
@@ -244,9 +244,9 @@ Results
 -------
 
 Each corner below ran once with ``signoff sim signoff/biar.toml supply --corner CORNER -j 1`` (the
-bench's own two jobs inside) at commit 47fba4a, whose schematic has the ring of commit 447024b and the
-bias cell with its cascoded feed. The corners ran one after the other on two cores of a machine shared
-with other ngspice runs. CPU and simulated time are those of each frequency's own process.
+bench's own two jobs inside) at commit 47fba4a, whose schematic has the ring of commit 447024b and
+the bias cell with its cascoded feed. The corners ran one after the other on two cores of a machine
+shared with other ngspice runs. CPU and simulated time are those of each frequency's own process.
 
 At 400 MHz:
 
@@ -338,9 +338,9 @@ into loading the device models, and the Newton solver takes 4.3 to 4.6 iteration
 time step is the smaller of 1/(50 f) and what the truncation error allows. At the slow corner and
 600 MHz it stays at 1/(50 f) with almost no rejected time points, and a simulated ns cost 0.74 s of
 CPU in the run above. At the fast corner the accepted step is a half to two thirds of 1/(50 f),
-three time points in ten are rejected, and a simulated ns cost 1.5 to 1.7 s. The cost per ns also follows the
-load of the machine, which was lower during the slow run than in the CI run of commit bb1675b (0.91 s
-a ns at slow and 600 MHz there).
+three time points in ten are rejected, and a simulated ns cost 1.5 to 1.7 s. The cost per ns also
+follows the load of the machine, which was lower during the slow run than in the CI run of commit
+bb1675b (0.91 s a ns at slow and 600 MHz there).
 
 The ngspice options were checked on the 420 ns run of the settling study (typical corner, 600 MHz,
 band 3, code -5), two at a time, with S taken from six-cycle windows 30 ns after each vdd step. The
@@ -364,8 +364,8 @@ fast corner, trtol 14        258     6162 and 2188          +0.0202    no, S mov
 ===========================  ======  =====================  =========  ======================
 
 No other setting was both cheaper and as close, so the bench keeps trap, 50 steps a cycle and the
-default tolerances. Note that S moved by 0.015 between 20 and 50 steps a cycle, and a finer step than
-50 a cycle has not been run.
+default tolerances. Note that S moved by 0.015 between 20 and 50 steps a cycle, and a finer step
+than 50 a cycle has not been run.
 
 The rest of the cost is simulated time, 660 to 840 ns a frequency. Every wait follows the ring's own
 settling (see Settling windows), the chosen band is not counted twice, the raw S shares its first
