@@ -327,3 +327,21 @@ the schematic.
      - The ring's bias current follows vdd with 0.35 to 0.56 of a 10 MHz tone.
      - Not fixed. Its share of the ring's supply sensitivity at 10 MHz is not measured.
      - The bias supply response bench (AC run). Pending as a bench find.
+   * - F8
+     - moderate
+     - The supply bench's 10 MHz tone was written into vdd's PWL as one command of 2.7 kB, which
+       ngspice cut after about 1020 characters, so vdd followed the tone for 42 ns and then held. The
+       fit gave S at 10 MHz of -0.79 where the whole tone gives -0.15, and one CI run stopped with an
+       ngspice error.
+     - The tone comes from a sine source in series with vdd. The bench fails any command longer than
+       ngspice keeps, and a tone fit whose supply leaves the sine.
+     - Unit tests of the command length and of the tone fit, and the supply bench at every corner.
+   * - F9
+     - moderate
+     - The held null of the compensation legs moves by 1.9 mV when the code steps from 0 to -13,
+       through the pairs' gate capacitance, so a null sampled at the code differs from one sampled at
+       code 0.
+     - Not fixed in the ring. The logic's recalibration samples the null again at the code, and the
+       supply bench acquires the target again before its final S.
+     - The supply bench's recalibration margins at every corner. Pending as a find.
+

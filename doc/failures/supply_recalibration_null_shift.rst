@@ -10,7 +10,15 @@ later ring, the recalibration's first decisions agree with the end of the search
 The slow corner has not been run again on the later ring.
 
 The first null is sampled at power-up with code 0, and the second with the calibrated code applied
-and the ring at the target. The cause of the difference has not been found, and no fix has been made. Because of the
-shift the calibration at the slow corner ends further from the null than the search left it, and the
-bench measures the final S above the target frequency, since it does not acquire the target again
-after the recalibration.
+and the ring at the target. A scratch run of the supply bench's deck at the slow corner and 400 MHz
+(schematic, commit 47fba4a) found the cause. When the code stepped from 0 to -13 the held null vn
+fell by 1.9 mV, and it rose by 2.0 mV when the code stepped back, while vs moved less than 0.1 mV.
+The only devices on vn are the leg pairs' gates, so their gate capacitance carries the code step onto
+the hold capacitor. Each sample pulse also leaves a pedestal of +1.5 mV. Sampling again at the code
+raised the frequency by 0.25%.
+
+The bench now acquires the target again before it measures the final S, so S is taken at the target.
+On the present ring the fresh null moves the recalibration margins by +0.05 at slow and 400 MHz
+(enough to move the code from -12 to -13), -0.02 at slow and 600 MHz, +0.03 to +0.04 at typical and 0
+to +0.014 at fast. The coupling itself is not mended in the ring (a larger hold capacitor is the
+candidate), and stays on the pending list.
