@@ -76,10 +76,10 @@ Compensation branch
 
 The branch adds to the tail a current proportional to the distance of vddr from a held null. vddr is
 divided to vs (0.56 of vddr, 3.2 kohm of rppd with capacitors in the same ratio, so the divider is flat
-far beyond 300 MHz). While null_sample is high, a transmission gate copies vs onto vn, a 1 pF
-capacitor to ground, and afterwards vn holds the value. Each leg is an NMOS differential pair with vs
-and vn on its gates. Each side has its own tail from nbias, a fixed share of the ring's tail current,
-and a resistor between the two sources sets the leg's transconductance. The resistor carries no
+far beyond 300 MHz). While null_sample is high, a transmission gate copies vs onto vn, which holds
+the value afterwards on 1 pF, of which 0.1 goes to vdd and the rest to ground. Each leg is an NMOS
+differential pair with vs and vn on its gates. Each side has its own tail from nbias, a fixed share
+of the ring's tail current, and a resistor between the two sources sets the leg's transconductance. The resistor carries no
 current at the null, so it costs the pairs no headroom at 1.14 V.
 
 The pairs never switch off. The code steers each leg's two drain currents either to the common nodes
@@ -92,8 +92,17 @@ acts against code4.
 
 The switches act as cascodes and set the pairs' drain voltages, so their gates are driven by
 inverters on vddr, not by the code inputs. A vdd step and a header step then move them alike. A fixed
-current of eight tail units runs through the mirror's diode to keep its pole high at small codes,
+current of sixteen tail units runs through the mirror's diode to keep its pole high at small codes,
 and an equal sink on pbias takes it back from the mirror's output.
+
+The share of the hold capacitance on vdd is deliberate. The ring's own S rises as vddr falls, and
+the header step is one-sided and about 4.5 times a 1% step, so it reads S about 27 mV below the
+operating point. Without the share, the header step read 0.08 above a 1% vdd step at code 0 and 0.17
+above it at code -15 (slow corner, 600 MHz), and a search that nulls the header step left S of -0.10
+to -0.17 by vdd. With 0.1 of vdd on vn, a vdd step reaches the pairs at 0.82 of a header step of the
+same size. The excess to cancel is about 0.22 of the raw S at every corner measured, and the code that
+the search finds grows with the raw S, so one ratio serves every corner. See the failure note on the
+header step.
 
 The branch is balanced at the null by construction, so a full-scale code moves the free-running
 frequency only by the mirror's ratio error and the charge that the switching drains couple onto vn
@@ -132,9 +141,10 @@ room for the code's frequency move and for the speed that the drawn ring loses t
 The runs below are ``signoff sim`` of the tuning bench on the committed schematic, through a copy of
 the sign-off configuration outside the project (``signoff sim ... tuning --corner slow --at
 temp=-40 -j 1`` and ``--corner fast --at temp=125``). The largest band step at the slow corner and
--40 C is band 1 to band 2. Before the present compensation branch the same runs gave 362.9 and
-1026.6 MHz at the fast corner and 125 C and 258.1 and 714.6 MHz at the slow corner and -40 C, with a
-largest step of 5.88%.
+-40 C is band 1 to band 2. The ring before the hold capacitance was split and the mirror's fixed
+current doubled gave 358.0 and 1012.2 MHz at the fast corner and 125 C and 253.2 and 701.7 MHz at the
+slow corner and -40 C. The branch before that gave 362.9 and 1026.6 MHz and 258.1 and 714.6 MHz, with
+a largest step of 5.88%.
 
 .. list-table:: Tuning at code 0 (schematic)
    :header-rows: 1
@@ -150,30 +160,38 @@ largest step of 5.88%.
      - CPU (s)
    * - fast (ff, 1.26 V, bcs)
      - 125
-     - 358.0
-     - 1012.2
-     - 77.0
-     - 4.53
-     - 1.14 to 1.17
+     - 361.6
+     - 1016.9
+     - 76.5
+     - 4.48
+     - 1.14 to 1.16
      - 11.3
-     - 791
+     - 546
    * - slow (ss, 1.14 V, wcs)
      - -40
-     - 253.2
-     - 701.7
-     - 55.7
-     - 6.15
-     - 0.89 to 0.92
+     - 252.6
+     - 698.9
+     - 55.5
+     - 6.18
+     - 0.88 to 0.91
      - 13.7
-     - 713
+     - 482
+   * - slow (ss, 1.14 V, wcs)
+     - 125
+     - 242.8
+     - 694.1
+     - 60.7
+     - 5.72
+     - 0.95 to 1.00
+     - 18.7
+     - 477
 
-The slow corner at 125 C was run once before the smallest plate of the bank was trimmed, and gave 244.9
-and 707.9 MHz, spans of 59.7% or more, a gain of 0.94 to 1.01 and a largest step of 7.30% (band 0 to
-band 1), which the trim addresses. The tuning bench was not run on the committed schematic at slow (ss,
-1.14 V, wcs) at 125 C, fast (ff, 1.26 V, bcs) at -40 C, typical (tt, 1.2 V) at -40 C, typical (tt, 1.2
-V) at 125 C, nor at the crossings. Range probes of the same tail (band 0 at 0.80 V and band 15 at 0.30 V only, from power-
-down, schematic) gave 1011.3 and 347.4 MHz at the fast corner and -40 C, and 709.7 and 245.0 MHz at the
-slow corner and 125 C.
+The slow corner at 125 C (``--corner slow --at temp=125``) was run on the committed schematic as
+well. Before the smallest plate of the bank was trimmed it gave a largest step of 7.30% (band 0 to
+band 1), and now 5.72% (band 1 to band 2). The tuning bench was not run on the committed schematic at
+fast (ff, 1.26 V, bcs) at -40 C, typical (tt, 1.2 V) at -40 C, typical (tt, 1.2 V) at 125 C, nor at
+the crossings. Range probes of an earlier branch on the same tail (band 0 at 0.80 V and band 15 at
+0.30 V only, from power-down, schematic) gave 1011.3 and 347.4 MHz at the fast corner and -40 C.
 
 The crossings are the corners of the supply range against the process corners that the locked corners
 do not hold: the fast process at 1.14 V with wcs passives, and the slow process at 1.26 V with bcs
@@ -221,95 +239,72 @@ the converter's threshold is lowest (fast process, 125 C).
 Supply sensitivity and compensation
 -----------------------------------
 
-The transient probe holds band 3 and vctrl = 0.55 V and starts the ring with its real loads from
-power-down, with null_sample high for the first 40 ns after the pd release. For each code it lets the
-branch settle for 20 ns, then steps vdd by +1% for 15 ns, returns for 15 ns, applies the header step
-(cal_step) for 15 ns and returns, all in one transient. The codes and cal_step come from kit buffers
-on vdd, as the logic drives them. Frequencies are taken from the differential zero crossings of r0p
-and r0n over the last 45% of each window. S is (df/f)/(dV/V) from the vdd step. The header step's S
-takes the measured drop of vddr against the supply. Settling is the time from the change to the last
-cycle that lies more than 0.2% from the window's final frequency.
+The transient probe starts the ring with its real loads from power-down at a fixed band and vctrl,
+with null_sample high for the first 40 ns after the pd release. For each code it lets the branch
+settle, then steps vdd by +1% and by -1% with a nominal window between, applies the header step
+(cal_step) and returns, all in one transient with windows of 25 to 40 ns. The codes and cal_step
+come from kit buffers on vdd, as the logic drives them. Frequencies are taken from the differential
+zero crossings of r0p and r0n, over the periods that lie wholly in the last half of each window. S is
+(df/f)/(dV/V) from the two vdd steps together. The header step's S takes the measured drop of vddr
+against the supply.
 
-.. list-table:: Supply sensitivity by code at band 3 and vctrl = 0.55 V (transient probe, schematic)
+.. list-table:: Supply sensitivity by code (transient probe, schematic)
    :header-rows: 1
 
-   * - Corner
+   * - Corner, band, vctrl
      - f at code 0 (MHz)
-     - S at -15
-     - S at -1
-     - S at 0 (raw)
-     - S at +15
-     - Step of S
-     - Full-scale f move (%)
-     - Header minus vdd S at 0, -15, +15
-     - Settling (ns)
-   * - typical (tt, 1.2 V), 25 C
-     - 600.4
-     - -0.729
-     - +0.322
-     - +0.397
-     - +1.566
-     - 0.075
-     - +0.99 (-15), +1.21 (+15)
-     - +0.060, +0.148, +0.016
-     - 4.6 or less
-   * - slow (ss, 1.14 V, wcs), 125 C
-     - 507.4
-     - -0.243
-     - +0.582
-     - +0.641
-     - +1.570
-     - 0.059
-     - +0.87 (-15), +1.06 (+15)
-     - +0.084, +0.204, +0.015
-     - 7.8 or less
-   * - fast (ff, 1.26 V, bcs), -40 C
-     - 698.3
-     - -1.073
-     - +0.150
-     - +0.233
-     - +1.592
-     - 0.083
-     - +1.25 (-15), +1.27 (+15)
-     - +0.033, +0.104, +0.002
-     - 3.6 or less
-   * - slow (ss, 1.14 V, wcs), 125 C, ring before this branch
-     - 515.8
-     - -0.226
-     -
-     - +0.634
-     -
-     -
-     - -2.68 (-15)
-     - +0.070, +0.328
-     - 6.9 or less
+     - Code
+     - S by vdd
+     - S by header step
+     - Header minus vdd
+     - Header step (mV)
+   * - slow (ss, 1.14 V, wcs), 25 C, band 0, 0.58 V
+     - 589.6
+     - 0, -5, -10, -15
+     - +0.745, +0.446, +0.151, -0.141
+     - +0.825, +0.494, +0.175, -0.134
+     - +0.080, +0.048, +0.024, +0.007
+     - 52.2 to 54.2
+   * - typical (tt, 1.2 V), 25 C, band 3, 0.55 V
+     - 601.2
+     - 0, -6
+     - +0.423, -0.005
+     - +0.472, -0.023
+     - +0.049, -0.018
+     - 56.6 to 57.5
+   * - fast (ff, 1.26 V, bcs), -40 C, band 3, 0.55 V
+     - 700.1
+     - 0, -3
+     - +0.250, -0.006
+     - +0.277, -0.026
+     - +0.027, -0.020
+     - 57.2 to 57.6
 
-The sink of the calibration step was trimmed from 5 um to 4.6 um before the typical run and the
-supply bench below, and to 4.3 um after them, which changes the header step only. The header step was
-56.4 to 59.4 mV at the typical corner with the 4.6 um sink and 54.6 to 57.9 mV at the slow corner and
-25 C in the supply bench, and is 55.9 to 57.4 mV at the fast corner and -40 C with the committed
-4.3 um sink (same probe, codes 0 and -15). The code moves S by 0.059 a step at the slow corner, 0.075
-at the typical corner and 0.083 at the fast corner, monotonic at the codes measured, and a full-scale
-code moves the frequency by 1.3% or less. The span around the
-raw S is -0.88 and +0.93 at the slow corner, -1.13 and +1.17 at the typical corner and -1.31 and
-+1.36 at the fast corner, so plus and minus 1.5 is not reached. The step of S differs by a factor of 1.4 between these corners, mostly because the
-ring's frequency follows its tail less at the slow corner, so a step of 0.1 at the fast corner leaves
-the slow corner short of range, and the legs are sized for the step at the fast corner.
+The search ends where the header step reads zero, near code -12.8 at the slow corner, -5.7 at the
+typical corner and -2.7 at the fast corner by the probe's figures. There the header step and the
+vdd step differ by +0.014, -0.015 and -0.016, against 0.03. The difference is 0.03 to 0.08 at code
+0, where the branch adds nothing, and the search never ends there because the raw S is positive at
+every corner. The code moves S by vdd by 0.059 a step at the slow corner, 0.071 at the typical corner
+and 0.085 at the fast corner, so plus and minus 15 codes span about 0.89, 1.07 and 1.28 around the
+raw S. A full-scale code moves the frequency by +1.55% (-15) and +2.0% (+15) at the slow corner.
+The spans and steps come from the codes listed and assume that S is linear in the code, which the
+slow corner's four codes bear out within 0.02.
 
-The header step's S exceeds the vdd step's by 0.03 to 0.08 at code 0 and by up to 0.20 at code -15,
-against 0.03. The cause that remains is the ring's own dependence on vddr, which is stronger at the lower supply of
-the header step (see the failure note on the header step). After a code change or a supply step the
-frequency settles within 0.2% in 7.8 ns or less at every window measured.
+The step of S differs by a factor of 1.4 between the corners, mostly because the ring's frequency
+follows its tail less at the slow corner. The legs are sized so that the fast corner's step stays
+under 0.1, which leaves the slow corner short of plus and minus 1.5.
 
 The branch's transfer from vdd to the tail current (AC analysis with the stages removed and the null
-held, committed schematic) falls by 3 dB at 577 MHz or beyond at code -15 and 730 MHz or beyond at
-code +15 at the slow corner and 125 C, the typical corner and the fast corner and -40 C. At small
-rising codes the mirror still limits it to 178 MHz (slow), 225 MHz (typical) and 285 MHz (fast) at
-code +2.
+held, schematic) falls by 3 dB at 577 MHz or beyond at every code tested (+1 to +4, +15, -1, -2,
+-15) at the slow corner and 125 C, the typical corner, and the fast corner at -40 C and 125 C. The
+same analysis did not reach an operating point at the slow corner and -40 C with the stages removed,
+so that corner has no figure. The response dips to 0.73 of its low-frequency value near 225 MHz at
+code +2 at the slow corner, where the mirror's half of the leg falls behind its direct half.
 
 The supply bench (``BIAR_SUPPLY_JOBS=2 signoff sim signoff/biar.toml supply --corner slow -j 1``,
-committed schematic, 25 C) calibrates the ring as the logic does and measures S by a vdd step after
-calibration.
+committed schematic, 25 C, run through a copy of the sign-off configuration outside the project)
+calibrates the ring as the logic does, moves to the final band, recalibrates by one step with a
+fresh null, and then measures S by vdd steps of plus and minus 1%.
 
 .. list-table:: Calibration at the slow corner, 25 C (supply bench, schematic)
    :header-rows: 1
@@ -321,28 +316,27 @@ calibration.
      - Header S at the end code
      - S after calibration
    * - 600 MHz
-     - +0.711, +0.761
-     - +1.06 (+15), +0.92 (-15)
-     - ends at -15, cal_fail
-     - +0.066 at -15
-     - -0.096 at -15, band 0
+     - +0.730, +0.782
+     - +2.51 (+15), +2.17 (-15)
+     - -15 with the header step at +0.035, then -15 after the final band
+     - +0.001 at -15 with the trial leg, -0.023 at -15
+     - -0.056 at -15, band 0
    * - 400 MHz
-     - +0.620, +0.665
-     - +1.20 (+15), +0.95 (-15)
-     - code -12, then -13 after the final band
-     - +0.034 at -13, -0.015 at -14 (trials)
-     - -0.134 at -13, band 9
+     - +0.637, +0.684
+     - +2.82 (+15), +2.29 (-15)
+     - -11, then -12 after the final band
+     - +0.011 at -12 with the trial leg, -0.044 at -12
+     - -0.031 at -12, band 9
 
-At 600 MHz the falling side cannot null the header step, because the header step sees only about
-90% of the branch and reads 0.05 higher at code 0. The vdd step's S at the end code is within 0.15
-all the same. At 400 MHz the search nulls the header step at code -13 and the vdd step leaves
--0.134 there, within 0.15 but not within the 0.08 of the stretch row. Both targets in one run did not
-finish within the bench's 30 minutes (the 600 MHz case took 940 s of CPU on a loaded machine), so the
-400 MHz row comes from a second run of that target alone (``BIAR_SUPPLY_TARGETS=400``, 699 s).
-That run and the header step check at the fast corner had the pair phase buffer on the ring's node
-pairs. Every other run in this section and the tuning runs above had one phase buffer on each node. In
-these runs the frequency settled within 12.5 ns of a code change and within 12.7 to 22.5 ns of a vdd
-step, by the bench's own criterion.
+Both rows are within the 0.15 of the specification and the 0.08 of the stretch rows, and neither
+search ends in cal_fail. The header step was 54.0 to 58.2 mV. The first search at 600 MHz reaches
+the end of the code with the header step still at +0.035. After the fresh null of the recalibration
+the same code reads -0.023, so the first null leaves the falling side about 0.06 short there. The
+header step and the vdd step differ by +0.033 at the 600 MHz end code and by -0.013 at the 400 MHz
+end code. The two targets ran at once on two cores and took 571 and 610 s of CPU. The frequency
+settled within 13.6 ns of a code change and within 16.4 ns of a vdd step, by the bench's own
+criterion. The same bench on the ring before the hold capacitance was split gave -0.095 at 600 MHz
+(search ended at -15 in cal_fail) and -0.134 at 400 MHz (code -13).
 
 What is not met
 ---------------
@@ -358,22 +352,15 @@ What is not met
      - 0.88 to 1.18
    * - Band step
      - 6% or less
-     - 6.98% at ff, 1.14 V, wcs and 125 C (previous branch), 6.15% at the slow corner and -40 C
+     - 6.98% at ff, 1.14 V, wcs and 125 C (earlier branch), 6.18% at the slow corner and -40 C
    * - Compensation span
      - plus and minus 1.5 around raw S
-     - -0.88 and +0.93 at the slow corner, -1.13 and +1.17 at the typical corner, -1.31 and +1.36 at
-       the fast corner
-   * - Header minus vdd S
+     - about 0.89 each way at the slow corner, 1.07 at the typical corner and 1.28 at the fast corner
+       (steps of 0.059, 0.071 and 0.085)
+   * - Header minus vdd S at the end code
      - 0.03 or less
-     - 0.06 to 0.08 at code 0 and up to 0.20 at code -15; the search at the slow corner and 600 MHz
-       ends in cal_fail
-   * - Branch pole
-     - 300 MHz or beyond
-     - 178 MHz at the slow corner, 225 MHz at the typical corner and 285 MHz at the fast corner, at code +2
-   * - Settling after a vdd step
-     - 20 ns or less
-     - 22.5 ns at 400 MHz and the slow corner by the supply bench's criterion (7.8 ns or less to 0.2%
-       in the transient probe)
+     - +0.033 at the 600 MHz end code in the supply bench at the slow corner, where the search ends
+       at the last code
    * - Tuning bench CPU
      - 10 minutes a corner and temperature
      - 12 to 13 minutes on a machine loaded to 9 runs on 8 cores

@@ -142,11 +142,16 @@ xcs2 vs vss cap_cmim w=17.5u l=17.5u
 * Sample the null
 * While null_sample is high vn takes the divided vddr, and afterwards holds it, so the legs
 * cancel at the supply that the ring had when sampled and never follow vddr while it runs.
+* A tenth of the hold capacitance goes to vdd, so the legs see a vdd step at 0.82 of a
+* header step. The ring's S grows as vddr falls, and the one-sided header step reads the
+* ring and the legs above a 1% vdd step, so without this the calibration nulls the header
+* step and leaves S of -0.10 to -0.17 by vdd.
 xmnsi nsb null_sample vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpsi nsb null_sample vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsn vn null_sample vs vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide, vs near 0.6 V leaves both switches little overdrive
 xmsp vn nsb vs vddr sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xch vn vss cap_cmim w=26u l=26u ; 1 pF, holds within 5 mV over 1 ms at 125 C
+xch vn vss cap_cmim w=24.7u l=24.7u ; 1 pF in all, holds within 5 mV over 1 ms at 125 C
+xchd vn vdd cap_cmim w=8.27u l=8.27u
 
 * Steer the legs by sign
 * With code4 low the pairs' vs sides pull from pbias and the tail rises with vddr. The vn
@@ -162,13 +167,13 @@ xmdu dump dump vddr vddr sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd
 * Keep the mirror fast at small codes
 * A fixed current through the mirror keeps its pole high when few legs use it. An equal sink on
 * pbias takes back what the mirror's output returns, so the tail does not move.
-xmsm mir nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=8
-xmsq pbias nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=8
+xmsm mir nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=16 ; 16 units, 8 left the pole at 178 MHz for code +2
+xmsq pbias nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=16
 
 * Add leg 0, weight 1
 xqa0 sa0 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u ; each side a fixed share of the tail, so a step is a fixed share of the tail
 xqb0 sb0 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrd0 sa0 sb0 vss rppd w=0.5u l=28.00u ; between the sources, so it drops nothing at the null; 15 kohm sets the step
+xrd0 sa0 sb0 vss rppd w=0.5u l=20.70u ; between the sources, so it drops nothing at the null; 11 kohm sets the step
 xpa0 da0 vs sa0 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpb0 db0 vn sb0 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsa0 da0 code0s ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -179,7 +184,7 @@ xub0 db0 code0b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 * Add leg 1, weight 2
 xqa1 sa1 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=2
 xqb1 sb1 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=2
-xrd1 sa1 sb1 vss rppd w=0.5u l=28.00u m=2
+xrd1 sa1 sb1 vss rppd w=0.5u l=20.70u m=2
 xpa1 da1 vs sa1 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
 xpb1 db1 vn sb1 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
 xsa1 da1 code1s ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
@@ -190,7 +195,7 @@ xub1 db1 code1b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 * Add leg 2, weight 4
 xqa2 sa2 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=4
 xqb2 sb2 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=4
-xrd2 sa2 sb2 vss rppd w=0.5u l=28.00u m=4
+xrd2 sa2 sb2 vss rppd w=0.5u l=20.70u m=4
 xpa2 da2 vs sa2 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
 xpb2 db2 vn sb2 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
 xsa2 da2 code2s ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
@@ -201,7 +206,7 @@ xub2 db2 code2b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 * Add leg 3, weight 8
 xqa3 sa3 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=8
 xqb3 sb3 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=8
-xrd3 sa3 sb3 vss rppd w=0.5u l=28.00u m=8
+xrd3 sa3 sb3 vss rppd w=0.5u l=20.70u m=8
 xpa3 da3 vs sa3 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
 xpb3 db3 vn sb3 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
 xsa3 da3 code3s ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
@@ -212,7 +217,7 @@ xub3 db3 code3b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 * Add the trial leg, half weight and against code4
 xqat sat nbias vss vss sg13_lv_nmos w=0.675u l=0.26u as=0.2295p ad=0.2295p ps=2.03u pd=2.03u
 xqbt sbt nbias vss vss sg13_lv_nmos w=0.675u l=0.26u as=0.2295p ad=0.2295p ps=2.03u pd=2.03u
-xrdt sat sbt vss rppd w=0.5u l=56.00u
+xrdt sat sbt vss rppd w=0.5u l=41.50u
 xpat dat vs sat vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpbt dbt vn sbt vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsat dat trials cb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
