@@ -5,7 +5,9 @@ The ring (``spice/ring.spice``) is four pseudo-differential stages, each a pair 
 both rails with a cross-coupled latch pair of 0.44 of the main inverter's width. Stage 0 is crossed. A
 4-bit binary bank of cap_cmim capacitors is switched onto every node (band 0 is the fastest). Everything
 that sets the frequency runs from the ring supply vddr, which a PMOS header feeds from vdd, and refers
-only to ground, vctrl and the bias current, so a step of vddr measures the sensitivity to vdd.
+only to ground, vctrl and the bias current, so a step of vddr measures the sensitivity to vdd. The one
+exception is deliberate. A tenth of the compensation null's hold capacitance goes to vdd, so that the
+one-sided header step reads the same sensitivity as a small vdd step at the calibrated code.
 
 Ports
 -----
@@ -79,8 +81,8 @@ divided to vs (0.56 of vddr, 3.2 kohm of rppd with capacitors in the same ratio,
 far beyond 300 MHz). While null_sample is high, a transmission gate copies vs onto vn, which holds
 the value afterwards on 1 pF, of which 0.1 goes to vdd and the rest to ground. Each leg is an NMOS
 differential pair with vs and vn on its gates. Each side has its own tail from nbias, a fixed share
-of the ring's tail current, and a resistor between the two sources sets the leg's transconductance. The resistor carries no
-current at the null, so it costs the pairs no headroom at 1.14 V.
+of the ring's tail current, and a resistor between the two sources sets the leg's transconductance.
+The resistor carries no current at the null, so it costs the pairs no headroom at 1.14 V.
 
 The pairs never switch off. The code steers each leg's two drain currents either to the common nodes
 ca and cb or to a dump diode, so the held null never sees a switching gate. code4 steers ca and cb to

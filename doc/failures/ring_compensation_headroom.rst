@@ -20,3 +20,9 @@ keep 0.25 V and the full scale moves the tail's sensitivity by -1.54 and +1.55 a
 against -1.13 and +1.66 before. In the ring with its real loads the span is -0.88 and +0.93 at
 the slow corner and 125 C (transient probe at band 3, 0.55 V), because the ring's frequency follows
 its tail current less there than at the other corners. See the ring's design notes.
+
+The legs were later made 1.35 times stronger, to make up for the share of the hold capacitance that
+now goes to vdd (see the failure note on the header step). The span by vdd is then about 0.89 each
+way at the slow corner and 25 C (transient probe at band 0, 0.58 V, steps of 0.059), 1.07 at the
+typical corner and 1.28 at the fast corner and -40 C (band 3, 0.55 V). The fast corner's step of
+0.085 leaves little room for stronger legs under the step of 0.1.
