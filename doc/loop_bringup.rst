@@ -155,9 +155,8 @@ Results
 ~~~~~~~
 
 Every figure below comes from the schematic, in ``signoff sim signoff/biar.toml loop --corner
-CORNER -j 1`` at N = 24 (600 MHz), with the divider that resets itself and the measured pulse charge
-in the model. The typical and fast runs used the ring of commit 7ce39d4, the slow run the ring of
-commit 60f8c90. The CI run's figures are in the README.
+CORNER -j 1`` at N = 24 (600 MHz), on the detector and pump of commit cb947e5. The CI run's figures
+are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -168,32 +167,41 @@ commit 60f8c90. The CI run's figures are in the README.
      - slow, 1.14 V, 125 C
      - fast, 1.26 V, -40 C
    * - ``lock_error_ps`` (limit 100)
-     - 69.27
-     - 95.35
-     - 44.82
+     - 4.51
+     - 1.07
+     - 5.42
+   * - lock offset (ps)
+     - -4.17
+     - 0.75
+     - -4.68
+   * - pump up and down at the lock point (uA)
+     - 25.52, 25.54
+     - 32.50, 32.75
+     - 22.63, 22.53
    * - ring cycles in each of the ten fb periods
      - 24
      - 24
      - 24
    * - ``power_mw`` (limit 28 at typ)
-     - 4.907
-     - 5.114
-     - 5.910
+     - 5.953
+     - 5.131
+     - 7.098
    * - ``step_error_pct`` (limit 20)
-     - 8.68
-     - 12.33
-     - 13.68
+     - 8.50
+     - 12.76
+     - 12.53
    * - CPU of the whole bench
-     - 1671 s
-     - 1523 s
-     - 1764 s
+     - 1438 s
+     - 1304 s
+     - 1385 s
 
-With DC pump currents in the model, the slow corner missed the specification's 20% by the first
-cycle (see the failure note on the loop model's agreement at the slow corner). The measured ring lag
-behind vctrl (1.43, 1.11 and 0.81 ns at slow, typ and fast) moves the figure by 0.3 points or less, so
-the model has no ring lag. The lock offset of about -70 ps at the typical corner and -96 ps at the
-slow corner comes from the PFD and pump, since the settling run has no other transistors in the path.
-At the slow corner it leaves less than 5 ps of margin to the specification's 100 ps.
+With DC pump currents in the model, the slow corner had missed the specification's 20% (see the
+failure note on the loop model's agreement at the slow corner). The ring's lag behind vctrl (1.43, 1.11
+and 0.81 ns at slow, typ and fast in the earlier runs) moved the figure by 0.3 points or less, so the
+model has no ring lag.
+
+The lock offset was -70 ps at typical, -96 ps at slow and -44 ps at fast before the detector's outputs
+were both driven by inverters. See the failure note on the lock offset.
 
 Long single run
 ~~~~~~~~~~~~~~~

@@ -98,9 +98,9 @@ reference_period_s        reference period, s
 ========================  =================================================================
 
 The bench writes the fitted file as ``model.params`` in its run folder. ``tests/cases/model_typ.params``
-holds a typical set for the logic bench. It came from the bench's own characterisation functions run on
-the typical corner's netlists, as its first line says. To refresh it, run the model bench at typical and
-copy ``model.params`` from its run folder over it.
+holds a typical set for the logic bench. It is the ``model.params`` of a run of the model bench at
+typical, as its first line says. To refresh it, run the model bench at typical and copy
+``model.params`` from its run folder over it.
 
 Characterisation
 ----------------
@@ -187,7 +187,6 @@ S after calibration, N = 16 and 24          +0.09, +0.13    -0.09, -0.03    +0.0
 ramp_slips                                  0               0               0               0
 ramp_band_changes                           0               0               0               0
 ramp_recals_min                             1               1               1               1 or more
-phase margin at icp = 0, 1, 2, 3 (deg)      54, 47, 41, 34  42, 31, 23, 16  51, 42, 34, 27  48
 compensation lag (ns)                       9.9             5.0             2.7
 CPU of the bench (s)                        1747            1700            2156
 ==========================================  ==============  ==============  ==============  ==========
@@ -197,15 +196,35 @@ header step at DC, but the compensation term lags the supply by 5 to 10 ns at ty
 10 MHz the legs cancel only part of a raw sensitivity of +0.3 to +1.2. At fast the lag is 2.7 ns and
 the raw sensitivity +0.2. See the failure note on the compensation lag.
 
-The phase margin misses at the reset trim (icp = 1) at every corner, and at every trim at slow, where
-the pump gives 64 uA at trim 1 and the loop crosses over at 2.5 to 2.7 MHz. Trim 0 meets it at
-typical and fast. See the failure note on the phase margin.
-
 The ramps met their rows at every corner. Every ramp kept lock, made its one recalibration and
 changed no band. The lowest vctrl was 0.294 V, just under the window, in the typical ramp up from
 -40 C, because the ring speeds up by about 0.15% per degree there.
 
 Random jitter (``rj_rms_ps``) is not built and the bench prints no such figure.
+
+Phase margin
+~~~~~~~~~~~~
+
+The phase margin is the worst over N = 16 to 24 with R, C1 and C2 each 10% either way, and the
+bandwidth is the crossover without the spread. Both come from runs of
+``signoff sim signoff/biar.toml model --corner CORNER -j 1`` on the pump of commit cb947e5, which has
+half the leg current of the earlier pump. The plan asks for 48 degrees at the reset trim (icp = 1) and
+a bandwidth of 1.1 to 1.8 MHz.
+
+=====================================  ==================  ==================  ==================
+Trim                                   typ                 slow                fast
+=====================================  ==================  ==================  ==================
+pump at trim 0, 1, 2, 3 (uA)           17.8, 25.5, 33.1,   22.7, 32.4, 42.0,   15.9, 22.7, 29.5,
+                                       40.7                51.6                36.3
+icp = 0 (deg, MHz)                     56.2, 0.85 to 0.87  55.9, 0.96 to 1.09  51.9, 0.76 to 0.90
+icp = 1                                55.5, 1.17 to 1.21  49.9, 1.33 to 1.51  54.7, 1.04 to 1.24
+icp = 2                                51.6, 1.49 to 1.54  43.8, 1.69 to 1.90  52.5, 1.32 to 1.58
+icp = 3                                47.3, 1.80 to 1.86  38.1, 2.02 to 2.27  48.8, 1.60 to 1.91
+=====================================  ==================  ==================  ==================
+
+The pump currents are the up currents at 0.55 V. The margin at the reset trim is met at every corner.
+The slow corner sets the pump current, because the bias gives its highest current there and the filter
+is 10% large. See the failure note on the phase margin.
 
 Limits of the model
 -------------------
