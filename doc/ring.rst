@@ -340,6 +340,14 @@ settled within 13.6 ns of a code change and within 16.4 ns of a vdd step, by the
 criterion. The same bench on the ring before the hold capacitance was split gave -0.095 at 600 MHz
 (search ended at -15 in cal_fail) and -0.134 at 400 MHz (code -13).
 
+The same bench ran at the fast and typical corners with one job (a copy of the configuration with
+``BIAR_SUPPLY_JOBS=1``, committed schematic). At the fast corner S after calibration is -0.030 at
+600 MHz (code -3, band 7, raw S +0.244) and 0.035 at 400 MHz (code -2, band 15, raw S +0.254), with
+no cal_fail and header steps of 54.7 to 57.2 mV. A full-scale code moves the frequency by up to
+2.83% there. At the typical corner S after calibration is -0.0045 at 600 MHz (band 2, raw S +0.415,
+full-scale move up to 2.73%). The typical 400 MHz target did not finish before this was written. The
+frequency settled within 24.8 ns of a vdd step at the fast corner by the bench's own criterion.
+
 What is not met
 ---------------
 
@@ -363,6 +371,9 @@ What is not met
      - 0.03 or less
      - +0.033 at the 600 MHz end code in the supply bench at the slow corner, where the search ends
        at the last code
+   * - Settling after a vdd step
+     - 20 ns or less
+     - 23.7 ns at 400 MHz and 24.8 ns at 600 MHz at the fast corner, by the supply bench's criterion
    * - Tuning bench CPU
      - 10 minutes a corner and temperature
      - 12 to 13 minutes on a machine loaded to 9 runs on 8 cores
