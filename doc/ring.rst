@@ -344,9 +344,10 @@ The same bench ran at the fast and typical corners with one job (a copy of the c
 ``BIAR_SUPPLY_JOBS=1``, committed schematic). At the fast corner S after calibration is -0.030 at
 600 MHz (code -3, band 7, raw S +0.244) and 0.035 at 400 MHz (code -2, band 15, raw S +0.254), with
 no cal_fail and header steps of 54.7 to 57.2 mV. A full-scale code moves the frequency by up to
-2.83% there. At the typical corner S after calibration is -0.0045 at 600 MHz (band 2, raw S +0.415,
-full-scale move up to 2.73%). The typical 400 MHz target did not finish before this was written. The
-frequency settled within 24.8 ns of a vdd step at the fast corner by the bench's own criterion.
+2.83% there. At the typical corner S after calibration is -0.0045 at 600 MHz (code -6, band 3, raw S +0.415)
+and 0.040 at 400 MHz (code -5, band 15, raw S +0.400), with no cal_fail and a full-scale move of up to
+2.87%. The frequency settled within 24.8 ns of a vdd step at the fast corner and within 28.2 ns at
+the typical corner by the bench's own criterion.
 
 What is not met
 ---------------
@@ -373,7 +374,8 @@ What is not met
        at the last code
    * - Settling after a vdd step
      - 20 ns or less
-     - 23.7 ns at 400 MHz and 24.8 ns at 600 MHz at the fast corner, by the supply bench's criterion
+     - 23.5 to 28.2 ns at the typical corner and 23.7 to 24.8 ns at the fast corner, by the supply
+       bench's criterion
    * - Tuning bench CPU
      - 10 minutes a corner and temperature
      - 12 to 13 minutes on a machine loaded to 9 runs on 8 cores
