@@ -268,19 +268,16 @@ not from transistors, in the run ``signoff sim signoff/biar.toml logic``. All 27
 =====  ===============  =======  ====  =====
 N      Ring             Lock     Band  Code
 =====  ===============  =======  ====  =====
-16     27 C, 1.2 V      69.0 us  12    -4
-24     27 C, 1.2 V      76.8 us  1     -7
-16     -40 C, 1.2 V     82.8 us  3     -11
-24     -40 C, 1.2 V     71.6 us  0     -13
-16     125 C, 1.2 V     74.3 us  15    -3
-24     125 C, 1.2 V     84.5 us  5     -7
-16     -40 C, 1.14 V    90.6 us  2     -12
-24     125 C, 1.26 V    76.9 us  5     -6
+16     27 C, 1.2 V      71.6 us  15    -5
+24     27 C, 1.2 V      74.4 us  3     -5
+16     -40 C, 1.2 V     76.8 us  15    -5
+24     -40 C, 1.2 V     71.8 us  2     -4
+16     125 C, 1.2 V     74.3 us  15    -5
+24     125 C, 1.2 V     74.4 us  3     -6
+16     -40 C, 1.14 V    76.8 us  14    -5
+24     125 C, 1.26 V    71.8 us  4     -6
 =====  ===============  =======  ====  =====
 
-The longest lock time comes at -40 C and 1.14 V, where the calibrated code moves the ring's
-free-running frequency so far that the final band step counts six bands (band 6 down to band 1)
-before two bracket the target.
-
-Note that at -40 C the 600 MHz point locks in band 0 and at 125 C the 400 MHz point in band 15,
-the end bands of the bank.
+The run was made on commit 824010f, whose parameter set comes from the model bench's typical run on
+the pump with half-width legs. Every case locks within 71.6 to 76.8 us of reset. The 400 MHz point
+locks in band 15, the slowest band of the bank, at 27, -40 and 125 C.

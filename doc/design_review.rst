@@ -78,8 +78,9 @@ First review
      - With C1 = 40 pF and C2 = 4 pF the phase margin falls to 39.5 degrees at high oscillator gain.
      - C1 = 60 pF, C2 = 2.5 pF, pump trim holding Icp Kv within 25% of nominal.
      - model_agreement from the loop bench, and the phase margin at each pump trim printed by the
-       model bench. The margin with R and C 10% off is 40.5 degrees at the reset trim at typical
-       and 31.5 degrees at slow in the CI run, so it stands on the pending list.
+       model bench. With the pump's legs at half width the margin with R and C 10% off is 49.9,
+       55.5 and 54.7 degrees at the reset trim at slow, typical and fast (model bench runs, see the
+       note on the phase margin at the default trim).
    * - R8
      - moderate
      - Calibration hold during a search freezes a trial code.
@@ -344,4 +345,13 @@ the schematic.
      - Not fixed in the ring. The logic's recalibration samples the null again at the code, and the
        supply bench acquires the target again before its final S.
      - The supply bench's recalibration margins at every corner. Pending as a find.
+   * - F10
+     - serious
+     - The loop locked with the reference 70 ps (typical) to 96 ps (slow) behind fb, against the
+       specification's 100 ps. The detector drove the pump's down switch through a pass gate whose
+       slow edges near the rail turned it on about 15 ps later and off about 70 ps earlier than the
+       up switch, so the offset was a timing difference and did not move with the pump current.
+     - Both detector outputs are driven by inverters.
+     - lock_typ and lock_corners from the loop bench's settling run (1.1 to 5.4 ps), and the lock
+       offset that the run prints.
 
