@@ -197,8 +197,9 @@ the schematic.
        the null whatever the code.
      - The supply bench and sensitivity_400 and sensitivity_600, and the ring's transient sensitivity
        probe (ring guide). The redrawn branch drives its switches from vddr, drops nothing across its
-       degeneration at the null and settles its null within the pulse. At slow the code still spans
-       only -0.88 and +0.93 around the raw sensitivity, so the 600 MHz search ends in cal_fail there.
+       degeneration at the null and settles its null within the pulse. With stronger legs the
+       calibration ends without cal_fail at every corner (supply bench at slow, typical and fast on
+       commit 14d8822), but the code spans about 0.89 to 1.28 each way against 1.5 (pending).
        Pending as a budget (row F4).
    * - L6
      - moderate
@@ -233,7 +234,7 @@ Review of the revised plan
      - The legs' null is sampled from vddr on null_sample and held. Sensitivity is measured by vdd
        steps within one run.
      - The supply bench, which steps vdd within one run after the search. The header step and the vdd
-       step still disagree by up to 0.20 at code -15 (row F4).
+       step differ by 0.033 at the slow corner's 600 MHz end code (row F4).
    * - V2
      - serious
      - The 400 MHz lock point sat 2.6% above the slowest band's bottom, and a 3% code move pushed
@@ -304,9 +305,11 @@ the schematic.
      - The ring's frequency follows its tail less at the lower supply of a one-sided 55 mV header
        step, so the header step sees 86 to 93% of the branch at the slow corner and reads up to 0.20
        above a vdd step at large falling codes.
-     - Not fixed. The branch's own causes of the difference are removed (ring guide).
-     - The ring's transient sensitivity probe and the supply bench. Pending as the budget on the
-       header step against a vdd step.
+     - A tenth of the held null's capacitance goes to vdd, so a vdd step reaches the pairs at 0.82 of
+       a header step, which cancels the ring's own excess of about 0.22 of the raw sensitivity at
+       every corner.
+     - The ring's transient sensitivity probe and the supply bench. The difference is 0.033 at the
+       slow corner's 600 MHz end code against 0.03, so the budget stays pending.
    * - F5
      - serious
      - The comparator's three stages took their load gates from one diode node, which fed the last
