@@ -108,7 +108,7 @@ under names that no row judges.
 | trial | in | 1 | half-weight leg during a SAR decision, against the sign of code[4] |
 | cal_step | in | 1 | steps the ring supply down by 45 to 60 mV |
 | p | in | 4 | P = N - 16 |
-| icp | in | 2 | pump current 35, 50, 65 or 80 uA |
+| icp | in | 2 | pump current about 18, 25, 33 or 41 uA at typical |
 | vforce | in | 1 | holds vctrl at 0.55 V for the band search, with the pump off |
 | az, latch | in | 1 each | comparator auto-zero and decision |
 | comp_out | out | 1 | 1 when vctrl rose since auto-zero |
@@ -133,7 +133,7 @@ table are in `doc/control_logic.rst`.
 | 575 MHz | 23 | 0111 |
 | 600 MHz | 24 | 1000 |
 
-The pump trim icp = 01 (50 uA) is nominal. The band is found by the band search at each corner and
+The pump trim icp = 01 (about 25 uA at typical) is nominal and is the reset value. The band is found by the band search at each corner and
 temperature. The bands and their ranges at each corner are printed by the tuning bench.
 
 ## Layout of the project
