@@ -20,39 +20,41 @@ SPICE subcircuit on sg13_lv devices, rppd resistors and cap_cmim capacitors.
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic (transistors, no
-layout yet) or the model. The CI run is `.ci/run` on a clean clone of commit b25f273
+layout yet) or the model. The CI run is `.ci/run` on a clean clone of commit 5d0a94b
 (`signoff run signoff/biar.toml`). A row that is not met or not built yet stands in `signoff/pending`
 with its reason. The tuning figures are the worst over both temperature ends of each corner.
 
 | Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
-| Range, lowest frequency | 400 MHz or less | 357.5 MHz (fast, 125 C); 293.3 typ, 252.7 slow | schematic, ring with its loads | CI run, tuning bench |
-| Range, highest frequency | 600 MHz or more | 694.1 MHz (slow, 125 C); 840.2 typ, 991.7 fast | schematic | CI run |
-| Band overlap | 3% or more | 47.3% (slow, -40 C) | schematic | CI run |
-| Supply sensitivity at 400 MHz | 0.15 or less | 0.136 (slow, code -13); 0.073 typ, 0.018 fast | schematic, search on transistors | CI run, supply bench |
-| Supply sensitivity at 600 MHz | 0.15 or less | 0.095 (slow, code -15, the search ends in cal_fail); 0.035 typ (rerun below), 0.055 fast | schematic, search on transistors | CI run, supply bench; typical: see below |
-| Deterministic jitter | 50 ps pp | **74.4 ps (slow), not met**; 29.8 ps typ, 17.2 ps fast | model | CI run, model bench |
+| Range, lowest frequency | 400 MHz or less | 361.6 MHz (fast, 125 C); 295.9 typ, 252.6 slow | schematic, ring with its loads | CI run, tuning bench; fast: separate runs (below) |
+| Range, highest frequency | 600 MHz or more | 694.1 MHz (slow, 125 C); 840.8 typ, 995.1 fast | schematic | as above |
+| Band overlap | 3% or more | 47.1% (slow, -40 C) | schematic | as above |
+| Supply sensitivity at 400 MHz | 0.15 or less | 0.040 (typ, code -5); 0.031 slow (code -12), 0.035 fast (code -2) | schematic, search on transistors | CI run, supply bench |
+| Supply sensitivity at 600 MHz | 0.15 or less | 0.056 (slow, code -15); 0.005 typ (code -6), 0.030 fast (code -3), no cal_fail | schematic, search on transistors | CI run, supply bench |
+| Deterministic jitter | 50 ps pp | **67.7 ps (slow), not met**; 36.6 ps typ, 24.7 ps fast | model | CI run, model bench |
 | Random jitter | 15 ps rms | not built yet | model, estimate | |
-| Power at 600 MHz, typical | 28 mW or less | 5.99 mW | schematic, whole loop | CI run, loop bench |
-| Phase spacing | 4 degrees or less | 2.69 degrees (sample 2 of 20) | schematic, mismatch | CI run, phases bench |
-| Duty cycle | 47 to 53% | 48.13 to 49.97% | schematic, mismatch | CI run, phases bench |
+| Power at 600 MHz, typical | 28 mW or less | 6.35 mW | schematic, whole loop | CI run, loop bench |
+| Phase spacing | 4 degrees or less | 2.67 degrees (sample 11 of 20) | schematic, mismatch | CI run, phases bench |
+| Duty cycle | 47 to 53% | 48.14 to 49.72% | schematic, mismatch | CI run, phases bench |
 | Cycle slips and band changes in 60 C ramps | none | none at any corner | model | CI run, model bench |
 | Recalibrations while locked in a ramp | 1 or more | 1 in every ramp | model | CI run, model bench |
-| Lock time from reset | 100 us or less | 79.7 us (typ, N = 16 to 24); 74.2 us slow, 76.9 us fast | model with the control logic | CI run, model bench |
-| Lock error at 600 MHz, typical | 100 ps or less | 70.3 ps | schematic, two-run loop | CI run, loop bench |
-| Lock error at 600 MHz, every corner | 100 ps or less | 95.7 ps (slow); 70.3 ps typ, 44.1 ps fast, with exactly 24 ring cycles in every fb period | schematic, two-run loop | CI run, loop bench |
-| Model agreement on a 1 ns phase step | 20% or less | 10.62% (slow); 9.51% typ, 10.05% fast | model against schematic | CI run, loop bench |
+| Lock time from reset | 100 us or less | 82.3 us (slow, N = 16 to 24); 74.7 us typ, 74.2 us fast | model with the control logic | CI run, model bench |
+| Lock error at 600 MHz, typical | 100 ps or less | 1.47 ps | schematic, two-run loop | CI run, loop bench |
+| Lock error at 600 MHz, every corner | 100 ps or less | 5.24 ps (fast); 1.47 ps typ, 2.16 ps slow, with exactly 24 ring cycles in every fb period | schematic, two-run loop | CI run, loop bench |
+| Model agreement on a 1 ns phase step | 20% or less | 12.20% (slow); 8.27% typ, 12.01% fast | model against schematic | CI run, loop bench |
 | Logic bench failures | 0 | 0 (27 cases) | control logic around the model | CI run, logic bench |
 | Calibration failure flagged and locked | 1 | 1 | control logic around the model | CI run, logic bench |
 | Outputs unknown after reset | 0 | 0 | control logic in Icarus | CI run, logic bench |
+| Phase margin, R and C 10% off, reset trim (plan budget) | 48 degrees or more | 50.0 degrees (slow); 55.5 typ, 54.7 fast | model of the loop, schematic pump and filter | CI run, model bench |
+| Bias current's supply sensitivity (plan budget, project row) | 0.01 or less | 0.0082 (fast, 125 C); 0.0074 slow, 0.0060 typ, pump and ring currents alike | schematic | CI run, bias testbench |
+| Comparator noise (plan budget, project row) | 200 uV rms or less | 161 uV (fast, 125 C); 144 slow, 151 typ | schematic, .noise | CI run, comparator noise bench |
 | OpenROAD flow of the logic | no violation, no negative slack | not built yet | | |
 
-In the CI run the supply bench's 600 MHz run at the typical corner stopped with an ngspice error just
-after it wrote the 10 MHz tone into vdd's source as a long command, so that row printed no figure
-there and the run ended SIGNOFF FAIL on it. The bench now starts the tone with one short command to a
-sine source in series with vdd. The typical corner run again with that change (`signoff sim
-signoff/biar.toml supply --corner typ`, schematic) gave sens_400 = 0.069 and sens_600 = 0.035 at code
--6 for both, with no cal_fail. CI was not run again on the change.
+In the CI run the tuning bench's two runs at the fast corner were stopped by the bench's time-out of
+20 minutes on the loaded machine, so the range rows printed no figure there. The configuration now
+gives the bench 40 minutes. The fast figures above come from those two runs made again on commit
+4d56db2 (`signoff sim signoff/biar.toml tuning --corner fast --at temp=-40` and `temp=125`, 841 s and
+735 s of CPU), with the circuits of the CI run. CI was not run again on the change.
 
 The loop bench at the typical corner in the CI run, drawn by `benches/plot_lock.py` (`make plots`
 draws it afresh): the settling run with the phase-domain ring, then the ten transistor cycles from
@@ -154,7 +156,7 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 The analog top holds about 1600 transistors, about 1000 device instances in ngspice because `m`
 copies are one instance. A whole transistor run of the loop long enough to settle would take hours,
 so the loop bench takes the two-run form of the specification, described in the loop bring-up notes.
-Its CPU time at the typical corner in the CI run, on the eight-core machine loaded by the other
+Its CPU time at the typical corner in the CI run of commit b25f273, on the eight-core machine loaded by the other
 benches, was as follows.
 
 | Run | CPU |
@@ -172,7 +174,9 @@ benches, was as follows.
 The total is 26 minutes against the plan's 15 minutes a corner. The single whole-loop run of 1.6 us
 (`make loop-long`) took 25 to 39 CPU-minutes a corner on the first-cut blocks.
 
-In the same CI run the model bench took 1491 to 1733 s of CPU a corner, the supply bench 1350 s at
-slow and 2715 s at fast for its two frequencies together, and a phases sample 56 to 77 s. The CI run took 61 min 0 s, over the 60 minutes aimed at.
+In the CI run of commit 5d0a94b the loop bench took 1608 to 2039 s of CPU a corner, the model bench
+1911 to 2185 s, the supply bench 1712 s at slow, 2489 s at typical and 3359 s at fast for its two
+frequencies together, and a phases sample 74 to 96 s. The CI run took 86 min 45 s, over the 60
+minutes aimed at, on a machine that also ran one other simulation for 17 minutes of it.
 signoff starts the runs in the order of the specification's rows, so the loop bench's slow and fast
 runs, which the lock_corners row brings in, start last and end the run.
