@@ -177,6 +177,7 @@ The total is 26 minutes against the plan's 15 minutes a corner. The single whole
 In the CI run of commit 5d0a94b the loop bench took 1608 to 2039 s of CPU a corner, the model bench
 1911 to 2185 s, the supply bench 1712 s at slow, 2489 s at typical and 3359 s at fast for its two
 frequencies together, and a phases sample 74 to 96 s. The CI run took 86 min 45 s, over the 60
-minutes aimed at, on a machine that also ran one other simulation for 17 minutes of it.
+minutes aimed at. In its last 40 minutes the machine also ran one `make sim` for 17 minutes and two
+tuning runs for about 16 minutes.
 signoff starts the runs in the order of the specification's rows, so the loop bench's slow and fast
 runs, which the lock_corners row brings in, start last and end the run.
