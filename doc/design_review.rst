@@ -61,8 +61,9 @@ First review
      - Half-weight trial leg for the nearest code, regulated header step of 45 to 60 mV, bias
        sensitivity 0.01 or less, comparator noise 0.2 mV rms or less.
      - sensitivity_400 and sensitivity_600 from the supply bench, which runs the search on
-       transistors and prints the header step at each corner. Pending: the search ends in cal_fail
-       at the slow corner, and the bench exceeds its time in CI. The bias sensitivity (0.0082 or
+       transistors and prints the header step at each corner. In the CI run of commit 5d0a94b the
+       search ends without cal_fail at every corner, with 0.056 or less after calibration and a
+       header step of 54.7 to 57.5 mV. The bench's CPU time stays pending. The bias sensitivity (0.0082 or
        less) and the comparator noise (113 to 161 uV rms) are rows of the project's configuration at
        every corner and both temperature ends. The comparator testbench makes no wrong decision on
        0.5 mV steps over 10 mismatch samples at each corner, so its residual offset is under 0.5 mV.
