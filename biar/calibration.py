@@ -295,34 +295,66 @@ def step_sensitivity(before, up, down, after):
     return relative_sensitivity(base, base + f_up - f_down, supply, supply + up[2] - down[2])
 
 
-def tone_response(edges, times, supply, tone, begin, end):
-    """Complex S at a supply tone, from the edges' deviation from an even clock.
+@dataclass
+class ToneFit:
+    """Response of the ring to a supply tone.
 
-    The edge times are fitted with an even clock, a slow drift and the tone; the supply
-    trace is fitted with its mean and the tone. Returns (S, lag in degrees), where S
-    carries the sign of the in-phase response and the lag lies within 90 degrees.
+    sensitivity is the complex S at the tone, the phasor of df/f over that of dV/V with
+    both taken as Re(X exp(j w t)), so a term that lags the supply has a negative
+    imaginary part. tie_pp is the peak-to-peak time interval error of the edges against
+    the even clock and trend fitted with the tone, in seconds, over cycles whole tone cycles.
+    """
+    sensitivity: complex
+    tie_pp: float
+    cycles: int
+
+    def signed(self):
+        """S as a signed size and a lag in degrees within 90 degrees."""
+        lag = -math.degrees(np.angle(self.sensitivity))
+        size = abs(self.sensitivity)
+        if lag > 90:
+            return -size, lag - 180
+        if lag < -90:
+            return -size, lag + 180
+        return size, lag
+
+
+def tone_fit(edges, times, supply, tone, begin, end):
+    """Complex S and time interval error at a supply tone, over the whole tone cycles from begin.
+
+    The edge times are fitted with an even clock and a linear drift together with the tone
+    and its second harmonic, because a trend fitted alone soaks up part of the sine. The
+    supply trace is fitted with its mean, a drift and the tone.
     """
     edges = np.asarray(edges, dtype=float)
     times = np.asarray(times, dtype=float)
     supply = np.asarray(supply, dtype=float)
     if times.shape != supply.shape or times.size < 10:
         raise MeasureError("the supply trace is missing or garbled")
-    if not (np.all(np.isfinite(supply)) and np.all(np.isfinite(edges))):
+    if not (np.all(np.isfinite(supply)) and np.all(np.isfinite(edges)) and np.all(np.isfinite(times))):
         raise MeasureError("non-finite value in the tone case")
-    if (end - begin) * tone < 0.999:
+    cycles = int(math.floor((end - begin) * tone + 1e-3))
+    if cycles < 1:
         raise MeasureError("the tone window holds less than one cycle")
+    end = begin + cycles / tone
     omega = 2 * np.pi * tone
+
+    # even clock, drift, tone and second harmonic together
     inside = edges[(edges >= begin) & (edges <= end)]
     if inside.size < 20:
         raise MeasureError(f"{inside.size} edges in the tone window")
-    index = np.arange(inside.size, dtype=float) / (inside.size - 1)
-    basis = np.column_stack([np.ones_like(index), index, index ** 2, index ** 3,
-                             np.cos(omega * inside), np.sin(omega * inside)])
+    if np.any(np.diff(inside) <= 0):
+        raise MeasureError("the edges are not in time order")
+    index = np.arange(inside.size, dtype=float)
+    trend = np.column_stack([np.ones_like(index), index, index ** 2])
+    basis = np.column_stack([trend, np.cos(omega * inside), np.sin(omega * inside),
+                             np.cos(2 * omega * inside), np.sin(2 * omega * inside)])
     edge_fit, *_ = np.linalg.lstsq(basis, inside, rcond=None)
-    cosine, sine = edge_fit[4], edge_fit[5]
+    cosine, sine = edge_fit[3], edge_fit[4]
     deviation = -omega * (sine + 1j * cosine)
+    error = inside - trend @ edge_fit[:3]
 
-    # fit the supply on a fine grid of its own samples
+    # supply on a fine grid of its own samples
     held = (times >= begin) & (times <= end)
     if np.count_nonzero(held) < 10:
         raise MeasureError("no supply samples in the tone window")
@@ -340,11 +372,9 @@ def tone_response(edges, times, supply, tone, begin, end):
     residual = float(np.sqrt(np.mean((level - supply_basis @ supply_fit) ** 2)))
     if residual > TONE_RESIDUAL * abs(drive) * mean:
         raise MeasureError(f"the supply departs from the tone by {residual * 1e3:.2f} mV rms in the window")
-    response = deviation / drive
-    lag = -math.degrees(np.angle(response))
-    size = abs(response)
-    if lag > 90:
-        return -size, lag - 180
-    if lag < -90:
-        return -size, lag + 180
-    return size, lag
+    return ToneFit(complex(deviation / drive), float(np.ptp(error)), cycles)
+
+
+def tone_response(edges, times, supply, tone, begin, end):
+    """Signed size of S at a supply tone and its lag in degrees (see tone_fit)."""
+    return tone_fit(edges, times, supply, tone, begin, end).signed()

@@ -424,6 +424,41 @@ def test_tone_response_takes_a_sine_on_a_slow_drift():
     assert size == pytest.approx(0.2, rel=0.05)
 
 
+@pytest.mark.parametrize("sensitivity, lag", [(0.2, 20.0), (-0.15, 30.0), (0.08, -40.0)])
+def test_tone_fit_gives_complex_s_and_the_time_interval_error(sensitivity, lag):
+    edges, times, supply = tone_case(sensitivity, lag, stop=330e-9)
+    found = calibration.tone_fit(edges, times, supply, 10e6, 20e-9, 320e-9)
+    expected = sensitivity * np.exp(-1j * math.radians(lag))
+    assert found.cycles == 3
+    assert found.sensitivity.real == pytest.approx(expected.real, abs=3e-3)
+    assert found.sensitivity.imag == pytest.approx(expected.imag, abs=3e-3)
+    pp = 2 * abs(sensitivity) * (0.01 / 1.2) / (2 * np.pi * 10e6)
+    assert found.tie_pp == pytest.approx(pp, rel=0.03)
+
+
+def test_tone_fit_puts_a_lagging_term_on_the_negative_imaginary_side():
+    edges, times, supply = tone_case(0.2, 45.0)
+    found = calibration.tone_fit(edges, times, supply, 10e6, 20e-9, 120e-9)
+    assert found.sensitivity.imag < -0.1
+    assert found.sensitivity.real > 0.1
+
+
+def test_tone_fit_takes_whole_cycles_and_a_drift():
+    edges, times, supply = tone_case(0.1, 0.0, stop=260e-9)
+    drifted = edges + 40e-12 * ((edges - 20e-9) / 100e-9)
+    found = calibration.tone_fit(drifted, times, supply, 10e6, 20e-9, 250e-9)
+    assert found.cycles == 2
+    assert found.tie_pp == pytest.approx(2 * 0.1 * (0.01 / 1.2) / (2 * np.pi * 10e6), rel=0.03)
+
+
+def test_tone_fit_refuses_garbled_edges():
+    edges, times, supply = tone_case(0.2, 20.0)
+    with pytest.raises(MeasureError):
+        calibration.tone_fit(edges[::-1], times, supply, 10e6, 20e-9, 120e-9)
+    with pytest.raises(MeasureError):
+        calibration.tone_fit(np.array([np.nan] * 30), times, supply, 10e6, 20e-9, 120e-9)
+
+
 # bench steps, on a stand-in ring
 SUPPLY_SPEC = importlib.util.spec_from_file_location(
     "supply_bench", Path(__file__).resolve().parent.parent / "benches" / "supply.py")
