@@ -47,6 +47,11 @@ CASES = [
     "overrides",
     "band_override",
     "cal_fail",
+    "c4_fb_aligned_jitter",
+    "c5_ring_stops_after_lock",
+    "c6_band_override_retry",
+    "c7_hold_before_calibration",
+    "c8_forced_pfd_idle",
 ]
 
 # ring temperature and supply of the cases run away from 27 C and 1.2 V

@@ -153,6 +153,8 @@ module logic_tb;
     real   bench_offset;
     real   bench_jitter;
     bit    bench_aligned;
+    int    bench_skip;
+    int    bench_extra;
     int    jitter_seed;
 
     event  bench_restart;
@@ -163,6 +165,8 @@ module logic_tb;
         bench_offset = 0.0;
         bench_jitter = 0.0;
         bench_aligned = 1'b0;
+        bench_skip = 0;
+        bench_extra = 0;
         jitter_seed = 7;
         forever begin
             fork : generator
@@ -170,15 +174,26 @@ module logic_tb;
                     real ideal;
                     real shift;
 
-                    // one edge per reference period, placed about its edge
+                    // one edge per reference period, placed about its edge, and on request one
+                    // edge left out or one more put in the middle of a period
                     if (bench_aligned) begin
                         @(posedge ref_clock);
                         ideal = $realtime;
                         forever begin
                             shift = bench_offset + bench_jitter * ($dist_uniform(jitter_seed, -1000, 1000) / 1000.0);
                             if (ideal + shift > $realtime) #(ideal + shift - $realtime);
-                            bench_fb = 1'b1;
-                            #(REF_NS / 4.0) bench_fb = 1'b0;
+                            if (bench_skip > 0) begin
+                                bench_skip--;
+                                #(REF_NS / 4.0);
+                            end else begin
+                                bench_fb = 1'b1;
+                                #(REF_NS / 4.0) bench_fb = 1'b0;
+                            end
+                            if (bench_extra > 0) begin
+                                bench_extra--;
+                                #(REF_NS * 0.4) bench_fb = 1'b1;
+                                #(REF_NS / 8.0) bench_fb = 1'b0;
+                            end
                             ideal = ideal + REF_NS;
                         end
 
@@ -275,6 +290,7 @@ module logic_tb;
     int    pd_falls_without_vforce;
     int    vforce_gaps;
     int    pump_while_forced;
+    int    forced_cycles;
     int    lock_rises;
     int    lock_falls;
     real   first_lock_us;
@@ -284,6 +300,9 @@ module logic_tb;
     int    band_searches;
     int    band_windows;
     int    band_window_misses;
+    int    acquire_windows;
+    int    acquire_misses;
+    int    acquire_restarts;
     int    sar_decisions;
     int    sar_ends;
     logic [4:0] sar_code;
@@ -313,6 +332,7 @@ module logic_tb;
         pd_falls_without_vforce = 0;
         vforce_gaps = 0;
         pump_while_forced = 0;
+        forced_cycles = 0;
         lock_rises = 0;
         lock_falls = 0;
         first_lock_us = -1.0;
@@ -322,6 +342,9 @@ module logic_tb;
         band_searches = 0;
         band_windows = 0;
         band_window_misses = 0;
+        acquire_windows = 0;
+        acquire_misses = 0;
+        acquire_restarts = 0;
         sar_decisions = 0;
         sar_ends = 0;
         sar_code = '0;
@@ -372,6 +395,7 @@ module logic_tb;
             vforce_gaps++;
         if (vforce && (model.up || model.dn))
             pump_while_forced++;
+        if (vforce) forced_cycles++;
 
         // lock
         if (lock && !previous_lock) begin
@@ -394,11 +418,19 @@ module logic_tb;
                 if (int'(dut.sequencer.window_count) < low_count) low_count = dut.sequencer.window_count;
                 if (int'(dut.sequencer.window_count) > high_count) high_count = dut.sequencer.window_count;
             end
+            if (previous_state == ACQUIRE_COUNT) begin
+                acquire_windows++;
+                if (dut.sequencer.window_count != 8'd64) acquire_misses++;
+            end
             if (previous_state == FINAL_COUNT) begin
                 final_bands.push_back(dut.sequencer.band_reg);
                 final_counts.push_back(dut.sequencer.window_count);
             end
         end
+
+        // a new start after eight missed acquire windows
+        if (previous_state == ACQUIRE_COUNT && (state == BAND_SETTLE || state == ACQUIRE_WAIT))
+            acquire_restarts++;
 
         // end of the band search
         if (previous_state == BAND_COUNT && state == ACQUIRE_WAIT) begin
@@ -449,6 +481,10 @@ module logic_tb;
         previous_null = null_sample;
         previous_latch = latch;
     end
+
+    // a detector output that rises under vforce, also between the sampled edges
+    always @(posedge model.up or posedge model.dn)
+        if (vforce) pump_while_forced++;
 
     // Shared steps
 
@@ -1017,6 +1053,196 @@ module logic_tb;
         $display("cal_fail_flagged = %0d", (dut.cal_fail && lock) ? 1 : 0);
     endtask
 
+    // C4: fb edges on ref edges with 5 ps of jitter qualify every acquisition
+    task automatic case_fb_aligned_jitter();
+        localparam int STARTS = 5;
+        bit locked;
+        int falls;
+        int slowest;
+        int restarts;
+        int misses;
+        int windows;
+        int held;
+        logic [7:0] status;
+        fb_source = FROM_BENCH;
+        bench_aligned = 1'b1;
+        bench_offset = 0.0;
+        bench_jitter = 0.005;
+        -> bench_restart;
+
+        // several starts in a row, each within the lock time limit
+        held = 0;
+        slowest = 0;
+        restarts = 0;
+        misses = 0;
+        windows = 0;
+        for (int i = 0; i < STARTS; i++) begin
+            real started;
+            acquire_windows = 0;
+            acquire_misses = 0;
+            acquire_restarts = 0;
+            reset_logic();
+            started = us();
+            wait_lock(100.0, locked);
+            if (locked) held++;
+            if (int'(us() - started) > slowest) slowest = int'(us() - started);
+            restarts += acquire_restarts;
+            misses += acquire_misses;
+            windows += acquire_windows;
+            $display("info %s: start %0d, lock %b %.1f us after reset, %0d of %0d acquire windows missed 64",
+                     case_name, i + 1, locked, us() - started, acquire_misses, acquire_windows);
+        end
+        check("every_start_locks", held == STARTS, $sformatf("%0d of %0d starts locked within 100 us, slowest %0d us",
+                                                             held, STARTS, slowest));
+        check("counts_exact", misses == 0 && restarts == 0,
+              $sformatf("%0d of %0d acquire windows missed 64, %0d restarts", misses, windows, restarts));
+
+        // one edge either way is still accepted, two are not
+        falls = lock_falls;
+        run_for(20.0);
+        check("lock_held", lock && lock_falls == falls, $sformatf("%0d drops over 20 us", lock_falls - falls));
+        bench_skip = 1;
+        run_for(2.0);
+        check("one_edge_missing_held", lock && lock_falls == falls, $sformatf("lock %b after one edge left out", lock));
+        bench_extra = 2;
+        run_for(2.0);
+        check("one_edge_extra_held", lock && lock_falls == falls, $sformatf("lock %b after two edges added", lock));
+        bench_extra = 1;
+        run_for(2.0);
+        read_register(4'hC, status);
+        check("two_edges_extra_drops", !lock && lock_falls == falls + 1 && status[4],
+              $sformatf("lock %b, %0d drops, status %b", lock, lock_falls - falls, status));
+        bench_aligned = 1'b0;
+        bench_jitter = 0.0;
+    endtask
+
+    // C5: a ring that stops after lock ends in ring_fail
+    task automatic case_ring_stops();
+        bit locked;
+        bit reached;
+        int searches;
+        real stopped;
+        logic [7:0] status;
+        fb_source = FROM_MODEL;
+        start_and_lock(20, locked);
+        searches = band_searches;
+        fb_source = DEAD_RING;
+        stopped = us();
+        wait_state(RING_FAIL, 300.0, reached);
+        run_for(1.0);
+        check("ring_fail", reached && dut.ring_fail, $sformatf("ring_fail %b %.1f us after the ring stopped",
+                                                                 dut.ring_fail, us() - stopped));
+        check("three_restarts", band_searches - searches == 3 && acquire_restarts == 3,
+              $sformatf("%0d band searches, %0d restarts", band_searches - searches, acquire_restarts));
+        check("not_busy", !dut.busy && pd && !vforce && !lock,
+              $sformatf("busy %b pd %b vforce %b lock %b", dut.busy, pd, vforce, lock));
+        read_register(4'hC, status);
+        check("status", status[3] && status[4] && !status[6], $sformatf("status %b", status));
+
+        // the ring comes back, and power-down then enable starts again
+        fb_source = FROM_MODEL;
+        write_register(4'h0, 8'h00);
+        write_register(4'h0, 8'h01);
+        wait_lock(200.0, locked);
+        check("restart_locks", locked && !dut.ring_fail, $sformatf("lock %b ring_fail %b", lock, dut.ring_fail));
+    endtask
+
+    // C6: with the band overridden, a retry after eight misses skips the band search
+    task automatic case_band_override_retry();
+        bit locked;
+        bit reached;
+        int rises;
+        fb_source = FROM_MODEL;
+        reset_logic();
+        write_register(4'h3, 8'd5);
+        write_register(4'h0, 8'h11);
+        wait_lock(200.0, locked);
+        check("locks", locked, $sformatf("lock at %.1f us", us()));
+        rises = vforce_rises;
+
+        // hold the ring too slow for eight windows, then let it back
+        scale_ring(0.5);
+        for (int i = 0; i < 2000 && acquire_restarts == 0; i++) @(posedge ref_clock);
+        repeat (2) @(posedge ref_clock);
+        #1;
+        check("retries", acquire_restarts == 1 && state_now() == ACQUIRE_WAIT,
+              $sformatf("%0d restarts, state %0d", acquire_restarts, state_now()));
+        scale_ring(1.0);
+        wait_lock(200.0, locked);
+        repeat (2) @(posedge ref_clock);
+        #1;
+        check("relocks", locked && acquire_restarts == 1 && !dut.ring_fail,
+              $sformatf("lock %b, %0d restarts", lock, acquire_restarts));
+        check("no_band_search", band_windows == 0 && final_counts.size() == 0 && vforce_rises == rises && band == 4'd5,
+              $sformatf("%0d band windows, %0d final band counts, vforce asserted %0d times, band %0d", band_windows,
+                        final_counts.size(), vforce_rises - rises, band));
+        check("calibrated", dut.cal_done && sar_ends == 2 && !trial, $sformatf("cal_done %b, %0d searches, code %b",
+                                                                               dut.cal_done, sar_ends, code));
+    endtask
+
+    // C7: clearing a hold set before the first calibration runs that calibration
+    task automatic case_hold_before_calibration();
+        bit locked;
+        bit reached;
+        int falls;
+        int steps;
+        real cleared;
+        logic [7:0] status;
+        fb_source = FROM_MODEL;
+        reset_logic();
+        write_register(4'h0, 8'h05);
+        wait_lock(200.0, locked);
+        repeat (2) @(posedge ref_clock);
+        #1;
+        check("locks_held", locked && code == 5'd0 && !dut.cal_done && sar_ends == 0,
+              $sformatf("lock %b, code %b, cal_done %b, %0d searches", lock, code, dut.cal_done, sar_ends));
+
+        // clear the hold while locked
+        run_for(5.0);
+        falls = lock_falls;
+        cleared = us();
+        write_register(4'h0, 8'h01);
+        wait_state(CALIBRATE, 2.0, reached);
+        check("calibration_starts", reached && lock_falls == falls + 1, $sformatf("calibration at %.1f us", us()));
+        wait_lock(200.0, locked);
+        repeat (2) @(posedge ref_clock);
+        #1;
+        read_register(4'hC, status);
+        check("calibrated", locked && dut.cal_done && !dut.cal_fail && sar_ends == 1 && status[1] && !status[4],
+              $sformatf("lock %b, cal_done %b cal_fail %b, %0d searches, status %b", lock, dut.cal_done, dut.cal_fail,
+                        sar_ends, status));
+        check("code", code != 5'd0 && !trial && code_point(code, 1'b0) - code_point(sar_code, 1'b0) <= 1.0
+                      && code_point(sar_code, 1'b0) - code_point(code, 1'b0) <= 1.0,
+              $sformatf("code %b, search result %b", code, sar_code));
+        check("decisions_consistent", inconsistent == 0, $sformatf("%0d decisions disagree with the end code",
+                                                                   inconsistent));
+        $display("info %s: lock again %.1f us after the hold cleared, search result %b, code at lock %b", case_name,
+                 us() - cleared, sar_code, code);
+
+        // a later hold and clear starts nothing
+        steps = cal_steps;
+        write_register(4'h0, 8'h05);
+        run_for(5.0);
+        write_register(4'h0, 8'h01);
+        run_for(20.0);
+        check("nothing_after", cal_steps == steps && lock, $sformatf("%0d steps, lock %b", cal_steps - steps, lock));
+    endtask
+
+    // C8: the detector stays idle under vforce through the final band step and bypass
+    task automatic case_forced_pfd_idle();
+        bit locked;
+        int cycles;
+        fb_source = FROM_MODEL;
+        start_and_lock(16, locked);
+        check("pfd_idle_to_lock", pump_while_forced == 0,
+              $sformatf("%0d pump samples over %0d forced intervals", pump_while_forced, vforce_rises));
+        write_register(4'h0, 8'h03);
+        cycles = forced_cycles;
+        run_for(20.0);
+        check("pfd_idle_in_bypass", pump_while_forced == 0 && forced_cycles - cycles >= 490,
+              $sformatf("%0d pump samples over %0d cycles of bypass", pump_while_forced, forced_cycles - cycles));
+    endtask
+
     // Run one case
 
     initial begin
@@ -1064,10 +1290,20 @@ module logic_tb;
         else if (name == "overrides") case_overrides();
         else if (name == "band_override") case_band_override();
         else if (name == "cal_fail") case_cal_fail();
+        else if (name == "c4_fb_aligned_jitter") case_fb_aligned_jitter();
+        else if (name == "c5_ring_stops_after_lock") case_ring_stops();
+        else if (name == "c6_band_override_retry") case_band_override_retry();
+        else if (name == "c7_hold_before_calibration") case_hold_before_calibration();
+        else if (name == "c8_forced_pfd_idle") case_forced_pfd_idle();
         else begin
             $display("error: unknown case %s", name);
             $finish;
         end
+
+        // the detector stays idle through every forced interval of every case
+        check("pfd_idle_while_forced", pump_while_forced == 0,
+              $sformatf("%0d pump samples over %0d forced intervals of %0d cycles in all", pump_while_forced,
+                        vforce_rises, forced_cycles));
 
         $display("case %s: done, %0d checks, %0d failed", case_name, checks, failed);
         $finish;

@@ -743,7 +743,14 @@ module biar_model (
         ref_cycles = ref_cycles + 1;
         if (!pd && !vforce) begin
             if (up) slips = slips + 1;
-            up <= #(pfd_delay_s * 1e9) 1'b1;
+
+            // check vforce again when up lands, because vforce can rise on this same ref edge
+            fork
+                begin
+                    #(pfd_delay_s * 1e9);
+                    if (!pd && !vforce) up <= 1'b1;
+                end
+            join_none
         end
         if (last_fb >= 0.0 && now_s() - last_fb < reference_period_s / 2.0) begin
             phase_error = last_fb - now_s();
@@ -758,7 +765,12 @@ module biar_model (
         advance();
         if (!pd && !vforce) begin
             if (dn) slips = slips + 1;
-            dn <= #(pfd_delay_s * 1e9) 1'b1;
+            fork
+                begin
+                    #(pfd_delay_s * 1e9);
+                    if (!pd && !vforce) dn <= 1'b1;
+                end
+            join_none
         end
         if (ref_waiting && now_s() - last_ref < reference_period_s / 2.0) begin
             phase_error = now_s() - last_ref;

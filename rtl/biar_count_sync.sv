@@ -20,14 +20,22 @@ module biar_count_sync #(
         return result;
     endfunction
 
-    // sample every bit through two flops
+    // Sample on the falling edge, half a period away from the fb edges that a locked loop puts on
+    // the rising edge of clk, so a locked count is exact. Widening the accepted count to 63 to 65
+    // instead would also qualify a loop still 1.5% off frequency.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            meta <= '0;
+        else
+            meta <= gray;
+    end
+
+    // resynchronise and decode
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            meta <= '0;
             stable <= '0;
             count <= '0;
         end else begin
-            meta <= gray;
             stable <= meta;
             count <= gray_to_binary(stable);
         end

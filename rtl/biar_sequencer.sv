@@ -87,6 +87,7 @@ module biar_sequencer (
     logic [9:0]        cycles;
     logic [1:0]        power_tries;
     logic [2:0]        acquire_tries;
+    logic [1:0]        search_restarts;
     logic [3:0]        band_reg;
     logic [1:0]        sar_bit;
 
@@ -104,6 +105,7 @@ module biar_sequencer (
     logic              recal_up;
     logic              recal_moved;
     logic              recal_pending;
+    logic              cal_skipped;
     logic [3:0]        weight;
     logic              recal_finish;
     logic              recal_fail;
@@ -221,6 +223,19 @@ module biar_sequencer (
             begin_band_search();
     endtask
 
+    // start the SAR from the sign decision at code 0
+    task automatic begin_calibration();
+        state <= CALIBRATE;
+        testing <= 1'b1;
+        test_code <= 5'd0;
+        test_trial <= 1'b0;
+        test_start <= 1'b1;
+        cal_bit <= 3'd4;
+        cal_mag <= '0;
+        end_check <= 1'b0;
+        cal_skipped <= 1'b0;
+    endtask
+
     // SAR weight after the present decision
     assign weight = cal_mag | ((test_rose == cal_sign) ? 4'b0001 << cal_bit[1:0] : 4'b0000);
 
@@ -252,6 +267,7 @@ module biar_sequencer (
             cycles <= '0;
             power_tries <= '0;
             acquire_tries <= '0;
+            search_restarts <= '0;
             band_reg <= 4'd8;
             sar_bit <= '0;
             code_reg <= '0;
@@ -267,6 +283,7 @@ module biar_sequencer (
             recal_up <= 1'b0;
             recal_moved <= 1'b0;
             recal_pending <= 1'b0;
+            cal_skipped <= 1'b0;
             final_first <= 1'b0;
             final_slower <= 1'b0;
             final_previous <= '0;
@@ -289,6 +306,14 @@ module biar_sequencer (
                 recal_pending <= 1'b0;
             else if (recal_request)
                 recal_pending <= 1'b1;
+
+            // count restarts of the search since the last lock
+            if (locked)
+                search_restarts <= '0;
+
+            // a code from the register replaces a calibration skipped by the hold
+            if (code_override)
+                cal_skipped <= 1'b0;
 
             // enter bypass
             if (bypass_request) begin
@@ -313,6 +338,8 @@ module biar_sequencer (
                 state <= POWER_WAIT;
                 cycles <= at_least_one({2'b00, power_wait});
                 power_tries <= '0;
+                search_restarts <= '0;
+                cal_skipped <= 1'b0;
                 ring_fail <= 1'b0;
                 cal_done <= 1'b0;
                 cal_fail <= 1'b0;
@@ -322,6 +349,8 @@ module biar_sequencer (
                 locked <= 1'b0;
                 testing <= 1'b0;
                 recal_pending <= 1'b0;
+                search_restarts <= '0;
+                cal_skipped <= 1'b0;
                 cal_done <= 1'b0;
                 cal_fail <= 1'b0;
                 begin_search();
@@ -428,19 +457,14 @@ module biar_sequencer (
                                             state <= LOCKED;
                                             locked <= 1'b1;
                                             expected <= fb_count + 1'b1;
+                                            cal_skipped <= !code_override;
                                         end else if (cal_hold || code_override) begin
                                             state <= FINAL_SETTLE;
                                             final_first <= 1'b1;
                                             cycles <= at_least_one({2'b00, band_wait});
+                                            cal_skipped <= !code_override;
                                         end else begin
-                                            state <= CALIBRATE;
-                                            testing <= 1'b1;
-                                            test_code <= 5'd0;
-                                            test_trial <= 1'b0;
-                                            test_start <= 1'b1;
-                                            cal_bit <= 3'd4;
-                                            cal_mag <= '0;
-                                            end_check <= 1'b0;
+                                            begin_calibration();
                                         end
 
                                     GO_RECALIBRATE:
@@ -448,6 +472,8 @@ module biar_sequencer (
                                             state <= LOCKED;
                                             locked <= 1'b1;
                                             expected <= fb_count + 1'b1;
+                                        end else if (cal_skipped) begin
+                                            begin_calibration();
                                         end else begin
                                             state <= RECAL_NULL;
                                             recal_locked <= 1'b0;
@@ -461,10 +487,18 @@ module biar_sequencer (
                                         expected <= fb_count + 1'b1;
                                     end
                                 endcase
+                            // after eight misses start again as from power-up, and give up as
+                            // power-up does once the search has restarted as often as it tries
                             end else if (acquire_tries == 3'(ACQUIRE_TRIES - 1)) begin
-                                cal_done <= 1'b0;
-                                cal_fail <= 1'b0;
-                                begin_band_search();
+                                if (search_restarts == 2'(POWER_TRIES)) begin
+                                    state <= RING_FAIL;
+                                    ring_fail <= 1'b1;
+                                end else begin
+                                    search_restarts <= search_restarts + 1'b1;
+                                    cal_done <= 1'b0;
+                                    cal_fail <= 1'b0;
+                                    begin_search();
+                                end
                             end else begin
                                 acquire_tries <= acquire_tries + 1'b1;
                                 window_start <= 1'b1;
@@ -610,9 +644,15 @@ module biar_sequencer (
                             end
                         end
 
-                    // recalibrate on request without dropping lock
+                    // Run a calibration that the hold skipped once the hold clears. Lock drops
+                    // because the final band step that follows forces vctrl.
                     LOCKED:
-                        if (recal_pending && !cal_hold && !code_override) begin
+                        if (cal_skipped && !cal_hold && !code_override) begin
+                            locked <= 1'b0;
+                            begin_calibration();
+
+                        // recalibrate on request without dropping lock
+                        end else if (recal_pending && !cal_hold && !code_override) begin
                             state <= RECAL_NULL;
                             recal_locked <= 1'b1;
                             recal_pending <= 1'b0;
