@@ -6,7 +6,9 @@ calibrates the supply compensation code while the loop is locked, and reports lo
 synthesisable SystemVerilog clocked by the 25 MHz reference. The feedback clock fb clocks one
 thing only, an 8-bit Gray counter. Every bit of that counter reaches the reference domain through a
 two-flop synchroniser, so a count of fb over a window of reference cycles is exact to one edge
-whatever the phase between the two clocks.
+whatever the phase between the two clocks. The first flop samples on the falling edge of ref, half a
+period away from the fb edges of a locked loop, which line up with the rising edge. The count of a
+locked loop is therefore exact, even with jitter on fb.
 
 Because ``ref`` is a SystemVerilog keyword, the port is declared as the escaped name ``\ref``. Its
 name in every netlist is ``ref``.
@@ -88,7 +90,8 @@ Address  Name          Bits  Reset    Function
                        2     0        cal_fail, the last search ended at an end code that still
                                       needed to move (read only).
                        3     0        ring_fail, three power-up tries found no plausible fb
-                                      count (read only).
+                                      count, or three restarts since the last lock ended
+                                      without lock (read only).
                        4     0        lock_lost, set when lock drops. Write 1 to clear.
                        5     0        n_refused, set by a refused write of N. Write 1 to clear.
                        6     0        busy, a power-up, search or calibration is running (read
@@ -131,14 +134,17 @@ recalibrate       one-step recalibration at the final band and control point.
 lock              lock is asserted once a 64-cycle count is exactly 64.
 ================  =================================================================================
 
-With the reset waits the sequence takes about 69 us when every count passes the first time. The
+With the reset waits the sequence takes about 66 us when every count passes the first time. The
 lock times that the testbench measures are listed under Results.
 
 A power-up count outside 8 to 32 over 16 cycles means the ring is not running. The logic then
 asserts pd for power_wait cycles and tries again. After the third failed try it sets ring_fail and
 keeps the ring powered down until you clear enable or set bypass.
 
-If eight acquire windows in a row miss 64, the band search runs again.
+If eight acquire windows in a row miss 64, the sequence starts again as after power-up, from the
+band search or, with band_override set, from the acquisition, followed by the calibration. After
+three such restarts since lock was last asserted, the logic sets ring_fail and keeps the ring
+powered down in the same way, so a ring that stops after lock is reported.
 
 Calibration
 -----------
@@ -171,6 +177,12 @@ Calibration hold (0x0 bit 2) never cuts a search short. A search that is running
 ends normally, and no later calibration or recalibration starts until you clear it, so the code
 never freezes on a trial value. A recalibrate request made while the hold is set is dropped.
 
+If the hold was set before the start-up calibration began, the loop locks with code 0 and cal_done
+low. Clearing the hold then runs that calibration, with the final band step, the acquisition and
+the recalibration after it, as at start-up. If the loop is locked at that moment, lock falls until
+the sequence ends, and lock_lost is not set. A recalibration that the hold skipped is not run when
+you clear it. Write recalibrate for that.
+
 Lock and loss of lock
 ---------------------
 
@@ -199,50 +211,66 @@ Verification
 
 The self-checking testbench (``benches/logic_tb.sv``) closes the logic around the loop model with
 the typical parameter set, and ``python3 benches/logic.py`` runs every case in its own simulation.
-A case that fails stays in the list and is printed by name. The reset test
-(``benches/logic_reset_tb.sv``) asserts rst_n between clock edges with every input defined, and
-counts the outputs that hold an X or Z bit while reset is held or four cycles after its release.
+A case that fails stays in the list and is printed by name. Every case ends with the check
+pfd_idle_while_forced, which fails when the model's up or dn is high at any point while vforce is
+asserted, so the PFD is checked through every power-up, band search, final band step and bypass
+that the cases run. The reset test (``benches/logic_reset_tb.sv``) asserts rst_n between clock
+edges with every input defined, and counts the outputs that hold an X or Z bit while reset is held
+or four cycles after its release.
 
-=========================  ========  ==========================================================
-Case                       Finding   What it checks
-=========================  ========  ==========================================================
-lock_n16, lock_n24                   lock from reset, p, status registers, lock held for 30 us
-lock_cold_n16, _n24,                 the same with the ring at -40 C and at 125 C, and at
-lock_hot_n16, _n24,                  -40 C and 1.14 V and at 125 C and 1.26 V
+==========================  ========  ==========================================================
+Case                        Finding   What it checks
+==========================  ========  ==========================================================
+lock_n16, lock_n24                    lock from reset, p, status registers, lock held for 30 us
+lock_cold_n16, _n24,                  the same with the ring at -40 C and at 125 C, and at
+lock_hot_n16, _n24,                   -40 C and 1.14 V and at 125 C and 1.26 V
 lock_cold_low_n16,
 lock_hot_high_n24
-r1_fb_above, r1_fb_below   R1        fb from the testbench 6% above or below ref reads 67 to 68
-                                     or 60 to 61 in every band window, and the search ends at
-                                     band 15 or band 0
-r1_fb_aligned              R1        fb edges on ref edges count exactly 64, lock qualifies and
-                                     holds, also with fb 50 ps either side of ref
-r4_v5_dead_ring            R4, V5    fb held low gives three power-up tries with vforce asserted
-                                     as pd falls, then ring_fail, and a restart locks
-r4_second_try              R4        a ring that starts on the second try locks
-v5_power_up                V5        vforce from pd release to the end of the band search, PFD
-                                     idle, vctrl at the forced value
-r8_hold_during_search      R8        hold set during the SAR lets it finish on its result, drops
-                                     later requests, and lets a running recalibration finish
-s1_recal_before_lock       S1        a recalibration runs after the final band and before lock,
-                                     one step per decision
-s3_small_error_fast, slow  S3        a frequency error of 0.5% drops lock after 200 to 600
-                                     cycles, sets the sticky flag, and the loop locks again
-s4_bracketing              S4        with the ring 13% off after calibration, the final band step
-                                     counts until two bands bracket 64 and keeps the nearer
-s5_n_change                S5        N from 16 to 24 and back restarts from the band search and
-                                     locks, also when written during the calibration
-loss_of_lock                         the ring slowed by half drops lock, keeps the code, relocks
-recalibrate_locked                   sensitivity raised by 0.3 moves the code down one step per
-                                     decision with lock held
-bypass_and_power_down                bypass and power-down, each followed by a whole start-up
-refused_n                            N of 15, 25, 0 and 200 refused and flagged, lock kept
-overrides                            band and code from the registers lock with no search, and
-                                     are kept when the overrides are cleared
-band_override                        band from the register, code calibrated, vforce asserted
-                                     only at power-up
-cal_fail                             sensitivity raised by 3.0 ends with cal_fail, the end code
-                                     and the loop still locked
-=========================  ========  ==========================================================
+r1_fb_above, r1_fb_below    R1        fb from the testbench 6% above or below ref reads 67 to 68
+                                      or 60 to 61 in every band window, and the search ends at
+                                      band 15 or band 0
+r1_fb_aligned               R1        fb edges on ref edges count exactly 64, lock qualifies and
+                                      holds, also with fb 50 ps either side of ref
+r4_v5_dead_ring             R4, V5    fb held low gives three power-up tries with vforce asserted
+                                      as pd falls, then ring_fail, and a restart locks
+r4_second_try               R4        a ring that starts on the second try locks
+v5_power_up                 V5        vforce from pd release to the end of the band search, PFD
+                                      idle, vctrl at the forced value
+r8_hold_during_search       R8        hold set during the SAR lets it finish on its result, drops
+                                      later requests, and lets a running recalibration finish
+s1_recal_before_lock        S1        a recalibration runs after the final band and before lock,
+                                      one step per decision
+s3_small_error_fast, slow   S3        a frequency error of 0.5% drops lock after 200 to 600
+                                      cycles, sets the sticky flag, and the loop locks again
+s4_bracketing               S4        with the ring 13% off after calibration, the final band step
+                                      counts until two bands bracket 64 and keeps the nearer
+s5_n_change                 S5        N from 16 to 24 and back restarts from the band search and
+                                      locks, also when written during the calibration
+loss_of_lock                          the ring slowed by half drops lock, keeps the code, relocks
+recalibrate_locked                    sensitivity raised by 0.3 moves the code down one step per
+                                      decision with lock held
+bypass_and_power_down                 bypass and power-down, each followed by a whole start-up
+refused_n                             N of 15, 25, 0 and 200 refused and flagged, lock kept
+overrides                             band and code from the registers lock with no search, and
+                                      are kept when the overrides are cleared
+band_override                         band from the register, code calibrated, vforce asserted
+                                      only at power-up
+cal_fail                              sensitivity raised by 3.0 ends with cal_fail, the end code
+                                      and the loop still locked
+c4_fb_aligned_jitter        C4        fb edges on ref edges with 5 ps of seeded jitter: five
+                                      starts in a row lock within 100 us with every acquire
+                                      window at 64, one edge missing or extra keeps lock, two
+                                      extra edges drop it and set lock_lost
+c5_ring_stops_after_lock    C5        fb stopped after lock: three band searches, then ring_fail
+                                      with busy low and pd asserted, and a restart locks
+c6_band_override_retry      C6        with the band overridden and the ring held 50% slow, the
+                                      retry after eight misses goes to the acquisition with no
+                                      band window and no vforce, then locks and calibrates
+c7_hold_before_calibration  C7        hold set before the first calibration locks at code 0,
+                                      clearing it runs the calibration and locks with cal_done
+                                      and the code found, a later hold and clear starts nothing
+c8_forced_pfd_idle          C8        PFD idle through the start-up at N = 16 and 20 us of bypass
+==========================  ========  ==========================================================
 
 The bench prints the figures that the specification's logic rows judge:
 
@@ -262,22 +290,24 @@ Results
 -------
 
 These figures come from the loop model with the typical parameter set (``tests/cases/model_typ.params``),
-not from transistors, in the run ``signoff sim signoff/biar.toml logic``. All 27 cases and their
-223 checks passed: failures = 0, cal_fail_flagged = 1 and reset_unknown_outputs = 0.
+not from transistors, in the run ``signoff sim signoff/biar.toml logic`` on commit bdbc78b. All 32
+cases and their 281 checks passed: failures = 0, cal_fail_flagged = 1 and reset_unknown_outputs = 0.
 
 =====  ===============  =======  ====  =====
 N      Ring             Lock     Band  Code
 =====  ===============  =======  ====  =====
-16     27 C, 1.2 V      71.6 us  15    -5
-24     27 C, 1.2 V      74.4 us  3     -5
-16     -40 C, 1.2 V     76.8 us  15    -5
-24     -40 C, 1.2 V     71.8 us  2     -4
-16     125 C, 1.2 V     74.3 us  15    -5
-24     125 C, 1.2 V     74.4 us  3     -6
-16     -40 C, 1.14 V    76.8 us  14    -5
-24     125 C, 1.26 V    71.8 us  4     -6
+16     27 C, 1.2 V      66.4 us  15    -5
+24     27 C, 1.2 V      69.2 us  3     -5
+16     -40 C, 1.2 V     74.1 us  15    -5
+24     -40 C, 1.2 V     69.2 us  2     -4
+16     125 C, 1.2 V     66.4 us  15    -5
+24     125 C, 1.2 V     72.0 us  4     -6
+16     -40 C, 1.14 V    74.1 us  14    -5
+24     125 C, 1.26 V    69.2 us  4     -6
 =====  ===============  =======  ====  =====
 
-The run was made on commit 824010f, whose parameter set comes from the model bench's typical run on
-the pump with half-width legs. Every case locks within 71.6 to 76.8 us of reset. The 400 MHz point
-locks in band 15, the slowest band of the bank, at 27, -40 and 125 C.
+Every case locks within 66.4 to 74.1 us of reset. The 400 MHz point locks in band 15, the slowest
+band of the bank, at 27, -40 and 125 C. With fb from the testbench on the ref edges and 5 ps of
+jitter, each of five starts locked 66.4 us after reset. A ring stopped after lock set ring_fail
+134.6 us later. After a hold that had skipped the calibration was cleared, lock rose again 47.0 us
+later with code -5. The bench took 66 s of CPU time.
