@@ -1187,6 +1187,8 @@ module logic_tb;
         int falls;
         int steps;
         real cleared;
+        int ends;
+        int rises;
         logic [7:0] status;
         fb_source = FROM_MODEL;
         reset_logic();
@@ -1226,6 +1228,22 @@ module logic_tb;
         write_register(4'h0, 8'h01);
         run_for(20.0);
         check("nothing_after", cal_steps == steps && lock, $sformatf("%0d steps, lock %b", cal_steps - steps, lock));
+
+        // a hold cleared during the final band step runs the calibration before lock
+        reset_logic();
+        ends = sar_ends;
+        rises = lock_rises;
+        write_register(4'h0, 8'h05);
+        wait_state(FINAL_SETTLE, 100.0, reached);
+        write_register(4'h0, 8'h01);
+        wait_state(CALIBRATE, 40.0, reached);
+        check("calibrates_before_lock", reached && lock_rises == rises && !lock,
+              $sformatf("calibration at %.1f us, lock %b", us(), lock));
+        wait_lock(200.0, locked);
+        repeat (2) @(posedge ref_clock);
+        #1;
+        check("locks_calibrated", locked && dut.cal_done && !dut.cal_fail && sar_ends == ends + 1 && code != 5'd0,
+              $sformatf("lock %b, cal_done %b, %0d searches, code %b", lock, dut.cal_done, sar_ends - ends, code));
     endtask
 
     // C8: the detector stays idle under vforce through the final band step and bypass

@@ -487,6 +487,7 @@ module biar_sequencer (
                                         expected <= fb_count + 1'b1;
                                     end
                                 endcase
+
                             // after eight misses start again as from power-up, and give up as
                             // power-up does once the search has restarted as often as it tries
                             end else if (acquire_tries == 3'(ACQUIRE_TRIES - 1)) begin
