@@ -268,7 +268,9 @@ c6_band_override_retry      C6        with the band overridden and the ring held
                                       band window and no vforce, then locks and calibrates
 c7_hold_before_calibration  C7        hold set before the first calibration locks at code 0,
                                       clearing it runs the calibration and locks with cal_done
-                                      and the code found, a later hold and clear starts nothing
+                                      and the code found, a later hold and clear starts nothing,
+                                      and a hold cleared during the final band step calibrates
+                                      before lock
 c8_forced_pfd_idle          C8        PFD idle through the start-up at N = 16 and 20 us of bypass
 ==========================  ========  ==========================================================
 
@@ -290,8 +292,8 @@ Results
 -------
 
 These figures come from the loop model with the typical parameter set (``tests/cases/model_typ.params``),
-not from transistors, in the run ``signoff sim signoff/biar.toml logic`` on commit bdbc78b. All 32
-cases and their 281 checks passed: failures = 0, cal_fail_flagged = 1 and reset_unknown_outputs = 0.
+not from transistors, in the run ``signoff sim signoff/biar.toml logic`` on commit 4a58100. All 32
+cases and their 283 checks passed: failures = 0, cal_fail_flagged = 1 and reset_unknown_outputs = 0.
 
 =====  ===============  =======  ====  =====
 N      Ring             Lock     Band  Code
@@ -310,4 +312,4 @@ Every case locks within 66.4 to 74.1 us of reset. The 400 MHz point locks in ban
 band of the bank, at 27, -40 and 125 C. With fb from the testbench on the ref edges and 5 ps of
 jitter, each of five starts locked 66.4 us after reset. A ring stopped after lock set ring_fail
 134.6 us later. After a hold that had skipped the calibration was cleared, lock rose again 47.0 us
-later with code -5. The bench took 66 s of CPU time.
+later with code -5. The bench took 79 s of CPU time.
