@@ -25,7 +25,10 @@ SUPPLY_EDGE = 1e-9
 SUPPLY_STEP = 0.01
 CONTROLS = ("band0", "band1", "band2", "band3", "code0", "code1", "code2", "code3", "code4",
             "trial", "cal_step", "null_sample")
-SAVED = ("r0p", "r0n", "vddr", "vctrl", "vdd")
+SAVED = ("r0p", "r0n", "vddr", "vctrl", "vdd", "vdd_board")
+
+# the package between the board's supply and the IP's vdd pin
+PACKAGE = 1.0
 
 # settling windows: shortest wait after the change, ring cycles, tolerance on the halves
 COUNT = (2e-9, 4, 1e-3)
@@ -46,11 +49,14 @@ NULL_HOLD = decks.NULL_SAMPLE
 SETTLED = 0.02
 VCTRL_TOLERANCE = 0.002
 VCTRL_TRIES = 5
+# first secant step of an acquisition, in f per volt, near the middle of the ring's 0.88 to 1.20
+FIRST_GAIN = 1.0
 
 TONE = 10e6
 TONE_PP = 20e-3
 TONE_SETTLE = 10e-9
 TONE_CYCLES = 1
+TONE_CHECK = "BIAR_SUPPLY_TONE_CYCLES"
 
 # ngspice cuts a command at about 1020 characters without an error, so a longer alter
 # would leave a source on a truncated wave.
@@ -134,7 +140,7 @@ class Session:
         self._load(source)
 
     def tone(self, amplitude, frequency, start):
-        """Start the sine of the tone source, in series with vdd, at start."""
+        """Start the sine of the tone source, in series with the board supply, at start."""
         self.command(f"alter @vtone[sin] = [ 0 {amplitude:.6g} {frequency:.6g} {start:.9g} 0 0 ]")
 
     def _load(self, source):
@@ -189,7 +195,8 @@ def deck(header, cells, levels, title, max_step):
     return f"""* {title}
 {decks.includes(header, cells)}
 vvdd vdd_set 0 pwl(0 {vdd} 1 {vdd})
-vtone vdd vdd_set sin(0 0 {TONE:g} 0 0 0)
+vtone vdd_board vdd_set sin(0 0 {TONE:g} 0 0 0)
+rpackage vdd_board vdd {PACKAGE:g}
 vvddl vddl 0 {vdd}
 {chr(10).join(controls)}
 {decks.power_up("pd", decks.RELEASE)}
@@ -263,6 +270,7 @@ class Calibration:
         self.band = None
         self.last = None
         self.steps = []
+        self.pin_steps = []
         self.waits = {}
         self.counted = {}
 
@@ -347,7 +355,7 @@ class Calibration:
                     return self.last
                 return self.window(CONTROL, "control") if start is None else start
             if len(points) == 1:
-                slope = 0.8 * frequency
+                slope = FIRST_GAIN * frequency
             else:
                 (first, f_first), (second, f_second) = points[-2:]
                 slope = (f_second - f_first) / (second - first)
@@ -367,16 +375,19 @@ class Calibration:
     def stepped(self, base, code, trial):
         """Assert cal_step after a settled window at the trial code, and compare."""
         supply_base = self.session.mean("vddr", base.begin, base.end)
+        pin_base = self.session.mean("vdd", base.begin, base.end)
         self.logic("cal_step", 1)
         stepped = self.window(DECISION, "cal_step")
         supply_step = self.session.mean("vddr", stepped.begin, stepped.end)
+        self.pin_steps.append(pin_base - self.session.mean("vdd", stepped.begin, stepped.end))
         self.logic("cal_step", 0)
         self.steps.append(supply_base - supply_step)
         shift = stepped.frequency - base.frequency
         sensitivity = calibration.relative_sensitivity(base.frequency, stepped.frequency,
                                                        supply_base, supply_step)
         self.note(f"code {calibration.code_value(code):+3d}{' trial' if trial else '      '}: "
-                  f"shift {shift / 1e3:+9.1f} kHz, S {sensitivity:+.3f}, step {self.steps[-1] * 1e3:.1f} mV")
+                  f"shift {shift / 1e3:+9.1f} kHz, S {sensitivity:+.3f}, step {self.steps[-1] * 1e3:.1f} mV, "
+                  f"pin {self.pin_steps[-1] * 1e3:.1f} mV")
         return shift, sensitivity
 
     # supply steps within the run
@@ -408,26 +419,49 @@ class Calibration:
                                        f"{values[1]:+.4f} and {values[2]:+.4f}")
         return values, found[-1][0]
 
-    def tone(self):
-        """10 MHz sine on vdd, fitted over one cycle after the ring has followed it for a while
+    def start_tone(self):
+        """Start the 10 MHz sine on the board supply; return where its fit may begin.
 
         The fit starts TONE_SETTLE after the tone, or after the longest settling seen at the
         last three vdd steps (those at the final code) if that is longer, so that the start of
         the sine has died away.
         """
-        session = self.session
-        start = session.now + SUPPLY_EDGE
+        start = self.session.now + SUPPLY_EDGE
         settle = max(TONE_SETTLE, max(self.waits["vdd step"][-3:]))
-        length = settle + TONE_CYCLES / TONE
-        session.tone(TONE_PP / 2, TONE, start)
-        session.advance(length + SUPPLY_EDGE)
-        begin = start + settle
-        self.note(f"fitted from {settle * 1e9:.1f} ns after the start of the tone")
-        return calibration.tone_response(session.edges(), session.vector("time"), session.vector("vdd"),
-                                         TONE, begin, begin + TONE_CYCLES / TONE)
+        self.session.tone(TONE_PP / 2, TONE, start)
+        self.note(f"tone from {start * 1e9:.1f} ns, fitted from {settle * 1e9:.1f} ns after its start")
+        return start + settle
+
+    def fit_tone(self, begin, cycles):
+        """Run on to the end of cycles tone cycles from begin, and fit them.
+
+        The pin's vdd is averaged over each ring cycle first, because through the package it
+        also carries the ring's own supply current at the ring's frequency.
+        """
+        session = self.session
+        end = begin + cycles / TONE
+        if session.now < end + 2 * self.cycle:
+            session.advance(end + 2 * self.cycle - session.now)
+        edges = session.edges()
+        middles, supply = calibration.cycle_means(session.vector("time"), session.vector("vdd"), edges)
+        found = calibration.tone_fit(edges, middles, supply, TONE, begin, end)
+        if found.cycles != cycles:
+            raise measure.MeasureError(f"the tone fit took {found.cycles} cycles, not {cycles}")
+        self.note(f"S at {TONE / 1e6:.0f} MHz over {cycles} cycle{'s' if cycles > 1 else ''}: "
+                  f"{found.sensitivity.real:+.4f} {found.sensitivity.imag:+.4f}j "
+                  f"(|S| {abs(found.sensitivity):.4f}), TIE {found.tie_pp * 1e12:.1f} ps pp")
+        return found
 
 
-def run_target(target, header, cells, vdd, folder, corner, with_tone):
+def tone_figures(found, mhz, suffix=""):
+    """The printed figures of one tone fit."""
+    if not isinstance(found, calibration.ToneFit) or not np.isfinite(found.sensitivity):
+        raise measure.MeasureError(f"{mhz} MHz: no tone fit to report")
+    return {f"s10_mag_{mhz}{suffix}": abs(found.sensitivity), f"s10_re_{mhz}{suffix}": found.sensitivity.real,
+            f"s10_im_{mhz}{suffix}": found.sensitivity.imag, f"tie_pp_ps_{mhz}{suffix}": found.tie_pp * 1e12}
+
+
+def run_target(target, header, cells, vdd, folder, corner, tone_cycles=TONE_CYCLES):
     started = os.times()
     name = f"supply_{target / 1e6:.0f}"
     title = f"Biar supply sensitivity at {target / 1e6:.0f} MHz, {corner}"
@@ -453,30 +487,15 @@ def run_target(target, header, cells, vdd, folder, corner, with_tone):
     band, _ = calibration.band_search(count)
     bench.choose_band(band)
 
-    # acquire, then the raw S at code 0 from the last control window on
+    # acquire at code 0
     log(f"{mhz} MHz: acquire in band {band}")
     ledger.step("acquire")
     base = bench.acquire()
-    log(f"{mhz} MHz: raw sensitivity at code 0")
-    ledger.step("raw S")
-    (raw, *_), base = bench.sensitivity(base)
-    figures[f"sens_raw_{mhz}"] = raw
 
-    # the sign decision starts from the last nominal window at code 0
+    # search, its sign decision from the acquisition's last window
     log(f"{mhz} MHz: calibration")
     ledger.step("calibration")
     first = calibration.first_decision(*bench.stepped(base, 0, False))
-
-    # full-scale codes against that same window
-    ledger.step("full-scale codes")
-    for name_part, code in (("up", 15), ("down", 31)):
-        bench.set_code(code)
-        moved = bench.window(DECISION, "code").frequency
-        figures[f"fullscale_{name_part}_pct_{mhz}"] = 100 * (moved / base.frequency - 1)
-        bench.note(f"code {calibration.code_value(code):+d}: {100 * (moved / base.frequency - 1):+.2f} %")
-
-    # rest of the search
-    ledger.step("calibration")
     code, decisions, failed = calibration.search(bench.decide, first)
     for index, decision in enumerate(decisions, 1):
         figures[f"margin_{mhz}_{index}"] = decision.sensitivity
@@ -523,17 +542,20 @@ def run_target(target, header, cells, vdd, folder, corner, with_tone):
     figures[f"vctrl_{mhz}"] = bench.vctrl
     figures[f"freq_error_pct_{mhz}"] = 100 * (last.frequency / target - 1)
     figures[f"header_step_mv_{mhz}"] = 1e3 * float(np.mean(bench.steps))
+    figures[f"cal_step_vdd_mv_{mhz}"] = 1e3 * float(np.mean(bench.pin_steps))
+
+    # tone on the board supply from the settled nominal window that closed the final S
+    log(f"{mhz} MHz: {TONE / 1e6:.0f} MHz tone on vdd")
+    ledger.step("tone")
+    begin = bench.start_tone()
+    figures.update(tone_figures(bench.fit_tone(begin, TONE_CYCLES), mhz))
+    if tone_cycles > TONE_CYCLES:
+        ledger.step("tone check")
+        figures.update(tone_figures(bench.fit_tone(begin, tone_cycles), mhz, f"_cycles{tone_cycles}"))
+
     for label, waits in bench.waits.items():
         bench.note(f"settling after {label}: {1e9 * min(waits):.1f} to {1e9 * max(waits):.1f} ns")
     figures[f"settle_ns_{mhz}"] = 1e9 * max(max(waits) for waits in bench.waits.values())
-
-    if with_tone:
-        log(f"{mhz} MHz: {TONE / 1e6:.0f} MHz tone on vdd")
-        ledger.step("tone")
-        size, lag = bench.tone()
-        figures[f"sens_10mhz_{mhz}"] = size
-        figures[f"lag_10mhz_deg_{mhz}"] = lag
-        figures[f"lag_10mhz_ns_{mhz}"] = lag / 360 / TONE * 1e9
     ledger.report(mhz)
 
     # keep the traces and ngspice's own counts
@@ -545,24 +567,43 @@ def run_target(target, header, cells, vdd, folder, corner, with_tone):
     return figures
 
 
+def report(figures, failures):
+    """Print the judged figures first and the CPU sum last, then fail if a frequency failed."""
+    judged = {f"sens_{target / 1e6:.0f}" for target in figures}
+    for target, found in sorted(figures.items()):
+        name = f"sens_{target / 1e6:.0f}"
+        print(f"{name} = {found[name]:.4f}")
+    for found in figures.values():
+        for name, value in found.items():
+            if name not in judged:
+                print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    cpu = sum(found[f"cpu_s_{target / 1e6:.0f}"] for target, found in figures.items())
+    print(f"cpu_s = {cpu:.0f}")
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
+
+
 def main():
     header, cells, folder = spice.signoff_inputs()
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = f"{os.environ.get('SIGNOFF_CORNER', '?')} at {os.environ.get('SIGNOFF_TEMP', '?')} C"
-    jobs = {}
-    figures = {}
-    failures = []
     targets = TARGETS
     if os.environ.get("BIAR_SUPPLY_TARGETS"):
         targets = tuple(float(each) * 1e6 for each in os.environ["BIAR_SUPPLY_TARGETS"].split(","))
-    jobs_at_once = int(os.environ.get("BIAR_SUPPLY_JOBS", len(targets)))
+    jobs_at_once = int(os.environ.get("BIAR_SUPPLY_JOBS", 1))
+    tone_cycles = int(os.environ.get(TONE_CHECK, TONE_CYCLES))
+    if tone_cycles < TONE_CYCLES:
+        raise measure.MeasureError(f"{TONE_CHECK} must be {TONE_CYCLES} or more")
 
     # one process for each frequency, because ngspice's shared library holds one circuit
+    jobs = {}
+    figures = {}
+    failures = []
     with ProcessPoolExecutor(max_workers=jobs_at_once, mp_context=get_context("spawn"),
                              max_tasks_per_child=1) as pool:
         for target in sorted(targets, reverse=True):
             jobs[target] = pool.submit(run_target, target, str(header), str(cells), vdd, str(folder),
-                                       corner, target == max(TARGETS))
+                                       corner, tone_cycles)
 
         # a frequency that fails still lets the other print its own figures
         for target in targets:
@@ -570,18 +611,7 @@ def main():
                 figures[target] = jobs[target].result()
             except Exception as error:
                 failures.append(f"{target / 1e6:.0f} MHz: {type(error).__name__}: {error}")
-
-    # judged figures first
-    cpu = sum(found.pop(f"cpu_s_{target / 1e6:.0f}") for target, found in figures.items())
-    for target, found in figures.items():
-        name = f"sens_{target / 1e6:.0f}"
-        print(f"{name} = {found.pop(name):.4f}")
-    for found in figures.values():
-        for name, value in found.items():
-            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_s = {cpu:.0f}")
-    if failures:
-        raise measure.MeasureError("; ".join(failures))
+    report(figures, failures)
 
 
 if __name__ == "__main__":

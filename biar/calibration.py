@@ -295,6 +295,28 @@ def step_sensitivity(before, up, down, after):
     return relative_sensitivity(base, base + f_up - f_down, supply, supply + up[2] - down[2])
 
 
+def cycle_means(times, values, edges):
+    """Mean of a trace over each period between successive edges, at the periods' middles."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if times.shape != values.shape or times.ndim != 1 or times.size < 2:
+        raise MeasureError("the trace is missing or garbled")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values)) and np.all(np.isfinite(edges))):
+        raise MeasureError("non-finite value in the trace or the edges")
+    if np.any(np.diff(times) < 0):
+        raise MeasureError("the trace's time runs backwards")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the edges are too few or not in time order")
+    if edges[0] < times[0] or edges[-1] > times[-1]:
+        raise MeasureError("the edges run outside the trace")
+
+    # integral of the trace, read at the edges
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(times))])
+    at_edges = np.interp(edges, times, area)
+    return 0.5 * (edges[1:] + edges[:-1]), np.diff(at_edges) / np.diff(edges)
+
+
 @dataclass
 class ToneFit:
     """Response of the ring to a supply tone.

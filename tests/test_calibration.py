@@ -511,3 +511,128 @@ def test_an_overlong_command_fails_before_it_reaches_ngspice():
     session = supply_bench.Session.__new__(supply_bench.Session)
     with pytest.raises(supply_bench.spice.SimulationError):
         session.command("alter @vvdd[pwl] = [ " + "1e-09 1.2 " * 120 + "]")
+
+
+# cycle means of the pin's supply
+def test_cycle_means_drop_the_ring_ripple_and_keep_the_tone():
+    edges = np.arange(1, 121) / 600e6
+    times = np.linspace(0, 0.201e-6, 40001)
+    tone = 0.01 * np.sin(2 * np.pi * 10e6 * times)
+    ripple = 3e-3 * np.sin(2 * np.pi * 1.2e9 * times + 0.3)
+    middles, means = calibration.cycle_means(times, 1.2 + tone + ripple, edges)
+    assert middles.size == edges.size - 1
+    expected = 1.2 + 0.01 * np.sin(2 * np.pi * 10e6 * middles)
+    assert np.max(np.abs(means - expected)) < 5e-5
+
+
+@pytest.mark.parametrize("case", ["short", "backwards", "nan", "outside", "one edge"])
+def test_cycle_means_with_garbled_input_fail(case):
+    edges = np.arange(1, 21) / 600e6
+    times = np.linspace(0, 40e-9, 401)
+    values = np.full_like(times, 1.2)
+    if case == "short":
+        values = values[:-3]
+    elif case == "backwards":
+        times = times[::-1]
+    elif case == "nan":
+        values[100] = np.nan
+    elif case == "outside":
+        edges = edges + 20e-9
+    else:
+        edges = edges[:1]
+    with pytest.raises(MeasureError):
+        calibration.cycle_means(times, values, edges)
+
+
+# tone step of the bench, on a stand-in session
+class ToneSession:
+    """A session whose ring follows a supply tone with a known S, the pin carrying ring ripple."""
+
+    def __init__(self, sensitivity, lag, tone=True):
+        self.sensitivity, self.lag, self.with_tone = sensitivity, lag, tone
+        self.now, self.started = 150e-9, None
+
+    def tone(self, amplitude, frequency, start):
+        self.started = start
+
+    def advance(self, duration):
+        self.now += duration
+
+    def _case(self):
+        edges, times, supply = tone_case(self.sensitivity, self.lag, stop=self.now - self.started)
+        supply = supply + 2e-3 * np.sin(2 * np.pi * 1.2e9 * times)
+        if not self.with_tone:
+            supply = np.full_like(supply, 1.2)
+        return edges + self.started, times + self.started, supply
+
+    def edges(self):
+        return self._case()[0]
+
+    def vector(self, name):
+        edges, times, supply = self._case()
+        return {"time": times, "vdd": supply}[name]
+
+
+def tone_bench(session):
+    bench = supply_bench.Calibration.__new__(supply_bench.Calibration)
+    bench.session, bench.mhz, bench.cycle = session, "600", 1 / 600e6
+    bench.waits = {"vdd step": [12e-9, 18e-9, 14e-9]}
+    return bench
+
+
+def test_bench_tone_fit_gives_the_printed_figures():
+    session = ToneSession(-0.15, 80.0)
+    bench = tone_bench(session)
+    begin = bench.start_tone()
+    assert begin == pytest.approx(session.started + 18e-9)
+    found = bench.fit_tone(begin, 1)
+    expected = -0.15 * np.exp(-1j * math.radians(80.0))
+    figures = supply_bench.tone_figures(found, "600")
+    print("tone figures", figures)
+    assert set(figures) == {"s10_mag_600", "s10_re_600", "s10_im_600", "tie_pp_ps_600"}
+    assert figures["s10_re_600"] == pytest.approx(expected.real, abs=4e-3)
+    assert figures["s10_im_600"] == pytest.approx(expected.imag, abs=4e-3)
+    assert figures["s10_mag_600"] == pytest.approx(0.15, abs=4e-3)
+    pp = 2 * 0.15 * (0.01 / 1.2) / (2 * np.pi * 10e6) * 1e12
+    assert figures["tie_pp_ps_600"] == pytest.approx(pp, rel=0.05)
+
+
+def test_bench_tone_check_over_two_cycles_has_its_own_names():
+    session = ToneSession(0.1, 30.0)
+    bench = tone_bench(session)
+    begin = bench.start_tone()
+    one = bench.fit_tone(begin, 1)
+    two = bench.fit_tone(begin, 2)
+    assert two.cycles == 2
+    assert abs(two.sensitivity - one.sensitivity) < 4e-3
+    assert set(supply_bench.tone_figures(two, "400", "_cycles2")) == {
+        "s10_mag_400_cycles2", "s10_re_400_cycles2", "s10_im_400_cycles2", "tie_pp_ps_400_cycles2"}
+
+
+def test_a_failed_tone_fit_fails_the_bench():
+    bench = tone_bench(ToneSession(0.1, 30.0, tone=False))
+    with pytest.raises(MeasureError):
+        bench.fit_tone(bench.start_tone(), 1)
+    with pytest.raises(MeasureError):
+        supply_bench.tone_figures(None, "600")
+
+
+def test_report_prints_the_other_frequency_and_then_fails(capsys):
+    found = {"sens_600": 0.05, "code_600": -6, "s10_mag_600": 0.149, "cpu_s_600": 300.0}
+    with pytest.raises(MeasureError):
+        supply_bench.report({600e6: found}, ["400 MHz: MeasureError: the supply carries no tone"])
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "sens_600 = 0.0500"
+    assert "s10_mag_600 = 0.149" in printed
+    assert printed[-1] == "cpu_s = 300"
+
+
+def test_report_puts_both_judged_rows_first():
+    import contextlib
+    import io
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        supply_bench.report({600e6: {"sens_600": 0.1, "cpu_s_600": 2.0},
+                             400e6: {"sens_400": 0.2, "cpu_s_400": 1.0}}, [])
+    assert text.getvalue().splitlines()[:2] == ["sens_400 = 0.2000", "sens_600 = 0.1000"]
+    assert text.getvalue().splitlines()[-1] == "cpu_s = 3"
