@@ -590,7 +590,7 @@ def main():
     targets = TARGETS
     if os.environ.get("BIAR_SUPPLY_TARGETS"):
         targets = tuple(float(each) * 1e6 for each in os.environ["BIAR_SUPPLY_TARGETS"].split(","))
-    jobs_at_once = int(os.environ.get("BIAR_SUPPLY_JOBS", 1))
+    jobs_at_once = int(os.environ.get("BIAR_SUPPLY_JOBS", len(targets)))
     tone_cycles = int(os.environ.get(TONE_CHECK, TONE_CYCLES))
     if tone_cycles < TONE_CYCLES:
         raise measure.MeasureError(f"{TONE_CHECK} must be {TONE_CYCLES} or more")

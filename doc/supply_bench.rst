@@ -3,9 +3,11 @@ Supply bench
 
 The supply bench runs the calibration of the compensation code on the ring's transistors, in the
 order that the control logic runs it, and then measures the ring's supply sensitivity
-S = (df/f)/(dV/V) at the code that the calibration found. It does this at 400 and 600 MHz at every
-corner. The specification's limit on the magnitude of S is 0.15, with a stretch goal of 0.08, and
-the bench prints the two magnitudes as ``sens_400`` and ``sens_600``.
+S = (df/f)/(dV/V) at the code that the calibration found, first by small steps of vdd and then
+under a 10 MHz tone. It does this at 400 and 600 MHz at every corner. The specification's limit on
+the magnitude of S is 0.15, with a stretch goal of 0.08, and the bench prints the two magnitudes as
+``sens_400`` and ``sens_600``. The tone's figures are not judged by a row. The plan's target for
+them is a magnitude of 0.08 or less at every corner.
 
 Every figure on this page comes from the schematic (transistors, estimated wire loads, no layout).
 
@@ -14,23 +16,32 @@ Running it
 
 Run the bench at one corner with::
 
-    BIAR_SUPPLY_JOBS=2 signoff sim signoff/biar.toml supply --corner typ
+    signoff sim signoff/biar.toml supply --corner typ -j 1
 
-Each frequency runs in its own ngspice instance, because ngspice's shared library holds one circuit.
-``BIAR_SUPPLY_JOBS`` sets how many run at once. With 2 the bench needs two cores and takes as long
-as the 600 MHz run, and with 1 they run one after the other on one core. Set
-``BIAR_SUPPLY_TARGETS=400`` (a list in MHz) to run one frequency alone while you work.
+Each frequency runs in its own ngspice process, because ngspice's shared library holds one circuit.
+``BIAR_SUPPLY_JOBS`` sets how many run at once, and the configuration sets it to 2 in the bench's
+command, so every corner's run takes two cores while signoff counts one. With 1 the two
+frequencies run one after the other on one core, and the CPU figures do not depend on the job
+count. Set ``BIAR_SUPPLY_TARGETS=400`` (a list in MHz) in your environment to run one frequency
+alone.
+
+Two jobs serve CI's wall time better than one. At the fast corner in the run below, on a loaded
+machine, the 600 MHz process took 25 minutes and the 400 MHz process 30 minutes (2878 s of CPU
+together). One job would have taken 55 minutes, past the bench's 50-minute time-out and longer than
+CI's whole budget of CPU spread over eight cores, so the run would end last or not at all. With two
+jobs the corner took 30 minutes. The supply rows stand first in the limits file, so the three runs
+start first and hold their second cores while the longest runs are still ahead.
 
 Progress goes to standard error and the figures go to standard output as ``name = value`` lines.
-Every progress line begins with its frequency, because the two frequencies write to one log. At
-the end of each frequency the log lists the simulated time and the CPU time of every step, and the
-settling time that each kind of window needed. Each frequency leaves its deck, the ngspice log (with
-ngspice's own iteration counts at the end) and its traces (``trace.npz``) in its own folder
-(``supply_400`` and ``supply_600``) under ``build/signoff/biar.sim.supply/spec/supply/CORNER``.
+Every progress line begins with its frequency. At the end of each frequency the log lists the
+simulated time and the CPU time of every step, and the settling time that each kind of window
+needed. Each frequency leaves its deck, the ngspice log (with ngspice's own iteration counts at the
+end) and its traces (``trace.npz``) in its own folder (``supply_400`` and ``supply_600``) under
+``build/signoff/biar.sim.supply/spec/supply/CORNER``.
 
-A simulation error, a measurement that cannot be made, or a window that does not settle fails that
-frequency, which then prints no figures. The other frequency still prints its own, and the bench
-exits non-zero.
+A simulation error, a measurement that cannot be made (a tone fit among them), or a window that
+does not settle fails that frequency, which then prints no figures. The other frequency still
+prints its own, and the bench exits non-zero.
 
 Testbench
 ---------
@@ -41,8 +52,24 @@ pair and a divider buffer on every ring node, and a kit buf_8 with 100 fF of wir
 output. vctrl is fed from a source through 200 ohm, with the loop filter cell on the node and its
 capacitors preset to 0.55 V. pd comes from a source through a kit buffer, as in the other ring
 benches, and the other logic inputs (band, code, trial, cal_step, null_sample) from sources with
-50 ps edges. vdd has its own source, which carries the supply steps, and a sine source in series, which
-carries the tone. The bench's own cells stay on an unstepped rail.
+50 ps edges. The bench's own cells stay on an unstepped rail.
+
+The supply is built as on a board:
+
+=============  ===================================================================================
+Element        Function
+=============  ===================================================================================
+vvdd           the board supply, which carries the supply steps
+vtone          a sine source in series with vvdd, which carries the tone
+rpackage       1 ohm of package between the board (vdd_board) and the IP's vdd pin
+=============  ===================================================================================
+
+Every cell of the IP (ring, bias, phase and divider buffers) takes its supply from the pin. Its own
+current therefore moves the pin, and so does the step sink behind the header: in the runs in Results
+the pin sits 3.9 to 5.8 mV below the board supply during the band search, and cal_step pulls it down
+by a further 2.2 mV at the slow corner, 3.4 mV at typical and 5.3 to 5.5 mV at fast, on top of the
+header's own step. Every decision and every S of the bench is taken with the resistance in place,
+and every S is measured against vdd at the pin, after the resistance.
 
 One frequency needs about thirty measurement windows, and each choice of band, control or code
 depends on the windows before it. Starting a transient from power-up for each of them would repeat
@@ -54,8 +81,8 @@ Python from the traces read so far.
 ngspice keeps only about the first 1020 characters of a command and drops the rest without an
 error. In a scratch run through the shared library, an ``alter`` of a PWL source with 150 points
 (2125 characters) left the source on its first 74 points. Every ``alter`` of the bench therefore
-carries only the segment of the source that holds now and the new edge, and the bench fails on any
-command longer than 1000 characters.
+carries only the segment of the source that holds now and the new edge, the tone is started by one
+short ``alter`` of the sine source, and the bench fails on any command longer than 1000 characters.
 
 Frequencies are taken from the rising zero crossings of the differential ring node r0p - r0n, so
 the phase buffer's delay does not enter them. Each crossing is interpolated linearly between time
@@ -82,7 +109,7 @@ Window         Shortest   Cycles  Tolerance  Used for
 =============  =========  ======  =========  =================================================
 band count     2 ns       4       1e-3       the logic's counts during the band searches
 control        3 ns       6       6e-5       acquiring the target with vctrl
-decision       2 ns       4       2e-4       both windows of a decision, and the full-scale codes
+decision       2 ns       4       2e-4       both windows of a decision
 vdd step       15 ns      6       6e-5       every window of an S measurement
 =============  =========  ======  =========  =================================================
 
@@ -94,9 +121,10 @@ standard error comes from the edge times of the window itself, from their scatte
 in the edge index, so a frequency that still moves steadily across the window does not widen it. A
 window that spans a fast move also reads as noisy, which is why the widening has a ceiling. After a
 vdd step the ring also has a small slow tail that the halves cannot see. The tail was measured in a
-420 ns run of this deck at the typical corner (600 MHz, band 3, code -5), with each vdd level held
-for 60 ns. With six-cycle windows, S came out as -0.092 after a 10 ns wait, -0.094 after 15 ns and
--0.097 after 30 ns, so the vdd step windows wait at least 15 ns.
+420 ns run of this deck at the typical corner (600 MHz, band 3, code -5, before the package
+resistance), with each vdd level held for 60 ns. With six-cycle windows, S came out as -0.092 after
+a 10 ns wait, -0.094 after 15 ns and -0.097 after 30 ns, so the vdd step windows wait at least
+15 ns.
 
 Sequence
 --------
@@ -113,8 +141,8 @@ band search       vctrl at 0.55 V (as vforce holds it), SAR on band[3:0] from ba
                   counter would read over 64 reference cycles (fb at f/N), computed from the
                   frequency of a band count window. The chosen band is counted again only
                   if the search never counted it (band 0)
-acquire           vctrl moved by secant steps until the ring is within 0.2% of the target
-raw S             S at code 0 by vdd steps, starting from the last control window
+acquire           vctrl moved by secant steps until the ring is within 0.2% of the target.
+                  The first step assumes 1.0 f per volt
 calibrate         sign decision at code 0 without the trial leg, then code[3:0] from the MSB
                   with the trial leg on. A weight stays while the comparator would read the
                   sign found first. A search that ends on weight 15 tests that code without
@@ -130,14 +158,12 @@ recalibrate       null_sample pulsed for 40 ns, then the half step above the cod
 final acquire     vctrl moved to the target again at the final code, as the locked loop
                   would hold it. A vdd step window at the code comes first, and when it is
                   already within 0.2% of the target it opens the final S
-measure           S by vdd steps from the last window of the final acquisition, then the
-                  10 MHz tone (600 MHz only)
+final S           S by vdd steps from the last window of the final acquisition
+tone              the 10 MHz tone from the nominal window that closes the final S
 ================  ==========================================================================
 
-The raw S and the sign decision share windows. The last nominal window of the raw S is at code 0
-and fixed vctrl, so it is also the first window of the sign decision. Right after the sign decision
-the bench sets codes +15 and -15 and compares their frequencies with that same window, which gives
-the full-scale moves. The search then goes on with the MSB.
+The first window of the sign decision is the last control window of the acquisition, at code 0 and
+fixed vctrl, so the sign decision adds only its cal_step window.
 
 Decisions
 ---------
@@ -148,7 +174,7 @@ is taken from the sign of the frequency change that cal_step gives at fixed vctr
 decision the code is set and a decision window is taken, then cal_step is asserted and a second
 decision window is taken. The decision's margin is the sensitivity to vddr that the header step
 shows at the trial code, (df/f)/(dVddr/Vddr). Its sign is the decision, and its size is how far the
-trial lies from the null.
+trial lies from the null. The vddr step includes the pin's own drop under the step sink's current.
 
 Held null
 ---------
@@ -164,51 +190,56 @@ reasons.
   band 9, vctrl 0.542 V) null_sample was held low for 100 ns after the release and then pulsed for
   160 ns. vn rose from 604 mV below vs, and from 42 ns into the pulse to its end vn stayed within
   0.01 mV of vs.
-* vddr has settled before the pulse ends. It settles within 25 ns of the release at the slow and
-  typical corners and within 15 ns at fast (the runs in Results), and at the slow corner it moved
-  by less than 0.15 mV between 26 ns and the recalibration 500 ns later (CI run of commit bb1675b).
+* vddr has settled before the pulse ends. It settled within 25 ns of the release at the slow and
+  typical corners and within 15 ns at fast (supply bench runs on commit 47fba4a, before the package
+  resistance), and at the slow corner it moved by less than 0.15 mV between 26 ns and the
+  recalibration 500 ns later (CI run of commit bb1675b).
   vs takes 0.56 of that.
 
 The held null does move with the code, though. In the same scratch run, setting code -13 after the
-null was sampled at code 0 moved vn down by 1.9 mV, and setting code 0 again moved it back up by
-2.0 mV, while vs stayed within 0.1 mV. The code switches the legs' pairs between the mirror and the
+null was sampled at code 0 moved vn down by 1.9 mV, and setting code 0 again moved it back up by 2.0
+mV, while vs stayed within 0.1 mV. The code switches the legs' pairs between the mirror and the
 dump, which moves their sources and drains, and the pairs' gate capacitance carries that step onto
 the held node. The end of every pulse also leaves vn 1.5 mV above vs. A null sampled at code 0 is
 therefore 1.9 mV lower at code -13 than a null sampled at that code, and sampling it again at the
 code raised the frequency at fixed vctrl by 0.25% in that run. This is the shift that the
-recalibration shows, and Results give its size at each corner. The larger shift of an earlier ring
-(0.15 to 0.17, and 1% in frequency) has not been run again.
+recalibration shows, and the margins in Results give its size at each corner. The larger shift of an
+earlier ring (0.15 to 0.17, and 1% in frequency) has not been run again.
 
 Supply sensitivity
 ------------------
 
-S is always measured by steps of vdd itself within the run, after the code has settled, never by
-comparing separate transients. A null that is sampled at power-up, or any other setting that is
-made once, would be hidden by two separate transients at two supplies. vdd is held at nominal, then
-stepped up by 1%, down to 1% below nominal and back, with 1 ns edges, and a vdd step window is taken
-at each level. The drift between the two nominal windows (the filter's slow node) is taken as linear
-and removed. S is computed from the whole stepped windows, and again from their first halves and
-from their second halves. The bench fails when the two halves give values of S more than 0.02 apart.
-Both halves are printed, so you can see how far the ring still moves within a window.
+S is always measured by steps of the board supply within the run, after the code has settled, never
+by comparing separate transients. A null that is sampled at power-up, or any other setting that is
+made once, would be hidden by two separate transients at two supplies. The board supply is held at
+nominal, then stepped up by 1%, down to 1% below nominal and back, with 1 ns edges, and a vdd step
+window is taken at each level. The pin's vdd is averaged over each window, and S is the frequency
+change over that pin change. The drift between the two nominal windows (the filter's slow node) is
+taken as linear and removed. S is computed from the whole stepped windows, and again from their
+first halves and from their second halves. The bench fails when the two halves give values of S
+more than 0.02 apart. Both halves are printed, so you can see how far the ring still moves within a
+window.
 
-The tone case runs at 600 MHz at the final code: a 20 mV peak-to-peak, 10 MHz sine on vdd, of which
-one whole cycle (100 ns) is fitted. The sine is started by one short ``alter`` of the series source.
-The fit starts 10 ns after the tone, or after the longest
-settling seen at the three vdd steps at the final code if that is longer, so that the start of the
-sine has died away. The edge times are fitted with an even clock, a cubic drift and the tone, and
-the supply trace with its mean and the tone. Their ratio gives S at 10 MHz and the lag of the
-frequency behind the supply. The fit fails when the supply departs from its fitted sine by more
-than 5% of the tone's amplitude (rms) within the window. No row of the specification reads this
-figure, since the model bench measures the lag that its jitter row uses in its own runs.
+The tone follows at both frequencies, at the final code and vctrl, from the settled nominal window
+that closes the final S. A 20 mV peak-to-peak, 10 MHz sine starts on the board supply, and the fit
+starts 10 ns after it, or after the longest settling seen at the three vdd steps at the final code
+if that is longer (13 to 15 ns in the runs below), so that the start of the sine has died away.
+The edge times of one whole tone cycle (100 ns) are fitted with an even clock, a drift (a quadratic
+in the edge index), the tone and its second harmonic together, because a trend fitted alone soaks
+up part of the sine. The pin's vdd is averaged over each ring cycle first, because through the
+package it also carries the ring's own supply current at the ring's frequency and its harmonics.
+The averaging takes 0.1% off the tone at 400 MHz. The ratio of the two fitted tones is S at
+10 MHz, a complex number that takes both as Re(X exp(jwt)), so a frequency that lags the supply
+has a negative imaginary part. The time interval error is the edges' departure from the fitted
+even clock and drift, peak to peak over the fitted cycle. The fit fails, and so does the bench,
+when the supply departs from its fitted sine by more than 5% of the tone's amplitude (rms) within
+the window, or when the window holds fewer than 20 edges or less than one tone cycle.
 
-Earlier versions of the bench wrote the tone into vdd's own PWL, as 118 points in one ``alter`` of
-2675 characters. ngspice cut that command (see Testbench), so vdd followed the sine for 42 ns and
-then held at 1.2048 V for the rest of the fitted cycle. The fit, which assumes a whole sine, gave
-S = -0.79 with a lag of 9.4 ns at the typical corner, where the sine source on the same schematic gave
--0.15 and 22.8 ns with vdd on the sine over the whole window (the traces of both runs). Every S at
-10 MHz from a PWL tone, including -0.87 at slow and fast and -0.46 at typical in the tables of those
-versions, is therefore wrong. The CI failure of commit b25f273 with ``H: no such variable``, right
-after that ``alter``, was probably the same cut ending inside a number.
+One cycle is enough because the clock, drift and harmonic are fitted together with the tone. A run
+with ``BIAR_SUPPLY_TONE_CYCLES=2`` goes on for a second cycle and prints the fit over both as well
+(``s10_*_cycles2``). At the slow corner (run below) the two cycles gave the same S as the first
+within 3.1% at 400 MHz (a magnitude of 0.1766 against 0.1823) and 0.04% at 600 MHz (0.1696 against
+0.1696), and a TIE within 1.8 and 0.5%. The second cycle cost 68 s of CPU at each frequency.
 
 Figures
 -------
@@ -222,7 +253,6 @@ sens                       magnitude of S at the final code (judged)
 sens_signed                S at the final code
 sens_first_half,           S from the first and from the second halves of the stepped windows
 sens_second_half
-sens_raw                   S at code 0, in the band of the band search
 code, band                 final code (signed steps) and final band
 cal_fail                   1 when an end code still needed to move at the end of the
                            recalibration
@@ -230,45 +260,47 @@ margin_N                   vddr sensitivity at the N-th calibration decision (th
                            sign decision at code 0)
 recal_margin_N             the same for each decision of the one-step recalibration
 header_step_mv             mean vddr step under cal_step over all decisions
-fullscale_up_pct,          frequency change at code +15 and -15 against code 0, at fixed vctrl
-fullscale_down_pct
+cal_step_vdd_mv            mean drop of the pin's vdd under cal_step over all decisions
 vctrl, freq_error_pct      control voltage of the final measurement, and the frequency's error
                            against the target there, after the final acquisition
+s10_mag, s10_re, s10_im    S at 10 MHz at the final code: magnitude, real and imaginary part
+tie_pp_ps                  time interval error under the tone, peak to peak over the fitted
+                           cycle, in ps
 settle_ns                  longest settling of any window in the run
-sens_10mhz, lag_10mhz_deg  S at 10 MHz (with the sign of its in-phase part) and its lag, 600 MHz
-lag_10mhz_ns               the same lag in ns
-cpu_s                      CPU seconds of both frequencies
+cpu_s                      CPU seconds of the frequency's own process, and without a suffix,
+                           of both
 =========================  ===================================================================
 
 Results
 -------
 
-Each corner below ran once with ``signoff sim signoff/biar.toml supply --corner CORNER -j 1`` (the
-bench's own two jobs inside) at commit 47fba4a, whose schematic has the ring of commit 447024b and
-the bias cell with its cascoded feed. The corners ran one after the other on two cores of a machine
-shared with other ngspice runs. CPU and simulated time are those of each frequency's own process.
+Each corner ran once with ``BIAR_SUPPLY_JOBS=2 signoff sim signoff/biar.toml supply --corner CORNER
+-j 1`` at commit 0b9a3d2, whose schematic is that of commit 14d8822, with the package resistance in
+place. The corners ran one after the other on two cores of a machine shared with other ngspice
+runs. The slow run also set ``BIAR_SUPPLY_TONE_CYCLES=2`` (see Supply sensitivity), and its CPU and
+simulated time below leave out that second cycle. CPU and simulated time are those of each
+frequency's own process.
 
 At 400 MHz:
 
 =========================  ================  ================  ================
 Figure                     slow              typical           fast
 =========================  ================  ================  ================
-raw S at code 0            +0.622            +0.391            +0.238
-code +15, -15 (frequency)  +1.21%, +0.98%    +1.26%, +1.08%    +1.09%, +1.50%
-search margins             +0.663, +0.240,   +0.422, -0.141,   +0.243, -0.565,
-                           +0.029, -0.070,   +0.156, +0.006,   -0.138, +0.079,
-                           -0.024            -0.068            -0.031
-code after the search      -12               -6                -2
-recalibration margins      +0.078, +0.030,   +0.034, -0.043    +0.079, -0.032
-                           -0.021
-final code, cal_fail       -13, 0            -6, 0             -2, 0
+search margins             +0.698, +0.241,   +0.450, -0.189,   +0.268, -0.668,
+                           +0.009, -0.102,   +0.144, -0.021,   -0.174, +0.078,
+                           -0.046            +0.064            -0.049
+recalibration margins      +0.046, -0.003    +0.079, -0.003    +0.076, -0.050
+final code, cal_fail       -12, 0            -5, 0             -2, 0
 final band                 9                 15                15
-S at the final code        -0.1351           -0.0735           +0.0160
-S from the halves          -0.1342, -0.1360  -0.0728, -0.0743  +0.0176, +0.0143
-frequency error            +0.16%            +0.05%            -0.08%
-header step                53.5 mV           54.8 mV           53.6 mV
-longest settling           17.7 ns           14.8 ns           29.4 ns
-CPU, simulated time        579 s, 799 ns     857 s, 715 ns     1292 s, 839 ns
+S at the final code        -0.0112           +0.0467           +0.0392
+S from the halves          -0.0109, -0.0116  +0.0457, +0.0477  +0.0414, +0.0371
+frequency error            +0.03%            -0.14%            -0.14%
+header step, pin drop      57.5, 2.2 mV      59.5, 3.4 mV      59.7, 5.5 mV
+longest settling           14.9 ns           14.0 ns           27.5 ns
+S at 10 MHz                +0.007 +0.182j    +0.055 +0.136j    +0.043 +0.169j
+magnitude at 10 MHz        0.182             0.147             0.175
+TIE, peak to peak          50.6 ps           38.6 ps           43.9 ps
+CPU, simulated time        490 s, 738 ns     867 s, 681 ns     1569 s, 763 ns
 =========================  ================  ================  ================
 
 At 600 MHz:
@@ -276,59 +308,59 @@ At 600 MHz:
 =========================  ================  ================  ================
 Figure                     slow              typical           fast
 =========================  ================  ================  ================
-raw S at code 0            +0.711            +0.397            +0.221
-code +15, -15 (frequency)  +1.06%, +0.92%    +1.20%, +1.12%    +1.24%, +1.33%
-search margins             +0.761, +0.413,   +0.429, -0.119,   +0.240, -0.437,
-                           +0.234, +0.147,   +0.171, +0.027,   -0.075, +0.105,
-                           +0.105, +0.084    -0.042            +0.017
-code after the search      -15               -6                -3
-recalibration margins      +0.085, +0.061    +0.066, -0.002    +0.031, -0.055
+search margins             +0.797, +0.425,   +0.457, -0.159,   +0.276, -0.467,
+                           +0.238, +0.148,   +0.168, +0.007,   -0.074, +0.126,
+                           +0.103, +0.080    -0.077            +0.024
+recalibration margins      +0.035, +0.010    +0.036, -0.041    +0.022, -0.081
 final code, cal_fail       -15, 1            -6, 0             -3, 0
 final band                 0                 3                 7
-S at the final code        -0.1044           -0.0347           -0.0474
-S from the halves          -0.1029, -0.1059  -0.0350, -0.0344  -0.0474, -0.0474
-frequency error            -0.01%            +0.06%            -0.01%
-header step                55.2 mV           55.4 mV           55.7 mV
-longest settling           14.3 ns           19.7 ns           23.6 ns
-S at 10 MHz, lag           -0.173, 17.4 ns   -0.142, 21.0 ns   -0.152, 17.2 ns
-CPU, simulated time        577 s, 775 ns     794 s, 663 ns     1181 s, 693 ns
+S at the final code        -0.0259           -0.0054           -0.0198
+S from the halves          -0.0266, -0.0251  -0.0051, -0.0057  -0.0196, -0.0199
+frequency error            +0.16%            -0.02%            +0.01%
+header step, pin drop      59.5, 2.2 mV      60.0, 3.4 mV      62.1, 5.3 mV
+longest settling           14.7 ns           13.5 ns           24.1 ns
+S at 10 MHz                -0.015 +0.169j    +0.006 +0.148j    -0.012 +0.134j
+magnitude at 10 MHz        0.170             0.149             0.135
+TIE, peak to peak          47.4 ps           39.4 ps           34.7 ps
+CPU, simulated time        420 s, 638 ns     679 s, 566 ns     1308 s, 593 ns
 =========================  ================  ================  ================
 
-Both frequencies met the limit of 0.15 at every corner. The goal of 0.08 was met at the typical
-and fast corners and missed at the slow corner at both frequencies. The corners took 9.7 minutes
-(slow), 14.3 minutes (typical) and 22.0 minutes (fast) from start to end, and 1156 s, 1651 s and
-2473 s of CPU for both frequencies.
+Both frequencies met the limit of 0.15 and the goal of 0.08 at every corner, with magnitudes of
+0.011 to 0.047. At the slow corner and 600 MHz the search runs to code -15 and the recalibration
+keeps it there with cal_fail set, because the header step still reads +0.010 at that code. The vdd
+steps read -0.026 there, so by the vdd steps the null lies just above -15 and cal_fail comes from
+the header step's disagreement rather than from the end of the range. The header step's reading at
+the final code (taken halfway between the recalibration's two half-step margins, or the end code's
+own margin) lies 0.032 (400 MHz) and 0.036 (600 MHz) above the vdd steps' S at the slow corner,
+0.002 and 0.009 from it at typical, and 0.026 and 0.010 at fast. The pin drops by 2.2 to 5.5 mV
+under cal_step, which the header step's vddr change includes.
 
-At the slow corner and 600 MHz the search runs to code -15 and ends in cal_fail, because the legs
-cannot reach the raw S of +0.71 at 1.14 V. The recalibration's fresh null moves the margins that
-the search read at the same test points (see Held null). It raises them by about 0.05 at slow and
-400 MHz, by 0.03 to 0.04 at typical and by up to 0.014 at fast, and lowers them by 0.02 at slow and
-600 MHz. At slow and 400 MHz that moves the code from -12 to -13. The header step's null lies near
-the final code at every corner, while the vdd steps still read up to -0.135 there, the disagreement
-that the plan's budget on the header step against a vdd step describes.
-
-The final acquisition moved vctrl only at the slow corner and 600 MHz, where the recalibration had
-left the ring 0.3% above the target. The earlier version of the bench, which measured the final S
-at the vctrl of the recalibration, gave -0.0954 at 601.9 MHz there (CI run of commit bb1675b, on the
-bias cell before its cascoded feed), against -0.1044 at 599.9 MHz now. At 400 MHz the recalibration
-left the ring 0.16% above the target, inside the 0.2% that counts as locked, and both versions gave
--0.133 to -0.135. A fast run of the present bench on the bias cell before its cascoded feed (commit
-dcdde31) gave sens_400 = 0.0161 and sens_600 = 0.0505.
-
-At 10 MHz the size of S is 0.14 to 0.17, 1.7 to 4.1 times the size at DC, and it is opposite in
-sign to the supply's in-phase part, with the frequency lagging the supply by 17 to 21 ns.
+At 10 MHz the magnitude of S is 0.135 to 0.182, 3 to 28 times the size at DC and above the plan's
+0.08 at every corner, and almost all of it is imaginary (positive, so the frequency leads the
+supply), which is what a compensation that lags the raw path leaves behind. The time interval error
+is 34.7 to 50.6 ps peak to peak, open loop. These figures agree with the transistor runs of the
+design review (Review of the calibrated loop, finding C1), which had no package resistance: at the
+slow corner and 600 MHz, code -15, -0.004 + 0.164j and 46.6 ps there against -0.015 + 0.169j and
+47.4 ps here; at typical and 600 MHz, code -6, -0.010 + 0.149j and 39.7 ps against +0.006 + 0.148j
+and 39.4 ps; at slow and 400 MHz, band 9 and code -12, a magnitude of 0.188 and 52.5 ps against
+0.182 and 50.6 ps; at fast and 400 MHz, band 15 and code -2, 0.175 and 44.2 ps against 0.175 and
+43.9 ps. The earlier 600 MHz tone of this bench, which fitted a cubic drift without the harmonic,
+gave 0.160, 0.150 and 0.134 at slow, typical and fast, against 0.170, 0.149 and 0.135 here.
 
 Limits of the bench
 -------------------
 
 The bench holds vctrl from a source, so it measures the frequency change at fixed control, which
 is the quantity that the loop turns into a vctrl change. It does not run the pump, PFD, divider or
-comparator, and so it does not see the comparator's offset or noise. Those terms are in the
-plan's residual budget and are measured by the comparator's own bench.
+comparator, and so it does not see the comparator's offset or noise, nor the pin's drop under
+cal_step as the comparator reads it. Those terms are in the plan's residual budget and are measured
+by the comparator's own bench. The tone's figures are open loop, and the loop at 1.5 MHz amplifies
+10 MHz by a few percent.
 
 The logic's counts over 64 reference cycles are computed from the frequency of a short window rather
 than counted, so the bench sees the count that a settled ring would give. The null_sample pulses
-are shorter than the logic's (see Held null).
+are shorter than the logic's (see Held null). The package is a bare resistance, without its
+inductance or the board's decoupling.
 
 Cost
 ----
@@ -336,70 +368,62 @@ Cost
 The deck holds about 500 device instances (1756 circuit equations). Nine tenths of the CPU time goes
 into loading the device models, and the Newton solver takes 4.3 to 4.6 iterations a time point. The
 time step is the smaller of 1/(50 f) and what the truncation error allows. At the slow corner and
-600 MHz it stays at 1/(50 f) with almost no rejected time points, and a simulated ns cost 0.74 s of
-CPU in the run above. At the fast corner the accepted step is a half to two thirds of 1/(50 f),
-three time points in ten are rejected, and a simulated ns cost 1.5 to 1.7 s. The cost per ns also
-follows the load of the machine, which was lower during the slow run than in the CI run of commit
-bb1675b (0.91 s a ns at slow and 600 MHz there).
+600 MHz it stays at 1/(50 f) with almost no rejected time points (81 of 22751 in the run above). At
+400 MHz and at the other corners the truncation error sets a shorter step and rejects 19 to 31% of
+the time points (9478 of 31562 at typical and 400 MHz, 13935 of 45379 at fast and 400 MHz). A
+simulated ns cost 0.65 to 0.66 s of CPU at slow, 1.2 to 1.3 s at typical and 2.1 to 2.2 s at fast.
+The cost per ns also follows the load of the machine, which was high (load average 6 to 8 on 8
+cores) through all three runs.
 
-The ngspice options were checked on the 420 ns run of the settling study (typical corner, 600 MHz,
-band 3, code -5), two at a time, with S taken from six-cycle windows 30 ns after each vdd step. The
-truncation tolerance was checked later on a 190 ns scratch run at the fast corner (400 MHz, band 15,
-code -2, vctrl 0.4001 V) with vdd held 40 ns at each level.
+The bench keeps trap, 50 steps a cycle and the default tolerances. In earlier scratch runs of this
+deck (before the package resistance) reltol 2e-3 moved S by 0.008 at the typical corner, and trtol
+14 moved it by 0.006 and the frequency by 0.15% at the fast corner, both more than the 0.005 that
+a cheaper option may move S. A maximum step of 1/(20 f), gear integration, and tighter abstol and
+vntol all took longer. No option has been tried on the present deck.
 
-===========================  ======  =====================  =========  ======================
-Options                      CPU s   Accepted and rejected  S          Kept
-                                     time points
-===========================  ======  =====================  =========  ======================
-trap, maxstep 1/(50 f)       546     14393 and 2520         -0.0967    yes
-trap, maxstep 1/(20 f)       661     13899 and 6221         -0.1117    no, slower
-trap, reltol 2e-3            481     12658 and 8            -0.1050    no, S moved by 0.008
-gear, maxstep 1/(50 f)       \-      \-                     \-         no, power-up alone took
-                                                                       twice as long
-abstol 1e-10, vntol 1e-5     \-      \-                     \-         no, the first 100 ns
-                                                                       took 20% longer
-fast corner, as kept         360     9401 and 4139          +0.0139    yes
-fast corner, trtol 14        258     6162 and 2188          +0.0202    no, S moved by 0.006
-                                                                       and f by 0.15%
-===========================  ======  =====================  =========  ======================
+The rest of the cost is simulated time, 570 to 760 ns a frequency. Every wait follows the ring's own
+settling (see Settling windows), the chosen band is not counted twice, the sign decision shares its
+first window with the acquisition, and the final S shares its first window with the final
+acquisition. The raw S at code 0 and the frequency moves of the full-scale codes, which no row
+reads, are no longer measured, which saves 100 to 150 ns a frequency. The 400 MHz tone adds 120 ns.
+In the runs above the time and CPU went as follows (ns, s).
 
-No other setting was both cheaper and as close, so the bench keeps trap, 50 steps a cycle and the
-default tolerances. Note that S moved by 0.015 between 20 and 50 steps a cycle, and a finer step
-than 50 a cycle has not been run.
+================  ==========  ==========  ==========  ==========  ==========  ==========
+Step              slow 400    slow 600    typ 400     typ 600     fast 400    fast 600
+================  ==========  ==========  ==========  ==========  ==========  ==========
+power-up          41, 21      41, 23      41, 51      41, 52      41, 96      41, 99
+band search       58, 32      57, 38      48, 61      38, 48      48, 107     35, 79
+acquire           26, 15      31, 20      51, 58      36, 37      66, 130     31, 68
+calibration       178, 111    165, 109    148, 174    115, 123    153, 316    108, 241
+final band        41, 28      12, 9       24, 26      21, 27      12, 26      21, 47
+re-acquire        26, 18      18, 12      26, 30      13, 12      58, 120     31, 68
+null sample       40, 31      40, 25      40, 48      40, 42      40, 81      40, 89
+recalibration     63, 40      55, 34      63, 82      45, 51      68, 141     48, 107
+final acquire     56, 37      25, 17      30, 42      25, 32      38, 77      25, 54
+final S           90, 61      75, 49      90, 128     75, 93      105, 215    85, 189
+tone              120, 92     119, 82     120, 164    118, 159    134, 258    128, 265
+total             738, 487    638, 418    681, 865    566, 677    762, 1566   593, 1306
+================  ==========  ==========  ==========  ==========  ==========  ==========
 
-The rest of the cost is simulated time, 660 to 840 ns a frequency. Every wait follows the ring's own
-settling (see Settling windows), the chosen band is not counted twice, the raw S shares its first
-window with the acquisition and its last with the sign decision, and the final S shares its first
-window with the final acquisition. In the runs above the time went as follows (ns).
+The decisions of the search and the recalibration take 26 to 34% of the CPU, the final S and the
+tone 30 to 37%, the steps that bring the ring to the target (band searches and acquisitions) 23 to
+29%, and the power-up and the null pulses (a fixed 81 ns) 11 to 14%. Against earlier runs the
+corners took the following CPU for both frequencies.
 
-=================  ========  ========  ========  ========  ========  ========
-Step               slow 400  slow 600  typ 400   typ 600   fast 400  fast 600
-=================  ========  ========  ========  ========  ========  ========
-power-up           41        41        41        41        41        41
-band search        58        57        48        38        48        35
-acquire            59        36        51        36        107       36
-raw S              90        75        90        80        105       75
-calibration        173       162       153       111       153       101
-full-scale codes   44        34        34        27        34        24
-final band         34        12        24        17        17        26
-re-acquire         33        31        51        13        84        26
-null sample        40        40        40        40        40        40
-recalibration      107       55        63        45        68        45
-final acquire      30        43        30        25        30        35
-final S            90        75        90        75        113       85
-tone               \-        115       \-        114       \-        125
-total              799       775       715       663       839       693
-=================  ========  ========  ========  ========  ========  ========
+============================================  ===============  ===============  ===============
+Run                                           slow             typical          fast
+============================================  ===============  ===============  ===============
+CI run of commit 5d0a94b (600 MHz tone only)  1712 s           2489 s           3359 s
+runs on commit 47fba4a (600 MHz tone only)    1156 s, 1574 ns  1651 s, 1378 ns  2473 s, 1532 ns
+runs above (tones at both frequencies)        910 s, 1376 ns   1546 s, 1247 ns  2878 s, 1355 ns
+============================================  ===============  ===============  ===============
 
-The windows of the measurements (raw S, final S, and the tone at 600 MHz) take 23 to 41% of the
-time, the decisions of the search and the recalibration 21 to 35%, the steps that bring the ring to
-the target (band searches and acquisitions) 19 to 34%, and the full-scale codes 4 to 6%. The
-power-up and the null pulses take a fixed 81 ns. At the slow corner's 0.74 s a ns, the plan's 12
-CPU-minutes a corner would allow about 490 ns a frequency, less than the measurements, the
-decisions and the fixed part need together (540 to 560 ns at slow), so the bench stays above that
-budget. One cut remains that measures the same quantities. The first secant step of an
-acquisition assumes a gain of 0.8 f per volt, where the ring has 0.88 to 1.18, and a far start (a
-band count 18% above the target at the fast corner and 400 MHz) then takes a third control window.
-Starting from 1.0 f per volt, or from the gain that the first acquisition measured, would save one
-window of about 25 ns in such an acquisition, a few percent of the run. It has not been made, since
-every corner would then have to be run again.
+The simulated time fell by 9 to 13% with the 400 MHz tone added, and by 18 to 20% without it. The
+CPU fell by 21% at slow and 6% at typical and rose by 16% at fast, because a simulated ns at the
+fast corner cost 2.1 to 2.2 s against 1.5 to 1.7 s in the runs on commit 47fba4a, probably through
+the machine's load. The plan's
+budget is 12 CPU-minutes (720 s) a corner, and the bench still misses it at every corner. At the
+typical corner's 1.2 to 1.3 s a ns, 720 s allows about 290 ns a frequency, which the decisions of
+the search and the recalibration, the power-up and the null pulses alone take (240 to 320 ns),
+before any band search, acquisition or measurement. Meeting the budget needs a cheaper simulated ns,
+not a shorter sequence.
