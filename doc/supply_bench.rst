@@ -193,8 +193,7 @@ reasons.
 * vddr has settled before the pulse ends. It settled within 25 ns of the release at the slow and
   typical corners and within 15 ns at fast (supply bench runs on commit 47fba4a, before the package
   resistance), and at the slow corner it moved by less than 0.15 mV between 26 ns and the
-  recalibration 500 ns later (CI run of commit bb1675b).
-  vs takes 0.56 of that.
+  recalibration 500 ns later (CI run of commit bb1675b). vs takes 0.56 of that.
 
 The held null does move with the code, though. In the same scratch run, setting code -13 after the
 null was sampled at code 0 moved vn down by 1.9 mV, and setting code 0 again moved it back up by 2.0
@@ -223,7 +222,7 @@ window.
 The tone follows at both frequencies, at the final code and vctrl, from the settled nominal window
 that closes the final S. A 20 mV peak-to-peak, 10 MHz sine starts on the board supply, and the fit
 starts 10 ns after it, or after the longest settling seen at the three vdd steps at the final code
-if that is longer (13 to 15 ns in the runs below), so that the start of the sine has died away.
+if that is longer (13 to 28 ns in the runs below), so that the start of the sine has died away.
 The edge times of one whole tone cycle (100 ns) are fitted with an even clock, a drift (a quadratic
 in the edge index), the tone and its second harmonic together, because a trend fitted alone soaks
 up part of the sine. The pin's vdd is averaged over each ring cycle first, because through the
@@ -238,7 +237,7 @@ the window, or when the window holds fewer than 20 edges or less than one tone c
 One cycle is enough because the clock, drift and harmonic are fitted together with the tone. A run
 with ``BIAR_SUPPLY_TONE_CYCLES=2`` goes on for a second cycle and prints the fit over both as well
 (``s10_*_cycles2``). At the slow corner (run below) the two cycles gave the same S as the first
-within 3.1% at 400 MHz (a magnitude of 0.1766 against 0.1823) and 0.04% at 600 MHz (0.1696 against
+within 3.1% at 400 MHz (a magnitude of 0.1766 against 0.1823) and 0.1% at 600 MHz (0.1696 against
 0.1696), and a TIE within 1.8 and 0.5%. The second cycle cost 68 s of CPU at each frequency.
 
 Figures
