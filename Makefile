@@ -3,8 +3,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMS := build/signoff/biar.sim
-LOOP_RUN := $(SIMS).loop/spec/loop/typ
-TUNING_RUN := $(SIMS).tuning/spec/tuning
+LOOP_RUNS := $(SIMS).loop/spec/loop
+TUNING_RUNS := $(SIMS).tuning/spec/tuning
+# Corner of the plots in doc/, which the README's captions name
+PLOT_CORNER := typ
 LONG_RUN := build/signoff/loop_long.sim.loop_long/spec/loop_long/typ
 
 # Put the venv first, so that the bench commands that signoff starts as python3 find numpy.
@@ -46,9 +48,9 @@ pending:
 sim: venv
 	@mkdir -p build/plots
 	@status=0; \
-	signoff sim signoff/biar.toml loop --corner typ || status=$$?; \
-	if [ -f $(LOOP_RUN)/loop_edges.csv ]; then \
-	  $(PYTHON) benches/plot_lock.py $(LOOP_RUN) build/plots/lock_typ.png || exit 1; \
+	signoff sim signoff/biar.toml loop --corner $(PLOT_CORNER) || status=$$?; \
+	if [ -f $(LOOP_RUNS)/$(PLOT_CORNER)/loop_edges.csv ]; then \
+	  $(PYTHON) benches/plot_lock.py $(LOOP_RUNS) $(PLOT_CORNER) build/plots/lock_$(PLOT_CORNER).png || exit 1; \
 	else \
 	  echo "the loop bench wrote no per-edge log, so there is nothing to plot"; \
 	fi; \
@@ -58,12 +60,12 @@ sim: venv
 tuning: venv
 	@mkdir -p build/plots
 	@status=0; \
-	signoff sim signoff/biar.toml tuning --corner typ || status=$$?; \
-	$(PYTHON) benches/plot_tuning.py $(TUNING_RUN) build/plots/tuning_typ.png || exit 1; \
+	signoff sim signoff/biar.toml tuning --corner $(PLOT_CORNER) || status=$$?; \
+	$(PYTHON) benches/plot_tuning.py $(TUNING_RUNS) $(PLOT_CORNER) build/plots/tuning_$(PLOT_CORNER).png || exit 1; \
 	exit $$status
 
 plots: sim tuning
-	cp build/plots/lock_typ.png build/plots/tuning_typ.png doc/
+	cp build/plots/lock_$(PLOT_CORNER).png build/plots/tuning_$(PLOT_CORNER).png doc/
 
 # The whole transistor loop from a 1 ns displacement in one run, at the typical corner. It takes
 # about 40 CPU-minutes, so its configuration gives signoff three times the usual patience.

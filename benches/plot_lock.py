@@ -15,6 +15,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 from biar import spice  # noqa: E402
 
 
+class RunMissing(LookupError):
+    pass
+
+
 def read_edges(path):
     runs = {"settle": [], "step": []}
     with open(path) as handle:
@@ -28,9 +32,26 @@ def read_edges(path):
     return runs
 
 
-def main(folder, target):
-    folder = Path(folder)
+def corner_folder(bench_folder, corner):
+    bench_folder = Path(bench_folder)
+    folder = bench_folder / corner
+    if not (folder / "loop_edges.csv").is_file():
+        present = sorted(path.parent.name for path in bench_folder.glob("*/loop_edges.csv"))
+        raise RunMissing(f"{bench_folder} holds no loop run of the {corner} corner "
+                         f"(runs there: {', '.join(present) or 'none'})")
+    return folder
+
+
+def read_summary(folder, corner):
     summary = json.loads((folder / "loop_run.json").read_text())
+    if summary.get("corner") != corner:
+        raise ValueError(f"{folder}: the run's summary names the {summary.get('corner')} corner, "
+                         f"not {corner}")
+    return summary
+
+
+def draw(folder, corner):
+    summary = read_summary(folder, corner)
     runs = read_edges(folder / "loop_edges.csv")
     table = spice.read_table(folder / "settle.txt")
 
@@ -65,14 +86,25 @@ def main(folder, target):
     bottom.legend(loc="lower right", fontsize=8)
     bottom.grid(alpha=0.3)
 
-    figure.suptitle(f"Biar loop at 600 MHz, {summary['corner']} corner, {summary['temp']:g} C, "
-                    f"N = {summary['ndiv']}, band {summary['band']} (schematic)")
+    figure.suptitle(f"Biar loop at 600 MHz, {corner} corner, {summary['temp']:g} C, "
+                    f"N = {summary['ndiv']}, band {summary['band']} (schematic)\n"
+                    f"run in {folder}", fontsize=10)
     figure.tight_layout()
+    return figure
+
+
+def main(bench_folder, corner, target):
+    try:
+        folder = corner_folder(bench_folder, corner)
+        figure = draw(folder, corner)
+    except (RunMissing, spice.SimulationError, OSError, ValueError, KeyError) as error:
+        sys.exit(f"plot_lock.py: {error}")
+    print(f"{corner} from {folder}", file=sys.stderr)
     figure.savefig(target, dpi=90)
     print(f"wrote {target}", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_lock.py RUN_FOLDER out.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_lock.py BENCH_FOLDER CORNER out.png (BENCH_FOLDER holds CORNER/loop_edges.csv)")
+    main(*sys.argv[1:])

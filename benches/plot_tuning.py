@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Tuning curve plot
+import io
 import sys
 from pathlib import Path
 
@@ -9,18 +10,55 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+# The range rows run at both temperature ends of every corner.
+TEMPERATURE_ENDS = (-40, 125)
 
-def main(folder, target):
-    sources = sorted(Path(folder).glob("*/tuning.csv"))
-    if not sources:
-        sys.exit(f"no tuning.csv under {folder}")
-    figure, axes = plt.subplots(figsize=(6, 5))
-    for source, style in zip(sources, ["-", "--"]):
-        with open(source) as handle:
-            header = handle.readline().strip().split(",")
+
+class RunMissing(LookupError):
+    pass
+
+
+def corner_runs(folder, corner, temperatures=TEMPERATURE_ENDS):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RunMissing(f"no tuning bench folder {folder}")
+    present = sorted(path.parent.name for path in folder.glob("*/tuning.csv"))
+    if not any(name.startswith(f"{corner}_temp_") for name in present):
+        raise RunMissing(f"{folder} holds no tuning run of the {corner} corner "
+                         f"(runs there: {', '.join(present) or 'none'})")
+    runs = []
+    for temp in temperatures:
+        source = folder / f"{corner}_temp_{temp}" / "tuning.csv"
+        if not source.is_file():
+            raise RunMissing(f"{folder} holds no tuning run of the {corner} corner at {temp} C "
+                             f"(runs there: {', '.join(present)})")
+        runs.append((temp, source))
+    return runs
+
+
+def read_curves(source):
+    with open(source) as handle:
+        header = handle.readline().strip().split(",")
+        if header[0] != "band" or len(header) < 3:
+            raise ValueError(f"{source}: unexpected header {','.join(header)}")
+        try:
             levels = [float(name.split("_")[1]) for name in header[1:]]
-            rows = np.loadtxt(handle, delimiter=",", ndmin=2)
-        corner, _, temp = source.parent.name.partition("_temp_")
+        except (IndexError, ValueError) as error:
+            raise ValueError(f"{source}: unexpected column in {','.join(header)}") from error
+        body = handle.read()
+    if not body.strip():
+        raise ValueError(f"{source}: no band rows")
+    rows = np.loadtxt(io.StringIO(body), delimiter=",", ndmin=2)
+    if rows.shape[1] != len(header):
+        raise ValueError(f"{source}: {rows.shape[0]} rows of {rows.shape[1]} columns "
+                         f"under a header of {len(header)}")
+    return levels, rows
+
+
+def draw(runs, corner, folder):
+    figure, axes = plt.subplots(figsize=(6, 5))
+    for (temp, source), style in zip(runs, ["-", "--"]):
+        levels, rows = read_curves(source)
         for index, row in enumerate(rows):
             axes.plot(levels, row[1:] / 1e6, style, marker="o", markersize=3, linewidth=0.8,
                       color=plt.cm.viridis(index / 15), label=f"{temp} C" if index == 0 else None)
@@ -28,15 +66,29 @@ def main(folder, target):
     axes.axhline(600, color="k", linestyle=":", linewidth=0.8)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"Biar tuning, 16 bands, ring on transistors (schematic), {corner}")
+    temperatures = " and ".join(f"{temp} C" for temp, _ in runs)
+    axes.set_title(f"Biar tuning, 16 bands, ring on transistors (schematic)\n"
+                   f"{corner} corner, {temperatures}, runs in {folder}", fontsize=8)
     axes.legend(title="band 0 top, band 15 bottom")
     axes.grid(alpha=0.3)
     figure.tight_layout()
+    return figure
+
+
+def main(folder, corner, target):
+    try:
+        runs = corner_runs(folder, corner)
+        figure = draw(runs, corner, folder)
+    except (RunMissing, ValueError) as error:
+        sys.exit(f"plot_tuning.py: {error}")
+    for temp, source in runs:
+        print(f"{corner} at {temp} C from {source}", file=sys.stderr)
     figure.savefig(target, dpi=90)
     print(f"wrote {target}", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_tuning.py RUN_FOLDER out.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_tuning.py BENCH_FOLDER CORNER out.png "
+                 "(BENCH_FOLDER holds CORNER_temp_-40 and CORNER_temp_125)")
+    main(*sys.argv[1:])
