@@ -50,22 +50,27 @@ the comparator's and the ring's input mirrors and copies the ring's mirror curre
 supply. It prints the relative change of that copy over the relative change of vdd at 1 kHz,
 100 kHz, 1 MHz, 10 MHz and 100 MHz (``sens_1k`` to ``sens_100m``).
 
-Neither deck is listed in the sign-off configuration yet. You can run them through a configuration
-of your own that includes ``signoff/biar.toml`` and adds a deck bench for each, for example::
+The bias testbench is the bench ``bias`` of the sign-off configuration, and the rows
+budget_bias_sensitivity_ring and budget_bias_sensitivity_pump judge its sensitivities at every corner
+and both temperature ends. You can run it at one corner with
+``signoff sim signoff/biar.toml bias --corner fast -j 1``.
+
+The supply response testbench is not in the configuration. You can run it through a configuration of
+your own that includes ``signoff/biar.toml`` and adds a deck bench, for example::
 
     [[bench]]
-    name = "bias"
-    deck = "benches/bias.sp"
+    name = "bias_supply_ac"
+    deck = "benches/bias_supply_ac.sp"
     cell = ["bias"]
-
-and then ``signoff sim CONFIG bias --corner fast --at temp=125 -j 1``.
 
 Results
 -------
 
-The plan allows a supply sensitivity of 0.01 for the currents that reach the ring. The figures
-below come from the bias testbench on the schematic, at each corner's own supply and at both
-temperature ends.
+The plan allows a supply sensitivity of 0.01 for the currents that reach the ring. The figures below
+come from the bias testbench on the schematic, ``signoff sim signoff/biar.toml bias --corner CORNER
+-j 1`` on commit f470113, whose circuits are those of the CI run of commit 5d0a94b. Each corner runs
+at its own supply and at both temperature ends. The worst sensitivity of each corner is the CI run's
+(0.0082 at fast, 0.0074 at slow, 0.0060 at typical).
 
 .. list-table::
    :header-rows: 1
@@ -75,11 +80,6 @@ temperature ends.
      - Current (uA)
      - Sensitivity
      - Half current after 20 ns ramp (ns)
-   * - typical
-     - 25 C
-     - 9.710
-     - 0.0046
-     - 60
    * - typical
      - -40 C
      - 7.307
@@ -115,5 +115,5 @@ All three outputs carry the same current and the same sensitivity. Every run is 
 final current 1 us after the fast ramp.
 
 At frequency the ring's bias current follows vdd far more, from about 0.01 at 100 kHz to 0.35 to 0.56
-at 10 MHz. This is not mended yet, and the note "Bias current follows the supply at frequency" gives
-the figures.
+at 10 MHz (supply response testbench on commit ab52ae8, whose bias cell is the present one). This is
+not mended yet, and the note "Bias current follows the supply at frequency" gives the figures.
