@@ -5,4 +5,4 @@ The first beta multiplier lifted its NMOS cascode gate with a resistor. At low c
 collapsed, and the multiplier settled at 1.3 uA with the K device out of saturation and the start-up
 half on. The cascode gates now come from a diode stack and a regulated cascode, which hold at low
 current, so the only stable state is the designed one. Found in the bias testbench at the typical
-corner.
+corner, on a version of the cell before the first cut of commit 6629563.

@@ -2,10 +2,11 @@ Bias current follows the supply at frequency
 ============================================
 
 The bias testbench steps vdd and reads the currents microseconds later, so it sees only the DC
-sensitivity, which is 0.0082 or less. An AC run of the same cell into the pump's, the comparator's
+sensitivity, which is 0.0082 or less (bias bench in the CI run of commit 5d0a94b). An AC run of the same cell into the pump's, the comparator's
 and the ring's input mirrors shows that the ring's bias current follows vdd far more at frequency.
 The figures below are the relative change of a copy of the ring's mirror current over the relative
-change of vdd (bias supply response testbench, schematic).
+change of vdd (bias supply response testbench, schematic of commit ab52ae8, whose bias cell the CI
+run of commit 5d0a94b kept).
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +74,7 @@ about 2 uA), and at 10 MHz vp no longer follows vdd, so the mirror's source-gate
 with the supply. A larger capacitor from vdd to vp (2.4 pF in place of 0.38 pF) and a 0.6 pF
 capacitor from vdd to vpc brought the 10 MHz figure to 0.18 to 0.25 at the typical corner, the slow
 corner at -40 C and the fast corner at 125 C, but left the 100 kHz and 1 MHz figures as they were
-(AC runs by hand, not committed).
+(AC runs by hand on commit ab52ae8, the capacitors not committed).
 
 This has not been mended. How much of it reaches the ring's frequency depends on the ring's share of
 bias current in its tail, which has not been measured, and the supply bench's 10 MHz case includes

@@ -1,7 +1,8 @@
 Bias current follows the supply
 ===============================
 
-With plain cascodes the bias currents moved 0.04 to 0.12 of the supply change, because the
+The figures in this paragraph come from the bias testbench on versions of the cell before commit
+47fba4a. With plain cascodes the bias currents moved 0.04 to 0.12 of the supply change, because the
 long-channel lv NMOS has an Early voltage near 2 V (2.8% of current per 50 mV at l = 2 um). A
 regulated cascode on the K branch and equal drain voltages on every PMOS source brought the
 sensitivity to 0.006 at the typical corner. Removing two cascodes that left saturation at 1.08 V and
@@ -19,9 +20,12 @@ that their gates sit 0.05 to 0.11 V below their sources in operation. No current
 0.85%. The start-up after a 20 ns ramp takes up to 256 ns to half current when hot, against 72 ns
 before, and every corner is within 0.02% of its final current 1 us after the ramp.
 
-The figures below come from the bias testbench on the schematic, run with ``signoff sim`` at each
-corner and at both temperature ends (plus and minus 5% of the corner's supply). The figures before
-the change come from the same deck with the same corner models, run by hand.
+The figures below come from the bias testbench on the schematic, run with ``signoff sim`` on commit
+47fba4a at each corner and at both temperature ends (plus and minus 5% of the corner's supply), and at
+the typical corner and 25 C. The figures before the change come from the same deck with the same
+corner models, run by hand on the cell before that commit. The bias bench on commit f470113, whose
+circuits are those of the CI run of commit 5d0a94b, gives the same figures after the change at the
+six corner and temperature ends.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +79,8 @@ the change come from the same deck with the same corner models, run by hand.
      - 14.667
      - 14.542
 
-The attempts that were not kept are listed with their worst figure over the same seven runs.
+The attempts that were not kept are listed with their worst figure over the same seven runs, each
+on the cell of commit 47fba4a with the one change.
 
 .. list-table::
    :header-rows: 1

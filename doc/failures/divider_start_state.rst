@@ -5,7 +5,8 @@ The feedback divider had no reset. While pd is asserted the ring supply vddr is 
 buffer holds clk0 high, and the chain keeps whatever state the supply gave it. In the loop bench the
 operating point left the slave latch of cell 2's count flop at its metastable point (clk3 at 0.61 V,
 its complement at 0.66 V) and two dynamic nodes of cell 0 at 0.68 and 0.76 V, so the first counts
-depended on how the transient resolved them (fast corner, 1.26 V, -40 C, schematic).
+depended on how the transient resolved them (fast corner, 1.26 V, -40 C, schematic, loop bench in
+the CI run of commit 04edd04).
 
 Two symptoms followed in the CI run of commit 04edd04 (``signoff run signoff/biar.toml``). The first fb
 edge of the start probes moved by whole ring cycles when the vctrl preset changed (13.6, 27.3 and
@@ -29,7 +30,7 @@ Results
 -------
 
 The divider testbench now also holds one divider's vddr at ground, releases it between two input
-edges and checks the first periods (schematic, N = 24, 600 MHz input):
+edges and checks the first periods (schematic of commit 6ead9fd, N = 24, 600 MHz input):
 
 .. list-table::
    :header-rows: 1

@@ -5,11 +5,12 @@ The first-cut PFD had no defined state from power-up. Node x in each half is dyn
 is high, and nothing cleared it when the supply came up, so the loop bench had to preset both nodes
 with an initial condition. In the PFD testbench, with the supply ramped from zero and both inputs
 high when the hold ends, that detector drove up and dn to 1.22 V before the first reference edge
-(typical corner, schematic).
+(typical corner, schematic before commit 9fa8c32).
 
 The reset line is now forced high while pd or vforce is asserted. This clears both dynamic nodes and
 holds up and dn low, and each half is armed again by the next low phase of its own input. The same
-testbench, with no initial condition on the detector, gives these figures (schematic):
+testbench, with no initial condition on the detector, gave these figures (schematic of commit
+7661ade, before the detector's outputs were changed in commit cb947e5):
 
 .. list-table::
    :header-rows: 1
@@ -36,4 +37,4 @@ testbench, with no initial condition on the detector, gives these figures (schem
      - 1.07
 
 The gate that holds the reset adds a series device to the last stage of the delay chain, which
-lengthens the reset pulse at typical from 521 ps to 550 ps.
+lengthened the reset pulse at typical from 521 ps to 550 ps on that detector.

@@ -98,7 +98,8 @@ pmos (xmp4) and output pmos (xmp10) run at l = 0.2 um to avoid the length mismat
 sensitivity run of the pair with l = 0.13 um pmos gives 1.55 ps rms of threshold terms, against
 2.27 ps for the single buffer.
 
-In the phase buffer testbench (typical, no mismatch) one pair buffer loads each ring node with
+In the phase buffer testbench (typical, no mismatch, commit 4d81746) one pair buffer loads each ring
+node with
 14.39 fF, against 14.36 fF for the two single buffers that it replaces. The ring still slows a
 little, for a reason not yet found. At the same band and control voltage, sample 14 runs at 604.91 MHz against 606.31 MHz with the single buffers
 (0.23% lower), which the tuning bench has not yet been rerun to confirm. The pair buffer's other figures from that testbench are below.
@@ -168,8 +169,8 @@ single buffer and 0.58 degrees for ``phbuf_pair``, which puts the fall of the me
 errors. The worst ``phbuf_pair`` sample (seed 8) holds 1.90 degrees of ring floor, so the plan's
 2 degree budget for the buffers is still missed.
 
-Without mismatch the pair buffer gives the following (``spacing_err_deg`` and duty of the same
-testbench, one run each).
+Without mismatch the pair buffer gave the following (``spacing_err_deg`` and duty of the phases
+testbench, one run each, on the copy of commit 5978242 with the pair buffer of commit 4d81746).
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +199,6 @@ mismatch spread seen at typical (0.9% below the run without mismatch) would leav
 47% limit. The pair buffer went into the analog top and the ring benches' loads without a change of
 its duty, so that margin stands unchecked. The duty rows are judged at the typical corner, where 20
 samples gave 48.01 to 49.85%, and no mismatch run has been made at the other corners.
+
+The pair buffer is now ``phbuf``. In the CI run of commit 5d0a94b its 20 mismatch samples at typical
+gave an adjacent spacing error of 2.67 degrees (sample 11) and a duty of 48.14 to 49.72%.

@@ -27,8 +27,9 @@ gate, brought the duty to the figures below.
 Results
 -------
 
-The figures come from the phases testbench on the schematic (ring with its real loads, each phase
-loaded by sg13g2_buf_8 and 100 fF), worst of the eight phases at 400 and 600 MHz. The slow and fast runs
+The figures come from the phases testbench on the schematic of commit 95f0a47 (ring with its real
+loads, each phase loaded by sg13g2_buf_8 and 100 fF), worst of the eight phases at 400 and 600 MHz.
+That buffer was later replaced by the pair buffer (Phase buffer spacing over mismatch). The slow and fast runs
 without mismatch are ``signoff sim signoff/biar.toml phases`` with ``--samples 0`` at each
 temperature. The typical run without mismatch is the same script started by hand with the kit's
 typical models, and the mismatch run is ``--corner typ --samples 20 --seed 1``. The comparison of
