@@ -23,16 +23,30 @@ def corner_runs(folder, corner, temperatures=TEMPERATURE_ENDS):
     if not folder.is_dir():
         raise RunMissing(f"no tuning bench folder {folder}")
     present = sorted(path.parent.name for path in folder.glob("*/tuning.csv"))
-    if not any(name.startswith(f"{corner}_temp_") for name in present):
+
+    # signoff names a run given --at temp=-40 "-40.0", and one from the limits' own list "-40"
+    found = {}
+    for name in present:
+        prefix, _, temp = name.partition("_temp_")
+        if prefix != corner:
+            continue
+        try:
+            found.setdefault(float(temp), []).append(name)
+        except ValueError:
+            raise RunMissing(f"{folder}/{name}: unreadable temperature {temp}") from None
+    if not found:
         raise RunMissing(f"{folder} holds no tuning run of the {corner} corner "
                          f"(runs there: {', '.join(present) or 'none'})")
     runs = []
     for temp in temperatures:
-        source = folder / f"{corner}_temp_{temp}" / "tuning.csv"
-        if not source.is_file():
+        names = found.get(float(temp), [])
+        if not names:
             raise RunMissing(f"{folder} holds no tuning run of the {corner} corner at {temp} C "
                              f"(runs there: {', '.join(present)})")
-        runs.append((temp, source))
+        if len(names) > 1:
+            raise RunMissing(f"{folder} holds {len(names)} tuning runs of the {corner} corner at "
+                             f"{temp} C: {', '.join(names)}")
+        runs.append((temp, folder / names[0] / "tuning.csv"))
     return runs
 
 

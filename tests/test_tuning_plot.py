@@ -101,3 +101,18 @@ def test_garbled_tables_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         plot_tuning.read_curves(path)
+
+
+def test_a_run_named_by_signoff_sim_at_is_found(tmp_path):
+    both_corners(tmp_path)
+    (tmp_path / "typ_temp_125").rename(tmp_path / "typ_temp_125.0")
+    runs = plot_tuning.corner_runs(tmp_path, "typ")
+    assert runs[1] == (125, tmp_path / "typ_temp_125.0/tuning.csv")
+
+
+def test_two_runs_at_one_end_fail(tmp_path):
+    both_corners(tmp_path)
+    (tmp_path / "typ_temp_125").rename(tmp_path / "typ_temp_125.0")
+    write_run(tmp_path, "typ", 125)
+    with pytest.raises(plot_tuning.RunMissing, match="2 tuning runs of the typ corner at 125 C"):
+        plot_tuning.corner_runs(tmp_path, "typ")
