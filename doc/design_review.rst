@@ -362,9 +362,10 @@ the schematic, and each row names the run that found it.
    * - F10
      - serious
      - The loop locked with the reference 70 ps (typical) to 96 ps (slow) behind fb, against the
-       specification's 100 ps (loop bench in the CI run of commit b25f273). The detector drove the pump's down switch through a pass gate whose
-       slow edges near the rail turned it on about 15 ps later and off about 70 ps earlier than the
-       up switch, so the offset was a timing difference and did not move with the pump current.
+       specification's 100 ps (loop bench in the CI run of commit b25f273). The detector drove the
+       pump's down switch through a pass gate whose slow edges near the rail turned it on about 15 ps
+       later and off about 70 ps earlier than the up switch, so the offset was a timing difference and
+       did not move with the pump current.
      - Both detector outputs are driven by inverters.
      - lock_typ and lock_corners from the loop bench's settling run (1.47 to 5.24 ps in the CI run of
        commit 5d0a94b), and the lock offset that the run prints.

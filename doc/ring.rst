@@ -1,13 +1,14 @@
 Ring oscillator
 ===============
 
-The ring (``spice/ring.spice``) is four pseudo-differential stages, each a pair of inverters starved at
-both rails with a cross-coupled latch pair of 0.44 of the main inverter's width. Stage 0 is crossed. A
-4-bit binary bank of cap_cmim capacitors is switched onto every node (band 0 is the fastest). Everything
-that sets the frequency runs from the ring supply vddr, which a PMOS header feeds from vdd, and refers
-only to ground, vctrl and the bias current, so a step of vddr measures the sensitivity to vdd. The one
-exception is deliberate. A tenth of the compensation null's hold capacitance goes to vdd, so that the
-one-sided header step reads the same sensitivity as a small vdd step at the calibrated code.
+The ring (``spice/ring.spice``) is four pseudo-differential stages, each a pair of inverters starved
+at both rails with a cross-coupled latch pair of 0.44 of the main inverter's width. Stage 0 is
+crossed. A 4-bit binary bank of cap_cmim capacitors is switched onto every node (band 0 is the
+fastest). Everything that sets the frequency runs from the ring supply vddr, which a PMOS header
+feeds from vdd, and refers only to ground, vctrl and the bias current, so a step of vddr measures
+the sensitivity to vdd. The one exception is deliberate. A tenth of the compensation null's hold
+capacitance goes to vdd, so that the one-sided header step reads the same sensitivity as a small vdd
+step at the calibrated code.
 
 Ports
 -----
@@ -77,12 +78,13 @@ Compensation branch
 -------------------
 
 The branch adds to the tail a current proportional to the distance of vddr from a held null. vddr is
-divided to vs (0.56 of vddr, 3.2 kohm of rppd with capacitors in the same ratio, so the divider is flat
-far beyond 300 MHz). While null_sample is high, a transmission gate copies vs onto vn, which holds
-the value afterwards on 1 pF, of which 0.1 goes to vdd and the rest to ground. Each leg is an NMOS
-differential pair with vs and vn on its gates. Each side has its own tail from nbias, a fixed share
-of the ring's tail current, and a resistor between the two sources sets the leg's transconductance.
-The resistor carries no current at the null, so it costs the pairs no headroom at 1.14 V.
+divided to vs (0.56 of vddr, 3.2 kohm of rppd with capacitors in the same ratio, so the divider is
+flat far beyond 300 MHz). While null_sample is high, a transmission gate copies vs onto vn, which
+holds the value afterwards on 1 pF, of which 0.1 goes to vdd and the rest to ground. Each leg is an
+NMOS differential pair with vs and vn on its gates. Each side has its own tail from nbias, a fixed
+share of the ring's tail current, and a resistor between the two sources sets the leg's
+transconductance. The resistor carries no current at the null, so it costs the pairs no headroom at
+1.14 V.
 
 The pairs never switch off. The code steers each leg's two drain currents either to the common nodes
 ca and cb or to a dump diode, so the held null never sees a switching gate. code4 steers ca and cb to
@@ -101,14 +103,15 @@ The share of the hold capacitance on vdd is deliberate. The ring's own S rises a
 the header step is one-sided and about 4.5 times a 1% step, so it reads S about 27 mV below the
 operating point. Without the share, the header step read 0.080 above a 1% vdd step at code 0 and
 0.173 above it at code -15 (transient probe at the slow corner and 590 MHz, ring of commit 447024b),
-and the supply bench's search on that ring left S of -0.095 at 600 MHz and -0.134 at 400 MHz. With 0.1 of vdd on vn, a vdd step reaches the pairs at 0.82 of a header step of the
-same size. The excess to cancel is about 0.22 of the raw S at every corner measured, and the code that
-the search finds grows with the raw S, so one ratio serves every corner. See the failure note on the
-header step.
+and the supply bench's search on that ring left S of -0.095 at 600 MHz and -0.134 at 400 MHz. With
+0.1 of vdd on vn, a vdd step reaches the pairs at 0.82 of a header step of the same size. The excess
+to cancel is about 0.22 of the raw S at every corner measured, and the code that the search finds
+grows with the raw S, so one ratio serves every corner. See the failure note on the header step.
 
 The branch is balanced at the null by construction, so a full-scale code moves the free-running
 frequency only by the mirror's ratio error and the charge that the switching drains couple onto vn
-(up to 2.6 mV in the transient probe on the ring of commit 447024b). The null is taken at each corner's own supply, which is the point of sampling it.
+(up to 2.6 mV in the transient probe on the ring of commit 447024b). The null is taken at each
+corner's own supply, which is the point of sampling it.
 
 Header and calibration step
 ---------------------------
@@ -132,23 +135,23 @@ Range
 -----
 
 The tuning testbench (``python3 benches/tuning.py``) starts the ring from power-down with no initial
-condition and steps every band through vctrl = 0.30 and 0.80 V in one transient at code 0. Every node
-carries its phase buffer, divider buffer and wire, and the bias outputs for the pump and the comparator
-are loaded by copies of those blocks' input mirrors. It prints the slowest band at 0.30 V
-(``f_low_mhz``), the fastest band at 0.80 V (``f_high_mhz``), the overlap, each band's span and step,
-and each band's mean gain. At code 0 the schematic must reach 680 MHz or more and 385 MHz or less at
-every corner, both temperature ends and the crossings, so that the 400 and 600 MHz lock points keep
-room for the code's frequency move and for the speed that the drawn ring loses to wiring.
+condition and steps every band through vctrl = 0.30 and 0.80 V in one transient at code 0. Every
+node carries its phase buffer, divider buffer and wire, and the bias outputs for the pump and the
+comparator are loaded by copies of those blocks' input mirrors. It prints the slowest band at 0.30 V
+(``f_low_mhz``), the fastest band at 0.80 V (``f_high_mhz``), the overlap, each band's span and
+step, and each band's mean gain. At code 0 the schematic must reach 680 MHz or more and 385 MHz or
+less at every corner, both temperature ends and the crossings, so that the 400 and 600 MHz lock
+points keep room for the code's frequency move and for the speed that the drawn ring loses to
+wiring.
 
-The runs below are ``signoff sim`` of the tuning bench on the committed schematic, through a copy of
-the sign-off configuration outside the project (``signoff sim ... tuning --corner slow --at
-temp=-40 -j 1`` and ``--corner fast --at temp=125``). The largest band step at the slow corner and
--40 C is band 1 to band 2. The ring before the hold capacitance was split and the mirror's fixed
-current doubled gave 358.0 and 1012.2 MHz at the fast corner and 125 C and 253.2 and 701.7 MHz at the
-slow corner and -40 C. The branch before that gave 362.9 and 1026.6 MHz and 258.1 and 714.6 MHz, with
-a largest step of 5.88%.
+The runs below are ``signoff sim signoff/biar.toml tuning --corner CORNER -j 1`` on commit f470113,
+whose ring and tuning bench are those of the CI run of commit 5d0a94b (the fast corner's two ends with
+``--at temp=-40`` and ``--at temp=125``). Their range and overlap figures equal the CI run's, and at
+the fast corner those of the two runs on commit 4d56db2 that the CI run's time-out left to be made.
+The largest band step at the slow corner and -40 C is band 1 to band 2. The CPU column is each run's
+own, on a machine shared with other single-core runs.
 
-.. list-table:: Tuning at code 0 (schematic)
+.. list-table:: Tuning at code 0 (schematic, commit f470113)
    :header-rows: 1
 
    * - Corner
@@ -160,15 +163,24 @@ a largest step of 5.88%.
      - Gain (f per volt)
      - Start (ns)
      - CPU (s)
-   * - fast (ff, 1.26 V, bcs)
+   * - typical (tt, 1.2 V)
+     - -40
+     - 291.4
+     - 840.8
+     - 71.2
+     - 5.49
+     - 1.07 to 1.09
+     - 10.2
+     - 542
+   * - typical (tt, 1.2 V)
      - 125
-     - 361.6
-     - 1016.9
-     - 76.5
-     - 4.48
-     - 1.14 to 1.16
-     - 11.3
-     - 546
+     - 295.9
+     - 850.4
+     - 70.0
+     - 5.04
+     - 1.06 to 1.10
+     - 14.3
+     - 481
    * - slow (ss, 1.14 V, wcs)
      - -40
      - 252.6
@@ -177,7 +189,7 @@ a largest step of 5.88%.
      - 6.18
      - 0.88 to 0.91
      - 13.7
-     - 482
+     - 609
    * - slow (ss, 1.14 V, wcs)
      - 125
      - 242.8
@@ -186,14 +198,25 @@ a largest step of 5.88%.
      - 5.72
      - 0.95 to 1.00
      - 18.7
-     - 477
-
-The slow corner at 125 C (``--corner slow --at temp=125``) was run on the committed schematic as
-well. Before the smallest plate of the bank was trimmed it gave a largest step of 7.30% (band 0 to
-band 1), and now 5.72% (band 1 to band 2). The tuning bench was not run on the committed schematic at
-fast (ff, 1.26 V, bcs) at -40 C, typical (tt, 1.2 V) at -40 C, typical (tt, 1.2 V) at 125 C, nor at
-the crossings. Range probes of an earlier branch on the same tail (band 0 at 0.80 V and band 15 at
-0.30 V only, from power-down, schematic) gave 1011.3 and 347.4 MHz at the fast corner and -40 C.
+     - 618
+   * - fast (ff, 1.26 V, bcs)
+     - -40
+     - 345.1
+     - 995.1
+     - 81.4
+     - 4.78
+     - 1.19 to 1.20
+     - 8.1
+     - 784
+   * - fast (ff, 1.26 V, bcs)
+     - 125
+     - 361.6
+     - 1016.9
+     - 76.5
+     - 4.48
+     - 1.14 to 1.16
+     - 11.3
+     - 689
 
 The crossings are the corners of the supply range against the process corners that the locked corners
 do not hold: the fast process at 1.14 V with wcs passives, and the slow process at 1.26 V with bcs
@@ -235,9 +258,10 @@ configuration, and stand on the pending list until they are run again.
 
 
 
-Every band tunes by more than 36%. The gain is 0.88 to 1.18 of f per volt, above the 0.9 of the plan in most bands:
-the range at the slow and cold corner needs the converter's full slope, and the gain is highest where
-the converter's threshold is lowest (fast process, 125 C).
+Every band tunes by 55% or more over the control window, against the 36% of the plan. The gain is
+0.88 to 1.20 of f per volt, above the 0.9 of the plan in most bands, because the range at the slow
+and cold corner needs the converter's full slope. It is highest at the fast corner, where the
+converter's threshold is lowest.
 
 Supply sensitivity and compensation
 -----------------------------------
@@ -285,25 +309,26 @@ against the supply.
      - 57.2 to 57.6
 
 The search ends where the header step reads zero, near code -12.8 at the slow corner, -5.7 at the
-typical corner and -2.7 at the fast corner by the probe's figures on commit 14d8822. There the header step and the
-vdd step differ by +0.014, -0.015 and -0.016, against 0.03. The difference is 0.03 to 0.08 at code
-0, where the branch adds nothing, and the search never ends there because the raw S is positive at
-every corner. The code moves S by vdd by 0.059 a step at the slow corner, 0.071 at the typical corner
-and 0.085 at the fast corner, so plus and minus 15 codes span about 0.89, 1.07 and 1.28 around the
-raw S. A full-scale code moves the frequency by +1.55% (-15) and +2.0% (+15) at the slow corner.
-The spans and steps come from the codes listed and assume that S is linear in the code, which the
-slow corner's four codes bear out within 0.02.
+typical corner and -2.7 at the fast corner by the probe's figures on commit 14d8822. There the
+header step and the vdd step differ by +0.014, -0.015 and -0.016, against 0.03. The difference is
+0.03 to 0.08 at code 0, where the branch adds nothing, and the search never ends there because the
+raw S is positive at every corner. The code moves S by vdd by 0.059 a step at the slow corner, 0.071
+at the typical corner and 0.085 at the fast corner, so plus and minus 15 codes span about 0.89, 1.07
+and 1.28 around the raw S. A full-scale code moves the frequency by +1.55% (-15) and +2.0% (+15) at
+the slow corner. The spans and steps come from the codes listed and assume that S is linear in the
+code, which the slow corner's four codes bear out within 0.02.
 
 The step of S differs by a factor of 1.4 between the corners, mostly because the ring's frequency
 follows its tail less at the slow corner. The legs are sized so that the fast corner's step stays
 under 0.1, which leaves the slow corner short of plus and minus 1.5.
 
 The branch's transfer from vdd to the tail current (AC analysis with the stages removed and the null
-held, schematic of commit 14d8822) falls by 3 dB at 577 MHz or beyond at every code tested (+1 to +4, +15, -1, -2,
--15) at the slow corner and 125 C, the typical corner, and the fast corner at -40 C and 125 C. The
-same analysis did not reach an operating point at the slow corner and -40 C with the stages removed,
-so that corner has no figure. The response dips to 0.73 of its low-frequency value near 225 MHz at
-code +2 at the slow corner, where the mirror's half of the leg falls behind its direct half.
+held, schematic of commit 14d8822) falls by 3 dB at 577 MHz or beyond at every code tested (+1 to
++4, +15, -1, -2, -15) at the slow corner and 125 C, the typical corner, and the fast corner at -40 C
+and 125 C. The same analysis did not reach an operating point at the slow corner and -40 C with the
+stages removed, so that corner has no figure. The response dips to 0.73 of its low-frequency value
+near 225 MHz at code +2 at the slow corner, where the mirror's half of the leg falls behind its
+direct half.
 
 The supply bench calibrates the ring as the logic does, moves to the final band, recalibrates by one
 step with a fresh null, and then measures S by vdd steps of plus and minus 1%. The configuration
@@ -362,10 +387,11 @@ What is not met
      - Measured (schematic)
    * - Gain
      - 0.5 to 0.9 of f per volt
-     - 0.88 to 1.18
+     - 0.88 to 1.20 (tuning runs on commit f470113)
    * - Band step
      - 6% or less
-     - 6.98% at ff, 1.14 V, wcs and 125 C (earlier branch), 6.18% at the slow corner and -40 C
+     - 6.18% at the slow corner and -40 C (tuning runs on commit f470113), and 6.98% at ff, 1.14 V,
+       wcs and 125 C (crossing, ring of commit 7ce39d4)
    * - Compensation span
      - plus and minus 1.5 around raw S
      - about 0.89 each way at the slow corner, 1.07 at the typical corner and 1.28 at the fast corner
@@ -380,4 +406,5 @@ What is not met
        bench's criterion (commit 14d8822)
    * - Tuning bench CPU
      - 10 minutes a corner and temperature
-     - 12 to 13 minutes on a machine loaded to 9 runs on 8 cores
+     - about 11 minutes a run in the CI run of commit 5d0a94b (65 CPU-minutes for six runs), and 8
+       to 13 minutes in the runs above

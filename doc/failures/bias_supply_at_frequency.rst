@@ -2,11 +2,11 @@ Bias current follows the supply at frequency
 ============================================
 
 The bias testbench steps vdd and reads the currents microseconds later, so it sees only the DC
-sensitivity, which is 0.0082 or less (bias bench in the CI run of commit 5d0a94b). An AC run of the same cell into the pump's, the comparator's
-and the ring's input mirrors shows that the ring's bias current follows vdd far more at frequency.
-The figures below are the relative change of a copy of the ring's mirror current over the relative
-change of vdd (bias supply response testbench, schematic of commit ab52ae8, whose bias cell the CI
-run of commit 5d0a94b kept).
+sensitivity, which is 0.0082 or less (bias bench in the CI run of commit 5d0a94b). An AC run of the
+same cell into the pump's, the comparator's and the ring's input mirrors shows that the ring's bias
+current follows vdd far more at frequency. The figures below are the relative change of a copy of
+the ring's mirror current over the relative change of vdd (bias supply response testbench, schematic
+of commit ab52ae8, whose bias cell the CI run of commit 5d0a94b kept).
 
 .. list-table::
    :header-rows: 1

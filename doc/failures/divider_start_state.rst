@@ -8,8 +8,8 @@ its complement at 0.66 V) and two dynamic nodes of cell 0 at 0.68 and 0.76 V, so
 depended on how the transient resolved them (fast corner, 1.26 V, -40 C, schematic, loop bench in
 the CI run of commit 04edd04).
 
-Two symptoms followed in the CI run of commit 04edd04 (``signoff run signoff/biar.toml``). The first fb
-edge of the start probes moved by whole ring cycles when the vctrl preset changed (13.6, 27.3 and
+Two symptoms followed in the CI run of commit 04edd04 (``signoff run signoff/biar.toml``). The first
+fb edge of the start probes moved by whole ring cycles when the vctrl preset changed (13.6, 27.3 and
 13.8 ns at the fast corner, 43.5, 24.3 and 30.9 ns at the typical corner). At the fast corner the
 state also was one that the count never reaches, so the first fb period held 8 ring cycles instead
 of 24 and the transistor run failed its count check. In a logic model of the 2/3 chain, 100 of the

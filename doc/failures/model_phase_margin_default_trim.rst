@@ -9,12 +9,11 @@ plan's 1.1 to 1.8 MHz.
 Cause
 -----
 
-The ring's gain at the lock points is 0.9 to 1.2 of f per volt, above the 0.7 that the filter was sized
-for, and the pump gave 51 uA at trim 1 (loop bench on commit 935badf). At the slow corner the pump
-gave 64 uA, because the beta
-multiplier's current goes as 1/(mu R^2) and the slow corner runs at 125 C, where the mobility is low.
-With the filter's R 12% high there as well, Icp R was 40% above typical, and the crossover moved to
-2.4 to 2.7 MHz while the filter's zero moved down.
+The ring's gain at the lock points is 0.9 to 1.2 of f per volt, above the 0.7 that the filter was
+sized for, and the pump gave 51 uA at trim 1 (loop bench on commit 935badf). At the slow corner the
+pump gave 64 uA, because the beta multiplier's current goes as 1/(mu R^2) and the slow corner runs
+at 125 C, where the mobility is low. With the filter's R 12% high there as well, Icp R was 40% above
+typical, and the crossover moved to 2.4 to 2.7 MHz while the filter's zero moved down.
 
 Attempts
 --------
@@ -67,10 +66,11 @@ case to the fast corner, where the ring's gain is highest and such a current wou
 needs a new reference in the pump and was not built, because the smaller change met the limit.
 
 Halving the mirror's diode units doubled the pump's mismatch at typical in the pump bench
-(``benches/cp.sp`` run by hand on the pump before commit cb947e5, 1.7% to 3.7% at 0.3 V), because the replica's error amplifier and the buffer run from the same line, so the legs
-were made narrower instead. Legs of half width carried only 0.45 of the earlier current and left the
-bandwidth under 1.1 MHz at typical and fast. The legs and the replica are now 2.2 um (n) and 4.4 um
-(p) wide, 0.51 of the earlier current.
+(``benches/cp.sp`` run by hand on the pump before commit cb947e5, 1.7% to 3.7% at 0.3 V), because
+the replica's error amplifier and the buffer run from the same line, so the legs were made narrower
+instead. Legs of half width carried only 0.45 of the earlier current and left the bandwidth under
+1.1 MHz at typical and fast. The legs and the replica are now 2.2 um (n) and 4.4 um (p) wide, 0.51
+of the earlier current.
 
 Result
 ------
@@ -83,6 +83,5 @@ band change, one recalibration in every ramp). With the ring of commit 14d8822, 
 74.7 us at typical and 74.2 us at fast.
 
 At the fast corner the bandwidth at trim 1 falls to 1.04 MHz at N = 23 (model bench on commit
-cb947e5), where the ring's gain is
-lowest, under the plan's 1.1 MHz. A higher pump current would raise it, but would cost margin at the slow corner, which sets
-the current.
+cb947e5), where the ring's gain is lowest, under the plan's 1.1 MHz. A higher pump current would
+raise it, but would cost margin at the slow corner, which sets the current.

@@ -89,20 +89,20 @@ buffer designs shares only its ring. Compare buffer designs over whole runs, nev
 Pair buffer
 -----------
 
-The first stage of ``phbuf`` already holds both crossings of its pair, and the buffer of phase
-k + 4 repeats it with its inputs swapped. The pair buffer, which has since replaced the single one
-as ``phbuf`` (``.subckt phbuf vdd vss vddr inp inn ref bypass outp outn``), serves phases k and k + 4 from one first stage, with node a driving the
-path to outp and node b the path to outn in place of the dummy load. Each of its first-stage devices
-has twice the area of a single buffer's, at the same gate area on every ring node. Its ring path
-pmos (xmp4) and output pmos (xmp10) run at l = 0.2 um to avoid the length mismatch above. The
-sensitivity run of the pair with l = 0.13 um pmos gives 1.55 ps rms of threshold terms, against
-2.27 ps for the single buffer.
+The first stage of ``phbuf`` already holds both crossings of its pair, and the buffer of phase k + 4
+repeats it with its inputs swapped. The pair buffer, which has since replaced the single one as
+``phbuf`` (``.subckt phbuf vdd vss vddr inp inn ref bypass outp outn``), serves phases k and k + 4
+from one first stage, with node a driving the path to outp and node b the path to outn in place of
+the dummy load. Each of its first-stage devices has twice the area of a single buffer's, at the same
+gate area on every ring node. Its ring path pmos (xmp4) and output pmos (xmp10) run at l = 0.2 um to
+avoid the length mismatch above. The sensitivity run of the pair with l = 0.13 um pmos gives 1.55 ps
+rms of threshold terms, against 2.27 ps for the single buffer.
 
 In the phase buffer testbench (typical, no mismatch, commit 4d81746) one pair buffer loads each ring
-node with
-14.39 fF, against 14.36 fF for the two single buffers that it replaces. The ring still slows a
-little, for a reason not yet found. At the same band and control voltage, sample 14 runs at 604.91 MHz against 606.31 MHz with the single buffers
-(0.23% lower), which the tuning bench has not yet been rerun to confirm. The pair buffer's other figures from that testbench are below.
+node with 14.39 fF, against 14.36 fF for the two single buffers that it replaces. The ring still
+slows a little, for a reason not yet found. At the same band and control voltage, sample 14 runs at
+604.91 MHz against 606.31 MHz with the single buffers (0.23% lower), which the tuning bench has not
+yet been rerun to confirm. The pair buffer's other figures from that testbench are below.
 
 .. list-table::
    :header-rows: 1

@@ -29,8 +29,8 @@ Results
 
 The figures come from the phases testbench on the schematic of commit 95f0a47 (ring with its real
 loads, each phase loaded by sg13g2_buf_8 and 100 fF), worst of the eight phases at 400 and 600 MHz.
-That buffer was later replaced by the pair buffer (Phase buffer spacing over mismatch). The slow and fast runs
-without mismatch are ``signoff sim signoff/biar.toml phases`` with ``--samples 0`` at each
+That buffer was later replaced by the pair buffer (Phase buffer spacing over mismatch). The slow and
+fast runs without mismatch are ``signoff sim signoff/biar.toml phases`` with ``--samples 0`` at each
 temperature. The typical run without mismatch is the same script started by hand with the kit's
 typical models, and the mismatch run is ``--corner typ --samples 20 --seed 1``. The comparison of
 sense inverter widths reruns the worst sample of an earlier mismatch run (seed 10004, before the
@@ -67,10 +67,11 @@ At the slow corner and -40 C the first-cut ring's tail did not reach 600 MHz (54
 again at that point. In the phase buffer testbench the input
 load moves by less than 0.01% when vdd rises by 5% with vddr held.
 
-The spacing error over the mismatch run meets the specification's 4 degrees but not the plan's
-2 degree budget. The four sense inverters of each buffer set it, and their gate area is held at that
-of the first cut so that the ring's load and tuning range do not change. Twice their width brings the
-worst sample's adjacent error from 3.26 to 2.39 degrees, at the cost of an estimated 14 fF more on every ring node.
+The spacing error over the mismatch run meets the specification's 4 degrees but not the plan's 2
+degree budget. The four sense inverters of each buffer set it, and their gate area is held at that
+of the first cut so that the ring's load and tuning range do not change. Twice their width brings
+the worst sample's adjacent error from 3.26 to 2.39 degrees, at the cost of an estimated 14 fF more
+on every ring node.
 
 The CI run of commit 04edd04 (``signoff run signoff/biar.toml``, 20 mismatch samples at typical with
 signoff's own seeds) did not meet the specification: sample 14 reached an adjacent spacing error of

@@ -3,10 +3,11 @@ Header step and vdd step disagree
 
 The calibration nulls the sensitivity that the header step shows, so that sensitivity must agree
 with a vdd step's within 0.03 at the code the search ends on. On the ring of commit 7ce39d4 at the
-slow corner and 125 C (transient probe with the ring's real loads, band 3, vctrl 0.55 V, 54 mV header
-step, vdd stepped by 1% in the same run, schematic) the two gave +0.704 and +0.634 at code 0, and
-+0.102 and -0.226 at code -15. The supply bench on that ring showed the same at 600 MHz (+0.342 against +0.131 at
-code -15 at slow, and -0.095 by the vdd step where the header step read zero at code -5 at typical).
+slow corner and 125 C (transient probe with the ring's real loads, band 3, vctrl 0.55 V, 54 mV
+header step, vdd stepped by 1% in the same run, schematic) the two gave +0.704 and +0.634 at code 0,
+and +0.102 and -0.226 at code -15. The supply bench on that ring showed the same at 600 MHz (+0.342
+against +0.131 at code -15 at slow, and -0.095 by the vdd step where the header step read zero at
+code -5 at typical).
 
 Causes in the branch
 --------------------
@@ -71,9 +72,10 @@ Fix
 A tenth of the 1 pF hold capacitance on vn now goes to vdd. A vdd step then moves vn by 0.10 of the
 step, so the pairs see 0.82 of what a header step of the same size gives them. The header step's
 excess grows with the raw S that the code cancels (about 0.22 of it at the code the search ends on,
-at every corner measured by the probe on commit 14d8822), so this one ratio cancels most of it wherever the search ends. The leg
-resistors were shortened by 1.35 times to keep the step of S by vdd, and the mirror's fixed current
-was doubled for the pole at small rising codes (see the failure note on the mirror).
+at every corner measured by the probe on commit 14d8822), so this one ratio cancels most of it
+wherever the search ends. The leg resistors were shortened by 1.35 times to keep the step of S by
+vdd, and the mirror's fixed current was doubled for the pole at small rising codes (see the failure
+note on the mirror).
 
 Attempts
 --------
@@ -108,8 +110,9 @@ Attempts
 
 Wider tails left the stage tails at 58 to 75 mV and changed little, so they were not taken.
 
-Before the fix the supply bench at the slow corner (ring of commit 447024b) gave -0.095 at 600 MHz, where the search ended at
-code -15 in cal_fail, and -0.134 at 400 MHz (code -13). With it the searches end at -15 and -12 with
-no cal_fail (supply bench on commit 14d8822, and again in the CI run of commit 5d0a94b). At 600 MHz the first search still reaches code -15 with the header step at +0.035, and
-only the recalibration's fresh null brings that code to -0.023, so the slow corner at 600 MHz keeps
-little room at the end of the code.
+Before the fix the supply bench at the slow corner (ring of commit 447024b) gave -0.095 at 600 MHz,
+where the search ended at code -15 in cal_fail, and -0.134 at 400 MHz (code -13). With it the
+searches end at -15 and -12 with no cal_fail (supply bench on commit 14d8822, and again in the CI
+run of commit 5d0a94b). At 600 MHz the first search still reaches code -15 with the header step at
++0.035, and only the recalibration's fresh null brings that code to -0.023, so the slow corner at
+600 MHz keeps little room at the end of the code.

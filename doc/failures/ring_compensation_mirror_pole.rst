@@ -3,9 +3,10 @@ Compensation mirror slow at small codes
 
 The branch's transfer from vdd to the tail fell by 3 dB at 88 MHz at code +2 and at 140 MHz at code
 +15 (AC analysis of the branch with the stages removed and the null held, slow corner, 125 C, vctrl
-0.57 V, schematic of the branch before commit 60f8c90 took the fixed current), against 300 MHz. With code4 low the vn sides feed the PMOS mirror, whose diode
-(24 or 16 fingers of 4 um by 0.5 um) then carries only the current of the legs that are on, so at
-small codes its transconductance is low against its gate capacitance.
+0.57 V, schematic of the branch before commit 60f8c90 took the fixed current), against 300 MHz. With
+code4 low the vn sides feed the PMOS mirror, whose diode (24 or 16 fingers of 4 um by 0.5 um) then
+carries only the current of the legs that are on, so at small codes its transconductance is low
+against its gate capacitance.
 
 A fixed current of eight tail units was run through the mirror diode, with an equal sink on pbias that
 took back what the mirror's output returns. The same analysis on commit 447024b then gave
@@ -17,10 +18,10 @@ current by up to 8% at full scale (DC analysis of the branch, fast corner, 125 C
 taken.
 
 The fixed current was then raised to sixteen tail units in commit 14d8822, with the sink on pbias to
-match. The same analysis gives 577 MHz or more at every code tested (+1 to +4, +15, -1, -2, -15) at the slow
-corner and 125 C, the typical corner, and the fast corner at -40 C and 125 C. A larger standing
-current costs full-scale balance, because the mirror diode's voltage falls further as legs are
-added and the sink and mirror then match less well.
+match. The same analysis gives 577 MHz or more at every code tested (+1 to +4, +15, -1, -2, -15) at
+the slow corner and 125 C, the typical corner, and the fast corner at -40 C and 125 C. A larger
+standing current costs full-scale balance, because the mirror diode's voltage falls further as legs
+are added and the sink and mirror then match less well.
 
 .. list-table:: Mirror's fixed current (AC and DC analysis of the branch, stages removed, slow corner, 125 C, schematic of commit 14d8822 and its variants)
    :header-rows: 1

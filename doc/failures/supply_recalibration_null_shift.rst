@@ -18,7 +18,7 @@ the hold capacitor. Each sample pulse also leaves a pedestal of +1.5 mV. Samplin
 raised the frequency by 0.25%.
 
 The bench now acquires the target again before it measures the final S, so S is taken at the target.
-On the ring of commit 447024b the fresh null moved the recalibration margins by +0.05 at slow and 400 MHz
-(enough to move the code from -12 to -13), -0.02 at slow and 600 MHz, +0.03 to +0.04 at typical and 0
-to +0.014 at fast. The coupling itself is not mended in the ring (a larger hold capacitor is the
-candidate), and stays on the pending list.
+On the ring of commit 447024b the fresh null moved the recalibration margins by +0.05 at slow and
+400 MHz (enough to move the code from -12 to -13), -0.02 at slow and 600 MHz, +0.03 to +0.04 at
+typical and 0 to +0.014 at fast. The coupling itself is not mended in the ring (a larger hold
+capacitor is the candidate), and stays on the pending list.
