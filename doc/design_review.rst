@@ -44,8 +44,8 @@ First review
        bench, and the measured lag in the model.
      - The supply bench's 10 MHz case at every corner, and jitter_deterministic from the model
        bench. Both miss. In the CI run of commit 5d0a94b the model gives 67.7 ps at slow (36.6 ps at
-       typical, 24.7 ps at fast) against 50, and the ring on transistors misses at slow as well (rows
-       C1 and C2). Pending.
+       typical, 24.7 ps at fast) against 50, and the ring on transistors misses at slow and 400 MHz
+       as well (rows C1 and C2). Pending.
    * - R4
      - serious
      - From rest all eight ring nodes rise together, the common-mode latch wins, the ring stays dead,
