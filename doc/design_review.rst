@@ -386,8 +386,8 @@ from the model against the schematic, and C4 to C8 from the logic around the mod
 .. |c4_case| replace:: c4_fb_aligned_jitter
 .. |c5_case| replace:: c5_ring_stops_after_lock
 .. |c6_case| replace:: c6_band_override_retry
-.. |c7_case| replace:: c7_hold_cleared_before_calibration
-.. |c8_case| replace:: c8_pfd_idle_while_forced
+.. |c7_case| replace:: c7_hold_before_calibration
+.. |c8_case| replace:: c8_forced_pfd_idle
 
 .. list-table::
    :header-rows: 1
@@ -447,8 +447,9 @@ from the model against the schematic, and C4 to C8 from the logic around the mod
      - Acquisition needed exactly 64 counts in a window. With fb edges on ref edges and 5 ps of
        jitter, 400 windows read 63, 64 and 65 (102, 196 and 102 times), two of five acquisitions
        missed, and eight misses in a row restarted the band search, which put lock past 100 us.
-     - Accept 63 to 65 for acquisition, as the loss-of-lock count already accepts one edge, or
-       sample the Gray count away from ref's rising edge.
+     - The reference domain samples the Gray count on ref's falling edge, half a period away from
+       the locked fb edges, so a locked count is exact and acquisition still asks for exactly 64.
+       Accepting 63 to 65 would also pass a loop still 1.5% off frequency.
      - Logic bench case |c4_case|.
    * - C5
      - moderate
@@ -467,7 +468,8 @@ from the model against the schematic, and C4 to C8 from the logic around the mod
      - minor
      - Calibration hold set before the first lock left code 0 and cal_done low, and clearing the
        hold started nothing, while the logic guide said that the calibration waits for the hold.
-     - Clearing the hold starts the skipped calibration, or the guide says plainly that it does not.
+     - Clearing the hold starts the skipped calibration, and the logic guide says so. A skipped
+       recalibration is not rerun, and the guide tells you to write recalibrate for it.
      - Logic bench case |c7_case|.
    * - C8
      - moderate
