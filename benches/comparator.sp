@@ -1,61 +1,150 @@
-Comparator testbench
+Comparator decision testbench
 
-.param step = 2m
 .param fine = 0.5m
+.param coarse = 2m
 
-* supplies, bias current and controls
-vsup vdd 0 {vdd}
-ib1 vdd ib_mid 10u
-ib2 vdd ib_low 10u
-ib3 vdd ib_high 10u
+* supply through the package, 1 ohm
+vpin pin 0 {vdd}
+rpackage pin vdd 1
 
-* az high for one reference cycle (also at the operating point), step, latch one cycle later; four decisions of 160 ns
-vaz az 0 pulse({vdd} 0 40n 0.2n 0.2n 120n 160n)
-vlatch latch 0 pulse(0 {vdd} 80n 0.2n 0.2n 20n 160n)
+* step sink like the ring's, about 5 mA from vdd through a kit switch
+xrsink vdd sinkr 0 rppd w=4u l=2.4u
+xmsink sinkr sinkg 0 0 sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
-* vbuf moves 5 ns after az falls: +step, -step, +fine, -fine
-.param t1 = 45n
+* controls through kit buffers: az high for one 40 ns cycle, latch 40 ns after az falls, 160 ns a decision
+* The sink turns on 5 ns after az falls in the cases where vdd falls, and off 5 ns after az falls
+* where vdd rises, so each on time spans a falling case and the next, rising, case.
+vazin azin 0 pulse({vdd} 0 40n 50p 50p 120n 160n)
+vlatchin latchin 0 pulse(0 {vdd} 80n 50p 50p 20n 160n)
+vsinkin sinkin 0 pwl(0 0 45n 0 45.05n {vdd} 205n {vdd} 205.05n 0 365n 0 365.05n {vdd} 525n {vdd} 525.05n 0
++ 685n 0 685.05n {vdd} 845n {vdd} 845.05n 0)
+xbaz az azin vdd 0 sg13g2_buf_1
+xblatch latch latchin vdd 0 sg13g2_buf_1
+xbsink sinkg sinkin vdd 0 sg13g2_buf_2
+cw_az az 0 10f
+cw_latch latch 0 10f
+
+* vbuf moves 5 ns after az falls and returns during the next az
+* decisions: -fine (vdd falls), +fine (rises), +fine (falls), -fine (rises), -coarse (falls), +coarse (rises)
+.param t0 = 45n
+.param t1 = 162n
 .param t2 = 205n
-.param t3 = 365n
-.param t4 = 525n
-vmid bmid 0 pwl(0 0.55 {t1} 0.55 {t1+5n} {0.55+step} {t2} {0.55+step} {t2+5n} 0.55 {t3} 0.55 {t3+5n} {0.55+fine} {t4} {0.55+fine} {t4+5n} 0.55)
-vlow blow 0 pwl(0 0.3 {t1} 0.3 {t1+5n} {0.3+step} {t2} {0.3+step} {t2+5n} 0.3 {t3} 0.3 {t3+5n} {0.3+fine} {t4} {0.3+fine} {t4+5n} 0.3)
-vhigh bhigh 0 pwl(0 0.8 {t1} 0.8 {t1+5n} {0.8+step} {t2} {0.8+step} {t2+5n} 0.8 {t3} 0.8 {t3+5n} {0.8+fine} {t4} {0.8+fine} {t4+5n} 0.8)
+.param t3 = 322n
+.param t4 = 365n
+.param t5 = 482n
+.param t6 = 525n
+.param t7 = 642n
+.param t8 = 685n
+.param t9 = 802n
+.param t10 = 845n
+.param t11 = 962n
+vlow srclow 0 pwl(0 0.3 {t0} 0.3 {t0+1n} {0.3-fine} {t1} {0.3-fine} {t1+1n} 0.3 {t2} 0.3 {t2+1n} {0.3+fine}
++ {t3} {0.3+fine} {t3+1n} 0.3 {t4} 0.3 {t4+1n} {0.3+fine} {t5} {0.3+fine} {t5+1n} 0.3 {t6} 0.3 {t6+1n} {0.3-fine}
++ {t7} {0.3-fine} {t7+1n} 0.3 {t8} 0.3 {t8+1n} {0.3-coarse} {t9} {0.3-coarse} {t9+1n} 0.3 {t10} 0.3
++ {t10+1n} {0.3+coarse})
+vmid srcmid 0 pwl(0 0.55 {t0} 0.55 {t0+1n} {0.55-fine} {t1} {0.55-fine} {t1+1n} 0.55 {t2} 0.55 {t2+1n} {0.55+fine}
++ {t3} {0.55+fine} {t3+1n} 0.55 {t4} 0.55 {t4+1n} {0.55+fine} {t5} {0.55+fine} {t5+1n} 0.55 {t6} 0.55 {t6+1n} {0.55-fine}
++ {t7} {0.55-fine} {t7+1n} 0.55 {t8} 0.55 {t8+1n} {0.55-coarse} {t9} {0.55-coarse} {t9+1n} 0.55 {t10} 0.55
++ {t10+1n} {0.55+coarse})
+vhigh srchigh 0 pwl(0 0.8 {t0} 0.8 {t0+1n} {0.8-fine} {t1} {0.8-fine} {t1+1n} 0.8 {t2} 0.8 {t2+1n} {0.8+fine}
++ {t3} {0.8+fine} {t3+1n} 0.8 {t4} 0.8 {t4+1n} {0.8+fine} {t5} {0.8+fine} {t5+1n} 0.8 {t6} 0.8 {t6+1n} {0.8-fine}
++ {t7} {0.8-fine} {t7+1n} 0.8 {t8} 0.8 {t8+1n} {0.8-coarse} {t9} {0.8-coarse} {t9+1n} 0.8 {t10} 0.8
++ {t10+1n} {0.8+coarse})
 
-* comparators at the middle and both ends of the control window
-xmid vdd 0 bmid az latch ib_mid out_mid comparator
-xlow vdd 0 blow az latch ib_low out_low comparator
-xhigh vdd 0 bhigh az latch ib_high out_high comparator
-cmid out_mid 0 5f
-clow out_low 0 5f
-chigh out_high 0 5f
+* buffer output resistance and wire on each vbuf
+rbuflow srclow vbuflow 1k
+rbufmid srcmid vbufmid 1k
+rbufhigh srchigh vbufhigh 1k
+cw_vbuflow vbuflow 0 10f
+cw_vbufmid vbufmid 0 10f
+cw_vbufhigh vbufhigh 0 10f
+
+* one bias cell for each comparator, its other outputs loaded by the pump and ring mirrors
+.subckt biasload vdd vss ibias_comp
+xbias vdd vss ibias_cp ibias_ring ibias_comp bias
+xcpdiode ibias_cp ibias_cp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
+xcpgates vdd ibias_cp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=39
+xcpcap ibias_cp vss cap_cmim w=18u l=18u
+xringdiode ibias_ring ibias_ring vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
+xringcap ibias_ring vss cap_cmim w=10u l=10u
+.ends biasload
+xblow vdd 0 iblow biasload
+xbmid vdd 0 ibmid biasload
+xbhigh vdd 0 ibhigh biasload
+
+* comparators at both ends and the middle of the control window
+xlow vdd 0 vbuflow az latch iblow out_low comparator
+xmid vdd 0 vbufmid az latch ibmid out_mid comparator
+xhigh vdd 0 vbufhigh az latch ibhigh out_high comparator
+cw_outlow out_low 0 5f
+cw_outmid out_mid 0 5f
+cw_outhigh out_high 0 5f
 
 .options method=trap
-.tran 0.2n 640n
+.control
+tran 0.1n 960n
+
+* supply step of the first case
+meas tran vdd_before find v(vdd) at=44n
+meas tran vdd_after find v(vdd) at=70n
+let vdd_step_mv = (vdd_before - vdd_after) * 1000
+print vdd_step_mv
+
+* switch charge on the sampling node at az release
+meas tran g1_held find v(xmid.g1) at=39n
+meas tran g1_released find v(xmid.g1) at=44n
+let az_kick_mv = (g1_released - g1_held) * 1000
+print az_kick_mv
 
 * decisions read 30 ns after each latch edge, 1 = vbuf rose
-.meas tran mid_up find v(out_mid) at=110n
-.meas tran mid_down find v(out_mid) at=270n
-.meas tran mid_up_fine find v(out_mid) at=430n
-.meas tran mid_down_fine find v(out_mid) at=590n
-.meas tran low_up find v(out_low) at=110n
-.meas tran low_down find v(out_low) at=270n
-.meas tran low_up_fine find v(out_low) at=430n
-.meas tran low_down_fine find v(out_low) at=590n
-.meas tran high_up find v(out_high) at=110n
-.meas tran high_down find v(out_high) at=270n
-.meas tran high_up_fine find v(out_high) at=430n
-.meas tran high_down_fine find v(out_high) at=590n
-.meas tran errors param='(mid_up < vdd/2) + (mid_down > vdd/2) + (mid_up_fine < vdd/2) + (mid_down_fine > vdd/2) + (low_up < vdd/2) + (low_down > vdd/2) + (low_up_fine < vdd/2) + (low_down_fine > vdd/2) + (high_up < vdd/2) + (high_down > vdd/2) + (high_up_fine < vdd/2) + (high_down_fine > vdd/2)'
+let period = 160e-9
+let fine_mv = 0.5
+let expected = vector(6)
+let expected[0] = 0
+let expected[1] = 1
+let expected[2] = 1
+let expected[3] = 0
+let expected[4] = 0
+let expected[5] = 1
+let errors = 0
+let offset_mv = 0
+foreach level low mid high
+  let case = 0
+  let delta1 = vector(6)
+  while case lt 6
+    let read_at = case * period + 110e-9
+    let held_at = case * period + 39e-9
+    let edge_at = case * period + 79.5e-9
+    meas tran decision find v(out_$level) at=$&read_at
+    let rose = decision gt (v(vdd)[0] / 2)
+    if rose ne expected[case]
+      let errors = errors + 1
+      echo "wrong decision: $level case $&case"
+    end
 
-* switch charge on the sampling node at az release, an input-referred offset
-.meas tran g1_held find v(xmid.g1) at=39n
-.meas tran g1_released find v(xmid.g1) at=44n
-.meas tran az_kick_mv param='(g1_released - g1_held) * 1000'
+    * first stage output from the end of az to the latch edge
+    meas tran o1_held find v(x{$level}.o1) at=$&held_at
+    meas tran o1_edge find v(x{$level}.o1) at=$&edge_at
+    let delta1[case] = o1_edge - o1_held
+    let case = case + 1
+  end
 
-* amplified swing just before the latch edge
-.meas tran o3_az find v(xmid.o3) at=39n
-.meas tran o3_up find v(xmid.o3) at=79n
-.meas tran o3_down find v(xmid.o3) at=239n
-.meas tran supply_current avg i(vsup) from=0 to=640n
+  * offset from each plus and minus fine pair at o1, o1 = G (vin + offset)
+  * The first stage stays linear for a few mV at its input, and the later stages' part is
+  * divided by its gain.
+  let fall = fine_mv * (delta1[2] + delta1[0]) / (delta1[2] - delta1[0])
+  let rise = fine_mv * (delta1[1] + delta1[3]) / (delta1[1] - delta1[3])
+  let gain = (delta1[2] - delta1[0]) / (2 * fine_mv * 1e-3)
+  echo "offset_fall_$level = $&fall"
+  echo "offset_rise_$level = $&rise"
+  echo "first_gain_$level = $&gain"
+  if abs(fall) gt offset_mv
+    let offset_mv = abs(fall)
+  end
+  if abs(rise) gt offset_mv
+    let offset_mv = abs(rise)
+  end
+end
+print errors offset_mv
+.endc
 .end
