@@ -12,7 +12,7 @@ xpd pd pd vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u ;
 * to one another, which cut the gain at the decision from about 4000 to 1500, and the bias cell's
 * noise set most of the input noise. The capacitors return to vdd, so the load gates follow a vdd
 * step at once and the loads keep their current.
-xrf1 pd vdd pb1 vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; about 1 Mohm
+xrf1 pd vdd pb1 vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1.1 to 2.4 Mohm over the corners
 xcf1 vdd pb1 cap_cmim w=20u l=20u ; pole below 400 kHz, so the auto-zero removes what passes
 xrf2 pd vdd pb2 vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcf2 vdd pb2 cap_cmim w=10u l=10u
@@ -52,8 +52,13 @@ xs3n g3 az o3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.
 xs3p g3 azb o3 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * restore full swing
-xm4n d o3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm4p d o3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* A half copy of the third stage switches at o3's auto-zeroed level. An inverter's threshold sits
+* about 0.15 to 0.3 V above it, which would take about 0.2 mV of input to cross when hot and fast.
+* Its load has its own RC, because on the diode node the swing of d reached the first stage's load.
+xrf4 pd vdd pb4 vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcf4 vdd pb4 cap_cmim w=5u l=5u
+xm4 d o3 vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the current density of xm3
+xl4 d pb4 vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * capture on the latch rising edge
 xtm1n d clkb m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -84,6 +89,7 @@ cw_pd pd vss 3f
 cw_pb1 pb1 vss 2f
 cw_pb2 pb2 vss 2f
 cw_pb3 pb3 vss 2f
+cw_pb4 pb4 vss 1f
 cw_az az vss 6f
 cw_azb azb vss 6f
 cw_latch latch vss 3f
