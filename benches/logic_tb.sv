@@ -790,6 +790,9 @@ module logic_tb;
         check("steps_toward_target", same_side && steps_of_one, "one band a step, all but the last on one side");
         check("bracketed", last >= 1 && ((final_counts[last] > 64) != (final_counts[0] > 64) || final_counts[last] == 64),
               $sformatf("last two counts %0d and %0d", final_counts[last > 0 ? last - 1 : 0], final_counts[last]));
+        // the band output is registered, so it shows a step back one edge after the state change
+        @(posedge ref_clock);
+        #1;
         if (last >= 1) begin
             int near_band;
             int distance_last;

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from biar import decks, measure, spice
+from biar import calibration, decks, measure, spice
 from biar.spice import log
 
 TEMPERATURES = (-40.0, 42.0, 125.0)
@@ -18,9 +18,6 @@ CODE_BAND = 8
 FULL_WEIGHT = 15
 CODE_WEIGHT = 8
 SUPPLY_STEP = 0.01
-TONE = 10e6
-TONE_CYCLES = 1
-FULL_TEMPERATURE = 42.0
 SHAPE_POINTS = 13
 START = decks.RELEASE + 6e-9
 CONTROL_HOLD = 12e-9
@@ -31,8 +28,15 @@ FIRST_HOLD = 20e-9
 CODE_HOLD = 20e-9
 # The falling legs settle with a tail of 30 ns and more after a code change
 FALLING_HOLD = 36e-9
-TONE_SETTLE = 10e-9
 EDGE = 100e-12
+TONE = 10e6
+# 20 mV pp, as in the jitter row
+TONE_AMPLITUDE = 10e-3
+TONE_START = 60e-9
+TONE_SETTLE = 10e-9
+CODE_SETTLE = 30e-9
+TONE_STEPS = 50
+TONE_POINTS = 2
 FILTER_R = 11e3
 FILTER_C1 = 60e-12
 FILTER_C2 = 2.5e-12
@@ -55,7 +59,6 @@ class Window:
     code: int = 0
     cal_step: bool = False
     hold: float = CONTROL_HOLD
-    tone: bool = False
     name: str = ""
 
 
@@ -69,8 +72,8 @@ def ring_schedule(full=False):
     """Settings of the one transient run at each temperature.
 
     Each supply step sits next to a window at the same band, control and code, so every
-    sensitivity is taken within the run. The full schedule, run at one temperature, adds
-    the header steps and the supply tone.
+    sensitivity is taken within the run. The full schedule, run at the temperature nearest
+    the corner's, adds the shape in vctrl, the code steps and the header steps.
     """
     plus = code_of(CODE_WEIGHT, False)
     minus = code_of(CODE_WEIGHT, True)
@@ -99,20 +102,14 @@ def ring_schedule(full=False):
         windows += [
             Window(middle, mid, high=True, hold=BAND_HOLD, name="zero_high"),
             Window(middle, mid, high=True, cal_step=True, name="zero_high_step"),
-        ]
-    windows += [
-        Window(middle, mid, high=True, code=plus, hold=CODE_HOLD, name="plus_high"),
-        Window(middle, mid, code=plus, name="plus"),
-        Window(middle, mid, high=True, code=plus, name="plus_high_again"),
-        Window(middle, mid, code=minus, high=True, hold=FALLING_HOLD, name="minus_high"),
-        Window(middle, mid, code=minus, name="minus"),
-        Window(middle, mid, code=minus, high=True, name="minus_high_again"),
-    ]
-    if full:
-        windows += [
+            Window(middle, mid, high=True, code=plus, hold=CODE_HOLD, name="plus_high"),
+            Window(middle, mid, code=plus, name="plus"),
+            Window(middle, mid, high=True, code=plus, name="plus_high_again"),
+            Window(middle, mid, code=minus, high=True, hold=FALLING_HOLD, name="minus_high"),
+            Window(middle, mid, code=minus, name="minus"),
+            Window(middle, mid, code=minus, high=True, name="minus_high_again"),
             Window(middle, mid, code=minus, high=True, cal_step=True, name="minus_high_step"),
             Window(middle, mid, code=minus, high=True, name="minus_high_last"),
-            Window(middle, mid, code=minus, hold=TONE_SETTLE + TONE_CYCLES / TONE, tone=True, name="tone"),
         ]
     return windows
 
@@ -141,17 +138,6 @@ def _supply_source(windows, spans):
     points = ["0 {vdd}"]
     level = "{vdd}"
     for window, (begin, end) in zip(windows, spans):
-        if window.tone:
-            tone_start = begin + TONE_SETTLE
-            points.append(f"{tone_start:.6g} {level}")
-            steps = int(round((end - tone_start) * TONE * 100))
-            for index in range(1, steps + 1):
-                time = tone_start + index / (TONE * 100)
-                value = math.sin(2 * math.pi * index / 100)
-                points.append(f"{time:.6g} {{vdd*(1+{SUPPLY_STEP * value:.6f})}}")
-            level = "{vdd}"
-            points.append(f"{time + 1e-12:.6g} {level}")
-            continue
         wanted = f"{{vdd*{1 + SUPPLY_STEP}}}" if window.high else "{vdd}"
         if wanted != level:
             points.append(f"{begin:.6g} {level}")
@@ -217,77 +203,6 @@ def window_measure(table, crossings, span, share):
     return frequency, float(np.mean(table["v(vddr)"][held])), float(np.mean(table["v(vdd)"][held]))
 
 
-def tone_sensitivity(crossings, times, supply, begin, end, nominal):
-    """Complex S at the tone, from the half-period frequency against the supply."""
-    crossings = np.asarray(crossings, dtype=float)
-    inside = crossings[(crossings >= begin) & (crossings <= end)]
-    if inside.size < 40:
-        raise measure.MeasureError(f"{inside.size} crossings in the tone window, 40 needed")
-    middle = 0.5 * (inside[1:] + inside[:-1])
-    rate = 0.5 / np.diff(inside)
-    omega = 2 * np.pi * TONE
-    basis = np.column_stack([np.ones_like(middle), middle - begin, np.sin(omega * middle),
-                             np.cos(omega * middle)])
-    fit, *_ = np.linalg.lstsq(basis, rate, rcond=None)
-    held = (times >= begin) & (times <= end)
-    level = np.asarray(supply)[held]
-    grid = np.asarray(times)[held]
-    if level.size < 10:
-        raise measure.MeasureError("no supply samples in the tone window")
-    supply_basis = np.column_stack([np.ones_like(grid), np.sin(omega * grid), np.cos(omega * grid)])
-    supply_fit, *_ = np.linalg.lstsq(supply_basis, level, rcond=None)
-    drive = complex(supply_fit[1], supply_fit[2]) / nominal
-    response = complex(fit[2], fit[3]) / fit[0]
-    if abs(drive) < 1e-4:
-        raise measure.MeasureError("the supply carries no tone")
-    return response / drive
-
-
-def lag_from_tone(s_tone, s_raw):
-    """Time constant of the compensation term from the complex response at the tone.
-
-    The raw part is taken as instant and the compensation part as one pole, so the tone's
-    response less the raw part has the pole's phase.
-    """
-    if not all(math.isfinite(value) for value in (s_tone.real, s_tone.imag, s_raw)):
-        raise FitError("non-finite sensitivity")
-    part = s_tone - s_raw
-    if abs(part.real) < 0.02:
-        raise FitError(f"the compensation term's in-phase response {part.real:+.3f} is too small to time")
-    lag = -part.imag / part.real / (2 * np.pi * TONE)
-    if lag < 0:
-        raise FitError(f"the compensation term leads the supply ({lag * 1e9:.2f} ns)")
-    return float(lag)
-
-
-def settled_share(lag, hold=CONTROL_HOLD, share=MEASURE_SHARE):
-    """Share of a lagging term's final value seen over the measured part of a window after a step."""
-    if lag <= 0:
-        return 1.0
-    begin = (1 - share) * hold
-    seen = lag / (hold - begin) * (math.exp(-begin / lag) - math.exp(-hold / lag))
-    return 1.0 - seen
-
-
-def fit_lag(points):
-    """Lag of the compensation term, from the tone run at its temperature."""
-    point = points.get(FULL_TEMPERATURE)
-    if point is None or point.tone is None:
-        raise FitError(f"no tone run at {FULL_TEMPERATURE:g} C")
-    log(f"tone: S {point.tone.real:+.3f}{point.tone.imag:+.3f}j at code -{CODE_WEIGHT}, "
-        f"raw {point.s_raw_code_band:+.3f}")
-    return lag_from_tone(point.tone, point.s_raw_code_band)
-
-
-def correct_for_lag(points, lag):
-    """Compensation slopes at their final value, from windows that saw part of it."""
-    share = settled_share(lag)
-    for point in points.values():
-        for side in ("pos", "neg"):
-            point.comp[side] = point.comp[side] / share
-    return share
-
-
 @dataclass
 class RingPoint:
     frequency: dict = field(default_factory=dict)
@@ -297,10 +212,7 @@ class RingPoint:
     step_delta: dict = field(default_factory=dict)
     header_step: float = 0.0
     start: float = 0.0
-    tone: complex = None
     shape: dict = None
-    s_raw_code_band: float = 0.0
-    s_minus: float = 0.0
 
 
 def sensitivity(f_nominal, f_high, vdd_nominal, vdd_high):
@@ -329,8 +241,6 @@ def reduce_ring(table, windows, spans, release=decks.RELEASE):
         raise measure.MeasureError("the ring never started")
     found = {}
     for window, span in zip(windows, spans):
-        if window.tone:
-            continue
         # a code change leaves a long tail, so its long window is measured over its end alone
         limit = FIRST_HOLD if window.hold == FIRST_HOLD else BAND_HOLD
         share = MEASURE_SHARE * min(1.0, limit / (span[1] - span[0]))
@@ -368,6 +278,9 @@ def reduce_ring(table, windows, spans, release=decks.RELEASE):
     else:
         point.shape = None
 
+    if "plus" not in found:
+        return point
+
     # code terms against code 0 at the same band and control
     s_zero = point.sensitivity[CODE_BAND, mid]
     f_zero = point.frequency[CODE_BAND, mid]
@@ -377,8 +290,6 @@ def reduce_ring(table, windows, spans, release=decks.RELEASE):
     point.comp["neg"] = (s_minus - s_zero) / CODE_WEIGHT
     point.code_term["pos"] = (found["plus"][1] / f_zero - 1.0) / CODE_WEIGHT
     point.code_term["neg"] = (found["minus"][1] / f_zero - 1.0) / CODE_WEIGHT
-    point.s_raw_code_band = s_zero
-    point.s_minus = s_minus
 
     if "zero_high_step" in found:
         h_zero, drop_zero = step("zero_high", "zero_high_step")
@@ -391,11 +302,6 @@ def reduce_ring(table, windows, spans, release=decks.RELEASE):
         point.step_delta["neg"] = ((h_minus - s_minus) - point.step_delta["zero"]) / CODE_WEIGHT
         point.header_step = 0.5 * (drop_zero + drop_minus)
 
-    tones = [span for window, span in zip(windows, spans) if window.tone]
-    if tones:
-        begin, end = tones[0]
-        point.tone = tone_sensitivity(crossings, table["time"], table["v(vdd)"], begin + TONE_SETTLE,
-                                      end, nominal)
     return point
 
 
@@ -418,6 +324,8 @@ def complete_points(points):
                 if point is not source or band != CODE_BAND:
                     point.sensitivity[band, level] = point.sensitivity[band, mid] + source.shape[level]
         if point is not source:
+            point.comp = dict(source.comp)
+            point.code_term = dict(source.code_term)
             point.step_delta = dict(source.step_delta)
             point.header_step = source.header_step
         # the header step is taken on the falling side only, where raw S > 0 puts the code
@@ -437,6 +345,96 @@ def run_ring(header_text, cells, folder, temperature, full=False):
     point = reduce_ring(table, windows, spans)
     log(f"ring at {temperature:g} C: {cpu:.0f} s of CPU, {spans[-1][1] * 1e9:.0f} ns")
     return point, cpu
+
+
+@dataclass
+class ToneCase:
+    target: float
+    band: int
+    vctrl: float
+    code: int
+
+
+@dataclass
+class ToneResult:
+    case: ToneCase
+    zero: calibration.ToneFit
+    coded: calibration.ToneFit
+    frequency_zero: float
+    frequency_coded: float
+
+    @property
+    def raw(self):
+        return self.zero.sensitivity
+
+    @property
+    def branch(self):
+        return supply_terms(self.zero.sensitivity, self.coded.sensitivity, self.case.code)[1]
+
+
+def tone_windows():
+    """Fit spans of the tone run: first at the case's code, then at code 0 after the switch."""
+    coded = (TONE_START + TONE_SETTLE, TONE_START + TONE_SETTLE + 1 / TONE)
+    zero = (coded[1] + CODE_SETTLE, coded[1] + CODE_SETTLE + 1 / TONE)
+    return coded, zero
+
+
+def tone_deck(header, cells, case, title):
+    """The shared ring bench at one band, control and code, with the tone on vdd from a settled supply.
+
+    The code is set from power-up, so the null is sampled at it as after the recalibration, and
+    turned to 0 at the end of the first fit span.
+    """
+    coded, zero = tone_windows()
+    text, _ = decks.ring_bench(header, cells, [(case.band, case.vctrl)], START, zero[1] - START, title,
+                               code=calibration.code_of(case.code), max_step=1 / (TONE_STEPS * case.target))
+    tone = f"vdd vdd 0 sin({{vdd}} {TONE_AMPLITUDE:g} {TONE:g} {TONE_START:.6g} 0 0)"
+    text = _replace_line(text, r"^vdd vdd 0 \{vdd\}$", tone)
+    code = calibration.code_of(case.code)
+    for bit in range(5):
+        levels = [(0.0, (code >> bit) & 1), (coded[1], 0)]
+        text = _replace_line(text, rf"^vcode{bit} code{bit} \S+ 0$", _level_source(f"code{bit}", f"code{bit}", levels))
+    return _replace_line(text, r"^wrdata ring\.txt .*$", "wrdata ring.txt v(r0p) v(r0n) v(vdd)")
+
+
+def supply_terms(s_zero, s_coded, code):
+    """Raw response at the tone from the code-0 run, and the branch's response per signed code step."""
+    values = (s_zero.real, s_zero.imag, s_coded.real, s_coded.imag)
+    if not all(math.isfinite(value) for value in values):
+        raise FitError("non-finite tone sensitivity")
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 < abs(code) <= FULL_WEIGHT:
+        raise FitError(f"the second tone run needs a code of 1 to {FULL_WEIGHT} steps, not {code!r}")
+    return complex(s_zero), complex(s_coded - s_zero) / int(code)
+
+
+def reduce_tone(table, case):
+    """Complex S and time interval error at the case's code and at code 0."""
+    time = table["time"]
+    edges = measure.crossings(time, table["v(r0p)"] - table["v(r0n)"], 0.0)
+    fits, frequencies = [], []
+    for begin, end in tone_windows():
+        fits.append(calibration.tone_fit(edges, time, table["v(vdd)"], TONE, begin, end))
+        inside = edges[(edges >= begin) & (edges <= end)]
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return ToneResult(case, fits[1], fits[0], frequencies[1], frequencies[0])
+
+
+def run_tone(header_text, cells, folder, case, temperature):
+    name = f"tone_{case.target / 1e6:.0f}_{case.code:+d}".replace("+", "p").replace("-", "m")
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    header = run_folder / "header.spice"
+    header.write_text(header_at(header_text, temperature))
+    title = (f"Biar ring under a {TONE / 1e6:g} MHz supply tone, band {case.band}, {case.vctrl:.4f} V, "
+             f"code {case.code:+d} then 0, {temperature:g} C")
+    _, cpu = spice.run(tone_deck(header, cells, case, title), run_folder, "ring")
+    result = reduce_tone(spice.read_table(run_folder / "ring.txt"), case)
+    log(f"tone at {case.target / 1e6:.0f} MHz, band {case.band}, {case.vctrl:.4f} V: code {case.code:+d} "
+        f"S {result.coded.sensitivity:.3f}, {result.coded.tie_pp * 1e12:.1f} ps pp at "
+        f"{result.frequency_coded / 1e6:.1f} MHz; code 0 S {result.zero.sensitivity:.3f}, "
+        f"{result.zero.tie_pp * 1e12:.1f} ps pp at {result.frequency_zero / 1e6:.1f} MHz; {cpu:.0f} s of CPU")
+    return result, cpu
+
 
 
 PUMP_DECK = """* Biar pump and filter characterisation
@@ -567,7 +565,21 @@ def run_pump(header, cells, folder, vdd):
     return PumpResult(up, down, shape_up, shape_down, vforce, filt), cpu
 
 
-def model_parameters(points, pump, vdd, lag):
+def tone_parameters(tones):
+    """The 10 MHz supply terms at each tone point, or empty points (0 Hz) for none."""
+    values = []
+    for index in range(TONE_POINTS):
+        if tones is None:
+            target, raw, branch = 0.0, 0j, 0j
+        else:
+            target, raw, branch = tones[index]
+        values += [(f"tone_freq_{index}", target), (f"tone_raw_re_{index}", raw.real),
+                   (f"tone_raw_im_{index}", raw.imag), (f"tone_branch_re_{index}", branch.real),
+                   (f"tone_branch_im_{index}", branch.imag)]
+    return values
+
+
+def model_parameters(points, pump, vdd, tones):
     """Name and value pairs for the model's parameter file."""
     if sorted(points) != sorted(TEMPERATURES):
         raise FitError("a ring point is needed at each characterisation temperature")
@@ -598,7 +610,8 @@ def model_parameters(points, pump, vdd, lag):
     for index in range(SHAPE_POINTS):
         values += [(f"shape_up_{index}", pump.shape_up[index]), (f"shape_down_{index}", pump.shape_down[index])]
     start = float(np.mean([points[temperature].start for temperature in TEMPERATURES]))
-    values += [("comp_vctrl", MIDDLE), ("lag_s", lag), ("vdd_nominal", vdd),
+    values += tone_parameters(tones)
+    values += [("comp_vctrl", MIDDLE), ("vdd_nominal", vdd),
                ("filter_r", pump.filter[0]), ("filter_c1", pump.filter[1]), ("filter_c2", pump.filter[2]),
                ("pfd_delay_s", pump.pfd_delay), ("pfd_reset_s", pump.pfd_reset),
                ("divider_delay_s", DIVIDER_DELAY), ("ring_start_s", start), ("vforce_v", pump.vforce),

@@ -86,7 +86,7 @@ def null_sample(release, length=NULL_SAMPLE):
             f"xnsbuf null_sample null_sample_src vddl 0 sg13g2_buf_1")
 
 
-def ring_bench(header, netlist, schedule, start, hold, title, code=0):
+def ring_bench(header, netlist, schedule, start, hold, title, code=0, max_step=1 / (50 * 900e6)):
     """Ring with its real loads, stepped through (band, vctrl) settings in one transient.
 
     The ring starts from its power-down state with no initial condition, the bias
@@ -130,7 +130,7 @@ xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
 {ring_loads()}
 {output_loads(phases)}
 .options method=trap rshunt=1e12
-.tran 10p {stop:.6g} 0 {1 / (50 * 900e6):.4g}
+.tran 10p {stop:.6g} 0 {max_step:.4g}
 .control
 run
 set wr_singlescale

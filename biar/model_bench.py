@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from biar import characterise, spice
+from biar import calibration, characterise, spice
 from biar.spice import log
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -209,7 +209,8 @@ def step_params(path, *, ndiv, band, vlock, kv, pump_up, pump_down, vdd=1.2, cor
         values += [(f"pump_up_{trim}", pump_up), (f"pump_down_{trim}", pump_down)]
     for index in range(characterise.SHAPE_POINTS):
         values += [(f"shape_up_{index}", 1.0), (f"shape_down_{index}", 1.0)]
-    values += [("comp_vctrl", vlock), ("lag_s", 0.0), ("vdd_nominal", vdd), ("filter_r", resistance),
+    values += characterise.tone_parameters(None)
+    values += [("comp_vctrl", vlock), ("vdd_nominal", vdd), ("filter_r", resistance),
                ("filter_c1", c1), ("filter_c2", c2), ("pfd_delay_s", pfd_delay), ("pfd_reset_s", pfd_reset),
                ("divider_delay_s", characterise.DIVIDER_DELAY), ("ring_start_s", 10e-9),
                ("vforce_v", vlock), ("comparator_offset_v", 0.0),
@@ -254,28 +255,28 @@ def corner_values():
     return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"]
 
 
-def characterise_corner(header, cells, folder, vdd, cpu):
-    """Measure the blocks at the corner and write the parameter file."""
+def characterise_corner(header, cells, folder, vdd, corner_temp, cpu):
+    """Measure the blocks at the corner and fit the DC tables, in full at the temperature nearest the corner's."""
     pump, cpu["pump"] = characterise.run_pump(header, cells, folder / "pump", vdd)
     pump.pfd_delay, pump.pfd_reset, cpu["pfd"] = characterise.run_pfd(header, cells, folder / "pfd")
     header_text = header.read_text()
+    nearest = min(characterise.TEMPERATURES, key=lambda temp: abs(temp - corner_temp))
     points = {}
     for temp in characterise.TEMPERATURES:
-        full = temp == characterise.FULL_TEMPERATURE
         points[temp], cpu[f"ring_{label(temp)}"] = characterise.run_ring(header_text, cells, folder, temp,
-                                                                         full=full)
+                                                                         full=temp == nearest)
     characterise.complete_points(points)
-    lag = characterise.fit_lag(points)
-    share = characterise.correct_for_lag(points, lag)
-    log(f"compensation lag {lag * 1e9:.2f} ns, so the step windows saw {share * 100:.0f}% of its final value")
     for temp, point in points.items():
         describe(temp, point)
-    values = characterise.model_parameters(points, pump, vdd, lag)
-    path = folder / "model.params"
+    return points, pump
+
+
+def write_model(path, points, pump, vdd, tones, note):
+    values = characterise.model_parameters(points, pump, vdd, tones)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     characterise.write_parameters(path, values, f"model parameters at corner {corner}, written by biar/model_bench.py "
-                                  f"under `signoff sim signoff/biar.toml model --corner {corner}`")
-    return path, points, pump, lag
+                                  f"under `signoff sim signoff/biar.toml model --corner {corner}`{note}")
+    return path
 
 
 def label(temp):
@@ -296,10 +297,105 @@ def describe(temp, point):
         f"{point.header_step * 1e3:.1f} mV, ring start {point.start * 1e9:.1f} ns")
 
 
-def run_scenarios(params, folder, vdd, temp, cpu):
-    """Lock time, jitter and ramps around the logic."""
+def jitter_runs(image, params, folder, vdd, temp, cpu, amplitude=TONE_AMPLITUDE, tag=""):
+    """Lock, calibrate and apply the supply tone at each jitter N; the result line of each."""
+    found = {}
+    for ndiv in JITTER_NDIVS:
+        name = f"jitter{tag}_{ndiv}"
+        arguments = {"scenario": "jitter", "ndiv": ndiv, "supply": vdd, "temperature": temp,
+                     "amplitude": amplitude}
+        if amplitude == 0:
+            arguments.update(tone_us=0.1, measure_us=0.05)
+        lines, cpu[name] = simulate(image, params, arguments, folder, name)
+        entry = result_lines(lines, "jitter")[0]
+        if entry.get("pp_ps") is None:
+            raise ModelError(f"no lock before the tone at N = {ndiv}")
+        entry["signed_code"] = calibration.code_value(int(entry["code"]))
+        found[ndiv] = entry
+    return found
+
+
+def tone_case(ndiv, entry):
+    """The transistor tone case at the model's lock point; code 0 is paired with the falling side."""
+    code = entry["signed_code"] or -characterise.CODE_WEIGHT
+    return characterise.ToneCase(ndiv * REFERENCE, int(entry["band"]), entry["vctrl_lock"], code)
+
+
+def fit_supply(image, points, pump, header, cells, folder, vdd, temp, cpu):
+    """Tone runs on transistors at the codes that the model calibrates to, and the model that they give.
+
+    The model first calibrates on its DC tables alone. Since the 10 MHz terms are zero at DC, the
+    final model must reach the same codes; a code that moves gets its own tone run.
+    """
+    run_folder = folder / "icarus"
+    header_text = header.read_text()
+    plain = write_model(folder / "model_dc.params", points, pump, vdd, None, ", DC terms alone")
+    log("calibration on the DC tables, N = " + " and ".join(map(str, JITTER_NDIVS)))
+    chosen = jitter_runs(image, plain, run_folder, vdd, temp, cpu, amplitude=0.0, tag="_dc")
+    results = {}
+    for attempt in range(3):
+        for ndiv in JITTER_NDIVS:
+            case = tone_case(ndiv, chosen[ndiv])
+            key = (ndiv, case.code)
+            if key not in results:
+                log(f"N = {ndiv}: band {case.band}, vctrl {case.vctrl:.4f} V, code {case.code:+d} in the model")
+                results[key], cpu[f"tone_{ndiv}_{label(case.code)}"] = characterise.run_tone(
+                    header_text, cells, folder, case, temp)
+        tones = []
+        for ndiv in JITTER_NDIVS:
+            result = results[ndiv, tone_case(ndiv, chosen[ndiv]).code]
+            tones.append((result.case.target, result.raw, result.branch))
+        params = write_model(folder / "model.params", points, pump, vdd, tones,
+                             ", 10 MHz terms from tone runs at " + ", ".join(
+                                 f"N = {ndiv} code {tone_case(ndiv, chosen[ndiv]).code:+d}" for ndiv in JITTER_NDIVS))
+        log("supply tone on the fitted model")
+        jitter = jitter_runs(image, params, run_folder, vdd, temp, cpu, tag=f"_{attempt}" if attempt else "")
+        moved = [ndiv for ndiv in JITTER_NDIVS if jitter[ndiv]["signed_code"] != chosen[ndiv]["signed_code"]]
+        if not moved:
+            return params, jitter, {ndiv: results[ndiv, tone_case(ndiv, chosen[ndiv]).code] for ndiv in JITTER_NDIVS}
+        log("the fitted model calibrated to other codes at N = " + ", ".join(map(str, moved)))
+        chosen = jitter
+    raise ModelError("the model's calibrated codes kept moving with its 10 MHz terms")
+
+
+def supply_figures(jitter, tones):
+    """Model and transistor figures of the supply tone at each N, and their disagreement."""
+    figures, errors, transistor = {}, [], []
+    for ndiv in JITTER_NDIVS:
+        entry, result = jitter[ndiv], tones[ndiv]
+        code = entry["signed_code"]
+        at_code = result.coded if result.case.code == code else result.zero
+        own = at_code.tie_pp * 1e12
+        log(f"N = {ndiv}: model {entry['pp_ps']:.2f} ps pp at code {code:+d}, S {entry['sens']:+.3f} (header "
+            f"step {entry['sens_header']:+.3f}); transistors {own:.2f} ps pp open loop")
+        figures[f"dj_pp_ps_{ndiv}"] = entry["pp_ps"]
+        figures[f"dj_transistor_pp_ps_{ndiv}"] = own
+        figures[f"model_code_{ndiv}"] = code
+        figures[f"model_sens_{ndiv}"] = entry["sens"]
+        figures[f"tone_code_{ndiv}"] = result.case.code
+        for name, value in (("code0", result.zero.sensitivity), ("cal", result.coded.sensitivity),
+                            ("branch", result.branch)):
+            figures[f"s10_{name}_mag_{ndiv}"] = abs(value)
+            figures[f"s10_{name}_re_{ndiv}"] = value.real
+            figures[f"s10_{name}_im_{ndiv}"] = value.imag
+        errors.append(model_error(entry["pp_ps"], own))
+        transistor.append(own)
+    figures["dj_pp_ps"] = max(jitter[ndiv]["pp_ps"] for ndiv in JITTER_NDIVS)
+    figures["dj_transistor_pp_ps"] = max(transistor)
+    figures["dj_model_error_pct"] = max(errors)
+    return figures
+
+
+def model_error(model, transistor):
+    """Disagreement of the model's jitter with the transistors', in percent of the transistors'."""
+    if not (math.isfinite(model) and math.isfinite(transistor) and transistor > 0):
+        raise ModelError(f"no jitter to compare: model {model!r}, transistors {transistor!r}")
+    return 100.0 * abs(model - transistor) / transistor
+
+
+def run_scenarios(image, params, folder, vdd, temp, cpu):
+    """Lock time and ramps around the logic."""
     tables = Tables(characterise.read_parameters(params))
-    image = compile_bench(folder / "icarus", with_logic=True)
     run_folder = folder / "icarus"
     figures = {}
 
@@ -320,23 +416,6 @@ def run_scenarios(params, folder, vdd, temp, cpu):
     if missed:
         log(f"  no lock within {LOCK_TIMEOUT_US:g} us at N = {', '.join(map(str, missed))}")
     figures["lock_time_us"] = max(LOCK_TIMEOUT_US if entry["time_us"] < 0 else entry["time_us"] for entry in locks)
-
-    # supply tone after calibration
-    worst = None
-    for ndiv in JITTER_NDIVS:
-        log(f"supply tone at N = {ndiv}")
-        lines, cpu[f"jitter_{ndiv}"] = simulate(image, params, {
-            "scenario": "jitter", "ndiv": ndiv, "supply": vdd, "temperature": temp,
-            "amplitude": TONE_AMPLITUDE}, run_folder, f"jitter_{ndiv}")
-        entry = result_lines(lines, "jitter")[0]
-        if entry.get("pp_ps") is None:
-            raise ModelError(f"no lock before the tone at N = {ndiv}")
-        log(f"  {entry['pp_ps']:.2f} ps pp, code {entry['code']:.0f}, S {entry['sens']:+.3f} "
-            f"(header step {entry['sens_header']:+.3f})")
-        figures[f"dj_pp_ps_{ndiv}"] = entry["pp_ps"]
-        figures[f"sens_after_cal_{ndiv}"] = entry["sens"]
-        worst = entry["pp_ps"] if worst is None else max(worst, entry["pp_ps"])
-    figures["dj_pp_ps"] = worst
 
     # temperature ramps from the worst lock point
     slips, changes, recals, spans = [], [], [], []
@@ -403,16 +482,18 @@ def main():
     vdd, temp, corner = corner_values()
     cpu = {}
     log(f"model bench at {corner}, {vdd} V, {temp:g} C")
-    params, points, pump, lag = characterise_corner(header, cells, folder, vdd, cpu)
-    figures = run_scenarios(params, folder, vdd, temp, cpu)
+    points, pump = characterise_corner(header, cells, folder, vdd, temp, cpu)
+    image = compile_bench(folder / "icarus", with_logic=True)
+    params, jitter, tones = fit_supply(image, points, pump, header, cells, folder, vdd, temp, cpu)
+    figures = supply_figures(jitter, tones)
+    figures.update(run_scenarios(image, params, folder, vdd, temp, cpu))
     for trim, (margin, low, high) in margins(params, temp).items():
         figures[f"phase_margin_icp{trim}_deg"] = margin
         figures[f"bandwidth_icp{trim}_min_mhz"] = low / 1e6
         figures[f"bandwidth_icp{trim}_max_mhz"] = high / 1e6
-    figures["lag_ns"] = lag * 1e9
     for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.4f}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_total_s = {sum(cpu.values()):.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.0f}")
     log(f"done in {time.time() - started:.0f} s")

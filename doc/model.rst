@@ -20,15 +20,33 @@ The ring's frequency is
 
 .. math::
 
-   f = F(b, v, T)\,s\,(1 + c)\,\bigl(1 + S_r x_s + (S_r + \delta) x_h + S_c\,w\bigr)
+   f = F(b, v, T)\,s\,(1 + c)\,\bigl(1 + S_r x_s + (S_r + \delta) x_h + S_c\,w + e_r + e_c\bigr)
 
 where ``b`` is the band, ``v`` is vctrl and ``T`` the temperature. ``F`` is the free-running frequency at
 code 0 and the characterisation supply. ``c`` is the code term, the frequency move of the compensation
 branch at the corner's own supply. ``x_s`` is the supply's relative distance from the characterisation
 supply, ``x_h`` the header step (cal_step) relative to it, and ``w`` the ring supply's distance from the
-compensation null, passed through a first-order lag. ``S_r`` is the raw sensitivity at code 0, ``S_c``
-the compensation branch's share and ``delta`` the amount by which the header step sees more than a vdd
-step. ``s`` is 1 unless a testbench moves it (``freq_scale``).
+compensation null. ``S_r`` is the raw sensitivity at code 0, ``S_c`` the compensation branch's share and
+``delta`` the amount by which the header step sees more than a vdd step. ``s`` is 1 unless a testbench
+moves it (``freq_scale``).
+
+The DC terms set calibration and the ramps. At 10 MHz neither path follows the supply at once, so
+``e_r`` and ``e_c`` add what the DC terms miss there, for the raw path (input ``x_s + x_h``) and for
+the branch (input ``w``). Each is its path's input passed through
+
+.. math::
+
+   H(s) = K_1 \frac{s\tau}{1 + s\tau} + K_2 \Bigl(\frac{s\tau}{1 + s\tau}\Bigr)^2,
+   \qquad \tau = \frac{1}{2\pi \cdot 10\ \mathrm{MHz}}
+
+which is zero at DC. At 10 MHz the high-pass factor is (1 + j)/2, so ``K1 = 2 Re d`` and
+``K2 = 2 (Im d - Re d)`` for the missing part ``d``. For the raw path ``d = R10 - S_r`` and for the
+branch ``d = n B10 - S_c``, where ``n = w+ - w-`` is the signed code (trial leg included), ``R10`` the
+ring's complex S at 10 MHz at code 0 and ``B10`` the branch's complex S at 10 MHz per signed code step.
+The whole response is therefore ``R10 + n B10`` at 10 MHz and ``S_r + S_c`` at DC. ``R10`` and ``B10``
+are taken at the tone point nearest the ring's frequency. A file without tone points (frequency 0)
+gives no correction. Complex S follows the convention of the supply bench, Re(X exp(j w t)), so a part
+that lags the supply has a negative imaginary part.
 
 ``F`` is taken from three bands (0, 8 and 15) at three control voltages (0.30, 0.55 and 0.80 V) and
 three temperatures (-40, 42 and 125 C). Between bands the period is interpolated, because the
@@ -52,7 +70,8 @@ The pump drives the filter (R from vctrl to C1, C2 on vctrl) with the trimmed up
 by the current's measured fall near the rails. While only one of up and dn is on, that current is also
 scaled by its pulse gain, because a pulse that runs alone delivers less charge than its DC current. Between events the filter's charge rises linearly and
 the voltage across R relaxes with the time constant R C1 C2 / (C1 + C2), and the ring's phase is
-integrated in closed form with F linear in vctrl about the start of the interval. The model starts a
+integrated in closed form with F linear in vctrl about the start of the interval, the supply held
+between its updates and the four high-pass states advanced exactly. The model starts a
 new interval at every input change, at every pump edge and at least every 200 ns (1 ns while the pump
 is on, 5 ns while the filter settles). The divider makes fb toggle every N/2 ring cycles and delays it by
 the divider delay. The detector sets up on ref and dn on fb after its own delay and clears both a reset
@@ -83,7 +102,9 @@ code_pos_T, code_neg_T    relative frequency move per leg weight
 step_zero_T               header step sensitivity minus vdd sensitivity at code 0
 step_pos_T, step_neg_T    the same difference per leg weight
 header_step_T             drop of the ring supply while cal_step is high, V
-lag_s                     time constant of the compensation term, s
+tone_freq_P               ring frequency of tone point P (0 at 400 MHz, 1 at 600 MHz), Hz, or 0
+tone_raw_re_P, _im_P      R10 at point P, complex S at 10 MHz and code 0
+tone_branch_re_P, _im_P   B10 at point P, complex S at 10 MHz per signed code step
 pump_up_I, pump_down_I    pump current at vctrl = 0.55 V for trim I, A
 shape_up_K, shape_down_K  pump current against vctrl in 13 steps from 0 V to the supply
 pulse_up_gain,            charge of a single up or down pulse over its DC current times its
@@ -110,26 +131,69 @@ follows the ring and pump as they are drawn at the time of the run. Each tempera
 of the shared ring bench (the ring with its bias, phase buffers, divider buffers and output loads), in
 which the bench steps the control voltage, the band, the supply, the code and cal_step from window to
 window. The frequency of each window is fitted to the differential zero crossings of stage 0 over its
-last 60%.
+last 60%. The temperature nearest the corner's (42 C at typical) gets the full schedule, and the other
+two get the frequency and supply windows alone.
 
 =============================  =====================================================================
 Term                           How it is measured
 =============================  =====================================================================
 F at bands 0, 8 and 15         a window at each of 0.30, 0.55 and 0.80 V
 S_r                            a 1% vdd step at 0.55 V in each band, and at 0.30 and 0.80 V in band 8
-                               at 42 C, whose shape in vctrl is given to the other bands and
-                               temperatures
-comp and code slopes           code +8 and -8 in band 8 at 0.55 V, each with the supply high, nominal
-                               and high again, so that the drift of the code change is removed
-header difference              cal_step at code 0 and code -8 at 42 C, against the vdd steps
-lag                            a 10 MHz tone of 1% on vdd at code -8, 42 C
+                               at the full temperature, whose shape in vctrl is given to the other
+                               bands and temperatures
+comp and code slopes           code +8 and -8 in band 8 at 0.55 V at the full temperature, each with
+                               the supply high, nominal and high again, so that the drift of the code
+                               change is removed; given to the other temperatures
+header difference              cal_step at code 0 and code -8 at the full temperature, against the
+                               vdd steps
+R10 and B10                    a 10 MHz tone of 20 mV pp on vdd at the corner's temperature, at the
+                               band, vctrl and code where the model locks at 400 and 600 MHz, and
+                               at code 0
 pump and filter                DC sweeps of the pump against vctrl at trim 1, an operating point at
                                each trim, the vforce level, and an AC sweep of the filter
 detector                       ref and fb edges together, through kit buffers
 =============================  =====================================================================
 
-The tone's response less the raw part gives the pole of the compensation term, and the code slopes
-are divided by the share of that pole's final value that the step windows saw. The comparator's offset
+The 10 MHz terms come from the corner's own transistors at the points where the model locks. The
+bench first writes ``model_dc.params`` with no tone points, runs ``jitter`` with no tone at N = 16 and
+24, and reads the band, vctrl and code that the model calibrated to. Each frequency then gets one
+transient of the ring bench at that band and vctrl, with the code set from power-up (so that the null
+is sampled at it, as after the recalibration) and turned to 0 after the first fit span. The tone starts
+from the settled nominal supply at 60 ns, 19 ns after the null sample ends.
+
+====================  ===================================================================
+Span                  Use
+====================  ===================================================================
+0 to 60 ns            power-up, null sample to 41 ns, ring at the case's code
+60 to 70 ns           tone starts, not fitted
+70 to 170 ns          one tone cycle fitted at the case's code
+170 to 200 ns         code 0, not fitted
+200 to 300 ns         one tone cycle fitted at code 0
+====================  ===================================================================
+
+Both spans are fitted by the supply bench's tone fit (an even clock, a drift and the tone with its
+second harmonic, over whole tone cycles) to the rising crossings of stage 0, with a time step of
+1/50 of the ring's period. ``R10`` is the code-0 response and ``B10`` the difference of the two
+responses over the signed code. A model that keeps code 0 gets its second run at code -8.
+
+The time step of 1/50 of a period was checked once against 1/200, on the tone run alone at typical,
+600 MHz, band 3, 0.555 V and code -6 (schematic, through a scratch command bench on the bench code of
+the change that added the tone runs, both steps at once on a loaded machine).
+
+===============  ======================  ==========  ======================  ==========  ========
+Steps a cycle    S at code -6            TIE pp      S at code 0             TIE pp      CPU
+===============  ======================  ==========  ======================  ==========  ========
+50               +0.0099 + 0.1374j       36.3 ps     +0.4331 + 0.1237j       119.5 ps    315 s
+200              +0.0047 + 0.1431j       38.0 ps     +0.4323 + 0.1224j       119.2 ps    666 s
+===============  ======================  ==========  ======================  ==========  ========
+
+At code 0 the two agree within 0.3%. At the calibrated code 50 steps read \|S\| 3.8% low and the time
+interval error 4.5% low (1.7 ps), because there the cancellation leaves a residual of the size of the
+step's own error in S (0.008). The model
+with these terms then runs ``jitter`` again, and it must calibrate to the same codes, since the terms
+are zero at DC. A code that moves gets its own tone run and the fit is repeated, at most three times.
+
+The comparator's offset
 (1 mV after auto-zero) and the divider's delay (0.5 ns) are design values that no run measures. The
 difference between the header step and a vdd step is taken on the falling side only, where a positive
 raw sensitivity puts the calibrated code.
@@ -137,8 +201,8 @@ raw sensitivity puts the calibrated code.
 Scenarios
 ---------
 
-``model/model_tb.sv`` runs one scenario per call, chosen by ``+scenario=NAME``. All but ``step`` and
-``header`` close the loop through the logic (compile with ``-DWITH_LOGIC`` and ``rtl/*.sv``).
+``model/model_tb.sv`` runs one scenario per call, chosen by ``+scenario=NAME``. All but ``step``,
+``header`` and ``tone`` close the loop through the logic (compile with ``-DWITH_LOGIC`` and ``rtl/*.sv``).
 
 =========  ==========================================================================================
 Scenario   What it does
@@ -152,6 +216,9 @@ lock       resets the logic and writes N for each N from ``+first`` to ``+last``
 jitter     locks and calibrates, waits ``+settle_us``, adds a tone of ``+amplitude`` volts at
            ``+tone_hz`` to the supply and prints the peak-to-peak phase of the ring against an even
            clock over the last ``+measure_us``
+tone       holds vctrl at the force level with no loop, at ``+band`` and ``+code``, adds a tone of
+           ``+amplitude`` volts at ``+tone_hz`` to the supply in steps of ``+step_ns`` and prints the
+           ring's cycle count at every step
 ramp       locks at ``+t_start``, ramps the temperature to ``+t_end`` in ``+ramp_us``, requests one
            recalibration half way, and prints slips, band changes, recalibrations completed in lock
            and the span of vctrl
@@ -166,6 +233,27 @@ a 20 mV peak-to-peak tone at 10 MHz, and ``ramp`` over six 60 C ramps in 1 ms: u
 furthest toward an edge of the control window, as the fitted tables predict. The phase margin is
 computed for each pump trim at the lock point of every N, with R, C1 and C2 each 10% either way and the
 detector's half-period delay.
+
+Beside the model's jitter the bench prints the transistors' own figures at the same code, for N = 16
+(400 MHz) and N = 24 (600 MHz).
+
+===============================  ====================================================================
+Figure                           Meaning
+===============================  ====================================================================
+dj_pp_ps, dj_pp_ps_N             model, loop closed, peak to peak; the first is the worst of both N
+dj_transistor_pp_ps, _N          time interval error of the transistor tone run at the model's code,
+                                 open loop, peak to peak
+dj_model_error_pct               worst over both N of 100 \|model - transistors\| / transistors
+model_code_N, model_sens_N       the model's calibrated code (signed) and its DC S there
+tone_code_N                      code of the second tone run (the model's, or -8 for code 0)
+s10_code0_mag/re/im_N            R10, complex S at 10 MHz at code 0
+s10_cal_mag/re/im_N              complex S at 10 MHz at tone_code_N
+s10_branch_mag/re/im_N           B10, per signed code step
+cpu_s                            CPU seconds of the bench, ngspice and Icarus
+===============================  ====================================================================
+
+The row ``budget_model_supply_agreement`` holds dj_model_error_pct to 20%. The transistor figure is
+open loop and the model's is closed loop, and the loop lifts 10 MHz by 3 to 7%.
 
 Results
 -------
@@ -229,9 +317,13 @@ is 10% large. See the failure note on the phase margin.
 Limits of the model
 -------------------
 
-* The sensitivities are taken 5 to 12 ns after each supply step. Only the code slopes are corrected
-  for the lag, so the raw sensitivity at code 0 and the difference between the header step and a vdd
-  step hold whatever part of a slow term the windows saw.
+* The DC sensitivities are taken 5 to 12 ns after each supply step, so they hold whatever part of a
+  slower term the windows saw. The 10 MHz terms are exact at 10 MHz and at DC only, and the response
+  between follows the two high-pass sections.
+* The 10 MHz terms are fitted at the corner's temperature and at the two lock points. Elsewhere the
+  nearest point's terms are used, and on the side of the code that the point did not measure the
+  branch's 10 MHz term is the same per signed step.
+* The code slopes and the header difference are measured at one temperature and used at all three.
 * The code change's own tail (30 ns and more on the falling side) is not modelled. The model moves its
   frequency at once when the code changes.
 * The null of the compensation legs does not droop.

@@ -30,11 +30,14 @@ module biar_model (
     localparam integer BANDS = 3;
     localparam integer LEVELS = 3;
     localparam integer SHAPE = 13;
+    localparam integer TONE_POINTS = 2;
+    // time constant of the supply correction's high-pass states, 1/(2 pi 10 MHz)
+    localparam real    TONE_TAU = 1.5915494309189535e-8;
     localparam real    RELIN_S = 1e-9;
     localparam real    SETTLE_S = 5e-9;
     localparam real    IDLE_S = 200e-9;
     localparam integer FULL_SET = 2 * TEMPS * BANDS * LEVELS + 8 * TEMPS + TEMPS + BANDS + LEVELS + 8
-                                + 2 * SHAPE + 13;
+                                + 2 * SHAPE + 12 + 5 * TONE_POINTS;
 
     // fitted parameters, overwritten from the file
     real temp_point [0:TEMPS-1];
@@ -54,7 +57,12 @@ module biar_model (
     real pump_down [0:3];
     real shape_up [0:SHAPE-1];
     real shape_down [0:SHAPE-1];
-    real comp_vctrl, lag_s, vdd_nominal;
+    real tone_freq [0:TONE_POINTS-1];
+    real tone_raw_re [0:TONE_POINTS-1];
+    real tone_raw_im [0:TONE_POINTS-1];
+    real tone_branch_re [0:TONE_POINTS-1];
+    real tone_branch_im [0:TONE_POINTS-1];
+    real comp_vctrl, vdd_nominal;
     real filter_r, filter_c1, filter_c2;
     real pfd_delay_s, pfd_reset_s, divider_delay_s, ring_start_s;
     real vforce_v, comparator_offset_v, reference_period_s;
@@ -68,18 +76,22 @@ module biar_model (
     real charge, charge_now;
     real split, split_now;
     real cycles, cycles_now;
-    real lagged, lagged_now;
     real null_v;
+
+    // high-pass states of the supply correction, raw path and branch
+    real raw_z1, raw_z2, comp_z1, comp_z2;
+    real raw_z1_now, raw_z2_now, comp_z1_now, comp_z2_now;
+    reg  hp_fresh;
 
     // coefficients of the present interval
     real pump_i;
     real f_lin0, f_lin1, f_lin2;
-    real g_lin0, g_lin1;
-    real lag_use;
-    real dev_comp;
+    real g_lin0, g_hp0, g_hp1;
+    real dev_raw, dev_comp;
+    real raw_k1, raw_k2, comp_k1, comp_k2, code_gain;
     real ring_now;
     real sens_now, sens_header_now, gain_now;
-    real lin_v, lin_f0, lin_kv, lin_lag;
+    real lin_v, lin_f0, lin_kv;
 
     // divider and detector
     real target;
@@ -252,29 +264,31 @@ module biar_model (
 
     // Ring cycles gained dt after state_time
     function automatic real cycles_in(input real dt);
-        real tf, mu, gain;
+        real tf, tau, mu, e, em, gain;
         begin
             tf = tau_f;
             gain = f_lin0 * g_lin0 * dt + f_lin1 * g_lin0 * dt * dt / 2.0
                  + f_lin2 * g_lin0 * tf * (1.0 - $exp(-dt / tf));
-            if (lag_use > 0.0 && g_lin1 != 0.0) begin
-                mu = 1.0 / (1.0 / tf + 1.0 / lag_use);
-                gain = gain + f_lin0 * g_lin1 * lag_use * (1.0 - $exp(-dt / lag_use))
-                     + f_lin1 * g_lin1 * (lag_use * lag_use * (1.0 - $exp(-dt / lag_use))
-                                          - lag_use * dt * $exp(-dt / lag_use))
-                     + f_lin2 * g_lin1 * mu * (1.0 - $exp(-dt / mu));
+            if (g_hp0 != 0.0 || g_hp1 != 0.0) begin
+                tau = TONE_TAU;
+                e = $exp(-dt / tau);
+                mu = 1.0 / (1.0 / tf + 1.0 / tau);
+                em = $exp(-dt / mu);
+                gain = gain + f_lin0 * g_hp0 * tau * (1.0 - e)
+                     + (f_lin0 * g_hp1 + f_lin1 * g_hp0) * (tau * tau * (1.0 - e) - tau * dt * e)
+                     + f_lin1 * g_hp1 * (2.0 * tau * tau * tau * (1.0 - e)
+                                         - (tau * dt * dt + 2.0 * tau * tau * dt) * e)
+                     + f_lin2 * (g_hp0 * mu * (1.0 - em) + g_hp1 * (mu * mu * (1.0 - em) - mu * dt * em));
             end
             cycles_in = gain;
         end
     endfunction
 
     function automatic real rate_at(input real dt);
-        real tf, g;
+        real g;
         begin
-            tf = tau_f;
-            g = g_lin0;
-            if (lag_use > 0.0) g = g + g_lin1 * $exp(-dt / lag_use);
-            rate_at = (f_lin0 + f_lin1 * dt + f_lin2 * $exp(-dt / tf)) * g;
+            g = g_lin0 + (g_hp0 + g_hp1 * dt) * $exp(-dt / TONE_TAU);
+            rate_at = (f_lin0 + f_lin1 * dt + f_lin2 * $exp(-dt / tau_f)) * g;
         end
     endfunction
 
@@ -378,7 +392,11 @@ module biar_model (
             else if (indices(name, "shape_up", 1) && index_a < SHAPE) shape_up[index_a] = value;
             else if (indices(name, "shape_down", 1) && index_a < SHAPE) shape_down[index_a] = value;
             else if (name == "comp_vctrl") comp_vctrl = value;
-            else if (name == "lag_s") lag_s = value;
+            else if (indices(name, "tone_freq", 1) && index_a < TONE_POINTS) tone_freq[index_a] = value;
+            else if (indices(name, "tone_raw_re", 1) && index_a < TONE_POINTS) tone_raw_re[index_a] = value;
+            else if (indices(name, "tone_raw_im", 1) && index_a < TONE_POINTS) tone_raw_im[index_a] = value;
+            else if (indices(name, "tone_branch_re", 1) && index_a < TONE_POINTS) tone_branch_re[index_a] = value;
+            else if (indices(name, "tone_branch_im", 1) && index_a < TONE_POINTS) tone_branch_im[index_a] = value;
             else if (name == "vdd_nominal") vdd_nominal = value;
             else if (name == "filter_r") filter_r = value;
             else if (name == "filter_c1") filter_c1 = value;
@@ -411,6 +429,36 @@ module biar_model (
         ring_supply = supply - (cal_step ? cache_header : 0.0);
     endfunction
 
+    // Low-pass states of two cascaded high-pass sections after dt at a held input
+    task automatic high_pass(input real u, input real z1, input real z2, input real dt,
+                             output real z1_after, output real z2_after);
+        real e;
+        begin
+            e = $exp(-dt / TONE_TAU);
+            z1_after = u + (z1 - u) * e;
+            z2_after = (z2 + (u - z1) * dt / TONE_TAU) * e;
+        end
+    endtask
+
+    // Tone point nearest the ring's frequency, -1 when the file holds none
+    function automatic integer tone_point(input real f);
+        integer i;
+        real distance, best;
+        begin
+            tone_point = -1;
+            best = 0.0;
+            for (i = 0; i < TONE_POINTS; i = i + 1)
+                if (tone_freq[i] > 0.0 && f > 0.0) begin
+                    distance = $ln(f / tone_freq[i]);
+                    if (distance < 0.0) distance = -distance;
+                    if (tone_point < 0 || distance < best) begin
+                        tone_point = i;
+                        best = distance;
+                    end
+                end
+        end
+    endfunction
+
     // State now, from the interval start and its coefficients
     task automatic advance();
         real dt, tf, total, d_inf;
@@ -419,7 +467,10 @@ module biar_model (
             cycles_now = cycles;
             charge_now = charge;
             split_now = split;
-            lagged_now = lagged;
+            raw_z1_now = raw_z1;
+            raw_z2_now = raw_z2;
+            comp_z1_now = comp_z1;
+            comp_z2_now = comp_z2;
             if (dt > 0.0) begin
                 if (ring_now > 0.0) cycles_now = cycles + cycles_in(dt);
                 if (!filter_held) begin
@@ -429,10 +480,8 @@ module biar_model (
                     charge_now = charge + pump_i * dt;
                     split_now = d_inf + (split - d_inf) * $exp(-dt / tf);
                 end
-                if (lag_use > 0.0)
-                    lagged_now = dev_comp + (lagged - dev_comp) * $exp(-dt / lag_use);
-                else
-                    lagged_now = dev_comp;
+                high_pass(dev_raw, raw_z1, raw_z2, dt, raw_z1_now, raw_z2_now);
+                high_pass(dev_comp, comp_z1, comp_z2, dt, comp_z1_now, comp_z2_now);
             end
             vctrl = vc_of(charge_now, split_now);
         end
@@ -445,7 +494,10 @@ module biar_model (
             cycles = cycles_now;
             charge = charge_now;
             split = split_now;
-            lagged = lagged_now;
+            raw_z1 = raw_z1_now;
+            raw_z2 = raw_z2_now;
+            comp_z1 = comp_z1_now;
+            comp_z2 = comp_z2_now;
             state_time = now_s();
         end
     endtask
@@ -454,6 +506,7 @@ module biar_model (
     task automatic refresh();
         real v, f0, kv, scale, s_raw, s_comp, s_delta, term, dev_supply, dev_step, clamped, slope;
         real wp, wn, vddr;
+        integer point;
         begin
             filter_held = vforce;
             if (vforce) begin
@@ -489,14 +542,37 @@ module biar_model (
             dev_step = (vddr - supply) / vdd_nominal;
             if (null_sample) null_v = vddr;
             dev_comp = (vddr - null_v) / vdd_nominal;
-            lag_use = lag_s;
-            if (lag_use <= 0.0) lagged = dev_comp;
+            dev_raw = dev_supply + dev_step;
+            if (hp_fresh) begin
+                raw_z1 = dev_raw;
+                comp_z1 = dev_comp;
+                raw_z2 = 0.0;
+                comp_z2 = 0.0;
+                hp_fresh = 0;
+            end
+
+            // Correction that is zero at DC and brings the response at 10 MHz to the fitted raw
+            // and branch values: K1 h + K2 h^2 with h = j/(1 + j) there, so K1 = 2 Re d and
+            // K2 = 2 (Im d - Re d) for a missing part d.
+            point = tone_point(f0);
+            if (point < 0) begin
+                raw_k1 = 0.0;
+                raw_k2 = 0.0;
+                comp_k1 = 0.0;
+                comp_k2 = 0.0;
+            end else begin
+                raw_k1 = 2.0 * (tone_raw_re[point] - s_raw);
+                raw_k2 = 2.0 * (tone_raw_im[point] - (tone_raw_re[point] - s_raw));
+                comp_k1 = 2.0 * ((wp - wn) * tone_branch_re[point] - s_comp);
+                comp_k2 = 2.0 * ((wp - wn) * tone_branch_im[point]
+                                 - ((wp - wn) * tone_branch_re[point] - s_comp));
+            end
+            code_gain = 1.0 + term;
             lin_v = v;
             lin_f0 = f0;
             lin_kv = kv;
             g_lin0 = (1.0 + term) * (1.0 + s_raw * dev_supply + (s_raw + s_delta) * dev_step
                                      + s_comp * dev_comp);
-            lin_lag = (1.0 + term) * s_comp;
             ring_now = running ? f0 * g_lin0 : 0.0;
             refresh_filter();
         end
@@ -522,7 +598,9 @@ module biar_model (
             f_lin0 = lin_f0 + lin_kv * ((charge + filter_c1 * d_inf) / total - lin_v);
             f_lin1 = filter_held ? 0.0 : lin_kv * pump_i / total;
             f_lin2 = filter_held ? 0.0 : lin_kv * filter_c1 * (split - d_inf) / total;
-            g_lin1 = lin_lag * (lagged - dev_comp);
+            g_hp0 = code_gain * ((raw_k1 + raw_k2) * (dev_raw - raw_z1) - raw_k2 * raw_z2
+                                 + (comp_k1 + comp_k2) * (dev_comp - comp_z1) - comp_k2 * comp_z2);
+            g_hp1 = -code_gain * (raw_k2 * (dev_raw - raw_z1) + comp_k2 * (dev_comp - comp_z1)) / TONE_TAU;
             frequency = running ? rate_at(0.0) : 0.0;
         end
     endtask
@@ -674,7 +752,19 @@ module biar_model (
         charge = 0.0;
         split = 0.0;
         cycles = 0.0;
-        lagged = 0.0;
+        raw_z1 = 0.0;
+        raw_z2 = 0.0;
+        comp_z1 = 0.0;
+        comp_z2 = 0.0;
+        hp_fresh = 1;
+        dev_raw = 0.0;
+        raw_k1 = 0.0;
+        raw_k2 = 0.0;
+        comp_k1 = 0.0;
+        comp_k2 = 0.0;
+        code_gain = 1.0;
+        g_hp0 = 0.0;
+        g_hp1 = 0.0;
         null_v = vdd_nominal;
         up = 0;
         dn = 0;
@@ -691,7 +781,6 @@ module biar_model (
         last_fb = -1.0;
         ref_waiting = 0;
         az_sample = 0.0;
-        lag_use = 0.0;
         dev_comp = 0.0;
         #0;
         ready = 1;

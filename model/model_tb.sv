@@ -226,7 +226,7 @@ module model_tb;
     // Supply tone after calibration, output phase against an even clock
     task automatic run_jitter();
         real lock_us, settle_us, tone_us, measure_us, amplitude, tone_hz, step_ns, nominal;
-        real t0, t_sample, error, low, high, period;
+        real t0, t_sample, error, low, high, period, lock_vctrl;
         integer index, steps;
         reg [7:0] status;
         begin
@@ -244,6 +244,7 @@ module model_tb;
             end else begin
                 #(settle_us * 1e3);
                 bus_read(ADDR_STATUS, status);
+                lock_vctrl = vctrl;
                 period = reference_ns * 1e-9 / ndiv;
                 low = 1.0;
                 high = -1.0;
@@ -260,10 +261,37 @@ module model_tb;
                     end
                 end
                 supply = nominal;
-                $display("jitter n %0d pp_ps %.3f lock_us %.3f band %0d code %0d vctrl %.4f sens %.4f sens_header %.4f status %02h slips %0d",
-                         ndiv, (high - low) * 1e12, lock_us, band, code, vctrl, dut.sens_now,
+                $display("jitter n %0d pp_ps %.3f lock_us %.3f band %0d code %0d vctrl %.4f vctrl_lock %.6f sens %.4f sens_header %.4f status %02h slips %0d",
+                         ndiv, (high - low) * 1e12, lock_us, band, code, vctrl, lock_vctrl, dut.sens_now,
                          dut.sens_header_now, status, slips);
             end
+        end
+    endtask
+
+    // Supply tone at a held control voltage with no loop, ring cycles printed at every supply step
+    task automatic run_tone();
+        real tone_us, amplitude, tone_hz, step_ns, nominal, t0;
+        integer index, steps;
+        begin
+            own_drive = 1;
+            tb_vforce = 1;
+            tb_pd = 0;
+            tone_us = real_arg("tone_us", 0.3);
+            amplitude = real_arg("amplitude", 0.01);
+            tone_hz = real_arg("tone_hz", 10e6);
+            step_ns = real_arg("step_ns", 0.1);
+            nominal = supply;
+            #(real_arg("settle_us", 0.2) * 1e3);
+            t0 = $realtime;
+            steps = $rtoi(tone_us * 1e3 / step_ns);
+            for (index = 1; index <= steps; index = index + 1) begin
+                #(step_ns);
+                supply = nominal + amplitude * $sin(2.0 * 3.14159265358979 * tone_hz * ($realtime - t0) * 1e-9);
+                #0;
+                $display("tone t_ns %.6f since_ns %.6f supply %.9f cycles %.9f", dut.state_time * 1e9,
+                         $realtime - t0, supply, dut.cycles);
+            end
+            supply = nominal;
         end
     endtask
 
@@ -368,6 +396,7 @@ module model_tb;
         else if (scenario == "header") run_header();
         else if (scenario == "jitter") run_jitter();
         else if (scenario == "ramp") run_ramp();
+        else if (scenario == "tone") run_tone();
         else begin
             $display("unknown scenario %s", scenario);
             $fatal(1);

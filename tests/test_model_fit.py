@@ -1,10 +1,9 @@
-import cmath
 import math
 
 import numpy as np
 import pytest
 
-from biar import characterise, measure, model_bench
+from biar import characterise, decks, measure, model_bench
 from biar.characterise import FitError
 
 
@@ -60,61 +59,82 @@ def test_filter_values_rejects_garbage():
         characterise.filter_values(np.logspace(3, 10, 36), np.zeros(36, dtype=complex))
 
 
-def tone_case(s_tone, amplitude=0.01, nominal=1.2, frequency=600e6, span=120e-9):
-    """Crossings of a ring whose frequency follows a supply tone with complex gain s_tone."""
+def tone_table(case, s_coded, s_zero, nominal=1.2, step=2e-12):
+    """A tone run's waveforms for a ring whose S is s_coded before the code switch and s_zero after it."""
+    coded, zero = characterise.tone_windows()
     omega = 2 * np.pi * characterise.TONE
-    times = np.linspace(0, span, 200001)
-    supply = nominal * (1 + amplitude * np.sin(omega * times))
-    rate = frequency * (1 + amplitude * abs(s_tone) * np.sin(omega * times + cmath.phase(s_tone)))
-    cycles = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(times))])
-    half = np.arange(1, int(cycles[-1] * 2)) / 2
-    return np.interp(half, cycles, times), times, supply
+    time = np.arange(0, zero[1] + 5e-9, step)
+    wave = np.where(time >= characterise.TONE_START, np.sin(omega * (time - characterise.TONE_START)), 0.0)
+    relative = characterise.TONE_AMPLITUDE / nominal
+    gain = np.where(time < coded[1], s_coded, s_zero)
+    # Re(S exp(j w t)) against a supply of Re(-j exp(j w t)), so S multiplies the phasor -j
+    shifted = np.where(time >= characterise.TONE_START,
+                       np.real(gain * -1j * np.exp(1j * omega * (time - characterise.TONE_START))), 0.0)
+    rate = case.target * (1 + relative * shifted)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))])
+    return {"time": time, "v(r0p)": 0.6 + 0.5 * np.sin(2 * np.pi * phase),
+            "v(r0n)": 0.6 - 0.5 * np.sin(2 * np.pi * phase), "v(vdd)": nominal * (1 + relative * wave)}
 
 
-def test_tone_sensitivity_recovers_gain_and_lag():
-    wanted = 0.3 * cmath.exp(-0.4j)
-    crossings, times, supply = tone_case(wanted)
-    found = characterise.tone_sensitivity(crossings, times, supply, 10e-9, 110e-9, 1.2)
-    assert abs(found - wanted) < 0.01
+CASE = characterise.ToneCase(600e6, 0, 0.6, -15)
 
 
-def test_tone_sensitivity_keeps_the_sign():
-    crossings, times, supply = tone_case(-0.25 + 0j)
-    found = characterise.tone_sensitivity(crossings, times, supply, 10e-9, 110e-9, 1.2)
-    assert found.real == pytest.approx(-0.25, abs=0.01)
+def test_reduce_tone_known_answers():
+    s_coded, s_zero = -0.004 + 0.164j, 0.737 + 0.114j
+    result = characterise.reduce_tone(tone_table(CASE, s_coded, s_zero), CASE)
+    assert abs(result.coded.sensitivity - s_coded) < 0.005
+    assert abs(result.zero.sensitivity - s_zero) < 0.005
+    assert result.frequency_zero == pytest.approx(600e6, rel=1e-3)
+    pp = 2 * abs(s_coded) * (characterise.TONE_AMPLITUDE / 1.2) / (2 * np.pi * characterise.TONE)
+    assert result.coded.tie_pp == pytest.approx(pp, rel=0.03)
+    assert result.raw == result.zero.sensitivity
+    assert abs(result.branch - (s_coded - s_zero) / -15) < 0.0005
 
 
-def test_tone_sensitivity_needs_a_tone():
-    crossings, times, supply = tone_case(0.3)
+def test_reduce_tone_keeps_the_windows_apart():
+    # swapped responses must come out swapped
+    result = characterise.reduce_tone(tone_table(CASE, 0.737 + 0.114j, -0.004 + 0.164j), CASE)
+    assert result.coded.sensitivity.real > 0.7 and abs(result.zero.sensitivity.real) < 0.01
+
+
+def test_reduce_tone_needs_a_running_ring():
+    table = tone_table(CASE, 0.1, 0.5)
+    table["v(r0n)"] = table["v(r0p)"].copy()
     with pytest.raises(measure.MeasureError):
-        characterise.tone_sensitivity(crossings, times, np.full_like(times, 1.2), 10e-9, 110e-9, 1.2)
-    with pytest.raises(measure.MeasureError):
-        characterise.tone_sensitivity(crossings[:10], times, supply, 10e-9, 110e-9, 1.2)
+        characterise.reduce_tone(table, CASE)
 
 
-@pytest.mark.parametrize("s_comp", [-0.5, 0.8])
-def test_lag_from_tone_known_answer(s_comp):
-    lag = 9e-9
-    s_raw = 0.42
-    s_tone = s_raw + s_comp / (1 + 2j * math.pi * characterise.TONE * lag)
-    assert characterise.lag_from_tone(s_tone, s_raw) == pytest.approx(lag, rel=1e-6)
+def test_supply_terms_known_answer():
+    raw, branch = characterise.supply_terms(0.737 + 0.114j, -0.004 + 0.164j, -15)
+    assert raw == 0.737 + 0.114j
+    assert branch.real == pytest.approx(0.741 / 15, rel=1e-9)
+    assert branch.imag == pytest.approx(-0.050 / 15, rel=1e-9)
+    raw, branch = characterise.supply_terms(0.2 + 0.1j, 0.5 + 0.16j, 3)
+    assert branch == pytest.approx(0.1 + 0.02j)
 
 
-def test_lag_from_tone_needs_a_compensation_term():
+def test_supply_terms_rejects_bad_input():
     with pytest.raises(FitError):
-        characterise.lag_from_tone(0.3 + 0.01j, 0.3)
+        characterise.supply_terms(0.7 + 0.1j, 0.1 + 0.1j, 0)
     with pytest.raises(FitError):
-        characterise.lag_from_tone(0.1 - 0.1j, 0.4)
+        characterise.supply_terms(0.7 + 0.1j, 0.1 + 0.1j, 16)
+    with pytest.raises(FitError):
+        characterise.supply_terms(complex(math.nan, 0), 0.1 + 0.1j, -5)
+    with pytest.raises(FitError):
+        characterise.supply_terms(0.7 + 0.1j, 0.1 + 0.1j, -5.0)
 
 
-def test_settled_share_known_answer():
-    assert characterise.settled_share(0.0) == 1.0
-    begin, hold = 0.4 * characterise.CONTROL_HOLD, characterise.CONTROL_HOLD
-    lag = 10e-9
-    seen = lag / (hold - begin) * (math.exp(-begin / lag) - math.exp(-hold / lag))
-    assert characterise.settled_share(lag) == pytest.approx(1 - seen)
-    assert 0.5 < characterise.settled_share(10e-9) < 0.6
-    assert characterise.settled_share(1e-9) > 0.97
+def test_tone_deck_starts_the_tone_on_a_settled_supply_and_switches_the_code():
+    text = characterise.tone_deck("h", "c", characterise.ToneCase(400e6, 9, 0.512, -12), "t")
+    coded, _ = characterise.tone_windows()
+    assert f"vdd vdd 0 sin({{vdd}} 0.01 1e+07 {characterise.TONE_START:.6g} 0 0)" in text
+    assert characterise.TONE_START > decks.RELEASE + decks.NULL_SAMPLE
+    assert coded[0] >= characterise.TONE_START + characterise.TONE_SETTLE
+    # -12 is 28: bits 2, 3 and 4 set until the switch, then 0
+    assert "vcode0 code0 0 pwl(0 {0*vdd})" in text
+    assert f"vcode2 code2 0 pwl(0 {{1*vdd}} {coded[1]:.6g} {{1*vdd}}" in text
+    assert f"vcode4 code4 0 pwl(0 {{1*vdd}} {coded[1]:.6g} {{1*vdd}}" in text
+    assert f" 0 {1 / (50 * 400e6):.4g}\n" in text
 
 
 def test_code_of_sign_bit():
@@ -255,11 +275,6 @@ def synthetic_ring(sens, comp_neg, step_s=0.0, full=True):
         rate[held] = base * (1 + deviation)
         vdd[held] = supply
         vddr[held] = ring
-        if window.tone:
-            tone = held & (time >= begin + characterise.TONE_SETTLE)
-            wave = 0.01 * np.sin(2 * np.pi * characterise.TONE * time[tone])
-            rate[tone] = base * (1 + s_total * wave)
-            vdd[tone] = 1.2 * (1 + wave)
     phase = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))])
     table = {"time": time, "v(r0p)": 0.6 + 0.5 * np.sin(2 * np.pi * phase),
              "v(r0n)": 0.6 - 0.5 * np.sin(2 * np.pi * phase), "v(vddr)": vddr, "v(vdd)": vdd}
@@ -277,8 +292,6 @@ def test_reduce_ring_known_answers():
     assert point.comp["pos"] == pytest.approx(0.0, abs=0.002)
     assert point.step_delta["zero"] == pytest.approx(-0.05, abs=0.01)
     assert point.header_step == pytest.approx(0.058, abs=1e-4)
-    assert point.tone.real == pytest.approx(0.4 - 0.06 * 8, abs=0.01)
-    assert abs(point.tone.imag) < 0.01
 
 
 def test_reduce_ring_needs_a_running_ring():
@@ -287,3 +300,62 @@ def test_reduce_ring_needs_a_running_ring():
     table["v(r0n)"] = np.full_like(table["time"], 0.5)
     with pytest.raises(measure.MeasureError):
         characterise.reduce_ring(table, windows, spans, release=0.0)
+
+
+def test_tone_case_follows_the_model_and_pairs_code_0_with_the_falling_side():
+    entry = {"band": 9.0, "vctrl_lock": 0.5123, "signed_code": -12}
+    case = model_bench.tone_case(16, entry)
+    assert (case.target, case.band, case.vctrl, case.code) == (400e6, 9, 0.5123, -12)
+    assert model_bench.tone_case(24, dict(entry, signed_code=0)).code == -characterise.CODE_WEIGHT
+
+
+def test_model_error_known_answer():
+    assert model_bench.model_error(55.0, 44.0) == pytest.approx(25.0)
+    assert model_bench.model_error(33.0, 44.0) == pytest.approx(25.0)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.model_error(30.0, 0.0)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.model_error(math.nan, 40.0)
+
+
+def tone_result(target, code, zero_pp, coded_pp):
+    from biar.calibration import ToneFit
+    return characterise.ToneResult(characterise.ToneCase(target, 0, 0.6, code),
+                                   ToneFit(0.7 + 0.1j, zero_pp * 1e-12, 1),
+                                   ToneFit(0.02 + 0.15j, coded_pp * 1e-12, 1), target, target)
+
+
+@pytest.mark.parametrize("first, second", [((30.0, 40.0), (50.0, 45.0)), ((50.0, 45.0), (30.0, 40.0))])
+def test_supply_figures_take_the_worst_in_either_order(first, second):
+    jitter = {16: {"pp_ps": first[0], "signed_code": -12, "sens": 0.01, "sens_header": 0.0},
+              24: {"pp_ps": second[0], "signed_code": -15, "sens": -0.02, "sens_header": 0.0}}
+    tones = {16: tone_result(400e6, -12, 200.0, first[1]), 24: tone_result(600e6, -15, 210.0, second[1])}
+    figures = model_bench.supply_figures(jitter, tones)
+    assert figures["dj_pp_ps"] == 50.0
+    assert figures["dj_transistor_pp_ps"] == 45.0
+    assert figures["dj_model_error_pct"] == pytest.approx(25.0)
+    assert figures["dj_transistor_pp_ps_16"] == first[1]
+    assert figures["model_code_24"] == -15
+    assert figures["s10_cal_im_16"] == pytest.approx(0.15)
+    assert figures["s10_code0_re_24"] == pytest.approx(0.7)
+
+
+def test_supply_figures_use_the_code_0_run_when_the_model_keeps_code_0():
+    jitter = {ndiv: {"pp_ps": 150.0, "signed_code": 0, "sens": 0.7, "sens_header": 0.0} for ndiv in (16, 24)}
+    tones = {16: tone_result(400e6, -8, 200.0, 40.0), 24: tone_result(600e6, -8, 180.0, 40.0)}
+    figures = model_bench.supply_figures(jitter, tones)
+    assert figures["dj_transistor_pp_ps"] == 200.0
+    assert figures["dj_transistor_pp_ps_24"] == 180.0
+
+
+def test_complete_points_takes_the_code_terms_from_the_full_temperature():
+    table, windows, spans = synthetic_ring(0.4, -0.06, step_s=-0.05)
+    full = characterise.reduce_ring(table, windows, spans, release=0.0)
+    table, windows, spans = synthetic_ring(0.3, -0.02, full=False)
+    short = characterise.reduce_ring(table, windows, spans, release=0.0)
+    assert short.comp == {} and short.shape is None
+    characterise.complete_points({-40.0: short, 42.0: full})
+    assert short.comp["neg"] == pytest.approx(-0.06, abs=0.002)
+    assert short.sensitivity[8, 0.55] == pytest.approx(0.3, abs=0.01)
+    with pytest.raises(FitError):
+        characterise.complete_points({-40.0: short, 42.0: short})

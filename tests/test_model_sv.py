@@ -1,8 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
-from biar import characterise, model_bench
+from biar import calibration, characterise, model_bench
 
 KV = 420e6
 PUMP = 50e-6
@@ -49,17 +50,21 @@ def test_step_of_either_sign_falls_toward_zero(tmp_path):
     assert abs(early[4]) < 0.5 * abs(early[0]) and early[1] < early[0]
 
 
-def header_params(tmp_path, sens, delta):
-    path = model_bench.step_params(tmp_path / "header.params", ndiv=NDIV, band=4, vlock=0.55, kv=KV,
-                                   pump_up=PUMP, pump_down=PUMP)
+def edited_params(path, by_prefix, exact=None):
+    """Step parameters at 600 MHz with every name under a prefix set to its value."""
+    model_bench.step_params(path, ndiv=NDIV, band=4, vlock=0.55, kv=KV, pump_up=PUMP, pump_down=PUMP)
     values = characterise.read_parameters(path)
     for name in values:
-        if name.startswith("sens_"):
-            values[name] = sens
-        if name.startswith("step_zero_"):
-            values[name] = delta
+        for prefix, value in by_prefix.items():
+            if name.startswith(prefix):
+                values[name] = value
+    values.update(exact or {})
     characterise.write_parameters(path, list(values.items()), "test parameters")
     return path
+
+
+def header_params(tmp_path, sens, delta):
+    return edited_params(tmp_path / "header.params", {"sens_": sens, "step_zero_": delta})
 
 
 @pytest.mark.parametrize("sens", [0.3, -0.2])
@@ -96,3 +101,62 @@ def test_step_params_reject_bad_values(tmp_path):
     with pytest.raises(model_bench.ModelError):
         model_bench.step_params(tmp_path / "bad.params", ndiv=NDIV, band=4, vlock=0.55, kv=-KV,
                                 pump_up=PUMP, pump_down=PUMP)
+
+
+def tone_params(tmp_path, raw, branch, s_raw=0.5, comp=0.09):
+    """DC sensitivities and the 10 MHz terms at tone point 1, the point at 600 MHz."""
+    # point 0 sits at 400 MHz with terms far off, so a wrong choice of point shows
+    return edited_params(tmp_path / "tone.params", {"sens_": s_raw, "comp_pos_": comp, "comp_neg_": -comp}, dict(
+        tone_freq_0=400e6, tone_raw_re_0=-1.0, tone_raw_im_0=1.0, tone_branch_re_0=0.5, tone_branch_im_0=0.5,
+        tone_freq_1=600e6, tone_raw_re_1=raw.real, tone_raw_im_1=raw.imag, tone_branch_re_1=branch.real,
+        tone_branch_im_1=branch.imag))
+
+
+def model_tone(tmp_path, params, code, tone_hz, step_ns, cycles):
+    """Complex S of the model's ring at a held vctrl under a supply tone, from its cycle count."""
+    image = model_bench.compile_bench(tmp_path, with_logic=False)
+    period_us = 1e6 / tone_hz
+    lines, _ = model_bench.simulate(image, params, {
+        "scenario": "tone", "band": 4, "code": calibration.code_of(code), "ndiv": NDIV, "temperature": 42,
+        "supply": 1.2, "amplitude": 0.01, "tone_hz": tone_hz, "step_ns": step_ns,
+        "tone_us": (cycles + 1) * period_us}, tmp_path, f"tone_{code}_{tone_hz:g}")
+    samples = model_bench.result_lines(lines, "tone")
+    times = np.array([entry["since_ns"] for entry in samples]) * 1e-9
+    supply = np.array([entry["supply"] for entry in samples])
+    cycles_seen = np.array([entry["cycles"] for entry in samples])
+    edges = np.interp(np.arange(math.ceil(cycles_seen[0]), math.floor(cycles_seen[-1])), cycles_seen, times)
+    # the first tone cycle lets the start of the sine die away
+    return calibration.tone_fit(edges, times, supply, tone_hz, 1 / tone_hz, (cycles + 1) / tone_hz)
+
+
+RAW = 0.6 + 0.12j
+BRANCH = 0.1 - 0.01j
+
+
+@pytest.mark.parametrize("code", [-5, 3])
+def test_tone_follows_the_fitted_terms_at_10_mhz(tmp_path, code):
+    params = tone_params(tmp_path, RAW, BRANCH)
+    found = model_tone(tmp_path, params, code, 10e6, 0.1, 2).sensitivity
+    expected = RAW + code * BRANCH
+    print(f"code {code:+d}: S {found:.4f}, expected {expected:.4f}")
+    assert abs(found - expected) < 0.03 * abs(expected)
+
+
+def test_tone_between_dc_and_10_mhz_follows_the_two_high_pass_terms(tmp_path):
+    code = -5
+    params = tone_params(tmp_path, RAW, BRANCH)
+    found = model_tone(tmp_path, params, code, 1e6, 1.0, 2).sensitivity
+    dc = 0.5 + code * 0.09
+    missing = RAW + code * BRANCH - dc
+    k1, k2 = 2 * missing.real, 2 * (missing.imag - missing.real)
+    h = 0.1j / (1 + 0.1j)
+    expected = dc + k1 * h + k2 * h * h
+    print(f"1 MHz: S {found:.4f}, expected {expected:.4f}, DC {dc:+.3f}")
+    assert abs(found - expected) < 0.03 * abs(expected)
+    assert abs(found - dc) > 0.1 * abs(dc)
+
+
+def test_tone_without_tone_points_is_the_dc_sensitivity(tmp_path):
+    path = edited_params(tmp_path / "plain.params", {"sens_": 0.3})
+    found = model_tone(tmp_path, path, 0, 10e6, 0.1, 1).sensitivity
+    assert abs(found - 0.3) < 0.01

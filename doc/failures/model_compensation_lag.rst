@@ -1,58 +1,32 @@
-Compensation term lags the supply
-=================================
+Model's single lag on the compensation term
+===========================================
 
-The model bench's 10 MHz tone of 1% on vdd, at band 8, 0.55 V, code -8 and 42 C, gave a response of
-S = +0.066 + 0.219j against a raw sensitivity of +0.419 at code 0. Taken as one pole on the
-compensation term, that is a time constant of 9.9 ns (a pole at 16 MHz), against the 300 MHz or more of
-the plan. The step windows of the same run show it too: after each vdd step at code -8 the frequency
-first moves with the raw sensitivity and then relaxes the other way over about 10 ns, and a change to
-code -8 leaves a tail of 30 ns and more (800 MHz falling to 478 MHz at code -15 in an earlier run of the
-same ring).
+The model used to carry the supply's 10 MHz response as one first-order lag on the compensation
+branch. The lag was fitted from one tone run at band 8, 0.55 V, code -8 and 42 C, with the raw path
+taken as instantaneous, and every code slope was divided by the share of the lag's final value that
+the step windows would have seen.
 
-Because of the lag, a code that nulls the header step at DC leaves most of the raw sensitivity at
-10 MHz. At N = 24 and typical the model calibrates to code 23 (-7) with a residual DC sensitivity of
-+0.125 and gives 110 ps peak to peak under the 20 mV, 10 MHz tone, against 50 ps (model, typical,
-``jitter`` scenario on the typical parameters). At the slow corner the lag is 5.0 ns (tone S = +0.255 + 0.117j against
-a raw +0.630), and the jitter is 81.2 ps at N = 24 although the DC residual is only -0.034
-(``signoff sim signoff/biar.toml model --corner slow``). The model carries the lag, so the row fails
-until the compensation branch follows vddr as fast as the stages do. This is finding R3 of the design review.
+Cause
+-----
 
-Attempts
---------
+On transistors the raw path is not instantaneous. The threshold reference that sets the tail's fixed
+part is fed from the tail and answers a supply step with a 1.35 ns doublet, and pbias carries large
+drains that lag vddr, so the ring at code 0 has a large quadrature term at 10 MHz (slow corner,
+600 MHz, band 0: S = +0.737 + 0.114j). The branch itself lags only about 4 degrees (about 1 ns). The
+single lag put the raw path's quadrature onto the branch and came out at 4.6 ns at slow. Because the
+raw path's share of the tone response changes with the code, the fitted lag depended on the code of
+the tone run (3.6 ns at code -15, about 5.8 ns at code -8), and dividing the code slopes by its settled
+share (1/0.82) moved the DC calibration as well.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Branch
-     - Lag at slow
-     - dj_pp_ps at slow
-     - Run
-   * - first cut, legs switched against a fixed current
-     - 5.0 ns
-     - 81.2 ps
-     - model bench at slow, before the sampled null
-   * - degenerated pairs against a sampled null (commit 7ce39d4)
-     - not printed
-     - 87.1 ps
-     - CI run of commit 04edd04
-   * - switch gates on vddr, standing current in the mirror (commit 447024b)
-     - 4.6 ns
-     - 74.4 ps
-     - CI run of commit b25f273
-
-The redrawn branch settles within about 5 ns after a code step in the ring's own probe, and its
-mirror pole is 577 MHz or more at full code, yet the model bench's tone still finds a lag of 3.1 to
-4.6 ns on the compensation term at the three corners. The path that lags has not been found. The
-branch pole at small rising codes (178 MHz at slow for code +2) is one candidate, and the tail's bias
-nodes, which carry the branch's current into the stages, are another. A third path is the threshold reference that sets the
-tail's fixed part. It is fed by xmt3, a copy of the whole tail from pbias, so every change that the
-branch or the supply makes to the tail also moves that reference, and node tb carries the gate of
-xmt2 (99 fingers of 4 um by 0.26 um), so the reference answers slowly.
+The tone window also started right after a supply step. The tone source held vdd at the level of the
+last step (1% high) until the tone started, so the first cycle of the tone carried the settling of that
+step.
 
 An AC run from vdd to the tail current (the current of the pbias diode) at the slow corner and
 125 C, band 0, vctrl 0.57 V, null held at the operating point, schematic of the ring with the bias
-cell, shows that path. The second case holds xmt3's gate at its DC value through 1 Gohm and 1 F, so
-the reference no longer sees the tail.
+cell, shows the raw path. The second case holds xmt3's gate at its DC value through 1 Gohm and 1 F, so
+the reference no longer sees the tail. The runs are plain ngspice AC analyses outside the project's
+benches and were not repeated at the other corners.
 
 .. list-table:: Tail current per volt of vdd (magnitude in uA/V, phase in degrees)
    :header-rows: 1
@@ -79,10 +53,25 @@ the reference no longer sees the tail.
      - 885, -179
 
 At code 0 the reference cancels three quarters of the tail's own supply response at DC, and only
-part of it at 10 MHz, with 36 degrees of phase. That is a pole and zero between about 3 and 30 MHz
-that a calibration at DC cannot follow, which is consistent with the lag that the model bench
-measures. Feeding
-the reference from a copy of the bias current in place of the tail removes the doublet, but it also
-roughly quadruples the tail's raw response at code 0, which the compensation range, already short at
-the slow corner, would have to cover. Neither change has been tried yet. The runs are plain ngspice
-AC analyses outside the project's benches and were not repeated at the other corners.
+part of it at 10 MHz, with 36 degrees of phase, a pole and zero between about 3 and 30 MHz that no
+single lag on the branch can stand for.
+
+The model was wrong in both directions. Against the transistors' open-loop figures at the calibrated
+codes, it gave 67.7 ps at slow 600 MHz (46.6 ps), 54.1 at slow 400 (52.5), 36.6 at typical 600 (39.7)
+and 13.3 at fast 400 (44.2), three times optimistic at fast 400 MHz.
+
+Fix
+---
+
+The supply term now carries the raw path's and the branch's complex responses at 10 MHz separately.
+Both come from the corner's own transistor tone runs at its temperature, at the band, vctrl and code
+where the model locks at 400 and 600 MHz: the code-0 fit gives the raw response R10, and the
+difference between the calibrated code's fit and the code-0 fit, over the signed code, gives the
+branch's response B10. The model adds to each path two high-pass terms that are zero at DC and bring
+it to R10 and n B10 at 10 MHz, so the DC tables and the calibration are untouched and no lag rescales
+a code slope. The tone starts from the settled nominal supply, and each fit covers one whole tone cycle
+after the start of the tone or after the code change.
+
+The model bench prints its own transistor figure beside dj_pp_ps (dj_transistor_pp_ps) and the
+disagreement of the two (dj_model_error_pct), which the row budget_model_supply_agreement holds to 20%.
+The figures after the fix are in the loop model guide, section Results.
