@@ -10,8 +10,8 @@ reads its parameters from the text file named by ``+params=FILE``. It runs in Ic
 temperature ramp with the logic in the loop takes about 20 s of CPU.
 
 The model bench (``python3 benches/loop.py model``) measures the blocks at its corner, fits the
-parameter file, and runs the model around ``rtl/biar_logic.sv``. Every figure it prints comes from the
-model.
+parameter file, and runs the model around ``rtl/biar_logic.sv``. Its figures come from the model,
+except the supply tone's transistor figures, which it prints beside the model's.
 
 Equations
 ---------
@@ -30,24 +30,6 @@ compensation null. ``S_r`` is the raw sensitivity at code 0, ``S_c`` the compens
 ``delta`` the amount by which the header step sees more than a vdd step. ``s`` is 1 unless a testbench
 moves it (``freq_scale``).
 
-The DC terms set calibration and the ramps. At 10 MHz neither path follows the supply at once, so
-``e_r`` and ``e_c`` add what the DC terms miss there, for the raw path (input ``x_s + x_h``) and for
-the branch (input ``w``). Each is its path's input passed through
-
-.. math::
-
-   H(s) = K_1 \frac{s\tau}{1 + s\tau} + K_2 \Bigl(\frac{s\tau}{1 + s\tau}\Bigr)^2,
-   \qquad \tau = \frac{1}{2\pi \cdot 10\ \mathrm{MHz}}
-
-which is zero at DC. At 10 MHz the high-pass factor is (1 + j)/2, so ``K1 = 2 Re d`` and
-``K2 = 2 (Im d - Re d)`` for the missing part ``d``. For the raw path ``d = R10 - S_r`` and for the
-branch ``d = n B10 - S_c``, where ``n = w+ - w-`` is the signed code (trial leg included), ``R10`` the
-ring's complex S at 10 MHz at code 0 and ``B10`` the branch's complex S at 10 MHz per signed code step.
-The whole response is therefore ``R10 + n B10`` at 10 MHz and ``S_r + S_c`` at DC. ``R10`` and ``B10``
-are taken at the tone point nearest the ring's frequency. A file without tone points (frequency 0)
-gives no correction. Complex S follows the convention of the supply bench, Re(X exp(j w t)), so a part
-that lags the supply has a negative imaginary part.
-
 ``F`` is taken from three bands (0, 8 and 15) at three control voltages (0.30, 0.55 and 0.80 V) and
 three temperatures (-40, 42 and 125 C). Between bands the period is interpolated, because the
 binary bank gives a period close to linear in the switched capacitance. In vctrl the log of the
@@ -65,6 +47,24 @@ with ``w_+ = code[3:0]`` and ``w_- = trial/2`` while code[4] is clear, and the o
 is set. The ratio of frequencies stands for the ratio of tail currents, because the legs add a fixed
 current to the tail. The null is the ring supply sampled while ``null_sample`` is high, and it is held
 otherwise.
+
+The DC terms set calibration and the ramps. At 10 MHz neither path follows the supply at once, so
+``e_r`` and ``e_c`` add what the DC terms miss there, for the raw path (input ``x_s + x_h``) and for
+the branch (input ``w``). Each is its path's input passed through
+
+.. math::
+
+   H(s) = K_1 \frac{s\tau}{1 + s\tau} + K_2 \Bigl(\frac{s\tau}{1 + s\tau}\Bigr)^2,
+   \qquad \tau = \frac{1}{2\pi \cdot 10\ \mathrm{MHz}}
+
+which is zero at DC. At 10 MHz the high-pass factor is (1 + j)/2, so ``K1 = 2 Re d`` and
+``K2 = 2 (Im d - Re d)`` for the missing part ``d``. For the raw path ``d = R10 - S_r`` and for the
+branch ``d = n B10 - S_c``, where ``n = w+ - w-`` is the signed code (trial leg included), ``R10`` the
+ring's complex S at 10 MHz at code 0 and ``B10`` the branch's complex S at 10 MHz per signed code step.
+The whole response is therefore ``R10 + n B10`` at 10 MHz and ``S_r + S_c`` at DC. ``R10`` and ``B10``
+are taken at the tone point nearest the ring's frequency. A file without tone points (frequency 0)
+gives no correction. Complex S follows the convention of the supply bench, Re(X exp(j w t)), so a part
+that lags the supply has a negative imaginary part.
 
 The pump drives the filter (R from vctrl to C1, C2 on vctrl) with the trimmed up or down current, scaled
 by the current's measured fall near the rails. While only one of up and dn is on, that current is also
@@ -121,7 +121,9 @@ reference_period_s        reference period, s
 The bench writes the fitted file as ``model.params`` in its run folder. ``tests/cases/model_typ.params``
 holds a typical set for the logic bench. It is the ``model.params`` of a run of the model bench at
 typical, as its first line says. To refresh it, run the model bench at typical and copy
-``model.params`` from its run folder over it.
+``model.params`` from its run folder over it, with a first line that names the commit of the bench
+code. The run folder also holds ``model_dc.params``, the same set without tone points, on which the
+model makes its first calibration.
 
 Characterisation
 ----------------
@@ -178,7 +180,7 @@ responses over the signed code. A model that keeps code 0 gets its second run at
 
 The time step of 1/50 of a period was checked once against 1/200, on the tone run alone at typical,
 600 MHz, band 3, 0.555 V and code -6 (schematic, through a scratch command bench on the bench code of
-the change that added the tone runs, both steps at once on a loaded machine).
+commit 6ec7e0a, the two runs at once on a loaded machine).
 
 ===============  ======================  ==========  ======================  ==========  ========
 Steps a cycle    S at code -6            TIE pp      S at code 0             TIE pp      CPU
@@ -258,35 +260,54 @@ open loop and the model's is closed loop, and the loop lifts 10 MHz by 3 to 7%.
 Results
 -------
 
-Every figure below comes from the model, fitted in the same run to the schematic blocks at that corner.
-Typical and slow are runs of ``signoff sim signoff/biar.toml model --corner typ`` (and ``slow``). At fast
-the same command, ``python3 benches/loop.py model``, was run by hand with the fast corner's header and
-the cell netlists, because two runs of one bench cannot share its run folder. The ring was being redrawn
-while these ran, so each corner saw the ring of its own time (typical before 17:30 UTC, slow before
-the stronger compensation legs, fast after them).
+Every figure below comes from one run of ``signoff sim signoff/biar.toml model --corner CORNER -j 1``
+at each corner on the bench code of commit 6ec7e0a (schematic blocks, slow and fast with their own
+``--out`` folders, two runs at once on a shared machine). The model's figures come from the model
+fitted in that run, and the transistor figures from the same run's tone runs, open loop, at the
+model's band, vctrl and code.
 
-==========================================  ==============  ==============  ==============  ==========
-Figure                                      typ             slow            fast            Limit
-==========================================  ==============  ==============  ==============  ==========
-lock_time_us, worst of N = 16 to 24         79.5            74.1            71.9            100
-dj_pp_ps, worst of N = 16 and 24            110.9           81.2            17.7            50
-dj_pp_ps at N = 16                          67.4            67.5            17.7
-S after calibration, N = 16 and 24          +0.09, +0.13    -0.09, -0.03    +0.04, -0.03
-ramp_slips                                  0               0               0               0
-ramp_band_changes                           0               0               0               0
-ramp_recals_min                             1               1               1               1 or more
-compensation lag (ns)                       9.9             5.0             2.7
-CPU of the bench (s)                        1747            1700            2156
-==========================================  ==============  ==============  ==============  ==========
+==========================================  ==================  ==================  ==================  =========
+Figure                                      typ (25 C)          slow (125 C)        fast (-40 C)        Limit
+==========================================  ==================  ==================  ==================  =========
+lock_time_us, worst of N = 16 to 24         77.3                82.3                77.0                100
+dj_pp_ps (model), N = 16 and 24             42.4, 46.1          60.4, 53.0          47.9, 36.8
+dj_transistor_pp_ps, N = 16 and 24          38.7, 42.3          55.0, 48.6          43.9, 34.2
+dj_model_error_pct                          9.4                 9.8                 9.2                 20
+model band, vctrl (V) and code, N = 16      15, 0.532, -5       8, 0.505, -10       15, 0.394, -2
+model band, vctrl (V) and code, N = 24      3, 0.547, -5        0, 0.568, -13       9, 0.584, -3
+model DC S after calibration, N = 16, 24    +0.049, +0.061      +0.021, +0.075      +0.038, +0.010
+S at 10 MHz, code 0, N = 16 (R10)           +0.408 + 0.129j     +0.638 + 0.145j     +0.250 + 0.156j
+S at 10 MHz, code 0, N = 24 (R10)           +0.431 + 0.120j     +0.715 + 0.118j     +0.271 + 0.100j
+S at 10 MHz, model's code, N = 16           +0.057 + 0.134j     +0.046 + 0.191j     +0.037 + 0.169j
+S at 10 MHz, model's code, N = 24           +0.076 + 0.140j     +0.065 + 0.161j     +0.012 + 0.135j
+B10 per code step, N = 16 and 24            +0.0701 - 0.0011j,  +0.0592 - 0.0046j,  +0.1062 - 0.0066j,
+                                            +0.0709 - 0.0040j   +0.0500 - 0.0033j   +0.0863 - 0.0116j
+transistor TIE pp at code 0, N = 16, 24     113.3, 118.6        182.3, 202.0        74.5, 73.0
+ramp_slips, ramp_band_changes               0, 0                0, 0                0, 0                0, 0
+ramp_recals_min                             1                   1                   1                   1 or more
+vctrl in the ramps (V)                      0.505 to 0.569      0.568 to 0.598      0.357 to 0.394
+CPU of the bench (s)                        1922                1691                2308
+==========================================  ==================  ==================  ==================  =========
 
-The deterministic jitter misses at typical and slow and is met at fast. The calibration nulls the
-header step at DC, but the compensation term lags the supply by 5 to 10 ns at typical and slow, so at
-10 MHz the legs cancel only part of a raw sensitivity of +0.3 to +1.2. At fast the lag is 2.7 ns and
-the raw sensitivity +0.2. See the failure note on the compensation lag.
+The model agrees with its own transistor tone runs within 10% at every corner and both frequencies.
+It reads 7 to 10% high, of which the loop's lift of 3 to 7% at 10 MHz is part, since the transistor
+figure is open loop. The deterministic jitter is met at typical (46.1 ps) and fast (47.9 ps), both
+close to the limit, and misses at slow at both frequencies, on the model (60.4 and 53.0 ps) as on the
+transistors (55.0 and 48.6 ps open loop at 400 and 600 MHz). After calibration S at 10 MHz is 0.135
+to 0.196 in magnitude and nearly all in quadrature. The raw path's quadrature at code 0 (0.10 to
+0.16) stays, and the branch adds a little of its own (B10 lags by 1 to 8 degrees). See the failure
+note on the model's single lag for the fit that these figures replace.
 
 The ramps met their rows at every corner. Every ramp kept lock, made its one recalibration and
-changed no band. The lowest vctrl was 0.294 V, just under the window, in the typical ramp up from
--40 C, because the ring speeds up by about 0.15% per degree there.
+changed no band.
+
+The bench's CPU at typical was 1922 s: 828 s for the three DC ring runs, 825 s for the two tone
+runs, 71 s for the pump and detector and 198 s in Icarus. The CI run of commit 5d0a94b took 1911 to
+2185 s a corner. Dropping the old tone window and measuring the code steps at one temperature
+shortened the DC ring runs from 1010 to 690 ns of simulated time, and the two tone runs add 600 ns,
+so the bench is no cheaper than before and stays over its budget of 15 minutes (25 at slow). CPU
+seconds rise by up to half on a loaded machine: the two tone runs took 516 s at slow and 972 s at
+fast, and the full DC run 407 to 546 s.
 
 Random jitter (``rj_rms_ps``) is not built and the bench prints no such figure.
 

@@ -74,4 +74,9 @@ after the start of the tone or after the code change.
 
 The model bench prints its own transistor figure beside dj_pp_ps (dj_transistor_pp_ps) and the
 disagreement of the two (dj_model_error_pct), which the row budget_model_supply_agreement holds to 20%.
-The figures after the fix are in the loop model guide, section Results.
+After the fix the model reads 7 to 10% above its own transistor tone runs at every corner and both
+frequencies (model bench at each corner on commit 6ec7e0a, model against schematic, the transistor
+figure open loop): 60.4 against 55.0 ps at slow 400 MHz, 53.0 against 48.6 ps at slow 600 MHz, 46.1
+against 42.3 ps at typical 600 MHz and 47.9 against 43.9 ps at fast 400 MHz. The remaining miss of
+the jitter row at slow is the circuit's (finding C1), not the model's. The loop model guide, section
+Results, has the full set.
