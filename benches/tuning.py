@@ -12,18 +12,57 @@ from biar.spice import log  # noqa: E402
 
 LEVELS = (0.30, 0.80)
 START = decks.RELEASE + 20e-9
-HOLD = 11e-9
-SLOW_HOLD = 18e-9
 BANDS = range(16)
+
+# Longest ring period of band 15 at each level (slow corner, 125 C, with a margin), and the
+# ratio of the periods of adjacent bands. The windows are sized from these bounds.
+SLOWEST = {0.30: 4.4e-9, 0.80: 2.75e-9}
+BAND_RATIO = 0.965
+
+# After a band switch the ring settles within about a period, so each window waits one bound
+# and then measures over 2.2 more, which hold one whole period at least. The ring follows the
+# single vctrl ramp with a lag of up to 2 ns, so the first window after it waits 12 ns to come
+# within 0.01%. The first window waits until 5 ns after null_sample falls.
+SETTLE_PERIODS = 1.0
+MEASURE_PERIODS = 2.2
+RAMP_SETTLE = 12e-9
+FIRST_SETTLE = decks.RELEASE + decks.NULL_SAMPLE + 5e-9 - START
 
 
 def schedule():
-    """Every band at both ends of the window, slowest band first, snaking the control."""
-    order = []
-    for step, band in enumerate(reversed(BANDS)):
-        levels = LEVELS if step % 2 == 0 else LEVELS[::-1]
-        order += [(band, level) for level in levels]
-    return order
+    """Every band at the low control end, slowest first, then every band at the high end.
+
+    The control moves once in the whole transient, and the band switches settle within a
+    period where a control step would take several.
+    """
+    low, high = LEVELS
+    return [(band, low) for band in reversed(BANDS)] + [(band, high) for band in BANDS]
+
+
+def period_bound(band, level):
+    return SLOWEST[level] * BAND_RATIO ** (BANDS[-1] - band)
+
+
+def windows_plan(settings):
+    """Settling wait and hold of each setting."""
+    plan = []
+    for index, (band, level) in enumerate(settings):
+        bound = period_bound(band, level)
+        wait = SETTLE_PERIODS * bound
+        if index == 0:
+            wait = max(wait, FIRST_SETTLE)
+        elif level != settings[index - 1][1]:
+            wait = RAMP_SETTLE
+        plan.append((wait, wait + MEASURE_PERIODS * bound))
+    return plan
+
+
+def window_frequency(edges, begin, end, wait):
+    """Mean frequency of the whole periods that follow the wait; one period at least."""
+    inside = edges[(edges > begin + wait) & (edges < end)]
+    if inside.size < 2:
+        raise measure.MeasureError(f"{inside.size} edges after the settling wait, two needed")
+    return measure.frequency(inside)
 
 
 def main():
@@ -32,9 +71,9 @@ def main():
     corner = f"{os.environ.get('SIGNOFF_CORNER', '?')} at {os.environ.get('SIGNOFF_TEMP', '?')} C"
 
     # one transient from power-up, no initial condition
-    # the slower half of the bank gets longer windows, to hold two periods at 150 MHz
     settings = schedule()
-    holds = [SLOW_HOLD if band >= 8 else HOLD for band, _ in settings]
+    plan = windows_plan(settings)
+    holds = [hold for _, hold in plan]
     text, windows = decks.ring_bench(header, cells, settings, START, holds, f"Biar ring tuning, {corner}")
     _, cpu = spice.run(text, folder, "tuning")
     table = spice.read_table(folder / "ring.txt")
@@ -42,10 +81,9 @@ def main():
     if edges.size == 0:
         raise spice.SimulationError("the ring never started")
     found = {}
-    for (band, level), (begin, end) in zip(settings, windows):
-        inside = edges[(edges > end - 0.7 * (end - begin)) & (edges < end)]
+    for (band, level), (begin, end), (wait, _) in zip(settings, windows, plan):
         try:
-            found[band, level] = measure.frequency(inside)
+            found[band, level] = window_frequency(edges, begin, end, wait)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"band {band} at {level} V: {error}") from error
     rows = [tuple(found[band, level] for level in LEVELS) for band in BANDS]

@@ -49,6 +49,10 @@ def pwl(points):
 RELEASE = 1e-9
 NULL_SAMPLE = 40e-9
 
+# Gmin stepping fails on every deck of the project and costs up to 3000 iterations before source
+# stepping finds the operating point, so it is skipped. Source stepping gives the same point.
+OPTIONS = "method=trap gminsteps=0 rshunt=1e12"
+
 
 def bias_loads():
     """The pump's and the comparator's input mirrors, as they load the bias outputs."""
@@ -129,7 +133,7 @@ xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
 {ring_instance()}
 {ring_loads()}
 {output_loads(phases)}
-.options method=trap rshunt=1e12
+.options {OPTIONS}
 .tran 10p {stop:.6g} 0 {1 / (50 * 900e6):.4g}
 .control
 run

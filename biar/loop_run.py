@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from biar import characterise, decks, measure, model_bench, netlist, spice
+from biar import decks, measure, model_bench, netlist, spice
 from biar.spice import log
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,9 +22,14 @@ STEP = 1e-9
 CYCLES = 10
 SETTLE_MIN = 2e-6
 SETTLE_SPREAD = 2e-12
-SETTLE_STOPS = (3.2e-6, 6.4e-6)
-PROBE_EDGES = (40e-9, 80e-9)
-PROBE_MARGIN = 2e-9
+SETTLE_LONGEST = 6.4e-6
+SETTLE_CHUNK = 2 * PERIOD
+PROBE_LIMIT = 60e-9
+PROBE_REFERENCE = 2e-9
+PLACE_TOLERANCE = 10e-12
+PARKED = 1.0
+CHOOSE_HOLDS = (10e-9, 10e-9, 8e-9, 8e-9, 8e-9)
+FIT_HOLDS = (20e-9, 12e-9, 12e-9)
 WIRE_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "vctrl", "vbuf")
 PASSIVES = {"typ": 1.0, "slow": 1.1, "fast": 0.9}
 PULSE_PLAN = (0.0, 0.0, -1.0, 0.0, 0.0, 1.0)
@@ -219,12 +224,46 @@ def pulse_currents(charges, errors, plan=PULSE_PLAN, locks=PULSE_LOCKS):
     return found["up"], found["down"]
 
 
+def detector_timing(ref_edges, errors, up, down, window=2e-9):
+    """Detector delay and reset width, averaged over events where ref and fb come together.
+
+    up and down hold the (rising, falling) edges of each output. The delay is the mean of ref to up
+    and fb to dn, and the reset width runs from the later of the two rising edges to up falling.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref_edges.size == 0 or ref_edges.shape != errors.shape:
+        raise measure.MeasureError("one error is needed for each ref edge")
+
+    def first_after(edges, moment):
+        edges = np.asarray(edges, dtype=float)
+        found = edges[(edges >= moment) & (edges < moment + window)]
+        if found.size == 0:
+            raise measure.MeasureError(f"no detector edge within {window * 1e9:.0f} ns "
+                                       f"of {moment * 1e9:.2f} ns")
+        return float(found[0])
+
+    delays, resets = [], []
+    for ref_edge, error in zip(ref_edges, errors):
+        fb_edge = ref_edge + error
+        up_rise = first_after(up[0], ref_edge)
+        down_rise = first_after(down[0], fb_edge)
+        up_fall = first_after(up[1], up_rise)
+        delays.append(0.5 * ((up_rise - ref_edge) + (down_rise - fb_edge)))
+        resets.append(up_fall - max(up_rise, down_rise))
+    delay, reset = float(np.mean(delays)), float(np.mean(resets))
+    if not (0 < delay < window and 0 < reset < window):
+        raise measure.MeasureError(f"detector timing out of range: delay {delay:.3g} s, reset {reset:.3g} s")
+    return delay, reset
+
+
 # ring fit
 
-def ring_deck(header, cells, schedule, hold, title):
+def ring_deck(header, cells, schedule, holds, title):
     """The ring with its real loads through (band, vctrl) settings, the vctrl source's current kept."""
-    start = decks.RELEASE + 20e-9
-    windows = [(start + index * hold, start + (index + 1) * hold) for index in range(len(schedule))]
+    windows = [(decks.RELEASE + 20e-9, decks.RELEASE + 20e-9 + holds[0])]
+    for hold in holds[1:]:
+        windows.append((windows[-1][1], windows[-1][1] + hold))
     vctrl_points = [(0.0, schedule[0][1])]
     band_points = {index: [(0.0, (schedule[0][0] >> index) & 1)] for index in range(4)}
     for (band, level), (begin, _) in zip(schedule[1:], windows[1:]):
@@ -249,7 +288,7 @@ xbias vdd 0 ibias_cp ibias_ring ibias_comp bias
 {decks.ring_instance()}
 {decks.ring_loads()}
 {decks.output_loads(phases)}
-.options method=trap rshunt=1e12
+.options {decks.OPTIONS}
 .tran 10p {windows[-1][1]:.6g} 0 {1 / (50 * 700e6):.4g}
 .control
 run
@@ -263,9 +302,9 @@ wrdata ring.txt v(ph0) v(vctrl) i(vvctrl)
     return text, windows
 
 
-def ring_run(header, cells, folder, schedule, hold, name, share=0.5):
+def ring_run(header, cells, folder, schedule, holds, name, share=0.5):
     """One ring transient over (band, vctrl) settings; frequencies, table and windows."""
-    text, windows = ring_deck(header, cells, schedule, hold, f"Biar ring for the loop, {name}")
+    text, windows = ring_deck(header, cells, schedule, holds, f"Biar ring for the loop, {name}")
     _, cpu = spice.run(text, folder, name)
     table = spice.read_table(folder / "ring.txt")
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -290,8 +329,8 @@ def choose_band(header, cells, folder, cpu):
     quadratic in 1/f through five bands predicts the rest within a fraction of a band step.
     """
     bands = [1, 4, 7, 10, 13]
-    freqs, _, _, seconds = ring_run(header, cells, folder, [(band, 0.55) for band in bands], 10e-9,
-                                    "ring_bands", share=0.6)
+    schedule = [(band, 0.55) for band in bands]
+    freqs, _, _, seconds = ring_run(header, cells, folder, schedule, CHOOSE_HOLDS, "ring_bands", share=0.6)
     cpu["ring"] += seconds
     log("at 0.55 V: " + ", ".join(f"band {band} {freq / 1e6:.1f} MHz" for band, freq in zip(bands, freqs)))
     curve = np.polyfit(bands, 1 / np.asarray(freqs), 2)
@@ -312,7 +351,7 @@ def fit_ring(header, cells, folder, cpu):
         levels = [vlock - spacing, vlock, vlock + spacing]
         freqs, table, windows, seconds = ring_run(header, cells, folder,
                                                   [(band, level) for level in levels],
-                                                  20e-9, f"ring_fit{attempt}")
+                                                  FIT_HOLDS, f"ring_fit{attempt}")
         cpu["ring"] += seconds
         log("fit: " + ", ".join(f"{level:.4f} V {freq / 1e6:.2f} MHz"
                                 for level, freq in zip(levels, freqs)))
@@ -395,7 +434,7 @@ def pump_current(header, cells, folder, vlock, cpu):
 {loop_blocks(cells_text, with_detector=False)}
 xringbias vdd 0 ibias_ring ring_bias_load
 vhold vctrl 0 {vlock:.6f}
-.options rshunt=1e12
+.options gminsteps=0 rshunt=1e12
 .control
 op
 print i(vhold)
@@ -444,24 +483,25 @@ xringbias vdd 0 ibias_ring ring_bias_load
 cring vctrl 0 {ring['cin']:.4g}
 {wire_loads(TOP.read_text(), WIRE_NETS)}
 {ic_line({"vctrl": settled["vctrl"], "xlf.mid": settled["mid"]})}
-.options method=trap rshunt=1e12
+.options {decks.OPTIONS}
 .tran 10p {stop:.6g} 0 20p
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata pulse.txt v(ref) v(fb) i(vsense)
+wrdata pulse.txt v(ref) v(fb) v(up) v(dn) i(vsense)
 .endc
 .end
 """
 
 
 def pulse_charge(header, cells, folder, ring, settled, corner, vdd, cpu):
-    """Pump currents that give the charge of single pulses as the loop sees them.
+    """Pump currents that give the charge of single pulses as the loop sees them, and the detector's timing.
 
     The pump output runs through a sense source into the filter, so vctrl moves as in the loop and
-    the charge that the pump's switch nodes share with it is counted.
+    the charge that the pump's switch nodes share with it is counted. The detector's delay and reset
+    are taken at the lock events.
     """
     _, seconds = spice.run(pulse_deck(header, cells, ring, settled, corner), folder, "pulse")
     cpu["pulse"] += seconds
@@ -481,7 +521,13 @@ def pulse_charge(header, cells, folder, ring, settled, corner, vdd, cpu):
     log("pulses: " + ", ".join(f"{error * 1e12:.0f} ps {charge * 1e15:+.1f} fC"
                                for error, charge in zip(errors, charges)))
     log(f"pulses: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA of charge per second of error")
-    return up, down
+    locks = list(PULSE_LOCKS)
+    outputs = {name: (measure.crossings(table["time"], table[f"v({name})"], 0.5 * vdd),
+                      measure.crossings(table["time"], table[f"v({name})"], 0.5 * vdd, rising=False))
+               for name in ("up", "dn")}
+    delay, reset = detector_timing(ref_edges[locks], errors[locks], outputs["up"], outputs["dn"])
+    log(f"detector: ref to up {delay * 1e12:.0f} ps, reset width {reset * 1e12:.0f} ps at the lock events")
+    return up, down, delay, reset
 
 
 # settling run
@@ -499,53 +545,93 @@ def oscillator_model(ring, span=0.15, points=13):
             "+ duty_cycle=0.5 init_phase=90 rise_delay=1e-12 fall_delay=1e-12)")
 
 
-def settle_deck(header, cells, ring, stop, corner):
+def settle_pieces(first_ref):
+    """Times at which the settling run writes its results so far: from the earliest settle point on,
+    every two reference cycles and half a cycle past a ref edge, up to the longest run."""
+    begin = first_ref + SETTLE_MIN + 0.5 * PERIOD
+    count = int(np.floor((SETTLE_LONGEST - begin) / SETTLE_CHUNK + 1e-9)) + 1
+    return [begin + index * SETTLE_CHUNK for index in range(count)]
+
+
+def settle_deck(header, cells, ring, corner):
     cells_text = cells.read_text()
     controls = {"vforce": 0, **decks.bits("icp", 1, 2), "az": 0, "latch": 0}
 
     # with init_phase=90 the first fb edge comes a quarter period in
-    first_fb = 0.25 * PERIOD
+    first_ref = 0.25 * PERIOD + STEP
+
+    # write the table at each piece's end and rename it whole, so that a reader never sees half a file
+    commands = []
+    for index, moment in enumerate(settle_pieces(first_ref)):
+        commands += ["delete all", f"stop when time > {moment:.9g}", "resume" if index else "run",
+                     "wrdata settle_part.txt v(ref) v(fb) v(vctrl) v(xlf.mid)",
+                     f"shell mv settle_part.txt settle_{index:03d}.txt"]
+    pieces = "\n".join(commands)
     return f"""* Biar settling run, {corner}
 {decks.includes(header, cells)}
 .include {PHASE_MODEL}
 {decks.supplies()}
 {decks.static_controls(controls)}
 {decks.power_up("pd", decks.RELEASE)}
-{reference(first_fb + STEP)}
+{reference(first_ref)}
 {loop_blocks(cells_text)}
 {oscillator_model(ring)}
 xosc vdd 0 vctrl ibias_ring fb ring_phase cin={ring['cin']:.4g}
 {wire_loads(TOP.read_text(), WIRE_NETS)}
 {ic_line({"vctrl": ring["vlock"], "xlf.mid": ring["vlock"]})}
-.options method=trap rshunt=1e12
-.tran 10p {stop:.6g} 0 200p
+.options {decks.OPTIONS}
+.tran 10p {SETTLE_LONGEST + 1e-9:.6g} 0 200p
 .control
-run
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata settle.txt v(ref) v(fb) v(vctrl) v(xlf.mid)
+{pieces}
 .endc
 .end
 """
 
 
+def settle_errors(table, vdd):
+    """Ref edges and fb - ref errors of a settling table, up to the last ref edge with its fb edge."""
+    ref_edges = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
+    ref_edges = ref_edges[ref_edges < table["time"][-1] - 0.25 * PERIOD]
+    fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
+    return ref_edges, measure.phase_errors(ref_edges, fb_edges, PERIOD)
+
+
 def settle(header, cells, folder, ring, corner, vdd, cpu):
-    """Run until the error settles; the settled voltages and the per-edge errors."""
-    for stop in SETTLE_STOPS:
-        _, seconds = spice.run(settle_deck(header, cells, ring, stop, corner), folder, "settle")
-        cpu["settle"] += seconds
-        table = spice.read_table(folder / "settle.txt")
-        ref_edges = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
-        fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
-        errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
-        try:
-            index = settle_point(ref_edges, errors, ref_edges[0] + SETTLE_MIN)
-            break
-        except measure.MeasureError:
-            log(f"not settled by {stop * 1e6:.1f} us, spread {np.ptp(errors[-CYCLES:]) * 1e12:.2f} ps")
-    else:
-        raise spice.SimulationError("the settling run did not settle")
+    """Run until the error settles; the settled voltages and the per-edge errors.
+
+    ngspice writes the table every two reference cycles from the earliest settle point on, and the
+    run is stopped at the first piece that holds the settle point.
+    """
+    folder = Path(folder)
+    for old in folder.glob("settle_*.txt"):
+        old.unlink()
+    found = {"next": 0, "piece": None}
+
+    def settled():
+        while found["piece"] is None:
+            path = folder / f"settle_{found['next']:03d}.txt"
+            if not path.is_file():
+                return False
+            found["next"] += 1
+            table = spice.read_table(path)
+            ref_edges, errors = settle_errors(table, vdd)
+            try:
+                index = settle_point(ref_edges, errors, ref_edges[0] + SETTLE_MIN)
+            except measure.MeasureError:
+                continue
+            found["piece"] = (path, table, ref_edges, errors, index)
+        return True
+
+    _, seconds, _ = spice.run_until(settle_deck(header, cells, ring, corner), folder, "settle", settled)
+    cpu["settle"] += seconds
+    if not settled():
+        raise spice.SimulationError(f"the settling run did not settle in {SETTLE_LONGEST * 1e6:.1f} us")
+    path, table, ref_edges, errors, index = found["piece"]
+    path.replace(folder / "settle.txt")
+    log(f"stopped at {table['time'][-1] * 1e6:.3f} us")
 
     # take the voltages 2 ns before the settled edge, with the pump idle
     when = ref_edges[index] - 2e-9
@@ -563,8 +649,11 @@ def settle(header, cells, folder, ring, corner, vdd, cpu):
 
 # transistor run
 
-def core_deck(header, cells, band, vctrl, mid, ref_first, ref_stop, stop, corner, title):
-    """The analog top with every block on transistors, vctrl and the filter preset."""
+def core_deck(header, cells, band, vctrl, mid, ref_first, stop, corner, title, stop_when=None):
+    """The analog top with every block on transistors, vctrl and the filter preset.
+
+    stop_when, a node and a level, ends the run when the node first passes the level.
+    """
     controls = {**decks.bits("band", band, 4), **decks.bits("code", 0, 5),
                 **decks.bits("p", NDIV - 16, 4), **decks.bits("icp", 1, 2), "trial": 0,
                 "cal_step": 0, "vforce": 0, "az": 0, "latch": 0, "bypass": 0}
@@ -584,17 +673,18 @@ def core_deck(header, cells, band, vctrl, mid, ref_first, ref_stop, stop, corner
 {decks.static_controls(controls)}
 {decks.power_up("pd", decks.RELEASE)}
 {decks.null_sample(decks.RELEASE)}
-{reference(ref_first, ref_stop)}
+{reference(ref_first)}
 {instance("xcore", "biar_core", ports, nets)}
 {decks.output_loads(phases)}
 {ic_line({"xcore.vctrl": vctrl, "xcore.xlf.mid": mid})}
-.options method=trap trtol=20 rshunt=1e12
+.options {decks.OPTIONS} trtol=20
 .tran 10p {stop:.6g} 0 {max_step:.4g}
 .control
-run
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+{"" if stop_when is None else f"stop when v({stop_when[0]}) > {stop_when[1]:.4g}"}
+run
 wrdata core.txt v(ref) v(fb) v(xcore.vctrl) v(xcore.xlf.mid) v(ph0) i(vdd)
 .endc
 .end
@@ -629,47 +719,39 @@ def start_presets(target, probed, elapsed, values, preset=None):
     return common + c1 / (c1 + c2) * difference, common - c2 / (c1 + c2) * difference
 
 
-def probe(header, cells, folder, band, preset, corner, vdd, cpu, edges=PROBE_EDGES):
-    """First fb edge from the presets, the reference buffer's delay, and vctrl and C1 at that edge."""
-    # The probe's reference edge comes after the first fb edge, because the detector is live from the
-    # pd release and an earlier edge would pump vctrl up and move that fb edge.
-    for probe_ref in edges:
-        stop = probe_ref + 5e-9
-        text = core_deck(header, cells, band, preset[0], preset[1], probe_ref, stop, stop, corner,
-                         "Biar loop probe")
-        _, seconds = spice.run(text, folder, "probe")
-        cpu["probe"] += seconds
-        table = spice.read_table(folder / "core.txt")
-        fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
-        ref_edges = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
-        if fb_edges.size and fb_edges[0] < probe_ref and ref_edges.size == 1:
-            break
-    else:
-        raise spice.SimulationError(f"no fb edge within {edges[-1] * 1e9:.0f} ns of the start")
-    state = tuple(float(np.interp(fb_edges[0], table["time"], table[name]))
-                  for name in ("v(xcore.vctrl)", "v(xcore.xlf.mid)"))
-    return fb_edges[0], ref_edges[0] - probe_ref, state
+def probe(header, cells, folder, band, preset, corner, vdd, cpu, reference_at=None):
+    """First fb edge and vctrl and C1 there, from a run that stops at that edge.
 
-
-def probe_edge(header, cells, folder, band, preset, corner, vdd, cpu, near):
-    """First fb edge and vctrl and C1 there, from a run with no reference that stops soon after it.
-
-    Up to the first fb edge this run is the same as the step run, whose reference comes later.
+    Given reference_at, a reference edge placed after the fb edge ends the run instead, and its
+    buffer's delay is returned too. Up to the first fb edge the probe is the same as the step run.
     """
-    for stop in (near + PROBE_MARGIN, near + 4 * PROBE_MARGIN):
-        text = core_deck(header, cells, band, preset[0], preset[1], None, None, stop, corner,
-                         "Biar loop probe")
-        _, seconds = spice.run(text, folder, "probe")
-        cpu["probe"] += seconds
-        table = spice.read_table(folder / "core.txt")
-        fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
-        if fb_edges.size:
-            break
-    else:
-        raise spice.SimulationError(f"no fb edge by {stop * 1e9:.1f} ns from these presets")
+    ref_first = PARKED if reference_at is None else reference_at
+    stop_when = ("fb" if reference_at is None else "ref", 0.9 * vdd)
+    text = core_deck(header, cells, band, preset[0], preset[1], ref_first, PROBE_LIMIT, corner,
+                     "Biar loop probe", stop_when)
+    _, seconds = spice.run(text, folder, "probe", paused=True)
+    cpu["probe"] += seconds
+    table = spice.read_table(folder / "core.txt")
+    fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
+    if fb_edges.size == 0:
+        raise spice.SimulationError(f"no fb edge within {PROBE_LIMIT * 1e9:.0f} ns of the start")
     state = tuple(float(np.interp(fb_edges[0], table["time"], table[name]))
                   for name in ("v(xcore.vctrl)", "v(xcore.xlf.mid)"))
-    return fb_edges[0], state
+    delay = None
+    if reference_at is not None:
+        ref_edges = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
+        if ref_edges.size != 1 or not fb_edges[0] < ref_edges[0]:
+            raise spice.SimulationError("the probe's reference edge must come once, after the first fb edge")
+        delay = float(ref_edges[0] - reference_at)
+    return fb_edges[0], delay, state
+
+
+def predict_edge(presets, edges, preset):
+    """First fb edge for a vctrl preset, on the line through two probes' presets and edges."""
+    (first, second), (early, late) = presets, edges
+    if first == second:
+        return late
+    return late + (late - early) * (preset - second) / (second - first)
 
 
 def step_run(header, cells, folder, band, held, corner, vdd, cpu, values, cycles=CYCLES,
@@ -679,41 +761,49 @@ def step_run(header, cells, folder, band, held, corner, vdd, cpu, values, cycles
 
     # probe the charge that the ring's start couples onto vctrl, and preset against it twice
     # The first fb edge comes earlier once the presets are lowered, so the second correction uses
-    # the decay up to that earlier edge. Only the first probe needs a reference edge, for the
-    # buffer's delay, and the last one runs from exactly the presets of the run.
-    preset = target
-    first, delay, state = probe(header, cells, folder, band, preset, corner, vdd, cpu)
-    for attempt in range(3):
-        if attempt:
-            first, state = probe_edge(header, cells, folder, band, preset, corner, vdd, cpu, first)
+    # the decay up to that earlier edge. The second probe also times the reference buffer.
+    presets, edges = [target], []
+    for attempt in range(2):
+        reference_at = edges[0] + PROBE_REFERENCE if attempt else None
+        first, found, state = probe(header, cells, folder, band, presets[-1], corner, vdd, cpu, reference_at)
+        delay = found if attempt else None
         residual = (state[0] - target[0], state[1] - target[1])
-        log(f"probe from {preset[0]:.5f} V, {preset[1]:.5f} V: first fb edge at {first * 1e9:.3f} ns, "
-            f"{residual[0] * 1e3:+.2f} mV, {residual[1] * 1e3:+.2f} mV from the settled voltages, "
-            f"reference buffer {delay * 1e12:.1f} ps")
-        if attempt < 2:
-            preset = start_presets(target, state, first - decks.RELEASE, values, preset)
+        log(f"probe from {presets[-1][0]:.5f} V, {presets[-1][1]:.5f} V: first fb edge at {first * 1e9:.3f} ns, "
+            f"{residual[0] * 1e3:+.2f} mV, {residual[1] * 1e3:+.2f} mV from the settled voltages")
+        edges.append(first)
+        presets.append(start_presets(target, state, first - decks.RELEASE, values, presets[-1]))
+    preset = presets[-1]
+    log(f"reference buffer {delay * 1e12:.1f} ps")
 
-    # place the reference STEP later than where it sits in lock
-    ref_first = first - offset + STEP - delay
-    stop = ref_first + cycles * PERIOD + 2e-9
-    text = core_deck(header, cells, band, preset[0], preset[1], ref_first, None, stop, corner,
-                     f"Biar loop {name}")
-    log_text, seconds = spice.run(text, folder, name)
-    cpu[name] += seconds
-    table = spice.read_table(folder / "core.txt")
+    # The run's own first fb edge is predicted from the probes' edges, and a run whose edge lands
+    # more than PLACE_TOLERANCE away is repeated with the reference placed from that edge.
+    first = predict_edge([level for level, _ in presets[:2]], edges, preset[0])
+    for attempt in range(2):
+        ref_first = first + STEP - offset - delay
+        stop = ref_first + cycles * PERIOD + 2e-9
+        text = core_deck(header, cells, band, preset[0], preset[1], ref_first, stop, corner, f"Biar loop {name}")
+        log_text, seconds = spice.run(text, folder, name)
+        cpu[name] += seconds
+        table = spice.read_table(folder / "core.txt")
+        fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
+        if fb_edges.size == 0:
+            raise spice.SimulationError("the run holds no fb edge")
+        if abs(fb_edges[0] - first) <= PLACE_TOLERANCE:
+            break
+        log(f"the first fb edge came at {fb_edges[0] * 1e9:.3f} ns, {(fb_edges[0] - first) * 1e12:+.1f} ps "
+            "from its prediction")
+        first = fb_edges[0]
+    else:
+        raise spice.SimulationError("the first fb edge moved between two runs from the same presets")
     ref_edges = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
-    fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
     ring_edges = measure.crossings(table["time"], table["v(ph0)"], 0.5 * vdd)
-    if fb_edges.size == 0 or abs(fb_edges[0] - first) > 10e-12:
-        raise spice.SimulationError(f"the first fb edge moved from {first * 1e9:.3f} ns in the probe "
-                                    "with the same presets")
     fb_edges = fb_edges[fb_edges > ref_first - 0.5 * PERIOD]
     errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
     counts = cycle_counts(fb_edges, ring_edges)
     residual = tuple(float(np.interp(fb_edges[0], table["time"], table[name])) - level
                      for name, level in zip(("v(xcore.vctrl)", "v(xcore.xlf.mid)"), target))
-    log(f"first fb edge at {fb_edges[0] * 1e9:.3f} ns, {residual[0] * 1e3:+.2f} mV, "
-        f"{residual[1] * 1e3:+.2f} mV from the settled voltages")
+    log(f"first fb edge at {fb_edges[0] * 1e9:.3f} ns, {(fb_edges[0] - first) * 1e12:+.1f} ps from its "
+        f"prediction, {residual[0] * 1e3:+.2f} mV, {residual[1] * 1e3:+.2f} mV from the settled voltages")
     power = measure.average_power(table["time"], -table["i(vdd)"], vdd, ref_edges[0], ref_edges[-1])
     return {"ref_edges": ref_edges, "errors": errors, "counts": counts, "power": power,
             "steps": spice.step_count(log_text), "stop": stop, "residual": residual}
@@ -736,8 +826,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     temp = float(os.environ["SIGNOFF_TEMP"])
-    cpu = {"ring": 0.0, "pump": 0.0, "pfd": 0.0, "pulse": 0.0, "settle": 0.0, "probe": 0.0, "step": 0.0,
-           "model": 0.0}
+    cpu = {"ring": 0.0, "pump": 0.0, "pulse": 0.0, "settle": 0.0, "probe": 0.0, "step": 0.0, "model": 0.0}
     started = time.time()
     log(f"{corner}, {temp} C, N = {NDIV}: two-run loop bench")
 
@@ -753,8 +842,8 @@ def main():
 
     # charge per pulse and detector timing, as the model takes them
     log("pulse and detector runs")
-    pulse_up, pulse_down = pulse_charge(header, cells, folder, ring, settled, corner, vdd, cpu)
-    pfd_delay, pfd_reset, cpu["pfd"] = characterise.run_pfd(header, cells, folder / "pfd")
+    pulse_up, pulse_down, pfd_delay, pfd_reset = pulse_charge(header, cells, folder, ring, settled, corner,
+                                                              vdd, cpu)
 
     # step the whole transistor loop from lock
     log("transistor run")

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,8 @@ import numpy as np
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 ERROR_PATTERN = re.compile(r"^(error|.*\berror\b.*:|.*simulation interrupted|.*timestep too small)",
                            re.IGNORECASE)
+# what ngspice prints when a deck's own stop condition pauses the transient
+PAUSE_LINES = ("simulation interrupted", "run simulation interrupted")
 
 
 class SimulationError(RuntimeError):
@@ -62,27 +65,73 @@ def signoff_inputs():
     return header, netlist, folder
 
 
-def run(deck_text, folder, name, limit_steps=None):
-    """Run one deck in folder; return (log text, CPU seconds)."""
+def _prepare(deck_text, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    log_path = folder / f"{name}.log"
+    return folder, deck, folder / f"{name}.log"
+
+
+def _failures(text, paused=False):
+    """Error lines of an ngspice log; with paused, a stop that the deck asked for is no error."""
+    lines = [line.strip() for line in text.splitlines()]
+    return [line for line in lines
+            if ERROR_PATTERN.match(line) and not (paused and line.lower() in PAUSE_LINES)]
+
+
+def _children_cpu(started):
+    finished = os.times()
+    return (finished.children_user - started.children_user
+            + finished.children_system - started.children_system)
+
+
+def run(deck_text, folder, name, limit_steps=None, paused=False):
+    """Run one deck in folder; return (log text, CPU seconds)."""
+    folder, deck, log_path = _prepare(deck_text, folder, name)
     started = os.times()
     with open(log_path, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    finished = os.times()
-    cpu = (finished.children_user - started.children_user
-           + finished.children_system - started.children_system)
+    cpu = _children_cpu(started)
     text = log_path.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if ERROR_PATTERN.match(line.strip())]
+    bad = _failures(text, paused)
     if result.returncode != 0 or bad:
         detail = "; ".join(bad[:3]) or f"exit code {result.returncode}"
         raise SimulationError(f"{name}: ngspice failed: {detail} (see {log_path})")
     return text, cpu
+
+
+def run_until(deck_text, folder, name, done, poll=0.5):
+    """Run one deck until done() holds or ngspice ends; return (log text, CPU seconds, ended early).
+
+    The deck writes its results in pieces as it goes, and done() reads them, so that a run that has
+    what it needs is stopped instead of running to its longest length.
+    """
+    folder, deck, log_path = _prepare(deck_text, folder, name)
+    started = os.times()
+    early = False
+    with open(log_path, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        try:
+            while process.poll() is None:
+                if done():
+                    early = True
+                    break
+                time.sleep(poll)
+        finally:
+            if process.poll() is None:
+                process.kill()
+            process.wait()
+    cpu = _children_cpu(started)
+    text = log_path.read_text(errors="replace")
+    bad = _failures(text, paused=True)
+    if bad or (not early and process.returncode != 0):
+        detail = "; ".join(bad[:3]) or f"exit code {process.returncode}"
+        raise SimulationError(f"{name}: ngspice failed: {detail} (see {log_path})")
+    return text, cpu, early
 
 
 def read_table(path):

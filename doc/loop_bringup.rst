@@ -62,7 +62,7 @@ corner, because benches share no results.
      - Gives
    * - ring
      - ring with its real loads, as in the ring bench
-     - five bands at 0.55 V, then three levels 50 mV apart around the lock point
+     - five bands at 0.55 V (52 ns), then three levels 50 mV apart around the lock point (44 ns)
      - the band nearest 600 MHz at 0.55 V, f(vctrl) and its slope at the lock point, the ring's vctrl
        load
    * - pump
@@ -71,15 +71,16 @@ corner, because benches share no results.
      - up and down currents
    * - settling
      - PFD, pump, filter, bias, comparator
-     - 3.2 us, or 6.4 us if that does not settle
+     - until it settles, 2 us at least and 6.4 us at most
      - ``lock_error_ps``, the settled vctrl and C1 voltages, the lock offset
    * - pulse
      - PFD, pump, filter, bias, comparator
      - six reference cycles with fb one ring cycle wide, four of them offset from the lock point
-     - the charge that single up and down pulses deliver, as pump currents
+     - the charge that single up and down pulses deliver, as pump currents, and the detector's delay
+       and reset
    * - transistor
      - every block (``biar_core``)
-     - three probes to the first fb edge, then ten reference cycles
+     - two probes to the first fb edge, then ten reference cycles
      - ``power_mw``, the ring cycles in each fb period, the step response
    * - model
      - none (``biar_model`` in Icarus)
@@ -101,7 +102,9 @@ The run is settled at the first reference edge, 2 us or more after the first one
 the last ten reference cycles lie within 2 ps of each other. ``lock_error_ps`` is the largest
 magnitude of those ten errors, and their mean is the lock offset that the transistor run starts from.
 A test of the change over ten cycles would stop on the undershoot, because the error passes a flat
-turning point long before it settles.
+turning point long before it settles. From 2 us after the first reference edge on, ngspice writes its
+table every two reference cycles, and the bench stops the run at the first table that holds a settle
+point. A run that has not settled by 6.4 us fails.
 
 A phase integrator built from a behavioural current source (the excess phase on a 1 F capacitor, with
 a tanh edge) was tried first. Its fb edges moved by tens of ps from cycle to cycle with the time step,
@@ -120,11 +123,22 @@ start-up vforce holds vctrl while pd falls, so this is a hazard of the bench alo
 therefore probes the run up to its first fb edge and presets vctrl and C1 so that the coupled charge
 brings them to the settled voltages at that edge. The filter is linear while the PFD is idle, so the
 charge moves the common mode once and the difference decays with R C1 C2 / (C1 + C2). Lower presets
-bring the first fb edge earlier, so a second probe corrects again from that edge. Only the first probe
-needs a reference edge, and the later two stop 2 ns after the first fb edge. The third probe runs from
-exactly the presets of the run, and the run fails if its first fb edge moves from the probe's by more
-than 10 ps. The divider resets itself while vddr is low, so fb first rises on the seventh ring cycle
+move the first fb edge (by 0.39 ns for 54 mV at the typical corner), so a second probe corrects again
+from that edge. The first probe stops at its first fb edge. The second places a reference edge 2 ns
+after the first probe's fb edge and stops there, which gives the reference buffer's delay. The run's
+own first fb edge is predicted on the line through the two probes' vctrl presets and edges (2.6 ps
+from the edge of a third probe at the typical corner). A run whose first fb edge lands more than 10 ps
+from the prediction is repeated once with the reference placed from that edge, and fails if the edge
+moves again. The divider resets itself while vddr is low, so fb first rises on the seventh ring cycle
 after the pd release (see the failure note on the divider's start state).
+
+Every deck of the bench skips gmin stepping (``gminsteps=0``). Gmin stepping failed on each of them
+before source stepping found the operating point, and it cost 26 s of the 33 s operating point of the
+analog top. Source stepping alone finds the same point within 17 uV.
+
+The reference source must not be moved while the run is paused. A pulse whose delay is changed by
+``alter`` after the start gets no time-step breakpoint at its next edge, so ngspice steps over the
+edge's corners, and the reference buffer's delay read 143.0 ps in place of 137.0 ps.
 
 A probe's reference edge must come after the first fb edge. The PFD is live from the pd release, and
 an earlier reference edge pumps vctrl up until fb arrives. With the reference at 5 ns, the first fb
@@ -143,7 +157,8 @@ Model comparison
 
 The loop model runs the same step from the transistor run's first error less the lock offset. Its
 oscillator gain is the slope of the fit at the lock point, its pump currents are the measured DC ones,
-and the detector's delay and reset are measured too. A pulse that runs alone delivers less charge than
+and the detector's delay and reset are measured at the two lock events of the pulse run (the mean of
+ref to up and fb to dn, and the time from the later of the two to up falling). A pulse that runs alone delivers less charge than
 the DC current times its width, because fb is one ring cycle wide and the pump's idle node shares
 charge with vctrl when the second switch closes. The pulse run measures that charge, and the model
 applies it as a gain on the pump current only while one pulse runs alone, so its lock point stays

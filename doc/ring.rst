@@ -132,7 +132,13 @@ Range
 -----
 
 The tuning testbench (``python3 benches/tuning.py``) starts the ring from power-down with no initial
-condition and steps every band through vctrl = 0.30 and 0.80 V in one transient at code 0. Every node
+condition and steps every band through vctrl = 0.30 and 0.80 V in one transient at code 0. It takes
+every band at 0.30 V from band 15 to band 0, moves vctrl once, and takes every band at 0.80 V from
+band 0 to band 15, because the ring settles within about a period after a band switch but follows a
+vctrl step with a lag of up to 2 ns. Each window is sized from a bound on its period (4.4 ns for band
+15 at 0.30 V and 2.75 ns at 0.80 V, 3.5% less for each faster band). It waits one bound and measures
+the whole periods in the next 2.2 bounds, one period at least. The first window waits until 5 ns after
+null_sample falls, and the first window after the vctrl step waits 12 ns. Every node
 carries its phase buffer, divider buffer and wire, and the bias outputs for the pump and the comparator
 are loaded by copies of those blocks' input mirrors. It prints the slowest band at 0.30 V
 (``f_low_mhz``), the fastest band at 0.80 V (``f_high_mhz``), the overlap, each band's span and step,

@@ -258,3 +258,87 @@ def test_frequency_lag_of_a_known_first_order_response():
     assert loop_run.frequency_lag(edges, step, 40e-9, after, before) == pytest.approx(tau, abs=0.05e-9)
     with pytest.raises(MeasureError):
         loop_run.frequency_lag(edges, step, 40e-9, before, before)
+
+
+# detector timing
+def detector_edges(ref_edges, errors, delay, reset):
+    up_rise = [edge + delay for edge in ref_edges]
+    down_rise = [edge + error + delay for edge, error in zip(ref_edges, errors)]
+    fall = [max(up, down) + reset for up, down in zip(up_rise, down_rise)]
+    return (np.array(up_rise), np.array(fall)), (np.array(down_rise), np.array(fall))
+
+
+@pytest.mark.parametrize("errors", [(-20e-12, -30e-12), (25e-12, 40e-12), (-20e-12, 35e-12)])
+def test_detector_timing_of_known_edges_either_input_first(errors):
+    ref_edges = np.array([60e-9, 180e-9])
+    up, down = detector_edges(ref_edges, errors, 150e-12, 600e-12)
+    delay, reset = loop_run.detector_timing(ref_edges, errors, up, down)
+    assert delay == pytest.approx(150e-12, abs=0.01e-12)
+    assert reset == pytest.approx(600e-12, abs=0.01e-12)
+
+
+def test_detector_timing_of_unequal_events_is_their_mean():
+    ref_edges = np.array([60e-9, 180e-9])
+    errors = np.array([-10e-12, -10e-12])
+    first = detector_edges(ref_edges[:1], errors[:1], 100e-12, 500e-12)
+    second = detector_edges(ref_edges[1:], errors[1:], 200e-12, 700e-12)
+    up = tuple(np.concatenate([a, b]) for a, b in zip(first[0], second[0]))
+    down = tuple(np.concatenate([a, b]) for a, b in zip(first[1], second[1]))
+    delay, reset = loop_run.detector_timing(ref_edges, errors, up, down)
+    assert delay == pytest.approx(150e-12, abs=0.01e-12)
+    assert reset == pytest.approx(600e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("change", ["no_up", "no_fall", "late", "shape"])
+def test_detector_timing_fails_on_missing_or_garbled_edges(change):
+    ref_edges = np.array([60e-9, 180e-9])
+    errors = np.array([-20e-12, -20e-12])
+    up, down = detector_edges(ref_edges, errors, 150e-12, 600e-12)
+    if change == "no_up":
+        up = (up[0][:1], up[1])
+    elif change == "no_fall":
+        up = (up[0], up[1][:1])
+    elif change == "late":
+        up = (up[0] + 5e-9, up[1] + 5e-9)
+    else:
+        errors = errors[:1]
+    with pytest.raises(MeasureError):
+        loop_run.detector_timing(ref_edges, errors, up, down)
+
+
+# settling run and probes
+def test_settle_pieces_start_at_the_earliest_settle_point_and_end_by_the_longest_run():
+    first_ref = 11e-9
+    pieces = loop_run.settle_pieces(first_ref)
+    assert pieces[0] == pytest.approx(first_ref + 2e-6 + 20e-9)
+    assert np.diff(pieces) == pytest.approx(80e-9)
+    assert pieces[-1] <= loop_run.SETTLE_LONGEST < pieces[-1] + 80e-9
+
+
+def test_settle_errors_drop_a_last_ref_edge_without_its_fb_edge():
+    time = np.arange(0, 135e-9, 10e-12)
+    ref = np.where((time % 40e-9) >= 10e-9, 1.2, 0.0) * ((time % 40e-9) < 30e-9)
+    fb = np.where(((time - 0.1e-9) % 40e-9) >= 10e-9, 1.2, 0.0) * (((time - 0.1e-9) % 40e-9) < 30e-9)
+    fb[time > 125e-9] = 0.0
+    table = {"time": time, "v(ref)": ref, "v(fb)": fb}
+    edges, errors = loop_run.settle_errors(table, 1.2)
+    assert edges == pytest.approx([10e-9, 50e-9, 90e-9], abs=20e-12)
+    assert errors == pytest.approx([0.1e-9] * 3, abs=20e-12)
+
+
+def test_the_first_fb_edge_is_predicted_on_the_line_through_two_probes():
+    presets, edges = (0.550, 0.500), (22.26e-9, 22.65e-9)
+    assert loop_run.predict_edge(presets, edges, 0.510) == pytest.approx(22.572e-9, abs=0.01e-12)
+    assert loop_run.predict_edge(presets[::-1], edges[::-1], 0.510) == pytest.approx(22.572e-9, abs=0.01e-12)
+    assert loop_run.predict_edge((0.5, 0.5), edges, 0.51) == edges[1]
+
+
+def test_a_probe_deck_stops_at_its_node_and_the_run_deck_runs_on():
+    probe = loop_run.core_deck("h.spice", "c.spice", 3, 0.51, 0.55, 24e-9, 60e-9, "typ", "probe", ("ref", 1.08))
+    lines = probe.splitlines()
+    assert lines[lines.index("run") - 1] == "stop when v(ref) > 1.08"
+    assert "vrefsrc refsrc 0 pulse(0 {vdd} 2.4e-08 50p 50p" in probe
+    assert ".ic v(xcore.vctrl)=0.510000 v(xcore.xlf.mid)=0.550000" in lines
+    run = loop_run.core_deck("h.spice", "c.spice", 3, 0.51, 0.55, 24e-9, 430e-9, "typ", "step").splitlines()
+    assert not any(line.startswith("stop when") for line in run)
+    assert ".tran 10p 4.3e-07 0 3.333e-11" in run

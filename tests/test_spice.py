@@ -41,3 +41,45 @@ def test_step_count():
     assert spice.step_count("No. of Data Rows : 1234\n") == 1234
     with pytest.raises(spice.SimulationError):
         spice.step_count("nothing here")
+
+
+PIECES = """* pieces
+vsrc in 0 pulse(0 1 1n 50p 50p 2n 4n)
+r1 in out 1k
+c1 out 0 1p
+.tran 10p {stop} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+stop when time > 20n
+run
+wrdata part.txt v(out)
+shell mv part.txt piece_0.txt
+delete all
+resume
+wrdata part.txt v(out)
+shell mv part.txt piece_1.txt
+.endc
+.end
+"""
+
+
+def test_a_watched_run_stops_once_done_and_runs_on_otherwise(tmp_path):
+    deck = PIECES.format(stop="20u")
+    first = tmp_path / "early/piece_0.txt"
+    _, cpu, early = spice.run_until(deck, tmp_path / "early", "pieces", first.is_file)
+    assert early and cpu >= 0
+    assert spice.read_table(tmp_path / "early/piece_0.txt")["time"][-1] == pytest.approx(20e-9, rel=0.01)
+    assert not (tmp_path / "early/piece_1.txt").exists()
+    _, _, early = spice.run_until(PIECES.format(stop="40n"), tmp_path / "late", "pieces", lambda: False)
+    assert not early
+    assert spice.read_table(tmp_path / "late/piece_1.txt")["time"][-1] == pytest.approx(40e-9, rel=0.01)
+
+
+def test_a_pause_is_an_error_unless_the_deck_asked_for_it(tmp_path):
+    deck = PIECES.format(stop="40n")
+    spice.run(deck, tmp_path, "pieces", paused=True)
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "pieces")
+    with pytest.raises(spice.SimulationError):
+        spice.run_until(deck.replace("r1 in out 1k", "x1 in out nosuch"), tmp_path, "broken", lambda: False)
