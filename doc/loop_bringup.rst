@@ -62,7 +62,8 @@ corner, because benches share no results.
      - Gives
    * - ring
      - ring with its real loads, as in the ring bench
-     - five bands at 0.55 V (52 ns), then three levels 50 mV apart around the lock point (44 ns)
+     - five bands at 0.55 V (10 ns each), then three levels 50 mV apart around the lock point (20, 12
+       and 12 ns)
      - the band nearest 600 MHz at 0.55 V, f(vctrl) and its slope at the lock point, the ring's vctrl
        load
    * - pump

@@ -146,10 +146,10 @@ and each band's mean gain. At code 0 the schematic must reach 680 MHz or more an
 every corner, both temperature ends and the crossings, so that the 400 and 600 MHz lock points keep
 room for the code's frequency move and for the speed that the drawn ring loses to wiring.
 
-The runs below are ``signoff sim`` of the tuning bench on the committed schematic, through a copy of
-the sign-off configuration outside the project (``signoff sim ... tuning --corner slow --at
-temp=-40 -j 1`` and ``--corner fast --at temp=125``). The largest band step at the slow corner and
--40 C is band 1 to band 2. The ring before the hold capacitance was split and the mirror's fixed
+The runs below are ``signoff sim`` of the tuning bench of commit 3079681 (``signoff sim
+signoff/biar.toml tuning --corner slow --at temp=-40 -j 1``, ``--corner slow --at temp=125`` and
+``--corner fast --at temp=125``), on a machine that other runs kept fully loaded. The largest band step
+at the slow corner and -40 C is band 1 to band 2. The ring before the hold capacitance was split and the mirror's fixed
 current doubled gave 358.0 and 1012.2 MHz at the fast corner and 125 C and 253.2 and 701.7 MHz at the
 slow corner and -40 C. The branch before that gave 362.9 and 1026.6 MHz and 258.1 and 714.6 MHz, with
 a largest step of 5.88%.
@@ -170,33 +170,41 @@ a largest step of 5.88%.
      - 125
      - 361.6
      - 1016.9
-     - 76.5
-     - 4.48
-     - 1.14 to 1.16
+     - 77.6
+     - 4.74
+     - 1.15 to 1.16
      - 11.3
-     - 546
+     - 476
    * - slow (ss, 1.14 V, wcs)
      - -40
      - 252.6
-     - 698.9
-     - 55.5
-     - 6.18
+     - 698.7
+     - 55.6
+     - 6.19
      - 0.88 to 0.91
      - 13.7
-     - 482
+     - 395
    * - slow (ss, 1.14 V, wcs)
      - 125
-     - 242.8
-     - 694.1
-     - 60.7
-     - 5.72
-     - 0.95 to 1.00
+     - 242.7
+     - 694.0
+     - 62.1
+     - 6.11
+     - 0.97 to 1.00
      - 18.7
-     - 477
+     - 402
 
-The slow corner at 125 C (``--corner slow --at temp=125``) was run on the committed schematic as
-well. Before the smallest plate of the bank was trimmed it gave a largest step of 7.30% (band 0 to
-band 1), and now 5.72% (band 1 to band 2). The tuning bench was not run on the committed schematic at
+The bench before commit 3079681 stepped vctrl at every other window and gave 361.6 and 1016.9 MHz
+at the fast corner and 125 C (546 s of CPU), 252.6 and 698.9 MHz at the slow corner and -40 C (482 s,
+and 476 s on this machine's run of commit f470113) and 242.8 and 694.1 MHz at the slow corner and
+125 C (477 s). Its windows after a vctrl step still held part of the ring's lag, which read bands 1,
+3, 5 and 7 up to 0.26% low at 0.80 V, so the smallest span and the largest step moved by up to 1.4
+and 0.4 points while the rows' figures moved by 0.23 MHz or less. The smallest overlap at the slow
+corner and -40 C moved from 47.06 to 47.11%. The present bench simulates 336 ns where the earlier one
+simulated 485 ns, and it skips gmin stepping.
+
+Before the smallest plate of the bank was trimmed the slow corner at 125 C gave a largest step of
+7.30% (band 0 to band 1), and after it 5.72% (band 1 to band 2) with the earlier bench. The tuning bench was not run on the committed schematic at
 fast (ff, 1.26 V, bcs) at -40 C, typical (tt, 1.2 V) at -40 C, typical (tt, 1.2 V) at 125 C, nor at
 the crossings. Range probes of an earlier branch on the same tail (band 0 at 0.80 V and band 15 at
 0.30 V only, from power-down, schematic) gave 1011.3 and 347.4 MHz at the fast corner and -40 C.
