@@ -127,8 +127,8 @@ charge moves the common mode once and the difference decays with R C1 C2 / (C1 +
 move the first fb edge (by 0.39 ns for 54 mV at the typical corner), so a second probe corrects again
 from that edge. The first probe stops at its first fb edge. The second places a reference edge 2 ns
 after the first probe's fb edge and stops there, which gives the reference buffer's delay. The run's
-own first fb edge is predicted on the line through the two probes' vctrl presets and edges (2.6 ps
-from the edge of a third probe at the typical corner). A run whose first fb edge lands more than 10 ps
+own first fb edge is predicted on the line through the two probes' vctrl presets and edges (-2.2,
++0.2 and +0.3 ps from the run's edge at typ, slow and fast in the runs below). A run whose first fb edge lands more than 10 ps
 from the prediction is repeated once with the reference placed from that edge, and fails if the edge
 moves again. The divider resets itself while vddr is low, so fb first rises on the seventh ring cycle
 after the pd release (see the failure note on the divider's start state).
@@ -171,8 +171,9 @@ Results
 ~~~~~~~
 
 Every figure below comes from the schematic, in ``signoff sim signoff/biar.toml loop --corner
-CORNER -j 1`` at N = 24 (600 MHz), on the detector and pump of commit cb947e5. The CI run's figures
-are in the README.
+CORNER -j 1`` at N = 24 (600 MHz) on commit 3079681 (at the slow corner on commit e4ebe47, whose band
+search windows are 10 ns again). The fast run's band search used 8 ns windows for its last three
+bands. The CI run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -183,33 +184,91 @@ are in the README.
      - slow, 1.14 V, 125 C
      - fast, 1.26 V, -40 C
    * - ``lock_error_ps`` (limit 100)
-     - 4.51
-     - 1.07
-     - 5.42
+     - 2.47
+     - 2.08
+     - 4.92
    * - lock offset (ps)
-     - -4.17
-     - 0.75
-     - -4.68
+     - -1.55
+     - 0.95
+     - -4.55
+   * - settling run, reference cycles
+     - 60
+     - 64
+     - 52
    * - pump up and down at the lock point (uA)
-     - 25.52, 25.54
-     - 32.50, 32.75
-     - 22.63, 22.53
+     - 25.51, 25.52
+     - 32.49, 32.74
+     - 22.60, 22.50
+   * - vctrl at the first fb edge, from the settled value (mV)
+     - +0.53
+     - +0.55
+     - +0.69
    * - ring cycles in each of the ten fb periods
      - 24
      - 24
      - 24
    * - ``power_mw`` (limit 28 at typ)
-     - 5.953
-     - 5.131
-     - 7.098
+     - 6.351
+     - 5.465
+     - 7.592
    * - ``step_error_pct`` (limit 20)
-     - 8.50
-     - 12.76
-     - 12.53
+     - 8.12
+     - 12.04
+     - 14.20
    * - CPU of the whole bench
-     - 1438 s
-     - 1304 s
-     - 1385 s
+     - 1274 s
+     - 1071 s
+     - 1290 s
+
+The CI run of commit 5d0a94b gave a lock error of 1.47, 2.16 and 5.24 ps and a step error of 8.27,
+12.20 and 12.01% at typ, slow and fast, and 6.35 mW. The lock error moves by about 1 ps with any
+change of the settling run's time steps or of its fitted ring (a run at a 1 ns step limit read 4.54
+ps at typ where the 200 ps one read 1.47 ps), because the settle point is the first edge at which the
+spread falls under 2 ps.
+
+Cost
+~~~~
+
+The table gives the CPU of each run at the typical corner before the bench's cost was cut (commit
+f470113) and after it (commit 3079681), in ``signoff sim ... loop --corner typ -j 1`` on the eight-core
+machine while other runs kept it loaded (the second run under the heavier load). The ten-cycle run
+simulates the same 13119 time points in both, so the 6% it gained is the load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Run
+     - f470113
+     - 3079681
+   * - ring: band search, then the fit
+     - 154 s (152 ns)
+     - 156 s (130 ns)
+   * - pump currents, two operating points
+     - 9 s
+     - 3 s
+   * - detector delay and reset
+     - 26 s
+     - in the pulse run
+   * - charge of single pulses
+     - 65 s
+     - 79 s
+   * - settling run
+     - 153 s (3.2 us)
+     - 157 s (2.43 us)
+   * - probes to the first fb edge
+     - 218 s (three)
+     - 80 s (two)
+   * - whole loop, ten reference cycles
+     - 756 s
+     - 800 s
+   * - total
+     - 1381 s
+     - 1274 s
+
+The ten-cycle run alone takes 670 to 800 s: 51.4 time steps a ring cycle over about 420 ns, four Newton
+iterations a step and about 9.5 ms an iteration, nearly all of it in the transistor models. The bench
+therefore stays above the plan's 15 minutes a corner, and its cost stands on the pending list.
 
 With DC pump currents in the model, the slow corner had missed the specification's 20% (see the
 failure note on the loop model's agreement at the slow corner). The ring's lag behind vctrl (1.43, 1.11
