@@ -1,13 +1,14 @@
 Ring oscillator
 ===============
 
-The ring (``spice/ring.spice``) is four pseudo-differential stages, each a pair of inverters starved at
-both rails with a cross-coupled latch pair of 0.44 of the main inverter's width. Stage 0 is crossed. A
-4-bit binary bank of cap_cmim capacitors is switched onto every node (band 0 is the fastest). Everything
-that sets the frequency runs from the ring supply vddr, which a PMOS header feeds from vdd, and refers
-only to ground, vctrl and the bias current, so a step of vddr measures the sensitivity to vdd. The one
-exception is deliberate. A tenth of the compensation null's hold capacitance goes to vdd, so that the
-one-sided header step reads the same sensitivity as a small vdd step at the calibrated code.
+The ring (``spice/ring.spice``) is four pseudo-differential stages, each a pair of inverters starved
+at both rails with a cross-coupled latch pair of 0.44 of the main inverter's width. Stage 0 is
+crossed. A 4-bit binary bank of cap_cmim capacitors is switched onto every node (band 0 is the
+fastest). Everything that sets the frequency runs from the ring supply vddr, which a PMOS header
+feeds from vdd, and refers only to ground, vctrl and the bias current, so a step of vddr measures
+the sensitivity to vdd. The one exception is deliberate. A tenth of the compensation null's hold
+capacitance goes to vdd, so that the one-sided header step reads the same sensitivity as a small vdd
+step at the calibrated code.
 
 Ports
 -----
@@ -70,19 +71,20 @@ rises when hot, which holds the top of the range at the slow corner at 125 C wit
 bottom at the cold corners.
 
 A beta multiplier alone, as in the first cut, gave the tail a positive temperature coefficient and a
-spread that placed the slowest and the fastest corner 1.9 times apart. The ring reached 545 MHz at the
-slow process, 1.14 V and -40 C.
+spread that placed the slowest and the fastest corner 1.9 times apart. The first-cut ring (commit
+6c5c332) reached 545 MHz at the slow process, 1.14 V and -40 C in the tuning testbench.
 
 Compensation branch
 -------------------
 
 The branch adds to the tail a current proportional to the distance of vddr from a held null. vddr is
-divided to vs (0.56 of vddr, 3.2 kohm of rppd with capacitors in the same ratio, so the divider is flat
-far beyond 300 MHz). While null_sample is high, a transmission gate copies vs onto vn, which holds
-the value afterwards on 1 pF, of which 0.1 goes to vdd and the rest to ground. Each leg is an NMOS
-differential pair with vs and vn on its gates. Each side has its own tail from nbias, a fixed share
-of the ring's tail current, and a resistor between the two sources sets the leg's transconductance.
-The resistor carries no current at the null, so it costs the pairs no headroom at 1.14 V.
+divided to vs (0.56 of vddr, 3.2 kohm of rppd with capacitors in the same ratio, so the divider is
+flat far beyond 300 MHz). While null_sample is high, a transmission gate copies vs onto vn, which
+holds the value afterwards on 1 pF, of which 0.1 goes to vdd and the rest to ground. Each leg is an
+NMOS differential pair with vs and vn on its gates. Each side has its own tail from nbias, a fixed
+share of the ring's tail current, and a resistor between the two sources sets the leg's
+transconductance. The resistor carries no current at the null, so it costs the pairs no headroom at
+1.14 V.
 
 The pairs never switch off. The code steers each leg's two drain currents either to the common nodes
 ca and cb or to a dump diode, so the held null never sees a switching gate. code4 steers ca and cb to
@@ -99,16 +101,17 @@ and an equal sink on pbias takes it back from the mirror's output.
 
 The share of the hold capacitance on vdd is deliberate. The ring's own S rises as vddr falls, and
 the header step is one-sided and about 4.5 times a 1% step, so it reads S about 27 mV below the
-operating point. Without the share, the header step read 0.08 above a 1% vdd step at code 0 and 0.17
-above it at code -15 (slow corner, 600 MHz), and a search that nulls the header step left S of -0.10
-to -0.17 by vdd. With 0.1 of vdd on vn, a vdd step reaches the pairs at 0.82 of a header step of the
-same size. The excess to cancel is about 0.22 of the raw S at every corner measured, and the code that
-the search finds grows with the raw S, so one ratio serves every corner. See the failure note on the
-header step.
+operating point. Without the share, the header step read 0.080 above a 1% vdd step at code 0 and
+0.173 above it at code -15 (transient probe at the slow corner and 590 MHz, ring of commit 447024b),
+and the supply bench's search on that ring left S of -0.095 at 600 MHz and -0.134 at 400 MHz. With
+0.1 of vdd on vn, a vdd step reaches the pairs at 0.82 of a header step of the same size. The excess
+to cancel is about 0.22 of the raw S at every corner measured, and the code that the search finds
+grows with the raw S, so one ratio serves every corner. See the failure note on the header step.
 
 The branch is balanced at the null by construction, so a full-scale code moves the free-running
 frequency only by the mirror's ratio error and the charge that the switching drains couple onto vn
-(up to 2.6 mV). The null is taken at each corner's own supply, which is the point of sampling it.
+(up to 2.6 mV in the transient probe on the ring of commit 447024b). The null is taken at each
+corner's own supply, which is the point of sampling it.
 
 Header and calibration step
 ---------------------------
@@ -123,7 +126,7 @@ Start-up
 --------
 
 While pd is high the header is off, vddr is grounded and stage 1 is held with one output low and the
-other high. The hold is released 7 to 17 ns after pd falls, when vddr and the tail have settled. The
+other high. The hold is released after pd falls, once vddr and the tail have settled. The
 threshold reference is pulled up during the hold, so the tail is at its value before the ring is let
 go. The latch pair is 0.44 of the main inverter's width, above the 0.2 that keeps the ring out of its
 common-mode latch state. Every tuning run starts from power-down with no initial condition.
@@ -166,7 +169,16 @@ a largest step of 5.88%.
      - Gain (f per volt)
      - Start (ns)
      - CPU (s)
-   * - fast (ff, 1.26 V, bcs)
+   * - typical (tt, 1.2 V)
+     - -40
+     - 291.4
+     - 840.8
+     - 71.2
+     - 5.49
+     - 1.07 to 1.09
+     - 10.2
+     - 542
+   * - typical (tt, 1.2 V)
      - 125
      - 361.6
      - 1016.9
@@ -213,9 +225,10 @@ The crossings are the corners of the supply range against the process corners th
 do not hold: the fast process at 1.14 V with wcs passives, and the slow process at 1.26 V with bcs
 passives. The slow process at 1.14 V and -40 C and the fast process at 1.26 V and 125 C are the locked
 slow and fast corners at their other temperature ends, in the table above. The crossings were run
-before the present compensation branch.
+only on the ring of commit 7ce39d4, before the present compensation branch, through a scratch
+configuration, and stand on the pending list until they are run again.
 
-.. list-table:: Tuning at code 0 at the crossings (schematic)
+.. list-table:: Tuning at code 0 at the crossings (schematic, ring of commit 7ce39d4)
    :header-rows: 1
 
    * - Corner
@@ -248,14 +261,16 @@ before the present compensation branch.
 
 
 
-Every band tunes by more than 36%. The gain is 0.88 to 1.18 of f per volt, above the 0.9 of the plan in most bands:
-the range at the slow and cold corner needs the converter's full slope, and the gain is highest where
-the converter's threshold is lowest (fast process, 125 C).
+Every band tunes by 55% or more over the control window, against the 36% of the plan. The gain is
+0.88 to 1.20 of f per volt, above the 0.9 of the plan in most bands, because the range at the slow
+and cold corner needs the converter's full slope. It is highest at the fast corner, where the
+converter's threshold is lowest.
 
 Supply sensitivity and compensation
 -----------------------------------
 
-The transient probe starts the ring with its real loads from power-down at a fixed band and vctrl,
+The transient probe is a script run by hand outside the configuration. It starts the ring with its
+real loads from power-down at a fixed band and vctrl,
 with null_sample high for the first 40 ns after the pd release. For each code it lets the branch
 settle, then steps vdd by +1% and by -1% with a nominal window between, applies the header step
 (cal_step) and returns, all in one transient with windows of 25 to 40 ns. The codes and cal_step
@@ -264,7 +279,7 @@ zero crossings of r0p and r0n, over the periods that lie wholly in the last half
 (df/f)/(dV/V) from the two vdd steps together. The header step's S takes the measured drop of vddr
 against the supply.
 
-.. list-table:: Supply sensitivity by code (transient probe, schematic)
+.. list-table:: Supply sensitivity by code (transient probe, schematic of commit 14d8822)
    :header-rows: 1
 
    * - Corner, band, vctrl
@@ -297,32 +312,35 @@ against the supply.
      - 57.2 to 57.6
 
 The search ends where the header step reads zero, near code -12.8 at the slow corner, -5.7 at the
-typical corner and -2.7 at the fast corner by the probe's figures. There the header step and the
-vdd step differ by +0.014, -0.015 and -0.016, against 0.03. The difference is 0.03 to 0.08 at code
-0, where the branch adds nothing, and the search never ends there because the raw S is positive at
-every corner. The code moves S by vdd by 0.059 a step at the slow corner, 0.071 at the typical corner
-and 0.085 at the fast corner, so plus and minus 15 codes span about 0.89, 1.07 and 1.28 around the
-raw S. A full-scale code moves the frequency by +1.55% (-15) and +2.0% (+15) at the slow corner.
-The spans and steps come from the codes listed and assume that S is linear in the code, which the
-slow corner's four codes bear out within 0.02.
+typical corner and -2.7 at the fast corner by the probe's figures on commit 14d8822. There the
+header step and the vdd step differ by +0.014, -0.015 and -0.016, against 0.03. The difference is
+0.03 to 0.08 at code 0, where the branch adds nothing, and the search never ends there because the
+raw S is positive at every corner. The code moves S by vdd by 0.059 a step at the slow corner, 0.071
+at the typical corner and 0.085 at the fast corner, so plus and minus 15 codes span about 0.89, 1.07
+and 1.28 around the raw S. A full-scale code moves the frequency by +1.55% (-15) and +2.0% (+15) at
+the slow corner. The spans and steps come from the codes listed and assume that S is linear in the
+code, which the slow corner's four codes bear out within 0.02.
 
 The step of S differs by a factor of 1.4 between the corners, mostly because the ring's frequency
 follows its tail less at the slow corner. The legs are sized so that the fast corner's step stays
 under 0.1, which leaves the slow corner short of plus and minus 1.5.
 
 The branch's transfer from vdd to the tail current (AC analysis with the stages removed and the null
-held, schematic) falls by 3 dB at 577 MHz or beyond at every code tested (+1 to +4, +15, -1, -2,
--15) at the slow corner and 125 C, the typical corner, and the fast corner at -40 C and 125 C. The
-same analysis did not reach an operating point at the slow corner and -40 C with the stages removed,
-so that corner has no figure. The response dips to 0.73 of its low-frequency value near 225 MHz at
-code +2 at the slow corner, where the mirror's half of the leg falls behind its direct half.
+held, schematic of commit 14d8822) falls by 3 dB at 577 MHz or beyond at every code tested (+1 to
++4, +15, -1, -2, -15) at the slow corner and 125 C, the typical corner, and the fast corner at -40 C
+and 125 C. The same analysis did not reach an operating point at the slow corner and -40 C with the
+stages removed, so that corner has no figure. The response dips to 0.73 of its low-frequency value
+near 225 MHz at code +2 at the slow corner, where the mirror's half of the leg falls behind its
+direct half.
 
-The supply bench (``BIAR_SUPPLY_JOBS=2 signoff sim signoff/biar.toml supply --corner slow -j 1``,
-committed schematic, 25 C, run through a copy of the sign-off configuration outside the project)
-calibrates the ring as the logic does, moves to the final band, recalibrates by one step with a
-fresh null, and then measures S by vdd steps of plus and minus 1%.
+The supply bench calibrates the ring as the logic does, moves to the final band, recalibrates by one
+step with a fresh null, and then measures S by vdd steps of plus and minus 1%. The configuration
+runs its two targets as two jobs (``BIAR_SUPPLY_JOBS=2`` in the bench's command). The runs below are
+``signoff sim signoff/biar.toml supply --corner CORNER -j 1`` on the circuits and benches of commit
+14d8822, which the CI run of commit 5d0a94b kept. The CI run gave the same codes and the
+same S after calibration at every corner.
 
-.. list-table:: Calibration at the slow corner, 25 C (supply bench, schematic)
+.. list-table:: Calibration at the slow corner, 125 C (supply bench, schematic of commit 14d8822)
    :header-rows: 1
 
    * - Target
@@ -349,19 +367,17 @@ search ends in cal_fail. The header step was 54.0 to 58.2 mV. The first search a
 the end of the code with the header step still at +0.035. After the fresh null of the recalibration
 the same code reads -0.023, so the first null leaves the falling side about 0.06 short there. The
 header step and the vdd step differ by +0.033 at the 600 MHz end code and by -0.013 at the 400 MHz
-end code. The two targets ran at once on two cores and took 571 and 610 s of CPU. The frequency
-settled within 13.6 ns of a code change and within 16.4 ns of a vdd step, by the bench's own
-criterion. The same bench on the ring before the hold capacitance was split gave -0.095 at 600 MHz
-(search ended at -15 in cal_fail) and -0.134 at 400 MHz (code -13).
+end code. The frequency settled within 13.6 ns of a code change and within 16.4 ns of a vdd step,
+by the bench's own criterion.
 
-The same bench ran at the fast and typical corners with one job (a copy of the configuration with
-``BIAR_SUPPLY_JOBS=1``, committed schematic). At the fast corner S after calibration is -0.030 at
-600 MHz (code -3, band 7, raw S +0.244) and 0.035 at 400 MHz (code -2, band 15, raw S +0.254), with
-no cal_fail and header steps of 54.7 to 57.2 mV. A full-scale code moves the frequency by up to
-2.83% there. At the typical corner S after calibration is -0.0045 at 600 MHz (code -6, band 3, raw S +0.415)
-and 0.040 at 400 MHz (code -5, band 15, raw S +0.400), with no cal_fail and a full-scale move of up to
-2.87%. The frequency settled within 24.8 ns of a vdd step at the fast corner and within 28.2 ns at
-the typical corner by the bench's own criterion.
+At the fast corner (-40 C) S after calibration is -0.030 at 600 MHz (code -3, band 7, raw S +0.244)
+and 0.035 at 400 MHz (code -2, band 15, raw S +0.254), with no cal_fail and header steps of 54.7 to
+57.2 mV. A full-scale code moves the frequency by up to 2.83% there. At the typical corner (25 C) S
+after calibration is -0.0045 at 600 MHz (code -6, band 3, raw S +0.415) and 0.040 at 400 MHz (code
+-5, band 15, raw S +0.400), with no cal_fail and a full-scale move of up to 2.87%. The frequency
+settled within 24.8 ns of a vdd step at the fast corner and within 28.2 ns at the typical corner by
+the bench's own criterion. These two corners ran with one job each, through a copy of the
+configuration with ``BIAR_SUPPLY_JOBS=1``.
 
 What is not met
 ---------------
@@ -374,22 +390,24 @@ What is not met
      - Measured (schematic)
    * - Gain
      - 0.5 to 0.9 of f per volt
-     - 0.88 to 1.18
+     - 0.88 to 1.20 (tuning runs on commit f470113)
    * - Band step
      - 6% or less
-     - 6.98% at ff, 1.14 V, wcs and 125 C (earlier branch), 6.18% at the slow corner and -40 C
+     - 6.18% at the slow corner and -40 C (tuning runs on commit f470113), and 6.98% at ff, 1.14 V,
+       wcs and 125 C (crossing, ring of commit 7ce39d4)
    * - Compensation span
      - plus and minus 1.5 around raw S
      - about 0.89 each way at the slow corner, 1.07 at the typical corner and 1.28 at the fast corner
-       (steps of 0.059, 0.071 and 0.085)
+       (steps of 0.059, 0.071 and 0.085, transient probe on commit 14d8822)
    * - Header minus vdd S at the end code
      - 0.03 or less
      - +0.033 at the 600 MHz end code in the supply bench at the slow corner, where the search ends
-       at the last code
+       at the last code (commit 14d8822)
    * - Settling after a vdd step
      - 20 ns or less
      - 23.5 to 28.2 ns at the typical corner and 23.7 to 24.8 ns at the fast corner, by the supply
-       bench's criterion
+       bench's criterion (commit 14d8822)
    * - Tuning bench CPU
      - 10 minutes a corner and temperature
-     - 12 to 13 minutes on a machine loaded to 9 runs on 8 cores
+     - about 11 minutes a run in the CI run of commit 5d0a94b (65 CPU-minutes for six runs), and 8
+       to 13 minutes in the runs above
