@@ -364,28 +364,69 @@ inductance or the board's decoupling.
 Cost
 ----
 
-The deck holds about 500 device instances (1756 circuit equations). Nine tenths of the CPU time goes
-into loading the device models, and the Newton solver takes 4.3 to 4.6 iterations a time point. The
-time step is the smaller of 1/(50 f) and what the truncation error allows. At the slow corner and
-600 MHz it stays at 1/(50 f) with almost no rejected time points (81 of 22751 in the run above). At
-400 MHz and at the other corners the truncation error sets a shorter step and rejects 19 to 31% of
-the time points (9478 of 31562 at typical and 400 MHz, 13935 of 45379 at fast and 400 MHz). A
-simulated ns cost 0.65 to 0.66 s of CPU at slow, 1.2 to 1.3 s at typical and 2.1 to 2.2 s at fast.
-The cost per ns also follows the load of the machine, which was high (load average 6 to 8 on 8
-cores) through all three runs.
+The deck holds about 500 device instances and 1762 circuit equations, of which 1401 are the three
+internal nodes of each of the 467 PSP instances. Most of the CPU time goes into loading the device
+models, and the Newton solver takes 4.2 to 4.6 iterations a time point. The time step is the smaller
+of 1/(50 f) and what the truncation error allows. At the slow corner and 600 MHz it stays at
+1/(50 f) with almost no rejected time points (81 of 22751 in the runs on commit 0b9a3d2). At 400
+MHz and at the other corners the truncation error sets a shorter step, about 30 ps at typical and
+22 to 24 ps at fast, and rejects 19 to 31% of the time points.
 
-The bench keeps trap, 50 steps a cycle and the default tolerances. In earlier scratch runs of this
-deck (before the package resistance) reltol 2e-3 moved S by 0.008 at the typical corner, and trtol
-14 moved it by 0.006 and the frequency by 0.15% at the fast corner, both more than the 0.005 that
-a cheaper option may move S. A maximum step of 1/(20 f), gear integration, and tighter abstol and
-vntol all took longer. No option has been tried on the present deck.
+The step at the fast corner is set by the truncation error of small device charges, those below the
+charge tolerance (chgtol, 1e-14 C), whose tolerance no longer shrinks with the charge. With chgtol
+at 1e-13 C the step stays at 1/(50 f) and no time point is rejected. The supply does not set the
+step, because the pin's vdd moves smoothly through the 1 ohm package (1 mV of ripple, with no
+alternation from one point to the next), so a package capacitance would not lengthen it. The
+unloaded outputs of the eight buf_8 load cells ring from point to point after each edge, as trap
+does on a node much faster than its step, but 20 or 100 fF on those outputs shortened the step
+rather than lengthening it. The control sources' 50 ps edges cost little. At fast and 600 MHz a ns
+of the null sample, during which no control moves, cost 2.23 s, and a ns of the band search, which
+moves them most, cost 2.29 s.
+
+Sparse 1.3, ngspice's default solver, chooses its pivot order from the values at the operating
+point. At the fast corner that order filled in 7354 matrix entries, against 3818 at typical and 1076
+at slow, and factoring took 15% of the time. The bench therefore solves with KLU (``.options klu``),
+which takes the same number of time points a ns and factors in a sixth of the time at the fast
+corner (by ngspice's own timers). KLU must stay off for .noise, which this bench does not run.
+
+The options were tried on short windows of the deck of the fast run on commit 0b9a3d2 at 600 MHz
+(band 8, code 0, vctrl 0.55 V, schematic), run in batch ngspice from 10 to 60 ns after the power-up
+with vdd stepped by 1% at 30 ns. S is taken from the frequencies of 14 to 30 ns and 46 to 60 ns.
+
+===============================  ===========  ===========  ==========  =======
+Setting (with trap)              step (ps)    rejected     s per ns    S
+===============================  ===========  ===========  ==========  =======
+default, max step 1/(50 f)       21.7         32%          1.94        +0.2298
+KLU                              21.7         32%          1.67        +0.2283
+KLU, max step 1/(65 f)           21.5         26%          1.53        +0.2365
+KLU, max step 1/(70 f)           21.1         18%          1.44        +0.2462
+KLU, max step 1/(80 f)           19.7         11%          1.41        +0.2506
+KLU, max step 1/(100 f)          16.5         1%           1.45        +0.2523
+KLU, chgtol 3e-14                30.0         22%          1.11        +0.2574
+KLU, chgtol 1e-13                33.2         0%           0.87        +0.2558
+===============================  ===========  ===========  ==========  =======
+
+On the window from 10 to 30 ns without the step, xmu 0.4 gave 2.28 s a ns against 2.21, trtol 10
+gave 1.89 (a step of 26.7 ps), abstol 1e-11 gave 1.99 (the same time points, with a sparser pivot
+order), and 20 and 100 fF on the load cells' outputs gave 1.75 and 1.63 (with steps of 19.7 and
+19.2 ps, the gain again from the pivot order). S was not taken for those.
+
+S at code 0 moves by up to 0.028 between these settings, far more than the 0.005 that a cheaper
+setting may move it. It moves toward about 0.25 as the maximum step shrinks, and the two settings
+that hold the step constant (a maximum step of 1/(100 f), and chgtol 1e-13 at 1/(50 f)) agree
+within 0.004 there. The default setting, whose step wanders with the truncation error, reads 0.02
+low. The figures of the fast corner therefore carry a numerical error of about 0.02 in S, and it
+shows between runs. The run with KLU alone (below) started the 600 MHz tone from the same vctrl,
+vddr and vdd as the run on commit 0b9a3d2 within 0.1 mV, yet its magnitude of S at 10 MHz came out
+0.155 against 0.135, and its TIE 39.5 ps against 34.7 ps. Refits of both saved traces from every
+start between 10 and 24 ns after the tone keep that gap (0.145 to 0.158 against 0.130 to 0.142).
 
 The rest of the cost is simulated time, 570 to 760 ns a frequency. Every wait follows the ring's own
 settling (see Settling windows), the chosen band is not counted twice, the sign decision shares its
 first window with the acquisition, and the final S shares its first window with the final
 acquisition. The raw S at code 0 and the frequency moves of the full-scale codes, which no row
 reads, are no longer measured, which saves 100 to 150 ns a frequency. The 400 MHz tone adds 120 ns.
-In the runs above the time and CPU went as follows (ns, s).
+In the runs on commit 0b9a3d2 the time and CPU went as follows (ns, s).
 
 ================  ==========  ==========  ==========  ==========  ==========  ==========
 Step              slow 400    slow 600    typ 400     typ 600     fast 400    fast 600
@@ -414,15 +455,45 @@ Run                                           slow             typical          
 ============================================  ===============  ===============  ===============
 CI run of commit 5d0a94b (600 MHz tone only)  1712 s           2489 s           3359 s
 runs on commit 47fba4a (600 MHz tone only)    1156 s, 1574 ns  1651 s, 1378 ns  2473 s, 1532 ns
-runs above (tones at both frequencies)        910 s, 1376 ns   1546 s, 1247 ns  2878 s, 1355 ns
+runs on commit 0b9a3d2 (tones at both)        910 s, 1376 ns   1546 s, 1247 ns  2878 s, 1355 ns
+runs on commit 0de7491 (KLU)                  not run          1530 s, 1235 ns  2295 s, 1323 ns
 ============================================  ===============  ===============  ===============
 
-The simulated time fell by 9 to 13% with the 400 MHz tone added, and by 18 to 20% without it. The
-CPU fell by 21% at slow and 6% at typical and rose by 16% at fast, because a simulated ns at the
-fast corner cost 2.1 to 2.2 s against 1.5 to 1.7 s in the runs on commit 47fba4a, probably through
-the machine's load. The plan's
-budget is 12 CPU-minutes (720 s) a corner, and the bench still misses it at every corner. At the
-typical corner's 1.2 to 1.3 s a ns, 720 s allows about 290 ns a frequency, which the decisions of
-the search and the recalibration, the power-up and the null pulses alone take (240 to 320 ns),
-before any band search, acquisition or measurement. Meeting the budget needs a cheaper simulated ns,
-not a shorter sequence.
+The simulated time fell by 9 to 13% with the 400 MHz tone added, and by 18 to 20% without it.
+Against commit 47fba4a the CPU of commit 0b9a3d2 fell by 21% at slow and 6% at typical and rose by
+16% at fast, where a simulated ns cost 2.1 to 2.2 s against 1.5 to 1.7 s. Sparse's pivot order,
+which follows the operating point, explains at least part of that rise, and KLU took it back. On
+commit 0de7491 a ns cost 1.68 s at 400 MHz and 1.80 s at 600 MHz at the fast corner, against 2.05
+and 2.20 s, so the fast corner's CPU fell by 20%. At typical it cost 1.27 and 1.19 s, against 1.27
+and 1.20 s, a saving of 1%. Both runs used ``signoff sim signoff/biar.toml supply --corner CORNER
+-j 1`` on two cores of the shared machine (load average 4 to 5), and the slow corner was not run.
+The figures moved as follows.
+
+=====================  =================  =================  =================  =================
+Figure                 typical, 0b9a3d2   typical, 0de7491   fast, 0b9a3d2      fast, 0de7491
+=====================  =================  =================  =================  =================
+S at 400 MHz           +0.0467            +0.0432            +0.0392            +0.0410
+S at 600 MHz           -0.0054            -0.0057            -0.0198            -0.0210
+codes, bands           -5, -6; 15, 3      -5, -6; 15, 3      -2, -3; 15, 7      -2, -3; 15, 7
+magnitude at 10 MHz    0.147, 0.149       0.152, 0.147       0.175, 0.135       0.179, 0.155
+TIE (ps)               38.6, 39.4         40.2, 39.0         43.9, 34.7         44.9, 39.5
+=====================  =================  =================  =================  =================
+
+S at the final code moved by 0.0003 to 0.0035, within the 0.005 that a cheaper setting may move
+it, and every code and band stayed. The magnitude of S at 10 MHz moved by 1 to 3.5%, except at
+fast and 600 MHz, where it moved by 15% through the numerical error described above.
+
+A run at the fast corner with chgtol 1e-13 added to KLU (commit 0de7491 with that option, not
+committed) cost 1197 s, 0.82 s a ns at 400 MHz and 1.00 s at 600 MHz, and kept the codes and the
+bands. It read S of +0.0335 at 400 MHz and -0.0030 at 600 MHz, 0.006 and 0.017 from the run on
+commit 0b9a3d2, and magnitudes at 10 MHz of 0.178 and 0.131. Its constant step of 1/(50 f) also
+counts the bands 0.3% slower at 400 MHz than at 600 MHz (587.7 against 589.4 MHz in band 8),
+where the truncation error had kept both within 0.01%. The bench therefore keeps the default
+tolerances and the step of 1/(50 f).
+
+The plan's budget is 12 CPU-minutes (720 s) a corner, and the bench still misses it at every
+corner. At the typical corner's 1.2 to 1.3 s a ns, 720 s allows about 290 ns a frequency, which the
+decisions of the search and the recalibration, the power-up and the null pulses alone take (240 to
+320 ns), before any band search, acquisition or measurement. Meeting the budget needs a cheaper
+simulated ns, not a shorter sequence, and a cheaper ns at the fast corner needs a step that no
+longer follows the truncation error of the small charges, which moves S by more than 0.005.

@@ -507,6 +507,16 @@ def test_acquire_fails_on_a_ring_that_ignores_vctrl():
         ring.bench.acquire(ring.window(supply_bench.SUPPLY, "code"))
 
 
+def test_the_deck_runs_trap_with_klu_at_fifty_steps_a_cycle():
+    print("checking the supply deck's options and time step")
+    levels = {name: 0.0 for name in supply_bench.CONTROLS}
+    levels.update(vdd=1.2, vctrl=0.55)
+    text = supply_bench.deck("header.spice", "cells.spice", levels, "title", 1 / (50 * 400e6))
+    options = [line.split()[1:] for line in text.splitlines() if line.startswith(".options")]
+    assert options == [["method=trap", "rshunt=1e12", "klu"]]
+    assert [line.split()[-1] for line in text.splitlines() if line.startswith(".tran")] == ["5e-11"]
+
+
 def test_an_overlong_command_fails_before_it_reaches_ngspice():
     session = supply_bench.Session.__new__(supply_bench.Session)
     with pytest.raises(supply_bench.spice.SimulationError):
