@@ -402,8 +402,10 @@ KLU, max step 1/(65 f)           21.5         26%          1.53        +0.2365
 KLU, max step 1/(70 f)           21.1         18%          1.44        +0.2462
 KLU, max step 1/(80 f)           19.7         11%          1.41        +0.2506
 KLU, max step 1/(100 f)          16.5         1%           1.45        +0.2523
+KLU, max step 1/(200 f)          8.3          0%           2.80        +0.2525
 KLU, chgtol 3e-14                30.0         22%          1.11        +0.2574
 KLU, chgtol 1e-13                33.2         0%           0.87        +0.2558
+KLU, chgtol 1e-13, max 50 ps     46.9         16%          0.82        +0.2463
 ===============================  ===========  ===========  ==========  =======
 
 On the window from 10 to 30 ns without the step, xmu 0.4 gave 2.28 s a ns against 2.21, trtol 10
@@ -412,14 +414,16 @@ order), and 20 and 100 fF on the load cells' outputs gave 1.75 and 1.63 (with st
 19.2 ps, the gain again from the pivot order). S was not taken for those.
 
 S at code 0 moves by up to 0.028 between these settings, far more than the 0.005 that a cheaper
-setting may move it. It moves toward about 0.25 as the maximum step shrinks, and the two settings
-that hold the step constant (a maximum step of 1/(100 f), and chgtol 1e-13 at 1/(50 f)) agree
-within 0.004 there. The default setting, whose step wanders with the truncation error, reads 0.02
-low. The figures of the fast corner therefore carry a numerical error of about 0.02 in S, and it
-shows between runs. The run with KLU alone (below) started the 600 MHz tone from the same vctrl,
-vddr and vdd as the run on commit 0b9a3d2 within 0.1 mV, yet its magnitude of S at 10 MHz came out
-0.155 against 0.135, and its TIE 39.5 ps against 34.7 ps. Refits of both saved traces from every
-start between 10 and 24 ns after the tone keep that gap (0.145 to 0.158 against 0.130 to 0.142).
+setting may move it. It converges to 0.2525 as the maximum step shrinks (1/(100 f) and 1/(200 f)
+agree within 0.0002), and the ring's frequency to 590.50 MHz. The default setting, whose step
+wanders with the truncation error, reads S 0.023 low and the frequency 0.05% low. chgtol 1e-13 at
+1/(50 f) reads S within 0.004 but the frequency 0.18% low, and at a step of 50 ps (1/(50 f) at 400
+MHz) 0.006 and 0.46% low. The figures of the fast corner therefore carry a numerical error of about
+0.02 in S, and it shows between runs. The run with KLU alone (below) started the 600 MHz tone from
+the same vctrl, vddr and vdd as the run on commit 0b9a3d2 within 0.1 mV, yet its magnitude of S at
+10 MHz came out 0.155 against 0.135, and its TIE 39.5 ps against 34.7 ps. Refits of both saved
+traces from every start between 10 and 24 ns after the tone keep that gap (0.145 to 0.158 against
+0.130 to 0.142).
 
 The rest of the cost is simulated time, 570 to 760 ns a frequency. Every wait follows the ring's own
 settling (see Settling windows), the chosen band is not counted twice, the sign decision shares its
@@ -495,5 +499,9 @@ The plan's budget is 12 CPU-minutes (720 s) a corner, and the bench still misses
 corner. At the typical corner's 1.2 to 1.3 s a ns, 720 s allows about 290 ns a frequency, which the
 decisions of the search and the recalibration, the power-up and the null pulses alone take (240 to
 320 ns), before any band search, acquisition or measurement. Meeting the budget needs a cheaper
-simulated ns, not a shorter sequence, and a cheaper ns at the fast corner needs a step that no
-longer follows the truncation error of the small charges, which moves S by more than 0.005.
+simulated ns, not a shorter sequence. At the fast corner a maximum step of 1/(80 f) to 1/(100 f)
+with KLU cost 1.41 to 1.45 s a ns in the short windows, less than the 1.67 s of KLU at 1/(50 f),
+because it rejects 11% and 1% of the time points rather than 32%, and it reads S within 0.002 of the
+converged value. It was not adopted, because it moves S by about 0.02 from the runs on commit
+0b9a3d2, and because at the slow corner, where the step already stays at 1/(50 f), the same step
+would cost more.
