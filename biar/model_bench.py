@@ -4,7 +4,9 @@ import itertools
 import math
 import os
 import subprocess
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,10 +29,23 @@ LOCK_TIMEOUT_US = 300.0
 PASSIVE_SCALE = {"slow": 1.10, "fast": 0.90}
 PFD_DELAY = 100e-12
 PFD_RESET = 200e-12
+# simulations run side by side within one corner's run
+JOBS = int(os.environ.get("BIAR_MODEL_JOBS", "1"))
 
 
 class ModelError(RuntimeError):
     pass
+
+
+def side_by_side(tasks):
+    """Run independent simulations from threads, JOBS at a time; their results by name.
+
+    Each simulation is its own process, so the threads only wait. The first failure is raised
+    once every task has ended.
+    """
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+    return {name: future.result() for name, future in futures.items()}
 
 
 # Python view of the model's tables, for choices made before a run
@@ -139,16 +154,19 @@ def compile_bench(folder, with_logic=True):
 def simulate(image, params, arguments, folder, name, timeout=900):
     """Run one scenario; returns its output lines."""
     command = ["vvp", "-n", str(image), f"+params={params}"] + [f"+{key}={value}" for key, value in arguments.items()]
-    started = os.times()
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=folder)
-    except subprocess.TimeoutExpired as error:
-        raise ModelError(f"{name}: the model run timed out after {timeout} s") from error
-    finished = os.times()
-    cpu = finished.children_user - started.children_user + finished.children_system - started.children_system
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    lines = result.stdout.splitlines()
-    if result.returncode != 0 or "done" not in lines or any("FATAL" in line for line in lines):
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as handle:
+        process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, text=True)
+        stopped = threading.Event()
+        timer = threading.Timer(timeout, lambda: (stopped.set(), process.kill()))
+        timer.start()
+        cpu = spice.wait_child(process)
+        timer.cancel()
+    if stopped.is_set():
+        raise ModelError(f"{name}: the model run timed out after {timeout} s")
+    lines = log_path.read_text(errors="replace").splitlines()
+    if process.returncode != 0 or "done" not in lines or any("FATAL" in line for line in lines):
         raise ModelError(f"{name}: the model run failed (see {folder / (name + '.log')})")
     return lines, cpu
 
@@ -257,14 +275,21 @@ def corner_values():
 
 def characterise_corner(header, cells, folder, vdd, corner_temp, cpu):
     """Measure the blocks at the corner and fit the DC tables, in full at the temperature nearest the corner's."""
-    pump, cpu["pump"] = characterise.run_pump(header, cells, folder / "pump", vdd)
-    pump.pfd_delay, pump.pfd_reset, cpu["pfd"] = characterise.run_pfd(header, cells, folder / "pfd")
     header_text = header.read_text()
     nearest = min(characterise.TEMPERATURES, key=lambda temp: abs(temp - corner_temp))
+
+    # the longest ring run first
+    tasks = {f"ring_{label(temp)}": (lambda temp=temp: characterise.run_ring(
+        header_text, cells, folder, temp, full=temp == nearest))
+        for temp in sorted(characterise.TEMPERATURES, key=lambda temp: temp != nearest)}
+    tasks["pump"] = lambda: characterise.run_pump(header, cells, folder / "pump", vdd)
+    tasks["pfd"] = lambda: characterise.run_pfd(header, cells, folder / "pfd")
+    done = side_by_side(tasks)
+    pump, cpu["pump"] = done["pump"]
+    pump.pfd_delay, pump.pfd_reset, cpu["pfd"] = done["pfd"]
     points = {}
     for temp in characterise.TEMPERATURES:
-        points[temp], cpu[f"ring_{label(temp)}"] = characterise.run_ring(header_text, cells, folder, temp,
-                                                                         full=temp == nearest)
+        points[temp], cpu[f"ring_{label(temp)}"] = done[f"ring_{label(temp)}"]
     characterise.complete_points(points)
     for temp, point in points.items():
         describe(temp, point)
@@ -299,14 +324,18 @@ def describe(temp, point):
 
 def jitter_runs(image, params, folder, vdd, temp, cpu, amplitude=TONE_AMPLITUDE, tag=""):
     """Lock, calibrate and apply the supply tone at each jitter N; the result line of each."""
-    found = {}
+    found, tasks = {}, {}
     for ndiv in JITTER_NDIVS:
-        name = f"jitter{tag}_{ndiv}"
         arguments = {"scenario": "jitter", "ndiv": ndiv, "supply": vdd, "temperature": temp,
                      "amplitude": amplitude}
         if amplitude == 0:
             arguments.update(tone_us=0.1, measure_us=0.05)
-        lines, cpu[name] = simulate(image, params, arguments, folder, name)
+        name = f"jitter{tag}_{ndiv}"
+        tasks[name] = lambda arguments=arguments, name=name: simulate(image, params, arguments, folder, name)
+    done = side_by_side(tasks)
+    for ndiv in JITTER_NDIVS:
+        name = f"jitter{tag}_{ndiv}"
+        lines, cpu[name] = done[name]
         entry = result_lines(lines, "jitter")[0]
         if entry.get("pp_ps") is None:
             raise ModelError(f"no lock before the tone at N = {ndiv}")
@@ -334,13 +363,15 @@ def fit_supply(image, points, pump, header, cells, folder, vdd, temp, cpu):
     chosen = jitter_runs(image, plain, run_folder, vdd, temp, cpu, amplitude=0.0, tag="_dc")
     results = {}
     for attempt in range(3):
+        tasks = {}
         for ndiv in JITTER_NDIVS:
             case = tone_case(ndiv, chosen[ndiv])
-            key = (ndiv, case.code)
-            if key not in results:
+            if (ndiv, case.code) not in results:
                 log(f"N = {ndiv}: band {case.band}, vctrl {case.vctrl:.4f} V, code {case.code:+d} in the model")
-                results[key], cpu[f"tone_{ndiv}_{label(case.code)}"] = characterise.run_tone(
-                    header_text, cells, folder, case, temp)
+                tasks[ndiv, case.code] = lambda case=case: characterise.run_tone(header_text, cells, folder, case, temp)
+        for (ndiv, code), (result, seconds) in side_by_side(tasks).items():
+            results[ndiv, code] = result
+            cpu[f"tone_{ndiv}_{label(code)}"] = seconds
         tones = []
         for ndiv in JITTER_NDIVS:
             result = results[ndiv, tone_case(ndiv, chosen[ndiv]).code]
@@ -399,11 +430,20 @@ def run_scenarios(image, params, folder, vdd, temp, cpu):
     run_folder = folder / "icarus"
     figures = {}
 
+    # lock from reset and the ramps, side by side
+    log("lock from reset, N = 16 to 24, and the temperature ramps")
+    tasks = {"lock": lambda: simulate(image, params, {"scenario": "lock", "first": 16, "last": 24,
+                                                      "supply": vdd, "temperature": temp,
+                                                      "timeout_us": LOCK_TIMEOUT_US}, run_folder, "lock")}
+    for start, end in RAMPS:
+        name = f"ramp_{label(start)}_{label(end)}"
+        arguments = {"scenario": "ramp", "ndiv": worst_ramp_ndiv(tables, start, end), "supply": vdd,
+                     "t_start": start, "t_end": end, "step_ns": 1000}
+        tasks[name] = lambda arguments=arguments, name=name: simulate(image, params, arguments, run_folder, name)
+    done = side_by_side(tasks)
+
     # lock time from reset at every N
-    log("lock from reset, N = 16 to 24")
-    lines, cpu["lock"] = simulate(image, params, {"scenario": "lock", "first": 16, "last": 24,
-                                                  "supply": vdd, "temperature": temp,
-                                                  "timeout_us": LOCK_TIMEOUT_US}, run_folder, "lock")
+    lines, cpu["lock"] = done["lock"]
     locks = result_lines(lines, "lock")
     for entry in locks:
         log(f"  N {entry['n']:.0f}: lock {entry['time_us']:.2f} us, band {entry['band']:.0f}, "
@@ -420,12 +460,9 @@ def run_scenarios(image, params, folder, vdd, temp, cpu):
     # temperature ramps from the worst lock point
     slips, changes, recals, spans = [], [], [], []
     for start, end in RAMPS:
-        ndiv = worst_ramp_ndiv(tables, start, end)
-        log(f"ramp {start:g} to {end:g} C at N = {ndiv}")
+        log(f"ramp {start:g} to {end:g} C at N = {worst_ramp_ndiv(tables, start, end)}")
         name = f"ramp_{label(start)}_{label(end)}"
-        lines, cpu[name] = simulate(image, params, {
-            "scenario": "ramp", "ndiv": ndiv, "supply": vdd, "t_start": start, "t_end": end,
-            "step_ns": 1000}, run_folder, name)
+        lines, cpu[name] = done[name]
         entry = result_lines(lines, "ramp")[-1]
         if entry.get("slips") is None:
             raise ModelError(f"no lock before the ramp from {start:g} C")

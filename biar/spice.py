@@ -81,24 +81,30 @@ def _failures(text, paused=False):
             if ERROR_PATTERN.match(line) and not (paused and line.lower() in PAUSE_LINES)]
 
 
-def _children_cpu(started):
-    finished = os.times()
-    return (finished.children_user - started.children_user
-            + finished.children_system - started.children_system)
+def wait_child(process, block=True):
+    """Reap a child and return its own CPU seconds, or None while it still runs.
+
+    The child's own resource use is read, so that runs made side by side from threads each get
+    their own CPU time.
+    """
+    pid, status, usage = os.wait4(process.pid, 0 if block else os.WNOHANG)
+    if pid == 0:
+        return None
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(deck_text, folder, name, limit_steps=None, paused=False):
     """Run one deck in folder; return (log text, CPU seconds)."""
     folder, deck, log_path = _prepare(deck_text, folder, name)
-    started = os.times()
     with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    cpu = _children_cpu(started)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        cpu = wait_child(process)
     text = log_path.read_text(errors="replace")
     bad = _failures(text, paused)
-    if result.returncode != 0 or bad:
-        detail = "; ".join(bad[:3]) or f"exit code {result.returncode}"
+    if process.returncode != 0 or bad:
+        detail = "; ".join(bad[:3]) or f"exit code {process.returncode}"
         raise SimulationError(f"{name}: ngspice failed: {detail} (see {log_path})")
     return text, cpu
 
@@ -110,22 +116,21 @@ def run_until(deck_text, folder, name, done, poll=0.5):
     what it needs is stopped instead of running to its longest length.
     """
     folder, deck, log_path = _prepare(deck_text, folder, name)
-    started = os.times()
     early = False
+    cpu = None
     with open(log_path, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         try:
-            while process.poll() is None:
+            while (cpu := wait_child(process, block=False)) is None:
                 if done():
                     early = True
                     break
                 time.sleep(poll)
         finally:
-            if process.poll() is None:
+            if cpu is None:
                 process.kill()
-            process.wait()
-    cpu = _children_cpu(started)
+                cpu = wait_child(process)
     text = log_path.read_text(errors="replace")
     bad = _failures(text, paused=True)
     if bad or (not early and process.returncode != 0):

@@ -1,5 +1,8 @@
 """Reading what ngspice wrote"""
 
+import subprocess
+import sys
+
 import pytest
 
 from biar import spice
@@ -83,3 +86,20 @@ def test_a_pause_is_an_error_unless_the_deck_asked_for_it(tmp_path):
         spice.run(deck, tmp_path, "pieces")
     with pytest.raises(spice.SimulationError):
         spice.run_until(deck.replace("r1 in out 1k", "x1 in out nosuch"), tmp_path, "broken", lambda: False)
+
+
+def busy_child(seconds):
+    code = f"import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end: pass\n"
+    return subprocess.Popen([sys.executable, "-c", code])
+
+
+def test_wait_child_gives_each_child_its_own_cpu():
+    from concurrent.futures import ThreadPoolExecutor
+
+    children = [busy_child(0.4), busy_child(0.8)]
+    assert spice.wait_child(children[0], block=False) is None
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = list(pool.map(spice.wait_child, children))
+    assert found[0] == pytest.approx(0.4, abs=0.15)
+    assert found[1] == pytest.approx(0.8, abs=0.15)
+    assert [child.returncode for child in children] == [0, 0]
