@@ -309,6 +309,12 @@ so the bench is no cheaper than before and stays over its budget of 15 minutes (
 seconds rise by up to half on a loaded machine: the two tone runs took 516 s at slow and 972 s at
 fast, and the full DC run 407 to 546 s.
 
+The bench runs its independent simulations side by side, BIAR_MODEL_JOBS at a time (the
+configuration sets 3): the three DC ring runs with the pump and detector, then the two tone runs, then
+the lock and ramp scenarios in Icarus. Each simulation's CPU is read from its own process, so the
+figures above add up as before. At fast, on commit b92021d, the bench took 2250 s of CPU in 20 min of
+wall time on a machine with five other runs, where one at a time it takes about 38 min.
+
 Random jitter (``rj_rms_ps``) is not built and the bench prints no such figure.
 
 Phase margin
