@@ -231,8 +231,9 @@ Cost
 
 The table gives the CPU of each run at the typical corner before the bench's cost was cut (commit
 f470113) and after it (commit 3079681), in ``signoff sim ... loop --corner typ -j 1`` on the eight-core
-machine while other runs kept it loaded (the second run under the heavier load). The ten-cycle run
-simulates the same 13119 time points in both, so the 6% it gained is the load.
+machine while other runs kept all its cores busy. The ten-cycle run simulates the same 13119 time
+points in both and took 804 and 800 s, so the two ran under about the same load. An earlier run of
+commit f470113 on a less loaded machine took 1381 s (756 s for the ten-cycle run).
 
 .. list-table::
    :header-rows: 1
@@ -242,28 +243,28 @@ simulates the same 13119 time points in both, so the 6% it gained is the load.
      - f470113
      - 3079681
    * - ring: band search, then the fit
-     - 154 s (152 ns)
+     - 204 s (152 ns)
      - 156 s (130 ns)
    * - pump currents, two operating points
-     - 9 s
+     - 12 s
      - 3 s
    * - detector delay and reset
-     - 26 s
+     - 32 s
      - in the pulse run
    * - charge of single pulses
-     - 65 s
+     - 84 s
      - 79 s
    * - settling run
-     - 153 s (3.2 us)
+     - 197 s (3.2 us)
      - 157 s (2.43 us)
    * - probes to the first fb edge
-     - 218 s (three)
+     - 260 s (three)
      - 80 s (two)
    * - whole loop, ten reference cycles
-     - 756 s
+     - 804 s
      - 800 s
    * - total
-     - 1381 s
+     - 1593 s
      - 1274 s
 
 The ten-cycle run alone takes 670 to 800 s: 51.4 time steps a ring cycle over about 420 ns, four Newton
