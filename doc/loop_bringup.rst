@@ -62,8 +62,8 @@ corner, because benches share no results.
      - Gives
    * - ring
      - ring with its real loads, as in the ring bench
-     - five bands at 0.55 V (10 ns each), then three levels 50 mV apart around the lock point (20, 12
-       and 12 ns)
+     - five bands at 0.55 V, then three levels 50 mV apart around the lock point (10 and 20 ns
+       windows)
      - the band nearest 600 MHz at 0.55 V, f(vctrl) and its slope at the lock point, the ring's vctrl
        load
    * - pump
