@@ -171,9 +171,10 @@ Results
 ~~~~~~~
 
 Every figure below comes from the schematic, in ``signoff sim signoff/biar.toml loop --corner
-CORNER -j 1`` at N = 24 (600 MHz) on commit 3079681 (at the slow corner on commit e4ebe47, whose band
-search windows are 10 ns again). The fast run's band search used 8 ns windows for its last three
-bands. The CI run's figures are in the README.
+CORNER -j 1`` at N = 24 (600 MHz), at typ on commit 37a2bc2 and at slow on commit e4ebe47, whose fit
+windows were 20, 12 and 12 ns. The fast column is the run of commit 3079681, whose fit windows were as
+short and whose band search windows were 10, 10, 8, 8 and 8 ns (see the failure note on the loop
+bench's ring windows). The CI run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -184,11 +185,11 @@ bands. The CI run's figures are in the README.
      - slow, 1.14 V, 125 C
      - fast, 1.26 V, -40 C
    * - ``lock_error_ps`` (limit 100)
-     - 2.47
+     - 1.47
      - 2.08
      - 4.92
    * - lock offset (ps)
-     - -1.55
+     - -0.91
      - 0.95
      - -4.55
    * - settling run, reference cycles
@@ -196,7 +197,7 @@ bands. The CI run's figures are in the README.
      - 64
      - 52
    * - pump up and down at the lock point (uA)
-     - 25.51, 25.52
+     - 25.50, 25.52
      - 32.49, 32.74
      - 22.60, 22.50
    * - vctrl at the first fb edge, from the settled value (mV)
@@ -208,31 +209,32 @@ bands. The CI run's figures are in the README.
      - 24
      - 24
    * - ``power_mw`` (limit 28 at typ)
-     - 6.351
+     - 6.350
      - 5.465
      - 7.592
    * - ``step_error_pct`` (limit 20)
-     - 8.12
+     - 8.24
      - 12.04
      - 14.20
    * - CPU of the whole bench
-     - 1274 s
+     - 1298 s
      - 1071 s
      - 1290 s
 
 The CI run of commit 5d0a94b gave a lock error of 1.47, 2.16 and 5.24 ps and a step error of 8.27,
 12.20 and 12.01% at typ, slow and fast, and 6.35 mW. The lock error moves by about 1 ps with any
 change of the settling run's time steps or of its fitted ring (a run at a 1 ns step limit read 4.54
-ps at typ where the 200 ps one read 1.47 ps), because the settle point is the first edge at which the
-spread falls under 2 ps.
+ps at typ where the 200 ps one read 1.47 ps, and the 12 ns fit windows gave 2.47 ps), because the
+settle point is the first edge at which the spread falls under 2 ps. With the 20 ns fit windows the
+runs of commit 37a2bc2 gave 1.47 ps at typ and 5.24 ps at fast, as before the cut.
 
 Cost
 ~~~~
 
 The table gives the CPU of each run at the typical corner before the bench's cost was cut (commit
-f470113) and after it (commit 3079681), in ``signoff sim ... loop --corner typ -j 1`` on the eight-core
+f470113) and after it (commit 37a2bc2), in ``signoff sim ... loop --corner typ -j 1`` on the eight-core
 machine while other runs kept all its cores busy. The ten-cycle run simulates the same 13119 time
-points in both and took 804 and 800 s, so the two ran under about the same load. An earlier run of
+points in both and took 804 and 816 s, so the two ran under about the same load. An earlier run of
 commit f470113 on a less loaded machine took 1381 s (756 s for the ten-cycle run).
 
 .. list-table::
@@ -241,10 +243,10 @@ commit f470113 on a less loaded machine took 1381 s (756 s for the ten-cycle run
 
    * - Run
      - f470113
-     - 3079681
+     - 37a2bc2
    * - ring: band search, then the fit
      - 204 s (152 ns)
-     - 156 s (130 ns)
+     - 179 s (152 ns)
    * - pump currents, two operating points
      - 12 s
      - 3 s
@@ -253,21 +255,21 @@ commit f470113 on a less loaded machine took 1381 s (756 s for the ten-cycle run
      - in the pulse run
    * - charge of single pulses
      - 84 s
-     - 79 s
+     - 71 s
    * - settling run
      - 197 s (3.2 us)
-     - 157 s (2.43 us)
+     - 150 s (2.43 us)
    * - probes to the first fb edge
      - 260 s (three)
      - 80 s (two)
    * - whole loop, ten reference cycles
      - 804 s
-     - 800 s
+     - 816 s
    * - total
      - 1593 s
-     - 1274 s
+     - 1298 s
 
-The ten-cycle run alone takes 670 to 800 s: 51.4 time steps a ring cycle over about 420 ns, four Newton
+The ten-cycle run alone takes 670 to 820 s: 51.4 time steps a ring cycle over about 420 ns, four Newton
 iterations a step and about 9.5 ms an iteration, nearly all of it in the transistor models. The bench
 therefore stays above the plan's 15 minutes a corner, and its cost stands on the pending list.
 
