@@ -127,8 +127,8 @@ charge moves the common mode once and the difference decays with R C1 C2 / (C1 +
 move the first fb edge (by 0.39 ns for 54 mV at the typical corner), so a second probe corrects again
 from that edge. The first probe stops at its first fb edge. The second places a reference edge 2 ns
 after the first probe's fb edge and stops there, which gives the reference buffer's delay. The run's
-own first fb edge is predicted on the line through the two probes' vctrl presets and edges (-2.2,
-+0.2 and +0.3 ps from the run's edge at typ, slow and fast in the runs below). A run whose first fb edge lands more than 10 ps
+own first fb edge is predicted on the line through the two probes' vctrl presets and edges (-2.0,
++0.2 and +0.8 ps from the run's edge at typ, slow and fast in the runs below). A run whose first fb edge lands more than 10 ps
 from the prediction is repeated once with the reference placed from that edge, and fails if the edge
 moves again. The divider resets itself while vddr is low, so fb first rises on the seventh ring cycle
 after the pd release (see the failure note on the divider's start state).
@@ -171,10 +171,9 @@ Results
 ~~~~~~~
 
 Every figure below comes from the schematic, in ``signoff sim signoff/biar.toml loop --corner
-CORNER -j 1`` at N = 24 (600 MHz), at typ on commit 37a2bc2 and at slow on commit e4ebe47, whose fit
-windows were 20, 12 and 12 ns. The fast column is the run of commit 3079681, whose fit windows were as
-short and whose band search windows were 10, 10, 8, 8 and 8 ns (see the failure note on the loop
-bench's ring windows). The CI run's figures are in the README.
+CORNER -j 1`` at N = 24 (600 MHz), at typ and fast on commit 37a2bc2 and at slow on commit e4ebe47,
+whose fit windows were 20, 12 and 12 ns (see the failure note on the loop bench's ring windows). The
+CI run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -187,11 +186,11 @@ bench's ring windows). The CI run's figures are in the README.
    * - ``lock_error_ps`` (limit 100)
      - 1.47
      - 2.08
-     - 4.92
+     - 5.24
    * - lock offset (ps)
      - -0.91
      - 0.95
-     - -4.55
+     - -4.60
    * - settling run, reference cycles
      - 60
      - 64
@@ -215,11 +214,11 @@ bench's ring windows). The CI run's figures are in the README.
    * - ``step_error_pct`` (limit 20)
      - 8.24
      - 12.04
-     - 14.20
+     - 12.00
    * - CPU of the whole bench
      - 1298 s
      - 1071 s
-     - 1290 s
+     - 1367 s
 
 The CI run of commit 5d0a94b gave a lock error of 1.47, 2.16 and 5.24 ps and a step error of 8.27,
 12.20 and 12.01% at typ, slow and fast, and 6.35 mW. The lock error moves by about 1 ps with any

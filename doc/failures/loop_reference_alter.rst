@@ -19,6 +19,6 @@ Fix
 ---
 
 No source is altered during a run. The run's first fb edge is predicted from the two probes (within
-2.2 ps at every corner), the reference is placed from the prediction before the run starts, and a
+2.0 ps at every corner), the reference is placed from the prediction before the run starts, and a
 run whose edge lands more than 10 ps away is repeated from that edge. With the reference placed from
 the start the buffer's delay reads 136.9 ps.
