@@ -62,8 +62,8 @@ corner, because benches share no results.
      - Gives
    * - ring
      - ring with its real loads, as in the ring bench
-     - five bands at 0.55 V (10 ns each), then three levels 50 mV apart around the lock point (20, 12
-       and 12 ns)
+     - five bands at 0.55 V, then three levels 50 mV apart around the lock point (10 and 20 ns
+       windows)
      - the band nearest 600 MHz at 0.55 V, f(vctrl) and its slope at the lock point, the ring's vctrl
        load
    * - pump
@@ -127,8 +127,8 @@ charge moves the common mode once and the difference decays with R C1 C2 / (C1 +
 move the first fb edge (by 0.39 ns for 54 mV at the typical corner), so a second probe corrects again
 from that edge. The first probe stops at its first fb edge. The second places a reference edge 2 ns
 after the first probe's fb edge and stops there, which gives the reference buffer's delay. The run's
-own first fb edge is predicted on the line through the two probes' vctrl presets and edges (-2.2,
-+0.2 and +0.3 ps from the run's edge at typ, slow and fast in the runs below). A run whose first fb edge lands more than 10 ps
+own first fb edge is predicted on the line through the two probes' vctrl presets and edges (-2.0,
++0.2 and +0.8 ps from the run's edge at typ, slow and fast in the runs below). A run whose first fb edge lands more than 10 ps
 from the prediction is repeated once with the reference placed from that edge, and fails if the edge
 moves again. The divider resets itself while vddr is low, so fb first rises on the seventh ring cycle
 after the pd release (see the failure note on the divider's start state).
@@ -171,9 +171,9 @@ Results
 ~~~~~~~
 
 Every figure below comes from the schematic, in ``signoff sim signoff/biar.toml loop --corner
-CORNER -j 1`` at N = 24 (600 MHz) on commit 3079681 (at the slow corner on commit e4ebe47, whose band
-search windows are 10 ns again). The fast run's band search used 8 ns windows for its last three
-bands. The CI run's figures are in the README.
+CORNER -j 1`` at N = 24 (600 MHz), at typ and fast on commit 37a2bc2 and at slow on commit e4ebe47,
+whose fit windows were 20, 12 and 12 ns (see the failure note on the loop bench's ring windows). The
+CI run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -184,19 +184,19 @@ bands. The CI run's figures are in the README.
      - slow, 1.14 V, 125 C
      - fast, 1.26 V, -40 C
    * - ``lock_error_ps`` (limit 100)
-     - 2.47
+     - 1.47
      - 2.08
-     - 4.92
+     - 5.24
    * - lock offset (ps)
-     - -1.55
+     - -0.91
      - 0.95
-     - -4.55
+     - -4.60
    * - settling run, reference cycles
      - 60
      - 64
      - 52
    * - pump up and down at the lock point (uA)
-     - 25.51, 25.52
+     - 25.50, 25.52
      - 32.49, 32.74
      - 22.60, 22.50
    * - vctrl at the first fb edge, from the settled value (mV)
@@ -208,31 +208,33 @@ bands. The CI run's figures are in the README.
      - 24
      - 24
    * - ``power_mw`` (limit 28 at typ)
-     - 6.351
+     - 6.350
      - 5.465
      - 7.592
    * - ``step_error_pct`` (limit 20)
-     - 8.12
+     - 8.24
      - 12.04
-     - 14.20
+     - 12.00
    * - CPU of the whole bench
-     - 1274 s
+     - 1298 s
      - 1071 s
-     - 1290 s
+     - 1367 s
 
 The CI run of commit 5d0a94b gave a lock error of 1.47, 2.16 and 5.24 ps and a step error of 8.27,
 12.20 and 12.01% at typ, slow and fast, and 6.35 mW. The lock error moves by about 1 ps with any
 change of the settling run's time steps or of its fitted ring (a run at a 1 ns step limit read 4.54
-ps at typ where the 200 ps one read 1.47 ps), because the settle point is the first edge at which the
-spread falls under 2 ps.
+ps at typ where the 200 ps one read 1.47 ps, and the 12 ns fit windows gave 2.47 ps), because the
+settle point is the first edge at which the spread falls under 2 ps. With the 20 ns fit windows the
+runs of commit 37a2bc2 gave 1.47 ps at typ and 5.24 ps at fast, as before the cut.
 
 Cost
 ~~~~
 
 The table gives the CPU of each run at the typical corner before the bench's cost was cut (commit
-f470113) and after it (commit 3079681), in ``signoff sim ... loop --corner typ -j 1`` on the eight-core
-machine while other runs kept it loaded (the second run under the heavier load). The ten-cycle run
-simulates the same 13119 time points in both, so the 6% it gained is the load.
+f470113) and after it (commit 37a2bc2), in ``signoff sim ... loop --corner typ -j 1`` on the eight-core
+machine while other runs kept all its cores busy. The ten-cycle run simulates the same 13119 time
+points in both and took 804 and 816 s, so the two ran under about the same load. An earlier run of
+commit f470113 on a less loaded machine took 1381 s (756 s for the ten-cycle run).
 
 .. list-table::
    :header-rows: 1
@@ -240,33 +242,33 @@ simulates the same 13119 time points in both, so the 6% it gained is the load.
 
    * - Run
      - f470113
-     - 3079681
+     - 37a2bc2
    * - ring: band search, then the fit
-     - 154 s (152 ns)
-     - 156 s (130 ns)
+     - 204 s (152 ns)
+     - 179 s (152 ns)
    * - pump currents, two operating points
-     - 9 s
+     - 12 s
      - 3 s
    * - detector delay and reset
-     - 26 s
+     - 32 s
      - in the pulse run
    * - charge of single pulses
-     - 65 s
-     - 79 s
+     - 84 s
+     - 71 s
    * - settling run
-     - 153 s (3.2 us)
-     - 157 s (2.43 us)
+     - 197 s (3.2 us)
+     - 150 s (2.43 us)
    * - probes to the first fb edge
-     - 218 s (three)
+     - 260 s (three)
      - 80 s (two)
    * - whole loop, ten reference cycles
-     - 756 s
-     - 800 s
+     - 804 s
+     - 816 s
    * - total
-     - 1381 s
-     - 1274 s
+     - 1593 s
+     - 1298 s
 
-The ten-cycle run alone takes 670 to 800 s: 51.4 time steps a ring cycle over about 420 ns, four Newton
+The ten-cycle run alone takes 670 to 820 s: 51.4 time steps a ring cycle over about 420 ns, four Newton
 iterations a step and about 9.5 ms an iteration, nearly all of it in the transistor models. The bench
 therefore stays above the plan's 15 minutes a corner, and its cost stands on the pending list.
 
