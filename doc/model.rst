@@ -7,7 +7,8 @@ has the ports of the analog top towards the logic (``ref``, ``band``, ``code``, 
 ``comp_out`` out), takes the supply in volts and the temperature in degrees Celsius as real inputs, and
 reads its parameters from the text file named by ``+params=FILE``. It runs in Icarus Verilog 13
 (``iverilog -g2012``). Every state is advanced by its exact solution between events, so a 1 ms
-temperature ramp with the logic in the loop takes about 20 s of CPU.
+temperature ramp with the logic in the loop takes 22 to 27 s of CPU (model bench, CI run of commit
+66b892a).
 
 The model bench (``python3 benches/loop.py model``) measures the blocks at its corner, fits the
 parameter file, and runs the model around ``rtl/biar_logic.sv``. Its figures come from the model,

@@ -80,3 +80,37 @@ figure open loop): 60.4 against 55.0 ps at slow 400 MHz, 53.0 against 48.6 ps at
 against 42.3 ps at typical 600 MHz and 47.9 against 43.9 ps at fast 400 MHz. The remaining miss of
 the jitter row at slow is the circuit's (finding C1), not the model's. The loop model guide, section
 Results, has the full set.
+
+Attempts on the jitter row
+--------------------------
+
+Three designs of the compensation branch have been run against the deterministic jitter row. Their
+figures come from the old single-lag model, which the fix above shows to be wrong in both directions,
+so they record the attempts and not the circuit's true jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Lag at slow (old model)
+     - dj_pp_ps at slow (old model)
+     - Run
+   * - first cut, legs switched against a fixed current
+     - 5.0 ns
+     - 81.2 ps
+     - model bench at slow, before the sampled null
+   * - degenerated pairs against a sampled null (commit 7ce39d4)
+     - not printed
+     - 87.1 ps
+     - CI run of commit 04edd04
+   * - switch gates on vddr, standing current in the mirror (commit 447024b), and a tenth of the
+       null's hold capacitance on vdd (commit 14d8822)
+     - 4.6 ns
+     - 74.4 and 67.7 ps
+     - CI runs of commits b25f273 and 5d0a94b
+
+With the model fitted from its own tone runs, the CI run of commit 66b892a gives 59.4 ps at slow and
+400 MHz (53.8 ps on transistors open loop at the model's code -10) and 53.0 ps at 600 MHz (48.6 ps at
+code -13). The supply bench in the same run reads 51.5 ps open loop at its own slow 400 MHz code of -12.
+The quadrature of the ring's raw path (finding C1) sets the miss, so the next attempt is the ring's
+tail bias made as fast as its stages.

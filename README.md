@@ -20,41 +20,55 @@ SPICE subcircuit on sg13_lv devices, rppd resistors and cap_cmim capacitors.
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic (transistors, no
-layout yet) or the model. The CI run is `.ci/run` on a clean clone of commit 5d0a94b
-(`signoff run signoff/biar.toml`). A row that is not met or not built yet stands in `signoff/pending`
-with its reason. The tuning figures are the worst over both temperature ends of each corner.
+layout yet) or the model. The CI run is `.ci/run` on a clean clone of commit 66b892a
+(`signoff run signoff/biar.toml`), which ended in SIGNOFF OPEN in 41 min 59 s with 322 CPU-minutes
+of runs. A row that is not met or not built yet stands in `signoff/pending` with its reason. The
+tuning figures are the worst over both temperature ends of each corner. The supply bench feeds vdd
+through 1 ohm of package, so its codes and S are taken under a real supply.
 
 | Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
-| Range, lowest frequency | 400 MHz or less | 361.6 MHz (fast, 125 C); 295.9 typ, 252.6 slow | schematic, ring with its loads | CI run, tuning bench; fast: separate runs (below) |
-| Range, highest frequency | 600 MHz or more | 694.1 MHz (slow, 125 C); 840.8 typ, 995.1 fast | schematic | as above |
-| Band overlap | 3% or more | 47.1% (slow, -40 C) | schematic | as above |
-| Supply sensitivity at 400 MHz | 0.15 or less | 0.040 (typ, code -5); 0.031 slow (code -12), 0.035 fast (code -2) | schematic, search on transistors | CI run, supply bench |
-| Supply sensitivity at 600 MHz | 0.15 or less | 0.056 (slow, code -15); 0.005 typ (code -6), 0.030 fast (code -3), no cal_fail | schematic, search on transistors | CI run, supply bench |
-| Deterministic jitter | 50 ps pp | **67.7 ps (slow), not met**; 36.6 ps typ, 24.7 ps fast | model | CI run, model bench |
+| Range, lowest frequency | 400 MHz or less | 361.6 MHz (fast, 125 C); 295.9 typ, 252.6 slow | schematic, ring with its loads | CI run, tuning bench |
+| Range, highest frequency | 600 MHz or more | 694.0 MHz (slow, 125 C); 840.8 typ, 995.1 fast | schematic | CI run, tuning bench |
+| Band overlap | 3% or more | 47.1% (slow, -40 C) | schematic | CI run, tuning bench |
+| Supply sensitivity at 400 MHz | 0.15 or less | 0.043 (typ, code -5); 0.014 slow (code -12), 0.041 fast (code -2) | schematic, search on transistors | CI run, supply bench |
+| Supply sensitivity at 600 MHz | 0.15 or less | 0.026 (slow, code -15, cal_fail set); 0.006 typ (code -6), 0.021 fast (code -3) | schematic, search on transistors | CI run, supply bench |
+| Deterministic jitter | 50 ps pp | **59.4 ps (slow, 400 MHz), not met**; 46.1 ps typ, 47.9 ps fast | model, closed loop | CI run, model bench |
 | Random jitter | 15 ps rms | not built yet | model, estimate | |
-| Power at 600 MHz, typical | 28 mW or less | 6.35 mW | schematic, whole loop | CI run, loop bench |
+| Power at 600 MHz, typical | 28 mW or less | 6.39 mW | schematic, whole loop | CI run, loop bench |
 | Phase spacing | 4 degrees or less | 2.67 degrees (sample 11 of 20) | schematic, mismatch | CI run, phases bench |
 | Duty cycle | 47 to 53% | 48.14 to 49.72% | schematic, mismatch | CI run, phases bench |
 | Cycle slips and band changes in 60 C ramps | none | none at any corner | model | CI run, model bench |
 | Recalibrations while locked in a ramp | 1 or more | 1 in every ramp | model | CI run, model bench |
-| Lock time from reset | 100 us or less | 82.3 us (slow, N = 16 to 24); 74.7 us typ, 74.2 us fast | model with the control logic | CI run, model bench |
-| Lock error at 600 MHz, typical | 100 ps or less | 1.47 ps | schematic, two-run loop | CI run, loop bench |
-| Lock error at 600 MHz, every corner | 100 ps or less | 5.24 ps (fast); 1.47 ps typ, 2.16 ps slow, with exactly 24 ring cycles in every fb period | schematic, two-run loop | CI run, loop bench |
-| Model agreement on a 1 ns phase step | 20% or less | 12.20% (slow); 8.27% typ, 12.01% fast | model against schematic | CI run, loop bench |
-| Logic bench failures | 0 | 0 (27 cases) | control logic around the model | CI run, logic bench |
+| Lock time from reset | 100 us or less | 77.0 us (slow, N = 16 to 24); 72.1 us typ, 74.2 us fast | model with the control logic | CI run, model bench |
+| Lock error at 600 MHz, typical | 100 ps or less | 4.54 ps | schematic, two-run loop | CI run, loop bench |
+| Lock error at 600 MHz, every corner | 100 ps or less | 5.26 ps (fast); 4.54 ps typ, 5.02 ps slow, with exactly 24 ring cycles in every fb period | schematic, two-run loop | CI run, loop bench |
+| Model agreement on a 1 ns phase step | 20% or less | 12.86% (slow); 8.60% typ, 11.97% fast | model against schematic | CI run, loop bench |
+| Logic bench failures | 0 | 0 (32 cases) | control logic around the model | CI run, logic bench |
 | Calibration failure flagged and locked | 1 | 1 | control logic around the model | CI run, logic bench |
 | Outputs unknown after reset | 0 | 0 | control logic in Icarus | CI run, logic bench |
+| Deterministic jitter, model against its own transistor tone run (project row) | 20% or less | 10.4% (slow); 9.4% typ, 9.2% fast | model against schematic | CI run, model bench |
 | Phase margin, R and C 10% off, reset trim (plan budget) | 48 degrees or more | 50.0 degrees (slow); 55.5 typ, 54.7 fast | model of the loop, schematic pump and filter | CI run, model bench |
-| Bias current's supply sensitivity (plan budget, project row) | 0.01 or less | 0.0082 (fast, 125 C); 0.0074 slow, 0.0060 typ, pump and ring currents alike | schematic | CI run, bias testbench |
-| Comparator noise (plan budget, project row) | 200 uV rms or less | 161 uV (fast, 125 C); 144 slow, 151 typ | schematic, .noise | CI run, comparator noise bench |
+| Bias current's supply sensitivity (plan budget, project row) | 0.01 or less | 0.0082 (fast, 125 C) | schematic | CI run, bias testbench |
+| Comparator noise (plan budget, project row) | 200 uV rms or less | 117 uV (fast, 125 C) | schematic, .noise | CI run, comparator noise bench |
+| Comparator decisions under a supply stepped through 1 ohm (project row) | no wrong decision | none at any corner and temperature end | schematic | CI run, comparator bench |
 | OpenROAD flow of the logic | no violation, no negative slack | not built yet | | |
 
-In the CI run the tuning bench's two runs at the fast corner were stopped by the bench's time-out of
-20 minutes on the loaded machine, so the range rows printed no figure there. The configuration now
-gives the bench 40 minutes. The fast figures above come from those two runs made again on commit
-4d56db2 (`signoff sim signoff/biar.toml tuning --corner fast --at temp=-40` and `temp=125`, 841 s and
-735 s of CPU), with the circuits of the CI run. CI was not run again on the change.
+The ring's response to the 20 mV pp, 10 MHz supply tone at the calibrated code is nearly all in
+quadrature, so calibration at DC leaves it standing. The supply bench measures it on transistors,
+open loop, at its own calibrated code, and the model bench fits the model's 10 MHz terms from its
+own transistor tone runs at code 0 and at the code that the model calibrates to. The slow corner at
+400 MHz misses 50 ps on transistors too. The ring's repair (its tail bias made as fast as its stages)
+is later work.
+
+| Corner, output | Supply bench: code, S at 10 MHz, TIE pp (transistors, open loop) | Model bench: code, transistor TIE pp at that code, model jitter (closed loop) |
+|---|---|---|
+| slow, 400 MHz | -12, +0.005 + 0.185j, 51.5 ps | -10, 53.8 ps, 59.4 ps |
+| slow, 600 MHz | -15, -0.015 + 0.169j, 47.4 ps | -13, 48.6 ps, 53.0 ps |
+| typ, 400 MHz | -5, +0.045 + 0.145j, 40.2 ps | -5, 38.7 ps, 42.4 ps |
+| typ, 600 MHz | -6, +0.011 + 0.146j, 39.0 ps | -5, 42.3 ps, 46.1 ps |
+| fast, 400 MHz | -2, +0.048 + 0.172j, 44.9 ps | -2, 43.9 ps, 47.9 ps |
+| fast, 600 MHz | -3, -0.013 + 0.154j, 39.5 ps | -2, 39.4 ps, 42.7 ps |
 
 The loop bench at the typical corner in the CI run, drawn by `benches/plot_lock.py` (`make plots`
 draws it afresh): the settling run with the phase-domain ring, then the ten transistor cycles from
@@ -84,14 +98,15 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `make plots` | runs both and copies the two plots over the committed ones in `doc/` |
 | `make loop-long` | runs the whole transistor loop in one run of 1.6 us at the typical corner |
 | `make test` | the CI check: `signoff run` on every configuration in `signoff/` except the locked limits, the pytest tests, then `signoff/pending` |
-| `.ci/run` | installs make and the venv module with apt-get where they are missing, runs `make test` and prints its own run time |
+| `.ci/run` | installs make and the venv module with apt-get where they are missing, runs `make test` and prints its own run time and the CPU of all its processes |
 
 `make sim` takes about 24 minutes of CPU (1420 s and 23 min 38 s of wall time in a clean clone with an empty HOME, on commit 4d56db2, which printed the CI run's typical figures again). The loop bench writes its per-edge log to
 `build/signoff/biar.sim.loop/spec/loop/typ/loop_edges.csv`, with one row for each reference edge of
 the settling run and of the transistor run, and the model's error beside each transistor edge. The
 decks, wave tables and ngspice logs of every run are in the same folder. `signoff sim` exits 1 when a
 row printed no figure, so `make sim` draws the plot whenever the bench wrote its per-edge log and
-passes the exit code on afterwards. The plot's title names the corner and N of the run.
+passes the exit code on afterwards. The plot's title names the corner, temperature, N, band and run folder. The plots take their corner by name
+(`PLOT_CORNER`, typ by default) and fail when that corner has no run.
 
 `make loop-long` writes its per-edge log to
 `build/signoff/loop_long.sim.loop_long/spec/loop_long/typ/long_edges.csv`. Its figures are printed
@@ -110,7 +125,7 @@ under names that no row judges.
 | trial | in | 1 | half-weight leg during a SAR decision, against the sign of code[4] |
 | cal_step | in | 1 | steps the ring supply down by 45 to 60 mV |
 | p | in | 4 | P = N - 16 |
-| icp | in | 2 | pump current about 18, 25, 33 or 41 uA at typical |
+| icp | in | 2 | pump current 17.8, 25.5, 33.1 or 40.7 uA at typical (model bench, CI run of commit 66b892a) |
 | vforce | in | 1 | holds vctrl at 0.55 V for the band search, with the pump off |
 | az, latch | in | 1 each | comparator auto-zero and decision |
 | comp_out | out | 1 | 1 when vctrl rose since auto-zero |
@@ -135,7 +150,7 @@ table are in `doc/control_logic.rst`.
 | 575 MHz | 23 | 0111 |
 | 600 MHz | 24 | 1000 |
 
-The pump trim icp = 01 (about 25 uA at typical) is nominal and is the reset value. The band is found by the band search at each corner and
+The pump trim icp = 01 (25.5 uA at typical) is nominal and is the reset value. The band is found by the band search at each corner and
 temperature. The bands and their ranges at each corner are printed by the tuning bench.
 
 ## Layout of the project
@@ -156,28 +171,37 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 The analog top holds about 1600 transistors, about 1000 device instances in ngspice because `m`
 copies are one instance. A whole transistor run of the loop long enough to settle would take hours,
 so the loop bench takes the two-run form of the specification, described in the loop bring-up notes.
-Its CPU time at the typical corner in the CI run of commit b25f273, on the eight-core machine loaded by the other
-benches, was as follows.
+Its CPU time at the typical corner in the CI run of commit 66b892a, on the eight-core machine loaded
+by the other benches, was as follows.
 
 | Run | CPU |
 |---|---|
-| ring fit | 205 s |
-| pump currents, two operating points | 8 s |
-| detector delay and reset | 33 s |
-| charge of single pump pulses | 84 s |
-| settling run with the phase-domain ring | 187 s |
-| three probes of the whole loop to its first fb edge | 253 s |
-| whole loop, ten reference cycles at 51 time steps a ring cycle | 795 s |
+| ring fit | 165 s |
+| pump currents | 3 s |
+| charge of single pump pulses, with the detector's delay and reset | 72 s |
+| settling run with the phase-domain ring, stopped once settled | 177 s |
+| two probes of the whole loop to its first fb edge | 79 s |
+| whole loop, ten reference cycles at 51 time steps a ring cycle | 774 s |
 | model | 0.1 s |
-| total | 1565 s |
+| total | 1270 s |
 
-The total is 26 minutes against the plan's 15 minutes a corner. The single whole-loop run of 1.6 us
-(`make loop-long`) took 25 to 39 CPU-minutes a corner on the first-cut blocks.
+The single whole-loop run of 1.6 us (`make loop-long`) took 25 to 39 CPU-minutes a corner on the
+first-cut blocks.
 
-In the CI run of commit 5d0a94b the loop bench took 1608 to 2039 s of CPU a corner, the model bench
-1911 to 2185 s, the supply bench 1712 s at slow, 2489 s at typical and 3359 s at fast for its two
-frequencies together, and a phases sample 74 to 96 s. The CI run took 86 min 45 s, over the 60
-minutes aimed at. In its last 40 minutes the machine also ran one `make sim` for 17 minutes and two
-tuning runs for about 16 minutes.
-signoff starts the runs in the order of the specification's rows, so the loop bench's slow and fast
-runs, which the lock_corners row brings in, start last and end the run.
+The CI run of commit 66b892a took 41 min 59 s of wall time, within the 60 minutes that the project
+holds CI to, and 322 CPU-minutes for all its processes (printed by `.ci/run`), over the 250 aimed
+at. By the benches' own figures the runs took the following CPU, each bench over its three corners
+(tuning over six corner and temperature ends, phases over 20 samples).
+
+| Bench | CPU | Budget |
+|---|---|---|
+| model | 91 min (1495 s slow, 1781 s typ, 2189 s fast) | 15 min a corner, 25 at slow |
+| supply | 78 min (1047 s slow, 1485 s typ, 2129 s fast) | 12 min a corner |
+| loop | 61 min (1105 s slow, 1270 s typ, 1306 s fast) | 15 min a corner |
+| tuning | 42 min (385 to 506 s a run) | 10 min a run |
+| phases | 18 min (about 54 s a sample) | 2 min a sample |
+
+The model bench runs three of its simulations at once and the supply bench its two frequencies at
+once, so each of their corners takes more than one core while signoff counts one. That keeps the
+longest runs off the end of CI. signoff starts the runs in the order of the specification's rows,
+which lists the loop, supply and model rows first.
