@@ -512,7 +512,10 @@ from the model against the schematic, and C4 to C8 from the logic around the mod
      - The limits file lists the longest benches' rows first. Each bench meets its CPU budget
        (supply 12, loop and model 15 minutes a corner) by shorter settling windows and by
        characterising only what its rows use.
-     - ``.ci/run`` prints its wall time and the CPU sum of every run.
+     - ``.ci/run`` prints its wall time and the CPU sum of every run. The CI run of commit 66b892a
+       took 41 min 59 s and 322 CPU-minutes, so the wall time is met and the CPU sum stands on the
+       pending list (budget_ci_cpu, budget_bench_cpu) with the model, supply and loop benches over
+       their budgets.
 
 Measured in the same review and not a fault: after calibration at 500 MHz the supply bench gave S
 of 0.0445 at slow (code -12), 0.0053 at typical (code -6) and 0.0158 at fast (code -3), within the
