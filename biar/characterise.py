@@ -436,7 +436,6 @@ def run_tone(header_text, cells, folder, case, temperature):
     return result, cpu
 
 
-
 PUMP_DECK = """* Biar pump and filter characterisation
 .include {header}
 .include {cells}

@@ -61,7 +61,7 @@ xcpgates vddl ibias_cp 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=
 xcpcap ibias_cp 0 cap_cmim w=18u l=18u
 ccpwire ibias_cp 0 10f
 xcompdiode ibias_comp ibias_comp 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcompgates vddl ibias_comp 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4"""
+xcompgates vddl ibias_comp 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u"""
 
 
 def ring_loads(supply="vdd"):
