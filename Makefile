@@ -8,11 +8,17 @@ TUNING_RUNS := $(SIMS).tuning/spec/tuning
 # Corner of the plots in doc/, which the README's captions name
 PLOT_CORNER := typ
 LONG_RUN := build/signoff/loop_long.sim.loop_long/spec/loop_long/typ
+# Drawn ring, built by Magic in its own folder so that the generated cells land there
+LAYOUT_DIR := build/layout
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# KLayout's Python module is in $PYTHON_EXE, not in the venv
+KLAYOUT_PYTHON = $(shell for python in "$$PYTHON_EXE" /opt/eda/bin/python3 python3; do \
+  [ -n "$$python" ] && "$$python" -c "import klayout.lay" 2>/dev/null && { echo "$$python"; break; }; done)
 
 # Put the venv first, so that the bench commands that signoff starts as python3 find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv test signoff pytest pending sim tuning plots loop-long
+.PHONY: venv test signoff pytest pending sim tuning plots loop-long layout layout-plot
 
 venv: $(VENV)/ready
 
@@ -23,6 +29,7 @@ $(VENV)/ready:
 
 test: venv
 	@status=0; \
+	$(MAKE) --no-print-directory layout || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -77,3 +84,30 @@ loop-long: venv
 	  'command = "python3 benches/loop.py long"' 'minutes = 90' > build/loop_long.toml
 	signoff sim build/loop_long.toml loop_long --corner typ
 	@echo "per-edge log: $(LONG_RUN)/long_edges.csv"
+
+# Magic exits 0 even when the script stops on a Tcl error, so its log is searched as well.
+layout: $(LAYOUT_DIR)/ring.gds build/extracted/ring.spice
+
+$(LAYOUT_DIR)/ring.gds: layout/ring.tcl layout/procs.tcl layout/lef.tcl
+	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/ring.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@if grep -n "Error parsing\|^Error\|invalid command name" $(LAYOUT_DIR)/magic.log; then \
+	  echo "Magic stopped on an error, see $(LAYOUT_DIR)/magic.log"; rm -f $@; exit 1; fi
+	@for view in ring.gds ring.lef; do \
+	  [ -s $(LAYOUT_DIR)/$$view ] || { echo "layout/ring.tcl wrote no $(LAYOUT_DIR)/$$view"; rm -f $@; exit 1; }; \
+	done
+	@echo "built $(LAYOUT_DIR)/ring.gds and ring.lef"
+
+layout/ring.tcl:
+	@echo "layout/ring.tcl is not written yet, so there is no ring layout to build"; exit 1
+
+build/extracted/ring.spice: $(LAYOUT_DIR)/ring.gds spice/ring.spice signoff/ring.toml
+	signoff extract signoff/ring.toml ring || { rm -f $@; exit 1; }
+
+# A picture of the drawn ring for the README
+layout-plot: layout
+	@[ -n "$(KLAYOUT_PYTHON)" ] || { echo "no Python with KLayout's module: set PYTHON_EXE"; exit 1; }
+	$(KLAYOUT_PYTHON) benches/plot_layout.py $(LAYOUT_DIR)/ring.gds doc/ring_layout.png
