@@ -18,6 +18,9 @@ NODES = ("r0p", "r0n", "r1p", "r1n", "r2p", "r2n", "r3p", "r3n")
 
 BAND = 0
 VCTRL = 0.80
+
+# The loop filter holds vctrl against the ring's switching as in the loop. The source's 1 kohm
+# takes back the kick of the ring's start within a few ns, so the window sees vctrl at its setting.
 VCTRL_SOURCE = "1k"
 VCTRL_TOLERANCE = 2e-3
 
@@ -27,8 +30,8 @@ OPEN = decks.RELEASE + decks.NULL_SAMPLE + 10e-9
 WINDOW = 20e-9
 SETTLED = 2e-3
 
-# 50 steps a cycle at 1 GHz, above the fast corner's top
-MAX_STEP = 1 / (50 * 1e9)
+# 50 steps a cycle at 1.05 GHz, above the fast corner's top on the schematic
+MAX_STEP = 1 / (50 * 1.05e9)
 
 
 def loop_neighbours(top_text):
@@ -64,7 +67,7 @@ def loop_neighbours(top_text):
     return "\n".join(" ".join("0" if word == "vss" else word for word in words) for words in kept)
 
 
-def deck(header, cells, vdd):
+def deck(header, cells):
     """The ring from power-down at the fastest band, its neighbours as in the analog top."""
     neighbours = loop_neighbours(TOP.read_text())
     controls = {**decks.bits("band", BAND, 4), **decks.bits("code", 0, 5),
@@ -135,7 +138,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = f"{os.environ.get('SIGNOFF_CORNER', '?')} at {os.environ.get('SIGNOFF_TEMP', '?')} C"
     log(f"ring alone, band {BAND}, vctrl {VCTRL:.2f} V, {corner}")
-    _, cpu = spice.run(deck(header, cells, vdd), folder, "ring")
+    _, cpu = spice.run(deck(header, cells), folder, "ring")
     table = spice.read_table(folder / "ring.txt")
     freq, level, drift, first = high_frequency(table["time"], table["v(ph0)"], table["v(vctrl)"], vdd)
     log(f"{freq / 1e6:.2f} MHz, halves {100 * drift:.3f}% apart, vctrl {level:.4f} V")

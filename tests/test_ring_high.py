@@ -99,7 +99,7 @@ def test_dead_or_short_ring_fails():
 
 def test_deck_feeds_vctrl_through_a_resistor_and_loads_every_phase(tmp_path):
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
-    text = ring_high.deck(header, cells, VDD)
+    text = ring_high.deck(header, cells)
     sources = [line.split() for line in text.splitlines() if line[:1].lower() == "v"]
     assert not any("vctrl" in words[1:3] for words in sources)
     assert "rvctrlsrc vctrl_src vctrl 1k" in text

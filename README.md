@@ -83,8 +83,9 @@ The tuning curves at the typical corner, both temperature ends, from the same CI
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Python 3 with its venv
-module, and `signoff`, the sign-off command installed on the design machines. `make venv` creates
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Magic 8.3, KLayout with its
+Python module (found through `$PYTHON_EXE`), Python 3 with its venv module, and `signoff`, the sign-off
+command installed on the design machines. `make venv` creates
 `build/venv` and installs numpy, pytest and matplotlib into it from PyPI. Every target below makes it
 first and puts it at the front of `PATH`, so the bench scripts that `signoff` starts use it too.
 `signoff` judges every figure against the specification's limits. Only a run whose last line reads
@@ -97,8 +98,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `make tuning` | runs the tuning bench at the typical corner and draws `build/plots/tuning_typ.png` |
 | `make plots` | runs both and copies the two plots over the committed ones in `doc/` |
 | `make loop-long` | runs the whole transistor loop in one run of 1.6 us at the typical corner |
-| `make test` | the CI check: `signoff run` on every configuration in `signoff/` except the locked limits, the pytest tests, then `signoff/pending` |
-| `.ci/run` | installs make and the venv module with apt-get where they are missing, runs `make test` and prints its own run time and the CPU of all its processes |
+| `make layout` | draws the ring from `layout/ring.tcl` with Magic in `build/layout/` (`ring.gds`, `ring.lef`) and extracts it into `build/extracted/ring.spice` |
+| `make layout-plot` | draws `doc/ring_layout.png` from `build/layout/ring.gds` with KLayout |
+| `make test` | the CI check: `make layout`, `signoff run` on every configuration in `signoff/` except the locked limits, the pytest tests, then `signoff/pending` |
+| `.ci/run` | installs make and the venv module with apt-get where they are missing, builds the layout afresh, runs `make test` and prints its own run time and the CPU of all its processes |
 
 `make sim` takes about 20 minutes of CPU (19 min 28 s of CPU and 19 min 26 s of wall time in a clean
 clone of commit 66b892a with an empty HOME, on an otherwise idle machine, which printed the CI run's
@@ -164,7 +167,8 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 | `biar/` | measurement, deck, characterisation and fitting code used by the bench scripts |
 | `rtl/` | the control logic, synthesisable SystemVerilog |
 | `model/` | the real-number SystemVerilog loop model and its scenario testbench |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the ring's Magic script, its drawing procedures and the LEF step |
+| `signoff/` | the sign-off configurations (the whole PLL in `biar.toml`, the drawn ring alone in `ring.toml`), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement and fitting code, and the model's typical parameter set in `tests/cases/` |
 | `doc/` | design review, user guides of the ring, the logic, the model and the supply bench, loop bring-up notes, and one note for each design failure |
 
