@@ -85,10 +85,11 @@ loop-long: venv
 	signoff sim build/loop_long.toml loop_long --corner typ
 	@echo "per-edge log: $(LONG_RUN)/long_edges.csv"
 
-# Magic exits 0 even when the script stops on a Tcl error, so its log is searched as well.
+# Magic exits 0 even when the script stops on a Tcl error, so its log is searched as well. Magic
+# writes rppd without EXTBlock, which the kit's devices carry, so it is added to the GDS afterwards.
 layout: $(LAYOUT_DIR)/ring.gds build/extracted/ring.spice
 
-$(LAYOUT_DIR)/ring.gds: layout/ring.tcl layout/procs.tcl layout/lef.tcl
+$(LAYOUT_DIR)/ring.gds: layout/ring.tcl layout/procs.tcl layout/lef.tcl benches/gds_extblock.py
 	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
 	rm -rf $(LAYOUT_DIR)
 	mkdir -p $(LAYOUT_DIR)
@@ -99,6 +100,8 @@ $(LAYOUT_DIR)/ring.gds: layout/ring.tcl layout/procs.tcl layout/lef.tcl
 	@for view in ring.gds ring.lef; do \
 	  [ -s $(LAYOUT_DIR)/$$view ] || { echo "layout/ring.tcl wrote no $(LAYOUT_DIR)/$$view"; rm -f $@; exit 1; }; \
 	done
+	@[ -n "$(KLAYOUT_PYTHON)" ] || { echo "no Python with KLayout's module: set PYTHON_EXE"; rm -f $@; exit 1; }
+	$(KLAYOUT_PYTHON) benches/gds_extblock.py $@ || { rm -f $@; exit 1; }
 	@echo "built $(LAYOUT_DIR)/ring.gds and ring.lef"
 
 layout/ring.tcl:

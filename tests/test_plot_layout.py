@@ -1,6 +1,5 @@
 """Layout picture from small GDS files of known shapes"""
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -28,26 +27,19 @@ layout.write(sys.argv[1])
 """
 
 
-def klayout_python():
-    python = os.environ.get("PYTHON_EXE", "")
-    found = python and subprocess.run([python, "-c", "import klayout.lay"], capture_output=True).returncode == 0
-    assert found, "no Python with KLayout's module in $PYTHON_EXE"
-    return python
-
-
-def make_gds(folder, kind):
+def make_gds(python, folder, kind):
     gds = folder / f"{kind}.gds"
-    subprocess.run([klayout_python(), "-c", MAKER, str(gds), kind], check=True)
+    subprocess.run([python, "-c", MAKER, str(gds), kind], check=True)
     return gds
 
 
-def plot(gds, png):
-    return subprocess.run([klayout_python(), str(SCRIPT), str(gds), str(png)], capture_output=True, text=True)
+def plot(python, gds, png):
+    return subprocess.run([python, str(SCRIPT), str(gds), str(png)], capture_output=True, text=True)
 
 
-def test_picture_is_800_px_wide_with_each_layer_in_its_colour(tmp_path):
+def test_picture_is_800_px_wide_with_each_layer_in_its_colour(klayout_python, tmp_path):
     png = tmp_path / "block.png"
-    result = plot(make_gds(tmp_path, "plain"), png)
+    result = plot(klayout_python, make_gds(klayout_python, tmp_path, "plain"), png)
     print(result.stderr)
     assert result.returncode == 0
     pixels = matplotlib.image.imread(png)[:, :, :3]
@@ -69,11 +61,12 @@ def test_picture_is_800_px_wide_with_each_layer_in_its_colour(tmp_path):
     assert black.max() < 0.2 * height
 
 
-def test_missing_or_unusable_layouts_fail(tmp_path):
-    for gds in (tmp_path / "absent.gds", make_gds(tmp_path, "unplotted"), make_gds(tmp_path, "two_tops")):
-        result = plot(gds, tmp_path / "out.png")
+def test_missing_or_unusable_layouts_fail(klayout_python, tmp_path):
+    layouts = [tmp_path / "absent.gds"] + [make_gds(klayout_python, tmp_path, kind) for kind in ("unplotted", "two_tops")]
+    for gds in layouts:
+        result = plot(klayout_python, gds, tmp_path / "out.png")
         print(result.stderr.strip())
         assert result.returncode != 0
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout")
-    assert plot(garbled, tmp_path / "out.png").returncode != 0
+    assert plot(klayout_python, garbled, tmp_path / "out.png").returncode != 0

@@ -98,7 +98,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `make tuning` | runs the tuning bench at the typical corner and draws `build/plots/tuning_typ.png` |
 | `make plots` | runs both and copies the two plots over the committed ones in `doc/` |
 | `make loop-long` | runs the whole transistor loop in one run of 1.6 us at the typical corner |
-| `make layout` | draws the ring from `layout/ring.tcl` with Magic in `build/layout/` (`ring.gds`, `ring.lef`) and extracts it into `build/extracted/ring.spice` |
+| `make layout` | draws the ring from `layout/ring.tcl` with Magic in `build/layout/` (`ring.gds`, `ring.lef`), adds EXTBlock to its resistors with KLayout and extracts it into `build/extracted/ring.spice` |
 | `make layout-plot` | draws `doc/ring_layout.png` from `build/layout/ring.gds` with KLayout |
 | `make test` | the CI check: `make layout`, `signoff run` on every configuration in `signoff/` except the locked limits, the pytest tests, then `signoff/pending` |
 | `.ci/run` | installs make and the venv module with apt-get where they are missing, builds the layout afresh, runs `make test` and prints its own run time and the CPU of all its processes |
@@ -163,7 +163,7 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 | Folder | Contents |
 |---|---|
 | `spice/` | one analog block a file, and the analog top `biar_core.spice` |
-| `benches/` | block testbenches (plain ngspice decks), the loop and tuning bench scripts, the behavioural loop |
+| `benches/` | block testbenches (plain ngspice decks), the loop, tuning and ring bench scripts, the behavioural loop, the plot scripts and the GDS step that adds EXTBlock to the ring's resistors |
 | `biar/` | measurement, deck, characterisation and fitting code used by the bench scripts |
 | `rtl/` | the control logic, synthesisable SystemVerilog |
 | `model/` | the real-number SystemVerilog loop model and its scenario testbench |
