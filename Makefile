@@ -12,7 +12,7 @@ LONG_RUN := build/signoff/loop_long.sim.loop_long/spec/loop_long/typ
 LAYOUT_DIR := build/layout
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # KLayout's Python module is in $PYTHON_EXE, not in the venv
-KLAYOUT_PYTHON = $(shell for python in "$$PYTHON_EXE" /opt/eda/bin/python3 python3; do \
+KLAYOUT_PYTHON = $(shell for python in "$$PYTHON_EXE" python3 python; do \
   [ -n "$$python" ] && "$$python" -c "import klayout.lay" 2>/dev/null && { echo "$$python"; break; }; done)
 
 # Put the venv first, so that the bench commands that signoff starts as python3 find numpy.
