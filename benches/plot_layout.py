@@ -15,6 +15,7 @@ LAYERS = (
     (31, 0, "NWell", 0xb0b0b0, 3),
     (1, 0, "Activ", 0x2ca02c, 5),
     (5, 0, "GatPoly", 0xd62728, 0),
+    (128, 0, "PolyRes", 0xe377c2, 0),
     (8, 0, "Metal1", 0x1f77b4, 9),
     (10, 0, "Metal2", 0xff7f0e, 5),
     (30, 0, "Metal3", 0x9467bd, 9),
