@@ -1,15 +1,13 @@
 # Bias region of the compensated ring
 
 # Place a transistor by the lower-left corner of its outline (um)
-# The gate contacts are drawn on top only (botc 0), which lets a source column run down to the
-# guard ring in metal1. The generator then shifts the diffusion 0.095 um down from the centre.
 proc bias_mos {kind name x0 y0 w l nf} {
     global bias_geo
-    device $kind $name $x0 $y0 w $w l $l nf $nf m 1 guard 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    device $kind $name $x0 $y0 w $w l $l nf $nf m 1 guard 1 viasrc 0 viadrn 0 viagate 0
     set pitch [expr {$l + 0.38}]
     set half [expr {$w / 2.0}]
     set bias_geo($name) [list [expr {$x0 + $nf * $pitch / 2.0 + 0.51}] \
-        [expr {$y0 + $half + 0.495}] $pitch $nf $half]
+        [expr {$y0 + $half + 0.59}] $pitch $nf $half $y0]
     return [expr {$x0 + $nf * $pitch + 1.02}]
 }
 
@@ -31,13 +29,14 @@ proc bias_col {name k} {
 }
 
 # Return a strap height: hi and lo inside the diffusion, gate above it
+# hi keeps 0.24 um of metal2 to the gate strap, the wide-line spacing (M2.e).
 proc bias_y {name where} {
     lassign $::bias_geo($name) cx cy pitch nf half
     switch $where {
-        hi {return [expr {$cy + $half - 0.385}]}
-        lo {return [expr {$cy - $half + 0.2}]}
-        gate {return [expr {$cy + $half + 0.125}]}
-        mid {return [expr {$cy - 0.095}]}
+        hi {return [expr {$cy + $half - 0.32}]}
+        lo {return [expr {$cy - $half + 0.32}]}
+        gate {return [expr {$cy + $half + 0.22}]}
+        mid {return $cy}
     }
 }
 
@@ -71,13 +70,25 @@ proc bias_strap {name parity y {x1 ""} {x2 ""}} {
     }
 }
 
-# Tie the source columns to the guard ring below them in metal1
+# Tie the sources to the metal1 rail under the guard ring
+# Bottom gate contacts sit between the columns, so each source drops on metal2.
 proc bias_tie {name} {
-    lassign $::bias_geo($name) cx cy pitch nf half
+    lassign $::bias_geo($name) cx cy pitch nf half y0
+    set lo [bias_y $name lo]
+    bias_strap $name 1 $lo
     for {set k 1} {$k <= $nf} {incr k 2} {
         set x [bias_col $name $k]
-        rect metal1 [expr {$x - 0.13}] [expr {$cy - $half - 0.5}] [expr {$x + 0.13}] [expr {$cy - $half}]
+        rect metal2 [expr {$x - 0.2}] [expr {$y0 - 0.45}] [expr {$x + 0.2}] $lo
+        bias_via 1 $x [expr {$y0 - 0.25}]
     }
+}
+
+# Tie the source of a one-finger device to the right side of its guard ring
+proc bias_side_tie {name} {
+    lassign $::bias_geo($name) cx cy pitch nf half
+    set x [bias_col $name 1]
+    set r [expr {min(0.2, $half - 0.07)}]
+    rect metal1 [expr {$x - 0.13}] [expr {$cy - $r}] [expr {$cx + $pitch / 2.0 + 0.5}] [expr {$cy + $r}]
 }
 
 # Join the gate contacts in metal1 and strap them on metal2 from x1 to x2
@@ -100,6 +111,22 @@ proc bias_gate {name x1 x2 {vias ""}} {
     }
     rect metal1 $left [expr {$y - 0.11}] $right [expr {$y + 0.11}]
     rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+
+    # Grow the bottom gate contacts to the minimum metal1 area (M1.d)
+    # They stay apart, because a long line at 0.21 um from the widened guard ring fails M1.e.
+    set bottom [expr {$cy - $half - 0.22}]
+    if {$pitch < 1.0} {
+        if {$nf * $pitch <= 1.1} {
+            rect metal1 [expr {min($first - 0.13, $cx - 0.3)}] [expr {$bottom - 0.11}] \
+                [expr {max($last + 0.13, $cx + 0.3)}] [expr {$bottom + 0.11}]
+        } else {
+            set pad [expr {min($pitch - 0.18, 0.5) / 2.0}]
+            for {set j 0} {$j < $nf} {incr j} {
+                set x [expr {$first + $j * $pitch}]
+                rect metal1 [expr {$x - $pad}] [expr {$bottom - 0.11}] [expr {$x + $pad}] [expr {$bottom + 0.11}]
+            }
+        }
+    }
     foreach x $vias {
         bias_via 1 $x $y 0.2
     }
@@ -127,74 +154,76 @@ proc draw_bias {} {
     # Place the tail bias, mirror and converter along the bottom edge
     set yA 1.5
     bias_mos sg13_lv_pmos xmd1 5.0 $yA 4 0.26 16
-    bias_mos sg13_lv_pmos xmd2 16.76 $yA 4 0.26 16
+    bias_mos sg13_lv_pmos xmd2 16.86 $yA 4 0.26 16
     bias_mos sg13_lv_nmos xmd3 34.0 $yA 2 0.26 16
     bias_mos sg13_lv_nmos xmb0 46.26 $yA 2 0.5 2
-    bias_mos sg13_lv_nmos xmb1 49.54 $yA 2 0.5 2
+    bias_mos sg13_lv_nmos xmb1 49.64 $yA 2 0.5 2
     bias_mos sg13_lv_nmos xmv_0 53.32 $yA 4 0.26 23
-    bias_mos sg13_lv_nmos xmv_1 69.56 $yA 4 0.26 23
+    bias_mos sg13_lv_nmos xmv_1 69.66 $yA 4 0.26 23
     bias_rppd xrv 86.6 $yA 0.5 1.57
-    set xrv 87.41
-    set yrv [expr {$yA + 1.775}]
 
-    # Tie the row's bodies and sources to its rails
+    # Tie the row's sources and guard rings to vddr and vss
+    rect metal1 1.6 1.0 28.3 1.58
+    rect metal1 33.8 1.0 90.0 1.58
     foreach name {xmd1 xmd2 xmd3 xmb0 xmb1} {
         bias_tie $name
     }
-    rect metal1 1.6 1.0 28.2 1.58
-    rect metal1 33.8 1.0 90.0 1.58
 
-    # Strap the row's drains, sources and gates
-    bias_strap xmd1 0 5.61
-    bias_strap xmd2 0 5.61 "" 42.5
-    bias_strap xmd3 0 3.61
-    bias_strap xmb0 0 3.61
-    bias_strap xmb1 0 3.61
-    bias_strap xmv_0 0 5.61 "" 84.35
-    bias_strap xmv_1 0 5.61
-    bias_strap xmv_0 1 2.195 "" 87.6
-    bias_strap xmv_1 1 2.195 "" 87.6
-    bias_gate xmd1 5.63 27.75
-    bias_gate xmd2 5.63 27.75
+    # Strap the row's drains and gates
+    set hi4 [bias_y xmd1 hi]
+    set gate4 [bias_y xmd1 gate]
+    set hi2 [bias_y xmd3 hi]
+    set gate2 [bias_y xmd3 gate]
+    bias_strap xmd1 0 $hi4
+    bias_strap xmd2 0 $hi4 "" 42.5
+    bias_strap xmd3 0 $hi2
+    bias_strap xmb0 0 $hi2
+    bias_strap xmb1 0 $hi2
+    bias_strap xmv_0 0 $hi4 "" 84.55
+    bias_strap xmv_1 0 $hi4
+    bias_strap xmv_0 1 [bias_y xmv_0 lo] "" 87.6
+    bias_strap xmv_1 1 [bias_y xmv_1 lo]
+    bias_gate xmd1 5.63 27.85
+    bias_gate xmd2 5.63 27.85
     bias_gate xmd3 34.63 44.63
-    bias_gate xmb0 46.9 51.7
-    bias_gate xmb1 46.9 51.7
+    bias_gate xmb0 46.9 51.8
+    bias_gate xmb1 46.9 51.8
     bias_gate xmv_0 53.95 91.6
     bias_gate xmv_1 53.95 91.6
 
     # Run pbias along the row on metal3
-    rect metal3 5.3 7.2 86.3 7.6
+    rect metal3 5.3 7.2 86.5 7.6
     foreach x {7.43 13.83} {
-        bias_wire metal3 $x 5.61 $x 7.4
-        bias_via 2 $x 5.61
-        bias_via 2 $x 6.12 0.2
+        bias_wire metal3 $x $hi4 $x 7.4
+        bias_via 2 $x $hi4
+        bias_via 2 $x $gate4 0.2
     }
-    foreach x {19.83 24.95} {
-        bias_wire metal3 $x 6.12 $x 7.4
-        bias_via 2 $x 6.12 0.2
+    foreach x {19.93 25.05} {
+        bias_wire metal3 $x $gate4 $x 7.4
+        bias_via 2 $x $gate4 0.2
     }
-    bias_wire metal3 50.93 3.61 50.93 7.4
-    bias_via 2 50.93 3.61
-    foreach x {57.03 62.15 67.27 73.27 78.39 83.51} {
-        bias_wire metal3 $x 5.61 $x 7.4
-        bias_via 2 $x 5.61
+    bias_wire metal3 51.03 $hi2 51.03 7.4
+    bias_via 2 51.03 $hi2
+    foreach x {57.03 62.15 67.27 73.37 78.49 83.61} {
+        bias_wire metal3 $x $hi4 $x 7.4
+        bias_via 2 $x $hi4
     }
 
     # Join nbias from xmd2 to the diode xmd3
     foreach x {37.71 41.55} {
-        bias_wire metal3 $x 3.61 $x 5.61
-        bias_via 2 $x 3.61
-        bias_via 2 $x 4.12 0.2
-        bias_via 2 $x 5.61
+        bias_wire metal3 $x $hi2 $x $hi4
+        bias_via 2 $x $hi2
+        bias_via 2 $x $gate2 0.2
+        bias_via 2 $x $hi4
     }
 
     # Close the mirror diode xmb0
-    bias_wire metal3 47.65 3.61 47.65 4.12
-    bias_via 2 47.65 3.61
-    bias_via 2 47.65 4.12 0.2
+    bias_wire metal3 47.65 $hi2 47.65 $gate2
+    bias_via 2 47.65 $hi2
+    bias_via 2 47.65 $gate2 0.2
 
     # Degenerate the converter through xrv to vss
-    rect metal2 [expr {$xrv - 0.18}] 4.1 88.8 4.5
+    rect metal2 87.23 4.1 88.8 4.5
     rect metal1 88.14 4.1 88.9 4.5
     bias_via 1 88.6 4.3
 
@@ -203,41 +232,43 @@ proc draw_bias {} {
     bias_rppd xrt 4.5 $yB 0.5 1.70
     bias_mos sg13_lv_nmos xmt1 7.0 $yB 4 0.26 15
     bias_mos sg13_lv_nmos xmt2_0 19.12 $yB 4 0.26 33
-    bias_mos sg13_lv_nmos xmt2_1 41.76 $yB 4 0.26 33
-    bias_mos sg13_lv_nmos xmt2_2 64.40 $yB 4 0.26 33
-    bias_tie xmt1
+    bias_mos sg13_lv_nmos xmt2_1 41.86 $yB 4 0.26 33
+    bias_mos sg13_lv_nmos xmt2_2 64.6 $yB 4 0.26 33
     rect metal1 0.3 8.3 90.0 8.88
+    bias_tie xmt1
 
     # Strap the reference row
-    bias_strap xmt1 0 12.91 "" 18.57
+    set hiB [bias_y xmt1 hi]
+    set loB [bias_y xmt1 lo]
+    set gateB [bias_y xmt1 gate]
+    bias_strap xmt1 0 $hiB "" 18.57
     bias_gate xmt1 6.36 16.99
     foreach name {xmt2_0 xmt2_1 xmt2_2} {
-        bias_strap $name 0 9.495 19.43 85.59
-        bias_strap $name 1 12.91 20.07 86.23
+        bias_strap $name 0 $loB 19.43 85.79
+        bias_strap $name 1 $hiB 20.07 86.43
+        bias_gate $name 18.17 86.2
     }
-    bias_gate xmt2_0 18.17 85.95
-    bias_gate xmt2_1 18.17 85.95
-    bias_gate xmt2_2 18.17 85.95
-    foreach x {22.83 30.51 38.19 45.47 53.15 60.83 68.11 75.79 83.47} {
-        bias_wire metal3 $x 7.4 $x 9.495
-        bias_via 2 $x 9.495
+    foreach x {22.83 30.51 38.19 45.57 53.25 60.93 68.31 75.99 83.67} {
+        bias_wire metal3 $x 7.4 $x $loB
+        bias_via 2 $x $loB
     }
 
     # Cross tb and ta between xmt1 and xmt2
-    bias_wire metal3 18.37 12.91 18.37 13.42
-    bias_via 2 18.37 12.91
-    bias_via 2 18.37 13.42 0.2
-    bias_wire metal3 16.47 13.42 16.47 14.12
-    bias_via 2 16.47 13.42 0.2
-    bias_wire metal3 16.47 14.12 20.91 14.12
-    bias_wire metal3 20.91 12.91 20.91 14.12
-    bias_via 2 20.91 12.91
+    bias_wire metal3 18.37 $hiB 18.37 $gateB
+    bias_via 2 18.37 $hiB
+    bias_via 2 18.37 $gateB 0.2
+    set jog [expr {$gateB + 0.7}]
+    bias_wire metal3 16.47 $gateB 16.47 $jog
+    bias_via 2 16.47 $gateB 0.2
+    bias_wire metal3 16.47 $jog 20.91 $jog
+    bias_wire metal3 20.91 $hiB 20.91 $jog
+    bias_via 2 20.91 $hiB
 
     # Connect xrt between ta and vss
     rect metal2 5.13 11.53 6.76 11.93
-    bias_wire metal3 6.56 11.73 6.56 13.42
+    bias_wire metal3 6.56 11.73 6.56 $gateB
     bias_via 2 6.56 11.73
-    bias_via 2 6.56 13.42 0.2
+    bias_via 2 6.56 $gateB 0.2
     rect metal2 4.0 9.35 5.49 9.75
     rect metal1 3.9 9.35 4.58 9.75
     bias_via 1 4.15 9.55
@@ -245,48 +276,59 @@ proc draw_bias {} {
     # Place the start-up and the loop load of the reference
     set yC 16.0
     bias_mos sg13_lv_pmos xmt3 34.0 $yC 4 0.5 2
-    bias_mos sg13_lv_pmos xmt5 37.28 $yC 1 0.13 1
-    bias_mos sg13_lv_pmos xmt4 39.31 $yC 0.3 10 1
-    foreach name {xmt3 xmt5 xmt4} {
-        bias_tie $name
-    }
-    rect metal1 1.6 15.5 50.8 16.08
+    bias_mos sg13_lv_pmos xmt5 37.38 $yC 1 0.13 1
+    bias_mos sg13_lv_pmos xmt4 39.51 $yC 0.3 10 1
+    rect metal1 1.6 15.5 39.2 16.08
+    rect metal1 39.0 15.3 51.0 15.66
+    bias_tie xmt3
+    bias_side_tie xmt5
+    bias_side_tie xmt4
+
+    # Keep the rail off the guard ring of xmt4 and join that ring at its side
+    # A widened ring at 0.21 um from the long bottom gate contact of xmt4 fails M1.e.
+    rect metal1 38.9 [expr {[bias_y xmt4 mid] - 0.1}] 39.55 [expr {[bias_y xmt4 mid] + 0.1}]
 
     # Gate xmt3 from pbias and xmt5 from holdb
     bias_gate xmt3 32.55 36.03
-    stack 2 4 32.75 20.62
-    bias_gate xmt5 1.1 38.245 38.045
-    bias_via 2 1.3 17.62 0.2
+    stack 2 4 32.75 [bias_y xmt3 gate]
+    set holdb [bias_y xmt5 gate]
+    bias_gate xmt5 1.1 38.345 38.145
+    bias_via 2 1.3 $holdb 0.2
 
     # Tie the gate of xmt4 to vss through the guard ring of xmt2
-    bias_gate xmt4 48.8 51.7 49.01
-    rect metal2 51.3 14.3 51.7 17.02
-    bias_via 1 51.5 14.5
-    rect metal1 51.3 13.75 51.7 14.7
+    set gate [bias_y xmt4 gate]
+    bias_gate xmt4 48.8 51.9 49.21
+    rect metal2 51.5 14.3 51.9 [expr {$gate + 0.1}]
+    bias_via 1 51.7 14.5
+    rect metal1 51.5 13.9 51.9 14.7
 
     # Collect tb from xmt2, xmt3, xmt4 and xmt5
-    bias_strap xmt3 0 20.11 "" 37.75
-    rect metal1 39.69 16.26 40.45 16.66
-    bias_via 1 40.1 16.46
-    bias_via 1 37.79 16.7
-    rect metal2 37.35 16.26 40.3 16.9
-    bias_wire metal3 37.55 13.42 37.55 24.6
-    bias_via 2 37.55 13.42 0.2
-    bias_via 2 37.55 16.4
-    bias_via 2 37.55 20.11
+    # The drain of xmt4 is too short for a via, so its contact is widened over the channel.
+    set mid [bias_y xmt4 mid]
+    rect metal1 39.89 [expr {$mid - 0.11}] 40.72 [expr {$mid + 0.11}]
+    bias_via 1 40.47 $mid 0.2
+    bias_via 1 37.89 16.9
+    rect metal2 37.35 16.6 40.7 17.05
+    set tbx 37.55
+    set hiC [bias_y xmt3 hi]
+    bias_strap xmt3 0 $hiC "" 37.75
+    bias_wire metal3 $tbx $gateB $tbx 24.6
+    bias_via 2 $tbx $gateB 0.2
+    bias_via 2 $tbx 16.75
+    bias_via 2 $tbx $hiC
 
     # Hold tb and ibias with their capacitors
     device cap_cmim xctb 39.0 21.5 w 5 l 5
-    bias_via 3 37.55 24.6 0.4
-    bias_top 37.55 24.6 36.8 23.6 41.5 25.6
+    bias_via 3 $tbx 24.6 0.4
+    bias_top $tbx 24.6 36.8 23.6 41.5 25.6
     device cap_cmim xcib 75.0 16.5 w 10 l 10
     bias_top 73.6 22.0 72.6 21.0 77.5 23.0
     bias_via 3 73.6 22.0 0.4
 
     # Take ibias up to its capacitor and out to the right edge
-    stack 2 4 49.29 4.12
-    bias_wire metal4 49.29 4.12 49.29 22.0
-    bias_wire metal4 49.29 22.0 73.6 22.0
+    stack 2 4 49.34 $gate2
+    bias_wire metal4 49.34 $gate2 49.34 22.0
+    bias_wire metal4 49.34 22.0 73.6 22.0
     rect metal3 73.4 21.75 $width 22.25
 
     # Join the vss bottom plates and tie them to the vss trunk
@@ -297,76 +339,78 @@ proc draw_bias {} {
     set yD 51.5
     bias_mos sg13_lv_pmos xmsp 4.5 $yD 4 0.13 2
     bias_mos sg13_lv_nmos xmsn 8.54 $yD 4 0.13 1
-    bias_mos sg13_lv_nmos xmnsi 10.57 $yD 0.5 0.13 1
+    bias_mos sg13_lv_nmos xmnsi 10.67 $yD 0.5 0.13 1
     bias_mos sg13_lv_pmos xmpsi 23.5 $yD 1 0.13 1
-    bias_rppd xrs2 12.6 41.5 2 14
-    bias_rppd xrs1 16.22 44.5 2 11
-    bias_tie xmnsi
-    bias_tie xmpsi
+    bias_rppd xrs2 12.8 41.7 2 14
+    bias_rppd xrs1 16.52 44.7 2 11
+    bias_side_tie xmnsi
+    bias_side_tie xmpsi
 
     # Bridge the vss guard rings of the switches and the divider
-    rect metal1 10.1 51.42 10.55 51.58
-    rect metal1 12.1 51.42 12.6 51.58
-    rect metal1 15.75 48.0 16.2 48.4
+    rect metal1 10.1 51.42 10.65 51.58
+    rect metal1 12.2 51.42 12.8 51.58
+    rect metal1 15.95 48.0 16.5 48.4
 
     # Tie the body of xmsp to the vddr trunk
     rect metal1 3.5 53.8 4.5 54.2
     stack 1 4 3.7 54.0
 
     # Join vn on the switch drains
-    bias_strap xmsp 0 52.195
-    rect metal2 4.81 51.995 9.25 52.395
-    bias_via 1 9.05 52.195
-    stack 2 4 7.54 52.195
+    set hiD [bias_y xmsn hi]
+    set loD [bias_y xmsn lo]
+    set gateD [bias_y xmsn gate]
+    bias_strap xmsp 0 $loD
+    rect metal2 4.81 [expr {$loD - 0.2}] 9.25 [expr {$loD + 0.2}]
+    bias_via 1 9.05 $loD
+    stack 2 4 7.54 $loD
 
     # Join vs on the switch sources and the divider top
-    rect metal2 5.7 56.6 18.8 57.6
-    bias_via 1 5.52 55.61
-    rect metal2 5.32 55.41 6.5 55.81
-    bias_wire metal3 6.3 55.61 6.3 57.1
-    bias_via 2 6.3 55.61
-    bias_via 2 6.3 57.1
-    bias_via 1 9.56 55.61
-    rect metal2 9.36 55.41 10.3 55.81
-    bias_wire metal3 10.1 55.61 10.1 57.1
-    bias_via 2 10.1 55.61
-    bias_via 2 10.1 57.1
+    set vsy 57.2
+    rect metal2 5.7 56.75 19.1 57.65
+    foreach {x xv} {5.52 6.3 9.56 10.1} {
+        bias_via 1 $x $hiD
+        rect metal2 [expr {$x - 0.2}] [expr {$hiD - 0.2}] [expr {$xv + 0.2}] [expr {$hiD + 0.2}]
+        bias_wire metal3 $xv $hiD $xv $vsy
+        bias_via 2 $xv $hiD
+        bias_via 2 $xv $vsy
+    }
 
     # Drive nsb from the inverter to the gate of xmsp
-    bias_via 1 11.08 52.15
-    rect metal2 10.95 50.8 11.21 52.28
-    bias_via 1 24.01 52.3
-    rect metal2 23.88 50.8 24.14 52.43
-    rect metal2 4.3 50.8 24.21 51.2
+    set nsb 51.0
+    bias_via 1 11.18 [bias_y xmnsi mid]
+    rect metal2 10.98 [expr {$nsb - 0.2}] 11.38 [expr {[bias_y xmnsi mid] + 0.13}]
+    bias_via 1 24.01 52.5
+    rect metal2 23.81 [expr {$nsb - 0.2}] 24.21 52.63
+    rect metal2 4.3 [expr {$nsb - 0.2}] 24.21 [expr {$nsb + 0.2}]
     bias_gate xmsp 4.3 6.0
-    bias_wire metal3 4.5 51.0 4.5 56.12
-    bias_via 2 4.5 51.0
-    bias_via 2 4.5 56.12 0.2
+    bias_wire metal3 4.5 $nsb 4.5 $gateD
+    bias_via 2 4.5 $nsb
+    bias_via 2 4.5 $gateD 0.2
 
     # Gather null_sample on metal3 and take it to the right edge
-    bias_gate xmsn 9.1 12.5 9.305
-    bias_gate xmnsi 11.1 12.5 11.335
+    bias_gate xmsn 9.1 12.6 9.305
+    bias_gate xmnsi 11.2 12.6 11.435
     bias_gate xmpsi 24.05 25.9 24.265
-    bias_wire metal3 12.3 50.2 12.3 56.12
-    bias_via 2 12.3 52.62 0.2
-    bias_via 2 12.3 56.12 0.2
-    bias_wire metal3 25.7 50.2 25.7 53.12
-    bias_via 2 25.7 53.12 0.2
-    rect metal3 12.1 49.95 $width 50.45
+    bias_wire metal3 12.4 50.2 12.4 $gateD
+    bias_via 2 12.4 [bias_y xmnsi gate] 0.2
+    bias_via 2 12.4 $gateD 0.2
+    bias_wire metal3 25.7 50.2 25.7 [bias_y xmpsi gate]
+    bias_via 2 25.7 [bias_y xmpsi gate] 0.2
+    rect metal3 12.2 49.95 $width 50.45
 
     # Supply xmpsi from vdd
-    rect metal1 24.95 52.2 26.7 52.6
-    bias_via 1 26.5 52.4
-    rect metal2 26.3 30.4 26.7 52.6
+    rect metal1 24.95 52.4 26.7 52.8
+    bias_via 1 26.5 52.6
+    rect metal2 26.3 30.4 26.7 52.8
     bias_via 2 26.5 30.6
 
     # Connect the divider ends to vddr and vss
-    rect metal2 2.3 45.05 18.71 45.45
-    stack 2 4 2.5 45.25
-    rect metal2 0.4 42.05 14.16 42.45
-    bias_via 1 0.6 42.25
-    rect metal1 12.0 42.05 12.68 42.45
-    bias_via 1 12.25 42.25
+    rect metal2 2.3 45.25 19.01 45.65
+    stack 2 4 2.5 45.45
+    rect metal2 0.4 42.25 14.36 42.65
+    bias_via 1 0.6 42.45
+    rect metal1 12.2 42.25 12.88 42.65
+    bias_via 1 12.45 42.45
 
     # Hold vn on xch and xchd
     device cap_cmim xchd 9.0 20.5 w 8.27 l 8.27
@@ -387,17 +431,17 @@ proc draw_bias {} {
     # Place the divider capacitors on the right of pbias and nbias
     device cap_cmim xcs2 35.0 40.8 w 17.5 l 17.5
     device cap_cmim xcs1 56.0 37.3 w 21 l 21
-    bias_top 34.0 57.1 33.3 56.1 37.5 58.1
-    bias_via 3 34.0 57.1 0.4
-    bias_bottom 55.3 57.1 55.0 56.6 56.1 57.6
-    bias_via 3 55.3 57.1 0.4
-    stack 2 4 12.3 57.1
-    rect metal3 12.1 56.9 55.5 57.3
-    rect metal4 12.05 56.9 12.55 $height
+    bias_top 34.0 $vsy 33.3 [expr {$vsy - 1.0}] 37.5 [expr {$vsy + 1.0}]
+    bias_via 3 34.0 $vsy 0.4
+    bias_bottom 55.3 $vsy 55.0 [expr {$vsy - 0.5}] 56.1 [expr {$vsy + 0.5}]
+    bias_via 3 55.3 $vsy 0.4
+    stack 2 4 12.3 $vsy
+    rect metal3 12.1 [expr {$vsy - 0.2}] 55.5 [expr {$vsy + 0.2}]
+    rect metal4 12.05 [expr {$vsy - 0.2}] 12.55 $height
 
     # Feed the top plate of xcs1 from vddr and join the vss plates
-    stack 1 4 47.5 15.79
-    bias_wire metal4 47.5 15.79 47.5 35.9
+    stack 1 4 47.5 15.46
+    bias_wire metal4 47.5 15.46 47.5 35.9
     bias_wire metal4 47.5 35.9 60.0 35.9
     bias_top 60.0 35.9 59.0 34.9 61.0 39.5
     rect metal5 41.5 27.6 42.5 40.9
@@ -407,7 +451,7 @@ proc draw_bias {} {
     foreach y {1.29 8.59} {
         stack 1 4 89.75 $y
     }
-    rect metal1 0.3 8.3 0.9 42.45
+    rect metal1 0.3 8.3 0.9 42.65
 
     # Run the vddr trunk on the left
     rect metal4 1.5 0 3.5 $height
@@ -418,31 +462,32 @@ proc draw_bias {} {
 
     # Run pbias and nbias up through the region
     rect metal4 31.0 0 31.5 $height
-    stack 2 4 31.25 5.61
+    stack 2 4 31.25 $hi4
     rect metal4 32.5 0 33.0 $height
     bias_via 3 32.75 7.4 0.4
 
     # Bring vctrl out on the right edge
-    bias_via 2 91.3 6.12 0.2
+    bias_via 2 91.3 $gate4 0.2
 
     # Label the edge pins
+    set top [expr {$height - 1.0}]
     set pins {}
     foreach {net layer x1 y1 x2 y2} [list \
         vddr metal4 1.5 0 3.5 1.0 \
         nbias metal4 31.0 0 31.5 1.0 \
         pbias metal4 32.5 0 33.0 1.0 \
         vss metal4 89.0 0 90.5 1.0 \
-        vddr metal4 1.5 [expr {$height - 1.0}] 3.5 $height \
-        vn metal4 7.29 [expr {$height - 1.0}] 7.79 $height \
-        vs metal4 12.05 [expr {$height - 1.0}] 12.55 $height \
-        nbias metal4 31.0 [expr {$height - 1.0}] 31.5 $height \
-        pbias metal4 32.5 [expr {$height - 1.0}] 33.0 $height \
-        vss metal4 89.0 [expr {$height - 1.0}] 90.5 $height \
+        vddr metal4 1.5 $top 3.5 $height \
+        vn metal4 7.29 $top 7.79 $height \
+        vs metal4 12.05 $top 12.55 $height \
+        nbias metal4 31.0 $top 31.5 $height \
+        pbias metal4 32.5 $top 33.0 $height \
+        vss metal4 89.0 $top 90.5 $height \
         vss metal3 0 7.59 1.2 9.59 \
-        holdb metal3 0 17.37 1.5 17.87 \
+        holdb metal3 0 [expr {$holdb - 0.25}] 1.5 [expr {$holdb + 0.25}] \
         vdd metal3 0 29.6 1.2 31.6 \
         vddr metal3 0 38.0 3.5 40.0 \
-        vctrl metal3 90.8 5.87 $width 6.37 \
+        vctrl metal3 90.8 [expr {$gate4 - 0.25}] $width [expr {$gate4 + 0.25}] \
         ibias metal3 91.0 21.75 $width 22.25 \
         null_sample metal3 91.0 49.95 $width 50.45] {
         pin $layer $net $x1 $y1 $x2 $y2
