@@ -148,7 +148,7 @@ proc bias_bottom {x y x1 y1 x2 y2} {
 proc draw_bias {} {
     global bias_extblock
     set bias_extblock {}
-    set width 92.0
+    set width 97.0
     set height 60.5
 
     # Place the tail bias, mirror and converter along the bottom edge
@@ -160,11 +160,11 @@ proc draw_bias {} {
     bias_mos sg13_lv_nmos xmb1 49.64 $yA 2 0.5 2
     bias_mos sg13_lv_nmos xmv_0 53.32 $yA 4 0.26 23
     bias_mos sg13_lv_nmos xmv_1 69.66 $yA 4 0.26 23
-    bias_rppd xrv 86.6 $yA 0.5 1.57
+    bias_rppd xrv 89.1 $yA 0.5 1.57
 
     # Tie the row's sources and guard rings to vddr and vss
     rect metal1 1.6 1.0 28.3 1.58
-    rect metal1 33.8 1.0 90.0 1.58
+    rect metal1 33.8 1.0 95.0 1.58
     foreach name {xmd1 xmd2 xmd3 xmb0 xmb1} {
         bias_tie $name
     }
@@ -181,15 +181,15 @@ proc draw_bias {} {
     bias_strap xmb1 0 $hi2
     bias_strap xmv_0 0 $hi4 "" 84.55
     bias_strap xmv_1 0 $hi4
-    bias_strap xmv_0 1 [bias_y xmv_0 lo] "" 87.6
+    bias_strap xmv_0 1 [bias_y xmv_0 lo] "" 90.1
     bias_strap xmv_1 1 [bias_y xmv_1 lo]
     bias_gate xmd1 5.63 27.85
     bias_gate xmd2 5.63 27.85
     bias_gate xmd3 34.63 44.63
     bias_gate xmb0 46.9 51.8
     bias_gate xmb1 46.9 51.8
-    bias_gate xmv_0 53.95 91.6
-    bias_gate xmv_1 53.95 91.6
+    bias_gate xmv_0 53.95 96.6
+    bias_gate xmv_1 53.95 96.6
 
     # Run pbias along the row on metal3
     rect metal3 5.3 7.2 86.5 7.6
@@ -223,9 +223,9 @@ proc draw_bias {} {
     bias_via 2 47.65 $gate2 0.2
 
     # Degenerate the converter through xrv to vss
-    rect metal2 87.23 4.1 88.8 4.5
-    rect metal1 88.14 4.1 88.9 4.5
-    bias_via 1 88.6 4.3
+    rect metal2 89.73 4.1 91.3 4.5
+    rect metal1 90.64 4.1 91.4 4.5
+    bias_via 1 91.1 4.3
 
     # Place the reference row
     set yB 8.8
@@ -234,7 +234,7 @@ proc draw_bias {} {
     bias_mos sg13_lv_nmos xmt2_0 19.12 $yB 4 0.26 33
     bias_mos sg13_lv_nmos xmt2_1 41.86 $yB 4 0.26 33
     bias_mos sg13_lv_nmos xmt2_2 64.6 $yB 4 0.26 33
-    rect metal1 0.3 8.3 90.0 8.88
+    rect metal1 0.3 8.3 95.0 8.88
     bias_tie xmt1
 
     # Strap the reference row
@@ -333,7 +333,7 @@ proc draw_bias {} {
 
     # Join the vss bottom plates and tie them to the vss trunk
     rect metal5 45.1 24.5 75.1 25.5
-    bias_bottom 89.75 22.0 86.1 21.5 90.2 22.5
+    bias_bottom 94.75 22.0 86.1 21.5 95.2 22.5
 
     # Place the divider and the null-sample switches near the top edge
     set yD 51.5
@@ -447,9 +447,9 @@ proc draw_bias {} {
     rect metal5 41.5 27.6 42.5 40.9
 
     # Run the vss trunk on the right and the vss strap on the left
-    rect metal4 89.0 0 90.5 $height
+    rect metal4 94.0 0 95.5 $height
     foreach y {1.29 8.59} {
-        stack 1 4 89.75 $y
+        stack 1 4 94.75 $y
     }
     rect metal1 0.3 8.3 0.9 42.65
 
@@ -467,7 +467,7 @@ proc draw_bias {} {
     bias_via 3 32.75 7.4 0.4
 
     # Bring vctrl out on the right edge
-    bias_via 2 91.3 $gate4 0.2
+    bias_via 2 96.3 $gate4 0.2
 
     # Label the edge pins
     set top [expr {$height - 1.0}]
@@ -476,20 +476,20 @@ proc draw_bias {} {
         vddr metal4 1.5 0 3.5 1.0 \
         nbias metal4 31.0 0 31.5 1.0 \
         pbias metal4 32.5 0 33.0 1.0 \
-        vss metal4 89.0 0 90.5 1.0 \
+        vss metal4 94.0 0 95.5 1.0 \
         vddr metal4 1.5 $top 3.5 $height \
         vn metal4 7.29 $top 7.79 $height \
         vs metal4 12.05 $top 12.55 $height \
         nbias metal4 31.0 $top 31.5 $height \
         pbias metal4 32.5 $top 33.0 $height \
-        vss metal4 89.0 $top 90.5 $height \
+        vss metal4 94.0 $top 95.5 $height \
         vss metal3 0 7.59 1.2 9.59 \
         holdb metal3 0 [expr {$holdb - 0.25}] 1.5 [expr {$holdb + 0.25}] \
         vdd metal3 0 29.6 1.2 31.6 \
         vddr metal3 0 38.0 3.5 40.0 \
-        vctrl metal3 90.8 [expr {$gate4 - 0.25}] $width [expr {$gate4 + 0.25}] \
-        ibias metal3 91.0 21.75 $width 22.25 \
-        null_sample metal3 91.0 49.95 $width 50.45] {
+        vctrl metal3 95.8 [expr {$gate4 - 0.25}] $width [expr {$gate4 + 0.25}] \
+        ibias metal3 96.0 21.75 $width 22.25 \
+        null_sample metal3 96.0 49.95 $width 50.45] {
         pin $layer $net $x1 $y1 $x2 $y2
         lappend pins [list $net $layer $x1 $y1 $x2 $y2]
     }
