@@ -28,8 +28,8 @@ proc bias_col {name k} {
     return [expr {$cx + ($k - $nf / 2.0) * $pitch}]
 }
 
-# Return a strap height: hi and lo inside the diffusion, gate above it
-# hi keeps 0.24 um of metal2 to the gate strap, the wide-line spacing (M2.e).
+# Return the height of a strap inside the diffusion (hi, lo) or above it (gate)
+# The hi strap keeps 0.24 um of metal2 to the gate strap, the wide-line spacing of M2.e.
 proc bias_y {name where} {
     lassign $::bias_geo($name) cx cy pitch nf half
     switch $where {
@@ -415,7 +415,7 @@ proc draw_bias {} {
     # Hold vn on xch and xchd
     device cap_cmim xchd 9.0 20.5 w 8.27 l 8.27
     bias_top 7.54 25.2 6.54 24.2 11.0 26.2
-    device cap_cmim xch 4.2 33.6 w 24.7 l 24.7
+    device cap_cmim xch 3.2 33.6 w 24.7 l 24.7
     bias_top 7.54 32.2 6.54 31.2 9.0 35.6
     rect metal4 7.29 24.95 7.79 $height
 
@@ -461,8 +461,8 @@ proc draw_bias {} {
     }
 
     # Run pbias and nbias up through the region
-    rect metal4 31.0 0 31.5 $height
-    stack 2 4 31.25 $hi4
+    rect metal4 29.6 0 30.1 $height
+    stack 2 4 29.85 $hi4
     rect metal4 32.5 0 33.0 $height
     bias_via 3 32.75 7.4 0.4
 
@@ -474,13 +474,13 @@ proc draw_bias {} {
     set pins {}
     foreach {net layer x1 y1 x2 y2} [list \
         vddr metal4 1.5 0 3.5 1.0 \
-        nbias metal4 31.0 0 31.5 1.0 \
+        nbias metal4 29.6 0 30.1 1.0 \
         pbias metal4 32.5 0 33.0 1.0 \
         vss metal4 94.0 0 95.5 1.0 \
         vddr metal4 1.5 $top 3.5 $height \
         vn metal4 7.29 $top 7.79 $height \
         vs metal4 12.05 $top 12.55 $height \
-        nbias metal4 31.0 $top 31.5 $height \
+        nbias metal4 29.6 $top 30.1 $height \
         pbias metal4 32.5 $top 33.0 $height \
         vss metal4 94.0 $top 95.5 $height \
         vss metal3 0 7.59 1.2 9.59 \

@@ -1,6 +1,7 @@
 # Build the bias region alone
 drc off
 snap internal
+file mkdir build/bias
 cd build/bias
 source ../../layout/procs.tcl
 source ../../layout/bias.tcl
