@@ -447,7 +447,7 @@ proc draw_bias {} {
     rect metal5 41.5 27.6 42.5 40.9
 
     # Run the vss trunk on the right and the vss strap on the left
-    rect metal4 94.0 0 95.5 $height
+    rect metal4 94.0 0 96.0 $height
     foreach y {1.29 8.59} {
         stack 1 4 94.75 $y
     }
@@ -476,13 +476,13 @@ proc draw_bias {} {
         vddr metal4 1.5 0 3.5 1.0 \
         nbias metal4 29.6 0 30.1 1.0 \
         pbias metal4 32.5 0 33.0 1.0 \
-        vss metal4 94.0 0 95.5 1.0 \
+        vss metal4 94.0 0 96.0 1.0 \
         vddr metal4 1.5 $top 3.5 $height \
         vn metal4 7.29 $top 7.79 $height \
         vs metal4 12.05 $top 12.55 $height \
         nbias metal4 29.6 $top 30.1 $height \
         pbias metal4 32.5 $top 33.0 $height \
-        vss metal4 94.0 $top 95.5 $height \
+        vss metal4 94.0 $top 96.0 $height \
         vss metal3 0 7.59 1.2 9.59 \
         holdb metal3 0 [expr {$holdb - 0.25}] 1.5 [expr {$holdb + 0.25}] \
         vdd metal3 0 29.6 1.2 31.6 \
