@@ -394,9 +394,11 @@ proc draw_bias {} {
     bias_wire metal3 12.4 50.2 12.4 $gateD
     bias_via 2 12.4 [bias_y xmnsi gate] 0.2
     bias_via 2 12.4 $gateD 0.2
-    bias_wire metal3 25.7 50.2 25.7 [bias_y xmpsi gate]
+    # Run null_sample below the divider capacitors, whose vs plate it would otherwise kick
+    bias_wire metal3 25.7 33.0 25.7 [bias_y xmpsi gate]
     bias_via 2 25.7 [bias_y xmpsi gate] 0.2
-    rect metal3 12.2 49.95 $width 50.45
+    rect metal3 12.2 49.95 25.9 50.45
+    rect metal3 25.5 32.75 $width 33.25
 
     # Supply xmpsi from vdd
     rect metal1 24.95 52.4 26.7 52.8
@@ -489,7 +491,7 @@ proc draw_bias {} {
         vddr metal3 0 38.0 3.5 40.0 \
         vctrl metal3 95.8 [expr {$gate4 - 0.25}] $width [expr {$gate4 + 0.25}] \
         ibias metal3 96.0 21.75 $width 22.25 \
-        null_sample metal3 96.0 49.95 $width 50.45] {
+        null_sample metal3 96.0 32.75 $width 33.25] {
         pin $layer $net $x1 $y1 $x2 $y2
         lappend pins [list $net $layer $x1 $y1 $x2 $y2]
     }
