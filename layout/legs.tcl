@@ -90,7 +90,8 @@ proc legs_gate {x y top} {
 }
 
 # Draw one unit of a leg: the two sides of the pair, their tails, switches and resistor
-proc legs_unit {tag xu trial} {
+# A flipped unit puts side b on the left. Return the x of the sa, sb, da and db lines.
+proc legs_unit {tag xu trial flip} {
     global legs_y
     if {$trial} {
         set qw 0.675; set pw 2; set rl 41.5
@@ -98,12 +99,28 @@ proc legs_unit {tag xu trial} {
         set qw 1.35; set pw 4; set rl 20.7
     }
     set xm [expr {$xu + 2.2}]
-    set rc [expr {$legs_y(res) + $rl / 2.0 + 1.14}]
-    set rbot [expr {$rc - $rl / 2.0 - 0.24}]
+    set xb [expr {$xu + 3.3}]
+    set order [expr {$flip ? {b a} : {a b}}]
+
+    # The trial resistor stands beside its unit, the others in a row above the units
+    if {$trial} {
+        set xr [expr {$xb + 2.25}]
+        set rbot [expr {$legs_y(q) + 1.2}]
+        set rc [expr {$rbot + $rl / 2.0 + 0.24}]
+        set ring $legs_y(u)
+    } else {
+        set xr $xm
+        set rc [expr {$legs_y(res) + $rl / 2.0 + 1.14}]
+        set rbot [expr {$rc - $rl / 2.0 - 0.24}]
+        set ring [expr {$legs_y(res) + 0.2}]
+    }
     set rtop [expr {$rc + $rl / 2.0 + 0.24}]
 
-    foreach side {a b} sign {1 -1} xc [list [expr {$xu + 1.1}] [expr {$xu + 3.3}]] {
+    foreach side $order sign {1 -1} xc [list [expr {$xu + 1.1}] [expr {$xu + 3.3}]] {
+        set up [expr {$side eq "a" ? 1 : -1}]
         set inner [expr {$xc + $sign * 0.32}]
+        set lines(s$side) $inner
+        set lines(d$side) [expr {$xc - $sign * 0.2875}]
         set outer [expr {$xc - $sign * 0.32}]
         set inner13 [expr {$xc + $sign * 0.255}]
         set outer13 [expr {$xc - $sign * 0.255}]
@@ -124,10 +141,10 @@ proc legs_unit {tag xu trial} {
         rect metal1 [expr {min($x1, $x2)}] [expr {$yq - 0.2}] [expr {max($x1, $x2)}] [expr {$yq + 0.2}]
 
         # Pair device, gate on top for a and at the bottom for b
-        set yp [expr {$legs_y(p) + $sign * (2.0 - $pw / 2.0)}]
+        set yp [expr {$legs_y(p) + $up * (2.0 - $pw / 2.0)}]
         legs_mos sg13_lv_nmos xp$side$tag $xc $yp $pw 0.26 1
         legs_strips $xc $yp $pw 0.26 1
-        legs_gate $xc [expr {$legs_y(p) + $sign * 2.22}] 3
+        legs_gate $xc [expr {$legs_y(p) + $up * 2.22}] 3
         legs_tower 1 4 $outer $yp
         legs_tower 1 4 $inner $yp
 
@@ -161,39 +178,44 @@ proc legs_unit {tag xu trial} {
     }
 
     # Degeneration resistor between the two sources
-    legs_place rppd xrd$tag $xm $rc w 0.5 l $rl bar 0
-    legs_box via2 $xm $rbot 0.4 0.4
-    legs_box via2 $xm $rtop 0.4 0.4
-    set xa [expr {$xu + 1.1}]
-    set xb [expr {$xu + 3.3}]
-    rect metal3 [expr {$xa + 0.19}] [expr {$rbot - 0.2}] [expr {$xm + 0.2}] [expr {$rbot + 0.2}]
-    legs_box via3 [expr {$xa + 0.32}] $rbot 0.26 0.4
-    rect metal3 [expr {$xm - 0.2}] [expr {$rtop - 0.2}] [expr {$xb - 0.19}] [expr {$rtop + 0.2}]
-    legs_box via3 [expr {$xb - 0.32}] $rtop 0.26 0.4
+    legs_place rppd xrd$tag $xr $rc w 0.5 l $rl bar 0
+    legs_box via2 $xr $rbot 0.4 0.4
+    legs_box via2 $xr $rtop 0.4 0.4
+    foreach net {sa sb} y [list $rbot $rtop] {
+        set x $lines($net)
+        rect metal3 [expr {min($xr, $x) - 0.2}] [expr {$y - 0.2}] [expr {max($xr, $x) + 0.2}] [expr {$y + 0.2}]
+        legs_box via3 $x $y 0.26 0.4
+    }
 
     # Tie every guard ring of the unit together
-    rect metal1 [expr {$xm - 0.3}] [expr {$legs_y(q) - 0.3}] [expr {$xm + 0.3}] [expr {$legs_y(res) + 0.2}]
+    rect metal1 [expr {$xm - 0.3}] [expr {$legs_y(q) - 0.3}] [expr {$xm + 0.3}] $ring
+    if {$trial} {
+        rect metal1 [expr {$xb + 0.78}] [expr {$ring - 0.3}] [expr {$xr - 0.75}] [expr {$ring + 0.3}]
+    }
+    return [list $lines(sa) $lines(sb) $lines(da) $lines(db)]
 }
 
 # Draw one leg of n units and strap the units together
+# Every other unit is flipped, so a gradient across the row cancels in the pairs of each leg.
 proc legs_leg {index xs n trial last} {
     global legs_y legs_x
+    set columns {}
     for {set j 0} {$j < $n} {incr j} {
         if {$n > 1} {set tag ${index}_$j} else {set tag $index}
-        legs_unit $tag [expr {$xs + $j * $legs_x(unit)}] $trial
+        lappend columns [legs_unit $tag [expr {$xs + $j * $legs_x(unit)}] $trial [expr {$j % 2}]]
     }
-    set xa0 [expr {$xs + 1.1}]
     set xb0 [expr {$xs + 3.3}]
     set span [expr {($n - 1) * $legs_x(unit)}]
 
     # Units in parallel
     if {$n > 1} {
-        foreach net {sa sb da db} x [list [expr {$xa0 + 0.32}] [expr {$xb0 - 0.32}] \
-                [expr {$xa0 - 0.2875}] [expr {$xb0 + 0.2875}]] {
+        foreach net {sa sb da db} k {0 1 2 3} {
             set y $legs_y($net)
-            rect metal3 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + $span + 0.13}] [expr {$y + 0.15}]
-            for {set j 0} {$j < $n} {incr j} {
-                legs_box via3 [expr {$x + $j * $legs_x(unit)}] $y 0.26 0.3
+            set xlist [lsort -real [lmap unit $columns {lindex $unit $k}]]
+            rect metal3 [expr {[lindex $xlist 0] - 0.13}] [expr {$y - 0.15}] \
+                [expr {[lindex $xlist end] + 0.13}] [expr {$y + 0.15}]
+            foreach x $xlist {
+                legs_box via3 $x $y 0.26 0.3
             }
         }
     }
