@@ -11,7 +11,7 @@ array set legs_y {
 
 # Spines and pins along the bottom edge (um)
 array set legs_x {
-    vddr 1.2 pbias 8.5 mir 21.7
+    vddr 1.2 pbias 27.5 mir 40.7
     nbias 47.6 vn 49.1 vs 50.6 vss 52.85
     start 55.0 unit 4.4 gap 1.6
 }
@@ -358,35 +358,37 @@ proc draw_legs {} {
     set yca [expr {$legs_y(s) - 0.5}]
     set ycb [expr {$legs_y(s) + 0.6}]
     set ydump [expr {$legs_y(u) + 0.3}]
-    rect metal3 3.0 [expr {$yca - 0.15}] $xend [expr {$yca + 0.15}]
-    rect metal3 9.6 [expr {$ycb - 0.15}] $xend [expr {$ycb + 0.15}]
+    set xp $legs_x(pbias)
+    set xq $legs_x(mir)
+    rect metal3 [expr {$xp - 5.5}] [expr {$yca - 0.15}] $xend [expr {$yca + 0.15}]
+    rect metal3 [expr {$xp + 1.1}] [expr {$ycb - 0.15}] $xend [expr {$ycb + 0.15}]
     rect metal3 2.8 [expr {$ydump - 0.15}] $xend [expr {$ydump + 0.15}]
 
     # Sign steering
     set code4b [expr {$legs_y(s) + 2.22}]
     set code4s [expr {$legs_y(s) - 2.22}]
-    legs_steer xmxa1 5.2 -0.5 1.45 2.22 $legs_x(pbias)
-    legs_steer xmxb2 11.8 0.6 -1.45 -2.22 $legs_x(pbias)
-    legs_steer xmxa2 18.4 -0.5 1.45 -2.22 $legs_x(mir)
-    legs_steer xmxb1 25.0 0.6 -1.45 2.22 $legs_x(mir)
-    rect metal3 0 [expr {$code4b - 0.15}] 27.1 [expr {$code4b + 0.15}]
-    rect metal3 0 [expr {$code4s - 0.15}] 20.5 [expr {$code4s + 0.15}]
+    legs_steer xmxa1 [expr {$xp - 3.3}] -0.5 1.45 2.22 $xp
+    legs_steer xmxb2 [expr {$xp + 3.3}] 0.6 -1.45 -2.22 $xp
+    legs_steer xmxa2 [expr {$xq - 3.3}] -0.5 1.45 -2.22 $xq
+    legs_steer xmxb1 [expr {$xq + 3.3}] 0.6 -1.45 2.22 $xq
+    rect metal3 0 [expr {$code4b - 0.15}] [expr {$xq + 5.5}] [expr {$code4b + 0.15}]
+    rect metal3 0 [expr {$code4s - 0.15}] [expr {$xq - 1.1}] [expr {$code4s + 0.15}]
     pin metal3 code4b 0 [expr {$code4b - 0.25}] 0.5 [expr {$code4b + 0.25}]
     pin metal3 code4s 0 [expr {$code4s - 0.25}] 0.5 [expr {$code4s + 0.25}]
     lappend pins [list code4b metal3 0 [expr {$code4b - 0.25}] 0.5 [expr {$code4b + 0.25}]]
     lappend pins [list code4s metal3 0 [expr {$code4s - 0.25}] 0.5 [expr {$code4s + 0.25}]]
-    foreach x1 {7.7 14.3 20.9} {
+    foreach x1 [list [expr {$xp - 0.8}] [expr {$xp + 5.8}] [expr {$xq - 0.8}]] {
         rect metal1 $x1 [expr {$legs_y(s) - 0.2}] [expr {$x1 + 1.6}] [expr {$legs_y(s) + 0.2}]
     }
-    rect metal1 27.5 [expr {$legs_y(s) - 0.2}] [expr {$legs_x(start) + 0.4}] [expr {$legs_y(s) + 0.2}]
+    rect metal1 [expr {$xq + 5.8}] [expr {$legs_y(s) - 0.2}] [expr {$legs_x(start) + 0.4}] [expr {$legs_y(s) + 0.2}]
 
     # Speed-up sinks
     legs_sink xmsq $legs_x(pbias) $legs_x(pbias)
     legs_sink xmsm $legs_x(mir) $legs_x(mir)
     set ysink [expr {$legs_y(sink) - 1.57}]
     rect metal3 [expr {$legs_x(pbias) - 2.6}] [expr {$ysink - 0.15}] [expr {$legs_x(nbias) + 0.25}] [expr {$ysink + 0.15}]
-    rect metal1 11.5 [expr {$legs_y(sink) - 0.2}] 18.7 [expr {$legs_y(sink) + 0.2}]
-    rect metal1 24.7 2.7 [expr {$legs_x(start) + 0.35}] 3.1
+    rect metal1 [expr {$xp + 3.0}] [expr {$legs_y(sink) - 0.2}] [expr {$xq - 3.0}] [expr {$legs_y(sink) + 0.2}]
+    rect metal1 [expr {$xq + 3.0}] 2.7 [expr {$legs_x(start) + 0.35}] 3.1
 
     # Current mirror, both halves interleaved in one device
     set ym $legs_y(mirror)
@@ -445,7 +447,7 @@ proc draw_legs {} {
 
     # Power at the left edge
     legs_tower 2 3 1.0 [expr {$legs_y(sink) - 0.6}] 0.4 0.4
-    rect metal2 0.8 [expr {$legs_y(sink) - 0.75}] 6.0 [expr {$legs_y(sink) - 0.45}]
+    rect metal2 0.8 [expr {$legs_y(sink) - 0.75}] [expr {$legs_x(pbias) - 3.0}] [expr {$legs_y(sink) - 0.45}]
     set yv [expr {$ym - 1.3}]
     pin metal3 vddr 0 [expr {$yv - 1.0}] 1.45 [expr {$yv + 1.0}]
     pin metal3 vss 0 1.0 1.2 3.0
