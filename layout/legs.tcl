@@ -1,6 +1,6 @@
 # Compensation legs
 
-# Row heights and channels (um)
+# Set the row heights and channels (um)
 array set legs_y {
     q 3.0 p 7.6 s 15.6 u 22.1
     sink 2.6 mirror 8.4
@@ -9,7 +9,7 @@ array set legs_y {
     res 34.3
 }
 
-# Spines and pins along the bottom edge (um)
+# Set the spines and the bottom pins (um)
 array set legs_x {
     vddr 1.2 pbias 27.5 mir 40.7
     nbias 47.6 vn 49.1 vs 50.6 vss 52.85
@@ -102,7 +102,7 @@ proc legs_unit {tag xu trial flip} {
     set xb [expr {$xu + 3.3}]
     set order [expr {$flip ? {b a} : {a b}}]
 
-    # The trial resistor stands beside its unit, the others in a row above the units
+    # Stand the trial resistor beside its unit and the others in a row above the units
     if {$trial} {
         set xr [expr {$xb + 2.25}]
         set rbot [expr {$legs_y(q) + 1.2}]
@@ -125,7 +125,7 @@ proc legs_unit {tag xu trial flip} {
         set inner13 [expr {$xc + $sign * 0.255}]
         set outer13 [expr {$xc - $sign * 0.255}]
 
-        # Tail
+        # Draw the tail
         set yq [expr {$legs_y(q) - 0.895 + $qw / 2.0 + 0.22}]
         legs_mos sg13_lv_nmos xq$side$tag $xc $yq $qw 0.26 1
         legs_strips $xc $yq $qw 0.26 1
@@ -140,7 +140,7 @@ proc legs_unit {tag xu trial flip} {
         set x2 [expr {$xc - $sign * 0.30}]
         rect metal1 [expr {min($x1, $x2)}] [expr {$yq - 0.2}] [expr {max($x1, $x2)}] [expr {$yq + 0.2}]
 
-        # Pair device, gate on top for a and at the bottom for b
+        # Draw the pair device, gated on top for a and at the bottom for b
         set yp [expr {$legs_y(p) + $up * (2.0 - $pw / 2.0)}]
         legs_mos sg13_lv_nmos xp$side$tag $xc $yp $pw 0.26 1
         legs_strips $xc $yp $pw 0.26 1
@@ -148,7 +148,7 @@ proc legs_unit {tag xu trial flip} {
         legs_tower 1 4 $outer $yp
         legs_tower 1 4 $inner $yp
 
-        # Switch to the sign steering
+        # Draw the switch to the sign steering
         legs_mos sg13_lv_nmos xs$side$tag $xc $legs_y(s) 4 0.13 1
         legs_strips $xc $legs_y(s) 4 0.13 1
         legs_gate $xc [expr {$legs_y(s) + 2.22}] 3
@@ -159,14 +159,14 @@ proc legs_unit {tag xu trial flip} {
             legs_tower 1 3 $inner13 [expr {$legs_y(s) + 0.6}]
         }
 
-        # Switch to the dump
+        # Draw the switch to the dump
         legs_mos sg13_lv_nmos xu$side$tag $xc $legs_y(u) 4 0.13 1
         legs_strips $xc $legs_y(u) 4 0.13 1
         legs_gate $xc [expr {$legs_y(u) + 2.22}] 3
         legs_tower 1 4 $outer13 [expr {$legs_y(u) - 1.6}]
         legs_tower 1 3 $inner13 [expr {$legs_y(u) + 0.3}]
 
-        # Drain and source lines up to the straps and the resistor
+        # Run the drain and source lines up to the straps and the resistor
         set x1 [expr {$xc - $sign * 0.45}]
         set x2 [expr {$xc - $sign * 0.125}]
         rect metal4 [expr {min($x1, $x2)}] [expr {$yp - 0.3}] [expr {max($x1, $x2)}] \
@@ -177,7 +177,7 @@ proc legs_unit {tag xu trial flip} {
             [expr {$rtop + 0.2}]
     }
 
-    # Degeneration resistor between the two sources
+    # Place the degeneration resistor between the two sources
     legs_place rppd xrd$tag $xr $rc w 0.5 l $rl bar 0
     legs_box via2 $xr $rbot 0.4 0.4
     legs_box via2 $xr $rtop 0.4 0.4
@@ -207,7 +207,7 @@ proc legs_leg {index xs n trial last} {
     set xb0 [expr {$xs + 3.3}]
     set span [expr {($n - 1) * $legs_x(unit)}]
 
-    # Units in parallel
+    # Strap the units in parallel
     if {$n > 1} {
         foreach net {sa sb da db} k {0 1 2 3} {
             set y $legs_y($net)
@@ -220,14 +220,14 @@ proc legs_leg {index xs n trial last} {
         }
     }
 
-    # Switch gates of the leg
+    # Join the switch gates of the leg
     set xend [expr {$xb0 + $span + 0.375}]
     foreach row {s u} drop {1.4 0.7} {
         set y [expr {$legs_y($row) + 2.22}]
         rect metal3 [expr {$xs - $drop - 0.2}] [expr {$y - 0.15}] $xend [expr {$y + 0.15}]
     }
 
-    # Ring bridges to the next unit, in the tail and dump rows
+    # Bridge the guard rings to the next unit, in the tail and dump rows
     for {set j 0} {$j < $n - $last} {incr j} {
         set xb [expr {$xb0 + $j * $legs_x(unit)}]
         set xnext [expr {$xb + 1.1 + ($j == $n - 1 ? $legs_x(gap) : 0) + 1.1}]
@@ -293,7 +293,7 @@ proc legs_sink {name cx spine} {
         [expr {[lindex $columns end] + 0.13}] [expr {$y + 0.75}]
     legs_box via3 $spine [expr {$y + 0.6}] 0.4 0.3
 
-    # Sources to the guard ring
+    # Tie the sources to the guard ring
     set ring [expr {$cx - 3.07}]
     rect metal2 [expr {$ring - 0.15}] [expr {$y - 0.75}] [expr {[lindex $columns 7] + 0.13}] [expr {$y - 0.45}]
     legs_box via1 $ring [expr {$y - 0.6}] 0.3 0.4
@@ -323,7 +323,7 @@ proc draw_legs {} {
     global legs_y legs_x
     set pins {}
 
-    # Legs 0 to 3 and the trial leg
+    # Draw legs 0 to 3 and the trial leg
     set xs $legs_x(start)
     set starts {}
     foreach index {0 1 2 3 t} n {1 2 4 8 1} {
@@ -334,7 +334,7 @@ proc draw_legs {} {
     }
     set xend [expr {$last + 3.3 + 0.5}]
 
-    # Switch codes
+    # Route the switch codes
     foreach net {code0s code1s code2s code3s trials code0b code1b code2b code3b trialb} \
             index {0 1 2 3 4 5 6 7 8 9} {
         set leg [expr {$index % 5}]
@@ -348,7 +348,7 @@ proc draw_legs {} {
         lappend pins [legs_code $net $index $drop $target]
     }
 
-    # Tracks along the rows
+    # Run the tracks along the rows
     set yn [expr {$legs_y(q) - 0.895}]
     set yvn [expr {$legs_y(p) - 2.22}]
     set yvs [expr {$legs_y(p) + 2.22}]
@@ -364,7 +364,7 @@ proc draw_legs {} {
     rect metal3 [expr {$xp + 1.1}] [expr {$ycb - 0.15}] $xend [expr {$ycb + 0.15}]
     rect metal3 2.8 [expr {$ydump - 0.15}] $xend [expr {$ydump + 0.15}]
 
-    # Sign steering
+    # Draw the sign steering
     set code4b [expr {$legs_y(s) + 2.22}]
     set code4s [expr {$legs_y(s) - 2.22}]
     legs_steer xmxa1 [expr {$xp - 3.3}] -0.5 1.45 2.22 $xp
@@ -382,7 +382,7 @@ proc draw_legs {} {
     }
     rect metal1 [expr {$xq + 5.8}] [expr {$legs_y(s) - 0.2}] [expr {$legs_x(start) + 0.4}] [expr {$legs_y(s) + 0.2}]
 
-    # Speed-up sinks
+    # Draw the speed-up sinks
     legs_sink xmsq $legs_x(pbias) $legs_x(pbias)
     legs_sink xmsm $legs_x(mir) $legs_x(mir)
     set ysink [expr {$legs_y(sink) - 1.57}]
@@ -390,7 +390,7 @@ proc draw_legs {} {
     rect metal1 [expr {$xp + 3.0}] [expr {$legs_y(sink) - 0.2}] [expr {$xq - 3.0}] [expr {$legs_y(sink) + 0.2}]
     rect metal1 [expr {$xq + 3.0}] 2.7 [expr {$legs_x(start) + 0.35}] 3.1
 
-    # Current mirror, both halves interleaved in one device
+    # Draw the current mirror, both halves interleaved in one device
     set ym $legs_y(mirror)
     set columns [legs_pmos xmm 24.1 $ym 0.5 48]
     set j 0
@@ -413,7 +413,7 @@ proc draw_legs {} {
     legs_tower 2 4 $legs_x(mir) [expr {$ym + 1.3}] 0.4 0.4
     legs_box via3 $legs_x(pbias) [expr {$ym + 0.3}] 0.4 0.3
 
-    # Dump for the legs that are off
+    # Draw the dump for the legs that are off
     set yd $legs_y(u)
     set columns [legs_pmos xmdu 13.2 $yd 0.26 32]
     set j 0
@@ -430,7 +430,7 @@ proc draw_legs {} {
     }
     legs_supply [lindex $columns end-1] [expr {$yd - 1.3}] 2.45
 
-    # Spines to the bottom edge
+    # Run the spines to the bottom edge
     set top [expr {$legs_y(s) + 1.65}]
     rect metal4 [expr {$legs_x(pbias) - 0.25}] 0 [expr {$legs_x(pbias) + 0.25}] $top
     rect metal4 [expr {$legs_x(mir) - 0.25}] [expr {$legs_y(sink) + 0.3}] [expr {$legs_x(mir) + 0.25}] $top
@@ -445,7 +445,7 @@ proc draw_legs {} {
     rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 3.1
     legs_tower 1 4 $x 2.9 0.4 0.4
 
-    # Power at the left edge
+    # Bring power to the left edge
     legs_tower 2 3 1.0 [expr {$legs_y(sink) - 0.6}] 0.4 0.4
     rect metal2 0.8 [expr {$legs_y(sink) - 0.75}] [expr {$legs_x(pbias) - 3.0}] [expr {$legs_y(sink) - 0.45}]
     set yv [expr {$ym - 1.3}]
@@ -454,7 +454,7 @@ proc draw_legs {} {
     lappend pins [list vddr metal3 0 [expr {$yv - 1.0}] 1.45 [expr {$yv + 1.0}]]
     lappend pins [list vss metal3 0 1.0 1.2 3.0]
 
-    # Pins at the bottom edge
+    # Label the pins at the bottom edge
     foreach net {pbias nbias vn vs} {
         set x $legs_x($net)
         pin metal4 $net [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.6
