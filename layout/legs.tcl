@@ -288,15 +288,22 @@ proc legs_steer {name cx dy sy gatey spine} {
 proc legs_sink {name cx spine} {
     global legs_y
     set y $legs_y(sink)
-    set columns [legs_bank $name $cx $y 2.7 0.26 8 0.6 -0.6 2 -1.57]
-    rect metal3 [expr {[lindex $columns 0] - 0.13}] [expr {$y + 0.45}] \
-        [expr {[lindex $columns end] + 0.13}] [expr {$y + 0.75}]
-    legs_box via3 $spine [expr {$y + 0.6}] 0.4 0.3
+    set columns [legs_bank $name $cx $y 1.35 0.26 16 0.2 -0.2 2 0.895]
+    rect metal3 [expr {[lindex $columns 0] - 0.13}] [expr {$y + 0.05}] \
+        [expr {[lindex $columns end] + 0.13}] [expr {$y + 0.35}]
+    legs_box via3 $spine [expr {$y + 0.2}] 0.4 0.3
 
-    # Tie the sources to the guard ring
-    set ring [expr {$cx - 3.07}]
-    rect metal2 [expr {$ring - 0.15}] [expr {$y - 0.75}] [expr {[lindex $columns 7] + 0.13}] [expr {$y - 0.45}]
-    legs_box via1 $ring [expr {$y - 0.6}] 0.3 0.4
+    # Tie the sources to the guard ring, through a strap below the device
+    set ring [expr {$cx - 5.63}]
+    set low [expr {$y - 1.55}]
+    foreach x [lrange $columns 1 end-1] j {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        if {$j % 2} {
+            rect metal2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] [expr {$y - 0.2}]
+        }
+    }
+    rect metal2 [expr {$ring - 0.15}] [expr {$low - 0.15}] [expr {[lindex $columns end-1] + 0.13}] [expr {$low + 0.15}]
+    rect metal2 [expr {$ring - 0.15}] $low [expr {$ring + 0.15}] [expr {$y - 0.2}]
+    legs_box via1 $ring [expr {$y - 0.4}] 0.3 0.4
 }
 
 proc legs_pmos {name cx cy l nf} {
@@ -385,10 +392,10 @@ proc draw_legs {} {
     # Draw the speed-up sinks
     legs_sink xmsq $legs_x(pbias) $legs_x(pbias)
     legs_sink xmsm $legs_x(mir) $legs_x(mir)
-    set ysink [expr {$legs_y(sink) - 1.57}]
-    rect metal3 [expr {$legs_x(pbias) - 2.6}] [expr {$ysink - 0.15}] [expr {$legs_x(nbias) + 0.25}] [expr {$ysink + 0.15}]
-    rect metal1 [expr {$xp + 3.0}] [expr {$legs_y(sink) - 0.2}] [expr {$xq - 3.0}] [expr {$legs_y(sink) + 0.2}]
-    rect metal1 [expr {$xq + 3.0}] 2.7 [expr {$legs_x(start) + 0.35}] 3.1
+    set ysink [expr {$legs_y(sink) + 0.895}]
+    rect metal3 [expr {$legs_x(pbias) - 5.3}] [expr {$ysink - 0.15}] [expr {$legs_x(nbias) + 0.25}] [expr {$ysink + 0.15}]
+    rect metal1 [expr {$xp + 5.6}] [expr {$legs_y(sink) - 0.2}] [expr {$xq - 5.6}] [expr {$legs_y(sink) + 0.2}]
+    rect metal1 [expr {$xq + 5.6}] 2.7 [expr {$legs_x(start) + 0.35}] 3.1
 
     # Draw the current mirror, both halves interleaved in one device
     set ym $legs_y(mirror)
@@ -433,7 +440,7 @@ proc draw_legs {} {
     # Run the spines to the bottom edge
     set top [expr {$legs_y(s) + 1.65}]
     rect metal4 [expr {$legs_x(pbias) - 0.25}] 0 [expr {$legs_x(pbias) + 0.25}] $top
-    rect metal4 [expr {$legs_x(mir) - 0.25}] [expr {$legs_y(sink) + 0.3}] [expr {$legs_x(mir) + 0.25}] $top
+    rect metal4 [expr {$legs_x(mir) - 0.25}] [expr {$legs_y(sink) - 0.1}] [expr {$legs_x(mir) + 0.25}] $top
     rect metal4 [expr {$legs_x(vddr) - 0.25}] 0 [expr {$legs_x(vddr) + 0.25}] [expr {$yd - 1.1}]
     foreach net {nbias vn vs} y [list $yn $yvn $yvs] {
         set x $legs_x($net)
@@ -441,18 +448,20 @@ proc draw_legs {} {
         legs_box via3 $x $y 0.4 0.3
     }
     legs_box via3 $legs_x(nbias) $ysink 0.4 0.3
+    rect metal4 [expr {$legs_x(nbias) - 0.25}] 0 [expr {$legs_x(nbias) + 0.25}] [expr {$ysink + 0.2}]
     set x $legs_x(vss)
     rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 3.1
     legs_tower 1 4 $x 2.9 0.4 0.4
 
     # Bring power to the left edge
-    legs_tower 2 3 1.0 [expr {$legs_y(sink) - 0.6}] 0.4 0.4
-    rect metal2 0.8 [expr {$legs_y(sink) - 0.75}] [expr {$legs_x(pbias) - 3.0}] [expr {$legs_y(sink) - 0.45}]
+    set ylow [expr {$legs_y(sink) - 1.55}]
+    legs_tower 2 3 1.0 $ylow 0.4 0.4
+    rect metal2 0.8 [expr {$ylow - 0.15}] [expr {$legs_x(pbias) - 5.6}] [expr {$ylow + 0.15}]
     set yv [expr {$ym - 1.3}]
     pin metal3 vddr 0 [expr {$yv - 1.0}] 1.45 [expr {$yv + 1.0}]
-    pin metal3 vss 0 1.0 1.2 3.0
+    pin metal3 vss 0 0.05 1.2 2.05
     lappend pins [list vddr metal3 0 [expr {$yv - 1.0}] 1.45 [expr {$yv + 1.0}]]
-    lappend pins [list vss metal3 0 1.0 1.2 3.0]
+    lappend pins [list vss metal3 0 0.05 1.2 2.05]
 
     # Label the pins at the bottom edge
     foreach net {pbias nbias vn vs} {
