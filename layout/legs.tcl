@@ -38,6 +38,13 @@ proc legs_mos {kind name cx cy w l nf} {
         viasrc 0 viadrn 0 viagate 0
 }
 
+# Label an edge pin and give it back as net, layer and corners
+proc legs_pin {net layer x1 y1 x2 y2} {
+    set corners [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 1000) / 1000.0}}]
+    pin $layer $net {*}$corners
+    return [list $net $layer {*}$corners]
+}
+
 proc legs_box {layer cx cy w h} {
     rect $layer [expr {$cx - $w / 2.0}] [expr {$cy - $h / 2.0}] \
         [expr {$cx + $w / 2.0}] [expr {$cy + $h / 2.0}]
@@ -242,7 +249,7 @@ proc legs_code {net index xdrop ytarget} {
     set yc [expr {$legs_y(channel) + 0.6 * $index}]
     set yp [expr {$legs_y(pin) + 1.5 * $index}]
     set xj [expr {2.2 + 0.6 * $index}]
-    pin metal3 $net 0 [expr {$yp - 0.25}] 0.5 [expr {$yp + 0.25}]
+    set edge [legs_pin $net metal3 0 [expr {$yp - 0.25}] 0.5 [expr {$yp + 0.25}]]
     rect metal3 0 [expr {$yp - 0.15}] [expr {$xj + 0.2}] [expr {$yp + 0.15}]
     legs_tower 3 4 $xj $yp 0.4 0.4
     rect metal4 [expr {$xj - 0.15}] $yc [expr {$xj + 0.15}] $yp
@@ -251,7 +258,7 @@ proc legs_code {net index xdrop ytarget} {
     rect metal2 [expr {$xdrop - 0.15}] $ytarget [expr {$xdrop + 0.15}] $yc
     legs_box via2 $xdrop $yc 0.4 0.4
     legs_box via2 $xdrop $ytarget 0.4 0.4
-    return [list $net metal3 0 [expr {$yp - 0.25}] 0.5 [expr {$yp + 0.25}]]
+    return $edge
 }
 
 # Draw a multi-finger nmos with drains to metal3 and sources to metal3 or metal2
@@ -380,10 +387,8 @@ proc draw_legs {} {
     legs_steer xmxb1 [expr {$xq + 3.3}] 0.6 -1.45 2.22 $xq
     rect metal3 0 [expr {$code4b - 0.15}] [expr {$xq + 5.5}] [expr {$code4b + 0.15}]
     rect metal3 0 [expr {$code4s - 0.15}] [expr {$xq - 1.1}] [expr {$code4s + 0.15}]
-    pin metal3 code4b 0 [expr {$code4b - 0.25}] 0.5 [expr {$code4b + 0.25}]
-    pin metal3 code4s 0 [expr {$code4s - 0.25}] 0.5 [expr {$code4s + 0.25}]
-    lappend pins [list code4b metal3 0 [expr {$code4b - 0.25}] 0.5 [expr {$code4b + 0.25}]]
-    lappend pins [list code4s metal3 0 [expr {$code4s - 0.25}] 0.5 [expr {$code4s + 0.25}]]
+    lappend pins [legs_pin code4b metal3 0 [expr {$code4b - 0.25}] 0.5 [expr {$code4b + 0.25}]]
+    lappend pins [legs_pin code4s metal3 0 [expr {$code4s - 0.25}] 0.5 [expr {$code4s + 0.25}]]
     foreach x1 [list [expr {$xp - 0.8}] [expr {$xp + 5.8}] [expr {$xq - 0.8}]] {
         rect metal1 $x1 [expr {$legs_y(s) - 0.2}] [expr {$x1 + 1.6}] [expr {$legs_y(s) + 0.2}]
     }
@@ -458,20 +463,15 @@ proc draw_legs {} {
     legs_tower 2 3 1.0 $ylow 0.4 0.4
     rect metal2 0.8 [expr {$ylow - 0.15}] [expr {$legs_x(pbias) - 5.6}] [expr {$ylow + 0.15}]
     set yv [expr {$ym - 1.3}]
-    pin metal3 vddr 0 [expr {$yv - 1.0}] 1.45 [expr {$yv + 1.0}]
-    pin metal3 vss 0 0.05 1.2 2.05
-    lappend pins [list vddr metal3 0 [expr {$yv - 1.0}] 1.45 [expr {$yv + 1.0}]]
-    lappend pins [list vss metal3 0 0.05 1.2 2.05]
+    lappend pins [legs_pin vddr metal3 0 [expr {$yv - 1.0}] 1.45 [expr {$yv + 1.0}]]
+    lappend pins [legs_pin vss metal3 0 0.05 1.2 2.05]
 
     # Label the pins at the bottom edge
     foreach net {pbias nbias vn vs} {
         set x $legs_x($net)
-        pin metal4 $net [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.6
-        lappend pins [list $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.6]
+        lappend pins [legs_pin $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.6]
     }
-    pin metal4 vddr 0.2 0 2.2 0.6
-    pin metal4 vss [expr {$legs_x(vss) - 1.0}] 0 [expr {$legs_x(vss) + 1.0}] 0.6
-    lappend pins [list vddr metal4 0.2 0 2.2 0.6]
-    lappend pins [list vss metal4 [expr {$legs_x(vss) - 1.0}] 0 [expr {$legs_x(vss) + 1.0}] 0.6]
+    lappend pins [legs_pin vddr metal4 0.2 0 2.2 0.6]
+    lappend pins [legs_pin vss metal4 [expr {$legs_x(vss) - 1.0}] 0 [expr {$legs_x(vss) + 1.0}] 0.6]
     return $pins
 }
