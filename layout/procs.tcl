@@ -1,6 +1,6 @@
 # Layout procedures
 
-# Draw a kit device from its generator, centred at x y (um)
+# Draw a kit device from its generator, the lower-left corner of its outline at x y (um)
 proc device {kind name x y args} {
     box values ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$kind $name {*}$args
