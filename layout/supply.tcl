@@ -1,9 +1,9 @@
 # Supply column of the ring
 
-# Place one transistor with its guard ring at the centre of its diffusion
-# The generator puts the lower-left corner of the cell at the box, so the cell is shifted by
-# half its size. Gate pads too small for Metal1 area get pads of their own: with gates
-# "joined" one bar runs along each row of pads, with "split" (two fingers) each pad grows outward.
+# Place a transistor with its guard ring, centred on its diffusion
+# The generator puts the lower-left corner of the cell at the box, not its centre, so the cell
+# is shifted by half its size. A lone gate pad is below the Metal1 area minimum, so each row
+# of pads gets a bar, or with "split" fingers each pad grows outward.
 proc supply_fet {kind name x y w nf {l 0.13} {gates joined}} {
     set pitch [expr {$l + 0.38}]
     set half_width [expr {$nf * $pitch / 2.0 + 0.51}]
@@ -29,7 +29,7 @@ proc supply_fet {kind name x y w nf {l 0.13} {gates joined}} {
     }
 }
 
-# Paint one via cut with its metal pads
+# Paint a via with its pads
 proc supply_via {level x y {width 0.29} {height 0.21}} {
     set upper [expr {$level + 1}]
     set x1 [expr {$x - $width / 2.0}]
@@ -41,7 +41,7 @@ proc supply_via {level x y {width 0.29} {height 0.21}} {
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Paint a via array over a rectangle, the metals under and over it included
+# Paint a via array with its metals
 proc supply_array {level x1 y1 x2 y2} {
     set upper [expr {$level + 1}]
     rect metal$level $x1 $y1 $x2 $y2
@@ -49,8 +49,7 @@ proc supply_array {level x1 y1 x2 y2} {
     rect via$level $x1 $y1 $x2 $y2
 }
 
-# Join the source and drain columns of a multi-finger device to two metal2 plates
-# Even columns take vias over y1..y2 and odd ones over y3..y4.
+# Drop vias on the source and drain columns
 proc supply_columns {x nf even_y1 even_y2 odd_y1 odd_y2} {
     for {set k 0} {$k <= $nf} {incr k} {
         set column [expr {$x + ($k - $nf / 2.0) * 0.51}]
@@ -62,7 +61,7 @@ proc supply_columns {x nf even_y1 even_y2 odd_y1 odd_y2} {
     }
 }
 
-# Tap a guard ring through both side bars to metal2 over y1..y2
+# Tap a guard ring to metal2
 proc supply_ring_tap {x nf y1 y2} {
     set edge [expr {$nf * 0.255 + 0.15}]
     foreach side {-1 1} {
@@ -73,9 +72,9 @@ proc supply_ring_tap {x nf y1 y2} {
     }
 }
 
-# Draw an inverter as an nmos with a pmos to its right, tops of the diffusions at y
-# Both gates meet on a metal2 line above the diffusions, which runs left to x_in, and both
-# drains on one below. Returns the x of the pmos.
+# Draw an inverter, nmos left of pmos
+# The gates meet on a metal2 line just above the tops of the diffusions (y), which runs left
+# to x_in, and the drains on a line just below.
 proc supply_inverter {nname pname x y wn wp {x_in ""}} {
     if {$x_in eq ""} {
         set x_in [expr {$x - 1.6}]
@@ -102,7 +101,7 @@ proc supply_inverter {nname pname x y wn wp {x_in ""}} {
     return $xp
 }
 
-# Run a metal1 rail along the left guard bar of an nmos or the right one of a pmos
+# Run a metal1 rail along a guard bar
 proc supply_rail {x side edge y1 y2} {
     if {$side eq "left"} {
         rect metal1 [expr {$x - $edge - 0.7}] $y1 [expr {$x - $edge - 0.28}] $y2
@@ -112,16 +111,20 @@ proc supply_rail {x side edge y1 y2} {
     return [expr {$x + $edge + 0.49}]
 }
 
-# Join a drain line at y to a gate line at y + 0.47 with a metal2 step at x
+# Step from a drain line up to a gate line
 proc supply_step {x y} {
     rect metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.575}]
 }
 
-# Label an edge pin and add it to the list
+# Label an edge pin and list it
 proc supply_pin {listname net layer x1 y1 x2 y2} {
     upvar $listname pins
     pin $layer $net $x1 $y1 $x2 $y2
-    lappend pins [list $net $layer $x1 $y1 $x2 $y2]
+    set box {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend box [expr {round($value * 1000) / 1000.0}]
+    }
+    lappend pins [list $net $layer {*}$box]
 }
 
 proc draw_supply {} {
@@ -129,9 +132,9 @@ proc draw_supply {} {
     set width 57.0
     set height 60.5
 
-    # Header legs
-    # Even columns are sources on vdd, odd ones drains on vddr. The drains of both legs face
-    # each other, so one vddr plate covers both and the plates of xcd sit right over it.
+    # Place the header legs
+    # Even columns are sources on vdd and odd ones drains on vddr. The drain halves of the two
+    # legs face each other, so one vddr plate covers both, right under the plates of xcd.
     set xh 44.4
     set lower 8.6
     set upper 17.6
@@ -146,7 +149,7 @@ proc draw_supply {} {
     rect metal2 [expr {$xh - 9.9}] [expr {$upper - 2.36}] [expr {$xh + 9.9}] [expr {$upper - 0.2}]
     rect metal2 [expr {$xh - 10.9}] [expr {$upper + 0.2}] [expr {$xh + 10.9}] [expr {$upper + 2.33}]
 
-    # Header gates
+    # Wire the header gates
     set pdbuf [expr {$lower + 2.72}]
     set stepg [expr {$upper + 2.72}]
     rect metal2 17.8 [expr {$pdbuf - 0.105}] [expr {$xh + 10.0}] [expr {$pdbuf + 0.105}]
@@ -156,7 +159,7 @@ proc draw_supply {} {
         supply_via 1 [expr {$xh + $k * 0.51}] $stepg
     }
 
-    # vddr plate over both header drains
+    # Spread vddr over both drains
     set right [expr {$width - 1.0}]
     supply_array 2 [expr {$xh - 9.7}] [expr {$lower + 0.4}] [expr {$xh + 9.7}] [expr {$lower + 2.18}]
     supply_array 2 [expr {$xh - 9.7}] [expr {$upper - 2.18}] [expr {$xh + 9.7}] [expr {$upper - 0.4}]
@@ -165,24 +168,25 @@ proc draw_supply {} {
     rect metal4 33.9 [expr {$lower + 0.2}] $right [expr {$upper - 0.2}]
     supply_pin pins vddr metal3 $right 10.0 $width 14.0
 
-    # vdd plates under and over the header
+    # Feed vdd under and over the header
     supply_array 2 [expr {$xh - 10.7}] [expr {$lower - 2.23}] [expr {$xh + 10.7}] [expr {$lower - 0.4}]
     supply_array 2 [expr {$xh - 10.7}] [expr {$upper + 0.4}] [expr {$xh + 10.7}] [expr {$upper + 2.13}]
     rect metal3 31.0 [expr {$lower - 2.43}] [expr {$xh + 10.9}] [expr {$lower - 0.2}]
     rect metal3 31.0 [expr {$lower - 2.43}] 33.0 [expr {$upper + 2.43}]
     rect metal3 0.0 [expr {$upper + 0.2}] $right [expr {$upper + 2.43}]
+    supply_array 3 3.2 [expr {$upper + 0.4}] 50.3 [expr {$upper + 2.23}]
+    rect metal4 3.0 [expr {$upper + 0.2}] 50.5 [expr {$upper + 2.43}]
     supply_pin pins vdd metal3 0.0 [expr {$upper + 0.2}] 0.5 [expr {$upper + 2.43}]
-    supply_pin pins vdd metal3 $right [expr {$upper + 0.43}] $width [expr {$upper + 2.43}]
 
-    # vss strap along the bottom, with a riser up the left side
-    rect metal3 0.0 0.5 $width 3.5
-    supply_array 3 0.2 0.7 [expr {$width - 0.2}] 3.3
-    rect metal4 0.0 0.5 $width 3.5
-    rect metal4 0.5 0.5 2.5 32.0
-    supply_pin pins vss metal3 0.0 0.5 0.5 3.5
-    supply_pin pins vss metal3 [expr {$width - 0.5}] 0.5 $width 3.5
+    # Run vss along the bottom and up the left side
+    rect metal3 0.0 0.0 $width 3.0
+    supply_array 3 0.2 0.2 [expr {$width - 0.2}] 2.8
+    rect metal4 0.0 0.0 $width 3.0
+    rect metal4 0.5 0.0 2.5 32.0
+    supply_pin pins vss metal3 0.0 0.0 0.5 3.0
+    supply_pin pins vss metal3 [expr {$width - 0.5}] 0.0 $width 3.0
 
-    # Sink
+    # Place the sink
     # xmk1 takes pdbuf on its upper gate bar, in line with the header's, and xmk2 takes
     # cal_step on its lower bar. Even columns are on sink.
     set xk1 28.2
@@ -201,11 +205,11 @@ proc draw_supply {} {
         supply_via 1 [expr {$xk1 + $k * 0.51}] $pdbuf
     }
 
-    # sink ground
+    # Ground the sink
     supply_via 2 [expr {$xk2 - 2.1}] 10.0
-    rect metal3 [expr {$xk2 - 2.4}] 3.0 [expr {$xk2 - 1.8}] 10.2
+    rect metal3 [expr {$xk2 - 2.4}] 2.5 [expr {$xk2 - 1.8}] 10.2
 
-    # Clamp
+    # Place the clamp
     set xz 9.0
     set yz 13.5
     supply_fet sg13_lv_nmos xmz $xz $yz 1 1
@@ -216,27 +220,28 @@ proc draw_supply {} {
     stack 1 4 1.5 11.9
     rect metal4 4.4 12.5 34.0 14.5
     stack 3 4 4.6 13.5
-    supply_pin pins vddr metal3 0.0 12.5 4.8 14.5
+    rect metal3 0.0 12.5 4.8 14.5
+    supply_pin pins vddr metal3 0.0 12.5 0.5 14.5
 
-    # Decoupling capacitor
-    # Four 20 um units whose bottom plates join on vss; one TopMetal1 sheet takes the top
-    # plates to a Metal5 island that drops onto the vddr plate.
+    # Place the decoupling capacitor
+    # Four 20 um units abut on their vss bottom plates. One TopMetal1 sheet takes the top
+    # plates to a Metal5 island that drops straight onto the vddr plate.
     set island 53.6
     foreach xc {21.1 42.3} {
         foreach yc {11.6 32.8} {
             device cap_cmim xcd_[expr {int($xc)}]_[expr {int($yc)}] [expr {$xc - 10.6}] [expr {$yc - 10.6}] w 20 l 20
         }
     }
-    supply_array 4 11.0 1.2 52.4 3.2
+    supply_array 4 11.0 1.2 52.4 2.8
     rect metal5 $island 9.0 55.6 17.0
     supply_array 4 [expr {$island + 0.2}] 9.2 55.4 16.8
     supply_array 5 [expr {$island + 0.2}] 9.2 55.4 16.8
     rect metal6 11.0 1.6 [expr {$island + 2.4}] 42.8
     rect metal4 54.0 [expr {$lower + 0.2}] 56.0 [expr {$height - 0.2}]
 
-    # Logic on vdd
-    # One row, tops of the diffusions at row. nmos rails rise to the vss strap above the row,
-    # pmos rails fall to the vdd strap below it or, over the header, onto its guard ring.
+    # Lay out the vdd logic row
+    # nmos rails rise to the vss strap above the row. pmos rails fall to the vdd strap below
+    # it, or over the header onto its guard ring, which is on vdd.
     set row 27.0
     set gate [expr {$row + 0.22}]
     set drain [expr {$row - 0.25}]
@@ -244,7 +249,7 @@ proc draw_supply {} {
     set vdd_strap [expr {$upper + 1.6}]
     set ring_top [expr {$upper + 3.01}]
 
-    # pd buffer
+    # Buffer pd
     set xp [supply_inverter xmnipd1 xmpipd1 7.0 $row 0.5 1]
     rect metal2 [expr {$xp - 0.105}] [expr {$drain - 0.1}] 11.65 [expr {$drain + 0.1}]
     supply_step 11.55 $drain
@@ -256,9 +261,9 @@ proc draw_supply {} {
         stack 1 3 [supply_rail $xp right 0.405 [expr {$vdd_strap - 0.2}] [expr {$row + 0.67}]] $vdd_strap
     }
 
-    # Step logic
-    # xmns1 and xmns2 share their drain as two fingers, as do xmps1 and xmps2 their middle node
-    # nor1. pd drives the left fingers from the upper pads, cal_step the right ones from the lower.
+    # Draw the step logic
+    # xmns1 and xmns2 are two fingers sharing their drain, as are xmps1 and xmps2 sharing nor1.
+    # pd drives the left fingers from the upper pads and cal_step the right ones from the lower.
     set xn 21.0
     set xp 24.15
     supply_fet sg13_lv_nmos xmns1 $xn [expr {$row - 0.25}] 0.5 2 0.13 split
@@ -287,9 +292,9 @@ proc draw_supply {} {
     stack 1 3 [supply_rail 27.7 left 0.405 [expr {$row - 2.67}] [expr {$vss_strap + 0.2}]] $vss_strap
     stack 1 3 [supply_rail $xp right 0.405 [expr {$vdd_strap - 0.2}] [expr {$row + 0.67}]] $vdd_strap
 
-    # Hold delay
-    # The long gate of xmpx has its contact along its whole length, so its gate is reached on
-    # metal3 at the far end, clear of its drain.
+    # Draw the hold delay
+    # The gate contact of xmpx runs its whole length, too close to its drain pad for a metal2
+    # line, so its gate is reached on metal3 at the far end.
     set xn 33.5
     set xp [expr {$xn + 5.075}]
     supply_fet sg13_lv_nmos xmnx $xn [expr {$row - 0.5}] 1 1
@@ -329,7 +334,14 @@ proc draw_supply {} {
     stack 1 3 [supply_rail 51.4 left 0.405 [expr {$row - 1.17}] [expr {$vss_strap + 0.2}]] $vss_strap
     supply_rail $xp right 0.405 $ring_top [expr {$row + 0.67}]
 
-    # Hold capacitor, top plate on hx
+    # Bring vdd to the right edge
+    rect metal4 50.5 [expr {$upper + 0.3}] 52.5 25.0
+    supply_array 3 50.7 [expr {$upper + 0.5}] 52.3 [expr {$upper + 2.0}]
+    supply_array 3 50.7 23.2 52.3 24.8
+    rect metal3 50.5 23.0 $width 25.0
+    supply_pin pins vdd metal3 [expr {$width - 0.5}] 23.0 $width 25.0
+
+    # Place the hold capacitor
     device cap_cmim xchx 34.0 46.0 w 4 l 4
     rect metal5 41.0 47.0 43.0 50.2
     rect metal6 34.8 46.8 43.5 50.4
@@ -339,7 +351,7 @@ proc draw_supply {} {
     rect metal4 35.0 30.2 36.0 47.1
     supply_array 3 35.1 30.3 35.9 31.7
 
-    # pd and cal_step
+    # Route pd and cal_step
     set calstep [expr {$yk - 2.37}]
     set pd_bus 28.5
     set cal_bus 21.4
@@ -362,20 +374,20 @@ proc draw_supply {} {
     }
     supply_pin pins pd metal3 0.0 [expr {$pd_bus - 0.25}] 0.5 [expr {$pd_bus + 0.25}]
 
-    # vss strap between the logic rows
+    # Run vss between the logic rows
     rect metal3 0.5 [expr {$vss_strap - 1.0}] $width [expr {$vss_strap + 1.0}]
     supply_array 3 0.7 [expr {$vss_strap - 0.8}] 2.3 [expr {$vss_strap + 0.8}]
     supply_pin pins vss metal3 [expr {$width - 0.5}] [expr {$vss_strap - 1.0}] $width [expr {$vss_strap + 1.0}]
 
-    # Code and trial drivers on vddr
-    # Each row inverts its input to the b output and that to the s output. The b output climbs
-    # to a metal3 line above the row, the s output leaves on the row's drain line.
+    # Draw the code and trial drivers
+    # The b output climbs to a metal3 line above its row, and the s output leaves at the
+    # height of the row's drain line.
     set xb 8.0
     set xs 14.4
     set rows {code0 code1 code2 code3 code4 trial}
     set first 34.5
     set pitch 4.2
-    set top [expr {$height - 1.2}]
+    set top [expr {$height - 1.0}]
     for {set i 0} {$i < 6} {incr i} {
         set net [lindex $rows $i]
         set y [expr {$first + $i * $pitch}]
@@ -388,12 +400,12 @@ proc draw_supply {} {
         set xp [supply_inverter xmni${net}s xmpi${net}s $xs $y 1 2 12.45]
         rect metal2 [expr {$xp - 0.105}] [expr {$out - 0.1}] 19.1 [expr {$out + 0.1}]
 
-        # input from the left edge
+        # take the input from the left edge
         supply_via 2 6.55 $in
         rect metal3 0.0 [expr {$in - 0.15}] 6.695 [expr {$in + 0.15}]
         supply_pin pins $net metal3 0.0 [expr {$in - 0.25}] 0.5 [expr {$in + 0.25}]
 
-        # both outputs to the right edge
+        # send both outputs right
         supply_via 2 12.05 $out
         rect metal3 11.905 [expr {$out - 0.105}] 12.195 [expr {$climb + 0.15}]
         rect metal3 11.905 [expr {$climb - 0.15}] $width [expr {$climb + 0.15}]
@@ -410,7 +422,7 @@ proc draw_supply {} {
     rect nwell [expr {$xb + 1.415}] [expr {$first - 2.05}] [expr {$xb + 3.865}] [expr {$last + 1.05}]
     rect nwell [expr {$xs + 1.415}] [expr {$first - 3.05}] [expr {$xs + 3.865}] [expr {$last + 1.05}]
 
-    # vddr strap along the top
+    # Run vddr along the top
     rect metal3 7.0 [expr {$top - 1.0}] $width [expr {$top + 1.0}]
     supply_array 3 54.2 [expr {$top - 0.8}] 55.8 [expr {$top + 0.8}]
     supply_pin pins vddr metal3 [expr {$width - 0.5}] [expr {$top - 1.0}] $width [expr {$top + 1.0}]
