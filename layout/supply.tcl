@@ -218,6 +218,8 @@ proc draw_supply {} {
     rect metal1 1.0 11.7 [expr {$xz - 0.685}] 12.1
     rect metal1 [expr {$xz - 1.1}] 11.7 [expr {$xz - 0.685}] [expr {$yz}]
     stack 1 4 1.5 11.9
+
+    # Bring vddr to the left edge
     rect metal4 4.4 12.5 34.0 14.5
     stack 3 4 4.6 13.5
     rect metal3 0.0 12.5 4.8 14.5
@@ -227,9 +229,11 @@ proc draw_supply {} {
     # Four 20 um units abut on their vss bottom plates. One TopMetal1 sheet takes the top
     # plates to a Metal5 island that drops straight onto the vddr plate.
     set island 53.6
+    set unit 0
     foreach xc {21.1 42.3} {
         foreach yc {11.6 32.8} {
-            device cap_cmim xcd_[expr {int($xc)}]_[expr {int($yc)}] [expr {$xc - 10.6}] [expr {$yc - 10.6}] w 20 l 20
+            device cap_cmim xcd_$unit [expr {$xc - 10.6}] [expr {$yc - 10.6}] w 20 l 20
+            incr unit
         }
     }
     supply_array 4 11.0 1.2 52.4 2.8
@@ -237,6 +241,8 @@ proc draw_supply {} {
     supply_array 4 [expr {$island + 0.2}] 9.2 55.4 16.8
     supply_array 5 [expr {$island + 0.2}] 9.2 55.4 16.8
     rect metal6 11.0 1.6 [expr {$island + 2.4}] 42.8
+
+    # Run vddr up the right side
     rect metal4 54.0 [expr {$lower + 0.2}] 56.0 [expr {$height - 0.2}]
 
     # Lay out the vdd logic row
@@ -313,9 +319,7 @@ proc draw_supply {} {
     rect metal1 [expr {$xp + 2.69}] [expr {$row - 0.23}] [expr {$xp + 3.2}] [expr {$row - 0.07}]
     stack 1 3 [supply_rail $xn left 0.405 [expr {$row - 1.67}] [expr {$vss_strap + 0.2}]] $vss_strap
     supply_rail $xp right 2.84 $ring_top [expr {$row + 0.37}]
-    supply_via 2 42.5 $drain 0.29 0.5
-    supply_via 3 42.5 $drain 0.29 0.5
-    rect metal4 42.25 [expr {$drain - 0.105}] 42.75 50.0
+    rect metal2 42.4 $drain 42.6 45.6
     supply_step 43.2 $drain
     set xp [supply_inverter xmnih1 xmpih1 45.0 $row 0.5 1 43.1]
     rect metal2 [expr {$xp - 0.105}] [expr {$drain - 0.1}] 49.65 [expr {$drain + 0.1}]
@@ -342,13 +346,17 @@ proc draw_supply {} {
     supply_pin pins vdd metal3 [expr {$width - 0.5}] 23.0 $width 25.0
 
     # Place the hold capacitor
-    device cap_cmim xchx 34.0 46.0 w 4 l 4
-    rect metal5 41.0 47.0 43.0 50.2
-    rect metal6 34.8 46.8 43.5 50.4
-    rect via5 41.2 47.2 42.8 50.0
-    rect via4 42.3 47.2 42.7 50.0
-    rect via4 35.1 46.2 35.9 47.0
-    rect metal4 35.0 30.2 36.0 47.1
+    # hx climbs to it on metal2, because metal4 under the plates of xcd would add 5 fF.
+    device cap_cmim xchx 36.2 44.2 w 4 l 4
+    rect metal5 42.0 44.8 43.6 48.8
+    rect metal6 37.0 44.6 44.0 49.0
+    rect via5 42.2 45.0 43.4 48.6
+    supply_via 2 42.5 45.5 0.29 0.5
+    supply_via 3 42.5 45.5 0.29 0.5
+    supply_via 4 42.5 45.5 0.29 0.5
+    rect metal5 34.8 44.2 36.2 49.4
+    rect via4 35.1 44.4 35.9 49.2
+    rect metal4 35.0 30.2 36.0 49.3
     supply_array 3 35.1 30.3 35.9 31.7
 
     # Route pd and cal_step
