@@ -130,7 +130,11 @@ proc supply_pin {listname net layer x1 y1 x2 y2} {
 proc draw_supply {} {
     set pins {}
     set width 57.0
-    set height 60.5
+    set height 61.0
+
+    # Fix the cell outline
+    # Straps stay 0.5 um inside it, so that only the pins touch its edges.
+    property FIXED_BBOX "0 0 $width $height"
 
     # Place the header legs
     # Even columns are sources on vdd and odd ones drains on vddr. The drain halves of the two
@@ -179,12 +183,12 @@ proc draw_supply {} {
     supply_pin pins vdd metal3 0.0 [expr {$upper + 0.2}] 0.5 [expr {$upper + 2.43}]
 
     # Run vss along the bottom and up the left side
-    rect metal3 0.0 0.0 $width 3.0
-    supply_array 3 0.2 0.2 [expr {$width - 0.2}] 2.8
-    rect metal4 0.0 0.0 $width 3.0
-    rect metal4 0.5 0.0 2.5 32.0
-    supply_pin pins vss metal3 0.0 0.0 0.5 3.0
-    supply_pin pins vss metal3 [expr {$width - 0.5}] 0.0 $width 3.0
+    rect metal3 0.0 0.5 $width 3.5
+    supply_array 3 0.7 0.7 [expr {$width - 0.7}] 3.3
+    rect metal4 0.5 0.5 [expr {$width - 0.5}] 3.5
+    rect metal4 0.5 0.5 2.5 32.0
+    supply_pin pins vss metal3 0.0 0.5 0.5 3.5
+    supply_pin pins vss metal3 [expr {$width - 0.5}] 0.5 $width 3.5
 
     # Place the sink
     # xmk1 takes pdbuf on its upper gate bar, in line with the header's, and xmk2 takes
@@ -207,7 +211,7 @@ proc draw_supply {} {
 
     # Ground the sink
     supply_via 2 [expr {$xk2 - 2.1}] 10.0
-    rect metal3 [expr {$xk2 - 2.4}] 2.5 [expr {$xk2 - 1.8}] 10.2
+    rect metal3 [expr {$xk2 - 2.4}] 3.0 [expr {$xk2 - 1.8}] 10.2
 
     # Place the clamp
     set xz 9.0
@@ -236,14 +240,14 @@ proc draw_supply {} {
             incr unit
         }
     }
-    supply_array 4 11.0 1.2 52.4 2.8
+    supply_array 4 11.0 1.2 52.4 3.3
     rect metal5 $island 9.0 55.6 17.0
     supply_array 4 [expr {$island + 0.2}] 9.2 55.4 16.8
     supply_array 5 [expr {$island + 0.2}] 9.2 55.4 16.8
     rect metal6 11.0 1.6 [expr {$island + 2.4}] 42.8
 
     # Run vddr up the right side
-    rect metal4 54.0 [expr {$lower + 0.2}] 56.0 [expr {$height - 0.2}]
+    rect metal4 54.0 [expr {$lower + 0.2}] 56.0 [expr {$height - 0.7}]
 
     # Lay out the vdd logic row
     # nmos rails rise to the vss strap above the row. pmos rails fall to the vdd strap below
@@ -395,7 +399,7 @@ proc draw_supply {} {
     set rows {code0 code1 code2 code3 code4 trial}
     set first 34.5
     set pitch 4.2
-    set top [expr {$height - 1.0}]
+    set top [expr {$height - 1.5}]
     for {set i 0} {$i < 6} {incr i} {
         set net [lindex $rows $i]
         set y [expr {$first + $i * $pitch}]
