@@ -101,6 +101,19 @@ proc supply_inverter {nname pname x y wn wp {x_in ""}} {
     return $xp
 }
 
+# Draw an inverter with its output line and its rails to the supply straps
+proc supply_stage {nname pname x y wn wp x_in x_out vss_strap vdd_strap} {
+    set xp [supply_inverter $nname $pname $x $y $wn $wp $x_in]
+    rect metal2 [expr {$xp - 0.105}] [expr {$y - 0.35}] $x_out [expr {$y - 0.15}]
+    set bottom [expr {min($y - $wn - 0.67, $vss_strap - 0.2)}]
+    set top [expr {max($y + 0.67, $vss_strap + 0.2)}]
+    stack 1 3 [supply_rail $x left 0.405 $bottom $top] $vss_strap
+    set bottom [expr {min($y - $wp - 0.67, $vdd_strap - 0.2)}]
+    set top [expr {max($y + 0.67, $vdd_strap + 0.2)}]
+    stack 1 3 [supply_rail $xp right 0.405 $bottom $top] $vdd_strap
+    return $xp
+}
+
 # Run a metal1 rail along a guard bar
 proc supply_rail {x side edge y1 y2} {
     if {$side eq "left"} {
@@ -315,10 +328,7 @@ proc draw_supply {} {
     rect metal1 [expr {$xp - 1.0}] [expr {$row - 0.58}] [expr {$xp - 0.51}] [expr {$row - 0.42}]
     stack 1 3 [supply_rail $xn left 0.66 [expr {$row - 1.17}] [expr {$strap_vss_a + 0.2}]] $strap_vss_a
     stack 1 3 [supply_rail $xp right 0.66 [expr {$strap_vdd_a - 0.2}] [expr {$row + 0.67}]] $strap_vdd_a
-    set xp [supply_inverter xmnist xmpist 15.1 $row 2 4 13.3]
-    rect metal2 [expr {$xp - 0.105}] [expr {$drain - 0.1}] 19.5 [expr {$drain + 0.1}]
-    stack 1 3 [supply_rail 15.1 left 0.405 [expr {$row - 2.67}] [expr {$strap_vss_a + 0.2}]] $strap_vss_a
-    stack 1 3 [supply_rail $xp right 0.405 [expr {$strap_vdd_a - 0.2}] [expr {$row + 0.67}]] $strap_vdd_a
+    supply_stage xmnist xmpist 15.1 $row 2 4 13.3 19.5 $strap_vss_a $strap_vdd_a
 
     # take stepg down the right side
     supply_via 2 19.35 $drain
@@ -326,16 +336,10 @@ proc draw_supply {} {
     rect metal3 [expr {$stepg_x - 0.145}] [expr {$stepg - 0.105}] [expr {$stepg_x + 0.145}] [expr {$row - 0.2}]
 
     # Buffer pd
-    set xp [supply_inverter xmnipd1 xmpipd1 21.4 $row 0.5 1 19.8]
-    rect metal2 [expr {$xp - 0.105}] [expr {$drain - 0.1}] 26.05 [expr {$drain + 0.1}]
+    supply_stage xmnipd1 xmpipd1 21.4 $row 0.5 1 19.8 26.05 $strap_vss_a $strap_vdd_a
     supply_step 25.95 $drain
-    stack 1 3 [supply_rail 21.4 left 0.405 [expr {$row - 1.17}] [expr {$strap_vss_a + 0.2}]] $strap_vss_a
-    stack 1 3 [supply_rail $xp right 0.405 [expr {$strap_vdd_a - 0.2}] [expr {$row + 0.67}]] $strap_vdd_a
-    set xp [supply_inverter xmnipd2 xmpipd2 27.8 $row 2 4 25.85]
-    rect metal2 [expr {$xp - 0.105}] [expr {$drain - 0.1}] [expr {$pdbuf_x + 0.1}] [expr {$drain + 0.1}]
+    supply_stage xmnipd2 xmpipd2 27.8 $row 2 4 25.85 [expr {$pdbuf_x + 0.1}] $strap_vss_a $strap_vdd_a
     rect metal2 [expr {$pdbuf_x - 0.1}] [expr {$pdbuf - 0.105}] [expr {$pdbuf_x + 0.1}] [expr {$drain + 0.1}]
-    stack 1 3 [supply_rail 27.8 left 0.405 [expr {$row - 2.67}] [expr {$strap_vss_a + 0.2}]] $strap_vss_a
-    stack 1 3 [supply_rail $xp right 0.405 [expr {$strap_vdd_a - 0.2}] [expr {$row + 0.67}]] $strap_vdd_a
 
     # Route pd and cal_step in from the left edge
     rect metal2 [expr {$calstep_x - 0.1}] [expr {$calstep_sink - 0.105}] [expr {$calstep_x + 0.1}] [expr {$cal_bus + 0.15}]
@@ -384,15 +388,9 @@ proc draw_supply {} {
     stack 1 3 [supply_rail $xn left 0.405 [expr {$strap_vss_a - 0.2}] [expr {$row + 0.67}]] $strap_vss_a
     stack 1 3 [supply_rail $xp right 2.84 [expr {$row - 0.97}] [expr {$strap_vdd_b + 0.2}]] $strap_vdd_b
     supply_step 18.2 $drain
-    set xp [supply_inverter xmnih1 xmpih1 20.0 $row 0.5 1 18.1]
-    rect metal2 [expr {$xp - 0.105}] [expr {$drain - 0.1}] 24.65 [expr {$drain + 0.1}]
+    supply_stage xmnih1 xmpih1 20.0 $row 0.5 1 18.1 24.65 $strap_vss_a $strap_vdd_b
     supply_step 24.55 $drain
-    stack 1 3 [supply_rail 20.0 left 0.405 [expr {$strap_vss_a - 0.2}] [expr {$row + 0.67}]] $strap_vss_a
-    stack 1 3 [supply_rail $xp right 0.405 [expr {$row - 1.67}] [expr {$strap_vdd_b + 0.2}]] $strap_vdd_b
-    set xp [supply_inverter xmnih2 xmpih2 26.4 $row 0.5 1 24.45]
-    rect metal2 [expr {$xp - 0.105}] [expr {$drain - 0.1}] 34.4 [expr {$drain + 0.1}]
-    stack 1 3 [supply_rail 26.4 left 0.405 [expr {$strap_vss_a - 0.2}] [expr {$row + 0.67}]] $strap_vss_a
-    stack 1 3 [supply_rail $xp right 0.405 [expr {$row - 1.67}] [expr {$strap_vdd_b + 0.2}]] $strap_vdd_b
+    supply_stage xmnih2 xmpih2 26.4 $row 0.5 1 24.45 34.4 $strap_vss_a $strap_vdd_b
 
     # send hold and holdb to the right edge
     supply_via 2 24.55 $drain
