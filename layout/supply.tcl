@@ -140,6 +140,7 @@ proc supply_pin {listname net layer x1 y1 x2 y2} {
     lappend pins [list $net $layer {*}$box]
 }
 
+# Draw the supply column into the edit cell and return its edge pins
 proc draw_supply {} {
     set pins {}
     set width 35.0
