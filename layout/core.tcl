@@ -64,14 +64,17 @@ proc core_col {x l nf i} {
     return [expr {$x + ($i - $nf / 2.0) * ($l + 0.38)}]
 }
 
-# Draw the gate strap on one side and return its via position
+# Draw the gate straps on both sides and return the via height on one
+# The unused side is strapped too, because a lone gate pad is under the metal1 minimum area.
 proc core_gate {x y w l nf side} {
     set p [expr {$l + 0.38}]
-    set yg [expr {$y + $side * ($w / 2.0 + 0.22)}]
+    set lo [expr {ceil(($w / 2.0 + 0.115) / 0.005 - 0.01) * 0.005}]
+    set hi [expr {$lo + 0.21}]
     set first [expr {$x + (0.5 - $nf / 2.0) * $p - 0.3}]
     set last [expr {$x + ($nf / 2.0 - 0.5) * $p + 0.3}]
-    core_rect metal1 $first [expr {$yg - 0.11}] $last [expr {$yg + 0.11}]
-    return $yg
+    core_rect metal1 $first [expr {$y + $lo}] $last [expr {$y + $hi}]
+    core_rect metal1 $first [expr {$y - $hi}] $last [expr {$y - $lo}]
+    return [expr {$y + $side * ($lo + $hi) / 2.0}]
 }
 
 # Tie a gate strap to the guard ring beside it
@@ -144,7 +147,7 @@ proc core_row {stage row nets dummy_gate} {
         [list $dp sg13_lv_pmos 11.82 3.0 2 body dummy] \
         [list xs${stage}_$latch_p sg13_lv_pmos 14.42 2.6 2 strap latch] \
         [list xs${stage}_$latch_n sg13_lv_nmos 17.965 2.6 1 strap latch] \
-        [list $dn sg13_lv_nmos 20.31 1.5 2 body dummy] \
+        [list $dn sg13_lv_nmos 20.31 3.0 1 body dummy] \
         [list xs${stage}_$main_n sg13_lv_nmos 22.91 2.925 2 strap line]]
 
     foreach dev $devices {
@@ -231,9 +234,8 @@ proc core_tail {kind name x rail_near rail_far bias_y} {
         }
     }
     set half [expr {$nf / 2.0 * ($l + 0.38) + 0.51}]
-    core_stack 1 2 [expr {$x - $half}] $core_yg
-    core_stack 1 2 [expr {$x + $half}] $core_yg
-    core_rect metal2 [expr {$x - $half - 0.2}] [expr {$core_yg - 0.2}] [expr {$x + $half + 0.2}] [expr {$core_yg + 0.2}]
+    core_bridge $x $core_yg $l $nf [list 0 $nf]
+    core_rect metal2 [core_col $x $l $nf 0] [expr {$core_yg - 0.2}] [core_col $x $l $nf $nf] [expr {$core_yg + 0.2}]
 
     # Gate to the bias line above the upper row
     set yg [core_gate $x $core_yg $w $l $nf 1]
