@@ -2,7 +2,7 @@
 
 # Floorplan in um
 set core_geo [dict create \
-    yb 5.0 pair 36.8 xb 11.0 xs 32.0 xc 66.15 pitch 1.5 \
+    yb 5.0 pair 36.8 xb 11.0 xs 32.0 xc 68.15 \
     vddr_x {0.4 3.4} vss_x {4.4 7.4} nbias_x 8.65 pbias_x 10.15 \
     pbias_y 17.5 nbias_y 19.3]
 
@@ -11,7 +11,16 @@ set core_yg 9.2
 set core_rails {vss {1.43 2.43} vddr {2.73 3.73} vddr {14.67 15.67} vss {15.97 16.97}}
 
 # Track order in the channel, left to right
-set core_tracks {r3p r3n r0p r0n r2p r2n r1p r1n}
+# Neighbouring tracks carry nodes 45 or 90 degrees apart where the stage lines allow it,
+# so that little of their coupling is doubled by opposite swings.
+set core_tracks {r3p r3n r2p r0n r2n r0p r1n r1p}
+set core_offsets {-7.3 -4.5 -2.7 -0.9 0.9 2.7 4.5 7.3}
+
+# Track x of a ring node
+proc core_track {net} {
+    set i [lsearch $::core_tracks $net]
+    return [expr {[dict get $::core_geo xc] + [lindex $::core_offsets $i]}]
+}
 
 # Current transform: origin and signs
 set core_t {0 0 1 1}
@@ -192,7 +201,7 @@ proc core_row {stage row nets dummy_gate} {
                     core_gate_tie $x $yc $w $side
                 } elseif {($kind eq "sg13_lv_nmos") == ($row eq "op")} {
                     core_escape $x $yg $yhold
-                    core_stack 2 3 $x $yhold
+                    core_stack 2 4 $x $yhold
                 } else {
                     core_gate_tie $x $yc $w $side
                 }
@@ -279,12 +288,9 @@ proc core_stage {stage ox oy sx sy nets} {
     core_stack 3 4 16.7 [expr {$core_yg - 3.92}]
 
     # Lines to the tracks and, for outputs, out to the banks
-    set xc [dict get $core_geo xc]
-    set pitch [dict get $core_geo pitch]
     foreach net [list $op $on $ip $in] y [list [expr {$core_yg - 3.92}] [expr {$core_yg + 3.92}] \
             [expr {$core_yg - 0.95}] [expr {$core_yg + 0.95}]] kind {out out in in} {
-        set i [lsearch $core_tracks $net]
-        set xt [expr {$xc + ($i - 3.5) * $pitch}]
+        set xt [core_track $net]
         set xl [expr {$sx * ($xt - $ox)}]
         set start [expr {$kind eq "out" ? -1.8 : 8.51}]
         set half [expr {$kind eq "out" ? 0.2 : 0.15}]
@@ -294,25 +300,30 @@ proc core_stage {stage ox oy sx sy nets} {
 }
 
 # Draw one band bank (local y from 0 to 9.2, line entering at 5.28)
+# The TopMetal1 strap runs along the bank's outer edge, so the straps of a node pair sit far apart.
 proc core_bank {name ox oy sx sy} {
     set ::core_t [list $ox $oy $sx $sy]
 
     # Plates, bottom plate via x, switch width and fingers
     set caps {
-        {xc3 3.7 7.4 3.35 4.6 1.2 2.0 2}
-        {xc2 3.7 3.7 8.85 6.45 6.7 1.0 2}
-        {xc1 1.85 3.7 13.425 6.45 12.2 0.5 2}
-        {xc0 1.65 1.65 16.975 7.475 15.85 0.5 1}}
+        {xc3 3.7 7.4 3.35 2.0 2}
+        {xc2 3.7 3.7 8.85 1.0 2}
+        {xc1 1.85 3.7 13.425 0.5 2}
+        {xc0 1.65 1.65 16.975 0.5 1}}
     foreach cap $caps {
-        lassign $cap cname w l x y vx sw snf
+        lassign $cap cname w l x sw snf
         set k [string index $cname end]
-        core_cap ${name}_$cname $x $y $w $l
+        set vx [expr {$x - $w / 2.0 - 0.3}]
+        core_cap ${name}_$cname $x [expr {0.9 + $l / 2.0}] $w $l
+        if {$l + 1.5 < 4.9} {
+            core_rect metal5 [expr {$vx - 0.3}] [expr {$l + 1.0}] [expr {$vx + 0.3}] 4.9
+        }
 
         # Bottom plate down to the switch drain
-        core_stack 2 5 $vx 8.3
-        core_rect metal2 [expr {$vx - 0.15}] 6.9 [expr {$vx + 0.15}] 8.5
+        core_stack 2 5 $vx 4.6
+        core_rect metal2 [expr {$vx - 0.15}] 4.4 [expr {$vx + 0.15}] 7.1
 
-        # Switch with its source tied to the ring and its gate to the band line
+        # Switch with its source tied to the ring and its gate up to the band line
         set sx0 [expr {$snf == 1 ? $vx + 0.255 : $vx}]
         core_mos sg13_lv_nmos ${name}_xm$k $sx0 7.0 $sw 0.13 $snf
         core_via1 $vx 7.0
@@ -321,10 +332,12 @@ proc core_bank {name ox oy sx sy} {
         } else {
             core_bridge $sx0 7.0 0.13 2 {0 2}
         }
-        set yg [core_gate $sx0 7.0 $sw 0.13 $snf -1]
-        core_escape $sx0 $yg 5.4
-        core_rect metal2 [expr {$vx - 1.0}] 5.4 [expr {$sx0 + 0.15}] 5.8
-        core_stack 2 4 [expr {$vx - 0.8}] 5.6
+        set yg [core_gate $sx0 7.0 $sw 0.13 $snf 1]
+        core_escape $sx0 $yg 8.8
+        core_rect metal2 [expr {$vx - 1.0}] 8.4 [expr {$sx0 + 0.15}] 8.8
+        core_stack 2 4 [expr {$vx - 0.8}] 8.6
+
+        # Guard ring to the vss rail
         set cx [expr {$vx + 1.02}]
         set cy [expr {7.0 - ($sw / 2.0 + 0.59)}]
         core_stack 1 2 $cx $cy
@@ -334,9 +347,9 @@ proc core_bank {name ox oy sx sy} {
 
     # Top plates joined on TopMetal1 to the node pad
     core_stack 3 5 19.4 5.28
-    core_rect metal5 19.09 5.08 19.71 7.79
-    core_rect via5 19.09 7.17 19.71 7.79
-    core_rect metal6 1.7 6.66 20.22 8.3
+    core_rect metal5 19.09 1.41 19.71 5.48
+    core_rect via5 19.09 1.41 19.71 2.03
+    core_rect metal6 1.7 0.9 20.22 2.54
 }
 
 # Draw the whole core and return its edge pins
@@ -366,15 +379,15 @@ proc draw_core {} {
 
     # Ring node tracks down to the bottom edge
     set track_top [expr {$top - 5.28 + 0.2}]
-    foreach net $core_tracks i {0 1 2 3 4 5 6 7} {
-        set x [expr {$xc + ($i - 3.5) * $pitch}]
+    foreach net $core_tracks {
+        set x [core_track $net]
         rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $track_top
         pin metal4 $net [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
         lappend pins [list $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0]
     }
 
     # Band lines in both bank columns, joined along the bottom
-    set band_top [expr {$top - 5.6 + 0.2}]
+    set band_top [expr {$top - 8.6 + 0.2}]
     foreach band {0 1 2 3} vx {15.85 12.2 6.7 1.2} {
         set xl [expr {$left + $vx - 0.8}]
         set xr [expr {$right - $vx + 0.8}]
@@ -388,11 +401,9 @@ proc draw_core {} {
         lappend pins [list band$band metal4 [expr {$xl - 0.25}] 0 [expr {$xl + 0.25}] 1.0]
     }
 
-    # Hold lines from stage 0 down and out to the left edge
-    foreach net {hold holdb} yl {8.85 9.55} xd {1.2 2.0} ye {3.0 4.5} xs0 {20.31 11.82} {
+    # Hold lines from stage 0 straight down and out to the left edge
+    foreach net {hold holdb} yl {8.85 9.55} xd {20.31 11.82} ye {3.0 4.5} {
         set xdrop [expr {$xs + $xd}]
-        rect metal3 [expr {$xdrop - 0.2}] [expr {$yb + $yl - 0.15}] [expr {$xs + $xs0}] [expr {$yb + $yl + 0.15}]
-        stack 3 4 $xdrop [expr {$yb + $yl}]
         rect metal4 [expr {$xdrop - 0.15}] [expr {$ye - 0.2}] [expr {$xdrop + 0.15}] [expr {$yb + $yl + 0.2}]
         stack 3 4 $xdrop $ye
         rect metal3 0 [expr {$ye - 0.15}] [expr {$xdrop + 0.2}] [expr {$ye + 0.15}]
