@@ -1,28 +1,35 @@
 # Ring core layout
 
-# Floorplan in um
+# Set the floorplan in um
 set core_geo [dict create \
     yb 5.0 pair 36.8 xb 11.0 xs 32.0 xc 68.15 \
     vddr_x {0.4 3.4} vss_x {4.4 7.4} nbias_x 8.65 pbias_x 10.15 \
     pbias_y 17.5 nbias_y 19.3]
 
-# Stage rows, measured in stage coordinates (gap centre at 9.2)
+# Set the rails in stage coordinates, gap centre at 9.2
 set core_yg 9.2
 set core_rails {vss {1.43 2.43} vddr {2.73 3.73} vddr {14.67 15.67} vss {15.97 16.97}}
 
-# Track order in the channel, left to right
+# Order the channel tracks from left to right
 # Neighbouring tracks carry nodes 45 or 90 degrees apart where the stage lines allow it,
 # so that little of their coupling is doubled by opposite swings.
 set core_tracks {r3p r3n r2p r0n r2n r0p r1n r1p}
 set core_offsets {-7.3 -4.5 -2.7 -0.9 0.9 2.7 4.5 7.3}
 
-# Track x of a ring node
+# Extend some lines past their track as open stubs (stage, net, end x from the centre)
+# The nodes whose tracks lie near the channel's sides get these, so that every node carries
+# about the same length of line in the channel.
+set core_reach {
+    {1 r1p 3.15} {2 r1p -2.25} {1 r1n -0.45} {2 r1n 1.35}
+    {0 r3p -1.35} {3 r3p -3.15} {0 r3n 0.2} {3 r3n 0.2}}
+
+# Find the track x of a ring node
 proc core_track {net} {
     set i [lsearch $::core_tracks $net]
     return [expr {[dict get $::core_geo xc] + [lindex $::core_offsets $i]}]
 }
 
-# Current transform: origin and signs
+# Start with no transform (origin and signs)
 set core_t {0 0 1 1}
 
 # Map a point through the current transform
@@ -68,7 +75,7 @@ proc core_cap {name x y w l} {
     device cap_cmim $name [expr {[core_x $x] - $w / 2.0 - 0.6}] [expr {[core_y $y] - $l / 2.0 - 0.6}] w $w l $l wmin 1.0 lmin 1.0
 }
 
-# Column x of a finger edge
+# Find the x of a source or drain column
 proc core_col {x l nf i} {
     return [expr {$x + ($i - $nf / 2.0) * ($l + 0.38)}]
 }
@@ -150,7 +157,7 @@ proc core_row {stage row nets dummy_gate} {
     }
     lassign $names main_p latch_p latch_n main_n
 
-    # Devices: name kind x w l nf role gate
+    # List the devices as name, kind, x, w, nf, source role and gate use
     set devices [list \
         [list xs${stage}_$main_p sg13_lv_pmos 8.71 2.925 4 strap line] \
         [list $dp sg13_lv_pmos 11.82 3.0 2 body dummy] \
@@ -164,7 +171,7 @@ proc core_row {stage row nets dummy_gate} {
         set l 0.13
         core_mos $kind $name $x $yc $w $l $nf
 
-        # Drains on the output line, sources on the strap or the ring
+        # Tie drains to the output line and sources to their strap or the ring
         if {$nf == 1} {
             set dcols {0}
             set scols {1}
@@ -186,7 +193,7 @@ proc core_row {stage row nets dummy_gate} {
             core_bridge $x $yc $l $nf $scols
         }
 
-        # Gate
+        # Route the gate
         set yg [core_gate $x $yc $w $l $nf $side]
         switch $gate {
             line {
@@ -208,7 +215,7 @@ proc core_row {stage row nets dummy_gate} {
             }
         }
 
-        # Guard ring to its rail
+        # Tie the guard ring to its rail
         if {$kind eq "sg13_lv_pmos"} {
             core_corner $x $yc $w $l $nf $side $near 1
         } else {
@@ -216,11 +223,11 @@ proc core_row {stage row nets dummy_gate} {
         }
     }
 
-    # Source straps: top from the p tail, bot to the n tail
+    # Run top from the p tail and bot to the n tail
     core_rect metal2 [expr {3.55 - 1.92 - 0.2}] [expr {$ysrc - 0.2}] [expr {14.42 + 0.51 + 0.2}] [expr {$ysrc + 0.2}]
     core_rect metal2 [expr {17.965 + 0.255 - 0.2}] [expr {$ysrc - 0.2}] [expr {26.28 + 0.64 + 0.2}] [expr {$ysrc + 0.2}]
 
-    # Latch line across the gap between the halves
+    # Join the latch gates across the gap
     core_rect metal2 [expr {14.42 - 0.15}] [expr {$ylatch - 0.15}] [expr {17.965 + 0.15}] [expr {$ylatch + 0.15}]
 }
 
@@ -232,7 +239,7 @@ proc core_tail {kind name x rail_near rail_far bias_y} {
     set nf [expr {$kind eq "sg13_lv_pmos" ? 8 : 4}]
     core_mos $kind $name $x $core_yg $w $l $nf
 
-    # Drains at both row straps, sources on a strap to the ring
+    # Tie drains to both row straps and sources to the ring
     for {set i 0} {$i <= $nf} {incr i} {
         set cx [core_col $x $l $nf $i]
         if {$i % 2} {
@@ -246,12 +253,12 @@ proc core_tail {kind name x rail_near rail_far bias_y} {
     core_bridge $x $core_yg $l $nf [list 0 $nf]
     core_rect metal2 [core_col $x $l $nf 0] [expr {$core_yg - 0.2}] [core_col $x $l $nf $nf] [expr {$core_yg + 0.2}]
 
-    # Gate to the bias line above the upper row
+    # Take the gate to its bias line
     set yg [core_gate $x $core_yg $w $l $nf 1]
     core_escape $x $yg $bias_y
     core_stack 2 3 $x $bias_y
 
-    # Ring corners to the rails on both sides
+    # Tie the ring corners to the rails on both sides
     set cx [expr {$x - $half}]
     foreach side {1 -1} rails [list [lindex $rail_near 0] [lindex $rail_near 1]] {
         set cy [expr {$core_yg - $side * ($w / 2.0 + 0.59)}]
@@ -271,13 +278,13 @@ proc core_stage {stage ox oy sx sy nets} {
     set nbias [expr {$sy > 0 ? [dict get $core_geo nbias_y] : 36.8 - [dict get $core_geo nbias_y]}]
     set dummy [expr {$stage == 0 ? "hold" : "ring"}]
 
-    # Rows and tails
+    # Place the rows and tails
     core_row $stage op $nets $dummy
     core_row $stage on $nets $dummy
     core_tail sg13_lv_pmos xs${stage}_xmpt 3.55 {3.23 15.17} {} $pbias
     core_tail sg13_lv_nmos xs${stage}_xmnt 26.28 {} {1.93 16.47} $nbias
 
-    # Latch jumpers on metal4 across the gap
+    # Jump the latch lines to the other row's output on metal4
     set ylow [expr {$core_yg - 1.55}]
     set yhigh [expr {$core_yg + 1.55}]
     core_stack 2 4 16.0 $ylow
@@ -287,14 +294,21 @@ proc core_stage {stage ox oy sx sy nets} {
     core_rect metal4 16.55 [expr {$core_yg - 3.92 - 0.2}] 16.85 [expr {$yhigh + 0.2}]
     core_stack 3 4 16.7 [expr {$core_yg - 3.92}]
 
-    # Lines to the tracks and, for outputs, out to the banks
+    # Run the lines to the tracks and the outputs out to the banks
     foreach net [list $op $on $ip $in] y [list [expr {$core_yg - 3.92}] [expr {$core_yg + 3.92}] \
             [expr {$core_yg - 0.95}] [expr {$core_yg + 0.95}]] kind {out out in in} {
         set xt [core_track $net]
         set xl [expr {$sx * ($xt - $ox)}]
+        set end [expr {$xl + 0.2}]
+        foreach reach $::core_reach {
+            lassign $reach rs rn rx
+            if {$rs == $stage && $rn eq $net} {
+                set end [expr {$sx * ([dict get $core_geo xc] + $rx - $ox)}]
+            }
+        }
         set start [expr {$kind eq "out" ? -1.8 : 8.51}]
         set half [expr {$kind eq "out" ? 0.2 : 0.15}]
-        core_rect metal3 $start [expr {$y - $half}] [expr {$xl + 0.2}] [expr {$y + $half}]
+        core_rect metal3 $start [expr {$y - $half}] $end [expr {$y + $half}]
         core_stack 3 4 $xl $y
     }
 }
@@ -304,7 +318,7 @@ proc core_stage {stage ox oy sx sy nets} {
 proc core_bank {name ox oy sx sy} {
     set ::core_t [list $ox $oy $sx $sy]
 
-    # Plates, bottom plate via x, switch width and fingers
+    # List each plate with its switch width and fingers
     set caps {
         {xc3 3.7 7.4 3.35 2.0 2}
         {xc2 3.7 3.7 8.85 1.0 2}
@@ -319,11 +333,11 @@ proc core_bank {name ox oy sx sy} {
             core_rect metal5 [expr {$vx - 0.3}] [expr {$l + 1.0}] [expr {$vx + 0.3}] 4.9
         }
 
-        # Bottom plate down to the switch drain
+        # Take the bottom plate down to the switch drain
         core_stack 2 5 $vx 4.6
         core_rect metal2 [expr {$vx - 0.15}] 4.4 [expr {$vx + 0.15}] 7.1
 
-        # Switch with its source tied to the ring and its gate up to the band line
+        # Place the switch, source to the ring and gate up to the band line
         set sx0 [expr {$snf == 1 ? $vx + 0.255 : $vx}]
         core_mos sg13_lv_nmos ${name}_xm$k $sx0 7.0 $sw 0.13 $snf
         core_via1 $vx 7.0
@@ -337,7 +351,7 @@ proc core_bank {name ox oy sx sy} {
         core_rect metal2 [expr {$vx - 1.0}] 8.4 [expr {$sx0 + 0.15}] 8.8
         core_stack 2 4 [expr {$vx - 0.8}] 8.6
 
-        # Guard ring to the vss rail
+        # Tie the guard ring to the vss rail
         set cx [expr {$vx + 1.02}]
         set cy [expr {7.0 - ($sw / 2.0 + 0.59)}]
         core_stack 1 2 $cx $cy
@@ -345,7 +359,7 @@ proc core_bank {name ox oy sx sy} {
         core_stack 2 3 $cx 1.93
     }
 
-    # Top plates joined on TopMetal1 to the node pad
+    # Join the top plates on TopMetal1 to the node pad
     core_stack 3 5 19.4 5.28
     core_rect metal5 19.09 1.41 19.71 5.48
     core_rect via5 19.09 1.41 19.71 2.03
@@ -360,13 +374,13 @@ proc draw_core {} {
     set top [expr {$yb + $pair}]
     set pins {}
 
-    # Stages: 0 lower left, 1 lower right, 2 upper right, 3 upper left
+    # Place stage 0 lower left, 1 lower right, 2 upper right and 3 upper left
     core_stage 0 $xs $yb 1 1 {r0p r0n r3n r3p}
     core_stage 1 [expr {$width - $xs}] $yb -1 1 {r1p r1n r0p r0n}
     core_stage 2 [expr {$width - $xs}] $top -1 -1 {r2p r2n r1p r1n}
     core_stage 3 $xs $top 1 -1 {r3p r3n r2p r2n}
 
-    # Band banks beside their stages
+    # Place the band banks beside their stages
     set left $xb
     set right [expr {$width - $xb}]
     foreach name {xbr0p xbr0n xbr3n xbr3p} oy [list $yb [expr {$yb + 18.4}] [expr {$yb + 18.4}] $top] sy {1 -1 1 -1} {
@@ -377,7 +391,7 @@ proc draw_core {} {
     }
     set ::core_t {0 0 1 1}
 
-    # Ring node tracks down to the bottom edge
+    # Run the ring node tracks down to the bottom edge
     set track_top [expr {$top - 5.28 + 0.2}]
     foreach net $core_tracks {
         set x [core_track $net]
@@ -386,7 +400,7 @@ proc draw_core {} {
         lappend pins [list $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0]
     }
 
-    # Band lines in both bank columns, joined along the bottom
+    # Run the band lines in both bank columns and join them along the bottom
     set band_top [expr {$top - 8.6 + 0.2}]
     foreach band {0 1 2 3} vx {15.85 12.2 6.7 1.2} {
         set xl [expr {$left + $vx - 0.8}]
@@ -401,7 +415,7 @@ proc draw_core {} {
         lappend pins [list band$band metal4 [expr {$xl - 0.25}] 0 [expr {$xl + 0.25}] 1.0]
     }
 
-    # Hold lines from stage 0 straight down and out to the left edge
+    # Take the hold lines from stage 0 down and out to the left edge
     foreach net {hold holdb} yl {8.85 9.55} xd {20.31 11.82} ye {3.0 4.5} {
         set xdrop [expr {$xs + $xd}]
         rect metal4 [expr {$xdrop - 0.15}] [expr {$ye - 0.2}] [expr {$xdrop + 0.15}] [expr {$yb + $yl + 0.2}]
@@ -411,7 +425,7 @@ proc draw_core {} {
         lappend pins [list $net metal3 0 [expr {$ye - 0.25}] 1.0 [expr {$ye + 0.25}]]
     }
 
-    # Supply rails across the core and straps at both sides
+    # Run the supply rails across the core and the straps at both sides
     set rail_lo [expr {$yb + 1.43}]
     set rail_hi [expr {$top - 1.43}]
     foreach {net span} $core_rails {
@@ -433,7 +447,7 @@ proc draw_core {} {
         lappend pins [list $net metal4 $s1 [expr {$top - 1.0}] $s2 $top]
     }
 
-    # Supply pins on the left edge
+    # Add the supply pins on the left edge
     foreach net {vddr vss} y1 {5.0 9.0} {
         lassign [dict get $core_geo ${net}_x] s1 s2
         set a [expr {$yb + $y1}]
@@ -448,7 +462,7 @@ proc draw_core {} {
         lappend pins [list $net metal3 0 $a 1.0 $b]
     }
 
-    # Tail bias lines with their straps from the top edge
+    # Run the tail bias lines and their straps from the top edge
     foreach net {pbias nbias} x [list $pbias_x $nbias_x] y [list $pbias_y $nbias_y] tail {3.55 26.28} {
         set yl [expr {$yb + $y}]
         set xe [expr {$width - $xs - $tail}]
