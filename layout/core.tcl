@@ -8,7 +8,7 @@ set core_geo [dict create \
 
 # Set the rails in stage coordinates, gap centre at 9.2
 set core_yg 9.2
-set core_rails {vss {1.43 2.43} vddr {2.73 3.73} vddr {14.67 15.67} vss {15.97 16.97}}
+set core_rails {vss {0.3 2.43} vddr {2.73 4.1} vddr {14.3 15.67} vss {15.97 16.97}}
 
 # Order the channel tracks from left to right
 # Neighbouring tracks carry nodes 45 or 90 degrees apart where the stage lines allow it,
@@ -426,8 +426,8 @@ proc draw_core {} {
     }
 
     # Run the supply rails across the core and the straps at both sides
-    set rail_lo [expr {$yb + 1.43}]
-    set rail_hi [expr {$top - 1.43}]
+    set rail_lo [expr {$yb + 0.3}]
+    set rail_hi [expr {$top - 0.3}]
     foreach {net span} $core_rails {
         lassign $span y1 y2
         foreach {a b} [list [expr {$yb + $y1}] [expr {$yb + $y2}] [expr {$top - $y2}] [expr {$top - $y1}]] {
