@@ -366,6 +366,16 @@ proc core_bank {name ox oy sx sy} {
     core_rect metal6 1.7 0.9 20.22 2.54
 }
 
+# Label an edge pin and return its entry, rounded to the grid
+proc core_pin {net layer x1 y1 x2 y2} {
+    set box {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend box [expr {round($value * 200) / 200.0}]
+    }
+    pin $layer $net {*}$box
+    return [list $net $layer {*}$box]
+}
+
 # Draw the whole core and return its edge pins
 proc draw_core {} {
     global core_geo core_rails core_tracks
@@ -396,8 +406,7 @@ proc draw_core {} {
     foreach net $core_tracks {
         set x [core_track $net]
         rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $track_top
-        pin metal4 $net [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
-        lappend pins [list $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0]
+        lappend pins [core_pin $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0]
     }
 
     # Run the band lines in both bank columns and join them along the bottom
@@ -411,8 +420,7 @@ proc draw_core {} {
         rect metal3 [expr {$xl - 0.2}] [expr {$yl - 0.15}] [expr {$xr + 0.2}] [expr {$yl + 0.15}]
         stack 3 4 $xl $yl
         stack 3 4 $xr $yl
-        pin metal4 band$band [expr {$xl - 0.25}] 0 [expr {$xl + 0.25}] 1.0
-        lappend pins [list band$band metal4 [expr {$xl - 0.25}] 0 [expr {$xl + 0.25}] 1.0]
+        lappend pins [core_pin band$band metal4 [expr {$xl - 0.25}] 0 [expr {$xl + 0.25}] 1.0]
     }
 
     # Take the hold lines from stage 0 down and out to the left edge
@@ -421,8 +429,7 @@ proc draw_core {} {
         rect metal4 [expr {$xdrop - 0.15}] [expr {$ye - 0.2}] [expr {$xdrop + 0.15}] [expr {$yb + $yl + 0.2}]
         stack 3 4 $xdrop $ye
         rect metal3 0 [expr {$ye - 0.15}] [expr {$xdrop + 0.2}] [expr {$ye + 0.15}]
-        pin metal3 $net 0 [expr {$ye - 0.25}] 1.0 [expr {$ye + 0.25}]
-        lappend pins [list $net metal3 0 [expr {$ye - 0.25}] 1.0 [expr {$ye + 0.25}]]
+        lappend pins [core_pin $net metal3 0 [expr {$ye - 0.25}] 1.0 [expr {$ye + 0.25}]]
     }
 
     # Run the supply rails across the core and the straps at both sides
@@ -443,8 +450,7 @@ proc draw_core {} {
         lassign [dict get $core_geo ${net}_x] s1 s2
         rect metal4 $s1 $rail_lo $s2 $top
         rect metal4 [expr {$width - $s2}] $rail_lo [expr {$width - $s1}] $rail_hi
-        pin metal4 $net $s1 [expr {$top - 1.0}] $s2 $top
-        lappend pins [list $net metal4 $s1 [expr {$top - 1.0}] $s2 $top]
+        lappend pins [core_pin $net metal4 $s1 [expr {$top - 1.0}] $s2 $top]
     }
 
     # Add the supply pins on the left edge
@@ -458,8 +464,7 @@ proc draw_core {} {
                 stack 3 4 $x $y
             }
         }
-        pin metal3 $net 0 $a 1.0 $b
-        lappend pins [list $net metal3 0 $a 1.0 $b]
+        lappend pins [core_pin $net metal3 0 $a 1.0 $b]
     }
 
     # Run the tail bias lines and their straps from the top edge
@@ -469,8 +474,7 @@ proc draw_core {} {
         rect metal3 [expr {$x - 0.2}] [expr {$yl - 0.2}] [expr {$xe + 0.2}] [expr {$yl + 0.2}]
         stack 3 4 $x $yl
         rect metal4 [expr {$x - 0.25}] [expr {$yl - 0.2}] [expr {$x + 0.25}] $top
-        pin metal4 $net [expr {$x - 0.25}] [expr {$top - 1.0}] [expr {$x + 0.25}] $top
-        lappend pins [list $net metal4 [expr {$x - 0.25}] [expr {$top - 1.0}] [expr {$x + 0.25}] $top]
+        lappend pins [core_pin $net metal4 [expr {$x - 0.25}] [expr {$top - 1.0}] [expr {$x + 0.25}] $top]
     }
     return $pins
 }
