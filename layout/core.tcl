@@ -4,11 +4,11 @@
 set core_geo [dict create \
     yb 5.0 pair 36.8 xb 11.0 xs 32.0 xc 68.15 \
     vddr_x {0.4 3.4} vss_x {4.4 7.4} nbias_x 8.65 pbias_x 10.15 \
-    pbias_y 17.5 nbias_y 19.3]
+    pbias_y 17.8 nbias_y 19.0]
 
 # Set the rails in stage coordinates, gap centre at 9.2
 set core_yg 9.2
-set core_rails {vss {0.3 2.43} vddr {2.73 4.1} vddr {14.3 15.67} vss {15.97 16.97}}
+set core_rails {vss {0.3 2.43} vddr {2.73 4.1} vddr {14.3 15.67} vss {15.97 16.67}}
 
 # Order the channel tracks from left to right
 # Neighbouring tracks carry nodes 45 or 90 degrees apart where the stage lines allow it,
