@@ -80,16 +80,18 @@ proc core_col {x l nf i} {
     return [expr {$x + ($i - $nf / 2.0) * ($l + 0.38)}]
 }
 
-# Draw the gate straps on both sides and return the via height on one
-# The unused side is strapped too, because a lone gate pad is under the metal1 minimum area.
+# Draw the gate strap and return the height of its via
+# The pads on the other side are only joined, because a lone pad is under the metal1 minimum area.
 proc core_gate {x y w l nf side} {
     set p [expr {$l + 0.38}]
     set lo [expr {ceil(($w / 2.0 + 0.115) / 0.005 - 0.01) * 0.005}]
     set hi [expr {$lo + 0.21}]
-    set first [expr {$x + (0.5 - $nf / 2.0) * $p - 0.3}]
-    set last [expr {$x + ($nf / 2.0 - 0.5) * $p + 0.3}]
-    core_rect metal1 $first [expr {$y + $lo}] $last [expr {$y + $hi}]
-    core_rect metal1 $first [expr {$y - $hi}] $last [expr {$y - $lo}]
+    set first [expr {$x + (0.5 - $nf / 2.0) * $p}]
+    set last [expr {$x + ($nf / 2.0 - 0.5) * $p}]
+    core_rect metal1 [expr {$first - 0.3}] [expr {$y + $side * $lo}] [expr {$last + 0.3}] [expr {$y + $side * $hi}]
+    set pad [expr {round(($w / 2.0 + 0.14) / 0.005) * 0.005}]
+    set reach [expr {$nf == 1 ? 0.3 : 0.13}]
+    core_rect metal1 [expr {$first - $reach}] [expr {$y - $side * $pad}] [expr {$last + $reach}] [expr {$y - $side * ($pad + 0.16)}]
     return [expr {$y + $side * ($lo + $hi) / 2.0}]
 }
 
