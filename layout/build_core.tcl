@@ -1,7 +1,9 @@
 # Build the ring core alone
 drc off
 snap internal
-cd [file dirname [info script]]/../build/core
+set folder [file normalize [file dirname [info script]]/../build/core]
+file mkdir $folder
+cd $folder
 source ../../layout/procs.tcl
 source ../../layout/core.tcl
 cellname rename (UNNAMED) ring_core
