@@ -87,9 +87,9 @@ loop-long: venv
 
 # Magic exits 0 even when the script stops on a Tcl error, so its log is searched as well. Magic
 # writes rppd without EXTBlock, which the kit's devices carry, so it is added to the GDS afterwards.
-layout: $(LAYOUT_DIR)/ring.gds build/extracted/ring.spice
+layout: $(LAYOUT_DIR)/ring.gds build/extracted/ring_merged.spice
 
-$(LAYOUT_DIR)/ring.gds: layout/ring.tcl layout/procs.tcl layout/lef.tcl benches/gds_extblock.py
+$(LAYOUT_DIR)/ring.gds: layout/ring.tcl layout/gds_extblock.py
 	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
 	rm -rf $(LAYOUT_DIR)
 	mkdir -p $(LAYOUT_DIR)
@@ -101,14 +101,18 @@ $(LAYOUT_DIR)/ring.gds: layout/ring.tcl layout/procs.tcl layout/lef.tcl benches/
 	  [ -s $(LAYOUT_DIR)/$$view ] || { echo "layout/ring.tcl wrote no $(LAYOUT_DIR)/$$view"; rm -f $@; exit 1; }; \
 	done
 	@[ -n "$(KLAYOUT_PYTHON)" ] || { echo "no Python with KLayout's module: set PYTHON_EXE"; rm -f $@; exit 1; }
-	$(KLAYOUT_PYTHON) benches/gds_extblock.py $@ || { rm -f $@; exit 1; }
+	$(KLAYOUT_PYTHON) layout/gds_extblock.py $@ || { rm -f $@; exit 1; }
 	@echo "built $(LAYOUT_DIR)/ring.gds and ring.lef"
 
-layout/ring.tcl:
-	@echo "layout/ring.tcl is not written yet, so there is no ring layout to build"; exit 1
+# Magic extracts every finger as its own device, which doubles the benches' CPU, so the netlist
+# that they simulate has each set of parallel fingers as one device with m. signoff's extract writes
+# the project's netlist where a configuration names one, so Magic's own comes from a configuration
+# that names none.
+build/extracted/ring.spice: $(LAYOUT_DIR)/ring.gds spice/ring.spice layout/extract.toml
+	signoff extract layout/extract.toml ring || { rm -f $@; exit 1; }
 
-build/extracted/ring.spice: $(LAYOUT_DIR)/ring.gds spice/ring.spice signoff/ring.toml
-	signoff extract signoff/ring.toml ring || { rm -f $@; exit 1; }
+build/extracted/ring_merged.spice: build/extracted/ring.spice layout/merge_devices.py
+	python3 layout/merge_devices.py $< $@ || { rm -f $@; exit 1; }
 
 # A picture of the drawn ring for the README
 layout-plot: layout

@@ -90,7 +90,7 @@ xmpih2 holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 * Supply the ring through the header
 xmh1 vddr pdbuf vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u m=40 ; about 10 ohm, so the sink sets most of the step
 xmh2 vddr stepg vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u m=40 ; equal to the main leg, the normal drop stays near 10 mV
-xcd vddr vss cap_cmim w=40u l=40u ; 2.4 pF carries the ring edges
+xcd vddr vss cap_cmim w=20u l=20u m=4 ; 2.4 pF carries the ring edges, in units of the generator's largest plate
 xmz vddr pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; grounds vddr in power-down for a known start
 
 * Sink current during the step
@@ -259,24 +259,4 @@ xmypr3p r3p vddr vddr vddr sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u
 xmynr3n r3n vss vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmypr3n r3n vddr vddr vddr sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* Add estimated wire loads, 1 fF per 10 um
-cw_vddr vddr vss 20f
-cw_pbias pbias vss 6f
-cw_nbias nbias vss 6f
-cw_r0p r0p vss 3f
-cw_r0n r0n vss 3f
-cw_r1p r1p vss 3f
-cw_r1n r1n vss 3f
-cw_r2p r2p vss 3f
-cw_r2n r2n vss 3f
-cw_r3p r3p vss 3f
-cw_r3n r3n vss 3f
-cw_vs vs vss 10f
-cw_vn vn vss 5f
-cw_ca ca vss 10f
-cw_cb cb vss 10f
-cw_mir mir vss 5f
-cw_dump dump vss 10f
-cw_tb tb vss 5f
-cw_ta ta vss 3f
 .ends ring

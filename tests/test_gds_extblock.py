@@ -3,7 +3,7 @@
 import subprocess
 from pathlib import Path
 
-SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "gds_extblock.py"
+SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "gds_extblock.py"
 
 # A resistor cell as Magic writes it (PolyRes under a wider SalBlock, and a SalBlock elsewhere
 # with no resistor), placed twice in a top cell, or one with no SalBlock, or no resistor at all
