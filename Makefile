@@ -18,7 +18,7 @@ KLAYOUT_PYTHON = $(shell for python in "$$PYTHON_EXE" python3 python; do \
 # Put the venv first, so that the bench commands that signoff starts as python3 find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv test signoff pytest pending sim tuning plots loop-long layout layout-plot
+.PHONY: venv test signoff pytest pending sim tuning plots loop-long layout gds layout-plot
 
 venv: $(VENV)/ready
 
@@ -87,7 +87,9 @@ loop-long: venv
 
 # Magic exits 0 even when the script stops on a Tcl error, so its log is searched as well. Magic
 # writes rppd without EXTBlock, which the kit's devices carry, so it is added to the GDS afterwards.
-layout: $(LAYOUT_DIR)/ring.gds build/extracted/ring_merged.spice
+layout: gds build/extracted/ring_merged.spice
+
+gds: $(LAYOUT_DIR)/ring.gds
 
 $(LAYOUT_DIR)/ring.gds: layout/ring.tcl layout/gds_extblock.py
 	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
