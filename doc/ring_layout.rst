@@ -1,0 +1,99 @@
+Ring layout
+===========
+
+The compensated ring is drawn in Magic by one script, ``layout/ring.tcl``, from the kit's device
+generators. It draws four regions as their own cells and joins them in the top cell ``ring``, which
+is 196.9 by 176.1 um. Every figure that involves the ring in the README and in the loop's benches
+comes from its extracted netlist.
+
+.. image:: ring_layout.png
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region
+     - Contents
+     - Placement
+   * - core
+     - the four stages, the eight band banks, the hold devices and the dummies
+     - bottom right, 135.9 by 41.8 um, with the ring nodes leaving at the bottom edge
+   * - bias
+     - the converter, the reference and its start-up, the tail bias, the bias mirror, the vddr
+       divider and the null sample
+     - right above the core, 97.0 by 60.5 um
+   * - legs
+     - the five compensation legs, the sign steering, the mirror and its speed-up sinks, the dump
+     - top right, 134.2 by 57.6 um
+   * - supply
+     - the header legs, the 2.4 pF decoupling capacitor, the step sink, the clamp, the pd buffer,
+       the step logic, the hold delay and the code drivers
+     - the left column, 35.0 by 88.0 um
+
+The stages sit in a 2 by 2 square, so each stage's outputs reach the next stage's inputs over the
+same short distance and the eight nodes run to the bottom edge on metal4 tracks of equal length
+(37 um). Each band bank sits beside its own node. pbias and nbias each run on one line to the four
+tails and cross a single 7 um channel to the bias region, whose tail bias, converter and reference
+devices line its bottom edge. The header and the decoupling capacitor sit at the bottom of the
+supply column, next to the core that they feed, and vddr leaves them on 2 to 4 um straps. The
+compensation legs are drawn from one unit, repeated 1, 2, 4 and 8 times with every other unit
+mirrored, so that a gradient across the row cancels in the weights. The bias and legs regions leave
+room beside the converter, the reference and the divider, so that those devices can change size
+without a new floorplan.
+
+Between the regions, each net leaves its region on an edge pin and is joined in a channel on
+metal3 and metal4, whose tracks are written out in the script. Metal5 and TopMetal1 carry only the
+MIM capacitors. The ports are on metal3 at the left and right edges and on metal4 at the bottom.
+
+Building the layout
+-------------------
+
+``make layout`` runs the script in Magic (``build/layout/ring.gds`` and ``ring.lef``), adds the
+resistors' EXTBlock layer that Magic leaves out (``layout/gds_extblock.py``), extracts the layout
+with signoff's Magic extraction (``build/extracted/ring.spice``, capacitance only) and merges each
+set of parallel fingers into one device with m (``layout/merge_devices.py``,
+``build/extracted/ring_merged.spice``). Both ``signoff/ring.toml`` and ``signoff/biar.toml`` simulate
+the merged netlist, which is the same circuit at a quarter of the device count. ``make layout-plot``
+draws the picture above from the GDS. Nothing that is built is committed.
+
+Sign-off of the drawn ring
+--------------------------
+
+``signoff run signoff/ring.toml`` checks DRC with the kit's KLayout deck, LVS with Magic and netgen,
+the extracted netlist, the LEF abstract, and the ring bench (``benches/ring_high.py``). The bench
+starts the ring from power-down in its fastest band, with vctrl at 0.80 V through 1 kohm into the
+loop filter, and every node loaded by the blocks that load it in the loop. Its fault plants a stage
+with its inputs swapped in a copy of the script, which LVS must catch. The antenna and density
+rules are not run.
+
+The figures below are from ``signoff run signoff/ring.toml`` on commit 4cdac1d. The schematic
+column is the same bench on the schematic with its estimated wire loads (commit 46d72e5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic, -40 C / 125 C (MHz)
+     - Extracted layout, -40 C / 125 C (MHz)
+     - Ratio at 125 C
+   * - slow
+     - 701.5 / 696.1
+     - 683.2 / 664.4
+     - 0.954
+   * - typ
+     - 843.5 / 852.4
+     - 824.5 / 817.5
+     - 0.959
+   * - fast
+     - 997.8 / 1018.5
+     - 976.8 / 981.2
+     - 0.963
+
+The area is 34676 um2 and the extraction carries 2466 fF of wiring capacitance. Each ring node
+carries 28 to 30 fF of it, about 20 fF of which lies inside the stage rows (drain columns beside
+source columns), against the schematic's 3 fF estimate. The drawn drain junctions are smaller than
+the schematic's unshared estimates, which gives back most of that load, so the drawn ring keeps
+0.95 of its schematic speed. pbias carries about 200 fF of wiring in all, most of it inside the
+converter's and reference's multi-finger devices.

@@ -98,7 +98,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `make tuning` | runs the tuning bench at the typical corner and draws `build/plots/tuning_typ.png` |
 | `make plots` | runs both and copies the two plots over the committed ones in `doc/` |
 | `make loop-long` | runs the whole transistor loop in one run of 1.6 us at the typical corner |
-| `make layout` | draws the ring from `layout/ring.tcl` with Magic in `build/layout/` (`ring.gds`, `ring.lef`), adds EXTBlock to its resistors with KLayout and extracts it into `build/extracted/ring.spice` |
+| `make layout` | draws the ring from `layout/ring.tcl` with Magic in `build/layout/` (`ring.gds`, `ring.lef`), adds EXTBlock to its resistors with KLayout, extracts it into `build/extracted/ring.spice` and merges its parallel fingers into `build/extracted/ring_merged.spice`, the netlist that every bench simulates |
+| `make gds` | only the GDS and LEF of `make layout` |
 | `make layout-plot` | draws `doc/ring_layout.png` from `build/layout/ring.gds` with KLayout |
 | `make test` | the CI check: `make layout`, `signoff run` on every configuration in `signoff/` except the locked limits, the pytest tests, then `signoff/pending` |
 | `.ci/run` | installs make and the venv module with apt-get where they are missing, builds the layout afresh, runs `make test` and prints its own run time and the CPU of all its processes |
@@ -163,14 +164,14 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 | Folder | Contents |
 |---|---|
 | `spice/` | one analog block a file, and the analog top `biar_core.spice` |
-| `benches/` | block testbenches (plain ngspice decks), the loop, tuning and ring bench scripts, the behavioural loop, the plot scripts and the GDS step that adds EXTBlock to the ring's resistors |
+| `benches/` | block testbenches (plain ngspice decks), the loop, tuning and ring bench scripts, the behavioural loop, the plot scripts |
 | `biar/` | measurement, deck, characterisation and fitting code used by the bench scripts |
 | `rtl/` | the control logic, synthesisable SystemVerilog |
 | `model/` | the real-number SystemVerilog loop model and its scenario testbench |
-| `layout/` | the ring's Magic script, its drawing procedures and the LEF step |
+| `layout/` | the ring's Magic script, the GDS step that adds EXTBlock to its resistors, the finger merge of its extracted netlist, and the configuration through which Magic's own extraction is written |
 | `signoff/` | the sign-off configurations (the whole PLL in `biar.toml`, the drawn ring alone in `ring.toml`), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement and fitting code, and the model's typical parameter set in `tests/cases/` |
-| `doc/` | design review, user guides of the ring, the logic, the model and the supply bench, loop bring-up notes, and one note for each design failure |
+| `doc/` | design review, user guides of the ring and its layout, the logic, the model and the supply bench, loop bring-up notes, and one note for each design failure |
 
 ## Simulation cost
 
