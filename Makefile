@@ -52,7 +52,7 @@ pending:
 
 # signoff sim exits 1 when a row printed no figure, so the plot is drawn whenever the bench wrote its
 # per-edge log, and the exit code is passed on afterwards.
-sim: venv
+sim: venv layout
 	@mkdir -p build/plots
 	@status=0; \
 	signoff sim signoff/biar.toml loop --corner $(PLOT_CORNER) || status=$$?; \
@@ -64,7 +64,7 @@ sim: venv
 	[ $$status -eq 0 ] || echo "signoff sim exited $$status: a row printed no figure, or the bench failed"; \
 	exit $$status
 
-tuning: venv
+tuning: venv layout
 	@mkdir -p build/plots
 	@status=0; \
 	signoff sim signoff/biar.toml tuning --corner $(PLOT_CORNER) || status=$$?; \
@@ -76,7 +76,7 @@ plots: sim tuning
 
 # The whole transistor loop from a 1 ns displacement in one run, at the typical corner. It takes
 # about 40 CPU-minutes, so its configuration gives signoff three times the usual patience.
-loop-long: venv
+loop-long: venv layout
 	@mkdir -p build
 	@printf '%s\n' 'include = "signoff/biar.toml"' 'patience = 3' '' '[[bench]]' \
 	  'name = "loop_long"' \
