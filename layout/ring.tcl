@@ -63,6 +63,10 @@ proc core_track {net} {
     return [expr {[dict get $::core_geo xc] + [lindex $::core_offsets $i]}]
 }
 
+# Cover 40% of each row column with contacts
+# Short metal1 columns keep the node's drains away from the source and guard metal beside them.
+set core_cover 40
+
 # Start with no transform (origin and signs)
 set core_t {0 0 1 1}
 
@@ -97,11 +101,11 @@ proc core_via1 {x y} {
 
 # Place a transistor centred in local coordinates
 # The generator puts the cell's lower-left corner at the box, not its centre.
-proc core_mos {kind name x y w l nf} {
+proc core_mos {kind name x y w l nf args} {
     set hx [expr {$nf / 2.0 * ($l + 0.38) + 0.51}]
     set hy [expr {$w / 2.0 + 0.59}]
     device $kind $name [expr {[core_x $x] - $hx}] [expr {[core_y $y] - $hy}] w $w l $l nf $nf m 1 guard 1 \
-        viasrc 0 viadrn 0 viagate 0
+        viasrc 0 viadrn 0 viagate 0 {*}$args
 }
 
 # Place a MIM capacitor centred in local coordinates
@@ -205,7 +209,7 @@ proc core_row {stage row nets dummy_gate} {
     foreach dev $devices {
         lassign $dev name kind x w nf role gate
         set l 0.13
-        core_mos $kind $name $x $yc $w $l $nf
+        core_mos $kind $name $x $yc $w $l $nf diffcov $::core_cover
 
         # Tie drains to the output line and sources to their strap or the ring
         if {$nf == 1} {
