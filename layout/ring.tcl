@@ -347,7 +347,7 @@ proc core_stage {stage ox oy sx sy nets} {
             }
         }
         set start [expr {$kind eq "out" ? -1.8 : 8.51}]
-        set half [expr {$kind eq "out" ? 0.2 : 0.15}]
+        set half 0.1
         core_rect metal3 $start [expr {$y - $half}] $end [expr {$y + $half}]
         core_stack 3 4 $xl $y
     }
@@ -445,7 +445,7 @@ proc draw_core {} {
     set track_top [expr {$top - 5.28 + 0.2}]
     foreach net $core_tracks {
         set x [core_track $net]
-        rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $track_top
+        rect metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $track_top
         lappend pins [core_pin $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0]
     }
 
