@@ -53,9 +53,7 @@ set core_offsets {-7.3 -4.5 -2.7 -0.9 0.9 2.7 4.5 7.3}
 # Extend some lines past their track as open stubs (stage, net, end x from the centre)
 # The nodes whose tracks lie near the channel's sides get these, so that every node carries
 # about the same length of line in the channel.
-set core_reach {
-    {1 r1p 3.15} {2 r1p -2.25} {1 r1n -0.45} {2 r1n 1.35}
-    {0 r3p -1.35} {3 r3p -3.15} {0 r3n 0.2} {3 r3n 0.2}}
+set core_reach {}
 
 # Find the track x of a ring node
 proc core_track {net} {
@@ -66,6 +64,9 @@ proc core_track {net} {
 # Cover 40% of each row column with contacts
 # Short metal1 columns keep the node's drains away from the source and guard metal beside them.
 set core_cover 40
+
+# Collect the highest line of each ring node
+set core_span {}
 
 # Start with no transform (origin and signs)
 set core_t {0 0 1 1}
@@ -325,14 +326,14 @@ proc core_stage {stage ox oy sx sy nets} {
     core_tail sg13_lv_nmos xs${stage}_xmnt 26.28 {} {1.93 16.47} $nbias
 
     # Jump the latch lines to the other row's output on metal4
+    # The two jumps carry opposite phases, so they sit 1.8 um apart.
     set ylow [expr {$core_yg - 1.55}]
     set yhigh [expr {$core_yg + 1.55}]
-    core_stack 2 4 16.0 $ylow
-    core_rect metal4 15.85 [expr {$ylow - 0.2}] 16.15 [expr {$core_yg + 3.92 + 0.2}]
-    core_stack 3 4 16.0 [expr {$core_yg + 3.92}]
-    core_stack 2 4 16.7 $yhigh
-    core_rect metal4 16.55 [expr {$core_yg - 3.92 - 0.2}] 16.85 [expr {$yhigh + 0.2}]
-    core_stack 3 4 16.7 [expr {$core_yg - 3.92}]
+    foreach x {15.3 17.4} from [list $ylow $yhigh] to [list [expr {$core_yg + 3.92}] [expr {$core_yg - 3.92}]] {
+        core_stack 2 4 $x $from
+        core_rect metal4 [expr {$x - 0.15}] [expr {min($from, $to) - 0.2}] [expr {$x + 0.15}] [expr {max($from, $to) + 0.2}]
+        core_stack 3 4 $x $to
+    }
 
     # Run the lines to the tracks and the outputs out to the banks
     foreach net [list $op $on $ip $in] y [list [expr {$core_yg - 3.92}] [expr {$core_yg + 3.92}] \
@@ -350,6 +351,8 @@ proc core_stage {stage ox oy sx sy nets} {
         set half 0.1
         core_rect metal3 $start [expr {$y - $half}] $end [expr {$y + $half}]
         core_stack 3 4 $xl $y
+        set reach [expr {[dict exists $::core_span $net] ? [dict get $::core_span $net] : 0}]
+        dict set ::core_span $net [expr {max($reach, [core_y $y] + 0.2)}]
     }
 }
 
@@ -441,11 +444,10 @@ proc draw_core {} {
     }
     set ::core_t {0 0 1 1}
 
-    # Run the ring node tracks down to the bottom edge
-    set track_top [expr {$top - 5.28 + 0.2}]
+    # Run the ring node tracks from their highest line down to the bottom edge
     foreach net $core_tracks {
         set x [core_track $net]
-        rect metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $track_top
+        rect metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] [dict get $::core_span $net]
         lappend pins [core_pin $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0]
     }
 
