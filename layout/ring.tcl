@@ -67,6 +67,7 @@ set core_cover 40
 
 # Collect the highest line of each ring node
 set core_span {}
+set core_least 18.32
 
 # Start with no transform (origin and signs)
 set core_t {0 0 1 1}
@@ -404,9 +405,9 @@ proc core_bank {name ox oy sx sy} {
 
     # Join the top plates on TopMetal1 to the node pad
     core_stack 3 5 19.4 5.28
-    core_rect metal5 19.09 1.41 19.71 5.48
-    core_rect via5 19.09 1.41 19.71 2.03
-    core_rect metal6 1.7 0.9 20.22 2.54
+    core_rect metal5 19.09 2.41 19.71 5.48
+    core_rect via5 19.09 2.71 19.71 3.33
+    core_rect metal6 1.7 2.2 20.22 3.84
 }
 
 # Label an edge pin and return its entry, rounded to the grid
@@ -447,7 +448,8 @@ proc draw_core {} {
     # Run the ring node tracks from their highest line down to the bottom edge
     foreach net $core_tracks {
         set x [core_track $net]
-        rect metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] [dict get $::core_span $net]
+        set reach [expr {max([dict get $::core_span $net], $::core_least)}]
+        rect metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $reach
         lappend pins [core_pin $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0]
     }
 
