@@ -121,8 +121,9 @@ proc core_col {x l nf i} {
 }
 
 # Draw the gate strap and return the height of its via
-# The pads on the other side are only joined, because a lone pad is under the metal1 minimum area.
-proc core_gate {x y w l nf side} {
+# A lone pad on the other side is under the metal1 minimum area, so those pads are joined, or in
+# the stage rows each grows inward, which keeps the gate off the guard ring beside it.
+proc core_gate {x y w l nf side {far joined}} {
     set p [expr {$l + 0.38}]
     set lo [expr {ceil(($w / 2.0 + 0.115) / 0.005 - 0.01) * 0.005}]
     set hi [expr {$lo + 0.21}]
@@ -130,8 +131,16 @@ proc core_gate {x y w l nf side} {
     set last [expr {$x + ($nf / 2.0 - 0.5) * $p}]
     core_rect metal1 [expr {$first - 0.3}] [expr {$y + $side * $lo}] [expr {$last + 0.3}] [expr {$y + $side * $hi}]
     set pad [expr {round(($w / 2.0 + 0.14) / 0.005) * 0.005}]
-    set reach [expr {$nf == 1 ? 0.3 : 0.13}]
-    core_rect metal1 [expr {$first - $reach}] [expr {$y - $side * $pad}] [expr {$last + $reach}] [expr {$y - $side * ($pad + 0.16)}]
+    if {$far eq "joined"} {
+        set reach [expr {$nf == 1 ? 0.3 : 0.13}]
+        core_rect metal1 [expr {$first - $reach}] [expr {$y - $side * $pad}] [expr {$last + $reach}] [expr {$y - $side * ($pad + 0.16)}]
+    } else {
+        # Grow each far pad inward over its finger to the metal1 area minimum
+        for {set i 0} {$i < $nf} {incr i} {
+            set gx [expr {$first + $i * $p}]
+            core_rect metal1 [expr {$gx - 0.13}] [expr {$y - $side * ($pad - 0.2)}] [expr {$gx + 0.13}] [expr {$y - $side * ($pad + 0.16)}]
+        }
+    }
     return [expr {$y + $side * ($lo + $hi) / 2.0}]
 }
 
@@ -236,7 +245,7 @@ proc core_row {stage row nets dummy_gate} {
         }
 
         # Route the gate
-        set yg [core_gate $x $yc $w $l $nf $side]
+        set yg [core_gate $x $yc $w $l $nf $side apart]
         switch $gate {
             line {
                 core_escape $x $yg $yline
