@@ -61,9 +61,9 @@ proc core_track {net} {
     return [expr {[dict get $::core_geo xc] + [lindex $::core_offsets $i]}]
 }
 
-# Cover 40% of each row column with contacts
+# Cover a quarter of each row column with contacts
 # Short metal1 columns keep the node's drains away from the source and guard metal beside them.
-set core_cover 40
+set core_cover 25
 
 # Collect the highest line of each ring node
 set core_span {}
@@ -191,7 +191,7 @@ proc core_row {stage row nets dummy_gate} {
     set side [expr {$row eq "op" ? 1 : -1}]
     set yc [expr {$core_yg - $side * 3.62}]
     set yout [expr {$yc - $side * 0.3}]
-    set ysrc [expr {$yc + $side * 0.6}]
+    set ysrc [expr {$yc + $side * 0.5}]
     set yline [expr {$core_yg - $side * 0.95}]
     set ylatch [expr {$core_yg - $side * 1.55}]
     set yhold [expr {$core_yg - $side * 0.35}]
@@ -294,8 +294,8 @@ proc core_tail {kind name x rail_near rail_far bias_y} {
     for {set i 0} {$i <= $nf} {incr i} {
         set cx [core_col $x $l $nf $i]
         if {$i % 2} {
-            core_stack 1 2 $cx [expr {$core_yg - 3.02}]
-            core_stack 1 2 $cx [expr {$core_yg + 3.02}]
+            core_stack 1 2 $cx [expr {$core_yg - 3.12}]
+            core_stack 1 2 $cx [expr {$core_yg + 3.12}]
         } else {
             core_stack 1 2 $cx $core_yg
         }
