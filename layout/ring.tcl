@@ -50,11 +50,6 @@ set core_rails {vss {0.3 2.43} vddr {2.73 4.1} vddr {14.3 15.67} vss {15.97 16.6
 set core_tracks {r3p r3n r2p r0n r2n r0p r1n r1p}
 set core_offsets {-7.3 -4.5 -2.7 -0.9 0.9 2.7 4.5 7.3}
 
-# Extend some lines past their track as open stubs (stage, net, end x from the centre)
-# The nodes whose tracks lie near the channel's sides get these, so that every node carries
-# about the same length of line in the channel.
-set core_reach {}
-
 # Find the track x of a ring node
 proc core_track {net} {
     set i [lsearch $::core_tracks $net]
@@ -66,6 +61,7 @@ proc core_track {net} {
 set core_cover 25
 
 # Collect the highest line of each ring node
+# Both r0 tracks end at the height of the longer, so that r0p keeps its share of the load.
 set core_span {}
 set core_least 18.32
 
@@ -351,12 +347,6 @@ proc core_stage {stage ox oy sx sy nets} {
         set xt [core_track $net]
         set xl [expr {$sx * ($xt - $ox)}]
         set end [expr {$xl + 0.2}]
-        foreach reach $::core_reach {
-            lassign $reach rs rn rx
-            if {$rs == $stage && $rn eq $net} {
-                set end [expr {$sx * ([dict get $core_geo xc] + $rx - $ox)}]
-            }
-        }
         set start [expr {$kind eq "out" ? -1.8 : 8.51}]
         set half 0.1
         core_rect metal3 $start [expr {$y - $half}] $end [expr {$y + $half}]
@@ -367,7 +357,8 @@ proc core_stage {stage ox oy sx sy nets} {
 }
 
 # Draw one band bank (local y from 0 to 9.2, line entering at 5.28)
-# The TopMetal1 strap runs along the bank's outer edge, so the straps of a node pair sit far apart.
+# The TopMetal1 strap crosses the plates 2.8 um in from the bank's outer edge, away from the
+# strap of the bank beside it.
 proc core_bank {name ox oy sx sy} {
     set ::core_t [list $ox $oy $sx $sy]
 
@@ -381,9 +372,10 @@ proc core_bank {name ox oy sx sy} {
         lassign $cap cname w l x sw snf
         set k [string index $cname end]
         set vx [expr {$x - $w / 2.0 - 0.3}]
-        core_cap ${name}_$cname $x [expr {0.9 + $l / 2.0}] $w $l
-        if {$l + 1.5 < 4.9} {
-            core_rect metal5 [expr {$vx - 0.3}] [expr {$l + 1.0}] [expr {$vx + 0.3}] 4.9
+        set base [expr {max(0.9, 4.6 - $l)}]
+        core_cap ${name}_$cname $x [expr {$base + $l / 2.0}] $w $l
+        if {$base + $l + 0.6 < 4.9} {
+            core_rect metal5 [expr {$vx - 0.3}] [expr {$base + $l + 0.1}] [expr {$vx + 0.3}] 4.9
         }
 
         # Take the bottom plate down to the switch drain
@@ -414,9 +406,9 @@ proc core_bank {name ox oy sx sy} {
 
     # Join the top plates on TopMetal1 to the node pad
     core_stack 3 5 19.4 5.28
-    core_rect metal5 19.09 2.41 19.71 5.48
-    core_rect via5 19.09 2.71 19.71 3.33
-    core_rect metal6 1.7 2.2 20.22 3.84
+    core_rect metal5 19.09 3.27 19.71 5.48
+    core_rect via5 19.09 3.27 19.71 3.89
+    core_rect metal6 1.7 2.76 20.22 4.4
 }
 
 # Label an edge pin and return its entry, rounded to the grid
