@@ -411,6 +411,20 @@ proc core_bank {name ox oy sx sy} {
     core_rect metal6 1.7 2.76 20.22 4.4
 }
 
+# Run a rail across the core on metal3, dropping to metal2 under the node tracks
+proc core_rail {x1 x2 y1 y2} {
+    set xc [dict get $::core_geo xc]
+    set left [expr {$xc - 8.15}]
+    set right [expr {$xc + 8.15}]
+    rect metal3 $x1 $y1 $left $y2
+    rect metal3 $right $y1 $x2 $y2
+    rect metal2 [expr {$left - 0.6}] $y1 [expr {$right + 0.6}] $y2
+    for {set y [expr {$y1 + 0.3}]} {$y + 0.2 <= $y2 + 0.001} {set y [expr {$y + 0.6}]} {
+        stack 2 3 [expr {$left - 0.3}] $y
+        stack 2 3 [expr {$right + 0.3}] $y
+    }
+}
+
 # Label an edge pin and return its entry, rounded to the grid
 proc core_pin {net layer x1 y1 x2 y2} {
     set box {}
@@ -485,7 +499,7 @@ proc draw_core {} {
         foreach {a b} [list [expr {$yb + $y1}] [expr {$yb + $y2}] [expr {$top - $y2}] [expr {$top - $y1}]] {
             set strap [dict get $core_geo ${net}_x]
             lassign $strap s1 s2
-            rect metal3 $s1 $a [expr {$width - $s1}] $b
+            core_rail $s1 [expr {$width - $s1}] $a $b
             foreach x [list [expr {$s1 + 0.8}] [expr {$s2 - 0.8}] [expr {$width - $s1 - 0.8}] [expr {$width - $s2 + 0.8}]] {
                 stack 3 4 $x [expr {($a + $b) / 2.0}]
             }
