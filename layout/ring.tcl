@@ -270,9 +270,10 @@ proc core_row {stage row nets dummy_gate} {
         }
     }
 
-    # Run top from the p tail and bot to the n tail
-    core_rect metal2 [expr {3.55 - 1.92 - 0.2}] [expr {$ysrc - 0.2}] [expr {14.42 + 0.51 + 0.2}] [expr {$ysrc + 0.2}]
-    core_rect metal2 [expr {17.965 + 0.255 - 0.2}] [expr {$ysrc - 0.2}] [expr {26.28 + 0.64 + 0.2}] [expr {$ysrc + 0.2}]
+    # Run top from the p tail and bot to the n tail, on the far side of their pads from the drains
+    set edge [expr {$ysrc + $side * 0.2}]
+    core_rect metal2 [expr {3.55 - 1.92 - 0.2}] $ysrc [expr {14.42 + 0.51 + 0.2}] $edge
+    core_rect metal2 [expr {17.965 + 0.255 - 0.2}] $ysrc [expr {26.28 + 0.64 + 0.2}] $edge
 
     # Join the latch gates across the gap
     core_rect metal2 [expr {14.42 - 0.15}] [expr {$ylatch - 0.15}] [expr {17.965 + 0.15}] [expr {$ylatch + 0.15}]
