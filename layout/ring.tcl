@@ -50,18 +50,20 @@ set core_rails {vss {0.3 2.43} vddr {2.73 4.1} vddr {14.3 15.67} vss {15.97 16.6
 set core_tracks {r3p r3n r2p r0n r2n r0p r1n r1p}
 set core_offsets {-7.3 -4.5 -2.7 -0.9 0.9 2.7 4.5 7.3}
 
-# Extend some lines past their track as open stubs (stage, net, end x from the centre)
-# The nodes whose tracks lie near the channel's sides get these, so that every node carries
-# about the same length of line in the channel.
-set core_reach {
-    {1 r1p 3.15} {2 r1p -2.25} {1 r1n -0.45} {2 r1n 1.35}
-    {0 r3p -1.35} {3 r3p -3.15} {0 r3n 0.2} {3 r3n 0.2}}
-
 # Find the track x of a ring node
 proc core_track {net} {
     set i [lsearch $::core_tracks $net]
     return [expr {[dict get $::core_geo xc] + [lindex $::core_offsets $i]}]
 }
+
+# Cover a quarter of each row column with contacts
+# Short metal1 columns keep the node's drains away from the source and guard metal beside them.
+set core_cover 25
+
+# Collect the highest line of each ring node
+# Both r0 tracks end at the height of the longer, so that r0p keeps its share of the load.
+set core_span {}
+set core_least 18.32
 
 # Start with no transform (origin and signs)
 set core_t {0 0 1 1}
@@ -97,11 +99,11 @@ proc core_via1 {x y} {
 
 # Place a transistor centred in local coordinates
 # The generator puts the cell's lower-left corner at the box, not its centre.
-proc core_mos {kind name x y w l nf} {
+proc core_mos {kind name x y w l nf args} {
     set hx [expr {$nf / 2.0 * ($l + 0.38) + 0.51}]
     set hy [expr {$w / 2.0 + 0.59}]
     device $kind $name [expr {[core_x $x] - $hx}] [expr {[core_y $y] - $hy}] w $w l $l nf $nf m 1 guard 1 \
-        viasrc 0 viadrn 0 viagate 0
+        viasrc 0 viadrn 0 viagate 0 {*}$args
 }
 
 # Place a MIM capacitor centred in local coordinates
@@ -115,8 +117,9 @@ proc core_col {x l nf i} {
 }
 
 # Draw the gate strap and return the height of its via
-# The pads on the other side are only joined, because a lone pad is under the metal1 minimum area.
-proc core_gate {x y w l nf side} {
+# A lone pad on the other side is under the metal1 minimum area, so those pads are joined, or in
+# the stage rows each grows inward, which keeps the gate off the guard ring beside it.
+proc core_gate {x y w l nf side {far joined}} {
     set p [expr {$l + 0.38}]
     set lo [expr {ceil(($w / 2.0 + 0.115) / 0.005 - 0.01) * 0.005}]
     set hi [expr {$lo + 0.21}]
@@ -124,8 +127,16 @@ proc core_gate {x y w l nf side} {
     set last [expr {$x + ($nf / 2.0 - 0.5) * $p}]
     core_rect metal1 [expr {$first - 0.3}] [expr {$y + $side * $lo}] [expr {$last + 0.3}] [expr {$y + $side * $hi}]
     set pad [expr {round(($w / 2.0 + 0.14) / 0.005) * 0.005}]
-    set reach [expr {$nf == 1 ? 0.3 : 0.13}]
-    core_rect metal1 [expr {$first - $reach}] [expr {$y - $side * $pad}] [expr {$last + $reach}] [expr {$y - $side * ($pad + 0.16)}]
+    if {$far eq "joined"} {
+        set reach [expr {$nf == 1 ? 0.3 : 0.13}]
+        core_rect metal1 [expr {$first - $reach}] [expr {$y - $side * $pad}] [expr {$last + $reach}] [expr {$y - $side * ($pad + 0.16)}]
+    } else {
+        # Grow each far pad inward over its finger to the metal1 area minimum
+        for {set i 0} {$i < $nf} {incr i} {
+            set gx [expr {$first + $i * $p}]
+            core_rect metal1 [expr {$gx - 0.13}] [expr {$y - $side * ($pad - 0.2)}] [expr {$gx + 0.13}] [expr {$y - $side * ($pad + 0.16)}]
+        }
+    }
     return [expr {$y + $side * ($lo + $hi) / 2.0}]
 }
 
@@ -176,7 +187,7 @@ proc core_row {stage row nets dummy_gate} {
     set side [expr {$row eq "op" ? 1 : -1}]
     set yc [expr {$core_yg - $side * 3.62}]
     set yout [expr {$yc - $side * 0.3}]
-    set ysrc [expr {$yc + $side * 0.6}]
+    set ysrc [expr {$yc + $side * 0.5}]
     set yline [expr {$core_yg - $side * 0.95}]
     set ylatch [expr {$core_yg - $side * 1.55}]
     set yhold [expr {$core_yg - $side * 0.35}]
@@ -205,7 +216,7 @@ proc core_row {stage row nets dummy_gate} {
     foreach dev $devices {
         lassign $dev name kind x w nf role gate
         set l 0.13
-        core_mos $kind $name $x $yc $w $l $nf
+        core_mos $kind $name $x $yc $w $l $nf diffcov $::core_cover
 
         # Tie drains to the output line and sources to their strap or the ring
         if {$nf == 1} {
@@ -230,7 +241,7 @@ proc core_row {stage row nets dummy_gate} {
         }
 
         # Route the gate
-        set yg [core_gate $x $yc $w $l $nf $side]
+        set yg [core_gate $x $yc $w $l $nf $side apart]
         switch $gate {
             line {
                 core_escape $x $yg $yline
@@ -259,9 +270,10 @@ proc core_row {stage row nets dummy_gate} {
         }
     }
 
-    # Run top from the p tail and bot to the n tail
-    core_rect metal2 [expr {3.55 - 1.92 - 0.2}] [expr {$ysrc - 0.2}] [expr {14.42 + 0.51 + 0.2}] [expr {$ysrc + 0.2}]
-    core_rect metal2 [expr {17.965 + 0.255 - 0.2}] [expr {$ysrc - 0.2}] [expr {26.28 + 0.64 + 0.2}] [expr {$ysrc + 0.2}]
+    # Run top from the p tail and bot to the n tail, on the far side of their pads from the drains
+    set edge [expr {$ysrc + $side * 0.2}]
+    core_rect metal2 [expr {3.55 - 1.92 - 0.2}] $ysrc [expr {14.42 + 0.51 + 0.2}] $edge
+    core_rect metal2 [expr {17.965 + 0.255 - 0.2}] $ysrc [expr {26.28 + 0.64 + 0.2}] $edge
 
     # Join the latch gates across the gap
     core_rect metal2 [expr {14.42 - 0.15}] [expr {$ylatch - 0.15}] [expr {17.965 + 0.15}] [expr {$ylatch + 0.15}]
@@ -279,8 +291,8 @@ proc core_tail {kind name x rail_near rail_far bias_y} {
     for {set i 0} {$i <= $nf} {incr i} {
         set cx [core_col $x $l $nf $i]
         if {$i % 2} {
-            core_stack 1 2 $cx [expr {$core_yg - 3.02}]
-            core_stack 1 2 $cx [expr {$core_yg + 3.02}]
+            core_stack 1 2 $cx [expr {$core_yg - 3.12}]
+            core_stack 1 2 $cx [expr {$core_yg + 3.12}]
         } else {
             core_stack 1 2 $cx $core_yg
         }
@@ -321,14 +333,14 @@ proc core_stage {stage ox oy sx sy nets} {
     core_tail sg13_lv_nmos xs${stage}_xmnt 26.28 {} {1.93 16.47} $nbias
 
     # Jump the latch lines to the other row's output on metal4
+    # The two jumps carry opposite phases, so they sit 1.8 um apart.
     set ylow [expr {$core_yg - 1.55}]
     set yhigh [expr {$core_yg + 1.55}]
-    core_stack 2 4 16.0 $ylow
-    core_rect metal4 15.85 [expr {$ylow - 0.2}] 16.15 [expr {$core_yg + 3.92 + 0.2}]
-    core_stack 3 4 16.0 [expr {$core_yg + 3.92}]
-    core_stack 2 4 16.7 $yhigh
-    core_rect metal4 16.55 [expr {$core_yg - 3.92 - 0.2}] 16.85 [expr {$yhigh + 0.2}]
-    core_stack 3 4 16.7 [expr {$core_yg - 3.92}]
+    foreach x {15.3 17.4} from [list $ylow $yhigh] to [list [expr {$core_yg + 3.92}] [expr {$core_yg - 3.92}]] {
+        core_stack 2 4 $x $from
+        core_rect metal4 [expr {$x - 0.15}] [expr {min($from, $to) - 0.2}] [expr {$x + 0.15}] [expr {max($from, $to) + 0.2}]
+        core_stack 3 4 $x $to
+    }
 
     # Run the lines to the tracks and the outputs out to the banks
     foreach net [list $op $on $ip $in] y [list [expr {$core_yg - 3.92}] [expr {$core_yg + 3.92}] \
@@ -336,21 +348,18 @@ proc core_stage {stage ox oy sx sy nets} {
         set xt [core_track $net]
         set xl [expr {$sx * ($xt - $ox)}]
         set end [expr {$xl + 0.2}]
-        foreach reach $::core_reach {
-            lassign $reach rs rn rx
-            if {$rs == $stage && $rn eq $net} {
-                set end [expr {$sx * ([dict get $core_geo xc] + $rx - $ox)}]
-            }
-        }
         set start [expr {$kind eq "out" ? -1.8 : 8.51}]
-        set half [expr {$kind eq "out" ? 0.2 : 0.15}]
+        set half 0.1
         core_rect metal3 $start [expr {$y - $half}] $end [expr {$y + $half}]
         core_stack 3 4 $xl $y
+        set reach [expr {[dict exists $::core_span $net] ? [dict get $::core_span $net] : 0}]
+        dict set ::core_span $net [expr {max($reach, [core_y $y] + 0.2)}]
     }
 }
 
 # Draw one band bank (local y from 0 to 9.2, line entering at 5.28)
-# The TopMetal1 strap runs along the bank's outer edge, so the straps of a node pair sit far apart.
+# The TopMetal1 strap crosses the plates 2.8 um in from the bank's outer edge, away from the
+# strap of the bank beside it.
 proc core_bank {name ox oy sx sy} {
     set ::core_t [list $ox $oy $sx $sy]
 
@@ -364,9 +373,10 @@ proc core_bank {name ox oy sx sy} {
         lassign $cap cname w l x sw snf
         set k [string index $cname end]
         set vx [expr {$x - $w / 2.0 - 0.3}]
-        core_cap ${name}_$cname $x [expr {0.9 + $l / 2.0}] $w $l
-        if {$l + 1.5 < 4.9} {
-            core_rect metal5 [expr {$vx - 0.3}] [expr {$l + 1.0}] [expr {$vx + 0.3}] 4.9
+        set base [expr {max(0.9, 4.6 - $l)}]
+        core_cap ${name}_$cname $x [expr {$base + $l / 2.0}] $w $l
+        if {$base + $l + 0.6 < 4.9} {
+            core_rect metal5 [expr {$vx - 0.3}] [expr {$base + $l + 0.1}] [expr {$vx + 0.3}] 4.9
         }
 
         # Take the bottom plate down to the switch drain
@@ -397,9 +407,23 @@ proc core_bank {name ox oy sx sy} {
 
     # Join the top plates on TopMetal1 to the node pad
     core_stack 3 5 19.4 5.28
-    core_rect metal5 19.09 1.41 19.71 5.48
-    core_rect via5 19.09 1.41 19.71 2.03
-    core_rect metal6 1.7 0.9 20.22 2.54
+    core_rect metal5 19.09 3.27 19.71 5.48
+    core_rect via5 19.09 3.27 19.71 3.89
+    core_rect metal6 1.7 2.76 20.22 4.4
+}
+
+# Run a rail across the core on metal3, dropping to metal2 under the node tracks
+proc core_rail {x1 x2 y1 y2} {
+    set xc [dict get $::core_geo xc]
+    set left [expr {$xc - 8.15}]
+    set right [expr {$xc + 8.15}]
+    rect metal3 $x1 $y1 $left $y2
+    rect metal3 $right $y1 $x2 $y2
+    rect metal2 [expr {$left - 0.6}] $y1 [expr {$right + 0.6}] $y2
+    for {set y [expr {$y1 + 0.3}]} {$y + 0.2 <= $y2 + 0.001} {set y [expr {$y + 0.6}]} {
+        stack 2 3 [expr {$left - 0.3}] $y
+        stack 2 3 [expr {$right + 0.3}] $y
+    }
 }
 
 # Label an edge pin and return its entry, rounded to the grid
@@ -437,11 +461,11 @@ proc draw_core {} {
     }
     set ::core_t {0 0 1 1}
 
-    # Run the ring node tracks down to the bottom edge
-    set track_top [expr {$top - 5.28 + 0.2}]
+    # Run the ring node tracks from their highest line down to the bottom edge
     foreach net $core_tracks {
         set x [core_track $net]
-        rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $track_top
+        set reach [expr {max([dict get $::core_span $net], $::core_least)}]
+        rect metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $reach
         lappend pins [core_pin $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0]
     }
 
@@ -476,7 +500,7 @@ proc draw_core {} {
         foreach {a b} [list [expr {$yb + $y1}] [expr {$yb + $y2}] [expr {$top - $y2}] [expr {$top - $y1}]] {
             set strap [dict get $core_geo ${net}_x]
             lassign $strap s1 s2
-            rect metal3 $s1 $a [expr {$width - $s1}] $b
+            core_rail $s1 [expr {$width - $s1}] $a $b
             foreach x [list [expr {$s1 + 0.8}] [expr {$s2 - 0.8}] [expr {$width - $s1 - 0.8}] [expr {$width - $s2 + 0.8}]] {
                 stack 3 4 $x [expr {($a + $b) / 2.0}]
             }
