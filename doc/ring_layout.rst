@@ -3,7 +3,7 @@ Ring layout
 
 The compensated ring is drawn in Magic by one script, ``layout/ring.tcl``, from the kit's device
 generators. It draws four regions as their own cells and joins them in the top cell ``ring``, which
-is 196.9 by 176.1 um. Every figure that involves the ring in the README and in the loop's benches
+is 196.9 by 173.4 um. Every figure that involves the ring in the README and in the loop's benches
 comes from its extracted netlist.
 
 .. image:: ring_layout.png
@@ -33,8 +33,10 @@ Floorplan
      - the left column, 35.0 by 88.0 um
 
 The stages sit in a 2 by 2 square, so each stage's outputs reach the next stage's inputs over the
-same short distance and the eight nodes run to the bottom edge on metal4 tracks of equal length
-(37 um). Each band bank sits beside its own node. pbias and nbias each run on one line to the four
+same short distance, and the eight nodes run down a central channel to the bottom edge on metal4
+tracks 0.2 um wide. Each track ends at its node's highest line, so the tracks run 18 to 37 um, and
+the nodes are balanced by their extracted capacitance rather than by length. Each band bank sits
+beside its own node. pbias and nbias each run on one line to the four
 tails and cross a single 7 um channel to the bias region, whose tail bias, converter and reference
 devices line its bottom edge. The header and the decoupling capacitor sit at the bottom of the
 supply column, next to the core that they feed, and vddr leaves them on 2 to 4 um straps. The
@@ -68,7 +70,7 @@ loop filter, and every node loaded by the blocks that load it in the loop. Its f
 with its inputs swapped in a copy of the script, which LVS must catch. The antenna and density
 rules are not run.
 
-The figures below are from ``signoff run signoff/ring.toml`` on commit 4cdac1d. The schematic
+The figures below are from ``signoff run signoff/ring.toml`` on commit 25b1e99. The schematic
 column is the same bench on the schematic with its estimated wire loads (commit 46d72e5).
 
 .. list-table::
@@ -80,20 +82,27 @@ column is the same bench on the schematic with its estimated wire loads (commit 
      - Ratio at 125 C
    * - slow
      - 701.5 / 696.1
-     - 683.2 / 664.4
-     - 0.954
+     - 755.0 / 733.4
+     - 1.054
    * - typ
      - 843.5 / 852.4
-     - 824.5 / 817.5
-     - 0.959
+     - 909.9 / 901.2
+     - 1.057
    * - fast
      - 997.8 / 1018.5
-     - 976.8 / 981.2
-     - 0.963
+     - 1076.4 / 1079.7
+     - 1.060
 
-The area is 34676 um2 and the extraction carries 2466 fF of wiring capacitance. Each ring node
-carries 28 to 30 fF of it, about 20 fF of which lies inside the stage rows (drain columns beside
-source columns), against the schematic's 3 fF estimate. The drawn drain junctions are smaller than
-the schematic's unshared estimates, which gives back most of that load, so the drawn ring keeps
-0.95 of its schematic speed. pbias carries about 200 fF of wiring in all, most of it inside the
-converter's and reference's multi-finger devices.
+The area is 34146 um2 and the extraction carries 2380 fF of wiring capacitance. Each ring node
+carries 18.9 to 20.1 fF of it (within 3.4% of their mean), against the schematic's 3 fF estimate.
+The drawn drain junctions are smaller than the schematic's unshared estimates, and more than make up
+for the wiring, so the drawn ring runs 5 to 6% faster than its schematic. pbias carries about
+200 fF of wiring in all, most of it inside the converter's and reference's multi-finger devices.
+
+The first drawing carried 28 to 30 fF on every node and ran at 0.954 of the schematic at the slow
+corner and 125 C (664.4 MHz), which pushed 600 MHz up the fastest band to where the compensation
+could not cancel the ring's sensitivity (see the failure note on the compensation range). Most of
+that load lay between the stage rows' metal1 drain and source columns. The stages' contact columns
+now cover a quarter of each finger's width, the node lines are 0.2 um wide, and the rails cross the
+channel on metal2. The shorter contact columns add a few ohms of diffusion and contact resistance
+to each finger, under 1% of the devices' own, which the capacitance-only extraction does not carry.
