@@ -456,7 +456,11 @@ print i(vhold)
 # charge per pulse
 
 def pulse_deck(header, cells, ring, settled, corner):
-    """Detector, pump and filter with the ring's vctrl load, fb pulses one ring cycle wide."""
+    """Detector, pump and filter with the ring's vctrl load, fb pulses one ring cycle wide.
+
+    The maximum step is 10 ps, because at 20 ps the run stopped on a time step too small at the
+    fast corner with vctrl settled at 0.5565 V.
+    """
     cells_text = cells.read_text()
     controls = {"vforce": 0, **decks.bits("icp", 1, 2), "az": 0, "latch": 0}
     first = 20e-9
@@ -484,7 +488,7 @@ cring vctrl 0 {ring['cin']:.4g}
 {wire_loads(TOP.read_text(), WIRE_NETS)}
 {ic_line({"vctrl": settled["vctrl"], "xlf.mid": settled["mid"]})}
 .options {decks.OPTIONS}
-.tran 10p {stop:.6g} 0 20p
+.tran 10p {stop:.6g} 0 10p
 .control
 run
 set wr_singlescale

@@ -3,7 +3,7 @@ Ring layout
 
 The compensated ring is drawn in Magic by one script, ``layout/ring.tcl``, from the kit's device
 generators. It draws four regions as their own cells and joins them in the top cell ``ring``, which
-is 196.9 by 173.4 um. Every figure that involves the ring in the README and in the loop's benches
+is 196.9 by 176.1 um. Every figure that involves the ring in the README and in the loop's benches
 comes from its extracted netlist.
 
 .. image:: ring_layout.png

@@ -1602,9 +1602,9 @@ proc legs_gate {x y top} {
 proc legs_unit {tag xu trial flip} {
     global legs_y
     if {$trial} {
-        set qw 0.675; set pw 2; set rl 36.11
+        set qw 0.675; set pw 2; set rl 41.5
     } else {
-        set qw 1.35; set pw 4; set rl 18.01
+        set qw 1.35; set pw 4; set rl 20.7
     }
     set xm [expr {$xu + 2.2}]
     set xb [expr {$xu + 3.3}]

@@ -173,7 +173,7 @@ xmsq pbias nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.3
 * Add leg 0, weight 1
 xqa0 sa0 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u ; each side a fixed share of the tail, so a step is a fixed share of the tail
 xqb0 sb0 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xrd0 sa0 sb0 vss rppd w=0.5u l=18.01u ; between the sources, so it drops nothing at the null; 9.6 kohm sets the step
+xrd0 sa0 sb0 vss rppd w=0.5u l=20.70u ; between the sources, so it drops nothing at the null; 11 kohm sets the step
 xpa0 da0 vs sa0 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpb0 db0 vn sb0 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsa0 da0 code0s ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -184,7 +184,7 @@ xub0 db0 code0b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 * Add leg 1, weight 2
 xqa1 sa1 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=2
 xqb1 sb1 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=2
-xrd1 sa1 sb1 vss rppd w=0.5u l=18.01u m=2
+xrd1 sa1 sb1 vss rppd w=0.5u l=20.70u m=2
 xpa1 da1 vs sa1 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
 xpb1 db1 vn sb1 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
 xsa1 da1 code1s ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
@@ -195,7 +195,7 @@ xub1 db1 code1b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 * Add leg 2, weight 4
 xqa2 sa2 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=4
 xqb2 sb2 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=4
-xrd2 sa2 sb2 vss rppd w=0.5u l=18.01u m=4
+xrd2 sa2 sb2 vss rppd w=0.5u l=20.70u m=4
 xpa2 da2 vs sa2 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
 xpb2 db2 vn sb2 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
 xsa2 da2 code2s ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
@@ -206,7 +206,7 @@ xub2 db2 code2b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 * Add leg 3, weight 8
 xqa3 sa3 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=8
 xqb3 sb3 nbias vss vss sg13_lv_nmos w=1.35u l=0.26u as=0.459p ad=0.459p ps=3.38u pd=3.38u m=8
-xrd3 sa3 sb3 vss rppd w=0.5u l=18.01u m=8
+xrd3 sa3 sb3 vss rppd w=0.5u l=20.70u m=8
 xpa3 da3 vs sa3 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
 xpb3 db3 vn sb3 vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
 xsa3 da3 code3s ca vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=8
@@ -217,7 +217,7 @@ xub3 db3 code3b dump vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 * Add the trial leg, half weight and against code4
 xqat sat nbias vss vss sg13_lv_nmos w=0.675u l=0.26u as=0.2295p ad=0.2295p ps=2.03u pd=2.03u
 xqbt sbt nbias vss vss sg13_lv_nmos w=0.675u l=0.26u as=0.2295p ad=0.2295p ps=2.03u pd=2.03u
-xrdt sat sbt vss rppd w=0.5u l=36.11u
+xrdt sat sbt vss rppd w=0.5u l=41.50u
 xpat dat vs sat vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpbt dbt vn sbt vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsat dat trials cb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
