@@ -13,6 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from biar import spice  # noqa: E402
+from biar.netlist import ring_source  # noqa: E402
 
 
 class RunMissing(LookupError):
@@ -87,7 +88,7 @@ def draw(folder, corner):
     bottom.grid(alpha=0.3)
 
     figure.suptitle(f"Biar loop at 600 MHz, {corner} corner, {summary['temp']:g} C, "
-                    f"N = {summary['ndiv']}, band {summary['band']} (schematic)\n"
+                    f"N = {summary['ndiv']}, band {summary['band']} ({ring_source(folder)})\n"
                     f"run in {folder}", fontsize=10)
     figure.tight_layout()
     return figure

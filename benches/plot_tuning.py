@@ -4,11 +4,15 @@ import io
 import sys
 from pathlib import Path
 
-import matplotlib
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+from biar.netlist import ring_source  # noqa: E402
 
 # The range rows run at both temperature ends of every corner.
 TEMPERATURE_ENDS = (-40, 125)
@@ -81,7 +85,8 @@ def draw(runs, corner, folder):
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
     temperatures = " and ".join(f"{temp} C" for temp, _ in runs)
-    axes.set_title(f"Biar tuning, 16 bands, ring on transistors (schematic)\n"
+    sources = sorted({ring_source(source.parent) for _, source in runs})
+    axes.set_title(f"Biar tuning, 16 bands, {' and '.join(sources)}\n"
                    f"{corner} corner, {temperatures}, runs in {folder}", fontsize=8)
     axes.legend(title="band 0 top, band 15 bottom")
     axes.grid(alpha=0.3)

@@ -1,6 +1,7 @@
 """Device counts of a flattened SPICE hierarchy"""
 
 import re
+from pathlib import Path
 
 PRIMITIVE_MODELS = {"sg13_lv_nmos": "mos", "sg13_lv_pmos": "mos", "rppd": "res", "cap_cmim": "cap"}
 
@@ -125,3 +126,16 @@ def swap(text, replacements):
     if missing:
         raise NetlistError("nothing to swap for " + ", ".join(sorted(missing)))
     return "\n".join(kept + list(replacements.values())) + "\n"
+
+
+def ring_source(folder):
+    """Say whether a run simulated the ring's extracted layout or its schematic, from its cells."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise ValueError(f"no {cells}, so the ring's netlist is unknown")
+    for line in cells.read_text().splitlines():
+        if line.startswith("* ring, extracted"):
+            return "extracted ring"
+        if line.startswith(".subckt ring "):
+            return "ring schematic"
+    raise ValueError(f"{cells} holds no ring")

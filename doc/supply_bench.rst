@@ -9,7 +9,9 @@ the magnitude of S is 0.15, with a stretch goal of 0.08, and the bench prints th
 ``sens_400`` and ``sens_600``. The tone's figures are not judged by a row. The plan's target for
 them is a magnitude of 0.08 or less at every corner.
 
-Every figure on this page comes from the schematic (transistors, estimated wire loads, no layout).
+Every figure on this page comes from the schematic (transistors, estimated wire loads), from runs
+made before the ring was drawn. The figures on the drawn ring's extracted netlist are in the README
+and in the ring's layout guide.
 
 Running it
 ----------

@@ -45,6 +45,7 @@ def write_loop_run(bench_folder, corner, temp, first_error):
     folder = bench_folder / corner
     folder.mkdir(parents=True)
     (folder / "loop_edges.csv").write_text(GOOD.replace("-1000.0", f"{first_error:.1f}"))
+    (folder / "cells.spice").write_text("* ring, extracted by the project\n.subckt ring vdd vss\n.ends ring\n")
     (folder / "loop_run.json").write_text(json.dumps(
         {"corner": corner, "temp": temp, "ndiv": 24, "band": 3}))
     (folder / "settle.txt").write_text(
@@ -64,6 +65,7 @@ def test_typical_run_chosen_by_name_ahead_of_slow(tmp_path):
     figure = plot_lock.draw(folder, "typ")
     title = figure.get_suptitle()
     assert "typ corner, 42 C" in title and "slow" not in title and str(folder) in title
+    assert "(extracted ring)" in title
 
     # the step run's first error is the typical run's own
     step = figure.axes[2].lines[0].get_ydata()
@@ -92,3 +94,11 @@ def test_script_exits_non_zero_and_writes_nothing_on_a_missing_corner(tmp_path):
     assert done.returncode != 0
     assert "no loop run of the typ corner" in done.stderr
     assert not target.exists()
+
+
+def test_a_run_without_its_cells_fails(tmp_path):
+    folder = plot_lock.corner_folder(both_corners(tmp_path), "typ")
+    (folder / "cells.spice").unlink()
+    with pytest.raises(ValueError, match="cells.spice"):
+        plot_lock.draw(folder, "typ")
+    print("missing cells refused")

@@ -18,6 +18,10 @@ LEVELS = (0.30, 0.55, 0.80)
 BASE_MHZ = {("slow", -40): 300, ("slow", 125): 250, ("typ", -40): 420, ("typ", 125): 380}
 
 
+EXTRACTED = "* The cells of bench tuning\n* ring, extracted by the project\n.subckt ring vdd vss\n.ends ring\n"
+SCHEMATIC = "* The cells of bench tuning\n.subckt ring vdd vss\n.ends ring\n"
+
+
 def write_run(folder, corner, temp, bands=16):
     run = folder / f"{corner}_temp_{temp}"
     run.mkdir(parents=True)
@@ -27,6 +31,7 @@ def write_run(folder, corner, temp, bands=16):
         freqs = [(base + 10 * index - 5 * band) * 1e6 for index in range(len(LEVELS))]
         lines.append(f"{band}," + ",".join(f"{f:.6e}" for f in freqs))
     (run / "tuning.csv").write_text("\n".join(lines) + "\n")
+    (run / "cells.spice").write_text(EXTRACTED)
 
 
 def both_corners(folder, skip=()):
@@ -50,6 +55,7 @@ def test_drawn_curves_and_title_are_the_typical_corner(tmp_path):
     title = axes.get_title()
     assert "typ corner" in title and "slow" not in title
     assert "-40 C and 125 C" in title and str(folder) in title
+    assert "extracted ring" in title and "schematic" not in title
 
     # band 0 of each end, cold drawn first
     curves = [line.get_ydata() for line in axes.lines if len(line.get_ydata()) == len(LEVELS)]
@@ -116,3 +122,15 @@ def test_two_runs_at_one_end_fail(tmp_path):
     write_run(tmp_path, "typ", 125)
     with pytest.raises(plot_tuning.RunMissing, match="2 tuning runs of the typ corner at 125 C"):
         plot_tuning.corner_runs(tmp_path, "typ")
+
+
+def test_title_names_the_ring_schematic_and_a_run_without_cells_fails(tmp_path):
+    folder = both_corners(tmp_path)
+    for temp in (-40, 125):
+        (folder / f"typ_temp_{temp}" / "cells.spice").write_text(SCHEMATIC)
+    title = plot_tuning.draw(plot_tuning.corner_runs(folder, "typ"), "typ", folder).axes[0].get_title()
+    assert "ring schematic" in title and "extracted" not in title
+    (folder / "typ_temp_125" / "cells.spice").unlink()
+    with pytest.raises(ValueError, match="cells.spice"):
+        plot_tuning.draw(plot_tuning.corner_runs(folder, "typ"), "typ", folder)
+    print("schematic named, missing cells refused")

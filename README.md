@@ -19,56 +19,68 @@ SPICE subcircuit on sg13_lv devices, rppd resistors and cap_cmim capacitors.
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic (transistors, no
-layout yet) or the model. The CI run is `.ci/run` on a clean clone of commit 66b892a
-(`signoff run signoff/biar.toml`), which ended in SIGNOFF OPEN in 41 min 59 s with 322 CPU-minutes
-of runs. A row that is not met or not built yet stands in `signoff/pending` with its reason. The
-tuning figures are the worst over both temperature ends of each corner. The supply bench feeds vdd
-through 1 ohm of package, so its codes and S are taken under a real supply.
+Each figure names the run that made it and whether it comes from the extracted layout, the
+schematic or the model. The ring is drawn (`layout/ring.tcl`), and every bench of the loop simulates
+its extracted netlist with the other blocks as schematics, so a figure marked "extracted ring" comes
+from the ring's extracted layout and the other blocks' schematics with their estimated wire loads.
+The CI run is `.ci/run` on a clean clone of commit 3555aeb (`signoff run` on `signoff/biar.toml` and
+`signoff/ring.toml`), which ended in SIGNOFF OPEN for the loop and SIGNOFF PASS for the drawn ring,
+in 37 min 6 s with 274 CPU-minutes of runs. A row that is not met or not built yet stands in
+`signoff/pending` with its reason. The tuning figures are the worst over both temperature ends of
+each corner. The supply bench feeds vdd through 1 ohm of package, so its codes and S are taken under
+a real supply.
 
 | Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
-| Range, lowest frequency | 400 MHz or less | 361.6 MHz (fast, 125 C); 295.9 typ, 252.6 slow | schematic, ring with its loads | CI run, tuning bench |
-| Range, highest frequency | 600 MHz or more | 694.0 MHz (slow, 125 C); 840.8 typ, 995.1 fast | schematic | CI run, tuning bench |
-| Band overlap | 3% or more | 47.1% (slow, -40 C) | schematic | CI run, tuning bench |
-| Supply sensitivity at 400 MHz | 0.15 or less | 0.043 (typ, code -5); 0.014 slow (code -12), 0.041 fast (code -2) | schematic, search on transistors | CI run, supply bench |
-| Supply sensitivity at 600 MHz | 0.15 or less | 0.026 (slow, code -15, cal_fail set); 0.006 typ (code -6), 0.021 fast (code -3) | schematic, search on transistors | CI run, supply bench |
-| Deterministic jitter | 50 ps pp | **59.4 ps (slow, 400 MHz), not met**; 46.1 ps typ, 47.9 ps fast | model, closed loop | CI run, model bench |
+| Drawn ring alone, highest frequency | 600 MHz or more | 733.4 MHz (slow, 125 C); 901.2 typ, 1076.4 fast | extracted ring | CI run, ring bench |
+| Drawn ring: DRC, LVS, extraction, LEF | clean | clean; 34676 um2, 2390 fF of wiring | layout | CI run, `signoff/ring.toml` |
+| Range, lowest frequency | 400 MHz or less | 391.5 MHz (fast, 125 C); 325.4 typ, 285.8 slow | extracted ring with its loads | CI run, tuning bench |
+| Range, highest frequency | 600 MHz or more | 731.9 MHz (slow, 125 C); 899.5 typ, 1074.9 fast | extracted ring | CI run, tuning bench |
+| Band overlap | 3% or more | 43.7% (slow, -40 C) | extracted ring | CI run, tuning bench |
+| Supply sensitivity at 400 MHz | 0.15 or less | 0.075 (fast, code -1); 0.045 slow (code -13), 0.019 typ (code -4) | extracted ring, search on transistors | CI run, supply bench |
+| Supply sensitivity at 600 MHz | 0.15 or less | 0.046 (fast, code -3); 0.039 slow (code -15, cal_fail set), 0.019 typ (code -6) | extracted ring, search on transistors | CI run, supply bench |
+| Deterministic jitter | 50 ps pp | **51.8 ps (slow, 400 MHz), not met**; 49.5 ps fast, 43.2 ps typ | model fitted to the extracted ring, closed loop | CI run, model bench |
 | Random jitter | 15 ps rms | not built yet | model, estimate | |
-| Power at 600 MHz, typical | 28 mW or less | 6.39 mW | schematic, whole loop | CI run, loop bench |
-| Phase spacing | 4 degrees or less | 2.67 degrees (sample 11 of 20) | schematic, mismatch | CI run, phases bench |
-| Duty cycle | 47 to 53% | 48.14 to 49.72% | schematic, mismatch | CI run, phases bench |
-| Cycle slips and band changes in 60 C ramps | none | none at any corner | model | CI run, model bench |
-| Recalibrations while locked in a ramp | 1 or more | 1 in every ramp | model | CI run, model bench |
-| Lock time from reset | 100 us or less | 77.0 us (slow, N = 16 to 24); 72.1 us typ, 74.2 us fast | model with the control logic | CI run, model bench |
-| Lock error at 600 MHz, typical | 100 ps or less | 4.54 ps | schematic, two-run loop | CI run, loop bench |
-| Lock error at 600 MHz, every corner | 100 ps or less | 5.26 ps (fast); 4.54 ps typ, 5.02 ps slow, with exactly 24 ring cycles in every fb period | schematic, two-run loop | CI run, loop bench |
-| Model agreement on a 1 ns phase step | 20% or less | 12.86% (slow); 8.60% typ, 11.97% fast | model against schematic | CI run, loop bench |
+| Power at 600 MHz, typical | 28 mW or less | 6.44 mW | extracted ring, whole loop | CI run, loop bench |
+| Phase spacing | 4 degrees or less | 3.37 degrees (sample 17 of 20) | extracted ring, mismatch on the other blocks | CI run, phases bench |
+| Duty cycle | 47 to 53% | 48.76 to 50.17% | extracted ring, mismatch on the other blocks | CI run, phases bench |
+| Cycle slips and band changes in 60 C ramps | none | none at any corner | model fitted to the extracted ring | CI run, model bench |
+| Recalibrations while locked in a ramp | 1 or more | 1 in every ramp | model fitted to the extracted ring | CI run, model bench |
+| Lock time from reset | 100 us or less | 82.0 us (slow, N = 16 to 24); 77.0 us typ, 69.3 us fast | model with the control logic | CI run, model bench |
+| Lock error at 600 MHz, typical | 100 ps or less | 4.48 ps | extracted ring, two-run loop | CI run, loop bench |
+| Lock error at 600 MHz, every corner | 100 ps or less | 5.76 ps (fast); 4.48 ps typ, 4.98 ps slow | extracted ring, two-run loop | CI run, loop bench |
+| Model agreement on a 1 ns phase step | 20% or less | 13.75% (slow); 10.91% typ, 13.57% fast | model against the extracted ring | CI run, loop bench |
 | Logic bench failures | 0 | 0 (32 cases) | control logic around the model | CI run, logic bench |
 | Calibration failure flagged and locked | 1 | 1 | control logic around the model | CI run, logic bench |
 | Outputs unknown after reset | 0 | 0 | control logic in Icarus | CI run, logic bench |
-| Deterministic jitter, model against its own transistor tone run (project row) | 20% or less | 10.4% (slow); 9.4% typ, 9.2% fast | model against schematic | CI run, model bench |
-| Phase margin, R and C 10% off, reset trim (plan budget) | 48 degrees or more | 50.0 degrees (slow); 55.5 typ, 54.7 fast | model of the loop, schematic pump and filter | CI run, model bench |
+| Deterministic jitter, model against its own transistor tone run (project row) | 20% or less | 10.6% (fast); 9.6% slow, 8.3% typ | model against the extracted ring | CI run, model bench |
+| Phase margin, R and C 10% off, reset trim (plan budget) | 48 degrees or more | 50.5 degrees (slow); 54.6 typ, 54.6 fast | model of the loop, extracted ring's gain, schematic pump and filter | CI run, model bench |
 | Bias current's supply sensitivity (plan budget, project row) | 0.01 or less | 0.0082 (fast, 125 C) | schematic | CI run, bias testbench |
 | Comparator noise (plan budget, project row) | 200 uV rms or less | 117 uV (fast, 125 C) | schematic, .noise | CI run, comparator noise bench |
 | Comparator decisions under a supply stepped through 1 ohm (project row) | no wrong decision | none at any corner and temperature end | schematic | CI run, comparator bench |
 | OpenROAD flow of the logic | no violation, no negative slack | not built yet | | |
 
-The ring's response to the 20 mV pp, 10 MHz supply tone at the calibrated code is nearly all in
-quadrature, so calibration at DC leaves it standing. The supply bench measures it on transistors,
-open loop, at its own calibrated code, and the model bench fits the model's 10 MHz terms from its
-own transistor tone runs at code 0 and at the code that the model calibrates to. The slow corner at
-400 MHz misses 50 ps on transistors too. The ring's repair (its tail bias made as fast as its stages)
-is later work.
+The drawn ring, from the built GDS, drawn by `benches/plot_layout.py` (`make layout-plot`). The
+ring's layout guide (`doc/ring_layout.rst`) gives its floorplan, its sign-off and the loop's figures
+before and after extraction.
 
-| Corner, output | Supply bench: code, S at 10 MHz, TIE pp (transistors, open loop) | Model bench: code, transistor TIE pp at that code, model jitter (closed loop) |
+![ring layout](doc/ring_layout.png)
+
+The ring's response to the 20 mV pp, 10 MHz supply tone at the calibrated code is nearly all in
+quadrature, so calibration at DC leaves it standing. The supply bench measures it on the extracted
+ring, open loop, at its own calibrated code, and the model bench fits the model's 10 MHz terms from
+its own transistor tone runs at code 0 and at the code that the model calibrates to. The model gives
+51.8 ps at the slow corner and 400 MHz, against 47.2 ps from its transistor tone run at the same
+code. The ring's repair (its tail bias made as fast as its stages) is later work.
+
+| Corner, output | Supply bench: code, S at 10 MHz, TIE pp (extracted ring, open loop) | Model bench: code, transistor TIE pp at that code, model jitter (closed loop) |
 |---|---|---|
-| slow, 400 MHz | -12, +0.005 + 0.185j, 51.5 ps | -10, 53.8 ps, 59.4 ps |
-| slow, 600 MHz | -15, -0.015 + 0.169j, 47.4 ps | -13, 48.6 ps, 53.0 ps |
-| typ, 400 MHz | -5, +0.045 + 0.145j, 40.2 ps | -5, 38.7 ps, 42.4 ps |
-| typ, 600 MHz | -6, +0.011 + 0.146j, 39.0 ps | -5, 42.3 ps, 46.1 ps |
-| fast, 400 MHz | -2, +0.048 + 0.172j, 44.9 ps | -2, 43.9 ps, 47.9 ps |
-| fast, 600 MHz | -3, -0.013 + 0.154j, 39.5 ps | -2, 39.4 ps, 42.7 ps |
+| slow, 400 MHz | -13, -0.035 + 0.155j, 44.2 ps | -11, 47.2 ps, 51.8 ps |
+| slow, 600 MHz | -15, -0.032 + 0.152j, 43.5 ps | -12, 43.6 ps, 47.7 ps |
+| typ, 400 MHz | -4, +0.002 + 0.150j, 39.7 ps | -4, 39.9 ps, 43.2 ps |
+| typ, 600 MHz | -6, -0.002 + 0.111j, 29.3 ps | -5, 34.0 ps, 36.6 ps |
+| fast, 400 MHz | -1, +0.081 + 0.175j, 48.7 ps | -1, 44.8 ps, 49.5 ps |
+| fast, 600 MHz | -3, -0.031 + 0.110j, 29.0 ps | -2, 33.4 ps, 35.8 ps |
 
 The loop bench at the typical corner in the CI run, drawn by `benches/plot_lock.py` (`make plots`
 draws it afresh): the settling run with the phase-domain ring, then the ten transistor cycles from
@@ -176,37 +188,40 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 ## Simulation cost
 
 The analog top holds about 1600 transistors, about 1000 device instances in ngspice because `m`
-copies are one instance. A whole transistor run of the loop long enough to settle would take hours,
-so the loop bench takes the two-run form of the specification, described in the loop bring-up notes.
-Its CPU time at the typical corner in the CI run of commit 66b892a, on the eight-core machine loaded
-by the other benches, was as follows.
+copies are one instance. Magic extracts every finger of the drawn ring as its own transistor (887 in
+all), so `make layout` merges each set of parallel fingers into one device with `m` (260 lines),
+which is the same circuit and halves the ring's CPU. A whole transistor run of the loop long enough
+to settle would take hours, so the loop bench takes the two-run form of the specification,
+described in the loop bring-up notes. Its CPU time at the typical corner in the CI run of commit
+3555aeb, on the eight-core machine loaded by the other benches, was as follows.
 
 | Run | CPU |
 |---|---|
-| ring fit | 165 s |
+| ring fit | 159 s |
 | pump currents | 3 s |
-| charge of single pump pulses, with the detector's delay and reset | 72 s |
-| settling run with the phase-domain ring, stopped once settled | 177 s |
-| two probes of the whole loop to its first fb edge | 79 s |
-| whole loop, ten reference cycles at 51 time steps a ring cycle | 774 s |
+| charge of single pump pulses, with the detector's delay and reset | 99 s |
+| settling run with the phase-domain ring, stopped once settled | 121 s |
+| two probes of the whole loop to its first fb edge | 65 s |
+| whole loop, ten reference cycles at 51 time steps a ring cycle | 578 s |
 | model | 0.1 s |
-| total | 1270 s |
+| total | 1023 s |
 
 The single whole-loop run of 1.6 us (`make loop-long`) took 25 to 39 CPU-minutes a corner on the
 first-cut blocks.
 
-The CI run of commit 66b892a took 41 min 59 s of wall time, within the 60 minutes that the project
-holds CI to, and 322 CPU-minutes for all its processes (printed by `.ci/run`), over the 250 aimed
+The CI run of commit 3555aeb took 37 min 6 s of wall time, within the 60 minutes that the project
+holds CI to, and 274 CPU-minutes for all its processes (printed by `.ci/run`), over the 250 aimed
 at. By the benches' own figures the runs took the following CPU, each bench over its three corners
-(tuning over six corner and temperature ends, phases over 20 samples).
+(tuning and ring over six corner and temperature ends, phases over 20 samples).
 
 | Bench | CPU | Budget |
 |---|---|---|
-| model | 91 min (1495 s slow, 1781 s typ, 2189 s fast) | 15 min a corner, 25 at slow |
-| supply | 78 min (1047 s slow, 1485 s typ, 2129 s fast) | 12 min a corner |
-| loop | 61 min (1105 s slow, 1270 s typ, 1306 s fast) | 15 min a corner |
-| tuning | 42 min (385 to 506 s a run) | 10 min a run |
-| phases | 18 min (about 54 s a sample) | 2 min a sample |
+| model | 72 min (1227 s slow, 1414 s typ, 1667 s fast) | 15 min a corner, 25 at slow |
+| supply | 63 min (905 s slow, 1240 s typ, 1661 s fast) | 12 min a corner |
+| loop | 50 min (923 s slow, 1023 s typ, 1061 s fast) | 15 min a corner |
+| tuning | 33 min (303 to 414 s a run) | 10 min a run |
+| phases | 15 min (about 45 s a sample) | 2 min a sample |
+| ring (drawn ring alone) | 12 min (111 to 134 s a run) | |
 
 The model bench runs three of its simulations at once and the supply bench its two frequencies at
 once, so each of their corners takes more than one core while signoff counts one. That keeps the
