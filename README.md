@@ -106,8 +106,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the loop bench at the typical corner and draws `build/plots/lock_typ.png` |
-| `make tuning` | runs the tuning bench at the typical corner and draws `build/plots/tuning_typ.png` |
+| `make sim` | builds the drawn ring (`make layout`), runs the loop bench at the typical corner on it and draws `build/plots/lock_typ.png` |
+| `make tuning` | builds the drawn ring, runs the tuning bench at the typical corner on it and draws `build/plots/tuning_typ.png` |
 | `make plots` | runs both and copies the two plots over the committed ones in `doc/` |
 | `make loop-long` | runs the whole transistor loop in one run of 1.6 us at the typical corner |
 | `make layout` | draws the ring from `layout/ring.tcl` with Magic in `build/layout/` (`ring.gds`, `ring.lef`), adds EXTBlock to its resistors with KLayout, extracts it into `build/extracted/ring.spice` and merges its parallel fingers into `build/extracted/ring_merged.spice`, the netlist that every bench simulates |
