@@ -211,7 +211,9 @@ first-cut blocks.
 
 The CI run of commit 3555aeb took 37 min 6 s of wall time, within the 60 minutes that the project
 holds CI to, and 274 CPU-minutes for all its processes (printed by `.ci/run`), over the 250 aimed
-at. By the benches' own figures the runs took the following CPU, each bench over its three corners
+at. A second CI run on commit e62b94f, whose changes after 3555aeb are the plots' titles, their
+tests and documents, printed every figure again exactly and took 46 min 22 s and 346 CPU-minutes, so
+the CPU of the same runs moves by about a quarter with the machine's state. By the benches' own figures the runs took the following CPU, each bench over its three corners
 (tuning and ring over six corner and temperature ends, phases over 20 samples).
 
 | Bench | CPU | Budget |
