@@ -288,6 +288,15 @@ reset_unknown_outputs    outputs with an X or Z bit after reset in the reset tes
 The bench exits with an error when Icarus fails to compile or run, when the model's parameter
 file is missing, or when a case's output is incomplete.
 
+The logic fault (``tests/faults/lock_slip_rearmed_every_window.patch``) makes the lock monitor take
+its expected count afresh from fb_count every 64 reference cycles instead of running it from lock.
+The cases s3_small_error_fast and s3_small_error_slow catch it, because a 0.5% error moves the
+count by only 0.32 in a window, so lock never drops and the sticky flag stays clear. In the logic
+bench on commit e94c5d4 (loop model, typical parameters) the patched copy gave failures = 5 and
+the clean tree failures = 0. The fifth failure, one_edge_extra_held in c4_fb_aligned_jitter, comes
+from a window boundary that falls between the left-out edge and the two added ones, so it depends
+on where the window falls.
+
 Results
 -------
 
