@@ -8,6 +8,8 @@ TUNING_RUNS := $(SIMS).tuning/spec/tuning
 # Corner of the plots in doc/, which the README's captions name
 PLOT_CORNER := typ
 LONG_RUN := build/signoff/loop_long.sim.loop_long/spec/loop_long/typ
+# The noise budget runs inside the model bench at the slow corner alone
+NOISE_RUN := $(SIMS).model/spec/model/slow/noise
 # Drawn ring, built by Magic in its own folder so that the generated cells land there
 LAYOUT_DIR := build/layout
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -18,7 +20,7 @@ KLAYOUT_PYTHON = $(shell for python in "$$PYTHON_EXE" python3 python; do \
 # Put the venv first, so that the bench commands that signoff starts as python3 find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv test signoff pytest pending sim tuning plots loop-long layout gds layout-plot
+.PHONY: venv test signoff pytest pending sim tuning plots loop-long layout gds layout-plot noise noise-plot
 
 venv: $(VENV)/ready
 
@@ -84,6 +86,17 @@ loop-long: venv layout
 	  'command = "python3 benches/loop.py long"' 'minutes = 90' > build/loop_long.toml
 	signoff sim build/loop_long.toml loop_long --corner typ
 	@echo "per-edge log: $(LONG_RUN)/long_edges.csv"
+
+# The model bench at the slow corner with its noise budget, then the plot of its phase noise. The
+# plot is drawn whenever the budget wrote its table, whatever signoff sim returned.
+noise: venv layout
+	@status=0; \
+	signoff sim signoff/biar.toml model --corner slow -j 3 || status=$$?; \
+	$(MAKE) --no-print-directory noise-plot || exit 1; \
+	exit $$status
+
+noise-plot: venv
+	$(PYTHON) benches/plot_noise.py $(NOISE_RUN) doc/phase_noise.png
 
 # Magic exits 0 even when the script stops on a Tcl error, so its log is searched as well. Magic
 # writes rppd without EXTBlock, which the kit's devices carry, so it is added to the GDS afterwards.

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from biar import calibration, characterise, spice
+from biar import calibration, characterise, noise, spice
 from biar.spice import log
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +31,8 @@ PFD_DELAY = 100e-12
 PFD_RESET = 200e-12
 # simulations run side by side within one corner's run
 JOBS = int(os.environ.get("BIAR_MODEL_JOBS", "1"))
+# the random jitter row holds at the slow corner alone
+NOISE_CORNERS = ("slow",)
 
 
 class ModelError(RuntimeError):
@@ -350,26 +352,34 @@ def tone_case(ndiv, entry):
     return characterise.ToneCase(ndiv * REFERENCE, int(entry["band"]), entry["vctrl_lock"], code)
 
 
-def fit_supply(image, points, pump, header, cells, folder, vdd, temp, cpu):
+def fit_supply(image, points, pump, header, cells, folder, vdd, temp, cpu, beside=None):
     """Tone runs on transistors at the codes that the model calibrates to, and the model that they give.
 
     The model first calibrates on its DC tables alone. Since the 10 MHz terms are zero at DC, the
-    final model must reach the same codes; a code that moves gets its own tone run.
+    final model must reach the same codes; a code that moves gets its own tone run. beside(plain,
+    chosen) may give more simulations, at the DC lock points, to run beside the first tone runs;
+    their results come back by name.
     """
     run_folder = folder / "icarus"
     header_text = header.read_text()
     plain = write_model(folder / "model_dc.params", points, pump, vdd, None, ", DC terms alone")
     log("calibration on the DC tables, N = " + " and ".join(map(str, JITTER_NDIVS)))
     chosen = jitter_runs(image, plain, run_folder, vdd, temp, cpu, amplitude=0.0, tag="_dc")
-    results = {}
+    results, extra = {}, {}
     for attempt in range(3):
         tasks = {}
+        if attempt == 0 and beside is not None:
+            tasks.update(beside(plain, chosen))
         for ndiv in JITTER_NDIVS:
             case = tone_case(ndiv, chosen[ndiv])
             if (ndiv, case.code) not in results:
                 log(f"N = {ndiv}: band {case.band}, vctrl {case.vctrl:.4f} V, code {case.code:+d} in the model")
                 tasks[ndiv, case.code] = lambda case=case: characterise.run_tone(header_text, cells, folder, case, temp)
-        for (ndiv, code), (result, seconds) in side_by_side(tasks).items():
+        for key, outcome in side_by_side(tasks).items():
+            if isinstance(key, str):
+                extra[key] = outcome
+                continue
+            (ndiv, code), (result, seconds) = key, outcome
             results[ndiv, code] = result
             cpu[f"tone_{ndiv}_{label(code)}"] = seconds
         tones = []
@@ -383,7 +393,7 @@ def fit_supply(image, points, pump, header, cells, folder, vdd, temp, cpu):
         jitter = jitter_runs(image, params, run_folder, vdd, temp, cpu, tag=f"_{attempt}" if attempt else "")
         moved = [ndiv for ndiv in JITTER_NDIVS if jitter[ndiv]["signed_code"] != chosen[ndiv]["signed_code"]]
         if not moved:
-            return params, jitter, {ndiv: results[ndiv, tone_case(ndiv, chosen[ndiv]).code] for ndiv in JITTER_NDIVS}
+            return params, jitter, {ndiv: results[ndiv, tone_case(ndiv, chosen[ndiv]).code] for ndiv in JITTER_NDIVS}, extra
         log("the fitted model calibrated to other codes at N = " + ", ".join(map(str, moved)))
         chosen = jitter
     raise ModelError("the model's calibrated codes kept moving with its 10 MHz terms")
@@ -513,6 +523,19 @@ def margins(params, temp):
     return found
 
 
+def noise_runs(header, cells, folder, vdd, temp, pump):
+    """The noise budget at the DC lock point of N = 24, as a task beside the tone runs."""
+    def tasks(plain, chosen):
+        entry = chosen[noise.NDIV]
+        values = characterise.read_parameters(plain)
+        lock = noise.LockPoint(int(entry["band"]), entry["vctrl_lock"], entry["signed_code"], temp, vdd)
+        loop = noise.loop_from(values, lock)
+        log(f"noise budget beside the tone runs: N = {noise.NDIV}, band {lock.band}, {lock.vctrl:.4f} V, "
+            f"code {lock.code:+d}")
+        return {"noise": lambda: noise.budget(header, cells, folder / "noise", lock, loop)}
+    return tasks
+
+
 def main():
     started = time.time()
     header, cells, folder = spice.signoff_inputs()
@@ -521,8 +544,12 @@ def main():
     log(f"model bench at {corner}, {vdd} V, {temp:g} C")
     points, pump = characterise_corner(header, cells, folder, vdd, temp, cpu)
     image = compile_bench(folder / "icarus", with_logic=True)
-    params, jitter, tones = fit_supply(image, points, pump, header, cells, folder, vdd, temp, cpu)
+    beside = noise_runs(header, cells, folder, vdd, temp, pump) if corner in NOISE_CORNERS else None
+    params, jitter, tones, extra = fit_supply(image, points, pump, header, cells, folder, vdd, temp, cpu, beside)
     figures = supply_figures(jitter, tones)
+    if beside is not None:
+        found, cpu["noise"] = extra["noise"]
+        figures.update(found)
     figures.update(run_scenarios(image, params, folder, vdd, temp, cpu))
     for trim, (margin, low, high) in margins(params, temp).items():
         figures[f"phase_margin_icp{trim}_deg"] = margin
