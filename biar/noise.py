@@ -303,8 +303,9 @@ def device_spectra(vectors):
     if "frequency" not in vectors or "onoise_spectrum" not in vectors:
         raise NoiseError("the noise output has no frequency or onoise_spectrum")
     names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
-    parts = {name for name in names for other in names if other != name and name.startswith(other + "_")}
-    totals = [name for name in names if name not in parts]
+    listed = set(names)
+    totals = [name for name in names
+              if not any(name[:index] in listed for index, letter in enumerate(name) if letter == "_")]
     if not totals:
         raise NoiseError("the noise output lists no device")
     found = {}
@@ -315,9 +316,13 @@ def device_spectra(vectors):
 
 
 def instance_path(device):
-    """xring.x16 from n.xring.x16.nsg13_lv_nmos"""
-    body = device.split(".", 1)[1] if "." in device else device
-    return body.rsplit(".", 1)[0] if "." in body else body
+    """The netlist's instance of a noise source: xring.x16 from n.xring.x16.nsg13_lv_nmos, xring.x107
+    from r.xring.x107.r1 (the kit capacitor's series resistor), xring.rfloat0 from r.xring.rfloat0"""
+    kind, _, body = device.partition(".")
+    parts = body.split(".")
+    if not body or len(parts) == 1:
+        return body or device
+    return ".".join(parts[:-1]) if kind == "n" or len(parts) >= 3 else body
 
 
 def ring_nets(cells):
@@ -337,6 +342,8 @@ def ring_nets(cells):
             model = next((index for index, word in enumerate(words) if word in NET_MODELS), None)
             if model is not None:
                 found[words[0]] = (words[model], words[1:model])
+        elif inside and words[0].startswith("r") and len(words) >= 4:
+            found[words[0]] = ("resistor", words[1:3] + [words[3]])
     if not found:
         raise NoiseError(f"no ring devices in {cells}")
     return found
@@ -351,7 +358,12 @@ def stage_of(net):
 
 def ring_group(model, nets):
     """Group, independent copies and coherent stages of one ring device, or None for another stage's."""
-    if model in MOS_MODELS:
+    if model == "resistor":
+        # Ties of 1e12 ohm and more hold nets that the extraction left floating
+        if spice_value(nets[2]) >= 1e12:
+            return None
+        conducting, gate = nets[:2], None
+    elif model in MOS_MODELS:
         conducting, gate = [nets[0], nets[2]], nets[1]
     else:
         conducting, gate = nets[:2], None
@@ -365,6 +377,15 @@ def ring_group(model, nets):
     if any(net in HEADER_NETS for net in conducting + [gate or ""]) or set(conducting) == {"vdd", "vddr"}:
         return "ring_header", 1, 4
     return "ring_tail_bias", 1, 4
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise NoiseError(f"{text!r} is no SPICE value")
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
 
 
 def classify(path, nets):
@@ -755,12 +776,16 @@ def main(argv=None):
     from biar import model_bench
     parser = argparse.ArgumentParser(prog="python3 -m biar.noise")
     parser.add_argument("params", type=Path, help="model parameters of the corner (model.params)")
-    parser.add_argument("--code", type=int, default=0)
+    parser.add_argument("--code", type=int, default=0, help="signed compensation code")
+    parser.add_argument("--band", type=int, help="band, with --vctrl in place of the tables' lock point")
+    parser.add_argument("--vctrl", type=float)
     arguments = parser.parse_args(argv)
     header, cells, folder = spice.signoff_inputs()
-    vdd, temp, corner = model_bench.corner_values()
+    vdd, temp, _ = model_bench.corner_values()
     values = characterise.read_parameters(arguments.params)
     band, vctrl = model_bench.Tables(values).lock_point(TARGET, temp)
+    if arguments.band is not None and arguments.vctrl is not None:
+        band, vctrl = arguments.band, arguments.vctrl
     lock = LockPoint(band, vctrl, arguments.code, temp, vdd)
     figures, cpu = budget(header, cells, folder / "noise", lock, loop_from(values, lock))
     for name, value in figures.items():
