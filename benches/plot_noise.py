@@ -40,9 +40,8 @@ def read_run(folder):
 
 def title(summary):
     figures = summary["figures"]
-    netlist = "extracted ring" if "extracted" in summary.get("netlist", "") or "cells.spice" in summary.get(
-        "netlist", "") else "ring schematic"
-    return (f"Biar phase noise estimate, bench model, {summary['corner']}, commit {summary['commit']}, {netlist}\n"
+    return (f"Biar phase noise estimate, bench model, {summary['corner']}, commit {summary['commit']}, "
+            f"{summary['ring']}\n"
             f"{figures['rj_rms_ps']:.2f} ps rms from 10 kHz to 12.5 MHz, "
             f"{figures['pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz (.noise and ISF)")
 
@@ -54,11 +53,12 @@ def main(folder, target):
     # draw each source that reaches 1% of the total somewhere
     figure, axes = plt.subplots(figsize=(8, 5.5))
     total = data[:, 1]
+    labels = summary.get("groups", {})
     for index, name in enumerate(names[2:], start=2):
         values = data[:, index]
         if np.max(values / total) < 0.01:
             continue
-        axes.semilogx(offsets, 10 * np.log10(np.maximum(values, 1e-30)), label=name.replace("_", " "))
+        axes.semilogx(offsets, 10 * np.log10(np.maximum(values, 1e-30)), label=labels.get(name, name))
     axes.semilogx(offsets, 10 * np.log10(total), color="black", linewidth=2.2, label="total")
     axes.set_xlabel("offset from 600 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from biar import calibration, characterise, decks, measure, spice
+from biar.netlist import ring_source
 from biar.spice import log
 
 TARGET = 600e6
@@ -407,6 +408,11 @@ def classify(path, nets):
     return None
 
 
+def terminals(path, nets):
+    top, _, inner = path.partition(".")
+    return " ".join(nets[inner][1]) if top == "xring" and inner in nets else path
+
+
 def held_levels(table, rising, period, phases):
     """Voltage of each ring node at each phase of one cycle before the first kick."""
     before = rising[rising < FIRST_KICK - period]
@@ -736,15 +742,17 @@ def budget(header, cells, folder, lock, loop):
     for group in order:
         log(f"  {GROUPS[group]:20s} {jitter[group]:8.3f} ps  {figures[f'rj_{group}_share_pct']:5.1f}%")
     flicker_order = sorted(flickers, key=lambda path: (-flickers[path][1], path))
-    log("devices carrying most of the upconverted flicker (ps rms, closed loop): " + ", ".join(
-        f"{path} ({flickers[path][0]}, {flickers[path][1] * 1e12:.3f})" for path in flicker_order[:6]))
-    top = ", ".join(f"{path} {rates[path] * 1e12:.3f}" for path in ranked(rates)[:6])
-    log(f"largest ring devices (ps rms, closed loop): {top}")
+    log("devices carrying most of the upconverted flicker, ps rms closed loop (drain gate source bulk):")
+    for path in flicker_order[:6]:
+        log(f"  {path:14s} {flickers[path][1] * 1e12:6.3f}  {GROUPS[flickers[path][0]]}, {terminals(path, nets)}")
+    log("largest ring devices, ps rms closed loop:")
+    for path in ranked(rates)[:6]:
+        log(f"  {path:14s} {rates[path] * 1e12:6.3f}  {terminals(path, nets)}")
     write_table(folder / "noise_psd.csv", psd, total)
-    summary = {"figures": figures, "lock": lock.__dict__, "loop": loop.__dict__,
+    summary = {"figures": figures, "groups": GROUPS, "lock": lock.__dict__, "loop": loop.__dict__,
                "flicker_devices": [[path, flickers[path][0], flickers[path][1] * 1e12] for path in flicker_order[:10]],
                "commit": os.environ.get("BIAR_COMMIT") or commit_of(Path(__file__).resolve().parent.parent),
-               "netlist": str(cells), "corner": os.environ.get("SIGNOFF_CORNER", "?")}
+               "ring": ring_source(Path(cells).parent), "corner": os.environ.get("SIGNOFF_CORNER", "?")}
     (folder / "noise_summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
     log(f"noise budget done in {time.time() - started:.0f} s, {cpu:.0f} s of CPU")
     return figures, cpu

@@ -110,6 +110,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `make tuning` | builds the drawn ring, runs the tuning bench at the typical corner on it and draws `build/plots/tuning_typ.png` |
 | `make plots` | runs both and copies the two plots over the committed ones in `doc/` |
 | `make loop-long` | runs the whole transistor loop in one run of 1.6 us at the typical corner |
+| `make noise` | builds the drawn ring, runs the model bench at the slow corner, whose noise budget runs there alone, and draws `doc/phase_noise.png` |
+| `make noise-plot` | draws `doc/phase_noise.png` again from the last slow run of the model bench |
 | `make layout` | draws the ring from `layout/ring.tcl` with Magic in `build/layout/` (`ring.gds`, `ring.lef`), adds EXTBlock to its resistors with KLayout, extracts it into `build/extracted/ring.spice` and merges its parallel fingers into `build/extracted/ring_merged.spice`, the netlist that every bench simulates |
 | `make gds` | only the GDS and LEF of `make layout` |
 | `make layout-plot` | draws `doc/ring_layout.png` from `build/layout/ring.gds` with KLayout |
