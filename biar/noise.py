@@ -742,9 +742,10 @@ def budget(header, cells, folder, lock, loop):
     for group in order:
         log(f"  {GROUPS[group]:20s} {jitter[group]:8.3f} ps  {figures[f'rj_{group}_share_pct']:5.1f}%")
     flicker_order = sorted(flickers, key=lambda path: (-flickers[path][1], path))
-    log("devices carrying most of the upconverted flicker, ps rms closed loop (drain gate source bulk):")
+    log("devices carrying most of the upconverted flicker, ps rms closed loop, flicker and all:")
     for path in flicker_order[:6]:
-        log(f"  {path:14s} {flickers[path][1] * 1e12:6.3f}  {GROUPS[flickers[path][0]]}, {terminals(path, nets)}")
+        log(f"  {path:14s} {flickers[path][1] * 1e12:6.3f} {rates[path] * 1e12:6.3f}  {GROUPS[flickers[path][0]]}, "
+            f"{terminals(path, nets)}")
     log("largest ring devices, ps rms closed loop:")
     for path in ranked(rates)[:6]:
         log(f"  {path:14s} {rates[path] * 1e12:6.3f}  {terminals(path, nets)}")
