@@ -672,14 +672,14 @@ def budget(header, cells, folder, lock, loop):
     log(f"noise budget at band {lock.band}, {lock.vctrl:.4f} V, code {lock.code:+d}, {lock.temp:g} C; loop "
         f"{loop.pump * 1e6:.1f} uA, {loop.kv / 1e6:.0f} MHz/V, N {loop.ndiv}")
 
-    # impulse sensitivity from the kicked transient
+    # measure the impulse sensitivity with charge kicks
     isf, table, cpu = run_isf(run_header, cells, folder / "isf", lock)
     period = 1 / isf.frequency
     rising = measure.crossings(table["time"], table["v(r0p)"] - table["v(r0n)"], 0.0)
     phases = np.arange(PHASES) / PHASES
     levels = held_levels(table, rising, period, phases)
 
-    # ring noise at each phase
+    # weigh each ring device's noise by the ISF at each phase
     points = []
     for phase, held in zip(phases, levels):
         point, seconds = run_ring_noise(run_header, cells, folder, lock, held, phase)
@@ -706,7 +706,7 @@ def budget(header, cells, folder, lock, loop):
         flickers[path] = (group, integrated_jitter(OFFSETS, oscillator_phase(flicker, OFFSETS)
                                                    * oscillator_shaping(loop, OFFSETS)))
 
-    # reference side
+    # refer the pump, filter and reference sources to the output
     pump_frequency, pump_groups, seconds = run_pump_noise(run_header, cells, folder, lock)
     cpu += seconds
     filter_frequency, filter_density, seconds = run_filter_noise(run_header, cells, folder, lock)
@@ -726,7 +726,7 @@ def budget(header, cells, folder, lock, loop):
     psd["reference"] = reference_phase(OFFSETS) * reference
     total = sum(psd.values())
 
-    # figures
+    # integrate and report
     figures = {"rj_rms_ps": integrated_jitter(OFFSETS, total) * 1e12,
                "pn_1mhz_dbc": 10 * math.log10(float(np.interp(6.0, np.log10(OFFSETS), total)) / 2),
                "isf_rms_s_per_c": isf.rms, "isf_mean_s_per_c": isf.mean, "isf_linearity": isf.linearity,

@@ -311,12 +311,10 @@ seconds rise by up to half on a loaded machine: the two tone runs took 516 s at 
 fast, and the full DC run 407 to 546 s.
 
 The bench runs its independent simulations side by side, BIAR_MODEL_JOBS at a time (the
-configuration sets 3): the three DC ring runs with the pump and detector, then the two tone runs, then
-the lock and ramp scenarios in Icarus. Each simulation's CPU is read from its own process, so the
+configuration sets 3): the three DC ring runs with the pump and detector, then the two tone runs (at
+slow with the noise budget beside them), then the lock and ramp scenarios in Icarus. Each simulation's CPU is read from its own process, so the
 figures above add up as before. At fast, on commit b92021d, the bench took 2250 s of CPU in 20 min of
 wall time on a machine with five other runs, where one at a time it takes about 38 min.
-
-Random jitter (``rj_rms_ps``) is not built and the bench prints no such figure.
 
 Phase margin
 ~~~~~~~~~~~~
@@ -341,6 +339,169 @@ icp = 3                                47.3, 1.80 to 1.86  38.1, 2.02 to 2.27  4
 The pump currents are the up currents at 0.55 V. The margin at the reset trim is met at every corner.
 The slow corner sets the pump current, because the bias gives its highest current there and the filter
 is 10% large. See the failure note on the phase margin.
+
+Random jitter and phase noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the slow corner the bench also estimates the random jitter of the locked 600 MHz output and its
+phase noise (``biar/noise.py``). ngspice has no periodic noise analysis and its devices are silent in
+a transient, so every figure here is an estimate from .noise and the ring's impulse sensitivity
+function (ISF), and the bench logs it as one. The budget runs at the model's own lock point for
+N = 24, with the band, vctrl and code of the calibration on the DC tables, as one task beside the two
+tone runs. The other corners do not run it, because the row holds at slow alone.
+
+You can run the budget by itself from the folder of an earlier ``signoff sim`` run of the model bench,
+with that run's ``SIGNOFF_*`` variables set:
+``python3 -m biar.noise model_dc.params --band 0 --vctrl 0.5018 --code -12``. Without ``--band`` and
+``--vctrl`` it takes the tables' own lock point, which the logic's band search need not choose.
+
+Method
+^^^^^^
+
+**Impulse sensitivity.** One transient of the shared ring bench (the ring with its bias, phase
+buffers, divider buffers and output loads) runs at the lock point with trap and a maximum step of
+1/(200 f0). A current source puts 32 kicks of 2 fC, each 10 ps wide, into r0p from 50 ns on,
+2.618 nominal periods apart, so that they walk through the cycle, and then three kicks of 4 fC. For
+each kick, one fit through the differential crossings of stage 2 on either side of it (a common slope,
+an offset between rising and falling crossings, and a step at the kick) gives the delay that the kick
+caused. The crossings within one period after a kick are left out. The delay over the charge, against
+the kick's phase after the rising crossing of r0p minus r0n, is the ISF in seconds per coulomb, and a
+Fourier series of order 8 is fitted to it. The stages are identical, so the ISF of r0p serves for
+every node, and that of r0n is the same curve half a cycle later. The budget stops if the double kick
+with the largest expected shift departs from the single kicks' ISF by more than 25%, or if any kick's
+fit leaves more than 20 fs.
+
+**Device noise.** At 12 phases of one settled cycle before the first kick, a .noise deck holds all
+eight ring nodes at their transient voltages through voltage sources, with the same bias, loads, band
+and code, and with null_sample held high so that the null takes its sampled value. KLU is left off.
+Current-controlled sources on the holding sources give each device's noise current into r0p, into
+r0n, and into both together, from 1 kHz to 1 GHz. The three together give the cross term of the two
+nodes at each phase, so a device that feeds both sides, such as a tail, keeps its correlation.
+
+**Combination.** The ring's sources go through the ISF as in Hajimiri and Lee, "A General Theory of
+Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). For each device, the weighted density
+Γp² Sp + Γn² Sn + 2 Γp Γn Re(Spn) is averaged over the cycle at the carrier, which is the white noise
+that folds through the ISF's rms. The signed mean of Γp √Sp ± Γn √Sn over the cycle is taken at each
+offset, which is the noise that upconverts through the ISF's mean, flicker above all. The sign
+between the two nodes comes from the cross term at 10 kHz, and a device's current into one node is
+taken to keep its sign over the cycle. A device of stage 0 (inverters, latch, tail devices, band
+switches and the loads on r0p and r0n) stands for four independent copies. A shared device (the
+ring's bias, compensation branch and header, and the bias block) moves all four stages at once, so
+its upconverted part counts 16 times and its white part four times. The tail and bias noise thus
+goes through the ISF and not through a measured df/dI. The oscillator's phase PSD is f0² times the
+delay-rate PSD, divided by the offset squared.
+
+**Reference side.** Each source is referred to the detector as phase:
+
+* Pump: .noise of the pump with both legs on at the reset trim (icp = 1), vctrl held at the lock
+  point and the bias from the bias block. In lock both legs are on for the detector's reset width
+  in each period (899 ps at slow, duty d of 2.2%), so d² of the low-frequency density and d (1 - d)
+  of the white density are taken, over Icp / 2π.
+* Filter resistor: .noise of the loop filter alone at vctrl, driven by a current source, gives the
+  rppd's thermal and 1/f noise as a voltage at vctrl, which acts through the oscillator's gain.
+* Bias block: its noise reaches the pump through the pump deck and the ring through the ring decks,
+  and its row adds both paths as if they were independent.
+* Divider and PFD: these are not simulated. The floor assumes kT/C on 12 gate edges of 10 fF each,
+  with edges of 50 ps over 0.8 of vdd, as white phase noise at 25 MHz.
+* Reference: the IP has no input buffer of its own, so the reference source's floor is an
+  assumption, -150 dBc/Hz and flat.
+
+**Loop.** G = Icp Kv Z(s) / (N s) with the detector's half-period delay, as in the phase margin
+above, from the pump current at the reset trim, the gain of the fitted tables at the lock point, the
+fitted filter and N = 24. The oscillator's sources are shaped by \|1 / (1 + G)\|², and the filter
+resistor's with them. The reference side is shaped by \|N G / (1 + G)\|². S_φ is integrated on 241
+points, spaced evenly in log from 10 kHz to 12.5 MHz, and the jitter is
+rj = sqrt(2 ∫ L df) / (2π f0) with L = S_φ / 2 and f0 = 600 MHz.
+
+============================  ================================================================
+Figure                        Meaning
+============================  ================================================================
+rj_rms_ps                     random jitter estimate, 10 kHz to 12.5 MHz, closed loop
+pn_1mhz_dbc                   L at 1 MHz offset, closed loop
+rj_SOURCE_ps                  each source group's own jitter, closed loop
+rj_SOURCE_share_pct           that group's share of rj_rms_ps squared
+isf_rms_s_per_c, _mean_       rms and mean of the fitted ISF of r0p
+isf_linearity                 the double kick's shift over twice the single kicks' ISF there
+isf_frequency_mhz             the ring's frequency in the kicked run
+cpu_noise_s                   CPU of the budget's ngspice runs
+============================  ================================================================
+
+The budget writes ``noise/noise_psd.csv`` (L by source and in total against offset) and
+``noise/noise_summary.json`` into the run folder. ``make noise`` runs the bench at slow and draws
+``doc/phase_noise.png`` from them with ``benches/plot_noise.py``, and ``make noise-plot`` draws it
+again from the last run.
+
+Budget at the slow corner
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Every figure below is an estimate from one run of
+``signoff sim signoff/biar.toml model --corner slow -j 3`` on commit f82fdfc, with the extracted
+ring and the other blocks as schematics, at 1.14 V and 125 C. The lock point is band 0,
+vctrl 0.5018 V and code -12, where the kicked ring ran at 603.6 MHz. The loop values are 32.5 uA,
+601 MHz/V, 12.30 kohm, 66.07 pF and 2.764 pF.
+
+The random jitter estimate is 6.61 ps rms, against 15 ps in the specification and the plan's
+budget of 8 ps, and L at 1 MHz is -99.6 dBc/Hz. The ISF has an rms of 677 s/C and a mean of
+-51 s/C, each kick's fit left 5.4 fs or less, and the double kick gave 0.887 of the single kicks'
+ISF at its phase.
+
+========================  ================  ========
+Source                    Jitter (ps rms)   Share
+========================  ================  ========
+ring bias and tail        4.14              39.1%
+ring stages               3.67              30.8%
+filter resistor           2.93              19.6%
+pump                      1.49              5.1%
+compensation branch       1.39              4.4%
+reference (assumed)       0.53              0.7%
+ring header               0.24              0.1%
+ring loads                0.21              0.1%
+bias block                0.15              0.1%
+divider and PFD (assumed) 0.07              0.0%
+total                     6.61              100%
+========================  ================  ========
+
+The three largest sources are the ring's tail and bias, the ring's stages and the filter resistor.
+The devices that carry most of the upconverted flicker are the stages' tail devices and their
+minimum-length inputs. Each figure below covers the device in all four stages, closed loop, and
+the nets are as the extraction lists them.
+
+=============  ==================  ==========================  ================  ==============
+Device         Schematic name      Nets                        Flicker (ps rms)  All (ps rms)
+=============  ==================  ==========================  ================  ==============
+xring.x54      xmpt, PMOS tail     vddr pbias xs0_top vddr     2.21              3.09
+xring.x103     xmp2, PMOS input    r0n r3p xs0_top vddr        1.72              1.90
+xring.x246     xmp1, PMOS input    r0p r3n xs0_top vddr        1.68              1.86
+xring.x330     xmnt, NMOS tail     vss nbias xs0_bot vss       1.11              1.66
+xring.x93      xmn2, NMOS input    r0n r3p xs0_bot vss         1.09              1.30
+xring.x16      xmn1, NMOS input    r0p r3n xs0_bot vss         1.06              1.27
+=============  ==================  ==========================  ================  ==============
+
+The PMOS tail (l = 0.26 um, twice the minimum) is the largest single source, and flicker is half of
+its own jitter squared. The inputs are at the minimum length that the slow corner's speed needs, and
+flicker is 69 to 82% of theirs.
+
+The bench took 1370 s of CPU and 691 s of wall time in this run, of which the budget took 360 s
+(308 s for the kicked transient and about 4 s for each of the 12 noise decks). A run of the same
+budget on commit 0142cae, on a busier machine, gave the same figures in 1757 s of CPU and 899 s of
+wall time, of which the budget took 493 s. The bench without the budget took 1235 s and 598 s on
+commit 22b067e. The budget therefore adds 360 to 490 s of CPU and about 5 minutes of wall time, and
+the bench at slow stays within its 25 minutes only on a quiet machine. The other figures kept their
+values (dj_pp_ps 51.77 ps, lock_time_us 81.98 us, dj_model_error_pct 9.60%).
+
+.. image:: phase_noise.png
+
+Limits of the estimate
+^^^^^^^^^^^^^^^^^^^^^^
+
+* The devices' noise is taken at 12 bias points with the ring's nodes held, so the internal nodes
+  (top, bot, pbias) sit at their DC values there and not at their values in the cycle.
+* The sign of a device's current into one node is taken to hold over the cycle, which sets the mean
+  of the ISF that its flicker sees.
+* The white part uses each device's density at the carrier for every harmonic.
+* The bias block's two paths, and the compensation branch's sampled null, are taken as independent.
+* The reference floor and the divider's and detector's jitter are assumptions, not simulations.
+* Supply noise and the header's regulation against it are not part of the budget.
 
 Limits of the model
 -------------------

@@ -40,7 +40,7 @@ a real supply.
 | Supply sensitivity at 400 MHz | 0.15 or less | 0.075 (fast, code -1); 0.045 slow (code -13), 0.019 typ (code -4) | extracted ring, search on transistors | CI run, supply bench |
 | Supply sensitivity at 600 MHz | 0.15 or less | 0.046 (fast, code -3); 0.039 slow (code -15, cal_fail set), 0.019 typ (code -6) | extracted ring, search on transistors | CI run, supply bench |
 | Deterministic jitter | 50 ps pp | **51.8 ps (slow, 400 MHz), not met**; 49.5 ps fast, 43.2 ps typ | model fitted to the extracted ring, closed loop | CI run, model bench |
-| Random jitter | 15 ps rms | not built yet | model, estimate | |
+| Random jitter | 15 ps rms | 6.61 ps (slow, 600 MHz), an estimate; -99.6 dBc/Hz at 1 MHz | .noise and the impulse sensitivity of the extracted ring, at the model's lock point | signoff sim of the model bench at slow, commit f82fdfc |
 | Power at 600 MHz, typical | 28 mW or less | 6.44 mW | extracted ring, whole loop | CI run, loop bench |
 | Phase spacing | 4 degrees or less | 3.37 degrees (sample 17 of 20) | extracted ring, mismatch on the other blocks | CI run, phases bench |
 | Duty cycle | 47 to 53% | 48.76 to 50.17% | extracted ring, mismatch on the other blocks | CI run, phases bench |
@@ -92,6 +92,11 @@ The tuning curves at the typical corner, both temperature ends, from the same CI
 `benches/plot_tuning.py`:
 
 ![tuning curves](doc/tuning_typ.png)
+
+The phase noise estimate at the slow corner by source, from the model bench's noise budget in the
+same run as the random jitter above, drawn by `benches/plot_noise.py` (`make noise`):
+
+![phase noise](doc/phase_noise.png)
 
 ## Using it
 
