@@ -243,6 +243,9 @@ def reduce_isf(table, kicks, charges):
         raise NoiseError("no kick of twice the charge")
     strongest = int(np.argmax(np.abs(expected)))
     linearity = gammas[~single][strongest] / expected[strongest]
+    if not abs(linearity - 1) <= LINEARITY_TOLERANCE:
+        raise NoiseError(f"a kick of twice the charge gave {linearity:.2f} times the single kicks' ISF "
+                         "at its phase, so the kicks are not small")
     return Sensitivity(coefficients, phases[single], gammas[single], 1 / period, float(np.max(residuals)),
                        float(linearity))
 
@@ -255,9 +258,6 @@ def run_isf(header, cells, folder, lock):
     _, cpu = spice.run(text, folder, "ring")
     table = spice.read_table(folder / "ring.txt")
     isf = reduce_isf(table, kicks, charges)
-    if not abs(isf.linearity - 1) <= LINEARITY_TOLERANCE:
-        raise NoiseError(f"a kick of twice the charge gave {isf.linearity:.2f} times the single kicks' ISF "
-                         "at its phase, so the kicks are not small")
     log(f"ISF: ring at {isf.frequency / 1e6:.1f} MHz, rms {isf.rms:.4g} s/C, mean {isf.mean:+.4g} s/C, "
         f"worst fit residual {isf.residual * 1e15:.1f} fs, double kick {isf.linearity:.3f} of the single kicks' ISF, {cpu:.0f} s of CPU")
     return isf, table, cpu

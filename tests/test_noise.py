@@ -73,6 +73,43 @@ def test_fourier_fit_gives_rms_and_mean():
     assert isf.rms == pytest.approx(math.sqrt(300 ** 2 + 1000 ** 2 / 2), rel=1e-6)
 
 
+def kicked_table(gamma, double_gain=2.0, step=2e-12):
+    """Differential waveforms of stages 0 and 2 whose edges move by gamma(phase) times each kick's charge."""
+    period = 1 / 600e6
+    kicks = noise.kick_times(period)
+    charges = [noise.KICK_CHARGE] * noise.KICKS + [noise.KICK_CHARGE * double_gain] * noise.DOUBLES
+    time = np.arange(0, kicks[-1] + 5 * period, step)
+    delay = np.zeros_like(time)
+    middle = noise.KICK_EDGE + 0.5 * noise.KICK_WIDTH
+    for kick, charge in zip(kicks, charges):
+        before = np.interp(kick + middle, time, delay)
+        phase = np.mod((kick + middle - before) / period, 1.0)
+        delay += gamma(phase) * charge * 0.5 * (1 + np.tanh((time - kick - 0.5 * period) / (0.1 * period)))
+    angle = 2 * np.pi * (time - delay) / period
+    table = {"time": time, "v(r0p)": np.sin(angle), "v(r0n)": -np.sin(angle),
+             "v(r2p)": np.sin(angle - np.pi / 2), "v(r2n)": -np.sin(angle - np.pi / 2)}
+    return table, kicks, [noise.KICK_CHARGE] * noise.KICKS + [2 * noise.KICK_CHARGE] * noise.DOUBLES
+
+
+def test_isf_from_a_kicked_waveform():
+    print("ISF of a known shape and sign from kicked waveforms")
+    for sign in (1.0, -1.0):
+        def gamma(phase):
+            return sign * (200 + 1000 * np.sin(2 * np.pi * phase))
+        isf = noise.reduce_isf(*kicked_table(gamma))
+        assert np.allclose(isf.values, gamma(isf.phases), atol=15)
+        assert isf.mean == pytest.approx(sign * 200, abs=15)
+        assert isf.rms == pytest.approx(math.sqrt(200 ** 2 + 1000 ** 2 / 2), rel=0.02)
+        assert isf.frequency == pytest.approx(600e6, rel=1e-4)
+        assert isf.linearity == pytest.approx(1.0, abs=0.03)
+
+
+def test_isf_refuses_kicks_that_are_not_small():
+    print("a double kick that moves the edges 1.2 times a single one stops the budget")
+    with pytest.raises(noise.NoiseError):
+        noise.reduce_isf(*kicked_table(lambda phase: 1000 * np.sin(2 * np.pi * phase), double_gain=1.2))
+
+
 # white noise on a constant ISF
 
 def test_white_current_on_a_constant_isf():
