@@ -18,7 +18,7 @@ KLAYOUT_PYTHON = $(shell for python in "$$PYTHON_EXE" python3 python; do \
 # Put the venv first, so that the bench commands that signoff starts as python3 find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv test signoff pytest pending sim tuning plots loop-long layout gds layout-plot
+.PHONY: venv test signoff pytest pending sim tuning plots loop-long layout gds layout-plot flow
 
 venv: $(VENV)/ready
 
@@ -120,3 +120,7 @@ build/extracted/ring_merged.spice: build/extracted/ring.spice layout/merge_devic
 layout-plot: layout
 	@[ -n "$(KLAYOUT_PYTHON)" ] || { echo "no Python with KLayout's module: set PYTHON_EXE"; exit 1; }
 	$(KLAYOUT_PYTHON) benches/plot_layout.py $(LAYOUT_DIR)/ring.gds doc/ring_layout.png
+
+# The control logic through the stock OpenROAD flow into build/flow, with no LVS (see doc/flow.rst)
+flow:
+	bash flow/run.sh build/flow
