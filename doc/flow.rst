@@ -51,18 +51,26 @@ Settings
    * - ``MAKE_TRACKS``
      - ``flow/make_tracks.tcl``
      - the platform's tracks miss the cell grid. Pitches of 0.48 um in x and 0.42 um in y on
-       Metal1 to Metal5 match the site and the row, which cuts pin access from about 8.5 to about 1
-       CPU-minute
+       Metal1 to Metal5 match the site and the row, which cut pin access from 8.5 to 1.1
+       CPU-minutes in trial runs
    * - ``FASTROUTE_TCL``
      - ``flow/fastroute.tcl``
-     - a layer adjustment of 0.3 spreads the global routes, which leaves the detailed router less
-       to repair
+     - a layer adjustment of 0.3 holds back 30% of each layer from the global router, so that its
+       guides leave room for the detailed router's vias and jogs
    * - ``FILL_CELLS``, ``PRE_DETAIL_ROUTE_TCL``
      - sg13g2_fill_1 and sg13g2_fill_2, ``flow/fill_rows.tcl``
      - the rows are filled without decap cells, before detailed routing
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
      - 30%, 0.4
-     - a fixed, small die on which the router finds room around every pin
+     - a fixed, small die. At a density of 0.6 the router's first pass left 963 violations
+       between neighbouring pins
+   * - ``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT``, ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``
+     - 1, 1
+     - a free site beside every cell gives the router room to reach each pin on Metal2
+   * - ``CORE_MARGIN``
+     - 25 um
+     - with the platform's 17.5 um the power ring's via stacks lie next to the pins at the die's
+       edge, and one spacing violation stayed through the router's later passes
    * - ``POST_FINAL_REPORT_TCL``
      - ``flow/corner_slack.tcl``
      - the stock reports give the worst slack over both corners, so each corner is reported on
@@ -112,7 +120,42 @@ built tree.
 Results
 -------
 
-RESULTS
+The figures below come from ``signoff sim signoff/biar.toml flow --corner typ -j 2`` on commit
+083b14d, on the synthesised netlist's routed layout with OpenRCX parasitics. The flow took 421 s of
+CPU and 263 s of wall time with two threads, and the whole ``signoff sim`` 4 min 24 s. The slack
+figures are the flow's own, with both corners in one session, and not sign-off's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - worst setup slack
+     - 13.236 ns (fb)
+     - 14.301 ns (fb)
+   * - worst hold slack
+     - 0.277 ns (fb)
+     - 0.117 ns (fb)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - detailed router violations
+     - 0 (700, 183, 119 and 2 after its first four passes)
+   * - standard cells, fillers left out
+     - 2390 (273 flip-flops, 100 clock buffers, 41 clock inverters, 231 repair buffers)
+   * - standard-cell area
+     - 37226 um2, 33.5% of the core
+   * - die
+     - 384.1 by 384.1 um
+
+The two bounded paths form the path group "path delay". At the slow corner the Gray count reaches
+the synchroniser with 14.45 ns of slack against its 15 ns bound, and rst_n reaches the fb reset
+synchroniser with 13.80 ns (read again from the run's ``6_final.odb``, ``6_final.sdc`` and
+``6_final.spef`` in OpenSTA). check_setup reports no unconstrained path.
 
 The bench prints the figures below as ``name = value`` lines and fails, with a message on stderr,
 when the flow fails, when a report is missing or when a line of it can't be read.

@@ -58,7 +58,7 @@ a real supply.
 | Bias current's supply sensitivity (plan budget, project row) | 0.01 or less | 0.0082 (fast, 125 C) | schematic | CI run, bias testbench |
 | Comparator noise (plan budget, project row) | 200 uV rms or less | 117 uV (fast, 125 C) | schematic, .noise | CI run, comparator noise bench |
 | Comparator decisions under a supply stepped through 1 ohm (project row) | no wrong decision | none at any corner and temperature end | schematic | CI run, comparator bench |
-| OpenROAD flow of the logic | no violation, no negative slack | not built yet | | |
+| OpenROAD flow of the logic | no violation, no negative slack | 0 violations; setup slack 13.236 ns slow, 14.301 ns fast; hold slack 0.277 ns slow, 0.117 ns fast; 2390 cells, 37226 um2 ([flow guide](doc/flow.rst)) | routed layout of the synthesised logic, the flow's own timing | `signoff sim` of the flow bench, commit 083b14d |
 
 The drawn ring, from the built GDS, drawn by `benches/plot_layout.py` (`make layout-plot`). The
 ring's layout guide (`doc/ring_layout.rst`) gives its floorplan, its sign-off and the loop's figures
@@ -113,6 +113,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `make layout` | draws the ring from `layout/ring.tcl` with Magic in `build/layout/` (`ring.gds`, `ring.lef`), adds EXTBlock to its resistors with KLayout, extracts it into `build/extracted/ring.spice` and merges its parallel fingers into `build/extracted/ring_merged.spice`, the netlist that every bench simulates |
 | `make gds` | only the GDS and LEF of `make layout` |
 | `make layout-plot` | draws `doc/ring_layout.png` from `build/layout/ring.gds` with KLayout |
+| `make flow` | takes the control logic through the stock OpenROAD flow into `build/flow` (`doc/flow.rst`) |
 | `make test` | the CI check: `make layout`, `signoff run` on every configuration in `signoff/` except the locked limits, the pytest tests, then `signoff/pending` |
 | `.ci/run` | installs make and the venv module with apt-get where they are missing, builds the layout afresh, runs `make test` and prints its own run time and the CPU of all its processes |
 
