@@ -122,8 +122,10 @@ Results
 
 The figures below come from ``signoff sim signoff/biar.toml flow --corner typ -j 2`` on commit
 083b14d, on the synthesised netlist's routed layout with OpenRCX parasitics. The flow took 421 s of
-CPU and 263 s of wall time with two threads, and the whole ``signoff sim`` 4 min 24 s. The slack
-figures are the flow's own, with both corners in one session, and not sign-off's.
+CPU and 263 s of wall time with two threads, and the whole ``signoff sim`` 4 min 24 s. The same
+command in a clean clone of commit 053a757, with an empty HOME and only PATH set, gave the same
+figures in 452 s of CPU and 282 s of wall time. The slack figures are the flow's own, with both
+corners in one session, and not sign-off's.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Worst slack at each corner
 
-# The stock reports give the worst over both corners, so each corner's paths are reported on their own
+# Report each corner on its own, because the stock reports give the worst over both
 set corner_report $::env(REPORTS_DIR)/6_corner_slack.rpt
 set channel [open $corner_report w]
 close $channel
