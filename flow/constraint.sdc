@@ -3,9 +3,10 @@
 # Clocks
 create_clock -name ref -period 40.0 [get_ports ref]
 
-# The ring's fastest band at the top of vctrl reaches about 1012 MHz at the fast corner (ring guide,
-# Range), which is 63 MHz on fb with N = 16, so fb is timed at 15 ns rather than at 25 MHz.
-set fb_period 15.0
+# Time fb at the fastest the ring can run before lock rather than at 25 MHz. Its fastest band gives
+# 1080 MHz at vctrl = 0.8 V at the fast corner with up to 1.2 of f per volt (ring layout guide), so
+# about 1600 MHz with vctrl at the 1.2 V rail, which is 100 MHz on fb with N = 16.
+set fb_period 10.0
 create_clock -name fb -period $fb_period [get_ports fb]
 
 # Drivers, loads and derates
