@@ -96,18 +96,19 @@ built tree.
      - 40 ns clock on port ``ref``
      - the 25 MHz reference, which clocks all the logic except the fb counter
    * - fb
-     - 15 ns clock on port ``fb``
-     - the fastest band at the top of vctrl reaches about 1012 MHz at the fast corner (ring guide,
-       Range), which is 63 MHz on fb with N = 16
+     - 10 ns clock on port ``fb``
+     - before lock fb can run far above 25 MHz. The fastest band gives 1080 MHz at vctrl = 0.8 V at
+       the fast corner with up to 1.2 of f per volt (Ring layout, Sign-off of the drawn ring), so
+       about 1600 MHz with vctrl at the 1.2 V rail, which is 100 MHz on fb with N = 16
    * - ref and fb
      - no clock groups
      - OpenSTA lets clock groups override set_max_delay, which would hide the Gray count crossing
    * - Gray count into ``count_sync.meta*/D``
-     - set_max_delay -ignore_clock_latency of 15 ns from fb, no hold check
+     - set_max_delay -ignore_clock_latency of 10 ns from fb, no hold check
      - each synchronised count must be one Gray code or its neighbour, so the skew of the bus must
        stay under one fb period (finding R1)
    * - rst_n
-     - set_max_delay -ignore_clock_latency of 15 ns, no removal check
+     - set_max_delay -ignore_clock_latency of 10 ns, no removal check
      - the reset is released at any phase and each domain's two-flop synchroniser takes the release
    * - comp_out, reg_addr, reg_wdata, reg_we
      - input delay 0 to 20 ns (0 to 50% of the ref period)
@@ -121,11 +122,9 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/biar.toml flow --corner typ -j 2`` on commit
-083b14d, on the synthesised netlist's routed layout with OpenRCX parasitics. The flow took 421 s of
-CPU and 263 s of wall time with two threads, and the whole ``signoff sim`` 4 min 24 s. The same
-command in a clean clone of commit 053a757, with an empty HOME and only PATH set, gave the same
-figures in 452 s of CPU and 282 s of wall time. The slack figures are the flow's own, with both
-corners in one session, and not sign-off's.
+c8bf430, on the synthesised netlist's routed layout with OpenRCX parasitics. The flow took 460 s of
+CPU and 287 s of wall time with two threads, and the whole ``signoff sim`` 4 min 48 s. The slack
+figures are the flow's own, with both corners in one session, and not sign-off's.
 
 .. list-table::
    :header-rows: 1
@@ -134,11 +133,11 @@ corners in one session, and not sign-off's.
      - Slow corner
      - Fast corner
    * - worst setup slack
-     - 13.236 ns (fb)
-     - 14.301 ns (fb)
+     - 8.233 ns (fb)
+     - 9.298 ns (fb)
    * - worst hold slack
      - 0.277 ns (fb)
-     - 0.117 ns (fb)
+     - 0.118 ns (fb)
 
 .. list-table::
    :header-rows: 1
@@ -146,18 +145,24 @@ corners in one session, and not sign-off's.
    * - Figure
      - Value
    * - detailed router violations
-     - 0 (700, 183, 119 and 2 after its first four passes)
+     - 0 (721, 185, 143 and 3 after its first four passes)
    * - standard cells, fillers left out
-     - 2390 (273 flip-flops, 100 clock buffers, 41 clock inverters, 231 repair buffers)
+     - 2387 (273 flip-flops, 101 clock buffers, 40 clock inverters, 228 repair buffers)
    * - standard-cell area
-     - 37226 um2, 33.5% of the core
+     - 37241 um2, 33.6% of the core
    * - die
      - 384.1 by 384.1 um
 
 The two bounded paths form the path group "path delay". At the slow corner the Gray count reaches
-the synchroniser with 14.45 ns of slack against its 15 ns bound, and rst_n reaches the fb reset
-synchroniser with 13.80 ns (read again from the run's ``6_final.odb``, ``6_final.sdc`` and
+the synchroniser with 9.45 ns of slack against its 10 ns bound, and rst_n reaches both reset
+synchronisers with 8.81 ns (read again from the run's ``6_final.odb``, ``6_final.sdc`` and
 ``6_final.spef`` in OpenSTA). check_setup reports no unconstrained path.
+
+The run before fb was tightened from 15 to 10 ns (commit 083b14d) also routed with no violation,
+and its hold slack was within 0.001 ns of the figures above. Its setup slack was 5 ns higher on the
+fb paths, 13.236 ns slow and 14.301 ns fast. The same command in a clean clone of its successor,
+commit 053a757, with an empty HOME and only PATH set, gave exactly those figures again in 452 s of
+CPU and 282 s of wall time.
 
 The bench prints the figures below as ``name = value`` lines and fails, with a message on stderr,
 when the flow fails, when a report is missing or when a line of it can't be read.

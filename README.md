@@ -58,7 +58,7 @@ a real supply.
 | Bias current's supply sensitivity (plan budget, project row) | 0.01 or less | 0.0082 (fast, 125 C) | schematic | CI run, bias testbench |
 | Comparator noise (plan budget, project row) | 200 uV rms or less | 117 uV (fast, 125 C) | schematic, .noise | CI run, comparator noise bench |
 | Comparator decisions under a supply stepped through 1 ohm (project row) | no wrong decision | none at any corner and temperature end | schematic | CI run, comparator bench |
-| OpenROAD flow of the logic | no violation, no negative slack | 0 violations; setup slack 13.236 ns slow, 14.301 ns fast; hold slack 0.277 ns slow, 0.117 ns fast; 2390 cells, 37226 um2 ([flow guide](doc/flow.rst)) | routed layout of the synthesised logic, the flow's own timing | `signoff sim` of the flow bench, commit 083b14d |
+| OpenROAD flow of the logic | no violation, no negative slack | 0 violations; setup slack 8.233 ns slow, 9.298 ns fast; hold slack 0.277 ns slow, 0.118 ns fast; 2387 cells, 37241 um2 ([flow guide](doc/flow.rst)) | routed layout of the synthesised logic, the flow's own timing | `signoff sim` of the flow bench, commit c8bf430 |
 
 The drawn ring, from the built GDS, drawn by `benches/plot_layout.py` (`make layout-plot`). The
 ring's layout guide (`doc/ring_layout.rst`) gives its floorplan, its sign-off and the loop's figures
