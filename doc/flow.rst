@@ -2,9 +2,9 @@ Control logic flow
 ==================
 
 The control logic (``rtl/``, top module ``biar_logic``) goes through the stock OpenROAD flow of the
-ihp-sg13g2 platform, from RTL to a routed and filled layout. The flow is used exactly as installed
-in ``$FLOW_HOME``: the project holds only the design's own configuration and scripts in ``flow/``,
-and ``flow/run.sh RUN_FOLDER`` runs the flow's Makefile with ``WORK_HOME`` set to that folder, so
+ihp-sg13g2 platform, from RTL to a routed and filled layout. The flow is used as installed in
+``$FLOW_HOME``, and the project holds only the design's own configuration and scripts in ``flow/``.
+``flow/run.sh RUN_FOLDER`` runs the flow's Makefile with ``WORK_HOME`` set to that folder, so
 nothing is written under the flow's own tree. The layout is
 ``RUN_FOLDER/results/ihp-sg13g2/biar_logic/base/6_final.gds`` beside ``6_final.odb``.
 
@@ -160,9 +160,10 @@ synchronisers with 8.81 ns (read again from the run's ``6_final.odb``, ``6_final
 
 The run before fb was tightened from 15 to 10 ns (commit 083b14d) also routed with no violation,
 and its hold slack was within 0.001 ns of the figures above. Its setup slack was 5 ns higher on the
-fb paths, 13.236 ns slow and 14.301 ns fast. The same command in a clean clone of its successor,
-commit 053a757, with an empty HOME and only PATH set, gave exactly those figures again in 452 s of
-CPU and 282 s of wall time.
+fb paths, 13.236 ns slow and 14.301 ns fast.
+
+The same command in a clean clone of commit 93e253a, with an empty HOME and only PATH set, gave
+the figures above again, in 429 s of CPU and 269 s of wall time for the flow.
 
 The bench prints the figures below as ``name = value`` lines and fails, with a message on stderr,
 when the flow fails, when a report is missing or when a line of it can't be read.
