@@ -19,13 +19,15 @@ SPICE subcircuit on sg13_lv devices, rppd resistors and cap_cmim capacitors.
 
 ## Results
 
+The [datasheet](doc/datasheet.md) gives the pins, the register map, the operating conditions and every figure of the specification with its run.
+
 Each figure names the run that made it and whether it comes from the extracted layout, the
 schematic or the model. The ring is drawn (`layout/ring.tcl`), and every bench of the loop simulates
 its extracted netlist with the other blocks as schematics, so a figure marked "extracted ring" comes
 from the ring's extracted layout and the other blocks' schematics with their estimated wire loads.
-The CI run is `.ci/run` on a clean clone of commit 3555aeb (`signoff run` on `signoff/biar.toml` and
+The CI run is `.ci/run` on a clean clone of commit 4de7310 (`signoff run` on `signoff/biar.toml` and
 `signoff/ring.toml`), which ended in SIGNOFF OPEN for the loop and SIGNOFF PASS for the drawn ring,
-in 37 min 6 s with 274 CPU-minutes of runs. A row that is not met or not built yet stands in
+in 42 min 2 s with 286 CPU-minutes of runs. A row that is not met or not built yet stands in
 `signoff/pending` with its reason. The tuning figures are the worst over both temperature ends of
 each corner. The supply bench feeds vdd through 1 ohm of package, so its codes and S are taken under
 a real supply.
@@ -40,7 +42,7 @@ a real supply.
 | Supply sensitivity at 400 MHz | 0.15 or less | 0.075 (fast, code -1); 0.045 slow (code -13), 0.019 typ (code -4) | extracted ring, search on transistors | CI run, supply bench |
 | Supply sensitivity at 600 MHz | 0.15 or less | 0.046 (fast, code -3); 0.039 slow (code -15, cal_fail set), 0.019 typ (code -6) | extracted ring, search on transistors | CI run, supply bench |
 | Deterministic jitter | 50 ps pp | **51.8 ps (slow, 400 MHz), not met**; 49.5 ps fast, 43.2 ps typ | model fitted to the extracted ring, closed loop | CI run, model bench |
-| Random jitter | 15 ps rms | 6.61 ps (slow, 600 MHz), an estimate; -99.6 dBc/Hz at 1 MHz | .noise and the impulse sensitivity of the extracted ring, at the model's lock point | signoff sim of the model bench at slow, commit f82fdfc |
+| Random jitter | 15 ps rms | 6.61 ps (slow, 600 MHz), an estimate; -99.6 dBc/Hz at 1 MHz | .noise and the impulse sensitivity of the extracted ring, at the model's lock point | CI run, model bench |
 | Power at 600 MHz, typical | 28 mW or less | 6.44 mW | extracted ring, whole loop | CI run, loop bench |
 | Phase spacing | 4 degrees or less | 3.37 degrees (sample 17 of 20) | extracted ring, mismatch on the other blocks | CI run, phases bench |
 | Duty cycle | 47 to 53% | 48.76 to 50.17% | extracted ring, mismatch on the other blocks | CI run, phases bench |
@@ -56,9 +58,9 @@ a real supply.
 | Deterministic jitter, model against its own transistor tone run (project row) | 20% or less | 10.6% (fast); 9.6% slow, 8.3% typ | model against the extracted ring | CI run, model bench |
 | Phase margin, R and C 10% off, reset trim (plan budget) | 48 degrees or more | 50.5 degrees (slow); 54.6 typ, 54.6 fast | model of the loop, extracted ring's gain, schematic pump and filter | CI run, model bench |
 | Bias current's supply sensitivity (plan budget, project row) | 0.01 or less | 0.0082 (fast, 125 C) | schematic | CI run, bias testbench |
-| Comparator noise (plan budget, project row) | 200 uV rms or less | 117 uV (fast, 125 C) | schematic, .noise | CI run, comparator noise bench |
+| Comparator noise (plan budget, project row) | 200 uV rms or less | 116.8 uV (fast, 125 C) | schematic, .noise | CI run, comparator noise bench |
 | Comparator decisions under a supply stepped through 1 ohm (project row) | no wrong decision | none at any corner and temperature end | schematic | CI run, comparator bench |
-| OpenROAD flow of the logic | no violation, no negative slack | 0 violations; setup slack 8.233 ns slow, 9.298 ns fast; hold slack 0.277 ns slow, 0.118 ns fast; 2387 cells, 37241 um2 ([flow guide](doc/flow.rst)) | routed layout of the synthesised logic, the flow's own timing | `signoff sim` of the flow bench, commit c8bf430 |
+| OpenROAD flow of the logic | no violation, no negative slack | 0 violations; setup slack 8.233 ns slow, 9.298 ns fast; hold slack 0.277 ns slow, 0.118 ns fast; 2387 cells, 37241 um2 ([flow guide](doc/flow.rst)) | routed layout of the synthesised logic, the flow's own timing | CI run, flow bench |
 
 The drawn ring, from the built GDS, drawn by `benches/plot_layout.py` (`make layout-plot`). The
 ring's layout guide (`doc/ring_layout.rst`) gives its floorplan, its sign-off and the loop's figures
@@ -82,19 +84,21 @@ code. The ring's repair (its tail bias made as fast as its stages) is later work
 | fast, 400 MHz | -1, +0.081 + 0.175j, 48.7 ps | -1, 44.8 ps, 49.5 ps |
 | fast, 600 MHz | -3, -0.031 + 0.110j, 29.0 ps | -2, 33.4 ps, 35.8 ps |
 
-The loop bench at the typical corner in the CI run, drawn by `benches/plot_lock.py` (`make plots`
-draws it afresh): the settling run with the phase-domain ring, then the ten transistor cycles from
-lock with the model's response beside them.
+The loop bench at the typical corner in the CI run of commit 3555aeb, whose circuits and benches are
+those of the CI run above, drawn by `benches/plot_lock.py` (`make plots` draws it afresh): the
+settling run with the phase-domain ring, then the ten transistor cycles from lock with the model's
+response beside them.
 
 ![lock transient](doc/lock_typ.png)
 
-The tuning curves at the typical corner, both temperature ends, from the same CI run, drawn by
-`benches/plot_tuning.py`:
+The tuning curves at the typical corner, both temperature ends, from the CI run of commit 3555aeb,
+drawn by `benches/plot_tuning.py`:
 
 ![tuning curves](doc/tuning_typ.png)
 
-The phase noise estimate at the slow corner by source, from the model bench's noise budget in the
-same run as the random jitter above, drawn by `benches/plot_noise.py` (`make noise`):
+The phase noise estimate at the slow corner by source, from the model bench's noise budget in a
+`signoff sim` run at slow on commit f82fdfc, which gave the random jitter above again, drawn by
+`benches/plot_noise.py` (`make noise`):
 
 ![phase noise](doc/phase_noise.png)
 
