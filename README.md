@@ -44,8 +44,8 @@ a real supply.
 | Deterministic jitter | 50 ps pp | **51.8 ps (slow, 400 MHz), not met**; 49.5 ps fast, 43.2 ps typ | model fitted to the extracted ring, closed loop | CI run, model bench |
 | Random jitter | 15 ps rms | 6.61 ps (slow, 600 MHz), an estimate; -99.6 dBc/Hz at 1 MHz | .noise and the impulse sensitivity of the extracted ring, at the model's lock point | CI run, model bench |
 | Power at 600 MHz, typical | 28 mW or less | 6.44 mW | extracted ring, whole loop | CI run, loop bench |
-| Phase spacing | 4 degrees or less | 3.37 degrees (sample 17 of 20) | extracted ring, mismatch on the other blocks | CI run, phases bench |
-| Duty cycle | 47 to 53% | 48.76 to 50.17% | extracted ring, mismatch on the other blocks | CI run, phases bench |
+| Phase spacing | 4 degrees or less | 3.37 degrees (sample 17 of 20) | extracted ring and schematic buffers, mismatch on every device | CI run, phases bench |
+| Duty cycle | 47 to 53% | 48.76 to 50.17% | extracted ring and schematic buffers, mismatch on every device | CI run, phases bench |
 | Cycle slips and band changes in 60 C ramps | none | none at any corner | model fitted to the extracted ring | CI run, model bench |
 | Recalibrations while locked in a ramp | 1 or more | 1 in every ramp | model fitted to the extracted ring | CI run, model bench |
 | Lock time from reset | 100 us or less | 82.0 us (slow, N = 16 to 24); 77.0 us typ, 69.3 us fast | model with the control logic | CI run, model bench |

@@ -73,7 +73,7 @@ comes from a flip-flop.
 | band | biar_logic | 4 | band bank, 0 is the fastest band |
 | code | biar_logic | 5 | compensation code, code[4] the sign (1 is negative) and code[3:0] the weight |
 | trial | biar_logic | 1 | half-weight leg against the sign of code[4], during a calibration decision |
-| cal_step | biar_logic | 1 | steps the ring supply down by 45 to 60 mV for a calibration decision |
+| cal_step | biar_logic | 1 | steps the ring supply down for a calibration decision (57.6 to 62.0 mV in the supply bench, CI run of commit 4de7310) |
 | null_sample | biar_logic | 1 | samples the compensation legs' null from the ring supply |
 | p | biar_logic | 4 | divider setting, N - 16 |
 | icp | biar_logic | 2 | pump trim |
@@ -242,7 +242,7 @@ calibration).
 | Deterministic jitter, 20 mV pp at 10 MHz on vdd, worst of 400 and 600 MHz | 50 ps pp or less | 43.2 ps (typ) | 43.2 ps | **51.8 ps (slow, 400 MHz), not met** | model, loop closed | after calibration | model bench |
 | Random jitter, 10 kHz to 12.5 MHz at 600 MHz, slow corner | 15 ps rms or less | | | 6.61 ps (slow) | estimate from .noise and the impulse sensitivity of the extracted ring, at the model's lock point | after calibration (code -12) | model bench |
 | Power at 600 MHz, judged at typ | 28 mW or less | 5.46 mW (slow) | 6.44 mW | 7.81 mW (fast) | whole transistor loop, extracted ring | code 0 | loop bench |
-| Phase spacing error, worst of 400 and 600 MHz | 4 degrees or less | 0.79 degrees (sample 7) | 20 mismatch samples at typ | 3.37 degrees (sample 17) | extracted ring, schematic buffers with mismatch | code 0 | phases bench |
+| Phase spacing error, worst of 400 and 600 MHz | 4 degrees or less | 0.79 degrees (sample 7) | 20 mismatch samples at typ | 3.37 degrees (sample 17) | extracted ring and schematic buffers, the kit's mismatch models on every device | code 0 | phases bench |
 | Duty cycle, lowest | 47% or more | 48.76% (sample 18) | 20 mismatch samples at typ | 49.38% (sample 11) | as above | code 0 | phases bench |
 | Duty cycle, highest | 53% or less | 49.82% (sample 12) | 20 mismatch samples at typ | 50.17% (sample 9) | as above | code 0 | phases bench |
 | Cycle slips in 60 C ramps in 1 ms, one recalibration while locked | none | 0 | 0 | 0 | model with the logic | after calibration | model bench |
@@ -296,7 +296,7 @@ plan budgets. None of these is a row of the specification.
 | Comparator noise in one decision | 200 uV rms or less | 72.8 uV (slow, -40 C) | 76.6 uV (-40 C), 110.1 uV (125 C) | 116.8 uV (fast, 125 C) | schematic, .noise | comparator noise bench |
 | Comparator wrong decisions, vdd stepped through 1 ohm | none | 0 | 0 | 0 | schematic | comparator testbench |
 | Model jitter against its own transistor tone run | 20% or less | 8.33% (typ) | 8.33% | 10.55% (fast) | model against the extracted ring, open loop | model bench |
-| Phase margin at the reset trim, R and C 10% off | 48 degrees or more (plan) | 50.5 degrees (slow) | 54.6 degrees | 54.6 degrees (fast) | model of the loop with the extracted ring's gain | model bench |
+| Phase margin at the reset trim, R and C 10% off | 48 degrees or more (plan) | 50.5 degrees (slow) | 54.6 degrees | 54.6 degrees (fast) | model of the loop, extracted ring's gain, schematic pump and filter | model bench |
 
 ## Plots
 
