@@ -163,11 +163,11 @@ show.
 | Recalibrate while locked | 0x0 = 0x09 with lock set and the hold clear | within three cycles state reads 13, then 14, and busy rises while lock stays asserted. At the end state reads 15, busy falls and cal_done reads 1. cal_fail reads 1 when the code stopped at an end code that still needed to move |
 | Power down | 0x0 = 0x00 | the ring and its header are off, lock falls and state reads 0. Writing 0x01 runs the whole start-up |
 
-The recalibration starts from the present code. It pulses null_sample to take a fresh null from
-the ring supply, then tests the point half a step above the code and steps the code up while the
-ring still needs a higher code, or else does the same downward. The code moves one step a decision
-and never moves back, so the outputs only ever see the present code and its neighbours. Each
-decision lasts code_wait, az_wait and step_wait and three cycles more (123 cycles or 4.9 us at the
+The recalibration starts from the present code. It pulses null_sample to take a fresh null from the
+ring supply, then tests the point half a step above the code and steps the code up while the ring
+still needs a higher code, or else does the same downward. The code moves one step a decision and
+never moves back, so the outputs only ever see the present code and its neighbours. Each decision
+lasts code_wait, az_wait and step_wait and three cycles more (about 125 cycles, or 5 us, at the
 reset values), and a recalibration that keeps its code takes two decisions. Poll busy from the
 fourth cycle after the write, because the request needs three cycles to start the sequence.
 
@@ -342,8 +342,8 @@ of them with its reason.
 The jitter misses because the ring's raw path answers a 10 MHz supply tone in quadrature, and a
 calibration at DC cannot cancel a quadrature term. The supply bench measures S at 10 MHz at the
 calibrated code as 0.111 to 0.193 in magnitude on the extracted ring, almost all of it imaginary (CI
-run of commit 4de7310). The repair makes the ring's tail bias answer vddr as fast as its stages do, and
-it changes the ring, so it follows the rest of the specification.
+run of commit 4de7310). The repair makes the ring's tail bias answer vddr as fast as its stages do,
+and it changes the ring, so it follows the rest of the specification.
 
 The plan's design budgets below are not rows of the specification, and every locked row but the
 jitter is met while they are missed. Each figure names its run. Those of the CI run of commit
