@@ -190,8 +190,8 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 | `model/` | the real-number SystemVerilog loop model and its scenario testbench |
 | `layout/` | the ring's Magic script, the GDS step that adds EXTBlock to its resistors, the finger merge of its extracted netlist, and the configuration through which Magic's own extraction is written |
 | `signoff/` | the sign-off configurations (the whole PLL in `biar.toml`, the drawn ring alone in `ring.toml`), the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement and fitting code, and the model's typical parameter set in `tests/cases/` |
-| `doc/` | design review, user guides of the ring and its layout, the logic, the model and the supply bench, loop bring-up notes, and one note for each design failure |
+| `tests/` | pytest tests of the measurement and fitting code, the model's typical parameter set in `tests/cases/`, and the planted faults' patches in `tests/faults/` (`doc/faults.rst`) |
+| `doc/` | design review, user guides of the ring and its layout, the logic, the model and the supply bench, the planted faults, loop bring-up notes, and one note for each design failure |
 
 ## Simulation cost
 
