@@ -55,6 +55,9 @@ budget_bias_sensitivity_ring and budget_bias_sensitivity_pump judge its sensitiv
 and both temperature ends. You can run it at one corner with
 ``signoff sim signoff/biar.toml bias --corner fast -j 1``.
 
+The configuration's bias fault draws the resistor xr at half its length, which the ring's
+sensitivity row must catch. The guide on planted faults gives its figures.
+
 The supply response testbench is not in the configuration. You can run it through a configuration of
 your own that includes ``signoff/biar.toml`` and adds a deck bench, for example::
 

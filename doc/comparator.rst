@@ -113,6 +113,10 @@ reads a rise too readily), the worst magnitude (``offset_mv``), the first stage'
 stage's gain of 11 to 17. The difference between the two supply directions is the part that vdd
 leaves.
 
+The configuration's comparator fault returns the first stage's load filter capacitor xcf1 to vss,
+so that the load's gate no longer follows a vdd step, and budget_comparator_decisions must catch it.
+The guide on planted faults gives its figures.
+
 The comparator noise bench (``benches/comparator_noise.py``) is a command bench. It takes the input
 noise of one decision in two parts, and prints both and their root sum of squares (``noise_uv``).
 
