@@ -20,7 +20,7 @@ KLAYOUT_PYTHON = $(shell for python in "$$PYTHON_EXE" python3 python; do \
 # Put the venv first, so that the bench commands that signoff starts as python3 find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv test signoff pytest pending sim tuning plots loop-long layout gds layout-plot noise noise-plot flow
+.PHONY: venv test signoff pytest pending sim tuning plots loop-long layout gds layout-plot noise noise-plot flow crossings
 
 venv: $(VENV)/ready
 
@@ -97,6 +97,12 @@ noise: venv layout
 
 noise-plot: venv
 	$(PYTHON) benches/plot_noise.py $(NOISE_RUN) doc/phase_noise.png
+
+# Each block's short bench once at every crossing of the specification's ranges, in scratch
+# configurations under build/crossings, with the results in build/crossings/results.csv
+CROSSINGS_JOBS ?= 4
+crossings: venv layout
+	$(PYTHON) benches/crossings.py build/crossings --jobs $(CROSSINGS_JOBS)
 
 # Magic exits 0 even when the script stops on a Tcl error, so its log is searched as well. Magic
 # writes rppd without EXTBlock, which the kit's devices carry, so it is added to the GDS afterwards.

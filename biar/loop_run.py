@@ -419,13 +419,13 @@ def ic_line(values):
 
 # pump current
 
-def pump_current(header, cells, folder, vlock, cpu):
+def pump_current(header, cells, folder, vlock, cpu, trim=1):
     """Up and down currents of the pump into vctrl held at the lock point."""
     cells_text = cells.read_text()
     currents = {}
     for name, (up, down) in {"up": (1, 0), "down": (0, 1)}.items():
         levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down, "vforce": 0,
-                  **decks.bits("icp", 1, 2), "az": 0, "latch": 0}
+                  **decks.bits("icp", trim, 2), "az": 0, "latch": 0}
         text = f"""* Biar pump current, {name}
 {decks.includes(header, cells)}
 .include {PHASE_MODEL}
@@ -441,7 +441,7 @@ print i(vhold)
 .endc
 .end
 """
-        log_text, seconds = spice.run(text, folder, f"pump_{name}")
+        log_text, seconds = spice.run(text, folder, f"pump_{name}" if trim == 1 else f"pump_{name}_trim{trim}")
         cpu["pump"] += seconds
         currents[name] = spice.figure(log_text, "i(vhold)")
 
@@ -449,7 +449,7 @@ print i(vhold)
     up, down = currents["up"], -currents["down"]
     if not (up > 0 and down > 0):
         raise spice.SimulationError(f"pump currents of the wrong sign: up {up:.3e} A, down {down:.3e} A")
-    log(f"pump: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA at {vlock:.4f} V")
+    log(f"pump at trim {trim}: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA at {vlock:.4f} V")
     return up, down
 
 
@@ -557,21 +557,20 @@ def settle_pieces(first_ref):
     return [begin + index * SETTLE_CHUNK for index in range(count)]
 
 
-def settle_deck(header, cells, ring, corner):
+def locked_deck(header, cells, ring, corner, title, first_ref, moments, stop, name, vectors):
+    """Detector, pump, filter and bias on transistors around the phase-domain ring, filter preset at
+    the lock point, the table written at each of moments as NAME_000.txt and on."""
     cells_text = cells.read_text()
     controls = {"vforce": 0, **decks.bits("icp", 1, 2), "az": 0, "latch": 0}
 
-    # with init_phase=90 the first fb edge comes a quarter period in
-    first_ref = 0.25 * PERIOD + STEP
-
     # write the table at each piece's end and rename it whole, so that a reader never sees half a file
     commands = []
-    for index, moment in enumerate(settle_pieces(first_ref)):
+    for index, moment in enumerate(moments):
         commands += ["delete all", f"stop when time > {moment:.9g}", "resume" if index else "run",
-                     "wrdata settle_part.txt v(ref) v(fb) v(vctrl) v(xlf.mid)",
-                     f"shell mv settle_part.txt settle_{index:03d}.txt"]
+                     f"wrdata {name}_part.txt {vectors}",
+                     f"shell mv {name}_part.txt {name}_{index:03d}.txt"]
     pieces = "\n".join(commands)
-    return f"""* Biar settling run, {corner}
+    return f"""* {title}, {corner}
 {decks.includes(header, cells)}
 .include {PHASE_MODEL}
 {decks.supplies()}
@@ -584,7 +583,7 @@ xosc vdd 0 vctrl ibias_ring fb ring_phase cin={ring['cin']:.4g}
 {wire_loads(TOP.read_text(), WIRE_NETS)}
 {ic_line({"vctrl": ring["vlock"], "xlf.mid": ring["vlock"]})}
 .options {decks.OPTIONS}
-.tran 10p {SETTLE_LONGEST + 1e-9:.6g} 0 200p
+.tran 10p {stop:.6g} 0 200p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -593,6 +592,13 @@ option numdgt=10
 .endc
 .end
 """
+
+
+def settle_deck(header, cells, ring, corner):
+    # with init_phase=90 the first fb edge comes a quarter period in
+    first_ref = 0.25 * PERIOD + STEP
+    return locked_deck(header, cells, ring, corner, "Biar settling run", first_ref, settle_pieces(first_ref),
+                       SETTLE_LONGEST + 1e-9, "settle", "v(ref) v(fb) v(vctrl) v(xlf.mid)")
 
 
 def settle_errors(table, vdd):
