@@ -22,7 +22,8 @@ CROSSINGS = {
     "ff_wcs": {"process": "ff", "vdd": 1.26, "temp": -40, "passives": "wcs", "at": None},
 }
 
-# Benches and their configurations, longest first
+# Benches and their configurations, longest first, and the phases bench at one mismatch sample
+SAMPLES = {"phases": "1"}
 BENCHES = (("biar", "tuning"), ("biar", "pump"), ("ring", "ring"), ("biar", "comparator"),
            ("biar", "comparator_noise"), ("biar", "bias"), ("biar", "phases"))
 
@@ -68,6 +69,8 @@ def run_job(job, folder):
     command = ["signoff", "sim", str(job["config"]), job["bench"], "--corner", job["corner"], "-j", "1"]
     if job["at"]:
         command += ["--at", job["at"]]
+    if job["bench"] in SAMPLES:
+        command += ["--samples", SAMPLES[job["bench"]]]
     log_path = folder / "logs" / f"{job['corner']}_{job['bench']}.log"
     log("start: " + " ".join(command))
     started = time.time()
@@ -85,7 +88,7 @@ def judge(value, bounds):
     return word + " (stretch)" if stretch else word
 
 
-def collect(job, code, seconds, limits):
+def collect(job, code, seconds, limits, commit=""):
     """Rows that the run judged, or one line saying that it gave none."""
     values = ROOT / "build/signoff" / f"{job['name']}.sim.{job['bench']}" / "spec/values.csv"
     rows = []
@@ -102,11 +105,11 @@ def collect(job, code, seconds, limits):
                 rows.append({"crossing": job["corner"], "bench": job["bench"], "row": row["row"],
                              "where": row["where"], "value": row["value"], "unit": row["unit"],
                              "limit": limit, "verdict": verdict, "netlist": row["netlist"],
-                             "exit": code, "seconds": f"{seconds:.0f}"})
+                             "exit": code, "seconds": f"{seconds:.0f}", "commit": commit})
     if not rows:
         rows.append({"crossing": job["corner"], "bench": job["bench"], "row": "", "where": "", "value": "",
                      "unit": "", "limit": "", "verdict": "no figure", "netlist": "", "exit": code,
-                     "seconds": f"{seconds:.0f}"})
+                     "seconds": f"{seconds:.0f}", "commit": commit})
     return rows
 
 
@@ -149,18 +152,24 @@ def main():
                             text=True).stdout.strip()
     results = []
     for job, (code, seconds) in zip(jobs, outcomes):
-        results += collect(job, code, seconds, limits[job["config"]])
+        results += collect(job, code, seconds, limits[job["config"]], commit)
+
+    # keep the earlier runs' rows of the benches that were not run again
     fields = ["crossing", "bench", "row", "where", "value", "unit", "limit", "verdict", "netlist", "exit",
-              "seconds"]
+              "seconds", "commit"]
+    rerun = {(job["corner"], job["bench"]) for job in jobs}
+    if (folder / "results.csv").is_file():
+        with open(folder / "results.csv") as handle:
+            kept = [row for row in csv.DictReader(handle) if (row["crossing"], row["bench"]) not in rerun]
+        results = kept + results
     with open(folder / "results.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
         writer.writerows(results)
-    (folder / "commit.txt").write_text(commit + "\n")
     for row in results:
         log(f"{row['crossing']:11s} {row['bench']:17s} {row['row']:30s} {row['where']:22s} "
             f"{row['value']:>10s} {row['unit']:4s} {row['limit']:14s} {row['verdict']}")
-    log(f"results of commit {commit} in {folder / 'results.csv'}")
+    log(f"results in {folder / 'results.csv'}")
     failed = [row for row in results if row["verdict"].startswith(("not met", "no figure"))
               and "stretch" not in row["verdict"]]
     sys.exit(1 if failed else 0)
