@@ -86,6 +86,21 @@ def worst(values):
     return key, values[key]
 
 
+def tail_ripple(slope, values, frequency=REFERENCE):
+    """Peak at frequency of the sawtooth that the slow tail's net charge leaves on vctrl.
+
+    While the filter still drifts at slope, each reference edge leaves a net charge (C1 + C2) slope / f
+    on it. A train of charges Q a period T has a component 2 Q / T at f, which the filter's impedance
+    turns into a voltage.
+    """
+    resistance, c1, c2 = values
+    if not (math.isfinite(slope) and all(value > 0 for value in values) and frequency > 0):
+        raise measure.MeasureError("the tail needs a finite slope and positive R, C1, C2 and frequency")
+    omega = 2 * math.pi * frequency
+    impedance = 1 / (1j * omega * c2 + 1 / (resistance + 1 / (1j * omega * c1)))
+    return 2 * (c1 + c2) * abs(slope) * abs(impedance)
+
+
 def halves_agree(first, second, share=AGREEMENT, floor=RIPPLE_FLOOR):
     """Two halves' amplitudes agree within share of the larger, or both lie under floor."""
     if not (math.isfinite(first) and math.isfinite(second)) or first < 0 or second < 0:
@@ -180,6 +195,13 @@ def main():
     first, second = locked["amplitudes"]
     offset = lock_offset(locked["table"], vdd, locked["end"])
 
+    # estimate what the tail adds at 25 MHz, from the drift of C1
+    table, end = locked["table"], locked["end"]
+    _, _, drift = tone_fit(table["time"], table["v(xlf.mid)"], REFERENCE, end - WINDOW_CYCLES * PERIOD,
+                           WINDOW_CYCLES, harmonics=0, order=1)
+    values = loop_run.filter_values(corner, ring["cin"])
+    tail = tail_ripple(drift, values)
+
     # pump currents at the lock point, every trim
     log("pump currents")
     mismatches, currents = {}, {}
@@ -198,6 +220,8 @@ def main():
     print(f"ripple_late_mv = {locked['halves'][1] * 1e3:.5f}")
     print(f"vctrl_v = {locked['vctrl']:.5f}")
     print(f"vctrl_drift_mv_per_us = {locked['slope'] * 1e-3:.4f}")
+    print(f"filter_drift_mv_per_us = {drift * 1e-3:.4f}")
+    print(f"tail_ripple_mv = {tail * 1e3:.5f}")
     print(f"lock_offset_ps = {offset * 1e12:.2f}")
     print(f"ripple_cycles = {locked['cycles']}")
     print(f"lock_band = {ring['band']}")

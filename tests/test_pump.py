@@ -176,3 +176,44 @@ def test_the_lock_offset_is_fb_minus_ref():
     assert pump.lock_offset(table, 1.2, 11 * PERIOD) == pytest.approx(30e-12, abs=2e-12)
     table["v(fb)"] = square(-30e-12)
     assert pump.lock_offset(table, 1.2, 11 * PERIOD) == pytest.approx(-30e-12, abs=2e-12)
+
+
+# tail of the static phase offset
+def filter_response(charge, values, cycles, points=2000):
+    """vctrl and C1 of the filter under a charge at the start of every reference period, exactly."""
+    resistance, c1, c2 = values
+    matrix = np.array([[-1 / (resistance * c2), 1 / (resistance * c2)],
+                       [1 / (resistance * c1), -1 / (resistance * c1)]])
+    roots, vectors = np.linalg.eig(matrix)
+    step = PERIOD / points
+    propagate = (vectors @ np.diag(np.exp(roots * step)) @ np.linalg.inv(vectors)).real
+    state = np.zeros(2)
+    trace = []
+    for _ in range(cycles):
+        state = state + np.array([charge / c2, 0.0])
+        for _ in range(points):
+            trace.append(state.copy())
+            state = propagate @ state
+    trace = np.array(trace)
+    return np.arange(len(trace)) * step, trace[:, 0], trace[:, 1]
+
+
+def test_the_tail_estimate_matches_a_charge_train_through_the_filter():
+    print("charge of 0.1 fC every reference edge into R = 11 kohm, C1 = 60 pF, C2 = 2.5 pF")
+    values = (11e3, 60e-12, 2.5e-12)
+    charge = 0.1e-15
+    axis, vctrl, middle = filter_response(charge, values, 24)
+    start = 12 * PERIOD + 1e-12
+    amplitudes, _, _ = pump.tone_fit(axis, vctrl, FREF, start, 10)
+    _, _, slope = pump.tone_fit(axis, middle, FREF, start, 10, harmonics=0, order=1)
+    assert slope == pytest.approx(charge * FREF / (values[1] + values[2]), rel=0.05)
+    assert pump.tail_ripple(charge * FREF / (values[1] + values[2]), values) == pytest.approx(amplitudes[0],
+                                                                                              rel=0.03)
+    assert pump.tail_ripple(-25.0, values) == pytest.approx(pump.tail_ripple(25.0, values))
+
+
+def test_the_tail_needs_real_filter_values():
+    with pytest.raises(MeasureError):
+        pump.tail_ripple(25.0, (11e3, 0.0, 2.5e-12))
+    with pytest.raises(MeasureError):
+        pump.tail_ripple(float("nan"), (11e3, 60e-12, 2.5e-12))
