@@ -22,8 +22,9 @@ CROSSINGS = {
     "ff_wcs": {"process": "ff", "vdd": 1.26, "temp": -40, "passives": "wcs", "at": None},
 }
 
-# Benches and their configurations, longest first, and the phases bench at one mismatch sample
-SAMPLES = {"phases": "1"}
+# Benches and their configurations, longest first, and the phases bench at the fewest mismatch
+# samples that signoff takes
+SAMPLES = {"phases": "2"}
 BENCHES = (("biar", "tuning"), ("biar", "pump"), ("ring", "ring"), ("biar", "comparator"),
            ("biar", "comparator_noise"), ("biar", "bias"), ("biar", "phases"))
 
