@@ -41,8 +41,15 @@ ripple then repeats within a few reference cycles, while the static phase offset
 fitted out (see below), so the bench needs no settling run and stays near 3 CPU-minutes a corner,
 most of it in the ring fit. ngspice writes the waveform every four reference cycles from the
 twelfth on, and the run stops at the first piece in which the 25 MHz amplitude of the last four
-cycles agrees with that of the four before within 5% (or both lie under 10 uV, below -70 dBc at
+cycles agrees with that of the four before within 5% (or both lie under 10 uV, below -75 dBc at
 the ring's gain). A run that has not repeated after 40 reference cycles fails.
+
+The tail is not quite free. While C1 still drifts, every reference edge leaves a small net charge
+(C1 + C2 times the drift, over one period), and that charge train adds a sawtooth to vctrl whose
+25 MHz part is 2 (C1 + C2) |dV/dt| |Z(25 MHz)|, with Z the filter's impedance. The bench fits the
+drift of C1 over the window and prints this estimate as ``tail_ripple_mv`` beside the ripple, so
+that you can see how much of the figure the tail explains. The filter values are the corner's
+(10% up at slow, 10% down at fast, nominal elsewhere).
 
 How the spur follows from the ripple
 ------------------------------------

@@ -55,6 +55,8 @@ a real supply.
 | Outputs unknown after reset | 0 | 0 | control logic in Icarus | CI run, logic bench |
 | Deterministic jitter, model against its own transistor tone run (project row) | 20% or less | 10.6% (fast); 9.6% slow, 8.3% typ | model against the extracted ring | CI run, model bench |
 | Phase margin, R and C 10% off, reset trim (plan budget) | 48 degrees or more | 50.5 degrees (slow); 54.6 typ, 54.6 fast | model of the loop, extracted ring's gain, schematic pump and filter | CI run, model bench |
+| Reference spur (stretch) | -38 dBc or less | -82.75 dBc (slow); -90.84 typ, -88.45 fast; -79.23 to -87.54 at the crossings ([pump bench guide](doc/pump.rst)) | schematic PFD, pump and filter locked around the phase-domain ring, with the extracted ring's gain | `signoff sim` of the pump bench, commit 5d35b4d |
+| Pump mismatch at the lock point (plan budget, project row) | within 5% | -0.665% (slow); -0.074% typ, +0.398% fast | schematic pump, trim 01 | `signoff sim` of the pump bench, commit 5d35b4d |
 | Bias current's supply sensitivity (plan budget, project row) | 0.01 or less | 0.0082 (fast, 125 C) | schematic | CI run, bias testbench |
 | Comparator noise (plan budget, project row) | 200 uV rms or less | 117 uV (fast, 125 C) | schematic, .noise | CI run, comparator noise bench |
 | Comparator decisions under a supply stepped through 1 ohm (project row) | no wrong decision | none at any corner and temperature end | schematic | CI run, comparator bench |
@@ -121,6 +123,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `make gds` | only the GDS and LEF of `make layout` |
 | `make layout-plot` | draws `doc/ring_layout.png` from `build/layout/ring.gds` with KLayout |
 | `make flow` | takes the control logic through the stock OpenROAD flow into `build/flow` (`doc/flow.rst`) |
+| `make crossings` | runs each block's short bench once at the four crossings of the specification's ranges, four at a time, in scratch configurations under `build/crossings`, and writes `build/crossings/results.csv` (`doc/crossings.rst`) |
 | `make test` | the CI check: `make layout`, `signoff run` on every configuration in `signoff/` except the locked limits, the pytest tests, then `signoff/pending` |
 | `.ci/run` | installs make and the venv module with apt-get where they are missing, builds the layout afresh, runs `make test` and prints its own run time and the CPU of all its processes |
 
@@ -191,7 +194,7 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 | `layout/` | the ring's Magic script, the GDS step that adds EXTBlock to its resistors, the finger merge of its extracted netlist, and the configuration through which Magic's own extraction is written |
 | `signoff/` | the sign-off configurations (the whole PLL in `biar.toml`, the drawn ring alone in `ring.toml`), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement and fitting code, and the model's typical parameter set in `tests/cases/` |
-| `doc/` | design review, user guides of the ring and its layout, the logic, the model and the supply bench, loop bring-up notes, and one note for each design failure |
+| `doc/` | design review, user guides of the ring and its layout, the logic, the model, the supply bench and the pump bench, the crossings, loop bring-up notes, and one note for each design failure |
 
 ## Simulation cost
 
