@@ -15,11 +15,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Each crossing is a corner that the lock lacks. The slow and fast corners' own passives go with
 # their process, so the passive crossings swap them and keep the corner's supply and temperature.
+# The last two put each process at the other end of the supply range with the other's passives.
 CROSSINGS = {
     "ss_cold": {"process": "ss", "vdd": 1.14, "temp": -40, "passives": "wcs", "at": "temp=-40"},
     "ff_hot_low": {"process": "ff", "vdd": 1.14, "temp": 125, "passives": "bcs", "at": "temp=125"},
     "ss_bcs": {"process": "ss", "vdd": 1.14, "temp": 125, "passives": "bcs", "at": None},
     "ff_wcs": {"process": "ff", "vdd": 1.26, "temp": -40, "passives": "wcs", "at": None},
+    "ff_low_wcs": {"process": "ff", "vdd": 1.14, "temp": -40, "passives": "wcs", "at": None},
+    "ss_high_bcs": {"process": "ss", "vdd": 1.26, "temp": 125, "passives": "bcs", "at": None},
 }
 
 # Benches and their configurations, longest first, and the phases bench at the fewest mismatch
@@ -118,7 +121,7 @@ def main():
     parser = argparse.ArgumentParser(description="Block benches at the crossings of the ranges")
     parser.add_argument("folder", type=Path)
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("CROSSINGS_JOBS", "4")))
-    parser.add_argument("--only", nargs="*", default=None, help="crossing or bench names to keep")
+    parser.add_argument("--only", nargs="*", default=None, help="crossings and benches to run, all if none is named")
     arguments = parser.parse_args()
     folder = (ROOT / arguments.folder).resolve()
     (folder / "logs").mkdir(parents=True, exist_ok=True)
@@ -139,8 +142,14 @@ def main():
             jobs.append({"config": folder / f"{name}.toml", "name": name, "bench": bench,
                          "corner": corner, "at": crossing["at"]})
     if arguments.only:
-        jobs = [job for job in jobs if job["corner"] in arguments.only or job["bench"] in arguments.only]
+        corners = set(arguments.only) & set(CROSSINGS) or set(CROSSINGS)
+        benches = set(arguments.only) & {bench for _, bench in BENCHES} or {bench for _, bench in BENCHES}
+        jobs = [job for job in jobs if job["corner"] in corners and job["bench"] in benches]
     log(f"{len(jobs)} runs on {arguments.jobs} cores, configurations in {folder}")
+
+    # name the commit that the runs start from
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
 
     # run the longest benches first, so that the short ones fill the end
     order = {bench: index for index, (_, bench) in enumerate(BENCHES)}
@@ -149,8 +158,6 @@ def main():
         outcomes = list(pool.map(lambda job: run_job(job, folder), jobs))
 
     # record every row, failures included
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
     results = []
     for job, (code, seconds) in zip(jobs, outcomes):
         results += collect(job, code, seconds, limits[job["config"]], commit)

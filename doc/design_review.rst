@@ -53,9 +53,8 @@ First review
      - Stage 1 held differentially in power-down, latch gain 0.2 or more, first count checked with
        three power-up tries, then ring_fail.
      - The tuning bench starts the ring from power-down with no initial condition, at every corner
-       and both temperature ends, and fails if it does not oscillate. The crossings were run only on
-       an earlier compensation branch (pending). Logic bench cases r4_v5_dead_ring and
-       r4_second_try.
+       and both temperature ends, and fails if it does not oscillate, and ``make crossings`` runs it
+       at the four crossings of the ranges. Logic bench cases r4_v5_dead_ring and r4_second_try.
    * - R5
      - serious
      - At the fast corner the residual sensitivity after calibration reaches 0.166 to 0.184 against
@@ -190,8 +189,9 @@ blocks of commit 549e5b7. Each figure comes from the schematic.
      - The fastest band reached 545 MHz at ss, 1.14 V, -40 C, and the slowest band 391 MHz at ff,
        1.26 V, 125 C, bcs.
      - The ring's fixed tail part is a threshold over a resistor, so the range widens at both ends.
-     - range_low, range_high and band_overlap at every corner and both temperature ends. The two
-       crossings were run only on an earlier compensation branch and stand on the pending list.
+     - range_low, range_high and band_overlap at every corner and both temperature ends. The
+       crossings are run by ``make crossings`` (the crossings guide), where the lowest frequency is
+       383.06 MHz at fast process, 1.14 V and 125 C.
    * - L5
      - serious
      - The falling side of the compensation could not reach the raw sensitivity at slow, moved the

@@ -101,3 +101,101 @@ Figures
      - mismatch at each trim and the largest in magnitude
    * - ``cpu_ring_s``, ``cpu_ripple_s``, ``cpu_pump_s``, ``cpu_s``
      - CPU of each part and of the bench
+
+Results
+-------
+
+The table gives the figures of ``signoff sim signoff/biar.toml pump --corner typ,slow,fast -j 3`` on
+commit 9ff1ccd, with the drawn ring extracted and the detector, pump, filter, bias and comparator as
+schematics with their estimated wire loads. A run of commit 5d35b4d printed the same figures. The
+ripple is given in microvolts, where the bench prints millivolts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typ (tt, 1.2 V, 25 C)
+     - slow (ss, 1.14 V, 125 C, wcs)
+     - fast (ff, 1.26 V, -40 C, bcs)
+   * - ``ref_spur_dbc`` (stretch limit -38)
+     - -90.84
+     - -82.75
+     - -88.45
+   * - ``ref_spur_50_dbc``
+     - -101.69
+     - -89.46
+     - -94.00
+   * - ripple at 25 MHz, peak (uV)
+     - 2.21
+     - 6.83
+     - 2.68
+   * - ripple at 50 MHz, peak (uV)
+     - 1.27
+     - 6.31
+     - 2.82
+   * - tail's share at 25 MHz, estimate (uV)
+     - 1.24
+     - 2.95
+     - 0.52
+   * - vctrl in lock (V)
+     - 0.54997
+     - 0.55846
+     - 0.55639
+   * - lock offset, fb minus ref (ps)
+     - -5.04
+     - -8.23
+     - +1.41
+   * - band, Kv (MHz/V)
+     - 5, 650.4
+     - 1, 533.1
+     - 11, 706.5
+   * - pump up and down at trim 01 (uA)
+     - 25.51, 25.53
+     - 32.42, 32.64
+     - 22.77, 22.68
+   * - ``mismatch_pct`` (project row, within 5%)
+     - -0.074
+     - -0.665
+     - +0.398
+   * - worst of the four trims (%)
+     - +0.374 (trim 11)
+     - -1.146 (trim 00)
+     - +0.653 (trim 11)
+   * - reference cycles simulated
+     - 12
+     - 12
+     - 12
+   * - CPU: ring fit, ripple, pump currents, total (s)
+     - 124, 27, 10, 161
+     - 95, 22, 10, 126
+     - 194, 25, 10, 229
+
+The spur lies 44 dB or more under the stretch limit at every corner, and 41 dB or more at the four
+crossings of the specification's ranges (see the crossings guide). The ripple is a few microvolts,
+because the up and down pulses overlap for the detector's whole reset and leave only a short
+doublet on vctrl (0.22 to 0.52 mV peak to peak within a cycle), whose area nearly cancels. The tail adds a
+comparable part, so the figures are an upper estimate of the periodic steady state rather than its
+exact value.
+
+At this level the simulator's tolerances matter. The typical corner's ripple run was repeated by
+hand from its own deck with reltol = 1e-5, vntol = 10 nV, chgtol = 1e-17 and a 20 ps step limit. It
+gave 1.62 uV at 25 MHz (-93.51 dBc) and 0.89 uV at 50 MHz, where the bench's default tolerances give
+2.21 uV (-90.84 dBc), so the bench reads about 3 dB high. The tight run took 255 s of CPU against 27 s,
+so the bench keeps the default tolerances.
+
+Cost
+----
+
+The bench took 126 to 229 s of CPU a corner with four runs sharing the machine, and 115 to 191 s in
+the earlier run. The ring fit is most of it (95 to 194 s), and it is the loop bench's own fit, so its
+cost follows that bench's. The ripple run takes 22 to 27 s for 12 reference cycles, and the ten
+operating points of the pump take 10 s. The fast corner's fit simulates the most ring cycles and
+puts the bench over the 3 CPU-minutes of the plan when the machine is loaded.
+
+What the bench does not cover
+-----------------------------
+
+The phase-domain ring has no supply or substrate path, so the spur that the reference edges couple
+into the ring through the supply is not in the figure. The ripple is taken at the nominal trim only,
+and the spur from the divider's and the phase buffers' own switching is not simulated.

@@ -224,9 +224,11 @@ the crossings. Range probes of an earlier branch on the same tail (band 0 at 0.8
 The crossings are the corners of the supply range against the process corners that the locked corners
 do not hold: the fast process at 1.14 V with wcs passives, and the slow process at 1.26 V with bcs
 passives. The slow process at 1.14 V and -40 C and the fast process at 1.26 V and 125 C are the locked
-slow and fast corners at their other temperature ends, in the table above. The crossings were run
-only on the ring of commit 7ce39d4, before the present compensation branch, through a scratch
-configuration, and stand on the pending list until they are run again.
+slow and fast corners at their other temperature ends, in the table above. The table below was
+run on the ring of commit 7ce39d4, before the present compensation branch, through a scratch
+configuration. ``make crossings`` now runs the tuning bench on the drawn ring at four crossings, with
+the fast process at 1.14 V and bcs passives and each process with the other's passives (the
+crossings guide). The two cases below are not among them and have not been run on the drawn ring.
 
 .. list-table:: Tuning at code 0 at the crossings (schematic, ring of commit 7ce39d4)
    :header-rows: 1
