@@ -4,7 +4,7 @@ Crossings of the specification's ranges
 The locked corners pair the slow process with 1.14 V, wcs passives and 125 C, and the fast process
 with 1.26 V, bcs passives and -40 C. The specification's ranges (1.2 V plus or minus 5%, -40 to
 125 C) and the kit's passive corners allow other combinations, and before the corners count as
-closed each block's shortest bench is run once at four of them.
+closed each block's shortest bench is run once at six of them.
 
 .. list-table::
    :header-rows: 1
@@ -39,10 +39,24 @@ closed each block's shortest bench is run once at four of them.
      - -40 and 125 (pump and phases at -40)
      - wcs
      - passives against transistors
+   * - ``ff_low_wcs``
+     - ff
+     - 1.14
+     - -40 and 125 (pump and phases at -40)
+     - wcs
+     - fast at low supply with slow passives
+   * - ``ss_high_bcs``
+     - ss
+     - 1.26
+     - -40 and 125 (pump and phases at 125)
+     - bcs
+     - slow at high supply with fast passives
 
-For ``ss_bcs`` and ``ff_wcs`` the benches take the temperatures of their own rows, so the rows with
-both temperature ends run at both, and the pump and phases benches, whose rows name no temperature,
-run at the corner's own.
+For the last four the benches take the temperatures of their own rows, so the rows with both
+temperature ends run at both, and the pump and phases benches, whose rows name no temperature, run
+at the corner's own. The last two are the supply range's ends against the process corners with the
+other process's passives, where an earlier tuning run on the schematic found the largest band
+step.
 
 Running the crossings
 ---------------------
@@ -63,18 +77,19 @@ a row of its own. It exits non-zero if a row that is not a stretch row is missed
 ``--only NAME ...`` runs only the named crossings or benches and keeps the rows of the others.
 
 The benches run are tuning, pump, the drawn ring's own bench (``signoff/ring.toml``), phases,
-comparator, comparator_noise and bias, about 100 CPU-minutes in all. The loop, model and supply
+comparator, comparator_noise and bias, about 150 CPU-minutes in all, or 40 minutes on four cores. The loop, model and supply
 benches are not run at the crossings. Each takes 15 to 28 CPU-minutes a corner, and their rows are
 the closed loop, the model and the calibration, which the block benches below do not replace.
 
 Results
 -------
 
-Every figure below comes from ``make crossings`` on commit 5d35b4d (the tuning bench) and from the
-same script's runs of the other benches on that commit, with the phases bench run again on commit
-9ff1ccd at two samples after signoff refused one. The circuits are those of the branch's base,
-commit 4de7310, in every run: the drawn ring is extracted, and the other blocks are schematics with
-their estimated wire loads. Every row is met at every crossing.
+Every figure below comes from ``benches/crossings.py``, the script behind ``make crossings``, in the
+runs named in the last column: commit 9cfb8b8 for the first four crossings, 82fba0d for their phases
+bench (run again at two samples after signoff refused one), and fb61d16 for the last two crossings.
+The circuits are those of the branch's base, commit 4de7310, in every run. The drawn ring is
+extracted, and the other blocks are schematics with their estimated wire loads. Every row is met at
+every crossing.
 
 .. list-table::
    :header-rows: 1

@@ -4,8 +4,8 @@ Pump gain at the crossings
 The loop's gain goes with the pump current times the ring's gain, Icp Kv, and the plan holds it
 within 25% of its typical value by the pump's 2-bit trim. At the locked corners the nominal trim
 (icp = 01) does so by itself: +4.5% at slow and -3.3% at fast against 25.52 uA and 650.4 MHz/V at
-typical (pump bench on commit 5d35b4d). At two crossings of the specification's ranges it does not
-(pump bench at the crossings, ``make crossings`` on commit 5d35b4d).
+typical (pump bench on commit 9ff1ccd). At two crossings of the specification's ranges it does not
+(pump bench at the crossings, ``make crossings`` on commit 9cfb8b8).
 
 .. list-table::
    :header-rows: 1

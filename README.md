@@ -55,8 +55,8 @@ a real supply.
 | Outputs unknown after reset | 0 | 0 | control logic in Icarus | CI run, logic bench |
 | Deterministic jitter, model against its own transistor tone run (project row) | 20% or less | 10.6% (fast); 9.6% slow, 8.3% typ | model against the extracted ring | CI run, model bench |
 | Phase margin, R and C 10% off, reset trim (plan budget) | 48 degrees or more | 50.5 degrees (slow); 54.6 typ, 54.6 fast | model of the loop, extracted ring's gain, schematic pump and filter | CI run, model bench |
-| Reference spur (stretch) | -38 dBc or less | -82.75 dBc (slow); -90.84 typ, -88.45 fast; -79.23 to -87.54 at the crossings ([pump bench guide](doc/pump.rst)) | schematic PFD, pump and filter locked around the phase-domain ring, with the extracted ring's gain | `signoff sim` of the pump bench, commit 5d35b4d |
-| Pump mismatch at the lock point (plan budget, project row) | within 5% | -0.665% (slow); -0.074% typ, +0.398% fast | schematic pump, trim 01 | `signoff sim` of the pump bench, commit 5d35b4d |
+| Reference spur (stretch) | -38 dBc or less | -82.75 dBc (slow); -90.84 typ, -88.45 fast; -79.23 to -87.54 at the crossings ([pump bench guide](doc/pump.rst)) | schematic PFD, pump and filter locked around the phase-domain ring, with the extracted ring's gain | `signoff sim` of the pump bench, commit 9ff1ccd |
+| Pump mismatch at the lock point (plan budget, project row) | within 5% | -0.665% (slow); -0.074% typ, +0.398% fast | schematic pump, trim 01 | `signoff sim` of the pump bench, commit 9ff1ccd |
 | Bias current's supply sensitivity (plan budget, project row) | 0.01 or less | 0.0082 (fast, 125 C) | schematic | CI run, bias testbench |
 | Comparator noise (plan budget, project row) | 200 uV rms or less | 117 uV (fast, 125 C) | schematic, .noise | CI run, comparator noise bench |
 | Comparator decisions under a supply stepped through 1 ohm (project row) | no wrong decision | none at any corner and temperature end | schematic | CI run, comparator bench |
