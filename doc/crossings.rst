@@ -101,8 +101,875 @@ every crossing.
      - Figure
      - Limit
      - Verdict
-     - Run
-ROWS
+     - Commit
+   * - tuning
+     - band_overlap
+     - ss, 1.14 V, -40 C, wcs
+     - 43.74 %
+     - min 3
+     - met
+     - 9cfb8b8
+   * - tuning
+     - band_overlap
+     - ff, 1.14 V, 125 C, bcs
+     - 62.68 %
+     - min 3
+     - met
+     - 9cfb8b8
+   * - tuning
+     - band_overlap
+     - ss, 1.14 V, bcs, -40 C
+     - 37.16 %
+     - min 3
+     - met
+     - 9cfb8b8
+   * - tuning
+     - band_overlap
+     - ss, 1.14 V, bcs, 125 C
+     - 43.33 %
+     - min 3
+     - met
+     - 9cfb8b8
+   * - tuning
+     - band_overlap
+     - ff, 1.26 V, wcs, -40 C
+     - 74.84 %
+     - min 3
+     - met
+     - 9cfb8b8
+   * - tuning
+     - band_overlap
+     - ff, 1.26 V, wcs, 125 C
+     - 72 %
+     - min 3
+     - met
+     - 9cfb8b8
+   * - tuning
+     - band_overlap
+     - ff, 1.14 V, wcs, -40 C
+     - 70.85 %
+     - min 3
+     - met
+     - fb61d16
+   * - tuning
+     - band_overlap
+     - ff, 1.14 V, wcs, 125 C
+     - 67.47 %
+     - min 3
+     - met
+     - fb61d16
+   * - tuning
+     - band_overlap
+     - ss, 1.26 V, bcs, -40 C
+     - 47.31 %
+     - min 3
+     - met
+     - fb61d16
+   * - tuning
+     - band_overlap
+     - ss, 1.26 V, bcs, 125 C
+     - 53.18 %
+     - min 3
+     - met
+     - fb61d16
+   * - tuning
+     - range_high
+     - ss, 1.14 V, -40 C, wcs
+     - 753 MHz
+     - min 600
+     - met
+     - 9cfb8b8
+   * - tuning
+     - range_high
+     - ff, 1.14 V, 125 C, bcs
+     - 1017 MHz
+     - min 600
+     - met
+     - 9cfb8b8
+   * - tuning
+     - range_high
+     - ss, 1.14 V, bcs, -40 C
+     - 815.2 MHz
+     - min 600
+     - met
+     - 9cfb8b8
+   * - tuning
+     - range_high
+     - ss, 1.14 V, bcs, 125 C
+     - 786.7 MHz
+     - min 600
+     - met
+     - 9cfb8b8
+   * - tuning
+     - range_high
+     - ff, 1.26 V, wcs, -40 C
+     - 953.1 MHz
+     - min 600
+     - met
+     - 9cfb8b8
+   * - tuning
+     - range_high
+     - ff, 1.26 V, wcs, 125 C
+     - 970.5 MHz
+     - min 600
+     - met
+     - 9cfb8b8
+   * - tuning
+     - range_high
+     - ff, 1.14 V, wcs, -40 C
+     - 918.4 MHz
+     - min 600
+     - met
+     - fb61d16
+   * - tuning
+     - range_high
+     - ff, 1.14 V, wcs, 125 C
+     - 928.5 MHz
+     - min 600
+     - met
+     - fb61d16
+   * - tuning
+     - range_high
+     - ss, 1.26 V, bcs, -40 C
+     - 911.8 MHz
+     - min 600
+     - met
+     - fb61d16
+   * - tuning
+     - range_high
+     - ss, 1.26 V, bcs, 125 C
+     - 875 MHz
+     - min 600
+     - met
+     - fb61d16
+   * - tuning
+     - range_low
+     - ss, 1.14 V, -40 C, wcs
+     - 285.8 MHz
+     - max 400
+     - met
+     - 9cfb8b8
+   * - tuning
+     - range_low
+     - ff, 1.14 V, 125 C, bcs
+     - 383.1 MHz
+     - max 400
+     - met
+     - 9cfb8b8
+   * - tuning
+     - range_low
+     - ss, 1.14 V, bcs, -40 C
+     - 357.9 MHz
+     - max 400
+     - met
+     - 9cfb8b8
+   * - tuning
+     - range_low
+     - ss, 1.14 V, bcs, 125 C
+     - 331.2 MHz
+     - max 400
+     - met
+     - 9cfb8b8
+   * - tuning
+     - range_low
+     - ff, 1.26 V, wcs, -40 C
+     - 304.9 MHz
+     - max 400
+     - met
+     - 9cfb8b8
+   * - tuning
+     - range_low
+     - ff, 1.26 V, wcs, 125 C
+     - 316.2 MHz
+     - max 400
+     - met
+     - 9cfb8b8
+   * - tuning
+     - range_low
+     - ff, 1.14 V, wcs, -40 C
+     - 299 MHz
+     - max 400
+     - met
+     - fb61d16
+   * - tuning
+     - range_low
+     - ff, 1.14 V, wcs, 125 C
+     - 309.7 MHz
+     - max 400
+     - met
+     - fb61d16
+   * - tuning
+     - range_low
+     - ss, 1.26 V, bcs, -40 C
+     - 371.7 MHz
+     - max 400
+     - met
+     - fb61d16
+   * - tuning
+     - range_low
+     - ss, 1.26 V, bcs, 125 C
+     - 344 MHz
+     - max 400
+     - met
+     - fb61d16
+   * - ring
+     - ring_range_high
+     - ss, 1.14 V, -40 C, wcs
+     - 755 MHz
+     - min 600
+     - met
+     - 9cfb8b8
+   * - ring
+     - ring_range_high
+     - ff, 1.14 V, 125 C, bcs
+     - 1019 MHz
+     - min 600
+     - met
+     - 9cfb8b8
+   * - ring
+     - ring_range_high
+     - ss, 1.14 V, bcs, -40 C
+     - 818.4 MHz
+     - min 600
+     - met
+     - 9cfb8b8
+   * - ring
+     - ring_range_high
+     - ss, 1.14 V, bcs, 125 C
+     - 788.3 MHz
+     - min 600
+     - met
+     - 9cfb8b8
+   * - ring
+     - ring_range_high
+     - ff, 1.26 V, wcs, -40 C
+     - 954.9 MHz
+     - min 600
+     - met
+     - 9cfb8b8
+   * - ring
+     - ring_range_high
+     - ff, 1.26 V, wcs, 125 C
+     - 972 MHz
+     - min 600
+     - met
+     - 9cfb8b8
+   * - ring
+     - ring_range_high
+     - ff, 1.14 V, wcs, -40 C
+     - 920.2 MHz
+     - min 600
+     - met
+     - fb61d16
+   * - ring
+     - ring_range_high
+     - ff, 1.14 V, wcs, 125 C
+     - 929.9 MHz
+     - min 600
+     - met
+     - fb61d16
+   * - ring
+     - ring_range_high
+     - ss, 1.26 V, bcs, -40 C
+     - 914 MHz
+     - min 600
+     - met
+     - fb61d16
+   * - ring
+     - ring_range_high
+     - ss, 1.26 V, bcs, 125 C
+     - 876.7 MHz
+     - min 600
+     - met
+     - fb61d16
+   * - pump
+     - budget_pump_mismatch
+     - ff, 1.14 V, wcs, -40 C
+     - 0.05 %
+     - min -5 max 5
+     - met
+     - fb61d16
+   * - pump
+     - budget_pump_mismatch
+     - ss, 1.26 V, bcs, 125 C
+     - -0.284 %
+     - min -5 max 5
+     - met
+     - fb61d16
+   * - pump
+     - reference_spur
+     - ss, 1.14 V, -40 C, wcs
+     - -84.69 dBc
+     - max -38
+     - met (stretch)
+     - 9cfb8b8
+   * - pump
+     - reference_spur
+     - ff, 1.14 V, 125 C, bcs
+     - -81.98 dBc
+     - max -38
+     - met (stretch)
+     - 9cfb8b8
+   * - pump
+     - reference_spur
+     - ss, 1.14 V, bcs, 125 C
+     - -79.23 dBc
+     - max -38
+     - met (stretch)
+     - 9cfb8b8
+   * - pump
+     - reference_spur
+     - ff, 1.26 V, wcs, -40 C
+     - -87.54 dBc
+     - max -38
+     - met (stretch)
+     - 9cfb8b8
+   * - pump
+     - reference_spur
+     - ff, 1.14 V, wcs, -40 C
+     - -91.94 dBc
+     - max -38
+     - met (stretch)
+     - fb61d16
+   * - pump
+     - reference_spur
+     - ss, 1.26 V, bcs, 125 C
+     - -81.77 dBc
+     - max -38
+     - met (stretch)
+     - fb61d16
+   * - phases
+     - duty_high (sample 1)
+     - ss, 1.14 V, -40 C, wcs
+     - 51.14 %
+     - max 53
+     - met
+     - 82fba0d
+   * - phases
+     - duty_high (sample 2)
+     - ss, 1.14 V, -40 C, wcs
+     - 51.48 %
+     - max 53
+     - met
+     - 82fba0d
+   * - phases
+     - duty_high (sample 1)
+     - ff, 1.14 V, 125 C, bcs
+     - 49.58 %
+     - max 53
+     - met
+     - 82fba0d
+   * - phases
+     - duty_high (sample 2)
+     - ff, 1.14 V, 125 C, bcs
+     - 49.61 %
+     - max 53
+     - met
+     - 82fba0d
+   * - phases
+     - duty_high (sample 1)
+     - ss, 1.14 V, bcs, 125 C
+     - 50.24 %
+     - max 53
+     - met
+     - 82fba0d
+   * - phases
+     - duty_high (sample 2)
+     - ss, 1.14 V, bcs, 125 C
+     - 50.67 %
+     - max 53
+     - met
+     - 82fba0d
+   * - phases
+     - duty_high (sample 1)
+     - ff, 1.26 V, wcs, -40 C
+     - 50.2 %
+     - max 53
+     - met
+     - 82fba0d
+   * - phases
+     - duty_high (sample 2)
+     - ff, 1.26 V, wcs, -40 C
+     - 50.11 %
+     - max 53
+     - met
+     - 82fba0d
+   * - phases
+     - duty_high (sample 1)
+     - ff, 1.14 V, wcs, -40 C
+     - 50.1 %
+     - max 53
+     - met
+     - fb61d16
+   * - phases
+     - duty_high (sample 2)
+     - ff, 1.14 V, wcs, -40 C
+     - 50.1 %
+     - max 53
+     - met
+     - fb61d16
+   * - phases
+     - duty_high (sample 1)
+     - ss, 1.26 V, bcs, 125 C
+     - 50.22 %
+     - max 53
+     - met
+     - fb61d16
+   * - phases
+     - duty_high (sample 2)
+     - ss, 1.26 V, bcs, 125 C
+     - 50.48 %
+     - max 53
+     - met
+     - fb61d16
+   * - phases
+     - duty_low (sample 1)
+     - ss, 1.14 V, -40 C, wcs
+     - 50.27 %
+     - min 47
+     - met
+     - 82fba0d
+   * - phases
+     - duty_low (sample 2)
+     - ss, 1.14 V, -40 C, wcs
+     - 50.18 %
+     - min 47
+     - met
+     - 82fba0d
+   * - phases
+     - duty_low (sample 1)
+     - ff, 1.14 V, 125 C, bcs
+     - 48.31 %
+     - min 47
+     - met
+     - 82fba0d
+   * - phases
+     - duty_low (sample 2)
+     - ff, 1.14 V, 125 C, bcs
+     - 48.18 %
+     - min 47
+     - met
+     - 82fba0d
+   * - phases
+     - duty_low (sample 1)
+     - ss, 1.14 V, bcs, 125 C
+     - 49.59 %
+     - min 47
+     - met
+     - 82fba0d
+   * - phases
+     - duty_low (sample 2)
+     - ss, 1.14 V, bcs, 125 C
+     - 49.42 %
+     - min 47
+     - met
+     - 82fba0d
+   * - phases
+     - duty_low (sample 1)
+     - ff, 1.26 V, wcs, -40 C
+     - 49.15 %
+     - min 47
+     - met
+     - 82fba0d
+   * - phases
+     - duty_low (sample 2)
+     - ff, 1.26 V, wcs, -40 C
+     - 49.09 %
+     - min 47
+     - met
+     - 82fba0d
+   * - phases
+     - duty_low (sample 1)
+     - ff, 1.14 V, wcs, -40 C
+     - 49.05 %
+     - min 47
+     - met
+     - fb61d16
+   * - phases
+     - duty_low (sample 2)
+     - ff, 1.14 V, wcs, -40 C
+     - 49 %
+     - min 47
+     - met
+     - fb61d16
+   * - phases
+     - duty_low (sample 1)
+     - ss, 1.26 V, bcs, 125 C
+     - 49.57 %
+     - min 47
+     - met
+     - fb61d16
+   * - phases
+     - duty_low (sample 2)
+     - ss, 1.26 V, bcs, 125 C
+     - 49.42 %
+     - min 47
+     - met
+     - fb61d16
+   * - phases
+     - phase_spacing (sample 1)
+     - ss, 1.14 V, -40 C, wcs
+     - 1.259 deg
+     - max 4
+     - met
+     - 82fba0d
+   * - phases
+     - phase_spacing (sample 2)
+     - ss, 1.14 V, -40 C, wcs
+     - 2.03 deg
+     - max 4
+     - met
+     - 82fba0d
+   * - phases
+     - phase_spacing (sample 1)
+     - ff, 1.14 V, 125 C, bcs
+     - 1.234 deg
+     - max 4
+     - met
+     - 82fba0d
+   * - phases
+     - phase_spacing (sample 2)
+     - ff, 1.14 V, 125 C, bcs
+     - 1.475 deg
+     - max 4
+     - met
+     - 82fba0d
+   * - phases
+     - phase_spacing (sample 1)
+     - ss, 1.14 V, bcs, 125 C
+     - 1.31 deg
+     - max 4
+     - met
+     - 82fba0d
+   * - phases
+     - phase_spacing (sample 2)
+     - ss, 1.14 V, bcs, 125 C
+     - 1.816 deg
+     - max 4
+     - met
+     - 82fba0d
+   * - phases
+     - phase_spacing (sample 1)
+     - ff, 1.26 V, wcs, -40 C
+     - 1.207 deg
+     - max 4
+     - met
+     - 82fba0d
+   * - phases
+     - phase_spacing (sample 2)
+     - ff, 1.26 V, wcs, -40 C
+     - 1.405 deg
+     - max 4
+     - met
+     - 82fba0d
+   * - phases
+     - phase_spacing (sample 1)
+     - ff, 1.14 V, wcs, -40 C
+     - 1.078 deg
+     - max 4
+     - met
+     - fb61d16
+   * - phases
+     - phase_spacing (sample 2)
+     - ff, 1.14 V, wcs, -40 C
+     - 1.334 deg
+     - max 4
+     - met
+     - fb61d16
+   * - phases
+     - phase_spacing (sample 1)
+     - ss, 1.26 V, bcs, 125 C
+     - 1.205 deg
+     - max 4
+     - met
+     - fb61d16
+   * - phases
+     - phase_spacing (sample 2)
+     - ss, 1.26 V, bcs, 125 C
+     - 1.591 deg
+     - max 4
+     - met
+     - fb61d16
+   * - comparator
+     - budget_comparator_decisions
+     - ss, 1.14 V, -40 C, wcs
+     - 0 
+     - max 0
+     - met
+     - 9cfb8b8
+   * - comparator
+     - budget_comparator_decisions
+     - ff, 1.14 V, 125 C, bcs
+     - 0 
+     - max 0
+     - met
+     - 9cfb8b8
+   * - comparator
+     - budget_comparator_decisions
+     - ss, 1.14 V, bcs, -40 C
+     - 0 
+     - max 0
+     - met
+     - 9cfb8b8
+   * - comparator
+     - budget_comparator_decisions
+     - ss, 1.14 V, bcs, 125 C
+     - 0 
+     - max 0
+     - met
+     - 9cfb8b8
+   * - comparator
+     - budget_comparator_decisions
+     - ff, 1.26 V, wcs, -40 C
+     - 0 
+     - max 0
+     - met
+     - 9cfb8b8
+   * - comparator
+     - budget_comparator_decisions
+     - ff, 1.26 V, wcs, 125 C
+     - 0 
+     - max 0
+     - met
+     - 9cfb8b8
+   * - comparator
+     - budget_comparator_decisions
+     - ff, 1.14 V, wcs, -40 C
+     - 0 
+     - max 0
+     - met
+     - fb61d16
+   * - comparator
+     - budget_comparator_decisions
+     - ff, 1.14 V, wcs, 125 C
+     - 0 
+     - max 0
+     - met
+     - fb61d16
+   * - comparator
+     - budget_comparator_decisions
+     - ss, 1.26 V, bcs, -40 C
+     - 0 
+     - max 0
+     - met
+     - fb61d16
+   * - comparator
+     - budget_comparator_decisions
+     - ss, 1.26 V, bcs, 125 C
+     - 0 
+     - max 0
+     - met
+     - fb61d16
+   * - comparator_noise
+     - budget_comparator_noise
+     - ss, 1.14 V, -40 C, wcs
+     - 72.81 uV
+     - max 200
+     - met
+     - 9cfb8b8
+   * - comparator_noise
+     - budget_comparator_noise
+     - ff, 1.14 V, 125 C, bcs
+     - 116.9 uV
+     - max 200
+     - met
+     - 9cfb8b8
+   * - comparator_noise
+     - budget_comparator_noise
+     - ss, 1.14 V, bcs, -40 C
+     - 77.6 uV
+     - max 200
+     - met
+     - 9cfb8b8
+   * - comparator_noise
+     - budget_comparator_noise
+     - ss, 1.14 V, bcs, 125 C
+     - 113.3 uV
+     - max 200
+     - met
+     - 9cfb8b8
+   * - comparator_noise
+     - budget_comparator_noise
+     - ff, 1.26 V, wcs, -40 C
+     - 74.57 uV
+     - max 200
+     - met
+     - 9cfb8b8
+   * - comparator_noise
+     - budget_comparator_noise
+     - ff, 1.26 V, wcs, 125 C
+     - 110 uV
+     - max 200
+     - met
+     - 9cfb8b8
+   * - comparator_noise
+     - budget_comparator_noise
+     - ff, 1.14 V, wcs, -40 C
+     - 74.39 uV
+     - max 200
+     - met
+     - fb61d16
+   * - comparator_noise
+     - budget_comparator_noise
+     - ff, 1.14 V, wcs, 125 C
+     - 109.9 uV
+     - max 200
+     - met
+     - fb61d16
+   * - comparator_noise
+     - budget_comparator_noise
+     - ss, 1.26 V, bcs, -40 C
+     - 79.32 uV
+     - max 200
+     - met
+     - fb61d16
+   * - comparator_noise
+     - budget_comparator_noise
+     - ss, 1.26 V, bcs, 125 C
+     - 113.1 uV
+     - max 200
+     - met
+     - fb61d16
+   * - bias
+     - budget_bias_sensitivity_pump
+     - ss, 1.14 V, -40 C, wcs
+     - 0.007383 
+     - max 0.01
+     - met
+     - 9cfb8b8
+   * - bias
+     - budget_bias_sensitivity_pump
+     - ff, 1.14 V, 125 C, bcs
+     - 0.008729 
+     - max 0.01
+     - met
+     - 9cfb8b8
+   * - bias
+     - budget_bias_sensitivity_pump
+     - ss, 1.14 V, bcs, -40 C
+     - 0.008127 
+     - max 0.01
+     - met
+     - 9cfb8b8
+   * - bias
+     - budget_bias_sensitivity_pump
+     - ss, 1.14 V, bcs, 125 C
+     - 0.00864 
+     - max 0.01
+     - met
+     - 9cfb8b8
+   * - bias
+     - budget_bias_sensitivity_pump
+     - ff, 1.26 V, wcs, -40 C
+     - 0.00405 
+     - max 0.01
+     - met
+     - 9cfb8b8
+   * - bias
+     - budget_bias_sensitivity_pump
+     - ff, 1.26 V, wcs, 125 C
+     - 0.007371 
+     - max 0.01
+     - met
+     - 9cfb8b8
+   * - bias
+     - budget_bias_sensitivity_pump
+     - ff, 1.14 V, wcs, -40 C
+     - 0.004856 
+     - max 0.01
+     - met
+     - fb61d16
+   * - bias
+     - budget_bias_sensitivity_pump
+     - ff, 1.14 V, wcs, 125 C
+     - 0.007573 
+     - max 0.01
+     - met
+     - fb61d16
+   * - bias
+     - budget_bias_sensitivity_pump
+     - ss, 1.26 V, bcs, -40 C
+     - 0.006459 
+     - max 0.01
+     - met
+     - fb61d16
+   * - bias
+     - budget_bias_sensitivity_pump
+     - ss, 1.26 V, bcs, 125 C
+     - 0.006062 
+     - max 0.01
+     - met
+     - fb61d16
+   * - bias
+     - budget_bias_sensitivity_ring
+     - ss, 1.14 V, -40 C, wcs
+     - 0.007383 
+     - max 0.01
+     - met
+     - 9cfb8b8
+   * - bias
+     - budget_bias_sensitivity_ring
+     - ff, 1.14 V, 125 C, bcs
+     - 0.008729 
+     - max 0.01
+     - met
+     - 9cfb8b8
+   * - bias
+     - budget_bias_sensitivity_ring
+     - ss, 1.14 V, bcs, -40 C
+     - 0.008127 
+     - max 0.01
+     - met
+     - 9cfb8b8
+   * - bias
+     - budget_bias_sensitivity_ring
+     - ss, 1.14 V, bcs, 125 C
+     - 0.00864 
+     - max 0.01
+     - met
+     - 9cfb8b8
+   * - bias
+     - budget_bias_sensitivity_ring
+     - ff, 1.26 V, wcs, -40 C
+     - 0.00405 
+     - max 0.01
+     - met
+     - 9cfb8b8
+   * - bias
+     - budget_bias_sensitivity_ring
+     - ff, 1.26 V, wcs, 125 C
+     - 0.007371 
+     - max 0.01
+     - met
+     - 9cfb8b8
+   * - bias
+     - budget_bias_sensitivity_ring
+     - ff, 1.14 V, wcs, -40 C
+     - 0.004856 
+     - max 0.01
+     - met
+     - fb61d16
+   * - bias
+     - budget_bias_sensitivity_ring
+     - ff, 1.14 V, wcs, 125 C
+     - 0.007573 
+     - max 0.01
+     - met
+     - fb61d16
+   * - bias
+     - budget_bias_sensitivity_ring
+     - ss, 1.26 V, bcs, -40 C
+     - 0.006459 
+     - max 0.01
+     - met
+     - fb61d16
+   * - bias
+     - budget_bias_sensitivity_ring
+     - ss, 1.26 V, bcs, 125 C
+     - 0.006062 
+     - max 0.01
+     - met
+     - fb61d16
 
 What the crossings show
 -----------------------
@@ -114,20 +981,23 @@ corner's own temperature, add a new case there.
 
 The lowest frequency at ``ff_hot_low`` is 383.06 MHz, 4.2% under the 400 MHz limit, where the locked
 fast corner at 125 C gives 391.5 MHz. The lower supply slows the ring, so the fast process at 1.26 V
-and 125 C stays the range's tightest end. Its room to 400 MHz has not grown since that figure, and
-the low end's margin stays on the pending list.
+and 125 C stays the range's tightest end, and its margin stays on the pending list. The other
+crossings reach 371.66 MHz or less at the low end and 753.05 MHz or more at the top.
 
-The largest step between adjacent bands is 6.08% at ``ss_cold``, 4.74% at ``ff_hot_low``, 4.93%
-and 4.91% at ``ss_bcs`` (-40 and 125 C) and FFWCS_STEP at ``ff_wcs``, against the plan's 6%. The
-``ss_cold`` figure is the slow corner's at -40 C, already on the pending list.
+The largest step between adjacent bands is 6.08% at ``ss_cold``, which is the slow corner's own
+figure at -40 C and already on the pending list, against the plan's 6%. Every other crossing steps by
+5.83% or less, including ``ff_low_wcs`` at 125 C, where an earlier run of the schematic gave 6.98%.
 
-The phase buffers' spacing error reaches 2.03 degrees at ``ss_cold`` (sample 2), over the plan's
-2 degree budget and within the specification's 4 degrees. The duty cycle stays within 48.2 and
-51.5%.
+The phase buffers' spacing error reaches 2.03 degrees at ``ss_cold`` (sample 2 of two), over the
+plan's 2 degree budget and within the specification's 4 degrees, and the duty cycle stays between
+48.18 and 51.48%. Two samples show where the corners stand, not the spread that the 20-sample run
+at typical gives.
 
 The pump's current at its nominal trim follows the bias, and the loop's gain Icp Kv moves from
--46.5% (``ss_cold``) to +47.3% (``ff_hot_low``) of its typical value, against the 25% that the plan
-holds with the trim. A trim that holds it exists at every crossing, but nothing sets it, so this
-stands on the pending list with the failure note on the pump's gain at the crossings. The spur
-stays between -79.2 and -87.5 dBc, and the up and down currents agree within 1.2% at the lock point
-(1.8% over the four trims).
+-46.6% (``ss_cold``) to +48.4% (``ss_high_bcs``) of its typical value, against the 25% that the plan
+holds with the trim. A trim within 15% exists at every crossing, but nothing sets it, so this stands
+on the pending list with the failure note on the pump's gain at the crossings. The spur stays
+between -79.2 and -91.9 dBc, and the up and down currents agree within 1.2% at the lock point
+(1.8% over the four trims). The pump runs of the first four crossings started before the project's
+mismatch row was written, so the table holds that row for the last two only. The first four printed
+-1.161, -0.637, -0.740 and +0.565% at trim 01 (``mismatch_pct`` in the runs' logs), within the 5%.
