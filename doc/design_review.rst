@@ -54,7 +54,7 @@ First review
        three power-up tries, then ring_fail.
      - The tuning bench starts the ring from power-down with no initial condition, at every corner
        and both temperature ends, and fails if it does not oscillate, and ``make crossings`` runs it
-       at the four crossings of the ranges. Logic bench cases r4_v5_dead_ring and r4_second_try.
+       at the six crossings of the ranges. Logic bench cases r4_v5_dead_ring and r4_second_try.
    * - R5
      - serious
      - At the fast corner the residual sensitivity after calibration reaches 0.166 to 0.184 against

@@ -38,7 +38,7 @@ Both filter capacitors start at the fitted lock vctrl, and the first reference e
 first fb edge, so the loop starts in lock to within the buffers' delays. The periodic part of the
 ripple then repeats within a few reference cycles, while the static phase offset's slow tail
 (R C1 = 0.66 us) is left to drift. A drift of that size is smooth over the analysis window and is
-fitted out (see below), so the bench needs no settling run and stays near 3 CPU-minutes a corner,
+fitted out (see below), so the bench needs no settling run and takes 2 to 4 CPU-minutes a corner,
 most of it in the ring fit. ngspice writes the waveform every four reference cycles from the
 twelfth on, and the run stops at the first piece in which the 25 MHz amplitude of the last four
 cycles agrees with that of the four before within 5% (or both lie under 10 uV, below -75 dBc at
@@ -49,12 +49,13 @@ The tail is not quite free. While C1 still drifts, every reference edge leaves a
 25 MHz part is 2 (C1 + C2) |dV/dt| |Z(25 MHz)|, with Z the filter's impedance. The bench fits the
 drift of C1 over the window and prints this estimate as ``tail_ripple_mv`` beside the ripple, so
 that you can see how much of the figure the tail explains. The filter values are the corner's
-(10% up at slow, 10% down at fast, nominal elsewhere).
+(10% up at slow, 10% down at fast). At the crossings they are nominal, so the estimate there is
+good to about 10%.
 
 How the spur follows from the ripple
 ------------------------------------
 
-vctrl is sampled on a uniform grid of 4000 points a cycle over the last eight whole reference
+The control voltage is sampled on a uniform grid of 4000 points a cycle over the last eight whole reference
 cycles, and a quadratic trend is fitted together with the 25 and 50 MHz tones by least squares.
 Over whole cycles the tones are orthogonal to one another, and fitting the trend with them keeps the
 slow drift out of the tones, which a plain DFT of a drifting trace would not. The tone's amplitude
@@ -67,7 +68,7 @@ beta = Kv V / f_m. For a small index each sideband is beta / 2 of the carrier, s
 
 with f_ref = 25 MHz, and the 50 MHz spur follows in the same way with V50 and 2 f_ref. The ring's
 frequency trails vctrl by about 1 ns (the loop bring-up notes), which lowers the 25 MHz
-modulation by under 1% and is left out.
+modulation by about 1% and is left out.
 
 The mismatch is 100 (up - down) / mean, signed, at the nominal trim (icp = 01), with the worst of
 the four trims beside it. A positive figure means that the pump sources more than it sinks.
@@ -171,25 +172,25 @@ ripple is given in microvolts, where the bench prints millivolts.
      - 95, 22, 10, 126
      - 194, 25, 10, 229
 
-The spur lies 44 dB or more under the stretch limit at every corner, and 41 dB or more at the four
+The spur lies 44 dB or more under the stretch limit at every corner, and 41 dB or more at the six
 crossings of the specification's ranges (see the crossings guide). The ripple is a few microvolts,
 because the up and down pulses overlap for the detector's whole reset and leave only a short
-doublet on vctrl (0.22 to 0.52 mV peak to peak within a cycle), whose area nearly cancels. The tail adds a
-comparable part, so the figures are an upper estimate of the periodic steady state rather than its
-exact value.
+doublet on vctrl (0.22 to 0.52 mV peak to peak within a cycle), whose area nearly cancels. The
+tail's sawtooth is of the same size (the tail's share in the table), so the figures describe the
+loop a few hundred nanoseconds after lock rather than its exact periodic steady state.
 
-At this level the simulator's tolerances matter. The typical corner's ripple run was repeated by
-hand from its own deck with reltol = 1e-5, vntol = 10 nV, chgtol = 1e-17 and a 20 ps step limit. It
+At this level the simulator's tolerances matter. The typical corner's ripple run (commit 5d35b4d)
+was repeated by hand from its own deck, up to the same 12 reference cycles, with reltol = 1e-5, vntol = 10 nV, chgtol = 1e-17 and a 20 ps step limit. It
 gave 1.62 uV at 25 MHz (-93.51 dBc) and 0.89 uV at 50 MHz, where the bench's default tolerances give
-2.21 uV (-90.84 dBc), so the bench reads about 3 dB high. The tight run took 255 s of CPU against 27 s,
-so the bench keeps the default tolerances.
+2.21 uV (-90.84 dBc), so the bench reads about 3 dB high. The tight run took 255 s of CPU against
+18 s, so the bench keeps the default tolerances.
 
 Cost
 ----
 
 The bench took 126 to 229 s of CPU a corner with four runs sharing the machine, and 115 to 191 s in
 the earlier run. The ring fit is most of it (95 to 194 s), and it is the loop bench's own fit, so its
-cost follows that bench's. The ripple run takes 22 to 27 s for 12 reference cycles, and the ten
+cost follows that bench's. The ripple run takes 22 to 27 s for 12 reference cycles, and the eight
 operating points of the pump take 10 s. The fast corner's fit simulates the most ring cycles and
 puts the bench over the 3 CPU-minutes of the plan when the machine is loaded.
 

@@ -226,9 +226,9 @@ do not hold: the fast process at 1.14 V with wcs passives, and the slow process 
 passives. The slow process at 1.14 V and -40 C and the fast process at 1.26 V and 125 C are the locked
 slow and fast corners at their other temperature ends, in the table above. The table below was
 run on the ring of commit 7ce39d4, before the present compensation branch, through a scratch
-configuration. ``make crossings`` now runs the tuning bench on the drawn ring at four crossings, with
-the fast process at 1.14 V and bcs passives and each process with the other's passives (the
-crossings guide). The two cases below are not among them and have not been run on the drawn ring.
+configuration. ``make crossings`` now runs the tuning bench on the drawn ring at six crossings,
+these two among them (the crossings guide). There the drawn ring's largest band step at the fast
+process, 1.14 V and wcs passives is 5.83% at -40 C and 5.81% at 125 C, where the table gives 6.98%.
 
 .. list-table:: Tuning at code 0 at the crossings (schematic, ring of commit 7ce39d4)
    :header-rows: 1

@@ -55,7 +55,7 @@ a real supply.
 | Outputs unknown after reset | 0 | 0 | control logic in Icarus | CI run, logic bench |
 | Deterministic jitter, model against its own transistor tone run (project row) | 20% or less | 10.6% (fast); 9.6% slow, 8.3% typ | model against the extracted ring | CI run, model bench |
 | Phase margin, R and C 10% off, reset trim (plan budget) | 48 degrees or more | 50.5 degrees (slow); 54.6 typ, 54.6 fast | model of the loop, extracted ring's gain, schematic pump and filter | CI run, model bench |
-| Reference spur (stretch) | -38 dBc or less | -82.75 dBc (slow); -90.84 typ, -88.45 fast; -79.23 to -87.54 at the crossings ([pump bench guide](doc/pump.rst)) | schematic PFD, pump and filter locked around the phase-domain ring, with the extracted ring's gain | `signoff sim` of the pump bench, commit 9ff1ccd |
+| Reference spur (stretch) | -38 dBc or less | -82.75 dBc (slow); -90.84 typ, -88.45 fast; -79.23 to -91.94 at the six crossings ([pump bench guide](doc/pump.rst), [crossings](doc/crossings.rst)) | schematic PFD, pump and filter locked around the phase-domain ring, with the extracted ring's gain | `signoff sim` of the pump bench, commit 9ff1ccd |
 | Pump mismatch at the lock point (plan budget, project row) | within 5% | -0.665% (slow); -0.074% typ, +0.398% fast | schematic pump, trim 01 | `signoff sim` of the pump bench, commit 9ff1ccd |
 | Bias current's supply sensitivity (plan budget, project row) | 0.01 or less | 0.0082 (fast, 125 C) | schematic | CI run, bias testbench |
 | Comparator noise (plan budget, project row) | 200 uV rms or less | 117 uV (fast, 125 C) | schematic, .noise | CI run, comparator noise bench |
@@ -123,7 +123,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `make gds` | only the GDS and LEF of `make layout` |
 | `make layout-plot` | draws `doc/ring_layout.png` from `build/layout/ring.gds` with KLayout |
 | `make flow` | takes the control logic through the stock OpenROAD flow into `build/flow` (`doc/flow.rst`) |
-| `make crossings` | runs each block's short bench once at the four crossings of the specification's ranges, four at a time, in scratch configurations under `build/crossings`, and writes `build/crossings/results.csv` (`doc/crossings.rst`) |
+| `make crossings` | runs each block's short bench once at the six crossings of the specification's ranges, four at a time, in scratch configurations under `build/crossings`, and writes `build/crossings/results.csv` (`doc/crossings.rst`) |
 | `make test` | the CI check: `make layout`, `signoff run` on every configuration in `signoff/` except the locked limits, the pytest tests, then `signoff/pending` |
 | `.ci/run` | installs make and the venv module with apt-get where they are missing, builds the layout afresh, runs `make test` and prints its own run time and the CPU of all its processes |
 
