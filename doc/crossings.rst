@@ -74,11 +74,12 @@ their one temperature. The phases bench runs two mismatch samples, the fewest th
 The script writes every row that a run judged into ``build/crossings/results.csv`` with the
 crossing, figure, limit, verdict, exit code, time and commit, and writes a run that gave no figure as
 a row of its own. It exits non-zero if a row that is not a stretch row is missed or gives no figure.
-``--only NAME ...`` runs only the named crossings or benches and keeps the rows of the others.
+``--only NAME ...`` runs only the named crossings, the named benches, or both, and keeps the
+earlier rows of the rest.
 
 The benches run are tuning, pump, the drawn ring's own bench (``signoff/ring.toml``), phases,
-comparator, comparator_noise and bias, about 150 CPU-minutes in all, or 40 minutes on four cores. The loop, model and supply
-benches are not run at the crossings. Each takes 15 to 28 CPU-minutes a corner, and their rows are
+comparator, comparator_noise and bias, 42 runs and about 125 CPU-minutes in all, which take about
+40 minutes on four cores. The loop, model and supply benches are not run at the crossings. Each takes 15 to 28 CPU-minutes a corner, and their rows are
 the closed loop, the model and the calibration, which the block benches below do not replace.
 
 Results
@@ -975,8 +976,9 @@ What the crossings show
 -----------------------
 
 ``ss_cold`` is the locked slow corner at its other temperature end, and the tuning, ring, bias and
-comparator benches reproduce the CI run's figures for the slow corner at -40 C exactly (for example
-285.78 and 753.05 MHz for the range). Only the pump and phases benches, whose rows run at the
+comparator benches reproduce the figures of the CI run of commit 4de7310 for the slow corner at
+-40 C exactly (for example 285.78 and 753.05 MHz for the range and 754.96 MHz for the drawn ring
+alone). Only the pump and phases benches, whose rows run at the
 corner's own temperature, add a new case there.
 
 The lowest frequency at ``ff_hot_low`` is 383.06 MHz, 4.2% under the 400 MHz limit, where the locked
