@@ -213,9 +213,13 @@ buffers, and the supply bench feeds vdd through 1 ohm of package.
 | slow | ss | 1.14 | 125 | wcs |
 | fast | ff | 1.26 | -40 | bcs |
 
-The tuning and ring benches run every corner at both -40 and 125 C. The crossings of the ranges
-(the fast process at 1.14 V with wcs passives, the slow process at 1.26 V with bcs passives) have
-been run only on the tuning bench of an earlier ring (see What is not met).
+The tuning and ring benches run every corner at both -40 and 125 C. Each block's shortest bench
+(bias, comparator, comparator noise, tuning, pump, phases at two samples, and the drawn ring alone)
+has also been run at six crossings of the supply, temperature and passive ranges against the process
+corners with `make crossings` (crossings guide, `doc/crossings.rst`). Every row is met there. The
+loop gain (pump current times oscillator gain) at the pump's reset trim moves by up to 48% from its
+typical value at four of the crossings, against the 25% that one trim step covers, and nothing sets
+the trim by corner yet (see What is not met).
 
 ## Performance
 
@@ -252,7 +256,7 @@ calibration).
 | Lock error at 600 MHz, typical | 100 ps or less | | 4.48 ps | | two-run loop, extracted ring | code 0 | loop bench |
 | Lock error at 600 MHz, every corner | 100 ps or less | 4.48 ps (typ) | 4.48 ps | 5.76 ps (fast) | two-run loop, extracted ring | code 0 | loop bench |
 | Model against transistors on a 1 ns phase step | 20% or less | 10.91% (typ) | 10.91% | 13.75% (slow) | model against the whole transistor loop, extracted ring | code 0 | loop bench |
-| Reference spur (stretch) | -38 dBc or less | | pump bench, figure follows | | | | |
+| Reference spur at 25 MHz (stretch) | -38 dBc or less | -90.84 dBc (typ) | -90.84 dBc | -82.75 dBc (slow) | schematic PFD, pump and filter locked at 600 MHz around the phase-domain ring, with the extracted ring's gain | in lock, trim 01 | pump bench, `signoff sim` on commit 9ff1ccd |
 | Logic bench failures | none | | 0 of 32 cases | | RTL around the model, typical parameters | | logic bench |
 | Calibration failure flagged, loop still locked | flagged | | 1 | | RTL around the model | | logic bench |
 | Outputs unknown after reset | none | | 0 | | RTL in Icarus | | logic bench |
@@ -287,7 +291,7 @@ The codes and S come from the supply bench, which feeds vdd through 1 ohm of pac
 calibrates on its own fitted tables and reaches nearby codes (-4 and -5 at typ, -11 and -12 at
 slow, -1 and -2 at fast).
 
-The project holds five more rows of its own, and the model bench prints the phase margin that the
+The project holds six more rows of its own, and the model bench prints the phase margin that the
 plan budgets. None of these is a row of the specification.
 
 | Row | Limit | Min | Typ | Max | Source | Run |
@@ -296,6 +300,7 @@ plan budgets. None of these is a row of the specification.
 | Comparator noise in one decision | 200 uV rms or less | 72.8 uV (slow, -40 C) | 76.6 uV (-40 C), 110.1 uV (125 C) | 116.8 uV (fast, 125 C) | schematic, .noise | comparator noise bench |
 | Comparator wrong decisions, vdd stepped through 1 ohm | none | 0 | 0 | 0 | schematic | comparator testbench |
 | Model jitter against its own transistor tone run | 20% or less | 8.33% (typ) | 8.33% | 10.55% (fast) | model against the extracted ring, open loop | model bench |
+| Pump up and down mismatch at the lock point, 600 MHz | within 5% | -0.665% (slow) | -0.074% | +0.398% (fast) | schematic pump, trim 01 | pump bench, `signoff sim` on commit 9ff1ccd |
 | Phase margin at the reset trim, R and C 10% off | 48 degrees or more (plan) | 50.5 degrees (slow) | 54.6 degrees | 54.6 degrees (fast) | model of the loop, extracted ring's gain, schematic pump and filter | model bench |
 
 ## Plots
@@ -327,16 +332,15 @@ stand for it too. The later commits add the noise budget, the logic's flow, plot
 
 ## What is not met
 
-One binding row of the specification is missed, one stretch row has no figure yet, and four parts
-of the specification are not built. The project's list of open items (`signoff/pending`) holds each
-of them with its reason.
+One binding row of the specification is missed, and the single long run of the whole transistor
+loop has not been run to its end on the present blocks. The table adds the plan's loop gain budget,
+which the crossings miss. The project's list of open items (`signoff/pending`) holds each of them
+with its reason, and the design budgets of the plan that the blocks miss.
 
 | Item | Limit | Best figure | Source and run |
 |---|---|---|---|
 | Deterministic jitter, 20 mV pp at 10 MHz on vdd, after calibration | 50 ps pp | 51.8 ps at slow and 400 MHz, 47.7 ps at slow and 600 MHz. Typ (43.2 ps) and fast (49.5 ps) are met | model fitted to the extracted ring, loop closed, CI run of commit 4de7310, model bench |
-| Reference spur (stretch) | -38 dBc | pump bench, figure follows | |
-| Circuit faults, one of which must move a row of the model | two faults | not built | |
-| Crossings of the supply and passive ranges against the process corners | every block's shortest bench | only the tuning bench, on an earlier ring (schematic of commit 7ce39d4) | see Operating conditions |
+| Loop gain at the reset trim across the crossings (plan budget) | within 25% of typical | 48.4% over at slow process, 1.26 V, bcs passives and 125 C; 46.6% under at slow process, 1.14 V and -40 C | pump bench at the crossings, `make crossings` on commits 9cfb8b8 and fb61d16 |
 | Single whole-loop transistor run of 1.6 us | run to its end | not run to its end on the present blocks | |
 
 The jitter misses because the ring's raw path answers a 10 MHz supply tone in quadrature, and a
