@@ -287,6 +287,11 @@ Long single run
 then 40 reference cycles (1.6 us) from the fitted lock point with the reference 1 ns late. It prints
 its figures under names that no row judges (``long_lock_error_ps``, ``long_drift_ps`` and so on). On
 the first-cut blocks that run took 25 to 39 CPU-minutes a corner, and its last ten errors at the
-typical corner were still drifting by about 0.3 ps a cycle. On the present blocks it was started once
-at the typical corner and stopped after 8 minutes of its long transient, because the corners of the
-two-run bench needed the cores. It has not been run to the end on the present blocks.
+typical corner were still drifting by about 0.3 ps a cycle. On the present blocks (extracted ring) it ran to its end at the typical corner in a clean clone of
+commit dfb672f (``make loop-long``, 48 CPU-minutes, 43 of them in the long transient, beside a CI run).
+From the 1 ns step the error crossed zero between reference cycles 5 and 6, overshot to +245 ps at
+cycle 11 and then decayed on the filter's slow tail to +33.7 ps at cycle 40. Every fb period held
+exactly 24 ring cycles. Its figures were long_lock_error_ps = 62.2 (the largest error of the last ten
+cycles), long_drift_ps = -28.5 over those cycles, long_settling_ns = 1040 and long_power_mw = 6.451.
+The run therefore agrees with the two-run bench in count and sign, and shows again that a single run
+of 1.6 us ends on the tail, not in lock.

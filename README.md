@@ -222,7 +222,9 @@ described in the loop bring-up notes. Its CPU time at the typical corner in the 
 | total | 1023 s |
 
 The single whole-loop run of 1.6 us (`make loop-long`) took 25 to 39 CPU-minutes a corner on the
-first-cut blocks.
+first-cut blocks, and 48 CPU-minutes at the typical corner on the extracted ring (clean clone of
+commit dfb672f, beside a CI run), where it ended at +33.7 ps and still falling by about 3 ps a cycle
+(bring-up notes, Long single run).
 
 The CI run of commit 3555aeb took 37 min 6 s of wall time, within the 60 minutes that the project
 holds CI to, and 274 CPU-minutes for all its processes (printed by `.ci/run`), over the 250 aimed

@@ -332,8 +332,7 @@ stand for it too. The later commits add the noise budget, the logic's flow, plot
 
 ## What is not met
 
-One binding row of the specification is missed, and the single long run of the whole transistor
-loop has not been run to its end on the present blocks. The table adds the plan's loop gain budget,
+One binding row of the specification is missed. The table adds the plan's loop gain budget,
 which the crossings miss. The project's list of open items (`signoff/pending`) holds each of them
 with its reason, and the design budgets of the plan that the blocks miss.
 
@@ -341,7 +340,6 @@ with its reason, and the design budgets of the plan that the blocks miss.
 |---|---|---|---|
 | Deterministic jitter, 20 mV pp at 10 MHz on vdd, after calibration | 50 ps pp | 51.8 ps at slow and 400 MHz, 47.7 ps at slow and 600 MHz. Typ (43.2 ps) and fast (49.5 ps) are met | model fitted to the extracted ring, loop closed, CI run of commit 4de7310, model bench |
 | Loop gain at the reset trim across the crossings (plan budget) | within 25% of typical | 48.4% over at slow process, 1.26 V, bcs passives and 125 C; 46.6% under at slow process, 1.14 V and -40 C | pump bench at the crossings, `make crossings` on commits 9cfb8b8 and fb61d16 |
-| Single whole-loop transistor run of 1.6 us | run to its end | not run to its end on the present blocks | |
 
 The jitter misses because the ring's raw path answers a 10 MHz supply tone in quadrature, and a
 calibration at DC cannot cancel a quadrature term. The supply bench measures S at 10 MHz at the
