@@ -226,6 +226,9 @@ first-cut blocks, and 48 CPU-minutes at the typical corner on the extracted ring
 commit dfb672f, beside a CI run), where it ended at +33.7 ps and still falling by about 3 ps a cycle
 (bring-up notes, Long single run).
 
+The CI run of commit ccceb13, which adds the pump bench and the two circuit faults, took 47 min 21 s
+and 317 CPU-minutes, with one single-thread run of `make loop-long` beside it, and the CI run of
+commit 4de7310, which added the flow and the noise budget, 42 min 2 s and 286 CPU-minutes.
 The CI run of commit 3555aeb took 37 min 6 s of wall time, within the 60 minutes that the project
 holds CI to, and 274 CPU-minutes for all its processes (printed by `.ci/run`), over the 250 aimed
 at. A second CI run on commit e62b94f, whose changes after 3555aeb are the plots' titles, their
