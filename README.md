@@ -32,6 +32,13 @@ in 42 min 2 s with 286 CPU-minutes of runs. A row that is not met or not built y
 each corner. The supply bench feeds vdd through 1 ohm of package, so its codes and S are taken under
 a real supply.
 
+The release run, `signoff run --release signoff/biar.toml` on the clean clone of commit ccceb13
+after its CI run, ended in SIGNOFF FAIL in 40 min 53 s, because a release allows nothing open. 31 of
+32 spec items and 3 of 3 faults passed. The one row that still stands is the deterministic jitter,
+51.8 ps at the slow corner and 400 MHz against 50 ps, whose three recorded attempts are in the failure
+note on the model's single lag. Its repair is the ring's 10 MHz repair. The same run printed the
+reference spur at -90.84 dBc (typ), -82.75 dBc (slow) and -88.45 dBc (fast).
+
 | Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
 | Drawn ring alone, highest frequency | 600 MHz or more | 733.4 MHz (slow, 125 C); 901.2 typ, 1076.4 fast | extracted ring | CI run, ring bench |
