@@ -671,12 +671,13 @@ module biar_model (
                 started = 1;
             end
             if (running && cycles_now >= target - 1e-6) begin
+                // hold fb high for one ring cycle, as the divider's retimed pulse
                 if (target_rise) begin
                     fb <= #(divider_delay_s * 1e9) 1'b1;
-                    target = target + ndiv() / 2.0;
+                    target = target + 1.0;
                 end else begin
                     fb <= #(divider_delay_s * 1e9) 1'b0;
-                    target = target + (ndiv() - ndiv() / 2.0);
+                    target = target + (ndiv() - 1.0);
                 end
                 target_rise = !target_rise;
             end
@@ -848,6 +849,25 @@ module biar_model (
         end else
             ref_waiting = 1;
         last_ref = now_s();
+    end
+
+    // Each half drops its output when its input falls, as the circuit's static pull-up on the input does
+    always @(negedge \ref ) if (ready) begin
+        fork
+            begin
+                #(pfd_delay_s * 1e9);
+                up <= 1'b0;
+            end
+        join_none
+    end
+
+    always @(negedge fb) if (ready) begin
+        fork
+            begin
+                #(pfd_delay_s * 1e9);
+                dn <= 1'b0;
+            end
+        join_none
     end
 
     always @(posedge fb) if (ready) begin
