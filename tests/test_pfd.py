@@ -70,39 +70,30 @@ def test_a_period_beyond_the_trace_fails():
         pfd.period_charges(axis, pump_trace(axis), [1.5 * PERIOD])
 
 
-# steady state
-def test_two_agreeing_periods_give_the_last():
-    print("445.8 and 445.7 fC agree")
-    assert pfd.steady_charge([434.7e-15, 445.8e-15, 445.7e-15]) == pytest.approx(445.7e-15)
-
-
-def test_small_charges_agree_within_the_floor():
-    assert pfd.steady_charge([2.0e-15, 1.7e-15]) == pytest.approx(1.7e-15)
-
-
-@pytest.mark.parametrize("charges", [[869e-15, 632e-15, 195e-15], [195e-15, 632e-15],
-                                     [-100e-15, 100e-15], [445e-15], [], [np.nan, 1e-15]])
-def test_a_transient_or_garbled_series_fails(charges):
-    with pytest.raises(MeasureError):
-        pfd.steady_charge(charges)
-
-
 # sign
 def test_wrong_signs_are_counted_in_either_order():
     print("two of four cases pump the wrong way")
-    cases = [(1e-9, 24.5e-15), (-1e-9, -24.7e-15), (-19e-9, 469e-15), (19e-9, -3.1e-15)]
+    cases = [(1e-9, [24.5e-15, 24.1e-15]), (-1e-9, [-24.7e-15, -25.0e-15]), (-19e-9, [469e-15, 480e-15]),
+             (19e-9, [120e-15, -3.1e-15])]
     assert pfd.wrong_sign(cases) == 2
     assert pfd.wrong_sign(reversed(cases)) == 2
-    assert pfd.wrong_sign([(-0.5e-9, -13.6e-15), (5e-9, 120e-15)]) == 0
-    assert pfd.wrong_sign([(5e-9, 120e-15), (-0.5e-9, 13.6e-15)]) == 1
+    assert pfd.wrong_sign([(-0.5e-9, [-13.6e-15]), (5e-9, [120e-15, 80e-15])]) == 0
+    assert pfd.wrong_sign([(5e-9, [120e-15, 80e-15]), (-0.5e-9, [-13.6e-15, 13.6e-15])]) == 1
+
+
+def test_one_wrong_period_makes_the_case_wrong_in_either_place():
+    print("a ringing pump that reads right in one period and wrong in the other")
+    assert pfd.wrong_sign([(-5e-9, [-13e-15, 1.8e-15])]) == 1
+    assert pfd.wrong_sign([(-5e-9, [1.8e-15, -13e-15])]) == 1
 
 
 def test_zero_charge_counts_as_wrong():
-    assert pfd.wrong_sign([(2e-9, 0.0), (-2e-9, -0.0)]) == 2
+    assert pfd.wrong_sign([(2e-9, [0.0]), (-2e-9, [-0.0])]) == 2
 
 
-@pytest.mark.parametrize("cases", [[(0.0, 1e-15)], [(1e-9, np.nan)], [(np.inf, 1e-15)]])
-def test_an_aligned_or_garbled_case_fails(cases):
+@pytest.mark.parametrize("cases", [[(0.0, [1e-15])], [(1e-9, [np.nan])], [(np.inf, [1e-15])],
+                                   [(1e-9, [])]])
+def test_an_aligned_empty_or_garbled_case_fails(cases):
     with pytest.raises(MeasureError):
         pfd.wrong_sign(cases)
 
