@@ -36,6 +36,11 @@ PULSE_PLAN = (0.0, 0.0, -1.0, 0.0, 0.0, 1.0)
 PULSE_LOCKS = (1, 4)
 PULSE_WINDOW = (-5e-9, 25e-9)
 FILTER = (11e3, 60e-12, 2.5e-12)
+OSCILLATOR_SPAN = 0.15
+# The band search keeps the slowest band that runs fast at the forced vctrl, so the loop can start a
+# whole band step fast. Adjacent bands step by up to 6.08% at the slow corner's cold end.
+ACQUIRE_FAST = 0.061
+ACQUIRE_STOP = 4e-6
 
 
 # netlist helpers
@@ -536,7 +541,7 @@ def pulse_charge(header, cells, folder, ring, settled, corner, vdd, cpu):
 
 # settling run
 
-def oscillator_model(ring, span=0.15, points=13):
+def oscillator_model(ring, span=OSCILLATOR_SPAN, points=13):
     """d_osc table of the fitted ring frequency over N around the lock point."""
     offsets = np.linspace(-span, span, points)
     levels = ring["vlock"] + offsets
@@ -545,8 +550,10 @@ def oscillator_model(ring, span=0.15, points=13):
         raise measure.MeasureError("the fitted frequency does not rise over the table")
     control = " ".join(f"{level:.6f}" for level in levels)
     frequency = " ".join(f"{freq:.9g}" for freq in freqs)
+    # hold fb high for one ring cycle, as the divider does, with the first rise a quarter period in
+    duty = 1 / NDIV
     return (f".model ring_phase_osc d_osc(cntl_array=[{control}] freq_array=[{frequency}]\n"
-            "+ duty_cycle=0.5 init_phase=90 rise_delay=1e-12 fall_delay=1e-12)")
+            f"+ duty_cycle={duty:.9g} init_phase={360 * (1 - duty) - 90:.6g} rise_delay=1e-12 fall_delay=1e-12)")
 
 
 def settle_pieces(first_ref):
@@ -557,9 +564,10 @@ def settle_pieces(first_ref):
     return [begin + index * SETTLE_CHUNK for index in range(count)]
 
 
-def locked_deck(header, cells, ring, corner, title, first_ref, moments, stop, name, vectors):
+def locked_deck(header, cells, ring, corner, title, first_ref, moments, stop, name, vectors, start=None):
     """Detector, pump, filter and bias on transistors around the phase-domain ring, filter preset at
-    the lock point, the table written at each of moments as NAME_000.txt and on."""
+    start (the lock point by default), the table written at each of moments as NAME_000.txt and on."""
+    start = ring["vlock"] if start is None else start
     cells_text = cells.read_text()
     controls = {"vforce": 0, **decks.bits("icp", 1, 2), "az": 0, "latch": 0}
 
@@ -581,7 +589,7 @@ def locked_deck(header, cells, ring, corner, title, first_ref, moments, stop, na
 {oscillator_model(ring)}
 xosc vdd 0 vctrl ibias_ring fb ring_phase cin={ring['cin']:.4g}
 {wire_loads(TOP.read_text(), WIRE_NETS)}
-{ic_line({"vctrl": ring["vlock"], "xlf.mid": ring["vlock"]})}
+{ic_line({"vctrl": start, "xlf.mid": start})}
 .options {decks.OPTIONS}
 .tran 10p {stop:.6g} 0 200p
 .control
@@ -594,8 +602,17 @@ option numdgt=10
 """
 
 
+def acquire_start(ring, fast=ACQUIRE_FAST):
+    """Control voltage at which the fitted ring runs fast by the share fast."""
+    roots = np.roots([ring["kv2"], ring["kv"], -fast * TARGET]) if ring["kv2"] else [fast * TARGET / ring["kv"]]
+    found = [float(np.real(root)) for root in np.atleast_1d(roots) if abs(np.imag(root)) < 1e-12 and root > 0]
+    if not found or min(found) > OSCILLATOR_SPAN:
+        raise measure.MeasureError(f"the fitted ring does not run {100 * fast:.0f}% fast within the table")
+    return ring["vlock"] + min(found)
+
+
 def settle_deck(header, cells, ring, corner):
-    # with init_phase=90 the first fb edge comes a quarter period in
+    # the first fb edge comes a quarter period in
     first_ref = 0.25 * PERIOD + STEP
     return locked_deck(header, cells, ring, corner, "Biar settling run", first_ref, settle_pieces(first_ref),
                        SETTLE_LONGEST + 1e-9, "settle", "v(ref) v(fb) v(vctrl) v(xlf.mid)")
@@ -654,6 +671,37 @@ def settle(header, cells, folder, ring, corner, vdd, cpu):
     log(f"settled after {result['cycles']} cycles: spread {result['spread'] * 1e12:.2f} ps, "
         f"error {result['lock_error'] * 1e12:.2f} ps, vctrl {result['vctrl']:.5f} V, "
         f"filter {result['mid']:.5f} V")
+    return result
+
+
+# acquisition run
+
+def acquire(header, cells, folder, ring, corner, vdd, cpu):
+    """Errors of the loop started as the band search leaves it, a whole band step fast, over ACQUIRE_STOP.
+
+    The reference comes 1 ns after the first fb edge, so fb leads from the start and gains on the
+    reference each cycle until the pump has pulled the ring back.
+    """
+    start = acquire_start(ring)
+    first_ref = 0.25 * PERIOD + STEP
+    text = locked_deck(header, cells, ring, corner, "Biar acquisition run", first_ref, [ACQUIRE_STOP],
+                       ACQUIRE_STOP + 1e-9, "acquire", "v(ref) v(fb) v(vctrl)", start=start)
+    _, seconds = spice.run(text, folder, "acquire", paused=True)
+    cpu["acquire"] += seconds
+    table = spice.read_table(Path(folder) / "acquire_000.txt")
+    ref_edges, errors = settle_errors(table, vdd)
+    fb_edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * vdd)
+    if errors.size < CYCLES:
+        raise spice.SimulationError(f"the acquisition run has {errors.size} reference cycles, {CYCLES} wanted")
+    result = {"start": start, "errors": errors, "ref_edges": ref_edges,
+              "lock_error": float(np.max(np.abs(errors[-CYCLES:]))),
+              "peak": float(np.max(np.abs(errors))), "extra_fb": int(fb_edges.size - ref_edges.size)}
+    lines = ["index,time_ns,error_ps"] + [f"{index},{edge * 1e9:.4f},{error * 1e12:.3f}"
+                                          for index, (edge, error) in enumerate(zip(ref_edges, errors))]
+    (Path(folder) / "acquire_edges.csv").write_text("\n".join(lines) + "\n")
+    log(f"acquisition from {start:.4f} V: largest error {result['peak'] * 1e12:.0f} ps, "
+        f"last ten within {result['lock_error'] * 1e12:.2f} ps, {ref_edges.size} ref and "
+        f"{fb_edges.size} fb edges")
     return result
 
 
@@ -836,7 +884,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     temp = float(os.environ["SIGNOFF_TEMP"])
-    cpu = {"ring": 0.0, "pump": 0.0, "pulse": 0.0, "settle": 0.0, "probe": 0.0, "step": 0.0, "model": 0.0}
+    cpu = {"ring": 0.0, "pump": 0.0, "pulse": 0.0, "settle": 0.0, "acquire": 0.0, "probe": 0.0, "step": 0.0,
+           "model": 0.0}
     started = time.time()
     log(f"{corner}, {temp} C, N = {NDIV}: two-run loop bench")
 
@@ -849,6 +898,10 @@ def main():
     # settle with the phase-domain ring
     log("settling run")
     settled = settle(header, cells, folder, ring, corner, vdd, cpu)
+
+    # acquire from the band search's state
+    log("acquisition run")
+    acquired = acquire(header, cells, folder, ring, corner, vdd, cpu)
 
     # charge per pulse and detector timing, as the model takes them
     log("pulse and detector runs")
@@ -897,6 +950,9 @@ def main():
     print(f"lock_error_ps = {settled['lock_error'] * 1e12:.2f}")
     print(f"power_mw = {stepped['power'] * 1e3:.3f}")
     print(f"step_error_pct = {agreement:.2f}")
+    print(f"acquire_error_ps = {acquired['lock_error'] * 1e12:.2f}")
+    print(f"acquire_peak_ps = {acquired['peak'] * 1e12:.1f}")
+    print(f"acquire_start_vctrl_v = {acquired['start']:.4f}")
     print(f"settle_cycles = {settled['cycles']}")
     print(f"settle_spread_ps = {settled['spread'] * 1e12:.3f}")
     print(f"lock_offset_ps = {settled['offset'] * 1e12:.2f}")

@@ -133,7 +133,7 @@ def ripple(header, cells, folder, ring, corner, cpu):
     for old in folder.glob("ripple_*.txt"):
         old.unlink()
 
-    # with init_phase=90 the first fb edge comes a quarter period in, so ref is placed there
+    # the first fb edge comes a quarter period in, so ref is placed there
     first_ref = 0.25 * PERIOD
     moments = ripple_pieces(first_ref)
     found = {"next": 0, "result": None}

@@ -369,6 +369,12 @@ the schematic, and each row names the run that found it.
      - Both detector outputs are driven by inverters.
      - lock_typ and lock_corners from the loop bench's settling run (1.47 to 5.24 ps in the CI run of
        commit 5d0a94b), and the lock offset that the run prints.
+   * - F11
+     - serious
+     - Each detector half followed its input, so fb, the divider's one-ring-cycle pulse, leading by
+       more than its pulse pumped up, and the loop ran away (detector charge bench).
+     - Each half holds its output until the reset.
+     - pfd_charge_sign, lock_acquire, lock_time.
 
 
 Review of the calibrated loop

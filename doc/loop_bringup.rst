@@ -74,6 +74,10 @@ corner, because benches share no results.
      - PFD, pump, filter, bias, comparator
      - until it settles, 2 us at least and 6.4 us at most
      - ``lock_error_ps``, the settled vctrl and C1 voltages, the lock offset
+   * - acquisition
+     - PFD, pump, filter, bias, comparator
+     - 4 us from a whole band step fast
+     - ``acquire_error_ps``, ``acquire_peak_ps``
    * - pulse
      - PFD, pump, filter, bias, comparator
      - six reference cycles with fb one ring cycle wide, four of them offset from the lock point
@@ -92,8 +96,9 @@ Settling run
 ~~~~~~~~~~~~
 
 The ring, its buffers and the divider are replaced by ``ring_phase`` in ``benches/loop_models.spice``.
-An XSPICE ``d_osc`` runs at f(vctrl)/24 from a table of the fitted quadratic, every XSPICE delay is set,
-and a ``dac_bridge`` with 50 ps edges drives ``fb`` through 500 ohm and a ``sg13g2_buf_2``. vctrl is
+An XSPICE ``d_osc`` runs at f(vctrl)/24 from a table of the fitted quadratic, high for one ring cycle
+in 24 as the divider's pulse is, every XSPICE delay is set, and a ``dac_bridge`` with 50 ps edges
+drives ``fb`` through 500 ohm and a ``sg13g2_buf_2``. vctrl is
 loaded with the capacitance that the ring's vctrl input drew in the fit run (185 fF at every corner),
 and the bias output with the ring's input mirror. The run starts from the operating point with pd
 asserted, so the PFD is held idle with no preset on its nodes. vctrl and C1 are preset to the fitted
@@ -112,6 +117,20 @@ a tanh edge) was tried first. Its fb edges moved by tens of ps from cycle to cyc
 and its errors never held within 2 ps over ten cycles in 6.4 us. The ``d_osc`` places each edge as an
 event. At the typical corner, runs with 200 ps and 50 ps step limits ended 0.1 ps apart (-69.8 and
 -69.7 ps after 2.4 us), so the bench uses 200 ps.
+
+Acquisition run
+~~~~~~~~~~~~~~~
+
+The acquisition run is the settling run's deck started as the band search can leave the loop. The
+band search keeps the slowest band that runs fast at the forced vctrl, and adjacent bands step by up
+to 6.08%, so vctrl and C1 are preset where the fitted ring runs 6.1% fast. The reference again comes
+1 ns after the first fb edge, so fb leads from the start and gains on the reference each cycle until
+the pump has pulled the ring back. The run lasts 4 us with no early stop. ``acquire_error_ps``, the
+largest error over its last ten reference cycles, is held to the lock limit of 100 ps by the project
+row ``lock_acquire``, and ``acquire_peak_ps`` gives the largest lead on the way. The per-edge errors
+are written to ``acquire_edges.csv``. A start from reset on transistors would take hours, so the
+model's lock time covers the band search and calibration, and this run covers the detector, pump and
+filter on transistors through the acquisition that follows them.
 
 Transistor run
 ~~~~~~~~~~~~~~

@@ -74,9 +74,10 @@ the voltage across R relaxes with the time constant R C1 C2 / (C1 + C2), and the
 integrated in closed form with F linear in vctrl about the start of the interval, the supply held
 between its updates and the four high-pass states advanced exactly. The model starts a
 new interval at every input change, at every pump edge and at least every 200 ns (1 ns while the pump
-is on, 5 ns while the filter settles). The divider makes fb toggle every N/2 ring cycles and delays it by
-the divider delay. The detector sets up on ref and dn on fb after its own delay and clears both a reset
-delay after both are set. The comparator samples vctrl on each edge of ``az`` and, on the rising edge of
+is on, 5 ns while the filter settles). The divider raises fb every N ring cycles and holds it for one ring
+cycle, as the divider's retimed pulse does, delayed by the divider delay. The detector sets up on ref
+and dn on fb after its own delay, holds each until the reset whatever its input does in between, and
+clears both a reset delay after both are set. The comparator samples vctrl on each edge of ``az`` and, on the rising edge of
 ``latch``, sets ``comp_out`` when vctrl has risen since by more than its offset. ``vforce`` holds both
 filter nodes at the measured force level and idles the detector. ``pd`` and ``bypass`` stop the ring
 and clear the divider, and the ring starts again its measured start delay after both are low.

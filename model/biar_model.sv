@@ -851,25 +851,6 @@ module biar_model (
         last_ref = now_s();
     end
 
-    // Each half drops its output when its input falls, as the circuit's static pull-up on the input does
-    always @(negedge \ref ) if (ready) begin
-        fork
-            begin
-                #(pfd_delay_s * 1e9);
-                up <= 1'b0;
-            end
-        join_none
-    end
-
-    always @(negedge fb) if (ready) begin
-        fork
-            begin
-                #(pfd_delay_s * 1e9);
-                dn <= 1'b0;
-            end
-        join_none
-    end
-
     always @(posedge fb) if (ready) begin
         advance();
         if (!pd && !vforce) begin

@@ -24,7 +24,7 @@ xdl5 rstd rstc vdd vdd sg13_lv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u p
 xdl6 rstd rstc vss vss sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * hold reset while pd or vforce is asserted
-* The held reset clears both dynamic nodes and keeps up and dn low, so the detector needs no
+* The held reset clears x in both halves and keeps up and dn low, so the detector needs no
 * preset and comes out of power-up or band search idle, armed by the next low phase of each input.
 xho1 holdm pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xho2 holdb vforce holdm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -45,17 +45,31 @@ cw_holdb holdb vss 1f
 * Edge-triggered half with aligned outputs
 .subckt pfd_half clk rst y out outb vdd vss
 
+* delay the input for the precharge
+* x recharges from the delayed input, so that xn3 is off before x rises at the input's fall.
+* Otherwise the two overlap, and the held y would keep the glitch that they give as an output pulse.
+xd1 clkb clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; light load on ref and fb
+xd2 clkb clk vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xd3 clkd clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd4 clkd clkb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * arm while clk is low, clear on reset
-* Node x is dynamic while clk is high, which it holds for at most half a reference period.
 xa1 a1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa2 x clk a1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa2 x clkd a1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa3 x rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* fire on the clk edge, y = nand(clk, x)
-xn1 y clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* fire on the clk edge and hold until reset, y = not(x and (clk or h))
+* h is y inverted, so once fired y stays low whatever clk does until the reset clears x. h has an
+* inverter of its own. The hold gates on z delayed the rise of upb, which ends the up pulse, more than
+* its fall, and moved the lock offset at the slow corner from -8 to -36 ps.
+xn1 y clk yh vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; holds y while armed, xn2 drives the reset edge
+xn5 yh h vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn2 y x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn3 y clk n1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn6 y h n1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; holds y once fired
 xn4 n1 x vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh1 h y vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xh2 h y vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * drive the output pair, two stages each
 * Both outputs come from inverters, with a pass gate standing in for the first stage of out. A pass

@@ -342,3 +342,30 @@ def test_a_probe_deck_stops_at_its_node_and_the_run_deck_runs_on():
     run = loop_run.core_deck("h.spice", "c.spice", 3, 0.51, 0.55, 24e-9, 430e-9, "typ", "step").splitlines()
     assert not any(line.startswith("stop when") for line in run)
     assert ".tran 10p 4.3e-07 0 3.333e-11" in run
+
+
+def test_acquire_start_runs_the_fitted_ring_fast_by_the_share():
+    ring = {"vlock": 0.55, "kv": 0.9 * loop_run.TARGET, "kv2": -0.4 * loop_run.TARGET}
+    start = loop_run.acquire_start(ring, fast=0.06)
+    offset = start - ring["vlock"]
+    print(f"start {start:.5f} V")
+    assert ring["kv"] * offset + ring["kv2"] * offset ** 2 == pytest.approx(0.06 * loop_run.TARGET, rel=1e-9)
+    assert offset > 0.06 / 0.9
+
+
+def test_acquire_start_of_a_straight_fit_and_refusals():
+    ring = {"vlock": 0.5, "kv": 1.2 * loop_run.TARGET, "kv2": 0.0}
+    assert loop_run.acquire_start(ring, fast=0.06) == pytest.approx(0.55, abs=1e-12)
+    with pytest.raises(MeasureError):
+        loop_run.acquire_start({**ring, "kv": 0.2 * loop_run.TARGET}, fast=0.06)
+    with pytest.raises(MeasureError):
+        loop_run.acquire_start({**ring, "kv": -1.2 * loop_run.TARGET}, fast=0.06)
+
+
+def test_the_phase_domain_divider_holds_fb_for_one_ring_cycle():
+    ring = {"vlock": 0.55, "kv": 0.9 * loop_run.TARGET, "kv2": 0.0}
+    text = loop_run.oscillator_model(ring)
+    duty = float(text.split("duty_cycle=")[1].split()[0])
+    phase = float(text.split("init_phase=")[1].split()[0])
+    assert duty == pytest.approx(1 / loop_run.NDIV)
+    assert 360 * (1 - duty) - phase == pytest.approx(90)

@@ -50,6 +50,17 @@ def test_step_of_either_sign_falls_toward_zero(tmp_path):
     assert abs(early[4]) < 0.5 * abs(early[0]) and early[1] < early[0]
 
 
+@pytest.mark.parametrize("first", [-10e-9, -5e-9, 5e-9, 10e-9])
+def test_step_beyond_the_fb_pulse_corrects_toward_zero(tmp_path, first):
+    errors = run_step(tmp_path, first_error=first)
+    correction = errors[1] - errors[0]
+    print(f"first error {first * 1e9:+.0f} ns, correction {correction * 1e12:+.1f} ps")
+    assert correction * first < 0
+
+    # a pulse of 10 ns is long against the filter's second time constant, so the impulse reads 12% high
+    assert abs(correction) == pytest.approx(first_correction(abs(first)), rel=0.2)
+
+
 def edited_params(path, by_prefix, exact=None):
     """Step parameters at 600 MHz with every name under a prefix set to its value."""
     model_bench.step_params(path, ndiv=NDIV, band=4, vlock=0.55, kv=KV, pump_up=PUMP, pump_down=PUMP)
