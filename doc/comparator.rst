@@ -217,7 +217,10 @@ below come from both benches on the schematic of commit 3d2566e at each corner's
      - 117
      - -1477
 
-No decision is wrong at any corner or temperature end. The offsets of the two supply directions
+No decision is wrong at any corner or temperature end, with the testbench's latch 40 ns after az
+falls. With the logic's reset step_wait, which latches 2.56 us after az falls, a 0.5 mV rise of vbuf
+is read as a fall at typical, slow and fast, so the plan's 1 mV residual offset is not met at that
+timing and stands on the pending list. The offsets of the two supply directions
 differ by 0.036 to 0.044 mV for a step of 4.5 to 6.7 mV, against about 1 mV for each mV of vdd in the
 first comparator. The held part is 0.95 to 1.13 times kT/C of the 0.6 pF capacitor alone, because the
 first stage's gate adds to the sampled capacitance and its own noise is sampled with it.

@@ -375,6 +375,12 @@ the schematic, and each row names the run that found it.
        more than its pulse pumped up, and the loop ran away (detector charge bench).
      - Each half holds its output until the reset.
      - pfd_charge_sign, lock_acquire, lock_time.
+   * - F12
+     - minor
+     - Comparator decisions held only at the testbench's 40 ns latch. At the logic's 2.56 us
+       step_wait a 0.5 mV rise read as a fall (typical, slow, fast).
+     - None. The header step moves vctrl by tens of mV.
+     - Pending as budget_comparator_offset.
 
 
 Review of the calibrated loop

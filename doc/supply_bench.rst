@@ -354,8 +354,9 @@ Limits of the bench
 The bench holds vctrl from a source, so it measures the frequency change at fixed control, which
 is the quantity that the loop turns into a vctrl change. It does not run the pump, PFD, divider or
 comparator, and so it does not see the comparator's offset or noise, nor the pin's drop under
-cal_step as the comparator reads it. Those terms are in the plan's residual budget and are measured
-by the comparator's own bench. The tone's figures are open loop, and the loop at 1.5 MHz amplifies
+cal_step as the comparator reads it. Those terms are in the plan's residual budget, and the comparator's
+offset is measured by its own bench with the latch 40 ns after az falls, not at the logic's
+step_wait. The tone's figures are open loop, and the loop at 1.5 MHz amplifies
 10 MHz by a few percent.
 
 The logic's counts over 64 reference cycles are computed from the frequency of a short window rather

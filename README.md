@@ -68,7 +68,7 @@ reference spur at -90.84 dBc (typ), -82.75 dBc (slow) and -88.45 dBc (fast).
 | Pump mismatch at the lock point (plan budget, project row) | within 5% | -0.665% (slow); -0.074% typ, +0.398% fast | schematic pump, trim 01 | `signoff sim` of the pump bench, commit 9ff1ccd |
 | Bias current's supply sensitivity (plan budget, project row) | 0.01 or less | 0.0082 (fast, 125 C) | schematic | CI run, bias testbench |
 | Comparator noise (plan budget, project row) | 200 uV rms or less | 116.8 uV (fast, 125 C) | schematic, .noise | CI run, comparator noise bench |
-| Comparator decisions under a supply stepped through 1 ohm (project row) | no wrong decision | none at any corner and temperature end | schematic | CI run, comparator bench |
+| Comparator decisions under a supply stepped through 1 ohm (project row) | no wrong decision | none at any corner and temperature end, with the latch 40 ns after az falls; with the logic's reset step_wait (latch 2.56 us after az falls) decisions on a 0.5 mV rise fail at typical, slow and fast | schematic | CI run, comparator bench |
 | OpenROAD flow of the logic | no violation, no negative slack | 0 violations; setup slack 8.233 ns slow, 9.298 ns fast; hold slack 0.277 ns slow, 0.118 ns fast; 2387 cells, 37241 um2 ([flow guide](doc/flow.rst)) | routed layout of the synthesised logic, the flow's own timing | CI run, flow bench |
 
 The drawn ring, from the built GDS, drawn by `benches/plot_layout.py` (`make layout-plot`). The

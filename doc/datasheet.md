@@ -298,7 +298,7 @@ plan budgets. None of these is a row of the specification.
 |---|---|---|---|---|---|---|
 | Bias current's supply sensitivity, ring and pump outputs | 0.01 or less | 0.0046 (fast, -40 C) | 0.0056 (-40 C), 0.0060 (125 C) | 0.0082 (fast, 125 C) | schematic | bias testbench |
 | Comparator noise in one decision | 200 uV rms or less | 72.8 uV (slow, -40 C) | 76.6 uV (-40 C), 110.1 uV (125 C) | 116.8 uV (fast, 125 C) | schematic, .noise | comparator noise bench |
-| Comparator wrong decisions, vdd stepped through 1 ohm | none | 0 | 0 | 0 | schematic | comparator testbench |
+| Comparator wrong decisions, vdd stepped through 1 ohm | none | 0 | 0 | 0 | schematic, latch 40 ns after az falls; with the logic's reset step_wait (2.56 us) decisions on a 0.5 mV rise fail at typical, slow and fast | comparator testbench |
 | Model jitter against its own transistor tone run | 20% or less | 8.33% (typ) | 8.33% | 10.55% (fast) | model against the extracted ring, open loop | model bench |
 | Pump up and down mismatch at the lock point, 600 MHz | within 5% | -0.665% (slow) | -0.074% | +0.398% (fast) | schematic pump, trim 01 | pump bench, `signoff sim` on commit 9ff1ccd |
 | Phase margin at the reset trim, R and C 10% off | 48 degrees or more (plan) | 50.5 degrees (slow) | 54.6 degrees | 54.6 degrees (fast) | model of the loop, extracted ring's gain, schematic pump and filter | model bench |
