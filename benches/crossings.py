@@ -28,7 +28,7 @@ CROSSINGS = {
 # Benches and their configurations, longest first, and the phases bench at the fewest mismatch
 # samples that signoff takes
 SAMPLES = {"phases": "2"}
-BENCHES = (("biar", "tuning"), ("biar", "pump"), ("ring", "ring"), ("biar", "comparator"),
+BENCHES = (("biar", "tuning"), ("biar", "pfd"), ("biar", "pump"), ("ring", "ring"), ("biar", "comparator"),
            ("biar", "comparator_noise"), ("biar", "bias"), ("biar", "phases"))
 
 CORNER_BLOCK = re.compile(r"^\[\[corner\]\]\n(?:(?!\[).*\n)*", re.MULTILINE)

@@ -695,7 +695,7 @@ def acquire(header, cells, folder, ring, corner, vdd, cpu):
         raise spice.SimulationError(f"the acquisition run has {errors.size} reference cycles, {CYCLES} wanted")
     result = {"start": start, "errors": errors, "ref_edges": ref_edges,
               "lock_error": float(np.max(np.abs(errors[-CYCLES:]))),
-              "peak": float(np.max(np.abs(errors))), "extra_fb": int(fb_edges.size - ref_edges.size)}
+              "peak": float(np.max(np.abs(errors)))}
     lines = ["index,time_ns,error_ps"] + [f"{index},{edge * 1e9:.4f},{error * 1e12:.3f}"
                                           for index, (edge, error) in enumerate(zip(ref_edges, errors))]
     (Path(folder) / "acquire_edges.csv").write_text("\n".join(lines) + "\n")

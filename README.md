@@ -205,7 +205,7 @@ temperature. The bands and their ranges at each corner are printed by the tuning
 | `layout/` | the ring's Magic script, the GDS step that adds EXTBlock to its resistors, the finger merge of its extracted netlist, and the configuration through which Magic's own extraction is written |
 | `signoff/` | the sign-off configurations (the whole PLL in `biar.toml`, the drawn ring alone in `ring.toml`), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement and fitting code, the model's typical parameter set in `tests/cases/`, and the planted faults' patches in `tests/faults/` (`doc/faults.rst`) |
-| `doc/` | design review, user guides of the ring and its layout, the logic, the model, the supply bench and the pump bench, the crossings, the planted faults, loop bring-up notes, and one note for each design failure |
+| `doc/` | design review, user guides of the ring and its layout, the detector, the logic, the model, the supply bench and the pump bench, the crossings, the planted faults, loop bring-up notes, and one note for each design failure |
 
 ## Simulation cost
 
