@@ -77,9 +77,9 @@ a row of its own. It exits non-zero if a row that is not a stretch row is missed
 ``--only NAME ...`` runs only the named crossings, the named benches, or both, and keeps the
 earlier rows of the rest.
 
-The benches run are tuning, pump, the drawn ring's own bench (``signoff/ring.toml``), phases,
-comparator, comparator_noise and bias, 42 runs and about 125 CPU-minutes in all, which take about
-40 minutes on four cores. The loop, model and supply benches are not run at the crossings. Each takes 15 to 28 CPU-minutes a corner, and their rows are
+The benches run are tuning, pfd, pump, the drawn ring's own bench (``signoff/ring.toml``), phases,
+comparator, comparator_noise and bias, 48 runs and about 170 CPU-minutes in all, which take about
+55 minutes on four cores. The loop, model and supply benches are not run at the crossings. Each takes 15 to 28 CPU-minutes a corner, and their rows are
 the closed loop, the model and the calibration, which the block benches below do not replace.
 
 Results
@@ -88,9 +88,11 @@ Results
 Every figure below comes from ``benches/crossings.py``, the script behind ``make crossings``, in the
 runs named in the last column: commit 9cfb8b8 for the first four crossings, 82fba0d for their phases
 bench (run again at two samples after signoff refused one), and fb61d16 for the last two crossings.
-The circuits are those of the branch's base, commit 4de7310, in every run. The drawn ring is
-extracted, and the other blocks are schematics with their estimated wire loads. Every row is met at
-every crossing.
+The circuits of those runs are those of commit 4de7310. The pfd and pump benches ran again at every
+crossing on commit 7b054bf, after the detector was mended (``--only pfd pump``, 12 runs in 15 min
+28 s on four cores, 436 to 478 s of CPU for each pfd run and 80 to 117 s for each pump run). The
+drawn ring is extracted, and the other blocks are schematics with their estimated wire loads. Every
+row is met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -389,56 +391,140 @@ every crossing.
      - 0.05 %
      - min -5 max 5
      - met
-     - fb61d16
+     - 7b054bf
    * - pump
      - budget_pump_mismatch
      - ss, 1.26 V, bcs, 125 C
      - -0.284 %
      - min -5 max 5
      - met
-     - fb61d16
+     - 7b054bf
    * - pump
      - reference_spur
      - ss, 1.14 V, -40 C, wcs
-     - -84.69 dBc
+     - -82.61 dBc
      - max -38
      - met (stretch)
-     - 9cfb8b8
+     - 7b054bf
    * - pump
      - reference_spur
      - ff, 1.14 V, 125 C, bcs
-     - -81.98 dBc
+     - -90.52 dBc
      - max -38
      - met (stretch)
-     - 9cfb8b8
+     - 7b054bf
    * - pump
      - reference_spur
      - ss, 1.14 V, bcs, 125 C
-     - -79.23 dBc
+     - -79.26 dBc
      - max -38
      - met (stretch)
-     - 9cfb8b8
+     - 7b054bf
    * - pump
      - reference_spur
      - ff, 1.26 V, wcs, -40 C
-     - -87.54 dBc
+     - -87.83 dBc
      - max -38
      - met (stretch)
-     - 9cfb8b8
+     - 7b054bf
    * - pump
      - reference_spur
      - ff, 1.14 V, wcs, -40 C
-     - -91.94 dBc
+     - -88.35 dBc
      - max -38
      - met (stretch)
-     - fb61d16
+     - 7b054bf
    * - pump
      - reference_spur
      - ss, 1.26 V, bcs, 125 C
-     - -81.77 dBc
+     - -82.13 dBc
      - max -38
      - met (stretch)
-     - fb61d16
+     - 7b054bf
+   * - pfd
+     - pfd_charge_sign
+     - ss, 1.14 V, -40 C, wcs
+     - 0
+     - max 0
+     - met
+     - 7b054bf
+   * - pfd
+     - pfd_charge_sign
+     - ff, 1.14 V, 125 C, bcs
+     - 0
+     - max 0
+     - met
+     - 7b054bf
+   * - pfd
+     - pfd_charge_sign
+     - ss, 1.14 V, bcs, 125 C
+     - 0
+     - max 0
+     - met
+     - 7b054bf
+   * - pfd
+     - pfd_charge_sign
+     - ff, 1.26 V, wcs, -40 C
+     - 0
+     - max 0
+     - met
+     - 7b054bf
+   * - pfd
+     - pfd_charge_sign
+     - ff, 1.14 V, wcs, -40 C
+     - 0
+     - max 0
+     - met
+     - 7b054bf
+   * - pfd
+     - pfd_charge_sign
+     - ss, 1.26 V, bcs, 125 C
+     - 0
+     - max 0
+     - met
+     - 7b054bf
+   * - pfd
+     - budget_pfd_reset
+     - ss, 1.14 V, -40 C, wcs
+     - 755.6 ps
+     - min 150
+     - met
+     - 7b054bf
+   * - pfd
+     - budget_pfd_reset
+     - ff, 1.14 V, 125 C, bcs
+     - 628.5 ps
+     - min 150
+     - met
+     - 7b054bf
+   * - pfd
+     - budget_pfd_reset
+     - ss, 1.14 V, bcs, 125 C
+     - 890.3 ps
+     - min 150
+     - met
+     - 7b054bf
+   * - pfd
+     - budget_pfd_reset
+     - ff, 1.26 V, wcs, -40 C
+     - 439.4 ps
+     - min 150
+     - met
+     - 7b054bf
+   * - pfd
+     - budget_pfd_reset
+     - ff, 1.14 V, wcs, -40 C
+     - 517.7 ps
+     - min 150
+     - met
+     - 7b054bf
+   * - pfd
+     - budget_pfd_reset
+     - ss, 1.26 V, bcs, 125 C
+     - 753.1 ps
+     - min 150
+     - met
+     - 7b054bf
    * - phases
      - duty_high (sample 1)
      - ss, 1.14 V, -40 C, wcs

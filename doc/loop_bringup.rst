@@ -246,6 +246,12 @@ ps at typ where the 200 ps one read 1.47 ps, and the 12 ns fit windows gave 2.47
 settle point is the first edge at which the spread falls under 2 ps. With the 20 ns fit windows the
 runs of commit 37a2bc2 gave 1.47 ps at typ and 5.24 ps at fast, as before the cut.
 
+The CI run of commit d664eee, with the detector that holds each output until the reset and fb as
+the divider's pulse, gave a lock error of 8.69, 6.18 and 2.79 ps, a lock offset of -8.12, -5.38
+and +2.32 ps and a step error of 10.65, 6.88 and 13.08% at typ, slow and fast. Its acquisition run
+ended within 2.32, 16.78 and 6.89 ps over its last ten reference cycles, after fb had led by up to
+8.45, 7.74 and 9.19 ns.
+
 Cost
 ~~~~
 

@@ -28,8 +28,9 @@ that another bench measured.
    point, the curvature and the capacitance that the ring puts on vctrl.
 #. The ripple run holds the detector, pump, filter, bias and comparator on transistors, as in the
    loop bench's settling run. Ring and divider are the phase-domain model of that run: an XSPICE
-   oscillator whose table is the fitted frequency over vctrl, divided by 24, loading vctrl with the
-   fitted capacitance and leaving through a kit buffer. The reference comes from a 50 ohm source
+   oscillator whose table is the fitted frequency over vctrl, divided by 24 and high for one ring
+   cycle as the divider's pulse is, loading vctrl with the fitted capacitance and leaving through a
+   kit buffer. The reference comes from a 50 ohm source
    with 50 ps edges through a kit buffer.
 #. The pump's up and down currents are taken at the lock point's vctrl, held by a source, from one
    operating point for each direction and each of the four trims.
@@ -106,47 +107,46 @@ Figures
 Results
 -------
 
-The table gives the figures of ``signoff sim signoff/biar.toml pump --corner typ,slow,fast -j 3`` on
-commit 9ff1ccd, with the drawn ring extracted and the detector, pump, filter, bias and comparator as
-schematics with their estimated wire loads. A run of commit 5d35b4d printed the same figures. The
-ripple is given in microvolts, where the bench prints millivolts.
+The table gives the pump bench's figures in the CI run of commit d664eee, with the drawn ring
+extracted and the detector, pump, filter, bias and comparator as schematics with their estimated
+wire loads. The ripple is given in microvolts, where the bench prints millivolts.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Figure
-     - typ (tt, 1.2 V, 25 C)
+     - typical (tt, 1.2 V, 25 C)
      - slow (ss, 1.14 V, 125 C, wcs)
      - fast (ff, 1.26 V, -40 C, bcs)
    * - ``ref_spur_dbc`` (stretch limit -38)
-     - -90.84
-     - -82.75
-     - -88.45
+     - -94.69
+     - -81.97
+     - -88.75
    * - ``ref_spur_50_dbc``
-     - -101.69
-     - -89.46
-     - -94.00
+     - -104.51
+     - -88.43
+     - -94.01
    * - ripple at 25 MHz, peak (uV)
-     - 2.21
-     - 6.83
-     - 2.68
+     - 1.42
+     - 7.48
+     - 2.59
    * - ripple at 50 MHz, peak (uV)
-     - 1.27
-     - 6.31
+     - 0.91
+     - 7.11
      - 2.82
    * - tail's share at 25 MHz, estimate (uV)
-     - 1.24
-     - 2.95
-     - 0.52
+     - 2.20
+     - 0.27
+     - 0.08
    * - vctrl in lock (V)
-     - 0.54997
-     - 0.55846
+     - 0.54998
+     - 0.55845
      - 0.55639
    * - lock offset, fb minus ref (ps)
-     - -5.04
-     - -8.23
-     - +1.41
+     - -6.70
+     - -10.97
+     - -0.09
    * - band, Kv (MHz/V)
      - 5, 650.4
      - 1, 533.1
@@ -161,19 +161,24 @@ ripple is given in microvolts, where the bench prints millivolts.
      - +0.398
    * - worst of the four trims (%)
      - +0.374 (trim 11)
-     - -1.146 (trim 00)
+     - -1.147 (trim 00)
      - +0.653 (trim 11)
    * - reference cycles simulated
      - 12
      - 12
      - 12
    * - CPU: ring fit, ripple, pump currents, total (s)
-     - 124, 27, 10, 161
-     - 95, 22, 10, 126
-     - 194, 25, 10, 229
+     - 79, 17, 5, 128
+     - 66, 17, 5, 88
+     - 108, 14, 6, 101
 
-The spur lies 44 dB or more under the stretch limit at every corner, and 41 dB or more at the six
-crossings of the specification's ranges (see the crossings guide). The ripple is a few microvolts,
+The detector was mended before this run, so that each output holds until the reset. Before it,
+the bench gave -90.84, -82.75 and -88.45 dBc and lock offsets of -5.04, -8.23 and +1.41 ps (commit
+9ff1ccd). The failure note on the detector output that follows its input gives the slow corner's
+figures of the steps between.
+
+The spur lies 43 dB or more under the stretch limit at every corner (see the crossings guide for
+the six crossings of the specification's ranges). The ripple is a few microvolts,
 because the up and down pulses overlap for the detector's whole reset and leave only a short
 doublet on vctrl (0.22 to 0.52 mV peak to peak within a cycle), whose area nearly cancels. The
 tail's sawtooth is of the same size (the tail's share in the table), so the figures describe the
@@ -188,10 +193,10 @@ gave 1.62 uV at 25 MHz (-93.51 dBc) and 0.89 uV at 50 MHz, where the bench's def
 Cost
 ----
 
-The bench took 126 to 229 s of CPU a corner with four runs sharing the machine, and 115 to 191 s in
-the earlier run. The ring fit is most of it (95 to 194 s), and it is the loop bench's own fit, so its
-cost follows that bench's. The ripple run takes 22 to 27 s for 12 reference cycles, and the eight
-operating points of the pump take 10 s. The fast corner's fit simulates the most ring cycles and
+The bench took 88 to 128 s of CPU a corner in the CI run of commit d664eee, and 126 to 229 s on
+commit 9ff1ccd with four runs sharing the machine. The ring fit is most of it (66 to 108 s), and it
+is the loop bench's own fit, so its cost follows that bench's. The ripple run takes 14 to 17 s for
+12 reference cycles, and the eight operating points of the pump take 5 to 6 s. The fast corner's fit simulates the most ring cycles and
 puts the bench over the 3 CPU-minutes of the plan when the machine is loaded.
 
 What the bench does not cover

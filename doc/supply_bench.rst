@@ -348,6 +348,15 @@ and 39.4 ps; at slow and 400 MHz, band 9 and code -12, a magnitude of 0.188 and 
 43.9 ps. The earlier 600 MHz tone of this bench, which fitted a cubic drift without the harmonic,
 gave 0.160, 0.150 and 0.134 at slow, typical and fast, against 0.170, 0.149 and 0.135 here.
 
+The slow corner's cold end (ss, 1.14 V, -40 C, wcs) is held by two rows of its own. In the CI run
+of commit d664eee, on the extracted ring, 400 MHz ended at code -12 in band 11 with S of -0.149,
+met, and 600 MHz at code -14 in band 1 with cal_fail clear and S of -0.186, not met. At 600 MHz the
+search margins were +0.803, +0.274, +0.001, -0.131 and -0.064 and the recalibration margins +0.154,
++0.099, +0.046 and -0.009, so the header step still read the wrong way where a vdd step gives
+-0.186. The header step was 52.0 and 52.6 mV, against 57.6 to 62.0 mV at the three corners. S at
+10 MHz was 0.187 and 0.236 in magnitude, with 52.2 and 66.1 ps of TIE peak to peak, open loop, and
+the run took 575 s of CPU.
+
 Limits of the bench
 -------------------
 

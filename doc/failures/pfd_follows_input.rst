@@ -50,7 +50,10 @@ and -82.0 dBc. Without the delay on the precharge they gave -7.3 ps, and the del
 it orders the two edges by construction. These runs were ``signoff sim`` of the pump bench at slow
 on the schematic, outside the repository.
 
-With the fix the detector charge bench has no case of the wrong sign at typ, slow and fast. fb
-leading by 19 ns gives -463, -594 and -408 fC a cycle, and the reset width is 615, 890 and 439 ps.
-The loop bench's acquisition run, started a whole band step fast, leads by up to 8.5 ns at typical
-and settles to within 2.3 ps over the last ten of 100 reference cycles.
+In the CI run of commit d664eee, with the fix, the detector charge bench has no case of the wrong
+sign at typ, slow and fast. fb leading by 19 ns gives -463, -594 and -408 fC a cycle, and the reset
+width is 615, 890 and 439 ps. The loop bench's acquisition run, started a whole band step fast,
+leads by up to 8.45, 7.74 and 9.19 ns and ends within 2.32, 16.78 and 6.89 ps over its last ten
+reference cycles. The lock error of the settling run moved from 4.48, 4.98 and 5.76 ps (CI run of
+commit 4de7310) to 8.69, 6.18 and 2.79 ps, and the model's lock time from reset is 74.2, 82.0 and
+69.3 us.

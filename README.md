@@ -25,9 +25,9 @@ Each figure names the run that made it and whether it comes from the extracted l
 schematic or the model. The ring is drawn (`layout/ring.tcl`), and every bench of the loop simulates
 its extracted netlist with the other blocks as schematics, so a figure marked "extracted ring" comes
 from the ring's extracted layout and the other blocks' schematics with their estimated wire loads.
-The CI run is `.ci/run` on a clean clone of commit 4de7310 (`signoff run` on `signoff/biar.toml` and
-`signoff/ring.toml`), which ended in SIGNOFF OPEN for the loop and SIGNOFF PASS for the drawn ring,
-in 42 min 2 s with 286 CPU-minutes of runs. A row that is not met or not built yet stands in
+The CI run is `.ci/run` on a clean clone of commit d664eee (`signoff run` on `signoff/biar.toml` and
+`signoff/ring.toml`), which ended in SIGNOFF OPEN for the loop, with two rows open, and SIGNOFF PASS
+for the drawn ring, in 32 min 20 s with 204 CPU-minutes of runs and nothing else on the machine. A row that is not met or not built yet stands in
 `signoff/pending` with its reason. The tuning figures are the worst over both temperature ends of
 each corner. The supply bench feeds vdd through 1 ohm of package, so its codes and S are taken under
 a real supply.
@@ -36,8 +36,9 @@ The release run, `signoff run --release signoff/biar.toml` on the clean clone of
 after its CI run, ended in SIGNOFF FAIL in 40 min 53 s, because a release allows nothing open. 31 of
 32 spec items and 3 of 3 faults passed. The one row that still stands is the deterministic jitter,
 51.8 ps at the slow corner and 400 MHz against 50 ps, whose three recorded attempts are in the failure
-note on the model's single lag. Its repair is the ring's 10 MHz repair. The same run printed the
-reference spur at -90.84 dBc (typ), -82.75 dBc (slow) and -88.45 dBc (fast).
+note on the model's single lag. Its repair is the ring's 10 MHz repair. Since that run the locked
+limits add the slow corner's cold end, where the supply sensitivity at 600 MHz misses (0.186 against
+0.15), and the detector was mended, so that run's spur and lock figures are replaced below.
 
 | Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
@@ -48,6 +49,8 @@ reference spur at -90.84 dBc (typ), -82.75 dBc (slow) and -88.45 dBc (fast).
 | Band overlap | 3% or more | 43.7% (slow, -40 C) | extracted ring | CI run, tuning bench |
 | Supply sensitivity at 400 MHz | 0.15 or less | 0.075 (fast, code -1); 0.045 slow (code -13), 0.019 typ (code -4) | extracted ring, search on transistors | CI run, supply bench |
 | Supply sensitivity at 600 MHz | 0.15 or less | 0.046 (fast, code -3); 0.039 slow (code -15, cal_fail set), 0.019 typ (code -6) | extracted ring, search on transistors | CI run, supply bench |
+| Supply sensitivity at 400 MHz, slow corner at -40 C | 0.15 or less | 0.149 (code -12) | extracted ring, search on transistors | CI run, supply bench |
+| Supply sensitivity at 600 MHz, slow corner at -40 C | 0.15 or less | **0.186 (code -14), not met** | extracted ring, search on transistors | CI run, supply bench |
 | Deterministic jitter | 50 ps pp | **51.8 ps (slow, 400 MHz), not met**; 49.5 ps fast, 43.2 ps typ | model fitted to the extracted ring, closed loop | CI run, model bench |
 | Random jitter | 15 ps rms | 6.61 ps (slow, 600 MHz), an estimate; -99.6 dBc/Hz at 1 MHz | .noise and the impulse sensitivity of the extracted ring, at the model's lock point | CI run, model bench |
 | Power at 600 MHz, typical | 28 mW or less | 6.44 mW | extracted ring, whole loop | CI run, loop bench |
@@ -55,17 +58,20 @@ reference spur at -90.84 dBc (typ), -82.75 dBc (slow) and -88.45 dBc (fast).
 | Duty cycle | 47 to 53% | 48.76 to 50.17% | extracted ring and schematic buffers, mismatch on every device | CI run, phases bench |
 | Cycle slips and band changes in 60 C ramps | none | none at any corner | model fitted to the extracted ring | CI run, model bench |
 | Recalibrations while locked in a ramp | 1 or more | 1 in every ramp | model fitted to the extracted ring | CI run, model bench |
-| Lock time from reset | 100 us or less | 82.0 us (slow, N = 16 to 24); 77.0 us typ, 69.3 us fast | model with the control logic | CI run, model bench |
-| Lock error at 600 MHz, typical | 100 ps or less | 4.48 ps | extracted ring, two-run loop | CI run, loop bench |
-| Lock error at 600 MHz, every corner | 100 ps or less | 5.76 ps (fast); 4.48 ps typ, 4.98 ps slow | extracted ring, two-run loop | CI run, loop bench |
-| Model agreement on a 1 ns phase step | 20% or less | 13.75% (slow); 10.91% typ, 13.57% fast | model against the extracted ring | CI run, loop bench |
+| Lock time from reset | 100 us or less | 82.0 us (slow, N = 16 to 24); 74.2 us typ, 69.3 us fast | model with the control logic | CI run, model bench |
+| Lock error at 600 MHz, typical | 100 ps or less | 8.69 ps | extracted ring, two-run loop | CI run, loop bench |
+| Lock error at 600 MHz, every corner | 100 ps or less | 8.69 ps (typ); 6.18 ps slow, 2.79 ps fast | extracted ring, two-run loop | CI run, loop bench |
+| Model agreement on a 1 ns phase step | 20% or less | 13.08% (fast); 10.65% typ, 6.88% slow | model against the extracted ring | CI run, loop bench |
+| Lock error 4 us after a start a whole band step fast (project row) | 100 ps or less | 16.78 ps (slow); 2.32 ps typ, 6.89 ps fast; fb leads by up to 9.19 ns on the way | schematic detector, pump and filter around the phase-domain ring fitted to the extracted ring | CI run, loop bench ([loop bring-up notes](doc/loop_bringup.rst)) |
+| Detector charge of the wrong sign, fb as the divider's pulse (project row) | no case | none of 14 cases at any corner | schematic detector, pump and filter | CI run, pfd bench ([detector guide](doc/pfd.rst)) |
+| Detector reset width (plan budget, project row) | 150 ps or more | 439.4 ps (fast); 615.5 ps typ, 890.4 ps slow | schematic | CI run, pfd bench |
 | Logic bench failures | 0 | 0 (32 cases) | control logic around the model | CI run, logic bench |
 | Calibration failure flagged and locked | 1 | 1 | control logic around the model | CI run, logic bench |
 | Outputs unknown after reset | 0 | 0 | control logic in Icarus | CI run, logic bench |
 | Deterministic jitter, model against its own transistor tone run (project row) | 20% or less | 10.6% (fast); 9.6% slow, 8.3% typ | model against the extracted ring | CI run, model bench |
 | Phase margin, R and C 10% off, reset trim (plan budget) | 48 degrees or more | 50.5 degrees (slow); 54.6 typ, 54.6 fast | model of the loop, extracted ring's gain, schematic pump and filter | CI run, model bench |
-| Reference spur (stretch) | -38 dBc or less | -82.75 dBc (slow); -90.84 typ, -88.45 fast; -79.23 to -91.94 at the six crossings ([pump bench guide](doc/pump.rst), [crossings](doc/crossings.rst)) | schematic PFD, pump and filter locked around the phase-domain ring, with the extracted ring's gain | `signoff sim` of the pump bench, commit 9ff1ccd |
-| Pump mismatch at the lock point (plan budget, project row) | within 5% | -0.665% (slow); -0.074% typ, +0.398% fast | schematic pump, trim 01 | `signoff sim` of the pump bench, commit 9ff1ccd |
+| Reference spur (stretch) | -38 dBc or less | -81.97 dBc (slow); -94.69 typ, -88.75 fast; -79.26 to -90.52 at the six crossings ([pump bench guide](doc/pump.rst), [crossings](doc/crossings.rst), commit 7b054bf) | schematic PFD, pump and filter locked around the phase-domain ring, with the extracted ring's gain | CI run, pump bench |
+| Pump mismatch at the lock point (plan budget, project row) | within 5% | -0.665% (slow); -0.074% typ, +0.398% fast | schematic pump, trim 01 | CI run, pump bench |
 | Bias current's supply sensitivity (plan budget, project row) | 0.01 or less | 0.0082 (fast, 125 C) | schematic | CI run, bias testbench |
 | Comparator noise (plan budget, project row) | 200 uV rms or less | 116.8 uV (fast, 125 C) | schematic, .noise | CI run, comparator noise bench |
 | Comparator decisions under a supply stepped through 1 ohm (project row) | no wrong decision | none at any corner and temperature end, with the latch 40 ns after az falls; with the logic's reset step_wait (latch 2.56 us after az falls) decisions on a 0.5 mV rise fail at typical, slow and fast | schematic | CI run, comparator bench |
@@ -93,8 +99,8 @@ code. The ring's repair (its tail bias made as fast as its stages) is later work
 | fast, 400 MHz | -1, +0.081 + 0.175j, 48.7 ps | -1, 44.8 ps, 49.5 ps |
 | fast, 600 MHz | -3, -0.031 + 0.110j, 29.0 ps | -2, 33.4 ps, 35.8 ps |
 
-The loop bench at the typical corner in the CI run of commit 3555aeb, whose circuits and benches are
-those of the CI run above, drawn by `benches/plot_lock.py` (`make plots` draws it afresh): the
+The loop bench at the typical corner in the CI run of commit d664eee, drawn by
+`benches/plot_lock.py` from that run's folder (`make plots` draws it afresh): the
 settling run with the phase-domain ring, then the ten transistor cycles from lock with the model's
 response beside them.
 
@@ -215,42 +221,45 @@ all), so `make layout` merges each set of parallel fingers into one device with 
 which is the same circuit and halves the ring's CPU. A whole transistor run of the loop long enough
 to settle would take hours, so the loop bench takes the two-run form of the specification,
 described in the loop bring-up notes. Its CPU time at the typical corner in the CI run of commit
-3555aeb, on the eight-core machine loaded by the other benches, was as follows.
+d664eee, which ran with nothing else on the machine, was as follows.
 
 | Run | CPU |
 |---|---|
-| ring fit | 159 s |
-| pump currents | 3 s |
-| charge of single pump pulses, with the detector's delay and reset | 99 s |
-| settling run with the phase-domain ring, stopped once settled | 121 s |
-| two probes of the whole loop to its first fb edge | 65 s |
-| whole loop, ten reference cycles at 51 time steps a ring cycle | 578 s |
+| ring fit | 74 s |
+| pump currents | 2 s |
+| settling run with the phase-domain ring, stopped once settled | 71 s |
+| acquisition run from a whole band step fast, 4 us | 107 s |
+| charge of single pump pulses, with the detector's delay and reset | 57 s |
+| two probes of the whole loop to its first fb edge | 45 s |
+| whole loop, ten reference cycles at 51 time steps a ring cycle | 366 s |
 | model | 0.1 s |
-| total | 1023 s |
+| total | 722 s |
 
 The single whole-loop run of 1.6 us (`make loop-long`) took 25 to 39 CPU-minutes a corner on the
 first-cut blocks, and 48 CPU-minutes at the typical corner on the extracted ring (clean clone of
 commit dfb672f, beside a CI run), where it ended at +33.7 ps and still falling by about 3 ps a cycle
 (bring-up notes, Long single run).
 
-The CI run of commit ccceb13, which adds the pump bench and the two circuit faults, took 47 min 21 s
-and 317 CPU-minutes, with one single-thread run of `make loop-long` beside it, and the CI run of
-commit 4de7310, which added the flow and the noise budget, 42 min 2 s and 286 CPU-minutes.
-The CI run of commit 3555aeb took 37 min 6 s of wall time, within the 60 minutes that the project
-holds CI to, and 274 CPU-minutes for all its processes (printed by `.ci/run`), over the 250 aimed
-at. A second CI run on commit e62b94f, whose changes after 3555aeb are the plots' titles, their
-tests and documents, printed every figure again exactly and took 46 min 22 s and 346 CPU-minutes, so
-the CPU of the same runs moves by about a quarter with the machine's state. By the benches' own figures the runs took the following CPU, each bench over its three corners
-(tuning and ring over six corner and temperature ends, phases over 20 samples).
+The CI run of commit d664eee, which adds the detector charge bench and the acquisition run, took
+32 min 20 s and 204 CPU-minutes for all its processes (printed by `.ci/run`), within the 250 aimed
+at, with nothing else on the machine. Earlier CI runs took 274 to 346 CPU-minutes beside other
+simulations (42 min 2 s and 286 CPU-minutes on commit 4de7310, 47 min 21 s and 317 CPU-minutes on
+commit ccceb13 beside a run of `make loop-long`), so the CPU of the same runs moves by up to 1.7
+times with the machine's state. By the benches' own figures the runs of commit d664eee took the
+following CPU, each bench over its three corners (tuning and ring over six corner and temperature
+ends, phases over 20 samples, supply with the slow corner's cold end as a fourth run).
 
 | Bench | CPU | Budget |
 |---|---|---|
-| model | 72 min (1227 s slow, 1414 s typ, 1667 s fast) | 15 min a corner, 25 at slow |
-| supply | 63 min (905 s slow, 1240 s typ, 1661 s fast) | 12 min a corner |
-| loop | 50 min (923 s slow, 1023 s typ, 1061 s fast) | 15 min a corner |
-| tuning | 33 min (303 to 414 s a run) | 10 min a run |
-| phases | 15 min (about 45 s a sample) | 2 min a sample |
-| ring (drawn ring alone) | 12 min (111 to 134 s a run) | |
+| model | 43 min (725 s typ, 892 s slow, 938 s fast) | 15 min a corner, 25 at slow |
+| supply | 42 min (614 s typ, 439 s slow, 575 s slow at -40 C, 883 s fast) | 12 min a corner |
+| loop | 36 min (722 s typ, 648 s slow, 764 s fast) | 15 min a corner |
+| pfd | 23 min (430 to 469 s a corner) | |
+| tuning | 18 min (155 to 203 s a run) | 10 min a run |
+| phases | 8 min (20 to 26 s a sample) | 2 min a sample |
+| ring (drawn ring alone) | 6 min (53 to 65 s a run) | |
+| pump | 5 min (88 to 128 s a corner) | |
+| flow | 5 min (280 s) | 15 min |
 
 The model bench runs three of its simulations at once and the supply bench its two frequencies at
 once, so each of their corners takes more than one core while signoff counts one. That keeps the

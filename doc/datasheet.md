@@ -73,7 +73,7 @@ comes from a flip-flop.
 | band | biar_logic | 4 | band bank, 0 is the fastest band |
 | code | biar_logic | 5 | compensation code, code[4] the sign (1 is negative) and code[3:0] the weight |
 | trial | biar_logic | 1 | half-weight leg against the sign of code[4], during a calibration decision |
-| cal_step | biar_logic | 1 | steps the ring supply down for a calibration decision (57.6 to 62.0 mV in the supply bench, CI run of commit 4de7310) |
+| cal_step | biar_logic | 1 | steps the ring supply down for a calibration decision (57.6 to 62.0 mV in the supply bench at the three corners and 52.0 to 52.6 mV at the slow corner and -40 C, CI run of commit d664eee) |
 | null_sample | biar_logic | 1 | samples the compensation legs' null from the ring supply |
 | p | biar_logic | 4 | divider setting, N - 16 |
 | icp | biar_logic | 2 | pump trim |
@@ -143,7 +143,7 @@ the target, acquires again and recalibrates by one step. lock rises once a 64-cy
 exactly 64. To lock at another N, write it to 0x1 after the third rising edge of ref and within the
 power-up (the first 1.9 us at the reset waits), and the band search will use it. A later accepted
 write of N restarts the sequence from the band search. In the model bench lock rose 69.3 to 82.0 us
-after reset (fast and slow corners, worst of N = 16 to 24, CI run of commit 4de7310).
+after reset (fast and slow corners, worst of N = 16 to 24, CI run of commit d664eee).
 
 Once lock is asserted the logic keeps the running difference between the fb count and the number of
 reference cycles. Lock drops when its magnitude reaches two, lock_lost is set, and the loop acquires
@@ -214,7 +214,8 @@ buffers, and the supply bench feeds vdd through 1 ohm of package.
 | fast | ff | 1.26 | -40 | bcs |
 
 The tuning and ring benches run every corner at both -40 and 125 C. Each block's shortest bench
-(bias, comparator, comparator noise, tuning, pump, phases at two samples, and the drawn ring alone)
+(bias, comparator, comparator noise, tuning, detector charge, pump, phases at two samples, and the
+drawn ring alone)
 has also been run at six crossings of the supply, temperature and passive ranges against the process
 corners with `make crossings` (crossings guide, `doc/crossings.rst`). Every row is met there. The
 loop gain (pump current times oscillator gain) at the pump's reset trim moves by up to 48% from its
@@ -223,10 +224,11 @@ the trim by corner yet (see What is not met).
 
 ## Performance
 
-Every figure below comes from the CI run of commit 4de7310, which ran `signoff run` on
+Every figure below comes from the CI run of commit d664eee, which ran `signoff run` on
 `signoff/biar.toml` and `signoff/ring.toml` in a clean clone. It ended in SIGNOFF OPEN for the loop,
-whose one open row is the deterministic jitter, and SIGNOFF PASS for the drawn ring, in 42 min 2 s
-with 286 CPU-minutes of runs. The Run column names the bench, and each minimum and maximum names its
+whose open rows are the deterministic jitter and the supply sensitivity at 600 MHz at the slow
+corner's cold end, and SIGNOFF PASS for the drawn ring, in 32 min 20 s with 204 CPU-minutes of
+runs. The Run column names the bench, and each minimum and maximum names its
 corner, and its temperature end or mismatch sample where the bench runs more than one. The ring is
 drawn, and every bench that simulates the ring uses its extracted layout (capacitance only) with the
 other analog blocks as schematics with their estimated wire loads. The model is the real-number loop
@@ -241,6 +243,8 @@ calibration).
 | Band overlap | 3% or more | 43.7% (slow, -40 C) | 60.8% (-40 C), 61.8% (125 C) | 72.3% (fast, -40 C) | extracted ring with its loads | code 0 | tuning bench |
 | Supply sensitivity, 400 MHz | 0.15 or less | 0.019 (typ, code -4) | 0.019 | 0.075 (fast, code -1) | extracted ring, calibration search on transistors | after calibration | supply bench |
 | Supply sensitivity, 600 MHz | 0.15 or less | 0.019 (typ, code -6) | 0.019 | 0.046 (fast, code -3) | extracted ring, calibration search on transistors | after calibration | supply bench |
+| Supply sensitivity, 400 MHz, slow corner at -40 C | 0.15 or less | | | 0.149 (code -12) | extracted ring, calibration search on transistors | after calibration | supply bench |
+| Supply sensitivity, 600 MHz, slow corner at -40 C | 0.15 or less | | | **0.186 (code -14), not met** | extracted ring, calibration search on transistors | after calibration | supply bench |
 | Supply sensitivity, 400 MHz (stretch) | 0.08 or less | 0.019 (typ) | 0.019 | 0.075 (fast) | as above | after calibration | supply bench |
 | Supply sensitivity, 600 MHz (stretch) | 0.08 or less | 0.019 (typ) | 0.019 | 0.046 (fast) | as above | after calibration | supply bench |
 | Deterministic jitter, 20 mV pp at 10 MHz on vdd, worst of 400 and 600 MHz | 50 ps pp or less | 43.2 ps (typ) | 43.2 ps | **51.8 ps (slow, 400 MHz), not met** | model, loop closed | after calibration | model bench |
@@ -252,11 +256,11 @@ calibration).
 | Cycle slips in 60 C ramps in 1 ms, one recalibration while locked | none | 0 | 0 | 0 | model with the logic | after calibration | model bench |
 | Band changes in the same ramps | none | 0 | 0 | 0 | model with the logic | after calibration | model bench |
 | Fewest recalibrations completed while locked in one ramp | 1 or more | 1 | 1 | 1 | model with the logic | after calibration | model bench |
-| Lock time from reset, worst of N = 16 to 24 | 100 us or less | 69.3 us (fast) | 77.0 us | 82.0 us (slow) | model with the logic | through band search and calibration | model bench |
-| Lock error at 600 MHz, typical | 100 ps or less | | 4.48 ps | | two-run loop, extracted ring | code 0 | loop bench |
-| Lock error at 600 MHz, every corner | 100 ps or less | 4.48 ps (typ) | 4.48 ps | 5.76 ps (fast) | two-run loop, extracted ring | code 0 | loop bench |
-| Model against transistors on a 1 ns phase step | 20% or less | 10.91% (typ) | 10.91% | 13.75% (slow) | model against the whole transistor loop, extracted ring | code 0 | loop bench |
-| Reference spur at 25 MHz (stretch) | -38 dBc or less | -90.84 dBc (typ) | -90.84 dBc | -82.75 dBc (slow) | schematic PFD, pump and filter locked at 600 MHz around the phase-domain ring, with the extracted ring's gain | in lock, trim 01 | pump bench, `signoff sim` on commit 9ff1ccd |
+| Lock time from reset, worst of N = 16 to 24 | 100 us or less | 69.3 us (fast) | 74.2 us | 82.0 us (slow) | model with the logic | through band search and calibration | model bench |
+| Lock error at 600 MHz, typical | 100 ps or less | | 8.69 ps | | two-run loop, extracted ring | code 0 | loop bench |
+| Lock error at 600 MHz, every corner | 100 ps or less | 2.79 ps (fast) | 8.69 ps | 8.69 ps (typ) | two-run loop, extracted ring | code 0 | loop bench |
+| Model against transistors on a 1 ns phase step | 20% or less | 6.88% (slow) | 10.65% | 13.08% (fast) | model against the whole transistor loop, extracted ring | code 0 | loop bench |
+| Reference spur at 25 MHz (stretch) | -38 dBc or less | -94.69 dBc (typ) | -94.69 dBc | -81.97 dBc (slow) | schematic PFD, pump and filter locked at 600 MHz around the phase-domain ring, with the extracted ring's gain | in lock, trim 01 | pump bench |
 | Logic bench failures | none | | 0 of 32 cases | | RTL around the model, typical parameters | | logic bench |
 | Calibration failure flagged, loop still locked | flagged | | 1 | | RTL around the model | | logic bench |
 | Outputs unknown after reset | none | | 0 | | RTL in Icarus | | logic bench |
@@ -272,7 +276,10 @@ The lock error is the largest offset between ref and fb edges over the last ten 
 the settling run. That run keeps the PFD, pump, filter and bias as transistors and replaces the ring
 and divider by a phase-domain model fitted to the extracted ring at the same corner. The ten
 following reference cycles run the whole transistor loop from lock after a 1 ns phase step, and
-every one of them showed exactly 24 ring cycles in each fb period at every corner. The loop bench
+every one of them showed exactly 24 ring cycles in each fb period at every corner. The loop bench's
+acquisition run starts the same transistor detector, pump and filter a whole band step fast, as the
+band search can leave the loop, and its error over the last ten of 100 reference cycles is 2.32 ps
+at typ, 16.78 ps at slow and 6.89 ps at fast, after fb has led by up to 9.19 ns. The loop bench
 prints power at every corner, and the row judges it at typ alone. The random jitter is an estimate,
 because ngspice has no periodic noise analysis and its devices are silent in transient. L at 1 MHz
 is -99.6 dBc/Hz in the same estimate.
@@ -291,7 +298,7 @@ The codes and S come from the supply bench, which feeds vdd through 1 ohm of pac
 calibrates on its own fitted tables and reaches nearby codes (-4 and -5 at typ, -11 and -12 at
 slow, -1 and -2 at fast).
 
-The project holds six more rows of its own, and the model bench prints the phase margin that the
+The project holds nine more rows of its own, and the model bench prints the phase margin that the
 plan budgets. None of these is a row of the specification.
 
 | Row | Limit | Min | Typ | Max | Source | Run |
@@ -300,7 +307,10 @@ plan budgets. None of these is a row of the specification.
 | Comparator noise in one decision | 200 uV rms or less | 72.8 uV (slow, -40 C) | 76.6 uV (-40 C), 110.1 uV (125 C) | 116.8 uV (fast, 125 C) | schematic, .noise | comparator noise bench |
 | Comparator wrong decisions, vdd stepped through 1 ohm | none | 0 | 0 | 0 | schematic, latch 40 ns after az falls; with the logic's reset step_wait (2.56 us) decisions on a 0.5 mV rise fail at typical, slow and fast | comparator testbench |
 | Model jitter against its own transistor tone run | 20% or less | 8.33% (typ) | 8.33% | 10.55% (fast) | model against the extracted ring, open loop | model bench |
-| Pump up and down mismatch at the lock point, 600 MHz | within 5% | -0.665% (slow) | -0.074% | +0.398% (fast) | schematic pump, trim 01 | pump bench, `signoff sim` on commit 9ff1ccd |
+| Pump up and down mismatch at the lock point, 600 MHz | within 5% | -0.665% (slow) | -0.074% | +0.398% (fast) | schematic pump, trim 01 | pump bench |
+| Detector cases with a cycle of charge of the wrong sign, fb as the divider's pulse leading and lagging by up to 19 ns | none | 0 of 14 | 0 of 14 | 0 of 14 | schematic detector, pump and filter | detector charge bench |
+| Detector reset width, ref and fb aligned | 150 ps or more (plan) | 439.4 ps (fast) | 615.5 ps | 890.4 ps (slow) | schematic | detector charge bench |
+| Lock error 4 us after a start a whole band step fast | 100 ps or less | 2.32 ps (typ) | 2.32 ps | 16.78 ps (slow) | schematic detector, pump and filter around the phase-domain ring fitted to the extracted ring | loop bench, acquisition run |
 | Phase margin at the reset trim, R and C 10% off | 48 degrees or more (plan) | 50.5 degrees (slow) | 54.6 degrees | 54.6 degrees (fast) | model of the loop, extracted ring's gain, schematic pump and filter | model bench |
 
 ## Plots
@@ -310,8 +320,8 @@ bench on the extracted ring at code 0 in the CI run of commit 3555aeb.
 
 ![tuning curves](tuning_typ.png)
 
-The lock transient at the typical corner and 600 MHz comes from the loop bench in the same CI run,
-with the settling run on the phase-domain ring above and ten reference cycles of the whole
+The lock transient at the typical corner and 600 MHz comes from the loop bench in the CI run of
+commit d664eee, with the settling run on the phase-domain ring above and ten reference cycles of the whole
 transistor loop after a 1 ns phase step below, beside the model's response.
 
 ![lock transient](lock_typ.png)
@@ -327,44 +337,49 @@ The drawn ring, 196.9 by 176.1 um, is drawn by `benches/plot_layout.py` from the
 
 ![ring layout](ring_layout.png)
 
-The circuits and benches of the CI run of commit 4de7310 are those of commit 3555aeb, so the plots
-stand for it too. The later commits add the noise budget, the logic's flow, plots and documents.
+The ring and the tuning bench of the CI run of commit d664eee are those of commit 3555aeb, so the
+tuning curves stand for it too. The noise budget's ring and sources are also unchanged, and the CI
+run gave the same random jitter estimate.
 
 ## What is not met
 
-One binding row of the specification is missed. The table adds the plan's loop gain budget,
+Two binding rows of the specification are missed. The table adds the plan's loop gain budget,
 which the crossings miss. The project's list of open items (`signoff/pending`) holds each of them
 with its reason, and the design budgets of the plan that the blocks miss.
 
 | Item | Limit | Best figure | Source and run |
 |---|---|---|---|
-| Deterministic jitter, 20 mV pp at 10 MHz on vdd, after calibration | 50 ps pp | 51.8 ps at slow and 400 MHz, 47.7 ps at slow and 600 MHz. Typ (43.2 ps) and fast (49.5 ps) are met | model fitted to the extracted ring, loop closed, CI run of commit 4de7310, model bench |
+| Deterministic jitter, 20 mV pp at 10 MHz on vdd, after calibration | 50 ps pp | 51.8 ps at slow and 400 MHz, 47.7 ps at slow and 600 MHz. Typ (43.2 ps) and fast (49.5 ps) are met | model fitted to the extracted ring, loop closed, CI run of commit d664eee, model bench |
+| Supply sensitivity at 600 MHz after calibration, slow corner at -40 C | 0.15 | 0.186 at code -14, where the header step still read the wrong way at the last two decisions. 400 MHz there gives 0.149 | extracted ring, calibration search on transistors, CI run of commit d664eee, supply bench |
 | Loop gain at the reset trim across the crossings (plan budget) | within 25% of typical | 48.4% over at slow process, 1.26 V, bcs passives and 125 C; 46.6% under at slow process, 1.14 V and -40 C | pump bench at the crossings, `make crossings` on commits 9cfb8b8 and fb61d16 |
 
 The jitter misses because the ring's raw path answers a 10 MHz supply tone in quadrature, and a
 calibration at DC cannot cancel a quadrature term. The supply bench measures S at 10 MHz at the
 calibrated code as 0.111 to 0.193 in magnitude on the extracted ring, almost all of it imaginary (CI
-run of commit 4de7310). The repair makes the ring's tail bias answer vddr as fast as its stages do,
+run of commit d664eee). The repair makes the ring's tail bias answer vddr as fast as its stages do,
 and it changes the ring, so it follows the rest of the specification.
 
+The calibration reads the ring's response to its header step, which at the slow corner's cold end
+disagrees with its response to a vdd step. At 600 MHz there the search stops at code -14, where the
+header step still reads the wrong way and S against vdd is -0.186. Making the calibration's step
+read a vdd change at that end is the next change to the calibration.
+
 The plan's design budgets below are not rows of the specification, and every locked row but the
-jitter is met while they are missed. Each figure names its run. Those of the CI run of commit
-4de7310 agree with the pending list, which gives the same figures from the CI run of commit
-3555aeb.
+two above is met while they are missed. Each figure names its run. The CI run of commit d664eee
+gave the same figures as the earlier CI runs that the pending list names.
 
 | Budget | Target | Figure | Run |
 |---|---|---|---|
 | Pump up and down mismatch | 5% | 7.0% at fast, 125 C and vctrl 0.3 V (7.9% at trim 3) | pump testbench, schematic of commit cb947e5 |
 | Compensation range each way | 1.5 in steps of 0.1 or less | about 0.89, 1.07 and 1.28 at slow, typ and fast, in steps of 0.059 to 0.085 | ring probe, schematic of commit 14d8822 |
-| Calibration at slow and 600 MHz | ends inside the code range | code -15 with cal_fail set, S 0.039 | supply bench, extracted ring, CI run of commit 4de7310 |
+| Calibration at slow and 600 MHz | ends inside the code range | code -15 with cal_fail set, S 0.039 | supply bench, extracted ring, CI run of commit d664eee |
 | Compensation branch pole | 300 MHz or more | 577 MHz or more, no operating point at slow and -40 C | AC analysis, schematic of commit 14d8822 |
 | Header step against a vdd step | 0.03 | 0.036 at slow and 600 MHz | supply bench, schematic of commit 0b9a3d2 |
-| Ring gain | 0.5 to 0.9 of f per volt | 0.84 to 1.18 | tuning bench, extracted ring, CI run of commit 4de7310 |
-| Band step | 6% | 6.08% at slow and -40 C, 6.98% at a crossing | tuning bench, extracted ring, CI run of commit 4de7310, and the crossing on the schematic of commit 7ce39d4 |
-| Ring settling after a vdd step | 20 ns | 32.7 ns at fast and 400 MHz | supply bench, extracted ring, CI run of commit 4de7310 |
-| Phase spacing | 2 degrees | 3.37 degrees | phases bench, extracted ring, CI run of commit 4de7310 |
-| S at 10 MHz at the calibrated code | 0.08 | 0.111 to 0.193 | supply bench, extracted ring, CI run of commit 4de7310 |
-| CPU of the CI run | 250 CPU-minutes | 286 CPU-minutes in 42 min 2 s | CI run of commit 4de7310 |
+| Ring gain | 0.5 to 0.9 of f per volt | 0.84 to 1.18 | tuning bench, extracted ring, CI run of commit d664eee |
+| Band step | 6% | 6.08% at slow and -40 C, 6.98% at a crossing | tuning bench, extracted ring, CI run of commit d664eee, and the crossing on the schematic of commit 7ce39d4 |
+| Ring settling after a vdd step | 20 ns | 32.7 ns at fast and 400 MHz | supply bench, extracted ring, CI run of commit d664eee |
+| Phase spacing | 2 degrees | 3.37 degrees | phases bench, extracted ring, CI run of commit d664eee |
+| S at 10 MHz at the calibrated code | 0.08 | 0.111 to 0.193 | supply bench, extracted ring, CI run of commit d664eee |
 
 The pending list also keeps findings not yet acted on. The fast corner's supply figures carry about
 0.02 of numerical error from the time step. The comparator has been stepped on vdd alone and run
