@@ -144,9 +144,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `make test` | the CI check: `make layout`, `signoff run` on every configuration in `signoff/` except the locked limits, the pytest tests, then `signoff/pending` |
 | `.ci/run` | installs make and the venv module with apt-get where they are missing, builds the layout afresh, runs `make test` and prints its own run time and the CPU of all its processes |
 
-`make sim` takes 15 to 20 minutes of CPU (15 min 45 s of CPU and 15 min 43 s of wall time in a
-clean clone of commit 4de7310 with an empty HOME, building the layout from scratch, while other
-simulations shared the machine; it printed the CI run's typical figures again). The loop bench writes its per-edge log to
+`make sim` takes 11 to 20 minutes of CPU (11 min 29 s of CPU and 11 min 27 s of wall time in a
+clean clone of commit c18ae89 with an empty HOME, building the layout from scratch, with nothing else
+on the machine; it printed the CI run's typical figures again). The loop bench writes its per-edge log to
 `build/signoff/biar.sim.loop/spec/loop/typ/loop_edges.csv`, with one row for each reference edge of
 the settling run and of the transistor run, and the model's error beside each transistor edge. The
 decks, wave tables and ngspice logs of every run are in the same folder. `signoff sim` exits 1 when a
