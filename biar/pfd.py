@@ -11,8 +11,9 @@ from biar.spice import log
 
 PERIOD = loop_run.PERIOD
 # fb - ref of each case at each ring frequency; leads longer and shorter than fb's pulse at both
+# A lag ends at fb's rising edge whatever fb's width, so the long lags run at 400 MHz alone.
 OFFSETS = {400e6: (-19e-9, -5e-9, -2e-9, -1e-9, -0.5e-9, 0.5e-9, 5e-9, 19e-9),
-           600e6: (-19e-9, -5e-9, -2e-9, -1e-9, 1e-9, 19e-9)}
+           600e6: (-19e-9, -5e-9, -2e-9, -1e-9, 1e-9)}
 CYCLES = 3
 FIRST_REF = 25e-9
 LEVEL = 0.55

@@ -77,7 +77,7 @@ charge is printed as its mean over the judged periods, for example ``q_600_lead_
      - +118.6
      - +168.2
      - +92.7
-   * - +19 ns (both widths)
+   * - +19 ns, 400 MHz
      - +777.3
      - +1000.5
      - +449.5

@@ -63,7 +63,7 @@ limits add the slow corner's cold end, where the supply sensitivity at 600 MHz m
 | Lock error at 600 MHz, every corner | 100 ps or less | 8.69 ps (typ); 6.18 ps slow, 2.79 ps fast | extracted ring, two-run loop | CI run, loop bench |
 | Model agreement on a 1 ns phase step | 20% or less | 13.08% (fast); 10.65% typ, 6.88% slow | model against the extracted ring | CI run, loop bench |
 | Lock error 4 us after a start a whole band step fast (project row) | 100 ps or less | 16.78 ps (slow); 2.32 ps typ, 6.89 ps fast; fb leads by up to 9.19 ns on the way | schematic detector, pump and filter around the phase-domain ring fitted to the extracted ring | CI run, loop bench ([loop bring-up notes](doc/loop_bringup.rst)) |
-| Detector charge of the wrong sign, fb as the divider's pulse (project row) | no case | none of 14 cases at any corner | schematic detector, pump and filter | CI run, pfd bench ([detector guide](doc/pfd.rst)) |
+| Detector charge of the wrong sign, fb as the divider's pulse (project row) | no case | none of 13 cases at any corner | schematic detector, pump and filter | CI run, pfd bench ([detector guide](doc/pfd.rst)) |
 | Detector reset width (plan budget, project row) | 150 ps or more | 439.4 ps (fast); 615.5 ps typ, 890.4 ps slow | schematic | CI run, pfd bench |
 | Logic bench failures | 0 | 0 (32 cases) | control logic around the model | CI run, logic bench |
 | Calibration failure flagged and locked | 1 | 1 | control logic around the model | CI run, logic bench |

@@ -308,7 +308,7 @@ plan budgets. None of these is a row of the specification.
 | Comparator wrong decisions, vdd stepped through 1 ohm | none | 0 | 0 | 0 | schematic, latch 40 ns after az falls; with the logic's reset step_wait (2.56 us) decisions on a 0.5 mV rise fail at typical, slow and fast | comparator testbench |
 | Model jitter against its own transistor tone run | 20% or less | 8.33% (typ) | 8.33% | 10.55% (fast) | model against the extracted ring, open loop | model bench |
 | Pump up and down mismatch at the lock point, 600 MHz | within 5% | -0.665% (slow) | -0.074% | +0.398% (fast) | schematic pump, trim 01 | pump bench |
-| Detector cases with a cycle of charge of the wrong sign, fb as the divider's pulse leading and lagging by up to 19 ns | none | 0 of 14 | 0 of 14 | 0 of 14 | schematic detector, pump and filter | detector charge bench |
+| Detector cases with a cycle of charge of the wrong sign, fb as the divider's pulse leading and lagging by up to 19 ns | none | 0 of 13 | 0 of 13 | 0 of 13 | schematic detector, pump and filter | detector charge bench |
 | Detector reset width, ref and fb aligned | 150 ps or more (plan) | 439.4 ps (fast) | 615.5 ps | 890.4 ps (slow) | schematic | detector charge bench |
 | Lock error 4 us after a start a whole band step fast | 100 ps or less | 2.32 ps (typ) | 2.32 ps | 16.78 ps (slow) | schematic detector, pump and filter around the phase-domain ring fitted to the extracted ring | loop bench, acquisition run |
 | Phase margin at the reset trim, R and C 10% off | 48 degrees or more (plan) | 50.5 degrees (slow) | 54.6 degrees | 54.6 degrees (fast) | model of the loop, extracted ring's gain, schematic pump and filter | model bench |
