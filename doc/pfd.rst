@@ -38,7 +38,7 @@ has not the sign of fb - ref (zero counts as wrong). The project row ``pfd_charg
 and ``budget_pfd_reset`` holds the reset width with ref and fb aligned to 150 ps or more. Each case's
 charge is printed as its mean over the judged periods, for example ``q_600_lead_5ns_fc``.
 
-.. list-table:: Charge per reference cycle, fC, schematic, CI run of commit d664eee
+.. list-table:: Charge per reference cycle, fC, schematic, CI run of commit dd861fc
    :header-rows: 1
 
    * - fb - ref
@@ -90,9 +90,9 @@ charge is printed as its mean over the judged periods, for example ``q_600_lead_
      - 890.4
      - 439.4
    * - CPU (s)
-     - 469
-     - 430
-     - 461
+     - 428
+     - 387
+     - 420
 
 At the six crossings of the specification's ranges (``make crossings``, commit 7b054bf) no case has
 the wrong sign either, and the reset width is 439.4 to 890.3 ps.

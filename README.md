@@ -254,7 +254,7 @@ ends, phases over 20 samples, supply with the slow corner's cold end as a fourth
 | model | 43 min (725 s typ, 892 s slow, 938 s fast) | 15 min a corner, 25 at slow |
 | supply | 42 min (614 s typ, 439 s slow, 575 s slow at -40 C, 883 s fast) | 12 min a corner |
 | loop | 36 min (722 s typ, 648 s slow, 764 s fast) | 15 min a corner |
-| pfd | 23 min (430 to 469 s a corner) | |
+| pfd | 20 min (387 to 428 s a corner, 13 cases, CI run of commit dd861fc) | |
 | tuning | 18 min (155 to 203 s a run) | 10 min a run |
 | phases | 8 min (20 to 26 s a sample) | 2 min a sample |
 | ring (drawn ring alone) | 6 min (53 to 65 s a run) | |
